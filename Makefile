@@ -1,0 +1,105 @@
+# fringe-sigma flow
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+BUILD := build
+FSIG := $(BUILD)/cmake/fsig
+LIBS := hd hdll
+
+# Read the CI sample and the kit paths
+$(shell mkdir -p $(BUILD) && python3 flow/cells.py cells.toml > $(BUILD)/cells.mk.tmp && mv $(BUILD)/cells.mk.tmp $(BUILD)/cells.mk)
+include $(BUILD)/cells.mk
+
+kit_lib = $(BUILD)/kit/$(1)/$(2).lib
+cell_lib = $(BUILD)/cells/$(1)/$(2)/$(3).$(4).lib
+merged_lib = $(BUILD)/lib/$(1)/$(2)/sky130_fd_sc_$(1)__$(3).lib
+netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
+
+LIBRARIES := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
+  $(call merged_lib,$(lib),$(policy),$(corner)))))
+
+.PHONY: all build test netlists grid signoff clean
+all: $(LIBRARIES)
+
+# Build the C++ tools
+build: $(FSIG)
+$(FSIG): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j $$(nproc)
+	touch $@
+
+test: build
+	ctest --test-dir $(BUILD)/cmake --output-on-failure -j 4
+
+# Unpack the kit's Liberty
+$(BUILD)/kit/hd/%.lib:
+	mkdir -p $(@D)
+	cp $(call KIT_hd_liberty,$*) $@
+$(BUILD)/kit/hdll/%.lib:
+	mkdir -p $(@D)
+	zcat $(call KIT_hdll_liberty,$*) > $@
+
+# Extract coupled and plain netlists from one Magic run, then check ports and devices
+define extract_rule
+$(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extract.tcl $(FSIG)
+	mkdir -p $(BUILD)/extract/$(1)/$(2) $(BUILD)/netlists/$(1)/coupled $(BUILD)/netlists/$(1)/plain
+	cd $(BUILD)/extract/$(1)/$(2) && FSIG_CELL=$(2) FSIG_GDS=$(KIT_$(1)_gds) FSIG_CDL=$(KIT_$(1)_cdl) \
+	  FSIG_OUT_COUPLED=$(CURDIR)/$(call netlist,$(1),coupled,$(2)) \
+	  FSIG_OUT_PLAIN=$(CURDIR)/$(call netlist,$(1),plain,$(2)) \
+	  magic -dnull -noconsole -rcfile $(KIT_magicrc) $(CURDIR)/flow/extract.tcl > extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	$(FSIG) check-ports --cdl $(KIT_$(1)_cdl) --cell $(2) \
+	  $(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2))
+	$(FSIG) check-plain --coupled $(call netlist,$(1),coupled,$(2)) --plain $(call netlist,$(1),plain,$(2))
+endef
+$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(eval $(call extract_rule,$(lib),$(cell)))))
+
+netlists: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell))))
+
+# Characterise one cell, corner and policy
+grid_option = $(if $(wildcard grids/$(1)/$(2).toml),--grid grids/$(1)/$(2).toml)
+define char_rule
+$(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_lib,$(1),$(4)) \
+    $(call kit_lib,hd,$(4)) $(wildcard grids/$(1)/$(3).toml) decks/comb.sp decks/comb_state.sp $(FSIG)
+	mkdir -p $$(@D)
+	$(FSIG) char --cell $(3) --kit-lib $(call kit_lib,$(1),$(4)) --header-lib $(call kit_lib,hd,$(4)) \
+	  --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --section $(SECTION_$(4)) \
+	  --vdd $(VDD_$(4)) --temp $(TEMP_$(4)) --models $(KIT_models) --policy $(2) $(call grid_option,$(1),$(3)) \
+	  --run-root $(BUILD)/run --cache $(BUILD)/cache \
+	  --library-name sky130_fd_sc_$(1)__$(4) -o $$@
+endef
+$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(lib)),\
+  $(eval $(call char_rule,$(lib),$(policy),$(cell),$(corner)))))))
+
+# Merge each library, policy and corner under the hd header
+define merge_rule
+$(call merged_lib,$(1),$(2),$(3)): $(foreach cell,$(CELLS_$(1)),$(call cell_lib,$(1),$(2),$(cell),$(3))) \
+    $(call kit_lib,hd,$(3))
+	mkdir -p $$(@D)
+	$(FSIG) merge --header-from $(call kit_lib,hd,$(3)) --name sky130_fd_sc_$(1)__$(3) -o $$@ $$(filter $(BUILD)/cells/%,$$^)
+endef
+$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
+  $(eval $(call merge_rule,$(lib),$(policy),$(corner))))))
+
+# Refine the axes of every CI cell at each corner in the coupled policy
+GRID_CORNER := tt_025C_1v80
+grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell)))) \
+    $(foreach lib,$(LIBS),$(call kit_lib,$(lib),$(GRID_CORNER))) $(FSIG)
+	$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),\
+	  $(FSIG) grid --cell $(cell) --kit-lib $(call kit_lib,$(lib),$(GRID_CORNER)) \
+	    --header-lib $(call kit_lib,hd,$(GRID_CORNER)) --netlist $(call netlist,$(lib),coupled,$(cell)) \
+	    --corner $(GRID_CORNER) --section $(SECTION_$(GRID_CORNER)) --vdd $(VDD_$(GRID_CORNER)) \
+	    --temp $(TEMP_$(GRID_CORNER)) --models $(KIT_models) --policy coupled \
+	    --run-root $(BUILD)/run --cache $(BUILD)/cache \
+	    --command "make grid" -o grids/$(lib)/$(cell).toml;))
+
+# Judge every library and policy of the CI sample
+signoff: $(LIBRARIES)
+	$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),signoff run signoff/$(lib).toml -D policy=$(policy);))
+
+clean:
+	rm -rf $(BUILD)/cells $(BUILD)/lib $(BUILD)/netlists $(BUILD)/extract $(BUILD)/run

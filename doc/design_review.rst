@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of fringe-sigma to the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - einvp_2 enable arcs never cross 50%, because Z floats near 0.45 V or 1.35 V with TE low.
+     - high
+     - Z is held at the opposite rail through a switch that opens before TE moves.
+     - Not built yet: einvp_2 is not characterised (pending row ``project:cell:einvp_2``).
+   * - O2
+     - The hdll kit ships no SPICE netlist, so there is no plain hdll netlist.
+     - high
+     - The plain policy is the device-only output of the same Magic run as coupled, for both libraries.
+     - ``fsig check-plain`` in every extraction rule of the Makefile, and the ``[extract]`` unit test, which extracts both xnor2_1 twins and compares devices, W and L.
+   * - O3
+     - The header test could never pass, because the hdll header differs in derate, driver model and voltage_map.
+     - high
+     - Every written library carries the hd header. hd and hdll are compared only on thresholds, units, ``nom_*`` and operating conditions, and the three differences are printed as a kit difference.
+     - The header unit tests, and the reference item of the hdll signoff runs.
+   * - O4
+     - einvp_2 Z tables would count Z's own capacitance twice.
+     - medium
+     - The external load on Z is the index value less the measured Z capacitance, with an own re-simulation standing in for signoff's arcs items on Z.
+     - Not built yet: einvp_2 is not characterised (pending row ``project:cell:einvp_2``).
+   * - O5
+     - Policy runs would share one signoff folder and one set of pending keys.
+     - medium
+     - ``name = "LIB-$policy"``, so each policy has its own folder and keys.
+     - CI runs the coupled and plain policies of both libraries, each in ``build/signoff/LIB-POLICY/``.
+   * - L1
+     - The sdfrtp_1 constraint search could not finish, because a failing probe has no Q edge.
+     - high
+     - Each probe prints an outcome line, and only the bracket ends must disagree.
+     - Not built yet: sdfrtp_1 is not characterised (pending row ``project:cell:sdfrtp_1``).
+   * - L2
+     - The planted seed-reuse fault would not be caught by a direct check that shares the product's seeds.
+     - high
+     - The direct check derives its seeds on its own and needs an entry above 3 ps.
+     - Not built yet: LVF and the direct Monte Carlo check are pending.
+   * - L3
+     - The CI sample was the whole run.
+     - medium
+     - The CI sample is fixed in ``cells.toml``, and a cell joins it only after ``make bench``.
+     - ``cells.toml`` holds the xnor2_1 twins at tt in the coupled and plain policies. ``make bench`` is not built yet.
+   * - B1
+     - Grid probes and a dense held-out set multiplied the nominal work.
+     - high
+     - Refinement runs once in ``make grid`` and its axes are committed under ``grids/``.
+     - ``make grid`` and its committed output. The nine-point unseen gate is not built yet.
+   * - B2
+     - The Monte Carlo per-deck budget was impossible.
+     - high
+     - The budget is counted in transients, and CI's Monte Carlo covers the xnor2_1 twins only.
+     - Not built yet: Monte Carlo is pending.
+   * - B3
+     - A swap of early and late sigma would not be caught at the checked entries.
+     - high
+     - A sample of skewness near 2 goes through the estimator and the writer and is read back.
+     - Not built yet: the LVF writer is pending.
+   * - B4
+     - The 1% reduction check could not pass at tau = 1 ps.
+     - high
+     - tau follows from the 35 GHz band, so the default is 45 fs.
+     - Not built yet: ``fsig reduce`` is pending.
+   * - B5
+     - ``make proof`` of every sigma entry could not finish.
+     - medium
+     - One direct deck per seed holds every checked entry.
+     - Not built yet: ``make proof`` is pending.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan. None of the parts that they touch is built yet, so each rule is recorded here and in the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Comparing einvp_2 tables at equal index load cancels the output wiring capacitance that the comparison should show.
+     - medium
+     - Both comparison reports choose one external load for Z and look each table up at that load plus its own measured Z capacitance.
+     - Not built yet: rule of the pending rows ``project:report:policy-shifts`` and ``project:report:hd-vs-hdll``.
+   * - R2
+     - LVF sigmas centred on the sample mean are applied by readers to the nominal delay.
+     - high
+     - Late sigma is (q(0.99865) - nominal)/3 and early sigma is (nominal - q(0.00135))/3, and the direct check compares nominal plus or minus three sigma with its own quantiles.
+     - Not built yet: rule of the pending row ``project:lvf:sigma``.
+   * - R3
+     - A bound that may be widened to twice its figure lets a missed gate turn green.
+     - high
+     - No bound is widened. An arc, cell or corner that misses its bound is left out of the written library and listed with its measured error.
+     - ``doc/method.rst`` states the rule, and no configuration of the project sets ``wider``.
+   * - R4
+     - No second simulation checks the flip-flop's constraint tables.
+     - high
+     - For each constraint type and edge, at one point with unequal slews, a separate deck runs just either side of the written value, and one must pass and one fail.
+     - Not built yet: rule of the pending row ``project:arc:constraint-check``.
+   * - R5
+     - Sigma ratios between twins are mostly sampling noise and carry no uncertainty.
+     - medium
+     - A bootstrap interval is printed beside each sigma ratio, and a difference is reported only where it excludes 1.
+     - Not built yet: rule of the pending row ``project:report:hd-vs-hdll``.

@@ -1,0 +1,255 @@
+// Cell characterisation on a grid
+#include "char/cellchar.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace fsig {
+
+namespace {
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// Full-swing ramp duration per unit of Liberty slew, from the library's driver waveform
+double ramp_factor(const LibraryHeader& header) {
+    const double slew = 0.1;
+    const auto points = header.driver_ramp(slew);
+    if (points.size() < 2) throw std::runtime_error("driver waveform has fewer than two points");
+    const auto& first = points.front();
+    const auto& last = points.back();
+    if (std::fabs(first.voltage) > 1e-9 || std::fabs(last.voltage - 1.0) > 1e-9 || !(last.time > first.time))
+        throw std::runtime_error("driver waveform does not run from 0 to 1 of the swing");
+    for (const auto& point : points) {
+        const double straight = first.time + (last.time - first.time) * point.voltage;
+        if (std::fabs(point.time - straight) > 1e-6 * (last.time - first.time))
+            throw std::runtime_error("driver waveform is not a straight ramp, which the decks need");
+    }
+    return (last.time - first.time) / slew;
+}
+
+}  // namespace
+
+const PinInterface& single_output(const CellInterface& cell) {
+    const PinInterface* output = nullptr;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output") {
+            if (output) throw std::runtime_error(cell.name + " has more than one output pin");
+            output = &pin;
+        }
+    if (!output) throw std::runtime_error(cell.name + " has no output pin");
+    if (output->function.empty()) throw std::runtime_error(cell.name + " output " + output->name + " has no function");
+    if (!output->three_state.empty())
+        throw std::runtime_error(cell.name + ": three-state outputs are not characterised yet");
+    return *output;
+}
+
+std::vector<std::string> input_pins(const CellInterface& cell) {
+    std::vector<std::string> names;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "input") names.push_back(pin.name);
+    return names;
+}
+
+Axes kit_axes(const CellInterface& cell) {
+    const PinInterface& output = single_output(cell);
+    std::optional<Axes> axes;
+    for (const auto& timing : output.timing)
+        for (const auto& table : timing.tables) {
+            if (table.variable_1 != "input_net_transition" || table.variable_2 != "total_output_net_capacitance")
+                throw std::runtime_error(cell.name + ": table " + table.kind + " of " + timing.related_pin +
+                                         " has variables " + table.variable_1 + ", " + table.variable_2 +
+                                         ", not input_net_transition, total_output_net_capacitance");
+            Axes found{table.index_1, table.index_2};
+            if (!axes) {
+                axes = found;
+            } else if (axes->slew != found.slew || axes->load != found.load) {
+                throw std::runtime_error(cell.name + ": the kit's tables of " + output.name +
+                                         " disagree on their index, so a grid file is needed");
+            }
+        }
+    if (!axes || axes->slew.size() < 2 || axes->load.size() < 2)
+        throw std::runtime_error(cell.name + ": the kit gives no two-axis delay table for " + output.name);
+    return *axes;
+}
+
+std::vector<std::string> subckt_ports(const std::string& netlist_text, const std::string& cell) {
+    std::istringstream in(netlist_text);
+    std::string line, joined;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::string head = lower(line.substr(0, 8));
+        if (!inside && head.rfind(".subckt", 0) == 0) {
+            inside = true;
+            joined = line;
+        } else if (inside && !line.empty() && line[0] == '+') {
+            joined += " " + line.substr(1);
+        } else if (inside) {
+            break;
+        }
+    }
+    std::istringstream tokens(joined);
+    std::string word, name;
+    tokens >> word >> name;
+    if (!inside || name != cell) throw std::runtime_error("netlist has no .subckt " + cell);
+    std::vector<std::string> ports;
+    while (tokens >> word) ports.push_back(word);
+    if (ports.empty()) throw std::runtime_error("netlist .subckt " + cell + " has no ports");
+    return ports;
+}
+
+DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points) {
+    const CellInterface& cell = setup.interface;
+    const PinInterface& output = single_output(cell);
+    const auto inputs = input_pins(cell);
+    const auto states = enumerate_side_states(BoolExpr::parse(output.function), output.name, inputs);
+    if (states.empty()) throw std::runtime_error(cell.name + ": no input controls " + output.name);
+
+    DeckSpec spec;
+    spec.title = setup.title;
+    spec.cell = cell.name;
+    spec.ports = setup.ports;
+    spec.netlist_text = setup.netlist_text;
+    spec.models = setup.models;
+    spec.section = setup.section;
+    spec.vdd = setup.vdd;
+    spec.temp = setup.temp;
+    spec.ngspice_version = setup.ngspice_version;
+    spec.model_fingerprint = setup.model_fingerprint;
+    spec.inputs = inputs;
+    spec.output = output.name;
+    spec.settle_ohms = setup.settle_ohms;
+
+    // Tie the supply pins by their kind
+    for (const auto& pin : cell.pg_pins) {
+        if (pin == "VPWR" || pin == "VPB") spec.supplies[pin] = setup.vdd;
+        else if (pin == "VGND" || pin == "VNB") spec.supplies[pin] = 0.0;
+        else throw std::runtime_error(cell.name + ": supply pin " + pin + " has no known level");
+    }
+    for (const auto& port : setup.ports) {
+        const bool known = spec.supplies.count(port) || port == output.name ||
+                           std::find(inputs.begin(), inputs.end(), port) != inputs.end();
+        if (!known) throw std::runtime_error(cell.name + ": netlist port " + port + " is not a pin of the kit's cell");
+    }
+
+    // Take thresholds and the ramp from the hd header
+    const auto th = setup.header.thresholds();
+    spec.thresholds.input_rise = th.input_rise;
+    spec.thresholds.input_fall = th.input_fall;
+    spec.thresholds.output_rise = th.output_rise;
+    spec.thresholds.output_fall = th.output_fall;
+    spec.thresholds.slew_lower_rise = th.slew_lower_rise;
+    spec.thresholds.slew_upper_rise = th.slew_upper_rise;
+    spec.thresholds.slew_lower_fall = th.slew_lower_fall;
+    spec.thresholds.slew_upper_fall = th.slew_upper_fall;
+    spec.thresholds.derate = setup.header.slew_derate();
+    spec.ramp_factor = ramp_factor(setup.header);
+
+    for (const auto& state : states) spec.states.push_back({state, points});
+    return spec;
+}
+
+std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,
+                                               const DeckPool& pool) {
+    const DeckJob job = render_deck(spec, setup.deck_template, setup.state_template, setup.job_name);
+    const auto measured = pool.run({job});
+    std::vector<std::vector<PointResult>> results;
+    for (std::size_t s = 0; s < spec.states.size(); ++s) results.push_back(decode_state(spec, s, measured.at(0)));
+    return results;
+}
+
+std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
+                                      const std::vector<std::vector<PointResult>>& results) {
+    const std::size_t rows = axes.slew.size(), columns = axes.load.size();
+    std::vector<TimingGroup> groups;
+
+    for (std::size_t s = 0; s < spec.states.size(); ++s) {
+        const SideState& state = spec.states[s].state;
+        if (results.at(s).size() != rows * columns)
+            throw std::runtime_error("state " + std::to_string(s) + " has no result for every grid point");
+
+        // Find or open the group of this related pin and sense
+        auto group = std::find_if(groups.begin(), groups.end(), [&](const TimingGroup& g) {
+            return g.related_pin == state.input && g.timing_sense == state.sense;
+        });
+        if (group == groups.end()) {
+            TimingGroup fresh;
+            fresh.related_pin = state.input;
+            fresh.timing_sense = state.sense;
+            const Table empty{axes.slew, axes.load,
+                              std::vector<std::vector<double>>(rows, std::vector<double>(columns, -1e30))};
+            fresh.cell_rise = fresh.cell_fall = fresh.rise_transition = fresh.fall_transition = empty;
+            groups.push_back(fresh);
+            group = groups.end() - 1;
+        }
+
+        // Keep the slowest state at each point
+        for (std::size_t i = 0; i < rows; ++i)
+            for (std::size_t j = 0; j < columns; ++j) {
+                const PointResult& r = results[s][i * columns + j];
+                auto keep = [&](std::optional<Table>& table, double value) {
+                    table->values[i][j] = std::max(table->values[i][j], value);
+                };
+                keep(group->cell_rise, r.cell_rise);
+                keep(group->cell_fall, r.cell_fall);
+                keep(group->rise_transition, r.rise_transition);
+                keep(group->fall_transition, r.fall_transition);
+            }
+    }
+    return groups;
+}
+
+Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool) {
+    const CellInterface& kit = setup.interface;
+    std::vector<DeckPoint> points;
+    for (double slew : axes.slew)
+        for (double load : axes.load) points.push_back({slew, load});
+    const DeckSpec spec = make_spec(setup, points);
+    const auto results = simulate(spec, setup, pool);
+
+    Cell cell;
+    cell.name = kit.name;
+    cell.area = kit.area;
+    cell.pg_pins = kit.pg_pins;
+
+    // Take pin capacitance at the middle slew and the first load
+    std::size_t middle = 0;
+    const double centre = std::sqrt(axes.slew.front() * axes.slew.back());
+    for (std::size_t i = 0; i < axes.slew.size(); ++i)
+        if (std::fabs(std::log(axes.slew[i] / centre)) < std::fabs(std::log(axes.slew[middle] / centre))) middle = i;
+    const std::size_t cap_point = middle * axes.load.size();
+
+    for (const auto& kit_pin : kit.pins) {
+        Pin pin;
+        pin.name = kit_pin.name;
+        pin.direction = kit_pin.direction;
+        if (kit_pin.direction == "input") {
+            double rise = 0.0, fall = 0.0;
+            for (std::size_t s = 0; s < spec.states.size(); ++s)
+                if (spec.states[s].state.input == pin.name) {
+                    rise = std::max(rise, results[s][cap_point].input_rise_capacitance);
+                    fall = std::max(fall, results[s][cap_point].input_fall_capacitance);
+                }
+            if (!(rise > 0.0) || !(fall > 0.0))
+                throw std::runtime_error(kit.name + ": input " + pin.name + " controls no arc, so its capacitance is unmeasured");
+            pin.rise_capacitance = rise;
+            pin.fall_capacitance = fall;
+            pin.capacitance = 0.5 * (rise + fall);
+        } else {
+            pin.function = kit_pin.function;
+            pin.max_capacitance = axes.load.back();
+            pin.timing = group_tables(spec, axes, results);
+        }
+        cell.pins.push_back(pin);
+    }
+    return cell;
+}
+
+}  // namespace fsig

@@ -1,0 +1,63 @@
+// Cell characterisation on a grid
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/deck.h"
+#include "liberty/header.h"
+#include "liberty/interface.h"
+#include "liberty/model.h"
+#include "run/pool.h"
+
+namespace fsig {
+
+struct Axes {
+    std::vector<double> slew;   // ns
+    std::vector<double> load;   // pF
+};
+
+struct CharSetup {
+    std::string title;                 // cell, corner and policy, for the deck title
+    std::string job_name;
+    CellInterface interface;           // from the kit's Liberty: pins, function, area, axes
+    LibraryHeader header;              // from the hd Liberty of the corner
+    std::string netlist_text;
+    std::vector<std::string> ports;
+    std::string models;
+    std::string section;
+    double vdd = 1.8;
+    double temp = 25.0;
+    double settle_ohms = 25e3;
+    std::string ngspice_version;
+    std::string model_fingerprint;
+    std::string deck_template;
+    std::string state_template;
+};
+
+// The one output pin and the input pins of a combinational cell
+const PinInterface& single_output(const CellInterface& cell);
+std::vector<std::string> input_pins(const CellInterface& cell);
+
+// Base axes of the output pin from the kit's index values, which must agree across its tables
+Axes kit_axes(const CellInterface& cell);
+
+// Deck of every side state at the given points
+DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points);
+
+// Per state, per point results of a spec
+std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,
+                                               const DeckPool& pool);
+
+// Simulate the full grid and build the Liberty cell, each group holding the slowest state
+Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool);
+
+// Timing groups from per-state grid results, one for each related pin and sense
+std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
+                                      const std::vector<std::vector<PointResult>>& results);
+
+// Subcircuit ports of a netlist text
+std::vector<std::string> subckt_ports(const std::string& netlist_text, const std::string& cell);
+
+}  // namespace fsig

@@ -1,0 +1,193 @@
+// Deck rendering for combinational arcs
+#include "char/deck.h"
+
+#include <fmt/format.h>
+
+#include <cmath>
+#include <stdexcept>
+
+namespace fsig {
+
+namespace {
+
+const char* const quantities[] = {"delay1", "slew1", "delay2", "slew2",
+                                  "charge1", "charge2", "level1", "level2"};
+
+// Settled output must lie within this share of the swing from its rail
+constexpr double settle_tolerance = 0.01;
+
+std::string replace_all(std::string text, const std::string& from, const std::string& to) {
+    std::size_t position = 0;
+    while ((position = text.find(from, position)) != std::string::npos) {
+        text.replace(position, from.size(), to);
+        position += to.size();
+    }
+    return text;
+}
+
+std::string fill(std::string text, const std::map<std::string, std::string>& fields) {
+    for (const auto& [name, value] : fields) text = replace_all(text, "{{" + name + "}}", value);
+    const auto left = text.find("{{");
+    if (left != std::string::npos)
+        throw std::runtime_error("deck template leaves " + text.substr(left, text.find("}}", left) - left + 2) +
+                                 " unfilled");
+    return text;
+}
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string point_name(std::size_t state, std::size_t point) {
+    return std::to_string(state * 10000 + point);
+}
+
+}  // namespace
+
+std::string spice_number(double value) { return fmt::format("{:.9g}", value); }
+
+DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
+                    const std::string& state_template, const std::string& job_name) {
+    if (spec.states.empty()) throw std::runtime_error("deck " + job_name + " has no state to measure");
+    const double vdd = spec.vdd;
+    const auto& th = spec.thresholds;
+    DeckJob job;
+    job.name = job_name;
+
+    // Render each side state
+    std::string body;
+    for (std::size_t s = 0; s < spec.states.size(); ++s) {
+        const DeckState& deck_state = spec.states[s];
+        const SideState& state = deck_state.state;
+        if (deck_state.points.empty() || deck_state.points.size() >= 10000)
+            throw std::runtime_error("state " + std::to_string(s) + " needs 1 to 9999 points");
+
+        std::string alter_side;
+        for (const auto& [pin, value] : state.side) {
+            const double level = value ? vdd : 0.0;
+            alter_side += fmt::format("alter @v{}[pulse] = [ {} {} 0 1p 1p 1 2 ]\n", lower(pin),
+                                      spice_number(level), spice_number(level));
+        }
+
+        std::string slews, loads;
+        for (const auto& point : deck_state.points) {
+            if (!(point.slew > 0.0) || !(point.load >= 0.0))
+                throw std::runtime_error("deck point needs a positive slew and a load of zero or more");
+            slews += " " + spice_number(point.slew * 1e-9);
+            loads += " " + spice_number(point.load * 1e-12);
+        }
+
+        // Edge 1 is the input rise; a negative unate output falls on it
+        const bool positive = state.sense == "positive_unate";
+        if (!positive && state.sense != "negative_unate")
+            throw std::runtime_error("state sense must be positive_unate or negative_unate");
+        const double out1_mid = (positive ? th.output_rise : th.output_fall) * vdd;
+        const double out2_mid = (positive ? th.output_fall : th.output_rise) * vdd;
+        const double rise_from = th.slew_lower_rise * vdd, rise_to = th.slew_upper_rise * vdd;
+        const double fall_from = th.slew_upper_fall * vdd, fall_to = th.slew_lower_fall * vdd;
+
+        std::map<std::string, std::string> fields{
+            {"STATE", std::to_string(s)},
+            {"INPUT", lower(state.input)},
+            {"OUTPUT", lower(state.output)},
+            {"SENSE", state.sense},
+            {"SIDE", side_label(state)},
+            {"ALTER_SIDE", alter_side},
+            {"SLEWS", slews.substr(1)},
+            {"LOADS", loads.substr(1)},
+            {"COUNT", std::to_string(deck_state.points.size())},
+            {"RAMP_FACTOR", spice_number(spec.ramp_factor)},
+            {"SETTLE_BASE", "100p"},
+            {"SETTLE_OHMS", spice_number(spec.settle_ohms * 5.0)},
+            {"SETTLE_CAP", spice_number(spec.settle_cap)},
+            {"START", "50p"},
+            {"VDD", spice_number(vdd)},
+            {"IN_RISE", spice_number(th.input_rise * vdd)},
+            {"IN_FALL", spice_number(th.input_fall * vdd)},
+            {"OUT1_MID", spice_number(out1_mid)},
+            {"OUT2_MID", spice_number(out2_mid)},
+            {"OUT1_FROM", spice_number(positive ? rise_from : fall_from)},
+            {"OUT1_TO", spice_number(positive ? rise_to : fall_to)},
+            {"OUT2_FROM", spice_number(positive ? fall_from : rise_from)},
+            {"OUT2_TO", spice_number(positive ? fall_to : rise_to)},
+            {"EDGE1", positive ? "rise" : "fall"},
+            {"EDGE2", positive ? "fall" : "rise"},
+        };
+        body += fill(state_template, fields);
+
+        for (std::size_t k = 0; k < deck_state.points.size(); ++k)
+            for (const char* quantity : quantities) job.expected.insert({point_name(s, k), quantity});
+    }
+
+    // Render the deck around them
+    std::string ports, supplies, inputs;
+    for (const auto& port : spec.ports) ports += (ports.empty() ? "" : " ") + lower(port);
+    for (const auto& [pin, volts] : spec.supplies)
+        supplies += fmt::format("v{} {} 0 {}\n", lower(pin), lower(pin), spice_number(volts));
+    for (const auto& pin : spec.inputs)
+        inputs += fmt::format("v{} {} 0 pulse(0 0 0 1p 1p 1 2)\n", lower(pin), lower(pin));
+
+    std::map<std::string, std::string> fields{
+        {"TITLE", spec.title},
+        {"NGSPICE_VERSION", spec.ngspice_version},
+        {"MODEL_FINGERPRINT", spec.model_fingerprint},
+        {"MODELS", spec.models},
+        {"SECTION", spec.section},
+        {"TEMP", spice_number(spec.temp)},
+        {"DUT", spec.netlist_text},
+        {"PORTS", ports},
+        {"CELL", spec.cell},
+        {"SUPPLIES", supplies},
+        {"INPUTS", inputs},
+        {"OUTPUT", lower(spec.output)},
+    };
+    // Fill the body last, so text inside the netlist is never taken for a field
+    std::string deck = fill(replace_all(deck_template, "{{BODY}}", "\x01"), fields);
+    job.text = replace_all(deck, "\x01", body);
+    return job;
+}
+
+std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_index,
+                                      const Measurements& values) {
+    const DeckState& deck_state = spec.states.at(state_index);
+    const bool positive = deck_state.state.sense == "positive_unate";
+    const double vdd = spec.vdd;
+    std::vector<PointResult> results;
+
+    for (std::size_t k = 0; k < deck_state.points.size(); ++k) {
+        const std::string point = point_name(state_index, k);
+        auto get = [&](const char* quantity) {
+            const auto found = values.find({point, quantity});
+            if (found == values.end())
+                throw std::runtime_error("measurement " + point + " " + quantity + " is missing");
+            return found->second;
+        };
+
+        // Check that each edge settled at its rail
+        const double level1 = get("level1"), level2 = get("level2");
+        const double rail1 = positive ? vdd : 0.0, rail2 = positive ? 0.0 : vdd;
+        if (std::fabs(level1 - rail1) > settle_tolerance * vdd || std::fabs(level2 - rail2) > settle_tolerance * vdd)
+            throw std::runtime_error(fmt::format(
+                "{} point {} (slew {} ns, load {} pF): output settled at {:.4g} V and {:.4g} V, not at its rails",
+                spec.title, k, deck_state.points[k].slew, deck_state.points[k].load, level1, level2));
+
+        // Convert seconds to ns and charge to pF
+        const double delay1 = get("delay1") * 1e9, delay2 = get("delay2") * 1e9;
+        const double slew1 = get("slew1") * 1e9 * spec.thresholds.derate;
+        const double slew2 = get("slew2") * 1e9 * spec.thresholds.derate;
+        PointResult result;
+        result.cell_rise = positive ? delay1 : delay2;
+        result.cell_fall = positive ? delay2 : delay1;
+        result.rise_transition = positive ? slew1 : slew2;
+        result.fall_transition = positive ? slew2 : slew1;
+        result.input_rise_capacitance = -get("charge1") / vdd * 1e12;
+        result.input_fall_capacitance = get("charge2") / vdd * 1e12;
+        if (!(result.input_rise_capacitance > 0.0) || !(result.input_fall_capacitance > 0.0))
+            throw std::runtime_error(fmt::format("{} point {}: input charge has the wrong sign", spec.title, k));
+        results.push_back(result);
+    }
+    return results;
+}
+
+}  // namespace fsig

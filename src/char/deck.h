@@ -1,0 +1,77 @@
+// Deck rendering for combinational arcs
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/arcs.h"
+#include "char/measure.h"
+#include "run/pool.h"
+
+namespace fsig {
+
+struct DeckPoint {
+    double slew = 0.0;   // ns
+    double load = 0.0;   // pF, outside the cell
+};
+
+struct DeckState {
+    SideState state;
+    std::vector<DeckPoint> points;
+};
+
+// Measurement thresholds as fractions of the swing
+struct DeckThresholds {
+    double input_rise = 0.5;
+    double input_fall = 0.5;
+    double output_rise = 0.5;
+    double output_fall = 0.5;
+    double slew_lower_rise = 0.2;
+    double slew_upper_rise = 0.8;
+    double slew_lower_fall = 0.2;
+    double slew_upper_fall = 0.8;
+    double derate = 1.0;
+};
+
+struct DeckSpec {
+    std::string title;
+    std::string cell;
+    std::vector<std::string> ports;        // subcircuit order
+    std::string netlist_text;              // the subcircuit, written into the deck
+    std::string models;
+    std::string section;
+    double vdd = 1.8;
+    double temp = 25.0;
+    std::string ngspice_version;
+    std::string model_fingerprint;
+    std::vector<std::string> inputs;
+    std::map<std::string, double> supplies;   // pg pin to volts
+    std::string output;
+    DeckThresholds thresholds;
+    double ramp_factor = 1.0 / 0.6;        // full-swing ramp per unit of Liberty slew
+    double settle_ohms = 25e3;             // drive resistance guess for the hold time
+    double settle_cap = 5e-15;             // farads of the cell's own output, in the guess
+    std::vector<DeckState> states;
+};
+
+// Results of one point, by output edge, in ns and pF
+struct PointResult {
+    double cell_rise = 0.0;
+    double cell_fall = 0.0;
+    double rise_transition = 0.0;
+    double fall_transition = 0.0;
+    double input_rise_capacitance = 0.0;
+    double input_fall_capacitance = 0.0;
+};
+
+DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
+                    const std::string& state_template, const std::string& job_name);
+
+// Map the raw measurements of one state to rise and fall figures; a level that did not settle throws
+std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_index,
+                                      const Measurements& values);
+
+std::string spice_number(double value);
+
+}  // namespace fsig

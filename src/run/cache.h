@@ -1,0 +1,29 @@
+// Deck result cache
+#pragma once
+
+#include <filesystem>
+#include <optional>
+#include <string>
+
+namespace fsig {
+
+std::string sha256_hex(const std::string& text);
+
+// Hash every file under a folder, in sorted path order, names and contents alike
+std::string folder_fingerprint(const std::filesystem::path& folder);
+
+class DeckCache {
+public:
+    explicit DeckCache(std::filesystem::path root);
+
+    static std::string key_of(const std::string& deck_text);
+
+    std::optional<std::string> get(const std::string& key) const;
+    void put(const std::string& key, const std::string& measurements) const;
+    std::filesystem::path path_of(const std::string& key) const;
+
+private:
+    std::filesystem::path root_;
+};
+
+}  // namespace fsig

@@ -1,0 +1,157 @@
+// ngspice job pool
+#include "run/pool.h"
+
+#include <sys/wait.h>
+#include <fcntl.h>
+#include <unistd.h>
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+namespace fsig {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+// Run ngspice in batch in its own folder with one thread; returns its exit status
+int run_ngspice(const fs::path& folder, const std::string& deck, const std::string& log) {
+    const pid_t child = ::fork();
+    if (child < 0) throw std::runtime_error("cannot start ngspice");
+    if (child == 0) {
+        if (::chdir(folder.c_str()) != 0) ::_exit(126);
+        const int output = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (output < 0) ::_exit(126);
+        ::dup2(output, 1);
+        ::dup2(output, 2);
+        const int input = ::open("/dev/null", O_RDONLY);
+        if (input >= 0) ::dup2(input, 0);
+        ::setenv("OMP_NUM_THREADS", "1", 1);
+        ::execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        ::_exit(127);
+    }
+    int status = 0;
+    while (::waitpid(child, &status, 0) < 0) {
+    }
+    if (WIFEXITED(status)) return WEXITSTATUS(status);
+    return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
+}
+
+}  // namespace
+
+int default_workers() {
+    const char* text = std::getenv("FSIG_WORKERS");
+    if (!text || !*text) return 2;
+    char* end = nullptr;
+    const long count = std::strtol(text, &end, 10);
+    if (*end != '\0' || count < 1 || count > 256)
+        throw std::runtime_error(std::string("FSIG_WORKERS must be a count from 1 to 256, not '") + text + "'");
+    return static_cast<int>(count);
+}
+
+std::string ngspice_version() {
+    FILE* pipe = ::popen("ngspice --version 2>&1", "r");
+    if (!pipe) throw std::runtime_error("cannot run ngspice --version");
+    std::string text;
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
+    const int status = ::pclose(pipe);
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.find("ngspice-") != std::string::npos) {
+            const auto start = line.find("ngspice-");
+            const auto end = line.find_first_of(" :", start);
+            return line.substr(start, end == std::string::npos ? std::string::npos : end - start);
+        }
+    throw std::runtime_error("ngspice --version gave no version (status " + std::to_string(status) + ")");
+}
+
+DeckPool::DeckPool(fs::path run_root, fs::path cache_root, int workers)
+    : run_root_(std::move(run_root)), cache_(std::move(cache_root)), workers_(workers) {
+    if (workers_ < 1) throw std::runtime_error("the pool needs at least one worker");
+}
+
+std::vector<Measurements> DeckPool::run(const std::vector<DeckJob>& jobs) const {
+    std::vector<Measurements> results(jobs.size());
+    std::vector<std::string> failures(jobs.size());
+    std::atomic<std::size_t> next{0};
+    std::mutex print_lock;
+
+    auto worker = [&](int index) {
+        const fs::path folder = run_root_ / ("w" + std::to_string(index));
+        fs::create_directories(folder);
+        for (std::size_t k = next++; k < jobs.size(); k = next++) {
+            const DeckJob& job = jobs[k];
+            const auto start = std::chrono::steady_clock::now();
+            const std::string key = DeckCache::key_of(job.text);
+            std::string how = "cached";
+            try {
+                // Take a cached result when there is one
+                if (auto cached = cache_.get(key)) {
+                    results[k] = parse_measurements(*cached, job.expected);
+                } else {
+                    how = "ran";
+                    write_text(folder / "deck.sp", job.text);
+                    const int status = run_ngspice(folder, "deck.sp", "deck.log");
+                    const std::string log = read_text(folder / "deck.log");
+                    if (status != 0)
+                        throw std::runtime_error("ngspice exited with status " + std::to_string(status));
+                    results[k] = parse_measurements(log, job.expected);
+                    cache_.put(key, measurement_lines(log));
+                }
+            } catch (const std::exception& error) {
+                // Keep the deck and its log beside the run folders
+                const fs::path kept = run_root_ / "failed";
+                fs::create_directories(kept);
+                std::error_code ignored;
+                fs::copy_file(folder / "deck.sp", kept / (job.name + ".sp"),
+                              fs::copy_options::overwrite_existing, ignored);
+                fs::copy_file(folder / "deck.log", kept / (job.name + ".log"),
+                              fs::copy_options::overwrite_existing, ignored);
+                failures[k] = job.name + ": " + error.what() + " (deck and log in " + kept.string() + ")";
+                how = "FAILED";
+            }
+            const double seconds =
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+            std::lock_guard<std::mutex> hold(print_lock);
+            std::cout << "pool: " << job.name << " " << how << " on worker " << index << " in "
+                      << static_cast<int>(seconds * 10) / 10.0 << " s" << std::endl;
+        }
+    };
+
+    std::vector<std::thread> threads;
+    const int count = std::min<int>(workers_, static_cast<int>(std::max<std::size_t>(jobs.size(), 1)));
+    for (int index = 0; index < count; ++index) threads.emplace_back(worker, index);
+    for (auto& thread : threads) thread.join();
+
+    std::string message;
+    for (const auto& failure : failures)
+        if (!failure.empty()) message += "\n  " + failure;
+    if (!message.empty()) throw std::runtime_error("decks failed:" + message);
+    return results;
+}
+
+}  // namespace fsig

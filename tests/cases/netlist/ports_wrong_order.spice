@@ -1,0 +1,4 @@
+* Port check case: VPB and VPWR swapped
+.subckt demo_cell A Y VGND VNB VPWR VPB
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

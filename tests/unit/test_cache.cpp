@@ -1,0 +1,75 @@
+// Deck cache tests
+#include <catch2/catch_test_macros.hpp>
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "char/deck.h"
+#include "run/cache.h"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path fresh_folder(const std::string& name) {
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+}  // namespace
+
+TEST_CASE("cache: SHA-256 of a known text", "[cache]") {
+    std::cout << "cache: known digest" << std::endl;
+    CHECK(fsig::sha256_hex("abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+}
+
+TEST_CASE("cache: the key follows the netlist text, not its path", "[cache]") {
+    std::cout << "cache: key changes with the netlist" << std::endl;
+    fsig::DeckSpec spec;
+    spec.title = "test";
+    spec.cell = "cell";
+    spec.ports = {"A", "VGND", "VPWR", "Y"};
+    spec.netlist_text = ".subckt cell A VGND VPWR Y\nC1 A VGND 1f\n.ends\n";
+    spec.inputs = {"A"};
+    spec.output = "Y";
+    spec.supplies = {{"VGND", 0.0}, {"VPWR", 1.8}};
+    spec.states = {{{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}}}};
+    const std::string deck = "* {{TITLE}}\n{{DUT}}\n{{PORTS}} {{CELL}} {{SUPPLIES}} {{INPUTS}} {{OUTPUT}}\n"
+                             "{{MODELS}} {{SECTION}} {{TEMP}} {{NGSPICE_VERSION}} {{MODEL_FINGERPRINT}}\n{{BODY}}";
+    const std::string state = "{{STATE}} {{INPUT}} {{SLEWS}}\n";
+
+    const auto first = fsig::render_deck(spec, deck, state, "a");
+    spec.netlist_text = ".subckt cell A VGND VPWR Y\nC1 A VGND 1.1f\n.ends\n";
+    const auto second = fsig::render_deck(spec, deck, state, "a");
+    CHECK(fsig::DeckCache::key_of(first.text) != fsig::DeckCache::key_of(second.text));
+
+    spec.model_fingerprint = "other";
+    const auto third = fsig::render_deck(spec, deck, state, "a");
+    CHECK(fsig::DeckCache::key_of(second.text) != fsig::DeckCache::key_of(third.text));
+}
+
+TEST_CASE("cache: entries round trip and a torn entry is never read", "[cache]") {
+    std::cout << "cache: torn entry" << std::endl;
+    const fs::path folder = fresh_folder("cache");
+    const fsig::DeckCache cache(folder);
+    const std::string key = fsig::DeckCache::key_of("deck text");
+    CHECK_FALSE(cache.get(key).has_value());
+
+    cache.put(key, "fsig 0 delay1 1e-11\n");
+    REQUIRE(cache.get(key).has_value());
+    CHECK(*cache.get(key) == "fsig 0 delay1 1e-11\n");
+
+    // Cut the closing line off
+    {
+        std::ofstream torn(cache.path_of(key), std::ios::trunc);
+        torn << "fsig-cache 1\nfsig 0 delay1 1e-11\n";
+    }
+    CHECK_FALSE(cache.get(key).has_value());
+
+    // Leave no temporary name behind
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+        CHECK(entry.path().string().find(".tmp") == std::string::npos);
+}

@@ -1,0 +1,93 @@
+// Deck rendering and decoding tests
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <iostream>
+#include <stdexcept>
+
+#include "char/deck.h"
+
+using Catch::Approx;
+
+namespace {
+
+fsig::DeckSpec two_state_spec() {
+    fsig::DeckSpec spec;
+    spec.title = "test";
+    spec.vdd = 1.8;
+    spec.thresholds.derate = 0.75;
+    spec.states = {{{"A", "Y", "positive_unate", {}}, {{0.01, 0.0005}}},
+                   {{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}}}};
+    return spec;
+}
+
+fsig::Measurements raw(std::size_t state, double level1, double level2, double charge1, double charge2) {
+    const std::string point = std::to_string(state * 10000);
+    return {{{point, "delay1"}, 10e-12}, {{point, "slew1"}, 20e-12}, {{point, "delay2"}, 30e-12},
+            {{point, "slew2"}, 40e-12},  {{point, "charge1"}, charge1}, {{point, "charge2"}, charge2},
+            {{point, "level1"}, level1}, {{point, "level2"}, level2}};
+}
+
+}  // namespace
+
+TEST_CASE("deck: edges map to rise and fall by sense", "[deck]") {
+    std::cout << "deck: edge mapping" << std::endl;
+    const auto spec = two_state_spec();
+
+    // A positive state rises on the input rise
+    const auto positive = fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15));
+    CHECK(positive[0].cell_rise == Approx(0.010));
+    CHECK(positive[0].cell_fall == Approx(0.030));
+    CHECK(positive[0].rise_transition == Approx(0.020 * 0.75));
+    CHECK(positive[0].fall_transition == Approx(0.040 * 0.75));
+    CHECK(positive[0].input_rise_capacitance == Approx(0.002));
+    CHECK(positive[0].input_fall_capacitance == Approx(3.0e-15 / 1.8 * 1e12));
+
+    // A negative state falls on the input rise
+    const auto negative = fsig::decode_state(spec, 1, raw(1, 0.0, 1.8, -3.6e-15, 3.0e-15));
+    CHECK(negative[0].cell_fall == Approx(0.010));
+    CHECK(negative[0].cell_rise == Approx(0.030));
+    CHECK(negative[0].fall_transition == Approx(0.020 * 0.75));
+}
+
+TEST_CASE("deck: an output that did not settle fails", "[deck]") {
+    std::cout << "deck: settle check" << std::endl;
+    const auto spec = two_state_spec();
+
+    // Just inside and just past 1% of the swing
+    CHECK_NOTHROW(fsig::decode_state(spec, 0, raw(0, 1.8 - 0.0179, 0.0179, -1e-15, 1e-15)));
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8 - 0.0181, 0.0, -1e-15, 1e-15)), std::runtime_error);
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0181, -1e-15, 1e-15)), std::runtime_error);
+    CHECK_THROWS_AS(fsig::decode_state(spec, 1, raw(1, 1.8, 0.0, -1e-15, 1e-15)), std::runtime_error);
+}
+
+TEST_CASE("deck: input charge of the wrong sign fails", "[deck]") {
+    std::cout << "deck: charge sign" << std::endl;
+    const auto spec = two_state_spec();
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, 3.6e-15, 3.0e-15)), std::runtime_error);
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, -3.0e-15)), std::runtime_error);
+}
+
+TEST_CASE("deck: a missing measurement fails decoding", "[deck]") {
+    std::cout << "deck: missing measurement" << std::endl;
+    const auto spec = two_state_spec();
+    auto values = raw(0, 1.8, 0.0, -1e-15, 1e-15);
+    values.erase({"0", "slew2"});
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, values), std::runtime_error);
+}
+
+TEST_CASE("deck: templates render fully or fail", "[deck]") {
+    std::cout << "deck: template fields" << std::endl;
+    auto spec = two_state_spec();
+    spec.cell = "cell";
+    spec.inputs = {"A"};
+    spec.output = "Y";
+    const std::string deck = "* {{TITLE}}\n{{DUT}}\n{{BODY}}\n";
+    const auto job = fsig::render_deck(spec, deck, "{{STATE}} {{EDGE1}} {{OUT1_MID}}\n", "t");
+    CHECK(job.text.find("0 rise 0.9") != std::string::npos);
+    CHECK(job.text.find("1 fall 0.9") != std::string::npos);
+    CHECK(job.expected.size() == 16);
+    CHECK_THROWS_AS(fsig::render_deck(spec, deck + "{{UNKNOWN}}", "{{STATE}}\n", "t"), std::runtime_error);
+    spec.states.clear();
+    CHECK_THROWS_AS(fsig::render_deck(spec, deck, "{{STATE}}\n", "t"), std::runtime_error);
+}

@@ -78,9 +78,11 @@ $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),$
 # Merge each library, policy and corner under the hd header
 define merge_rule
 $(call merged_lib,$(1),$(2),$(3)): $(foreach cell,$(CELLS_$(1)),$(call cell_lib,$(1),$(2),$(cell),$(3))) \
-    $(call kit_lib,hd,$(3))
+    $(call kit_lib,hd,$(3)) $(call kit_lib,hdll,$(3))
 	mkdir -p $$(@D)
-	$(FSIG) merge --header-from $(call kit_lib,hd,$(3)) --name sky130_fd_sc_$(1)__$(3) -o $$@ $$(filter $(BUILD)/cells/%,$$^)
+	$(FSIG) merge --header-from $(call kit_lib,hd,$(3)) --name sky130_fd_sc_$(1)__$(3) -o $$@.tmp $$(filter $(BUILD)/cells/%,$$^)
+	$(FSIG) header-check --hd $(call kit_lib,hd,$(3)) --hdll $(call kit_lib,hdll,$(3)) --written $$@.tmp
+	mv $$@.tmp $$@
 endef
 $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
   $(eval $(call merge_rule,$(lib),$(policy),$(corner))))))
@@ -95,7 +97,7 @@ grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib)
 	    --corner $(GRID_CORNER) --section $(SECTION_$(GRID_CORNER)) --vdd $(VDD_$(GRID_CORNER)) \
 	    --temp $(TEMP_$(GRID_CORNER)) --models $(KIT_models) --policy coupled \
 	    --run-root $(BUILD)/run --cache $(BUILD)/cache \
-	    --command "make grid" -o grids/$(lib)/$(cell).toml;))
+	    --command "make grid GRID_CORNER=$(GRID_CORNER)" -o grids/$(lib)/$(cell).toml;))
 
 # Judge every library and policy of the CI sample
 signoff: $(LIBRARIES)

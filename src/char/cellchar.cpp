@@ -9,14 +9,11 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "netlist/netlist.h"
+
 namespace fsig {
 
 namespace {
-
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 // Full-swing ramp duration per unit of Liberty slew, from the library's driver waveform
 double ramp_factor(const LibraryHeader& header) {
@@ -80,29 +77,14 @@ Axes kit_axes(const CellInterface& cell) {
     return *axes;
 }
 
-std::vector<std::string> subckt_ports(const std::string& netlist_text, const std::string& cell) {
-    std::istringstream in(netlist_text);
-    std::string line, joined;
-    bool inside = false;
-    while (std::getline(in, line)) {
-        std::string head = lower(line.substr(0, 8));
-        if (!inside && head.rfind(".subckt", 0) == 0) {
-            inside = true;
-            joined = line;
-        } else if (inside && !line.empty() && line[0] == '+') {
-            joined += " " + line.substr(1);
-        } else if (inside) {
-            break;
-        }
-    }
-    std::istringstream tokens(joined);
-    std::string word, name;
-    tokens >> word >> name;
-    if (!inside || name != cell) throw std::runtime_error("netlist has no .subckt " + cell);
-    std::vector<std::string> ports;
-    while (tokens >> word) ports.push_back(word);
-    if (ports.empty()) throw std::runtime_error("netlist .subckt " + cell + " has no ports");
-    return ports;
+void load_netlist(CharSetup& setup, const std::string& path) {
+    const Netlist netlist = read_netlist(path);
+    if (netlist.name != setup.interface.name)
+        throw std::runtime_error(path + " holds subcircuit " + netlist.name + ", not " + setup.interface.name);
+    std::ostringstream text;
+    write_netlist(netlist, text);
+    setup.netlist_text = text.str();
+    setup.ports = netlist.ports;
 }
 
 DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points) {
@@ -140,16 +122,8 @@ DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points)
     }
 
     // Take thresholds and the ramp from the hd header
-    const auto th = setup.header.thresholds();
-    spec.thresholds.input_rise = th.input_rise;
-    spec.thresholds.input_fall = th.input_fall;
-    spec.thresholds.output_rise = th.output_rise;
-    spec.thresholds.output_fall = th.output_fall;
-    spec.thresholds.slew_lower_rise = th.slew_lower_rise;
-    spec.thresholds.slew_upper_rise = th.slew_upper_rise;
-    spec.thresholds.slew_lower_fall = th.slew_lower_fall;
-    spec.thresholds.slew_upper_fall = th.slew_upper_fall;
-    spec.thresholds.derate = setup.header.slew_derate();
+    spec.thresholds = setup.header.thresholds();
+    spec.derate = setup.header.slew_derate();
     spec.ramp_factor = ramp_factor(setup.header);
 
     for (const auto& state : states) spec.states.push_back({state, points});

@@ -57,7 +57,7 @@ Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool
 std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
                                       const std::vector<std::vector<PointResult>>& results);
 
-// Subcircuit ports of a netlist text
-std::vector<std::string> subckt_ports(const std::string& netlist_text, const std::string& cell);
+// Read a netlist through the parasitic reader, check its subcircuit name and fill the setup
+void load_netlist(CharSetup& setup, const std::string& path);
 
 }  // namespace fsig

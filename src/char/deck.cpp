@@ -94,8 +94,9 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
             {"SENSE", state.sense},
             {"SIDE", side_label(state)},
             {"ALTER_SIDE", alter_side},
-            {"SLEWS", slews.substr(1)},
-            {"LOADS", loads.substr(1)},
+            // A trailing unused entry keeps a one-point list a vector, which ngspice can index
+            {"SLEWS", slews.substr(1) + " 0"},
+            {"LOADS", loads.substr(1) + " 0"},
             {"COUNT", std::to_string(deck_state.points.size())},
             {"RAMP_FACTOR", spice_number(spec.ramp_factor)},
             {"SETTLE_BASE", "100p"},
@@ -174,8 +175,8 @@ std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_in
 
         // Convert seconds to ns and charge to pF
         const double delay1 = get("delay1") * 1e9, delay2 = get("delay2") * 1e9;
-        const double slew1 = get("slew1") * 1e9 * spec.thresholds.derate;
-        const double slew2 = get("slew2") * 1e9 * spec.thresholds.derate;
+        const double slew1 = get("slew1") * 1e9 * spec.derate;
+        const double slew2 = get("slew2") * 1e9 * spec.derate;
         PointResult result;
         result.cell_rise = positive ? delay1 : delay2;
         result.cell_fall = positive ? delay2 : delay1;

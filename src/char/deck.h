@@ -7,6 +7,7 @@
 
 #include "char/arcs.h"
 #include "char/measure.h"
+#include "liberty/header.h"
 #include "run/pool.h"
 
 namespace fsig {
@@ -19,19 +20,6 @@ struct DeckPoint {
 struct DeckState {
     SideState state;
     std::vector<DeckPoint> points;
-};
-
-// Measurement thresholds as fractions of the swing
-struct DeckThresholds {
-    double input_rise = 0.5;
-    double input_fall = 0.5;
-    double output_rise = 0.5;
-    double output_fall = 0.5;
-    double slew_lower_rise = 0.2;
-    double slew_upper_rise = 0.8;
-    double slew_lower_fall = 0.2;
-    double slew_upper_fall = 0.8;
-    double derate = 1.0;
 };
 
 struct DeckSpec {
@@ -48,7 +36,8 @@ struct DeckSpec {
     std::vector<std::string> inputs;
     std::map<std::string, double> supplies;   // pg pin to volts
     std::string output;
-    DeckThresholds thresholds;
+    Thresholds thresholds;                 // fractions of the swing, from the hd header
+    double derate = 1.0;                   // slew_derate_from_library
     double ramp_factor = 1.0 / 0.6;        // full-swing ramp per unit of Liberty slew
     double settle_ohms = 25e3;             // drive resistance guess for the hold time
     double settle_cap = 5e-15;             // farads of the cell's own output, in the guess

@@ -5,21 +5,13 @@
 
 #include <algorithm>
 #include <cmath>
-#include <set>
+#include <functional>
+#include <map>
 #include <stdexcept>
 
 #include "liberty/interpolate.h"
 
 namespace fsig {
-
-namespace {
-
-enum class ProbeKind { SlewEdge, LoadEdge, Centre };
-
-struct Probe {
-    DeckPoint point;
-    ProbeKind kind;
-};
 
 std::vector<Probe> make_probes(const Axes& axes) {
     std::vector<Probe> probes;
@@ -28,34 +20,59 @@ std::vector<Probe> make_probes(const Axes& axes) {
     for (std::size_t i = 0; i + 1 < s.size(); ++i) {
         const double slew_mid = 0.5 * (s[i] + s[i + 1]);
         const double slew_geo = std::sqrt(s[i] * s[i + 1]);
-        for (std::size_t j = 0; j < l.size(); ++j) probes.push_back({{slew_mid, l[j]}, ProbeKind::SlewEdge});
+        for (std::size_t j = 0; j < l.size(); ++j) probes.push_back({{slew_mid, l[j]}, ProbeKind::SlewEdge, i, 0});
         for (std::size_t j = 0; j + 1 < l.size(); ++j) {
             const double load_mid = 0.5 * (l[j] + l[j + 1]);
-            probes.push_back({{slew_mid, load_mid}, ProbeKind::Centre});
-            if (l[j] > 0.0) probes.push_back({{slew_geo, std::sqrt(l[j] * l[j + 1])}, ProbeKind::Centre});
+            probes.push_back({{slew_mid, load_mid}, ProbeKind::Centre, i, j});
+            if (l[j] > 0.0)
+                probes.push_back({{slew_geo, std::sqrt(l[j] * l[j + 1])}, ProbeKind::Centre, i, j});
         }
     }
     for (std::size_t i = 0; i < s.size(); ++i)
         for (std::size_t j = 0; j + 1 < l.size(); ++j)
-            probes.push_back({{s[i], 0.5 * (l[j] + l[j + 1])}, ProbeKind::LoadEdge});
+            probes.push_back({{s[i], 0.5 * (l[j] + l[j + 1])}, ProbeKind::LoadEdge, 0, j});
     return probes;
 }
 
-void add_point(std::vector<double>& axis, double value) {
-    if (std::find(axis.begin(), axis.end(), value) == axis.end()) axis.push_back(value);
-}
+Growth grow_axes(const Axes& axes, const std::vector<ProbeResult>& results, const GridBound& bound) {
+    // Collect the midpoints that missing probes ask for, each with its worst ratio
+    std::map<double, double> slew_wanted, load_wanted;
+    for (const auto& result : results) {
+        if (result.ratio <= bound.share) continue;
+        const Probe& probe = result.probe;
+        if (probe.kind != ProbeKind::LoadEdge) {
+            const double middle = 0.5 * (axes.slew.at(probe.slew_interval) + axes.slew.at(probe.slew_interval + 1));
+            slew_wanted[middle] = std::max(slew_wanted[middle], result.ratio);
+        }
+        if (probe.kind != ProbeKind::SlewEdge) {
+            const double middle = 0.5 * (axes.load.at(probe.load_interval) + axes.load.at(probe.load_interval + 1));
+            load_wanted[middle] = std::max(load_wanted[middle], result.ratio);
+        }
+    }
 
-}  // namespace
+    // Add each axis's worst wanted points while it has room
+    Growth growth{axes, 0};
+    auto grow = [&](std::vector<double>& axis, const std::map<double, double>& wanted) {
+        std::vector<std::pair<double, double>> order;
+        for (const auto& [value, ratio] : wanted) order.push_back({ratio, value});
+        std::sort(order.begin(), order.end(), std::greater<>());
+        for (const auto& entry : order) {
+            if (axis.size() >= bound.max_points) {
+                ++growth.refused;
+                continue;
+            }
+            axis.push_back(entry.second);
+        }
+        std::sort(axis.begin(), axis.end());
+    };
+    grow(growth.axes.slew, slew_wanted);
+    grow(growth.axes.load, load_wanted);
+    return growth;
+}
 
 double bound_ratio(double simulated, double interpolated, const GridBound& bound) {
     const double allowed = std::max(bound.percent / 100.0 * std::fabs(simulated), bound.picoseconds * 1e-3);
     return std::fabs(interpolated - simulated) / allowed;
-}
-
-std::vector<DeckPoint> probe_points(const Axes& axes) {
-    std::vector<DeckPoint> points;
-    for (const auto& probe : make_probes(axes)) points.push_back(probe.point);
-    return points;
 }
 
 GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool, const GridBound& bound) {
@@ -81,9 +98,10 @@ GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool,
         }
         const auto groups = group_tables(spec, axes, grid_results);
 
-        Axes grown = axes;
+        // Find each probe's worst table
+        std::vector<ProbeResult> probe_ratios;
+        for (const auto& probe : probes) probe_ratios.push_back({probe, 0.0});
         ProbeMiss worst;
-        int misses = 0;
         for (const auto& group : groups) {
             const std::pair<const char*, const std::optional<Table> TimingGroup::*> tables[] = {
                 {"cell_rise", &TimingGroup::cell_rise},
@@ -108,33 +126,31 @@ GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool,
                     const DeckPoint& at = probes[p].point;
                     const double interpolated = interpolate(table, at.slew, at.load);
                     const double ratio = bound_ratio(simulated, interpolated, bound);
+                    probe_ratios[p].ratio = std::max(probe_ratios[p].ratio, ratio);
                     if (ratio > worst.ratio)
                         worst = {fmt::format("{} {} {}", group.related_pin, group.timing_sense, table_name),
                                  at.slew, at.load, simulated, interpolated, ratio};
-                    if (ratio <= bound.share) continue;
-
-                    // Add the probe's coordinates to the axis that it tests
-                    ++misses;
-                    if (probes[p].kind != ProbeKind::LoadEdge) add_point(grown.slew, at.slew);
-                    if (probes[p].kind != ProbeKind::SlewEdge) add_point(grown.load, at.load);
                 }
             }
         }
+        int misses = 0;
+        for (const auto& result : probe_ratios)
+            if (result.ratio > bound.share) ++misses;
+        const Growth growth = grow_axes(axes, probe_ratios, bound);
+        const Axes& grown = growth.axes;
+        const std::size_t refused = growth.refused;
         outcome.worst = worst;
         outcome.log.push_back(fmt::format(
             "pass {}: {} x {} grid, {} probes, {} misses, worst {:.2f} of the bound at {} (slew {:.4g} ns, load {:.4g} pF)",
             outcome.passes, axes.slew.size(), axes.load.size(), probes.size(), misses, worst.ratio, worst.table,
             worst.slew, worst.load));
 
-        // Stop when nothing grows or an axis would pass its limit
-        std::sort(grown.slew.begin(), grown.slew.end());
-        std::sort(grown.load.begin(), grown.load.end());
+        if (refused)
+            outcome.log.push_back(fmt::format("{} wanted points were refused at the {}-point limit", refused,
+                                              bound.max_points));
+
+        // Stop when nothing grows
         if (grown.slew == axes.slew && grown.load == axes.load) break;
-        if (grown.slew.size() > bound.max_points || grown.load.size() > bound.max_points) {
-            outcome.log.push_back(fmt::format("stopped: the grid would grow to {} x {}, past the {}-point limit",
-                                              grown.slew.size(), grown.load.size(), bound.max_points));
-            break;
-        }
         axes = grown;
     }
     outcome.axes = axes;

@@ -32,11 +32,34 @@ struct GridOutcome {
     std::vector<std::string> log;
 };
 
+enum class ProbeKind { SlewEdge, LoadEdge, Centre };
+
+// A probe tests the slew interval, the load interval or both that it lies in
+struct Probe {
+    DeckPoint point;
+    ProbeKind kind = ProbeKind::Centre;
+    std::size_t slew_interval = 0;
+    std::size_t load_interval = 0;
+};
+
+// Worst error of one probe over every table, as a share of the bound
+struct ProbeResult {
+    Probe probe;
+    double ratio = 0.0;
+};
+
+// Axes split at the midpoints of the intervals whose probes miss, worst first, up to the point limit
+struct Growth {
+    Axes axes;
+    std::size_t refused = 0;
+};
+Growth grow_axes(const Axes& axes, const std::vector<ProbeResult>& results, const GridBound& bound);
+
 // Error of an interpolated value against its simulation, as a share of the bound
 double bound_ratio(double simulated, double interpolated, const GridBound& bound);
 
-// Probe points of one pass: cell centres (arithmetic and geometric) and edge midpoints
-std::vector<DeckPoint> probe_points(const Axes& axes);
+// Probes of one pass: edge midpoints and cell centres (arithmetic and geometric)
+std::vector<Probe> make_probes(const Axes& axes);
 
 GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool, const GridBound& bound);
 

@@ -1,5 +1,6 @@
 // Deck result cache
 #include "run/cache.h"
+#include "run/text_file.h"
 
 #include <openssl/evp.h>
 #include <unistd.h>
@@ -17,14 +18,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* const entry_magic = "fsig-cache 1\n";
-
-std::string read_file(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 class Hasher {
 public:
@@ -77,7 +70,7 @@ std::string folder_fingerprint(const fs::path& folder) {
     for (const auto& file : files) {
         hasher.add(fs::relative(file, folder).string());
         hasher.add(std::string(1, '\0'));
-        hasher.add(read_file(file));
+        hasher.add(read_text_file(file));
     }
     return hasher.hex();
 }
@@ -95,7 +88,7 @@ std::optional<std::string> DeckCache::get(const std::string& key) const {
     if (!fs::exists(path)) return std::nullopt;
 
     // Read only complete entries; a torn file lacks the closing line
-    std::string text = read_file(path);
+    std::string text = read_text_file(path);
     const std::string magic = entry_magic;
     const std::string closing = "end " + key + "\n";
     if (text.compare(0, magic.size(), magic) != 0 || text.size() < magic.size() + closing.size() ||

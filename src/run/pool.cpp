@@ -1,5 +1,6 @@
 // ngspice job pool
 #include "run/pool.h"
+#include "run/text_file.h"
 
 #include <sys/wait.h>
 #include <fcntl.h>
@@ -21,20 +22,6 @@ namespace fsig {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path.string());
-}
 
 // Run ngspice in batch in its own folder with one thread; returns its exit status
 int run_ngspice(const fs::path& folder, const std::string& deck, const std::string& log) {
@@ -114,9 +101,9 @@ std::vector<Measurements> DeckPool::run(const std::vector<DeckJob>& jobs) const 
                     results[k] = parse_measurements(*cached, job.expected);
                 } else {
                     how = "ran";
-                    write_text(folder / "deck.sp", job.text);
+                    write_text_file(folder / "deck.sp", job.text);
                     const int status = run_ngspice(folder, "deck.sp", "deck.log");
-                    const std::string log = read_text(folder / "deck.log");
+                    const std::string log = read_text_file(folder / "deck.log");
                     if (status != 0)
                         throw std::runtime_error("ngspice exited with status " + std::to_string(status));
                     results[k] = parse_measurements(log, job.expected);

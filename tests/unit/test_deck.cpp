@@ -15,7 +15,8 @@ fsig::DeckSpec two_state_spec() {
     fsig::DeckSpec spec;
     spec.title = "test";
     spec.vdd = 1.8;
-    spec.thresholds.derate = 0.75;
+    spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
+    spec.derate = 0.75;
     spec.states = {{{"A", "Y", "positive_unate", {}}, {{0.01, 0.0005}}},
                    {{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}}}};
     return spec;

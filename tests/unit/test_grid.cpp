@@ -2,6 +2,9 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+using Catch::Approx;
+
+#include <algorithm>
 #include <iostream>
 
 #include "char/grid.h"
@@ -24,16 +27,74 @@ TEST_CASE("grid: the bound is 5% or 2 ps, whichever is larger", "[grid]") {
 TEST_CASE("grid: probes lie at the midpoints of every interval", "[grid]") {
     std::cout << "grid: probe points" << std::endl;
     const fsig::Axes axes{{0.01, 0.04, 0.16}, {0.001, 0.004}};
-    const auto points = fsig::probe_points(axes);
+    const auto probes = fsig::make_probes(axes);
 
     // Slew edges (2 x 2), centres (2 x 1, arithmetic and geometric) and load edges (3 x 1)
-    REQUIRE(points.size() == 4 + 4 + 3);
-    CHECK(points[0].slew == Catch::Approx(0.025));
-    CHECK(points[0].load == Catch::Approx(0.001));
-    CHECK(points[2].slew == Catch::Approx(0.025));
-    CHECK(points[2].load == Catch::Approx(0.0025));
-    CHECK(points[3].slew == Catch::Approx(0.02));
-    CHECK(points[3].load == Catch::Approx(0.002));
-    CHECK(points.back().slew == Catch::Approx(0.16));
-    CHECK(points.back().load == Catch::Approx(0.0025));
+    REQUIRE(probes.size() == 4 + 4 + 3);
+    CHECK(probes[0].point.slew == Approx(0.025));
+    CHECK(probes[0].point.load == Approx(0.001));
+    CHECK(probes[0].kind == fsig::ProbeKind::SlewEdge);
+    CHECK(probes[2].point.slew == Approx(0.025));
+    CHECK(probes[2].point.load == Approx(0.0025));
+    CHECK(probes[3].point.slew == Approx(0.02));
+    CHECK(probes[3].point.load == Approx(0.002));
+    CHECK(probes[3].kind == fsig::ProbeKind::Centre);
+    CHECK(probes.back().point.slew == Approx(0.16));
+    CHECK(probes.back().point.load == Approx(0.0025));
+    CHECK(probes.back().kind == fsig::ProbeKind::LoadEdge);
+}
+
+namespace {
+
+fsig::ProbeResult missed(fsig::ProbeKind kind, std::size_t slew_interval, std::size_t load_interval, double ratio) {
+    return {{{0.0, 0.0}, kind, slew_interval, load_interval}, ratio};
+}
+
+}  // namespace
+
+TEST_CASE("grid: a probe just past 80% of the bound splits its interval", "[grid]") {
+    std::cout << "grid: split threshold" << std::endl;
+    const fsig::Axes axes{{0.01, 0.03, 0.07}, {0.001, 0.003}};
+    const fsig::GridBound bound;
+
+    auto none = fsig::grow_axes(axes, {missed(fsig::ProbeKind::SlewEdge, 1, 0, 0.80)}, bound);
+    CHECK(none.axes.slew == axes.slew);
+    CHECK(none.axes.load == axes.load);
+
+    auto slew = fsig::grow_axes(axes, {missed(fsig::ProbeKind::SlewEdge, 1, 0, 0.81)}, bound);
+    CHECK(slew.axes.slew == std::vector<double>{0.01, 0.03, 0.05, 0.07});
+    CHECK(slew.axes.load == axes.load);
+
+    auto load = fsig::grow_axes(axes, {missed(fsig::ProbeKind::LoadEdge, 2, 0, 0.81)}, bound);
+    CHECK(load.axes.slew == axes.slew);
+    CHECK(load.axes.load == std::vector<double>{0.001, 0.002, 0.003});
+
+    auto both = fsig::grow_axes(axes, {missed(fsig::ProbeKind::Centre, 0, 0, 2.0)}, bound);
+    CHECK(both.axes.slew == std::vector<double>{0.01, 0.02, 0.03, 0.07});
+    CHECK(both.axes.load == std::vector<double>{0.001, 0.002, 0.003});
+}
+
+TEST_CASE("grid: a full axis takes the worst midpoint first", "[grid]") {
+    std::cout << "grid: point limit" << std::endl;
+    fsig::Axes axes;
+    for (int k = 0; k < 12; ++k) axes.slew.push_back(0.01 * (k + 1));
+    axes.load = {0.001, 0.002};
+    fsig::GridBound bound;
+
+    // Unequal misses in both orders; only the worse fits the thirteenth point
+    const auto small = missed(fsig::ProbeKind::SlewEdge, 2, 0, 0.9);
+    const auto large = missed(fsig::ProbeKind::SlewEdge, 7, 0, 1.5);
+    for (const auto& results : {std::vector<fsig::ProbeResult>{small, large},
+                                std::vector<fsig::ProbeResult>{large, small}}) {
+        const auto growth = fsig::grow_axes(axes, results, bound);
+        REQUIRE(growth.axes.slew.size() == 13);
+        CHECK(growth.refused == 1);
+        CHECK(std::find(growth.axes.slew.begin(), growth.axes.slew.end(), Approx(0.085)) != growth.axes.slew.end());
+    }
+
+    // A thirteen-point axis takes nothing more
+    axes.slew.push_back(0.13);
+    const auto full = fsig::grow_axes(axes, {large}, bound);
+    CHECK(full.axes.slew == axes.slew);
+    CHECK(full.refused == 1);
 }

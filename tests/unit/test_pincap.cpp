@@ -46,8 +46,7 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     setup.job_name = "pincap";
     setup.interface = fsig::read_cell_interface(fsig::read_liberty(kit), cell);
     setup.header = fsig::read_header_file(kit);
-    setup.netlist_text = read_text(netlist);
-    setup.ports = fsig::subckt_ports(setup.netlist_text, cell);
+    fsig::load_netlist(setup, netlist.string());
     setup.models = pdk + "/sky130A/libs.tech/combined/sky130.lib.spice";
     setup.section = "tt";
     setup.ngspice_version = fsig::ngspice_version();

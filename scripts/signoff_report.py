@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Signoff summary report"""
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+
+def arc_error(item):
+    """Signed error of one arcs item in percent of ngspice, nearest end of a range"""
+    table = item["table_ps"]
+    spice = item["ngspice_ps"]
+    values = spice if isinstance(spice, list) else [spice]
+    if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) and v != 0 for v in values):
+        raise ValueError(f"arcs item {item.get('name')} has no usable ngspice value")
+    if not isinstance(table, (int, float)) or not math.isfinite(table):
+        raise ValueError(f"arcs item {item.get('name')} has no usable table value")
+    if min(values) <= table <= max(values):
+        return 0.0
+    nearest = min(values, key=lambda v: abs(table - v))
+    return 100.0 * (table - nearest) / nearest
+
+
+def summarise(folder):
+    """Verdict, kit median and worst arcs item of one signoff run folder"""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} does not exist")
+    report = json.loads(path.read_text())
+    verdict = report["verdict"]
+    medians = {k: v for k, v in report["figures"].items() if k.startswith("kit_median_error_")}
+    if not medians:
+        raise ValueError(f"{path} holds no kit median figure")
+    items = [i for i in report["checks"]["arcs"]["items"] if "table_ps" in i]
+    if not items:
+        raise ValueError(f"{path} holds no arcs item with table and ngspice values")
+
+    # Pick the largest error by magnitude
+    worst = max(items, key=lambda i: abs(arc_error(i)))
+    spice = worst["ngspice_ps"] if isinstance(worst["ngspice_ps"], list) else [worst["ngspice_ps"]]
+    worst_ps = min((worst["table_ps"] - v for v in spice), key=abs)
+    return {"name": report["name"], "verdict": verdict, "medians": medians, "worst": worst["name"],
+            "worst_pct": arc_error(worst), "worst_ps": worst_ps, "arcs": len(items)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", help="build/signoff/NAME folders")
+    parser.add_argument("--run", required=True, help="command, commit and date of the run")
+    arguments = parser.parse_args()
+
+    # Write one table row per run
+    rows = []
+    for folder in arguments.folders:
+        summary = summarise(folder)
+        print(f"report: {summary['name']} read", file=sys.stderr)
+        median = "; ".join(f"{k.removeprefix('kit_median_error_')} {v:.2f}%" for k, v in sorted(summary["medians"].items()))
+        rows.append(f"| {summary['name']} | {summary['verdict']} | {median} | {summary['arcs']} | "
+                    f"{summary['worst_pct']:+.2f}% ({summary['worst_ps']:+.2f} ps) at {summary['worst']} |")
+    print("| Run | Verdict | Kit median error | Arcs items | Worst arcs item |")
+    print("|---|---|---|---|---|")
+    print("\n".join(rows))
+    print()
+    print(f"Made by {arguments.run}.")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,25 @@
+// Whole-file text reads and writes
+#include "run/text_file.h"
+
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace fsig {
+
+std::string read_text_file(const std::filesystem::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write_text_file(const std::filesystem::path& path, const std::string& text) {
+    std::ofstream out(path, std::ios::binary | std::ios::trunc);
+    out << text;
+    out.flush();
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+}  // namespace fsig

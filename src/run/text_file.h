@@ -1,0 +1,12 @@
+// Whole-file text reads and writes
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace fsig {
+
+std::string read_text_file(const std::filesystem::path& path);
+void write_text_file(const std::filesystem::path& path, const std::string& text);
+
+}  // namespace fsig

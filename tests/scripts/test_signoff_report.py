@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Signoff summary report tests"""
+import json
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+import signoff_report  # noqa: E402
+
+
+def arcs_item(name, table, spice):
+    return {"name": name, "status": "pass", "text": "", "table_ps": table, "ngspice_ps": spice}
+
+
+def write_report(folder, items, figures=None):
+    report = {"name": "hd-coupled", "verdict": "SIGNOFF OPEN",
+              "figures": figures if figures is not None else {"kit_median_error_tt_extracted_pct": 8.5},
+              "checks": {"arcs": {"items": items}}}
+    Path(folder, "report.json").write_text(json.dumps(report))
+
+
+class SignoffReportTest(unittest.TestCase):
+    def setUp(self):
+        print(f"report: {self._testMethodName}", flush=True)
+        self.folder = tempfile.mkdtemp()
+
+    def test_worst_by_magnitude_in_both_orders(self):
+        first = arcs_item("a", 103.0, 100.0)
+        second = arcs_item("b", 96.0, 100.0)
+        write_report(self.folder, [first, second])
+        self.assertEqual(signoff_report.summarise(self.folder)["worst"], "b")
+        write_report(self.folder, [second, first])
+        self.assertEqual(signoff_report.summarise(self.folder)["worst"], "b")
+        self.assertAlmostEqual(signoff_report.summarise(self.folder)["worst_pct"], -4.0)
+        self.assertAlmostEqual(signoff_report.summarise(self.folder)["worst_ps"], -4.0)
+
+    def test_range_counts_from_its_nearest_end(self):
+        self.assertEqual(signoff_report.arc_error(arcs_item("a", 100.5, [100.0, 101.0])), 0.0)
+        self.assertAlmostEqual(signoff_report.arc_error(arcs_item("a", 102.0, [100.0, 101.0])), 100 / 101)
+
+    def test_missing_report_fails(self):
+        with self.assertRaises(FileNotFoundError):
+            signoff_report.summarise(self.folder)
+
+    def test_garbled_report_fails(self):
+        Path(self.folder, "report.json").write_text("{ not json")
+        with self.assertRaises(json.JSONDecodeError):
+            signoff_report.summarise(self.folder)
+
+    def test_missing_median_fails(self):
+        write_report(self.folder, [arcs_item("a", 1.0, 1.0)], figures={})
+        with self.assertRaises(ValueError):
+            signoff_report.summarise(self.folder)
+
+    def test_missing_values_fail(self):
+        write_report(self.folder, [arcs_item("a", 1.0, [])])
+        with self.assertRaises(ValueError):
+            signoff_report.summarise(self.folder)
+        write_report(self.folder, [])
+        with self.assertRaises(ValueError):
+            signoff_report.summarise(self.folder)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

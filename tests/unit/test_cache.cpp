@@ -5,8 +5,10 @@
 #include <fstream>
 #include <iostream>
 
+#include "char/cellchar.h"
 #include "char/deck.h"
 #include "run/cache.h"
+#include "run/text_file.h"
 
 namespace fs = std::filesystem;
 
@@ -26,13 +28,16 @@ TEST_CASE("cache: SHA-256 of a known text", "[cache]") {
     CHECK(fsig::sha256_hex("abc") == "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
 }
 
-TEST_CASE("cache: the key follows the netlist text, not its path", "[cache]") {
+TEST_CASE("cache: the key changes when the netlist changes under the same path", "[cache]") {
     std::cout << "cache: key changes with the netlist" << std::endl;
+    const fs::path folder = fresh_folder("cache-key");
+    const fs::path netlist = folder / "cell.spice";
+    fsig::CharSetup setup;
+    setup.interface.name = "cell";
+
     fsig::DeckSpec spec;
     spec.title = "test";
     spec.cell = "cell";
-    spec.ports = {"A", "VGND", "VPWR", "Y"};
-    spec.netlist_text = ".subckt cell A VGND VPWR Y\nC1 A VGND 1f\n.ends\n";
     spec.inputs = {"A"};
     spec.output = "Y";
     spec.supplies = {{"VGND", 0.0}, {"VPWR", 1.8}};
@@ -41,14 +46,22 @@ TEST_CASE("cache: the key follows the netlist text, not its path", "[cache]") {
                              "{{MODELS}} {{SECTION}} {{TEMP}} {{NGSPICE_VERSION}} {{MODEL_FINGERPRINT}}\n{{BODY}}";
     const std::string state = "{{STATE}} {{INPUT}} {{SLEWS}}\n";
 
-    const auto first = fsig::render_deck(spec, deck, state, "a");
-    spec.netlist_text = ".subckt cell A VGND VPWR Y\nC1 A VGND 1.1f\n.ends\n";
-    const auto second = fsig::render_deck(spec, deck, state, "a");
-    CHECK(fsig::DeckCache::key_of(first.text) != fsig::DeckCache::key_of(second.text));
+    // Render from the file, change it in place, render again
+    auto render = [&](const std::string& capacitance) {
+        fsig::write_text_file(netlist, ".subckt cell A VGND VPWR Y\nC1 A VGND " + capacitance + "\n.ends\n");
+        fsig::load_netlist(setup, netlist.string());
+        spec.ports = setup.ports;
+        spec.netlist_text = setup.netlist_text;
+        return fsig::DeckCache::key_of(fsig::render_deck(spec, deck, state, "a").text);
+    };
+    const std::string first = render("1f");
+    const std::string second = render("1.1f");
+    CHECK(first != second);
+    CHECK(render("1f") == first);
 
+    // The model fingerprint is part of the key too
     spec.model_fingerprint = "other";
-    const auto third = fsig::render_deck(spec, deck, state, "a");
-    CHECK(fsig::DeckCache::key_of(second.text) != fsig::DeckCache::key_of(third.text));
+    CHECK(render("1f") != first);
 }
 
 TEST_CASE("cache: entries round trip and a torn entry is never read", "[cache]") {

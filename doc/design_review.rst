@@ -53,7 +53,7 @@ This table follows each finding of the design review of fringe-sigma to the test
      - The CI sample is fixed in ``cells.toml``, and a cell joins it only after ``make bench``.
      - ``cells.toml`` holds the xnor2_1 twins at tt in the coupled and plain policies. ``make bench`` is not built yet.
    * - B1
-     - Grid probes and a dense held-out set multiplied the nominal work.
+     - Grid probes and a dense set of unseen points multiplied the nominal work.
      - high
      - Refinement runs once in ``make grid`` and its axes are committed under ``grids/``.
      - ``make grid`` and its committed output. The nine-point unseen gate is not built yet.

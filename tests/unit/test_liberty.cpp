@@ -663,7 +663,7 @@ TEST_CASE("liberty interpolation: bilinear with end-interval extrapolation", "[l
     table.index_2 = {0.001, 0.005, 0.02};
     table.values = {{1.0, 2.0, 4.0}, {3.0, 5.0, 11.0}, {6.0, 10.0, 25.0}};
 
-    // Expected values from (1-u)(1-v) y00 + (1-u) v y01 + u (1-v) y10 + u v y11, worked by hand
+    // Expected values from (1-u)(1-v) y00 + (1-u) v y01 + u (1-v) y10 + u v y11, evaluated apart from the code
     CHECK(fsig::interpolate(table, 0.2, 0.003) == Approx(2.75));      // u = 0.5, v = 0.5
     CHECK(fsig::interpolate(table, 0.5, 0.002) == Approx(5.25));      // u = 0.5, v = 0.25
     CHECK(fsig::interpolate(table, 0.6, 0.0125) == Approx(15.125));   // last intervals, u = 0.75, v = 0.5

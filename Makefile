@@ -61,15 +61,15 @@ $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(eval $(call extract_rule,
 netlists: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell))))
 
 # Characterise one cell, corner and policy
+char_args = --cell $(3) --kit-lib $(call kit_lib,$(1),$(4)) --header-lib $(call kit_lib,hd,$(4)) \
+  --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --section $(SECTION_$(4)) --vdd $(VDD_$(4)) \
+  --temp $(TEMP_$(4)) --models $(KIT_models) --policy $(2) --run-root $(BUILD)/run --cache $(BUILD)/cache
 grid_option = $(if $(wildcard grids/$(1)/$(2).toml),--grid grids/$(1)/$(2).toml)
 define char_rule
 $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_lib,$(1),$(4)) \
     $(call kit_lib,hd,$(4)) $(wildcard grids/$(1)/$(3).toml) decks/comb.sp decks/comb_state.sp $(FSIG)
 	mkdir -p $$(@D)
-	$(FSIG) char --cell $(3) --kit-lib $(call kit_lib,$(1),$(4)) --header-lib $(call kit_lib,hd,$(4)) \
-	  --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --section $(SECTION_$(4)) \
-	  --vdd $(VDD_$(4)) --temp $(TEMP_$(4)) --models $(KIT_models) --policy $(2) $(call grid_option,$(1),$(3)) \
-	  --run-root $(BUILD)/run --cache $(BUILD)/cache \
+	$(FSIG) char $(call char_args,$(1),$(2),$(3),$(4)) $(call grid_option,$(1),$(3)) \
 	  --library-name sky130_fd_sc_$(1)__$(4) -o $$@
 endef
 $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(lib)),\
@@ -92,11 +92,7 @@ GRID_CORNER := tt_025C_1v80
 grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell)))) \
     $(foreach lib,$(LIBS),$(call kit_lib,$(lib),$(GRID_CORNER))) $(FSIG)
 	$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),\
-	  $(FSIG) grid --cell $(cell) --kit-lib $(call kit_lib,$(lib),$(GRID_CORNER)) \
-	    --header-lib $(call kit_lib,hd,$(GRID_CORNER)) --netlist $(call netlist,$(lib),coupled,$(cell)) \
-	    --corner $(GRID_CORNER) --section $(SECTION_$(GRID_CORNER)) --vdd $(VDD_$(GRID_CORNER)) \
-	    --temp $(TEMP_$(GRID_CORNER)) --models $(KIT_models) --policy coupled \
-	    --run-root $(BUILD)/run --cache $(BUILD)/cache \
+	  $(FSIG) grid $(call char_args,$(lib),coupled,$(cell),$(GRID_CORNER)) \
 	    --command "make grid GRID_CORNER=$(GRID_CORNER)" -o grids/$(lib)/$(cell).toml;))
 
 # Judge every library and policy of the CI sample

@@ -25,7 +25,7 @@ The substrate of every sky130 cell is VNB, and the script stops if Magic names a
 Capacitors of the coupled netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic 8.3.629 turns the coupling capacitance of every net that ``extresist`` processes into capacitance to the substrate, and its ``ext2spice`` output then counts port-to-port coupling twice, grounds coupling to internal nets, and drops the ground capacitance of some internal nets. The script therefore keeps Magic's devices and resistors and writes the capacitors afresh from the lumped ``.ext`` file. Each net's ground capacitance is spread over its nodes in the proportions that the resistance extraction used, and each coupling capacitance is placed between the port node of each net, or for an internal net the node with the largest share. The total capacitance is then the lumped total (4.26 fF for the hd cell, where Magic's own netlist held 7.24 fF). Magic gives no position for a coupling capacitance, so the placement is an approximation that the coupled, grounded and reduced policies share. The script sorts the coupling lines of the ``.ext`` file before the resistance extraction, because Magic writes them in a new order on each run and the last digits of the values followed that order.
+Magic 8.3.629 turns the coupling capacitance of every net that ``extresist`` processes into capacitance to the substrate, and its ``ext2spice`` output then counts port-to-port coupling twice, grounds coupling to internal nets, and drops the ground capacitance of some internal nets. The script therefore keeps Magic's devices and resistors and writes the capacitors afresh from the lumped ``.ext`` file. Each net's ground capacitance is spread over its nodes in the proportions that the resistance extraction used, and each coupling capacitance is placed between the port node of each net, or for an internal net the node with the largest share. The total capacitance is then the lumped total. For the hd cell that is 4.26 fF, where Magic's own netlist held 7.39 fF (hdll: 4.63 fF and 8.02 fF), as ``flow/extract.tcl`` printed in ``make netlists`` on commit 5af2d28 on 2026-12-20. Magic gives no position for a coupling capacitance, so the placement is an approximation that the coupled, grounded and reduced policies share. The script sorts the coupling lines of the ``.ext`` file before the resistance extraction, because Magic writes them in a new order on each run and the last digits of the values followed that order.
 
 Resistance extraction
 ~~~~~~~~~~~~~~~~~~~~~

@@ -25,15 +25,6 @@ std::string replace_all(std::string text, const std::string& from, const std::st
     return text;
 }
 
-std::string fill(std::string text, const std::map<std::string, std::string>& fields) {
-    for (const auto& [name, value] : fields) text = replace_all(text, "{{" + name + "}}", value);
-    const auto left = text.find("{{");
-    if (left != std::string::npos)
-        throw std::runtime_error("deck template leaves " + text.substr(left, text.find("}}", left) - left + 2) +
-                                 " unfilled");
-    return text;
-}
-
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
@@ -46,6 +37,15 @@ std::string point_name(std::size_t state, std::size_t point) {
 }  // namespace
 
 std::string spice_number(double value) { return fmt::format("{:.9g}", value); }
+
+std::string fill_template(std::string text, const std::map<std::string, std::string>& fields) {
+    for (const auto& [name, value] : fields) text = replace_all(text, "{{" + name + "}}", value);
+    const auto left = text.find("{{");
+    if (left != std::string::npos)
+        throw std::runtime_error("deck template leaves " + text.substr(left, text.find("}}", left) - left + 2) +
+                                 " unfilled");
+    return text;
+}
 
 DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
                     const std::string& state_template, const std::string& job_name) {
@@ -115,7 +115,7 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
             {"EDGE1", positive ? "rise" : "fall"},
             {"EDGE2", positive ? "fall" : "rise"},
         };
-        body += fill(state_template, fields);
+        body += fill_template(state_template, fields);
 
         for (std::size_t k = 0; k < deck_state.points.size(); ++k)
             for (const char* quantity : quantities) job.expected.insert({point_name(s, k), quantity});
@@ -144,7 +144,7 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
         {"OUTPUT", lower(spec.output)},
     };
     // Fill the body last, so text inside the netlist is never taken for a field
-    std::string deck = fill(replace_all(deck_template, "{{BODY}}", "\x01"), fields);
+    std::string deck = fill_template(replace_all(deck_template, "{{BODY}}", "\x01"), fields);
     job.text = replace_all(deck, "\x01", body);
     return job;
 }

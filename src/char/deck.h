@@ -63,4 +63,7 @@ std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_in
 
 std::string spice_number(double value);
 
+// Replace every {{NAME}} of a template; a field left unfilled throws
+std::string fill_template(std::string text, const std::map<std::string, std::string>& fields);
+
 }  // namespace fsig

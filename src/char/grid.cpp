@@ -9,7 +9,10 @@
 #include <map>
 #include <stdexcept>
 
+#include <toml++/toml.hpp>
+
 #include "liberty/interpolate.h"
+#include "run/text_file.h"
 
 namespace fsig {
 
@@ -73,6 +76,66 @@ Growth grow_axes(const Axes& axes, const std::vector<ProbeResult>& results, cons
 double bound_ratio(double simulated, double interpolated, const GridBound& bound) {
     const double allowed = std::max(bound.percent / 100.0 * std::fabs(simulated), bound.picoseconds * 1e-3);
     return std::fabs(interpolated - simulated) / allowed;
+}
+
+namespace {
+
+std::vector<double> grid_axis(const toml::table& table, const std::string& key, const std::string& path,
+                              double least, std::size_t max_points) {
+    const auto* array = table[key].as_array();
+    if (!array) throw std::runtime_error(path + ": '" + key + "' is missing or not a list");
+    std::vector<double> values;
+    for (const auto& item : *array) {
+        const auto value = item.value<double>();
+        if (!value) throw std::runtime_error(path + ": '" + key + "' holds a value that is not a number");
+        values.push_back(*value);
+    }
+    if (values.size() < 2 || values.size() > max_points)
+        throw std::runtime_error(fmt::format("{}: '{}' holds {} points, not 2 to {}", path, key, values.size(),
+                                             max_points));
+    if (values.front() < least) throw std::runtime_error(path + ": '" + key + "' starts below its least value");
+    for (std::size_t k = 1; k < values.size(); ++k)
+        if (!(values[k] > values[k - 1])) throw std::runtime_error(path + ": '" + key + "' must rise strictly");
+    return values;
+}
+
+std::string axis_text(const std::vector<double>& axis) {
+    std::string text;
+    for (double value : axis) text += (text.empty() ? "" : ", ") + fmt::format("{:.7g}", value);
+    return "[" + text + "]";
+}
+
+}  // namespace
+
+Axes read_grid_file(const std::string& path, const std::string& cell, std::size_t max_points) {
+    toml::table table;
+    try {
+        table = toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        throw std::runtime_error(path + ": " + std::string(error.description()));
+    }
+    if (table["cell"].value_or(std::string()) != cell) throw std::runtime_error(path + " is not the grid of " + cell);
+
+    // Slews must be positive, loads may start at zero
+    const double least_slew = std::nextafter(0.0, 1.0);
+    return {grid_axis(table, "slew", path, least_slew, max_points), grid_axis(table, "load", path, 0.0, max_points)};
+}
+
+std::string format_grid(const std::string& cell, const Axes& axes, const std::vector<std::string>& comments) {
+    std::string text;
+    for (const auto& comment : comments) text += "# " + comment + "\n";
+    text += "cell = \"" + cell + "\"\n";
+    text += "slew = " + axis_text(axes.slew) + "   # ns\n";
+    text += "load = " + axis_text(axes.load) + "   # pF\n";
+    return text;
+}
+
+void write_grid_file(const std::filesystem::path& path, const std::string& cell, const Axes& axes,
+                     const std::vector<std::string>& comments) {
+    if (path.has_parent_path()) std::filesystem::create_directories(path.parent_path());
+    const std::filesystem::path temporary = path.string() + ".tmp";
+    write_text_file(temporary, format_grid(cell, axes, comments));
+    std::filesystem::rename(temporary, path);
 }
 
 GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool, const GridBound& bound) {

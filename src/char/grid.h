@@ -1,6 +1,7 @@
 // Grid refinement by midpoint probes
 #pragma once
 
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -60,6 +61,15 @@ double bound_ratio(double simulated, double interpolated, const GridBound& bound
 
 // Probes of one pass: edge midpoints and cell centres (arithmetic and geometric)
 std::vector<Probe> make_probes(const Axes& axes);
+
+// Axes of a grid file; each must rise strictly from a positive slew or a load of zero or more,
+// with 2 to max_points entries
+Axes read_grid_file(const std::string& path, const std::string& cell, std::size_t max_points);
+
+// Grid file text, with its comment lines first, written through a temporary name
+std::string format_grid(const std::string& cell, const Axes& axes, const std::vector<std::string>& comments);
+void write_grid_file(const std::filesystem::path& path, const std::string& cell, const Axes& axes,
+                     const std::vector<std::string>& comments);
 
 GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool, const GridBound& bound);
 

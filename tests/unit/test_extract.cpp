@@ -11,6 +11,7 @@
 
 #include "netlist/checks.h"
 #include "netlist/netlist.h"
+#include "run/text_file.h"
 
 namespace {
 
@@ -24,13 +25,6 @@ std::string kit_file(const std::string& relative) {
     if (!fs::exists(path))
         FAIL("kit file is missing: " << path);
     return path;
-}
-
-std::string read_text(const fs::path& path) {
-    std::ifstream input(path);
-    std::stringstream text;
-    text << input.rdbuf();
-    return text.str();
 }
 
 void extract_and_check(const std::string& cell, const std::string& gds, const std::string& cdl) {
@@ -51,7 +45,7 @@ void extract_and_check(const std::string& cell, const std::string& gds, const st
                           " magic -dnull -noconsole -rcfile '" + magicrc + "' '" + FSIG_SOURCE_DIR +
                           "/flow/extract.tcl' > magic.log 2>&1 < /dev/null";
     int status = std::system(command.c_str());
-    INFO("Magic log:\n" << read_text(folder / "magic.log"));
+    INFO("Magic log:\n" << fsig::read_text_file(folder / "magic.log"));
     REQUIRE(status == 0);
 
     // Check ports, devices and wiring

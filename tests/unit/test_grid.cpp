@@ -5,9 +5,14 @@
 using Catch::Approx;
 
 #include <algorithm>
+#include <filesystem>
+#include <stdexcept>
 #include <iostream>
 
 #include "char/grid.h"
+#include "run/text_file.h"
+
+namespace fs = std::filesystem;
 
 TEST_CASE("grid: the bound is 5% or 2 ps, whichever is larger", "[grid]") {
     std::cout << "grid: bound" << std::endl;
@@ -97,4 +102,69 @@ TEST_CASE("grid: a full axis takes the worst midpoint first", "[grid]") {
     const auto full = fsig::grow_axes(axes, {large}, bound);
     CHECK(full.axes.slew == axes.slew);
     CHECK(full.refused == 1);
+}
+
+namespace {
+
+fs::path grid_case(const std::string& name, const std::string& text) {
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "grid-files";
+    fs::create_directories(folder);
+    const fs::path path = folder / (name + ".toml");
+    fsig::write_text_file(path, text);
+    return path;
+}
+
+std::string axis_of(int count) {
+    std::string text;
+    for (int k = 0; k < count; ++k) text += (k ? ", " : "") + std::to_string(0.01 * (k + 1));
+    return "[" + text + "]";
+}
+
+}  // namespace
+
+TEST_CASE("grid: grid files round trip", "[grid]") {
+    std::cout << "grid: file round trip" << std::endl;
+    const fsig::Axes axes{{0.01, 0.0230506, 1.5}, {0.0, 0.00113824, 0.0695901}};
+    const fs::path path = fs::path(FSIG_BINARY_DIR) / "test-output" / "grid-files" / "round.toml";
+    fsig::write_grid_file(path, "cell", axes, {"Made by the grid test"});
+    const auto read = fsig::read_grid_file(path.string(), "cell", 13);
+    CHECK(read.slew == axes.slew);
+    CHECK(read.load == axes.load);
+    CHECK(fsig::read_text_file(path).rfind("# Made by the grid test\n", 0) == 0);
+}
+
+TEST_CASE("grid: a missing or garbled grid file fails", "[grid]") {
+    std::cout << "grid: bad files" << std::endl;
+    const std::string good_load = "load = [0.0005, 0.001]\n";
+    auto read = [](const fs::path& path) { return fsig::read_grid_file(path.string(), "cell", 13); };
+
+    CHECK_THROWS_AS(fsig::read_grid_file("no/such/grid.toml", "cell", 13), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("garbled", "cell = \"cell\"\nslew = [0.01, \n")), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("other", "cell = \"other\"\nslew = [0.01, 0.02]\n" + good_load)),
+                    std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("word", "cell = \"cell\"\nslew = [0.01, \"x\"]\n" + good_load)),
+                    std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("falling", "cell = \"cell\"\nslew = [0.02, 0.01]\n" + good_load)),
+                    std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("single", "cell = \"cell\"\nslew = [0.01]\n" + good_load)), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("no-load", "cell = \"cell\"\nslew = [0.01, 0.02]\n")), std::runtime_error);
+
+    // Slews start above zero, loads may start at zero
+    CHECK_THROWS_AS(read(grid_case("zero-slew", "cell = \"cell\"\nslew = [0.0, 0.02]\n" + good_load)),
+                    std::runtime_error);
+    CHECK_NOTHROW(read(grid_case("zero-load", "cell = \"cell\"\nslew = [0.01, 0.02]\nload = [0.0, 0.001]\n")));
+    CHECK_THROWS_AS(read(grid_case("negative-load", "cell = \"cell\"\nslew = [0.01, 0.02]\nload = [-0.001, 0.001]\n")),
+                    std::runtime_error);
+}
+
+TEST_CASE("grid: a grid file holds at most 13 points an axis", "[grid]") {
+    std::cout << "grid: file point limit" << std::endl;
+    const std::string load = "load = [0.0005, 0.001]\n";
+    CHECK(fsig::read_grid_file(grid_case("thirteen", "cell = \"cell\"\nslew = " + axis_of(13) + "\n" + load).string(),
+                               "cell", 13)
+              .slew.size() == 13);
+    CHECK_THROWS_AS(
+        fsig::read_grid_file(grid_case("fourteen", "cell = \"cell\"\nslew = " + axis_of(14) + "\n" + load).string(),
+                             "cell", 13),
+        std::runtime_error);
 }

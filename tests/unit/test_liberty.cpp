@@ -22,6 +22,7 @@
 #include "liberty/model_reader.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "run/text_file.h"
 
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
@@ -82,18 +83,6 @@ const std::string& hdll_tt_path() {
     return path;
 }
 
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-    std::ofstream out(path);
-    out << text;
-}
-
 std::string error_of(const std::function<void()>& action) {
     try {
         action();
@@ -118,7 +107,7 @@ const fsig::Cell& cell_named(const std::vector<fsig::Cell>& cells, const std::st
 // Run a command with its output in a log and return the exit status
 int run_logged(const std::string& command, const std::string& log, std::string& output) {
     int status = std::system((command + " > '" + log + "' 2>&1").c_str());
-    output = read_text(log);
+    output = fsig::read_text_file(log);
     return status;
 }
 
@@ -524,7 +513,7 @@ TEST_CASE("liberty writer: round trip of the made-up cells", "[liberty]") {
 
     std::string path = directory.file("round_trip.lib");
     fsig::write_library(path, "fsig_round_trip", hd, cells);
-    std::string text = read_text(path);
+    std::string text = fsig::read_text_file(path);
     CHECK_THAT(text, ContainsSubstring("lu_table_template (\"fsig_delay_7x7\")"));
     CHECK_THAT(text, ContainsSubstring("lu_table_template (\"fsig_delay_4x4\")"));
     CHECK_THAT(text, ContainsSubstring("variable_2 : \"total_output_net_capacitance\";"));
@@ -769,10 +758,10 @@ TEST_CASE("liberty merge: different headers, a duplicate cell and overwriting fa
                ContainsSubstring("at least one"));
 
     // A written library carrying a group the model does not hold must not be merged
-    std::string text = read_text(einvp);
+    std::string text = fsig::read_text_file(einvp);
     text.insert(text.find("        pin (\"A\")"), "        leakage_power () {\n            value : 1;\n        }\n");
     std::string extra = directory.file("einvp_2_leakage.lib");
-    write_text(extra, text);
+    fsig::write_text_file(extra, text);
     CHECK_THAT(error_of([&] { fsig::merge_libraries(hd_tt_path(), "m", merged, {xnor, extra}); }),
                ContainsSubstring("group 'leakage_power'") && ContainsSubstring("not supported"));
 }

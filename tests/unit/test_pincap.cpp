@@ -3,33 +3,14 @@
 
 #include <filesystem>
 #include <fmt/format.h>
-#include <fstream>
 #include <iostream>
-#include <sstream>
 
 #include "char/cellchar.h"
 #include "liberty/reader.h"
 #include "run/pool.h"
+#include "run/text_file.h"
 
 namespace fs = std::filesystem;
-
-namespace {
-
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-std::string replace_all(std::string text, const std::string& from, const std::string& to) {
-    for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-        text.replace(at, from.size(), to);
-    return text;
-}
-
-}  // namespace
 
 // Charge over swing from the transient deck must match the small-signal capacitance integrated
 // over the swing, at the same side state and load, within 25%, which catches a factor of 2
@@ -51,8 +32,8 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     setup.section = "tt";
     setup.ngspice_version = fsig::ngspice_version();
     setup.model_fingerprint = "test";
-    setup.deck_template = read_text(fs::path(source) / "decks/comb.sp");
-    setup.state_template = read_text(fs::path(source) / "decks/comb_state.sp");
+    setup.deck_template = fsig::read_text_file(fs::path(source) / "decks/comb.sp");
+    setup.state_template = fsig::read_text_file(fs::path(source) / "decks/comb_state.sp");
 
     // Measure charge over swing through the product's deck
     const double load = 0.0005;
@@ -71,22 +52,22 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
 
     // Sweep the small-signal capacitance across the swing
     const int steps = 90;
-    std::string deck = read_text(fs::path(source) / "tests/cases/pincap/ac_sweep.sp");
     std::string ports;
     for (const auto& port : setup.ports) ports += (ports.empty() ? "" : " ") + port;
-    deck = replace_all(deck, "{{DUT}}", setup.netlist_text);
-    deck = replace_all(deck, "{{CELL}}", cell);
-    deck = replace_all(deck, "{{PIN}}", "A");
-    deck = replace_all(deck, "{{PIN_NODE}}", "A");
-    deck = replace_all(deck, "{{OUTPUT_NODE}}", "Y");
-    deck = replace_all(deck, "{{PORTS}}", ports);
-    deck = replace_all(deck, "{{MODELS}}", setup.models);
-    deck = replace_all(deck, "{{SUPPLIES}}", "vvpwr VPWR 0 1.8\nvvpb VPB 0 1.8\nvvgnd VGND 0 0\nvvnb VNB 0 0");
-    deck = replace_all(deck, "{{SIDE}}", "vb B 0 0");
-    deck = replace_all(deck, "{{LOAD}}", "0.5f");
-    deck = replace_all(deck, "{{STEPS}}", std::to_string(steps));
-    deck = replace_all(deck, "{{VDD}}", "1.8");
-    REQUIRE(deck.find("{{") == std::string::npos);
+    const std::string deck = fsig::fill_template(
+        fsig::read_text_file(fs::path(source) / "tests/cases/pincap/ac_sweep.sp"),
+        {{"DUT", setup.netlist_text},
+         {"CELL", cell},
+         {"PIN", "A"},
+         {"PIN_NODE", "A"},
+         {"OUTPUT_NODE", "Y"},
+         {"PORTS", ports},
+         {"MODELS", setup.models},
+         {"SUPPLIES", "vvpwr VPWR 0 1.8\nvvpb VPB 0 1.8\nvvgnd VGND 0 0\nvvnb VNB 0 0"},
+         {"SIDE", "vb B 0 0"},
+         {"LOAD", "0.5f"},
+         {"STEPS", std::to_string(steps)},
+         {"VDD", "1.8"}});
 
     std::set<fsig::MeasureKey> expected;
     for (int k = 0; k <= steps; ++k) expected.insert({std::to_string(k), "cap"});

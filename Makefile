@@ -22,7 +22,7 @@ netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
 LIBRARIES := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
   $(call merged_lib,$(lib),$(policy),$(corner)))))
 
-.PHONY: all build test netlists grid signoff clean
+.PHONY: all build test netlists grid cell signoff clean
 all: $(LIBRARIES)
 
 # Build the C++ tools
@@ -45,7 +45,7 @@ $(BUILD)/kit/hdll/%.lib:
 
 # Extract coupled and plain netlists from one Magic run, then check ports and devices
 define extract_rule
-$(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extract.tcl $(FSIG)
+$(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extract.tcl flow/extract_caps.tcl $(FSIG)
 	mkdir -p $(BUILD)/extract/$(1)/$(2) $(BUILD)/netlists/$(1)/coupled $(BUILD)/netlists/$(1)/plain
 	cd $(BUILD)/extract/$(1)/$(2) && FSIG_CELL=$(2) FSIG_GDS=$(KIT_$(1)_gds) FSIG_CDL=$(KIT_$(1)_cdl) \
 	  FSIG_OUT_COUPLED=$(CURDIR)/$(call netlist,$(1),coupled,$(2)) \
@@ -56,24 +56,35 @@ $(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extrac
 	  $(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2))
 	$(FSIG) check-plain --coupled $(call netlist,$(1),coupled,$(2)) --plain $(call netlist,$(1),plain,$(2))
 endef
-$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(eval $(call extract_rule,$(lib),$(cell)))))
+$(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call extract_rule,$(lib),$(cell)))))
 
 netlists: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell))))
 
-# Characterise one cell, corner and policy
-char_args = --cell $(3) --kit-lib $(call kit_lib,$(1),$(4)) --header-lib $(call kit_lib,hd,$(4)) \
-  --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --section $(SECTION_$(4)) --vdd $(VDD_$(4)) \
-  --temp $(TEMP_$(4)) --models $(KIT_models) --policy $(2) --run-root $(BUILD)/run --cache $(BUILD)/cache
-grid_option = $(if $(wildcard grids/$(1)/$(2).toml),--grid grids/$(1)/$(2).toml)
+# Characterise one cell, corner and policy on the committed grid of the cell
+common_args = --cell $(2) --cells cells.toml --models $(KIT_models) --decks decks \
+  --run-root $(BUILD)/run --cache $(BUILD)/cache
 define char_rule
 $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_lib,$(1),$(4)) \
-    $(call kit_lib,hd,$(4)) $(wildcard grids/$(1)/$(3).toml) decks/comb.sp decks/comb_state.sp $(FSIG)
+    $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp decks/comb_state.sp $(FSIG)
 	mkdir -p $$(@D)
-	$(FSIG) char $(call char_args,$(1),$(2),$(3),$(4)) $(call grid_option,$(1),$(3)) \
+	$(FSIG) char $(call common_args,$(1),$(3)) --grid grids/$(1)/$(3).toml --kit-lib $(call kit_lib,$(1),$(4)) \
+	  --header-lib $(call kit_lib,hd,$(4)) --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --policy $(2) \
 	  --library-name sky130_fd_sc_$(1)__$(4) -o $$@
 endef
-$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS_$(lib)),\
-  $(eval $(call char_rule,$(lib),$(policy),$(cell),$(corner)))))))
+$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(ALL_CORNERS),\
+  $(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call char_rule,$(lib),$(policy),$(cell),$(corner)))))))
+
+# Build one cell, as in make cell LIB=hd CELL=sky130_fd_sc_hd__xnor2_1 CORNER=tt_025C_1v80 POLICY=coupled
+cell:
+	@test -n "$(LIB)" -a -n "$(CELL)" -a -n "$(CORNER)" -a -n "$(POLICY)" \
+	  || { echo "make cell needs LIB, CELL, CORNER and POLICY" >&2; exit 1; }
+	@test -n "$(filter $(LIB),$(LIBS))" -a -n "$(filter $(CELL),$(ALL_CELLS_$(LIB)))" \
+	  || { echo "make cell: $(CELL) is not a $(LIB) cell of the twin table in cells.toml" >&2; exit 1; }
+	@test -n "$(filter $(CORNER),$(ALL_CORNERS))" -a -n "$(filter $(POLICY),$(POLICIES))" \
+	  || { echo "make cell: corner $(CORNER) or policy $(POLICY) is not in cells.toml" >&2; exit 1; }
+	@test -f grids/$(LIB)/$(CELL).toml \
+	  || { echo "make cell: grids/$(LIB)/$(CELL).toml is missing; make grid writes it for the CI cells" >&2; exit 1; }
+	$(MAKE) $(call cell_lib,$(LIB),$(POLICY),$(CELL),$(CORNER))
 
 # Merge each library, policy and corner under the hd header
 define merge_rule
@@ -87,13 +98,19 @@ endef
 $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
   $(eval $(call merge_rule,$(lib),$(policy),$(corner))))))
 
-# Refine the axes of every CI cell at each corner in the coupled policy
-GRID_CORNER := tt_025C_1v80
-grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell)))) \
-    $(foreach lib,$(LIBS),$(call kit_lib,$(lib),$(GRID_CORNER))) $(FSIG)
-	$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),\
-	  $(FSIG) grid $(call char_args,$(lib),coupled,$(cell),$(GRID_CORNER)) \
-	    --command "make grid GRID_CORNER=$(GRID_CORNER)" -o grids/$(lib)/$(cell).toml;))
+# Refine the axes of every CI cell from the kit's index, over every CI corner and policy
+define grid_rule
+grid-$(1)-$(2): $(foreach policy,$(POLICIES),$(call netlist,$(1),$(policy),$(2))) \
+    $(foreach corner,$(CORNERS),$(call kit_lib,$(1),$(corner)) $(call kit_lib,hd,$(corner))) \
+    cells.toml decks/comb.sp decks/comb_state.sp $(FSIG)
+	$(FSIG) grid $(call common_args,$(1),$(2)) --kit-axes --kit-lib $(BUILD)/kit/$(1)/{corner}.lib \
+	  --header-lib $(BUILD)/kit/hd/{corner}.lib --netlist $(BUILD)/netlists/$(1)/{policy}/$(2).spice \
+	  $(foreach corner,$(CORNERS),--corner $(corner)) $(foreach policy,$(POLICIES),--policy $(policy)) \
+	  --command "make grid" -o grids/$(1)/$(2).toml
+endef
+$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(eval $(call grid_rule,$(lib),$(cell)))))
+.PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),grid-$(lib)-$(cell)))
+grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),grid-$(lib)-$(cell)))
 
 # Judge every library and policy of the CI sample
 signoff: $(LIBRARIES)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of the design review of fringe-sigma to the test or run that covers it. Where the covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+This chapter follows each finding of the design review of fringe-sigma to the test or run that covers it. Where the covering part is not built yet, the row says so, and you will find the part in ``signoff/pending``. The tests named here are Catch2 and script tests that ``ctest`` runs, so you can run any of them on its own with ``ctest --test-dir build/cmake -R NAME``.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ This table follows each finding of the design review of fringe-sigma to the test
    * - B1
      - Grid probes and a dense set of unseen points multiplied the nominal work.
      - high
-     - Refinement runs once in ``make grid`` and its axes are committed under ``grids/``.
-     - ``make grid`` and its committed output. The nine-point unseen gate is not built yet.
+     - Refinement runs once in ``make grid`` and its axes are committed under ``grids/``. No dense set of unseen points is simulated (see C5).
+     - ``make grid`` and its committed output, whose header names the command that made it.
    * - B2
      - The Monte Carlo per-deck budget was impossible.
      - high
@@ -117,3 +117,43 @@ These cases came from a second reading of the plan. None of the parts that they 
      - medium
      - A bootstrap interval is printed beside each sigma ratio, and a difference is reported only where it excludes 1.
      - Not built yet: rule of the pending row ``project:report:hd-vs-hdll``.
+
+Review of the changes after the first cells
+-------------------------------------------
+
+These cases came from reading the changed plan and the next pieces of work after the xnor2_1 twins were built, with short probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Yosys cannot map onto the CI libraries with ABC's default script, which ends in "ABC failed with status B".
+     - high
+     - Map with ABC's classic mapper (``-script +strash;map;topo``).
+     - Not built yet: the mapping check is the pending row ``project:check:yosys-mapping``.
+   * - C2
+     - At ss and ff the fixed drive guess leaves decks unsettled, and the kit median may miss.
+     - high
+     - Holds come from a drive measured per cell, corner and policy. A corner that misses its median is still characterised, left out of the written library and listed with its measured median and reason.
+     - The settle check is built (``deck: an output that did not settle fails``). The measured drive and the ss and ff corners are not built yet (the ``present`` rows of ss_n40C_1v44 and ff_100C_1v95).
+   * - C3
+     - A direct Monte Carlo check against the sample's own extreme quantiles fails a correct build.
+     - high
+     - The direct run computes its own nominal, mean, sigma and skewness and applies the same definition within 1 ps. ``make proof`` compares tail quantiles at 3,000 samples.
+     - Not built yet: the pending rows ``project:check:direct-monte-carlo`` and ``project:lvf:sigma``.
+   * - C4
+     - The refined grids and the mapping base push CI past its budget once Monte Carlo lands.
+     - high
+     - The budget is rebased on measured decks, ``make bench`` decides the CI sample, and each fault is planted once per CI run.
+     - Not built yet: ``make bench`` is in the pending row ``project:flow:full``.
+   * - C5
+     - Probes at the centres of the grid are the very points that signoff's check between grid points judges, and plain tables were never probed.
+     - medium
+     - Refinement probes at one third and two thirds of every interval and inside every grid cell, splits at 70% of the bound, probes every corner and policy built, and each axis takes the union. The project writes no check of its own between grid points.
+     - The grid tests ``grid: probes lie at the thirds of every interval and never at a centre``, ``grid: a probe just past 70% of the bound splits its interval`` and ``grid: a probe takes its worst table over every setup, in either order``, the committed output of ``make grid``, and signoff's arcs check, which judges one item between grid points for each table.

@@ -24,12 +24,11 @@ print("# Generated from cells.toml by flow/cells.py")
 for library in ("hd", "hdll"):
     cells = " ".join(twins[name][library] for name in sample["twins"])
     print(f"CELLS_{library} := {cells}")
+    every = " ".join(twin[library] for twin in table["twin"])
+    print(f"ALL_CELLS_{library} := {every}")
+print(f"ALL_CORNERS := {' '.join(corners)}")
 print(f"CORNERS := {' '.join(sample['corners'])}")
 print(f"POLICIES := {' '.join(sample['policies'])}")
-for name, corner in corners.items():
-    print(f"SECTION_{name} := {corner['section']}")
-    print(f"VDD_{name} := {corner['vdd']}")
-    print(f"TEMP_{name} := {corner['temp']}")
 for key, value in table["kit"].items():
     value = value.replace('$PDK_ROOT', '$(PDK_ROOT)').replace('{corner}', '$(1)')
     print(f"KIT_{key} = {value}")

@@ -1,7 +1,7 @@
 // fsig char and grid commands
 #include <fmt/format.h>
+#include <unistd.h>
 
-#include <cmath>
 #include <filesystem>
 #include <iostream>
 #include <memory>
@@ -9,12 +9,14 @@
 
 #include "app/commands.h"
 #include "char/cellchar.h"
+#include "char/corner.h"
 #include "char/grid.h"
+#include "common/output_path.h"
+#include "common/text_file.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "run/cache.h"
 #include "run/pool.h"
-#include "run/text_file.h"
 
 namespace fsig {
 
@@ -22,117 +24,215 @@ namespace fs = std::filesystem;
 
 namespace {
 
-struct CharOptions {
+// Options that char and grid share
+struct CommonOptions {
     std::string cell;
+    std::string cells = "cells.toml";
+    std::string models;
+    std::string grid;
+    bool kit_axes = false;
+    std::string decks;
+    std::string run_root = "build/run";
+    std::string cache = "build/cache";
+    double settle_ohms = 25e3;
+    std::string output;
+};
+
+struct CharOptions : CommonOptions {
     std::string kit_lib;
     std::string header_lib;
     std::string netlist;
     std::string corner;
-    std::string section;
-    double vdd = 0.0;
-    double temp = 0.0;
-    std::string models;
     std::string policy;
-    std::string grid;
-    std::string decks = "decks";
-    std::string run_root = "build/run";
-    std::string cache = "build/cache";
     std::string library_name;
-    std::string output;
-    double settle_ohms = 25e3;
 };
 
-void add_setup_options(CLI::App* command, CharOptions& options) {
-    command->add_option("--cell", options.cell, "cell name as in the kit")->required();
-    command->add_option("--kit-lib", options.kit_lib, "the kit's Liberty of the cell's library and corner")->required();
-    command->add_option("--header-lib", options.header_lib, "the hd Liberty of the corner, for the header")->required();
-    command->add_option("--netlist", options.netlist, "the policy's netlist of the cell")->required();
-    command->add_option("--corner", options.corner, "corner name")->required();
-    command->add_option("--section", options.section, "model section, e.g. tt")->required();
-    command->add_option("--vdd", options.vdd, "supply in volts")->required();
-    command->add_option("--temp", options.temp, "temperature in C")->required();
-    command->add_option("--models", options.models, "the kit's combined model library")->required();
-    command->add_option("--policy", options.policy, "netlist policy")->required();
-    command->add_option("--grid", options.grid, "refined axes of the cell (TOML)");
-    command->add_option("--decks", options.decks, "deck template folder");
-    command->add_option("--run-root", options.run_root, "run folders of the workers");
-    command->add_option("--cache", options.cache, "result cache folder");
-    command->add_option("--settle-ohms", options.settle_ohms, "drive resistance guess for stop times");
+struct GridOptions : CommonOptions {
+    std::string kit_lib;        // may hold {corner}
+    std::string header_lib;     // may hold {corner}
+    std::string netlist;        // may hold {policy}
+    std::vector<std::string> corners;
+    std::vector<std::string> policies;
+    std::string command_line;
+};
+
+// Deck templates are installed beside the executable by the build
+std::string default_deck_folder() {
+    std::error_code error;
+    const fs::path executable = fs::read_symlink("/proc/self/exe", error);
+    if (error) return "decks";
+    return (executable.parent_path() / "decks").string();
 }
 
-CharSetup make_setup(const CharOptions& options) {
+void add_common_options(CLI::App* command, CommonOptions& options) {
+    command->add_option("--cell", options.cell, "cell name as in the kit")->required();
+    command->add_option("--cells", options.cells, "the twin table, whose [[corner]] entries give section, supply "
+                                                  "and temperature")
+        ->capture_default_str();
+    command->add_option("--models", options.models, "the kit's combined model library")->required();
+    auto* grid = command->add_option("--grid", options.grid, "refined axes of the cell (TOML, from make grid)");
+    auto* kit = command->add_flag("--kit-axes", options.kit_axes,
+                                  "start from the kit's own index axes instead of a grid file");
+    grid->excludes(kit);
+    options.decks = default_deck_folder();
+    command->add_option("--decks", options.decks, "deck template folder")->capture_default_str();
+    command->add_option("--run-root", options.run_root, "run folders of the workers")->capture_default_str();
+    command->add_option("--cache", options.cache, "result cache folder")->capture_default_str();
+    command->add_option("--settle-ohms", options.settle_ohms, "drive resistance guess for stop times")
+        ->capture_default_str();
+}
+
+std::string expand(std::string pattern, const std::string& field, const std::string& value) {
+    for (std::size_t at = pattern.find(field); at != std::string::npos; at = pattern.find(field, at + value.size()))
+        pattern.replace(at, field.size(), value);
+    return pattern;
+}
+
+// One corner and policy of one cell
+struct SetupPaths {
+    std::string kit_lib;
+    std::string header_lib;
+    std::string netlist;
+    std::string corner;
+    std::string policy;
+};
+
+std::vector<std::string> deck_files(const CommonOptions& options) {
+    return {(fs::path(options.decks) / "comb.sp").string(), (fs::path(options.decks) / "comb_state.sp").string()};
+}
+
+CharSetup make_setup(const CommonOptions& options, const SetupPaths& paths) {
+    const Corner corner = read_corner(options.cells, paths.corner);
     CharSetup setup;
-    const LibertyFile kit = read_liberty(options.kit_lib);
-    setup.interface = read_cell_interface(kit, options.cell);
-    setup.header = read_header_file(options.header_lib);
-    load_netlist(setup, options.netlist);
+    setup.interface = read_cell_interface(read_liberty(paths.kit_lib), options.cell);
+    setup.header = read_header_file(paths.header_lib);
+    check_header_corner(setup.header, corner);
+    load_netlist(setup, paths.netlist);
     setup.models = fs::absolute(options.models).string();
-    setup.section = options.section;
-    setup.vdd = options.vdd;
-    setup.temp = options.temp;
+    setup.section = corner.section;
+    setup.vdd = corner.vdd;
+    setup.temp = corner.temp;
     setup.settle_ohms = options.settle_ohms;
-    setup.title = fmt::format("{} at {} in the {} policy", options.cell, options.corner, options.policy);
-    setup.job_name = fmt::format("{}.{}.{}", options.cell, options.corner, options.policy);
+    setup.title = fmt::format("{} at {} in the {} policy", options.cell, corner.name, paths.policy);
+    setup.job_name = fmt::format("{}.{}.{}", options.cell, corner.name, paths.policy);
     setup.ngspice_version = ngspice_version();
     setup.model_fingerprint = folder_fingerprint(fs::path(setup.models).parent_path());
-    setup.deck_template = read_text_file((fs::path(options.decks) / "comb.sp").string());
-    setup.state_template = read_text_file((fs::path(options.decks) / "comb_state.sp").string());
-
-    // Check the supply against the corner's header
-    if (std::fabs(setup.header.nominal_voltage() - options.vdd) > 1e-9)
-        throw std::runtime_error(fmt::format("--vdd {} differs from the header's nom_voltage {}", options.vdd,
-                                             setup.header.nominal_voltage()));
+    const auto decks = deck_files(options);
+    setup.deck_template = read_text_file(decks[0]);
+    setup.state_template = read_text_file(decks[1]);
     return setup;
+}
+
+// Refuse to guess the axes when no grid file is given
+void require_axes_choice(const CommonOptions& options) {
+    if (!options.kit_axes && options.grid.empty())
+        throw std::runtime_error("give the cell's axes with --grid grids/LIB/CELL.toml, or --kit-axes to start from "
+                                 "the kit's own index on purpose");
+}
+
+// Axes from the grid file, or the kit's when asked for on purpose
+Axes start_axes(const CommonOptions& options, const CellInterface& cell) {
+    require_axes_choice(options);
+    if (options.kit_axes) return kit_axes(cell);
+    return read_grid_file(options.grid, options.cell, GridBound{}.max_points);
+}
+
+// Every file that a command reads, which its output must not be
+std::vector<std::string> input_files(const CommonOptions& options, const std::vector<SetupPaths>& setups) {
+    std::vector<std::string> inputs = deck_files(options);
+    inputs.push_back(options.cells);
+    if (!options.grid.empty()) inputs.push_back(options.grid);
+    for (const auto& paths : setups) {
+        inputs.push_back(paths.kit_lib);
+        inputs.push_back(paths.header_lib);
+        inputs.push_back(paths.netlist);
+    }
+    return inputs;
+}
+
+void run_char(const CharOptions& options) {
+    require_axes_choice(options);
+    const SetupPaths paths{options.kit_lib, options.header_lib, options.netlist, options.corner, options.policy};
+    check_output_path(options.output, input_files(options, {paths}));
+    const CharSetup setup = make_setup(options, paths);
+    const Axes axes = start_axes(options, setup.interface);
+    std::cout << fmt::format("char: {} on a {} x {} grid", setup.title, axes.slew.size(), axes.load.size())
+              << std::endl;
+
+    const DeckPool pool(fs::path(options.run_root) / setup.job_name, options.cache, default_workers());
+    const Cell cell = characterise(setup, axes, pool);
+    write_library(options.output, options.library_name, setup.header, {cell},
+                  fmt::format("Generated by fsig char of fringe-sigma: {}", setup.title));
+    std::cout << "char: wrote " << options.output << std::endl;
+}
+
+void run_grid(const GridOptions& options) {
+    std::vector<SetupPaths> every;
+    for (const auto& corner : options.corners)
+        for (const auto& policy : options.policies)
+            every.push_back({expand(options.kit_lib, "{corner}", corner), expand(options.header_lib, "{corner}", corner),
+                             expand(options.netlist, "{policy}", policy), corner, policy});
+    require_axes_choice(options);
+    check_output_path(options.output, input_files(options, every));
+
+    // Refine against every corner and policy at once
+    std::vector<CharSetup> setups;
+    for (const auto& paths : every) setups.push_back(make_setup(options, paths));
+    std::vector<const CharSetup*> pointers;
+    for (const auto& setup : setups) pointers.push_back(&setup);
+    const Axes start = start_axes(options, setups.front().interface);
+    const DeckPool pool(fs::path(options.run_root) / (options.cell + ".grid"), options.cache, default_workers());
+    const GridOutcome outcome = refine_grid(pointers, start, pool, GridBound{});
+    for (const auto& line : outcome.log) std::cout << "grid: " << line << std::endl;
+
+    // Write the axes with the run that made them
+    std::string header = "Refined axes of " + options.cell + ", generated by fsig grid";
+    if (!options.command_line.empty()) header += " through `" + options.command_line + "`";
+    std::string corners, policies;
+    for (const auto& corner : options.corners) corners += (corners.empty() ? "" : ", ") + corner;
+    for (const auto& policy : options.policies) policies += (policies.empty() ? "" : ", ") + policy;
+    const std::vector<std::string> comments{
+        header, "Do not edit. Every other step reads these axes.",
+        fmt::format("Refined at {} in the {} policies in {} passes", corners, policies, outcome.passes),
+        fmt::format("Worst probe of the last pass: {:.2f} of the bound at {}, {}", outcome.worst.ratio,
+                    outcome.worst.setup, outcome.worst.table)};
+    write_grid_file(options.output, options.cell, outcome.axes, comments);
+    std::cout << "grid: wrote " << options.output << std::endl;
 }
 
 }  // namespace
 
 void add_char_commands(CLI::App& app) {
-    auto options = std::make_shared<CharOptions>();
-
     // Characterise one cell, corner and policy
+    auto char_options = std::make_shared<CharOptions>();
     CLI::App* character = app.add_subcommand("char", "characterise one cell at one corner in one policy");
-    add_setup_options(character, *options);
-    character->add_option("--library-name", options->library_name, "library name of the written file")->required();
-    character->add_option("-o,--output", options->output, "Liberty file to write")->required();
-    character->callback([options] {
-        const CharSetup setup = make_setup(*options);
-        const Axes axes = options->grid.empty() ? kit_axes(setup.interface) : read_grid_file(options->grid, options->cell, GridBound{}.max_points);
-        std::cout << fmt::format("char: {} on a {} x {} grid", setup.title, axes.slew.size(), axes.load.size())
-                  << std::endl;
-        const DeckPool pool(fs::path(options->run_root) / setup.job_name, options->cache, default_workers());
-        const Cell cell = characterise(setup, axes, pool);
-        write_library(options->output, options->library_name, setup.header, {cell},
-                      fmt::format("Generated by fsig char of fringe-sigma: {}", setup.title));
-        std::cout << "char: wrote " << options->output << std::endl;
-    });
+    add_common_options(character, *char_options);
+    character->add_option("--kit-lib", char_options->kit_lib, "the kit's Liberty of the cell's library and corner")
+        ->required();
+    character->add_option("--header-lib", char_options->header_lib, "the hd Liberty of the corner, for the header")
+        ->required();
+    character->add_option("--netlist", char_options->netlist, "the policy's netlist of the cell")->required();
+    character->add_option("--corner", char_options->corner, "corner name, as in the [[corner]] table")->required();
+    character->add_option("--policy", char_options->policy, "netlist policy")->required();
+    character->add_option("--library-name", char_options->library_name, "library name of the written file")
+        ->required();
+    character->add_option("-o,--output", char_options->output, "Liberty file to write")->required();
+    character->callback([char_options] { run_char(*char_options); });
 
-    // Refine the grid of one cell
-    auto grid_output = std::make_shared<std::string>();
-    auto command_line = std::make_shared<std::string>();
-    CLI::App* grid = app.add_subcommand("grid", "refine the axes of one cell by midpoint probes");
-    add_setup_options(grid, *options);
-    grid->add_option("-o,--output", *grid_output, "grid TOML file to write")->required();
-    grid->add_option("--command", *command_line, "the command that made the file, for its header");
-    grid->callback([options, grid_output, command_line] {
-        const CharSetup setup = make_setup(*options);
-        const Axes start = options->grid.empty() ? kit_axes(setup.interface) : read_grid_file(options->grid, options->cell, GridBound{}.max_points);
-        const DeckPool pool(fs::path(options->run_root) / (setup.job_name + ".grid"), options->cache,
-                            default_workers());
-        const GridOutcome outcome = refine_grid(setup, start, pool, GridBound{});
-        for (const auto& line : outcome.log) std::cout << "grid: " << line << std::endl;
-
-        std::string header = "Refined axes of " + options->cell + ", generated by fsig grid";
-        if (!command_line->empty()) header += " through `" + *command_line + "`";
-        const std::vector<std::string> comments{
-            header, "Do not edit. Every other step reads these axes.",
-            fmt::format("Refined at {} in the {} policy in {} passes; worst probe of the last pass: {:.2f} of the "
-                        "bound at {}",
-                        options->corner, options->policy, outcome.passes, outcome.worst.ratio, outcome.worst.table)};
-        const fs::path target(*grid_output);
-        write_grid_file(target, options->cell, outcome.axes, comments);
-        std::cout << "grid: wrote " << target.string() << std::endl;
-    });
+    // Refine the grid of one cell over corners and policies
+    auto grid_options = std::make_shared<GridOptions>();
+    CLI::App* grid = app.add_subcommand("grid", "refine the axes of one cell by probes at the thirds");
+    add_common_options(grid, *grid_options);
+    grid->add_option("--kit-lib", grid_options->kit_lib, "the kit's Liberty of each corner, with {corner}")
+        ->required();
+    grid->add_option("--header-lib", grid_options->header_lib, "the hd Liberty of each corner, with {corner}")
+        ->required();
+    grid->add_option("--netlist", grid_options->netlist, "the netlist of each policy, with {policy}")->required();
+    grid->add_option("--corner", grid_options->corners, "a corner to refine at (repeat for each)")->required();
+    grid->add_option("--policy", grid_options->policies, "a policy to refine in (repeat for each)")->required();
+    grid->add_option("-o,--output", grid_options->output, "grid TOML file to write")->required();
+    grid->add_option("--command", grid_options->command_line, "the command that made the file, for its header");
+    grid->callback([grid_options] { run_grid(*grid_options); });
 }
 
 }  // namespace fsig

@@ -67,7 +67,7 @@ void add_liberty_commands(CLI::App& app) {
     CLI::App* check_command = app.add_subcommand("header-check", "compare Liberty headers with the hd kit");
     check_command->add_option("--hd", check->hd, "hd kit Liberty (plain text)")->required();
     check_command->add_option("--hdll", check->hdll, "hdll kit Liberty (plain text)")->required();
-    check_command->add_option("--written", check->written, "written Liberty files");
+    check_command->add_option("--written", check->written, "written Liberty files")->required();
     check_command->callback([check] { run_header_check(*check); });
 }
 

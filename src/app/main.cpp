@@ -1,12 +1,14 @@
 // fsig command
 #include <exception>
 #include <iostream>
+#include <string>
 
 #include "app/commands.h"
 
 int main(int argc, char** argv) {
     CLI::App app{"fringe-sigma cell and wire characterisation"};
     app.require_subcommand(1);
+    app.set_version_flag("--version", std::string("fsig ") + FSIG_VERSION);
 
     fsig::add_netlist_commands(app);
     fsig::add_liberty_commands(app);

@@ -1,27 +1,13 @@
-// Boolean functions and delay arcs
+// Delay arcs by Boolean difference
 #pragma once
 
 #include <map>
-#include <memory>
 #include <string>
 #include <vector>
 
+#include "liberty/function.h"
+
 namespace fsig {
-
-// Parsed Liberty function: ! ' & * | + ^ and parentheses, with space or juxtaposition as AND
-class BoolExpr {
-public:
-    static BoolExpr parse(const std::string& text);
-
-    bool eval(const std::map<std::string, bool>& values) const;
-    const std::vector<std::string>& variables() const { return variables_; }
-
-    struct Node;
-
-private:
-    std::shared_ptr<const Node> root_;
-    std::vector<std::string> variables_;
-};
 
 // One side state in which an input controls an output
 struct SideState {

@@ -35,6 +35,9 @@ double ramp_factor(const LibraryHeader& header) {
 }  // namespace
 
 const PinInterface& single_output(const CellInterface& cell) {
+    if (cell.ff)
+        throw std::runtime_error(cell.name + " is a flip-flop, and sequential cells are not characterised yet; this "
+                                 "release characterises combinational cells with one output");
     const PinInterface* output = nullptr;
     for (const auto& pin : cell.pins)
         if (pin.direction == "output") {
@@ -44,7 +47,9 @@ const PinInterface& single_output(const CellInterface& cell) {
     if (!output) throw std::runtime_error(cell.name + " has no output pin");
     if (output->function.empty()) throw std::runtime_error(cell.name + " output " + output->name + " has no function");
     if (!output->three_state.empty())
-        throw std::runtime_error(cell.name + ": three-state outputs are not characterised yet");
+        throw std::runtime_error(cell.name + ": three-state outputs (" + output->name +
+                                 ") are not characterised yet; this release characterises combinational cells "
+                                 "with one output");
     return *output;
 }
 
@@ -122,6 +127,7 @@ DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points)
     }
 
     // Take thresholds and the ramp from the hd header
+    check_written_units(setup.header);
     spec.thresholds = setup.header.thresholds();
     spec.derate = setup.header.slew_derate();
     spec.ramp_factor = ramp_factor(setup.header);
@@ -130,13 +136,27 @@ DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points)
     return spec;
 }
 
+std::vector<std::vector<std::vector<PointResult>>> simulate_all(const std::vector<DeckSpec>& specs,
+                                                                const std::vector<const CharSetup*>& setups,
+                                                                const DeckPool& pool) {
+    if (specs.size() != setups.size()) throw std::logic_error("simulate_all needs one setup for each spec");
+    std::vector<Deck> decks;
+    for (std::size_t k = 0; k < specs.size(); ++k)
+        decks.push_back(render_deck(specs[k], setups[k]->deck_template, setups[k]->state_template,
+                                    setups[k]->job_name));
+    const auto measured = run_decks(pool, decks);
+
+    // Decode every state of every deck
+    std::vector<std::vector<std::vector<PointResult>>> results(specs.size());
+    for (std::size_t k = 0; k < specs.size(); ++k)
+        for (std::size_t state = 0; state < specs[k].states.size(); ++state)
+            results[k].push_back(decode_state(specs[k], state, measured[k]));
+    return results;
+}
+
 std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,
                                                const DeckPool& pool) {
-    const DeckJob job = render_deck(spec, setup.deck_template, setup.state_template, setup.job_name);
-    const auto measured = pool.run({job});
-    std::vector<std::vector<PointResult>> results;
-    for (std::size_t s = 0; s < spec.states.size(); ++s) results.push_back(decode_state(spec, s, measured.at(0)));
-    return results;
+    return simulate_all({spec}, {&setup}, pool).at(0);
 }
 
 std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
@@ -144,14 +164,14 @@ std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
     const std::size_t rows = axes.slew.size(), columns = axes.load.size();
     std::vector<TimingGroup> groups;
 
-    for (std::size_t s = 0; s < spec.states.size(); ++s) {
-        const SideState& state = spec.states[s].state;
-        if (results.at(s).size() != rows * columns)
-            throw std::runtime_error("state " + std::to_string(s) + " has no result for every grid point");
+    for (std::size_t index = 0; index < spec.states.size(); ++index) {
+        const SideState& state = spec.states[index].state;
+        if (results.at(index).size() != rows * columns)
+            throw std::runtime_error("state " + std::to_string(index) + " has no result for every grid point");
 
         // Find or open the group of this related pin and sense
-        auto group = std::find_if(groups.begin(), groups.end(), [&](const TimingGroup& g) {
-            return g.related_pin == state.input && g.timing_sense == state.sense;
+        auto group = std::find_if(groups.begin(), groups.end(), [&](const TimingGroup& candidate) {
+            return candidate.related_pin == state.input && candidate.timing_sense == state.sense;
         });
         if (group == groups.end()) {
             TimingGroup fresh;
@@ -167,17 +187,39 @@ std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
         // Keep the slowest state at each point
         for (std::size_t i = 0; i < rows; ++i)
             for (std::size_t j = 0; j < columns; ++j) {
-                const PointResult& r = results[s][i * columns + j];
+                const PointResult& point = results[index][i * columns + j];
                 auto keep = [&](std::optional<Table>& table, double value) {
                     table->values[i][j] = std::max(table->values[i][j], value);
                 };
-                keep(group->cell_rise, r.cell_rise);
-                keep(group->cell_fall, r.cell_fall);
-                keep(group->rise_transition, r.rise_transition);
-                keep(group->fall_transition, r.fall_transition);
+                keep(group->cell_rise, point.cell_rise);
+                keep(group->cell_fall, point.cell_fall);
+                keep(group->rise_transition, point.rise_transition);
+                keep(group->fall_transition, point.fall_transition);
             }
     }
     return groups;
+}
+
+PinCapacitance pin_capacitance(const DeckSpec& spec, const Axes& axes,
+                               const std::vector<std::vector<PointResult>>& results, const std::string& pin) {
+    // Find the middle slew
+    std::size_t middle = 0;
+    const double centre = std::sqrt(axes.slew.front() * axes.slew.back());
+    for (std::size_t i = 0; i < axes.slew.size(); ++i)
+        if (std::fabs(std::log(axes.slew[i] / centre)) < std::fabs(std::log(axes.slew[middle] / centre))) middle = i;
+    const std::size_t point = middle * axes.load.size();
+
+    // Keep the largest over the pin's side states
+    PinCapacitance largest;
+    for (std::size_t index = 0; index < spec.states.size(); ++index)
+        if (spec.states[index].state.input == pin) {
+            const PointResult& measured = results.at(index).at(point);
+            largest.rise = std::max(largest.rise, measured.input_rise_capacitance);
+            largest.fall = std::max(largest.fall, measured.input_fall_capacitance);
+        }
+    if (!(largest.rise > 0.0) || !(largest.fall > 0.0))
+        throw std::runtime_error(spec.cell + ": input " + pin + " controls no arc, so its capacitance is unmeasured");
+    return largest;
 }
 
 Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool) {
@@ -193,29 +235,15 @@ Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool
     cell.area = kit.area;
     cell.pg_pins = kit.pg_pins;
 
-    // Take pin capacitance at the middle slew and the first load
-    std::size_t middle = 0;
-    const double centre = std::sqrt(axes.slew.front() * axes.slew.back());
-    for (std::size_t i = 0; i < axes.slew.size(); ++i)
-        if (std::fabs(std::log(axes.slew[i] / centre)) < std::fabs(std::log(axes.slew[middle] / centre))) middle = i;
-    const std::size_t cap_point = middle * axes.load.size();
-
     for (const auto& kit_pin : kit.pins) {
         Pin pin;
         pin.name = kit_pin.name;
         pin.direction = kit_pin.direction;
         if (kit_pin.direction == "input") {
-            double rise = 0.0, fall = 0.0;
-            for (std::size_t s = 0; s < spec.states.size(); ++s)
-                if (spec.states[s].state.input == pin.name) {
-                    rise = std::max(rise, results[s][cap_point].input_rise_capacitance);
-                    fall = std::max(fall, results[s][cap_point].input_fall_capacitance);
-                }
-            if (!(rise > 0.0) || !(fall > 0.0))
-                throw std::runtime_error(kit.name + ": input " + pin.name + " controls no arc, so its capacitance is unmeasured");
-            pin.rise_capacitance = rise;
-            pin.fall_capacitance = fall;
-            pin.capacitance = 0.5 * (rise + fall);
+            const PinCapacitance measured = pin_capacitance(spec, axes, results, pin.name);
+            pin.rise_capacitance = measured.rise;
+            pin.fall_capacitance = measured.fall;
+            pin.capacitance = 0.5 * (measured.rise + measured.fall);
         } else {
             pin.function = kit_pin.function;
             pin.max_capacitance = axes.load.back();

@@ -50,6 +50,20 @@ DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points)
 std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,
                                                const DeckPool& pool);
 
+// Per state, per point results of several specs, run side by side on the pool
+std::vector<std::vector<std::vector<PointResult>>> simulate_all(const std::vector<DeckSpec>& specs,
+                                                                const std::vector<const CharSetup*>& setups,
+                                                                const DeckPool& pool);
+
+// Rise and fall capacitance of one input: the largest over its side states at the point of the
+// middle slew (nearest the geometric centre of the slew axis) and the first load
+struct PinCapacitance {
+    double rise = 0.0;
+    double fall = 0.0;
+};
+PinCapacitance pin_capacitance(const DeckSpec& spec, const Axes& axes,
+                               const std::vector<std::vector<PointResult>>& results, const std::string& pin);
+
 // Simulate the full grid and build the Liberty cell, each group holding the slowest state
 Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool);
 

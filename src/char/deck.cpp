@@ -38,6 +38,17 @@ std::string point_name(std::size_t state, std::size_t point) {
 
 std::string spice_number(double value) { return fmt::format("{:.9g}", value); }
 
+void check_written_units(const LibraryHeader& header) {
+    if (header.time_unit != "1ns")
+        throw std::runtime_error("header time_unit is " + header.time_unit + ", and fsig writes every time in 1ns");
+    if (header.capacitive_load_scale != 1.0 || lower(header.capacitive_load_unit) != "pf")
+        throw std::runtime_error(fmt::format("header capacitive_load_unit is ({}, {}), and fsig writes every load in "
+                                             "(1, pf)", header.capacitive_load_scale, header.capacitive_load_unit));
+    if (!(header.slew_derate() > 0.0) || header.slew_derate() > 1.0)
+        throw std::runtime_error(fmt::format("header slew_derate_from_library {} is not in (0, 1]",
+                                             header.slew_derate()));
+}
+
 std::string fill_template(std::string text, const std::map<std::string, std::string>& fields) {
     for (const auto& [name, value] : fields) text = replace_all(text, "{{" + name + "}}", value);
     const auto left = text.find("{{");
@@ -47,21 +58,21 @@ std::string fill_template(std::string text, const std::map<std::string, std::str
     return text;
 }
 
-DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
-                    const std::string& state_template, const std::string& job_name) {
+Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,
+                 const std::string& job_name) {
     if (spec.states.empty()) throw std::runtime_error("deck " + job_name + " has no state to measure");
     const double vdd = spec.vdd;
-    const auto& th = spec.thresholds;
-    DeckJob job;
-    job.name = job_name;
+    const Thresholds& levels = spec.thresholds;
+    Deck deck;
+    deck.name = job_name;
 
     // Render each side state
     std::string body;
-    for (std::size_t s = 0; s < spec.states.size(); ++s) {
-        const DeckState& deck_state = spec.states[s];
+    for (std::size_t index = 0; index < spec.states.size(); ++index) {
+        const DeckState& deck_state = spec.states[index];
         const SideState& state = deck_state.state;
         if (deck_state.points.empty() || deck_state.points.size() >= 10000)
-            throw std::runtime_error("state " + std::to_string(s) + " needs 1 to 9999 points");
+            throw std::runtime_error("state " + std::to_string(index) + " needs 1 to 9999 points");
 
         std::string alter_side;
         for (const auto& [pin, value] : state.side) {
@@ -82,13 +93,13 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
         const bool positive = state.sense == "positive_unate";
         if (!positive && state.sense != "negative_unate")
             throw std::runtime_error("state sense must be positive_unate or negative_unate");
-        const double out1_mid = (positive ? th.output_rise : th.output_fall) * vdd;
-        const double out2_mid = (positive ? th.output_fall : th.output_rise) * vdd;
-        const double rise_from = th.slew_lower_rise * vdd, rise_to = th.slew_upper_rise * vdd;
-        const double fall_from = th.slew_upper_fall * vdd, fall_to = th.slew_lower_fall * vdd;
+        const double out1_mid = (positive ? levels.output_rise : levels.output_fall) * vdd;
+        const double out2_mid = (positive ? levels.output_fall : levels.output_rise) * vdd;
+        const double rise_from = levels.slew_lower_rise * vdd, rise_to = levels.slew_upper_rise * vdd;
+        const double fall_from = levels.slew_upper_fall * vdd, fall_to = levels.slew_lower_fall * vdd;
 
         std::map<std::string, std::string> fields{
-            {"STATE", std::to_string(s)},
+            {"STATE", std::to_string(index)},
             {"INPUT", lower(state.input)},
             {"OUTPUT", lower(state.output)},
             {"SENSE", state.sense},
@@ -104,8 +115,8 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
             {"SETTLE_CAP", spice_number(spec.settle_cap)},
             {"START", "50p"},
             {"VDD", spice_number(vdd)},
-            {"IN_RISE", spice_number(th.input_rise * vdd)},
-            {"IN_FALL", spice_number(th.input_fall * vdd)},
+            {"IN_RISE", spice_number(levels.input_rise * vdd)},
+            {"IN_FALL", spice_number(levels.input_fall * vdd)},
             {"OUT1_MID", spice_number(out1_mid)},
             {"OUT2_MID", spice_number(out2_mid)},
             {"OUT1_FROM", spice_number(positive ? rise_from : fall_from)},
@@ -118,7 +129,7 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
         body += fill_template(state_template, fields);
 
         for (std::size_t k = 0; k < deck_state.points.size(); ++k)
-            for (const char* quantity : quantities) job.expected.insert({point_name(s, k), quantity});
+            for (const char* quantity : quantities) deck.expected.insert({point_name(index, k), quantity});
     }
 
     // Render the deck around them
@@ -144,9 +155,9 @@ DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
         {"OUTPUT", lower(spec.output)},
     };
     // Fill the body last, so text inside the netlist is never taken for a field
-    std::string deck = fill_template(replace_all(deck_template, "{{BODY}}", "\x01"), fields);
-    job.text = replace_all(deck, "\x01", body);
-    return job;
+    const std::string text = fill_template(replace_all(deck_template, "{{BODY}}", "\x01"), fields);
+    deck.text = replace_all(text, "\x01", body);
+    return deck;
 }
 
 std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_index,
@@ -175,8 +186,8 @@ std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_in
 
         // Convert seconds to ns and charge to pF
         const double delay1 = get("delay1") * 1e9, delay2 = get("delay2") * 1e9;
-        const double slew1 = get("slew1") * 1e9 * spec.derate;
-        const double slew2 = get("slew2") * 1e9 * spec.derate;
+        const double slew1 = get("slew1") * 1e9 / spec.derate;
+        const double slew2 = get("slew2") * 1e9 / spec.derate;
         PointResult result;
         result.cell_rise = positive ? delay1 : delay2;
         result.cell_fall = positive ? delay2 : delay1;

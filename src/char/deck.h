@@ -8,7 +8,6 @@
 #include "char/arcs.h"
 #include "char/measure.h"
 #include "liberty/header.h"
-#include "run/pool.h"
 
 namespace fsig {
 
@@ -54,14 +53,18 @@ struct PointResult {
     double input_fall_capacitance = 0.0;
 };
 
-DeckJob render_deck(const DeckSpec& spec, const std::string& deck_template,
-                    const std::string& state_template, const std::string& job_name);
+Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,
+                 const std::string& job_name);
 
-// Map the raw measurements of one state to rise and fall figures; a level that did not settle throws
+// Map the raw measurements of one state to rise and fall figures; a level that did not settle throws.
+// A table transition is the measured threshold-to-threshold time divided by the derate.
 std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_index,
                                       const Measurements& values);
 
 std::string spice_number(double value);
+
+// Refuse a header whose time or load unit is not the ns and pF that every written value uses
+void check_written_units(const LibraryHeader& header);
 
 // Replace every {{NAME}} of a template; a field left unfilled throws
 std::string fill_template(std::string text, const std::map<std::string, std::string>& fields);

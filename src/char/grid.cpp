@@ -1,4 +1,4 @@
-// Grid refinement by midpoint probes
+// Grid refinement by probes at the thirds
 #include "char/grid.h"
 
 #include <fmt/format.h>
@@ -12,28 +12,34 @@
 #include <toml++/toml.hpp>
 
 #include "liberty/interpolate.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 namespace fsig {
 
 std::vector<Probe> make_probes(const Axes& axes) {
+    static const double thirds[] = {1.0 / 3.0, 2.0 / 3.0};
+    const auto& slews = axes.slew;
+    const auto& loads = axes.load;
+    auto along = [](const std::vector<double>& axis, std::size_t interval, double share) {
+        return axis[interval] + share * (axis[interval + 1] - axis[interval]);
+    };
     std::vector<Probe> probes;
-    const auto& s = axes.slew;
-    const auto& l = axes.load;
-    for (std::size_t i = 0; i + 1 < s.size(); ++i) {
-        const double slew_mid = 0.5 * (s[i] + s[i + 1]);
-        const double slew_geo = std::sqrt(s[i] * s[i + 1]);
-        for (std::size_t j = 0; j < l.size(); ++j) probes.push_back({{slew_mid, l[j]}, ProbeKind::SlewEdge, i, 0});
-        for (std::size_t j = 0; j + 1 < l.size(); ++j) {
-            const double load_mid = 0.5 * (l[j] + l[j + 1]);
-            probes.push_back({{slew_mid, load_mid}, ProbeKind::Centre, i, j});
-            if (l[j] > 0.0)
-                probes.push_back({{slew_geo, std::sqrt(l[j] * l[j + 1])}, ProbeKind::Centre, i, j});
-        }
-    }
-    for (std::size_t i = 0; i < s.size(); ++i)
-        for (std::size_t j = 0; j + 1 < l.size(); ++j)
-            probes.push_back({{s[i], 0.5 * (l[j] + l[j + 1])}, ProbeKind::LoadEdge, 0, j});
+
+    // Probe the slew intervals at every grid load
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+        for (double share : thirds)
+            for (double load : loads) probes.push_back({{along(slews, i, share), load}, ProbeKind::SlewEdge, i, 0});
+
+    // Probe the load intervals at every grid slew
+    for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+        for (double share : thirds)
+            for (double slew : slews) probes.push_back({{slew, along(loads, j, share)}, ProbeKind::LoadEdge, 0, j});
+
+    // Probe inside every grid cell
+    for (std::size_t i = 0; i + 1 < slews.size(); ++i)
+        for (std::size_t j = 0; j + 1 < loads.size(); ++j)
+            for (double share : thirds)
+                probes.push_back({{along(slews, i, share), along(loads, j, share)}, ProbeKind::Inside, i, j});
     return probes;
 }
 
@@ -99,6 +105,14 @@ std::vector<double> grid_axis(const toml::table& table, const std::string& key, 
     return values;
 }
 
+// Value of one table kind at one point
+double table_value(const PointResult& point, const std::optional<Table> TimingGroup::*member) {
+    if (member == &TimingGroup::cell_rise) return point.cell_rise;
+    if (member == &TimingGroup::cell_fall) return point.cell_fall;
+    if (member == &TimingGroup::rise_transition) return point.rise_transition;
+    return point.fall_transition;
+}
+
 std::string axis_text(const std::vector<double>& axis) {
     std::string text;
     for (double value : axis) text += (text.empty() ? "" : ", ") + fmt::format("{:.7g}", value);
@@ -138,83 +152,85 @@ void write_grid_file(const std::filesystem::path& path, const std::string& cell,
     std::filesystem::rename(temporary, path);
 }
 
-GridOutcome refine_grid(const CharSetup& setup, Axes axes, const DeckPool& pool, const GridBound& bound) {
+void judge_probes(const std::string& setup_title, const DeckSpec& spec, const Axes& axes,
+                  const std::vector<std::vector<PointResult>>& results, std::size_t grid_count,
+                  const GridBound& bound, std::vector<ProbeResult>& probe_ratios, ProbeMiss& worst) {
+    std::vector<std::vector<PointResult>> grid_results, probe_results;
+    for (const auto& state_results : results) {
+        grid_results.emplace_back(state_results.begin(), state_results.begin() + grid_count);
+        probe_results.emplace_back(state_results.begin() + grid_count, state_results.end());
+    }
+    const auto groups = group_tables(spec, axes, grid_results);
+
+    const std::pair<const char*, const std::optional<Table> TimingGroup::*> tables[] = {
+        {"cell_rise", &TimingGroup::cell_rise},
+        {"cell_fall", &TimingGroup::cell_fall},
+        {"rise_transition", &TimingGroup::rise_transition},
+        {"fall_transition", &TimingGroup::fall_transition}};
+    for (const auto& group : groups)
+        for (const auto& [table_name, member] : tables) {
+            const Table& table = *(group.*member);
+            for (std::size_t p = 0; p < probe_ratios.size(); ++p) {
+                // Take the slowest state of this group at the probe
+                double simulated = -1e30;
+                for (std::size_t index = 0; index < spec.states.size(); ++index) {
+                    const SideState& state = spec.states[index].state;
+                    if (state.input == group.related_pin && state.sense == group.timing_sense)
+                        simulated = std::max(simulated, table_value(probe_results[index][p], member));
+                }
+                const DeckPoint& at = probe_ratios[p].probe.point;
+                const double interpolated = interpolate(table, at.slew, at.load);
+                const double ratio = bound_ratio(simulated, interpolated, bound);
+                probe_ratios[p].ratio = std::max(probe_ratios[p].ratio, ratio);
+                if (ratio > worst.ratio)
+                    worst = {setup_title, fmt::format("{} {} {}", group.related_pin, group.timing_sense, table_name),
+                             at.slew, at.load, simulated, interpolated, ratio};
+            }
+        }
+}
+
+GridOutcome refine_grid(const std::vector<const CharSetup*>& setups, Axes axes, const DeckPool& pool,
+                        const GridBound& bound) {
+    if (setups.empty()) throw std::runtime_error("grid refinement needs at least one corner and policy");
     GridOutcome outcome;
     for (;;) {
         ++outcome.passes;
         const auto probes = make_probes(axes);
 
-        // Simulate grid and probes in one deck
+        // Simulate grid and probes of every setup, one deck each
         std::vector<DeckPoint> points;
         for (double slew : axes.slew)
             for (double load : axes.load) points.push_back({slew, load});
         const std::size_t grid_count = points.size();
         for (const auto& probe : probes) points.push_back(probe.point);
-        const DeckSpec spec = make_spec(setup, points);
-        const auto results = simulate(spec, setup, pool);
+        std::vector<DeckSpec> specs;
+        for (const CharSetup* setup : setups) specs.push_back(make_spec(*setup, points));
+        const auto all_results = simulate_all(specs, setups, pool);
 
-        // Build the grid tables and the probes' slowest states
-        std::vector<std::vector<PointResult>> grid_results, probe_results;
-        for (const auto& state_results : results) {
-            grid_results.emplace_back(state_results.begin(), state_results.begin() + grid_count);
-            probe_results.emplace_back(state_results.begin() + grid_count, state_results.end());
-        }
-        const auto groups = group_tables(spec, axes, grid_results);
-
-        // Find each probe's worst table
+        // Take each probe's worst ratio over every setup and table
         std::vector<ProbeResult> probe_ratios;
         for (const auto& probe : probes) probe_ratios.push_back({probe, 0.0});
         ProbeMiss worst;
-        for (const auto& group : groups) {
-            const std::pair<const char*, const std::optional<Table> TimingGroup::*> tables[] = {
-                {"cell_rise", &TimingGroup::cell_rise},
-                {"cell_fall", &TimingGroup::cell_fall},
-                {"rise_transition", &TimingGroup::rise_transition},
-                {"fall_transition", &TimingGroup::fall_transition}};
-            for (const auto& [table_name, member] : tables) {
-                const Table& table = *(group.*member);
-                for (std::size_t p = 0; p < probes.size(); ++p) {
-                    // Take the slowest state of this group at the probe
-                    double simulated = -1e30;
-                    for (std::size_t s = 0; s < spec.states.size(); ++s) {
-                        const SideState& state = spec.states[s].state;
-                        if (state.input != group.related_pin || state.sense != group.timing_sense) continue;
-                        const PointResult& r = probe_results[s][p];
-                        const double value = member == &TimingGroup::cell_rise ? r.cell_rise
-                                           : member == &TimingGroup::cell_fall ? r.cell_fall
-                                           : member == &TimingGroup::rise_transition ? r.rise_transition
-                                                                                      : r.fall_transition;
-                        simulated = std::max(simulated, value);
-                    }
-                    const DeckPoint& at = probes[p].point;
-                    const double interpolated = interpolate(table, at.slew, at.load);
-                    const double ratio = bound_ratio(simulated, interpolated, bound);
-                    probe_ratios[p].ratio = std::max(probe_ratios[p].ratio, ratio);
-                    if (ratio > worst.ratio)
-                        worst = {fmt::format("{} {} {}", group.related_pin, group.timing_sense, table_name),
-                                 at.slew, at.load, simulated, interpolated, ratio};
-                }
-            }
-        }
+        for (std::size_t k = 0; k < setups.size(); ++k)
+            judge_probes(setups[k]->title, specs[k], axes, all_results[k], grid_count, bound, probe_ratios, worst);
+
         int misses = 0;
         for (const auto& result : probe_ratios)
             if (result.ratio > bound.share) ++misses;
         const Growth growth = grow_axes(axes, probe_ratios, bound);
-        const Axes& grown = growth.axes;
-        const std::size_t refused = growth.refused;
         outcome.worst = worst;
         outcome.log.push_back(fmt::format(
-            "pass {}: {} x {} grid, {} probes, {} misses, worst {:.2f} of the bound at {} (slew {:.4g} ns, load {:.4g} pF)",
-            outcome.passes, axes.slew.size(), axes.load.size(), probes.size(), misses, worst.ratio, worst.table,
-            worst.slew, worst.load));
-
-        if (refused)
-            outcome.log.push_back(fmt::format("{} wanted points were refused at the {}-point limit", refused,
+            "pass {}: {} x {} grid, {} probes in {} decks, {} misses, worst {:.2f} of the bound at {}, {} "
+            "(slew {:.4g} ns, load {:.4g} pF)",
+            outcome.passes, axes.slew.size(), axes.load.size(), probes.size(), setups.size(), misses, worst.ratio,
+            worst.setup, worst.table, worst.slew, worst.load));
+        if (growth.refused)
+            outcome.log.push_back(fmt::format("{} wanted points were refused at the {}-point limit", growth.refused,
                                               bound.max_points));
 
         // Stop when nothing grows
-        if (grown.slew == axes.slew && grown.load == axes.load) break;
-        axes = grown;
+        if (growth.axes.slew == axes.slew && growth.axes.load == axes.load) break;
+        axes = growth.axes;
     }
     outcome.axes = axes;
     return outcome;

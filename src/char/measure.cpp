@@ -19,14 +19,6 @@ std::vector<std::string> split(const std::string& line) {
     return tokens;
 }
 
-bool is_error_line(const std::string& line) {
-    static const char* const markers[] = {"Error", "ERROR", "error:", "failed", "aborted",
-                                          "Timestep too small", "singular matrix"};
-    for (const char* marker : markers)
-        if (line.find(marker) != std::string::npos) return true;
-    return false;
-}
-
 double parse_number(const std::string& text, int line_number) {
     const char* begin = text.c_str();
     char* end = nullptr;
@@ -42,29 +34,16 @@ double parse_number(const std::string& text, int line_number) {
 
 }  // namespace
 
-std::string measurement_lines(const std::string& log) {
-    std::istringstream in(log);
-    std::string line;
-    std::string out;
-    while (std::getline(in, line))
-        if (line.rfind("fsig", 0) == 0) out += line + "\n";
-    return out;
-}
-
-Measurements parse_measurements(const std::string& log, const std::set<MeasureKey>& expected) {
+Measurements parse_measurements(const std::string& lines, const std::set<MeasureKey>& expected) {
     Measurements values;
-    std::istringstream in(log);
+    std::istringstream in(lines);
     std::string line;
     int line_number = 0;
 
     while (std::getline(in, line)) {
         ++line_number;
         if (!line.empty() && line.back() == '\r') line.pop_back();
-
-        // Fail on any simulator error
-        if (is_error_line(line))
-            throw std::runtime_error("ngspice line " + std::to_string(line_number) + ": " + line);
-        if (line.rfind("fsig", 0) != 0) continue;
+        if (line.empty()) continue;
 
         // Check the shape of a measurement line
         const auto tokens = split(line);
@@ -86,6 +65,19 @@ Measurements parse_measurements(const std::string& log, const std::set<MeasureKe
         if (!values.count(key))
             throw std::runtime_error("measurement " + key.first + " " + key.second + " is missing");
     return values;
+}
+
+std::vector<Measurements> run_decks(const DeckPool& pool, const std::vector<Deck>& decks) {
+    std::vector<DeckJob> jobs;
+    for (const Deck& deck : decks)
+        jobs.push_back({deck.name, deck.text, [expected = deck.expected](const std::string& lines) {
+                            parse_measurements(lines, expected);
+                        }});
+    const auto lines = pool.run(jobs);
+
+    std::vector<Measurements> results;
+    for (std::size_t k = 0; k < decks.size(); ++k) results.push_back(parse_measurements(lines[k], decks[k].expected));
+    return results;
 }
 
 }  // namespace fsig

@@ -5,6 +5,9 @@
 #include <set>
 #include <string>
 #include <utility>
+#include <vector>
+
+#include "run/pool.h"
 
 namespace fsig {
 
@@ -12,11 +15,18 @@ namespace fsig {
 using MeasureKey = std::pair<std::string, std::string>;
 using Measurements = std::map<MeasureKey, double>;
 
-// Read the `fsig POINT QUANTITY VALUE` lines of an ngspice log. Every expected key must appear
-// exactly once with a finite number; anything else, or an ngspice error line, throws.
-Measurements parse_measurements(const std::string& log, const std::set<MeasureKey>& expected);
+// Read the `fsig POINT QUANTITY VALUE` lines that the pool hands back. Every expected key must
+// appear exactly once with a finite number; any other line, or a missing or repeated key, throws.
+Measurements parse_measurements(const std::string& lines, const std::set<MeasureKey>& expected);
 
-// Keep only the measurement lines of a log, for the cache
-std::string measurement_lines(const std::string& log);
+// A rendered deck and the measurements that it must print
+struct Deck {
+    std::string name;
+    std::string text;
+    std::set<MeasureKey> expected;
+};
+
+// Run decks on the pool, each checked before it is cached, and parse their measurements
+std::vector<Measurements> run_decks(const DeckPool& pool, const std::vector<Deck>& decks);
 
 }  // namespace fsig

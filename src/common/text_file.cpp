@@ -1,5 +1,5 @@
 // Whole-file text reads and writes
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 #include <fstream>
 #include <sstream>

@@ -2,10 +2,26 @@
 #pragma once
 
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
 namespace fsig {
+
+// Parsed Liberty function: ! ' & * | + ^ and parentheses, with space or juxtaposition as AND
+class BoolExpr {
+public:
+    static BoolExpr parse(const std::string& text);
+
+    bool eval(const std::map<std::string, bool>& values) const;
+    const std::vector<std::string>& variables() const { return variables_; }
+
+    struct Node;
+
+private:
+    std::shared_ptr<const Node> root_;
+    std::vector<std::string> variables_;
+};
 
 // Variables of an expression, sorted
 std::vector<std::string> function_variables(const std::string& expression);

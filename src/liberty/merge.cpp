@@ -7,6 +7,7 @@
 
 #include <fmt/format.h>
 
+#include "common/output_path.h"
 #include "liberty/model_reader.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -19,21 +20,15 @@ std::string describe(const HeaderDifference& difference, const std::string& firs
     return fmt::format("{}: {} in {}, {} in {}", difference.field, difference.first, first, difference.second, second);
 }
 
-void check_not_input(const std::string& output, const std::string& input) {
-    std::error_code error;
-    if (std::filesystem::exists(output, error) && std::filesystem::equivalent(output, input, error))
-        throw std::runtime_error(fmt::format("output {} is the input {}", output, input));
-}
-
 }  // namespace
 
 void merge_libraries(const std::string& header_path, const std::string& name, const std::string& output,
                      const std::vector<std::string>& inputs) {
     if (inputs.empty())
         throw std::runtime_error("merge needs at least one cell library");
-    check_not_input(output, header_path);
-    for (const std::string& input : inputs)
-        check_not_input(output, input);
+    std::vector<std::string> every_input = inputs;
+    every_input.push_back(header_path);
+    check_output_path(output, every_input);
 
     LibraryHeader header = read_header_file(header_path);
     LibraryHeader first_header;
@@ -86,6 +81,7 @@ HeaderCheck check_headers(const LibraryHeader& hd, const LibraryHeader& hdll,
          compare_headers(hd, hdll, thresholds | units | nom | operating_conditions))
         check.mismatches.push_back(describe(difference, "hd", "hdll"));
 
+    if (written.empty()) check.mismatches.push_back("no written library was given to compare with hd");
     for (const auto& [path, header] : written)
         for (const HeaderDifference& difference : compare_headers(hd, header, all))
             check.mismatches.push_back(describe(difference, "hd", path));

@@ -20,7 +20,7 @@ struct HeaderCheck {
 };
 
 // hd and hdll must agree on thresholds, units, nom_* and operating conditions, and every
-// written header must equal hd on every field
+// written header must equal hd on every field; a check without a written header fails
 HeaderCheck check_headers(const LibraryHeader& hd, const LibraryHeader& hdll,
                           const std::vector<std::pair<std::string, LibraryHeader>>& written);
 

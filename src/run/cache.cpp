@@ -1,6 +1,6 @@
 // Deck result cache
 #include "run/cache.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 #include <openssl/evp.h>
 #include <unistd.h>
@@ -17,7 +17,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const char* const entry_magic = "fsig-cache 1\n";
+// Entries of format 1 came from runs that read a .spiceinit, so they are never served
+const char* const entry_magic = "fsig-cache 2\n";
 
 class Hasher {
 public:

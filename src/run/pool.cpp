@@ -1,6 +1,6 @@
 // ngspice job pool
 #include "run/pool.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 #include <sys/wait.h>
 #include <fcntl.h>
@@ -23,7 +23,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Run ngspice in batch in its own folder with one thread; returns its exit status
+// Run ngspice in batch in its own folder with one thread; returns its exit status.
+// -n keeps a .spiceinit in HOME or in the run folder out of the run, because the cache key
+// sees only the deck text.
 int run_ngspice(const fs::path& folder, const std::string& deck, const std::string& log) {
     const pid_t child = ::fork();
     if (child < 0) throw std::runtime_error("cannot start ngspice");
@@ -36,7 +38,7 @@ int run_ngspice(const fs::path& folder, const std::string& deck, const std::stri
         const int input = ::open("/dev/null", O_RDONLY);
         if (input >= 0) ::dup2(input, 0);
         ::setenv("OMP_NUM_THREADS", "1", 1);
-        ::execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        ::execlp("ngspice", "ngspice", "-n", "-b", deck.c_str(), static_cast<char*>(nullptr));
         ::_exit(127);
     }
     int status = 0;
@@ -46,7 +48,34 @@ int run_ngspice(const fs::path& folder, const std::string& deck, const std::stri
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 }
 
+bool is_error_line(const std::string& line) {
+    static const char* const markers[] = {"Error", "ERROR", "error:", "failed", "aborted",
+                                          "Timestep too small", "singular matrix"};
+    for (const char* marker : markers)
+        if (line.find(marker) != std::string::npos) return true;
+    return false;
+}
+
 }  // namespace
+
+std::string measurement_lines(const std::string& log) {
+    std::istringstream in(log);
+    std::string line;
+    std::string out;
+    while (std::getline(in, line))
+        if (line.rfind("fsig", 0) == 0) out += line + "\n";
+    return out;
+}
+
+void check_simulator_log(const std::string& log) {
+    std::istringstream in(log);
+    std::string line;
+    int line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        if (is_error_line(line)) throw std::runtime_error("ngspice line " + std::to_string(line_number) + ": " + line);
+    }
+}
 
 int default_workers() {
     const char* text = std::getenv("FSIG_WORKERS");
@@ -81,8 +110,8 @@ DeckPool::DeckPool(fs::path run_root, fs::path cache_root, int workers)
     if (workers_ < 1) throw std::runtime_error("the pool needs at least one worker");
 }
 
-std::vector<Measurements> DeckPool::run(const std::vector<DeckJob>& jobs) const {
-    std::vector<Measurements> results(jobs.size());
+std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
+    std::vector<std::string> results(jobs.size());
     std::vector<std::string> failures(jobs.size());
     std::atomic<std::size_t> next{0};
     std::mutex print_lock;
@@ -98,7 +127,8 @@ std::vector<Measurements> DeckPool::run(const std::vector<DeckJob>& jobs) const 
             try {
                 // Take a cached result when there is one
                 if (auto cached = cache_.get(key)) {
-                    results[k] = parse_measurements(*cached, job.expected);
+                    if (job.check) job.check(*cached);
+                    results[k] = *cached;
                 } else {
                     how = "ran";
                     write_text_file(folder / "deck.sp", job.text);
@@ -106,8 +136,11 @@ std::vector<Measurements> DeckPool::run(const std::vector<DeckJob>& jobs) const 
                     const std::string log = read_text_file(folder / "deck.log");
                     if (status != 0)
                         throw std::runtime_error("ngspice exited with status " + std::to_string(status));
-                    results[k] = parse_measurements(log, job.expected);
-                    cache_.put(key, measurement_lines(log));
+                    check_simulator_log(log);
+                    const std::string lines = measurement_lines(log);
+                    if (job.check) job.check(lines);
+                    cache_.put(key, lines);
+                    results[k] = lines;
                 }
             } catch (const std::exception& error) {
                 // Keep the deck and its log beside the run folders

@@ -8,7 +8,7 @@
 #include "char/cellchar.h"
 #include "char/deck.h"
 #include "run/cache.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 namespace fs = std::filesystem;
 

@@ -1,5 +1,6 @@
 // Table grouping and kit axes tests
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <iostream>
 #include <stdexcept>
@@ -8,13 +9,20 @@
 
 namespace {
 
-fsig::PointResult result(double delay) {
-    fsig::PointResult r;
-    r.cell_rise = delay;
-    r.cell_fall = delay + 0.001;
-    r.rise_transition = 2 * delay;
-    r.fall_transition = 3 * delay;
-    return r;
+fsig::PointResult result(double cell_rise, double cell_fall, double rise_transition, double fall_transition) {
+    fsig::PointResult point;
+    point.cell_rise = cell_rise;
+    point.cell_fall = cell_fall;
+    point.rise_transition = rise_transition;
+    point.fall_transition = fall_transition;
+    return point;
+}
+
+fsig::PointResult capacitance(double rise, double fall) {
+    fsig::PointResult point;
+    point.input_rise_capacitance = rise;
+    point.input_fall_capacitance = fall;
+    return point;
 }
 
 // Two side states of A in one sense and one of B, on a 1 x 2 grid
@@ -59,23 +67,62 @@ TEST_CASE("cellchar: each group holds its slowest state at each point", "[cellch
     const auto spec = three_states();
     const fsig::Axes grid{{0.01}, {0.001, 0.002}};
 
-    // State 0 is slower at the first point and state 1 at the second, so both orders are seen
+    // Every quantity has its own values, and the slower A state changes between quantities and points
     const std::vector<std::vector<fsig::PointResult>> results{
-        {result(0.050), result(0.060)}, {result(0.040), result(0.070)}, {result(0.020), result(0.030)}};
+        {result(0.050, 0.081, 0.032, 0.047), result(0.060, 0.094, 0.039, 0.058)},
+        {result(0.040, 0.083, 0.035, 0.044), result(0.070, 0.091, 0.036, 0.061)},
+        {result(0.021, 0.025, 0.012, 0.017), result(0.031, 0.033, 0.013, 0.018)}};
     const auto groups = fsig::group_tables(spec, grid, results);
     REQUIRE(groups.size() == 2);
     CHECK(groups[0].related_pin == "A");
     CHECK(groups[0].timing_sense == "positive_unate");
     CHECK(groups[0].cell_rise->values[0] == std::vector<double>{0.050, 0.070});
-    CHECK(groups[0].fall_transition->values[0] == std::vector<double>{3 * 0.050, 3 * 0.070});
+    CHECK(groups[0].cell_fall->values[0] == std::vector<double>{0.083, 0.094});
+    CHECK(groups[0].rise_transition->values[0] == std::vector<double>{0.035, 0.039});
+    CHECK(groups[0].fall_transition->values[0] == std::vector<double>{0.047, 0.061});
     CHECK(groups[1].related_pin == "B");
     CHECK(groups[1].timing_sense == "negative_unate");
-    CHECK(groups[1].cell_rise->values[0] == std::vector<double>{0.020, 0.030});
+    CHECK(groups[1].cell_rise->values[0] == std::vector<double>{0.021, 0.031});
+    CHECK(groups[1].cell_fall->values[0] == std::vector<double>{0.025, 0.033});
+    CHECK(groups[1].rise_transition->values[0] == std::vector<double>{0.012, 0.013});
+    CHECK(groups[1].fall_transition->values[0] == std::vector<double>{0.017, 0.018});
+    CHECK(groups[0].cell_rise->index_1 == grid.slew);
+    CHECK(groups[0].cell_rise->index_2 == grid.load);
 
     // A state short of results fails
     auto short_results = results;
     short_results[1].pop_back();
     CHECK_THROWS_AS(fsig::group_tables(spec, grid, short_results), std::runtime_error);
+}
+
+TEST_CASE("cellchar: pin capacitance is the largest state at the middle slew and first load", "[cellchar]") {
+    std::cout << "cellchar: pin capacitance pick" << std::endl;
+
+    // The slew nearest the geometric centre is 0.1 (row 1); the arithmetic centre would pick 1.0
+    const fsig::Axes grid{{0.01, 0.1, 1.0, 1.5}, {0.001, 0.002}};
+    auto state_values = [](double rise, double fall) {
+        std::vector<fsig::PointResult> points;
+        for (int point = 0; point < 8; ++point) points.push_back(capacitance(0.0010 + 0.0001 * point, 0.0020));
+        points[2] = capacitance(rise, fall);
+        return points;
+    };
+    const auto first = state_values(0.0042, 0.0040);
+    const auto second = state_values(0.0039, 0.0044);
+
+    // Two states of A in both orders give the same largest rise and fall
+    auto spec = three_states();
+    for (const auto& order : {std::vector<std::vector<fsig::PointResult>>{first, second, state_values(0.0030, 0.0031)},
+                              std::vector<std::vector<fsig::PointResult>>{second, first, state_values(0.0030, 0.0031)}}) {
+        const auto pin_a = fsig::pin_capacitance(spec, grid, order, "A");
+        CHECK(pin_a.rise == 0.0042);
+        CHECK(pin_a.fall == 0.0044);
+        const auto pin_b = fsig::pin_capacitance(spec, grid, order, "B");
+        CHECK(pin_b.rise == 0.0030);
+        CHECK(pin_b.fall == 0.0031);
+    }
+
+    // A pin that controls no arc has no measured capacitance
+    CHECK_THROWS_AS(fsig::pin_capacitance(spec, grid, {first, second, first}, "C"), std::runtime_error);
 }
 
 TEST_CASE("cellchar: kit axes must agree and be two-axis delay tables", "[cellchar]") {
@@ -92,4 +139,17 @@ TEST_CASE("cellchar: kit axes must agree and be two-axis delay tables", "[cellch
                     std::runtime_error);
     CHECK_THROWS_AS(fsig::kit_axes(cell_with_tables({axes("cell_rise", {0.01}, load)})), std::runtime_error);
     CHECK_THROWS_AS(fsig::kit_axes(cell_with_tables({})), std::runtime_error);
+}
+
+TEST_CASE("cellchar: sequential and three-state cells are refused in plain words", "[cellchar]") {
+    std::cout << "cellchar: unsupported cells" << std::endl;
+    auto sequential = cell_with_tables({axes("cell_rise", {0.01, 0.02}, {0.001, 0.002})});
+    sequential.ff = fsig::FlipFlopInterface{"IQ", "IQ_N", "CLK", "D", "", ""};
+    REQUIRE_THROWS_WITH(fsig::single_output(sequential),
+                        Catch::Matchers::ContainsSubstring("sequential cells are not characterised yet"));
+
+    auto three_state = cell_with_tables({axes("cell_rise", {0.01, 0.02}, {0.001, 0.002})});
+    three_state.pins[1].three_state = "!TE";
+    REQUIRE_THROWS_WITH(fsig::single_output(three_state),
+                        Catch::Matchers::ContainsSubstring("three-state outputs (Y) are not characterised yet"));
 }

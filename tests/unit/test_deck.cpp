@@ -16,7 +16,7 @@ fsig::DeckSpec two_state_spec() {
     spec.title = "test";
     spec.vdd = 1.8;
     spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
-    spec.derate = 0.75;
+    spec.derate = 1.0;
     spec.states = {{{"A", "Y", "positive_unate", {}}, {{0.01, 0.0005}}},
                    {{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}}}};
     return spec;
@@ -39,8 +39,8 @@ TEST_CASE("deck: edges map to rise and fall by sense", "[deck]") {
     const auto positive = fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15));
     CHECK(positive[0].cell_rise == Approx(0.010));
     CHECK(positive[0].cell_fall == Approx(0.030));
-    CHECK(positive[0].rise_transition == Approx(0.020 * 0.75));
-    CHECK(positive[0].fall_transition == Approx(0.040 * 0.75));
+    CHECK(positive[0].rise_transition == Approx(0.020));
+    CHECK(positive[0].fall_transition == Approx(0.040));
     CHECK(positive[0].input_rise_capacitance == Approx(0.002));
     CHECK(positive[0].input_fall_capacitance == Approx(3.0e-15 / 1.8 * 1e12));
 
@@ -48,7 +48,52 @@ TEST_CASE("deck: edges map to rise and fall by sense", "[deck]") {
     const auto negative = fsig::decode_state(spec, 1, raw(1, 0.0, 1.8, -3.6e-15, 3.0e-15));
     CHECK(negative[0].cell_fall == Approx(0.010));
     CHECK(negative[0].cell_rise == Approx(0.030));
-    CHECK(negative[0].fall_transition == Approx(0.020 * 0.75));
+    CHECK(negative[0].fall_transition == Approx(0.020));
+    CHECK(negative[0].rise_transition == Approx(0.040));
+}
+
+TEST_CASE("deck: a transition is the measured time divided by the derate", "[deck]") {
+    std::cout << "deck: slew derate" << std::endl;
+    auto spec = two_state_spec();
+    auto values = raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15);
+    values[{"0", "slew1"}] = 60e-12;
+    values[{"0", "slew2"}] = 45e-12;
+
+    // At derate 1 the table holds the 20% to 80% time itself
+    spec.derate = 1.0;
+    const auto plain = fsig::decode_state(spec, 0, values);
+    CHECK(plain[0].rise_transition == Approx(0.060));
+    CHECK(plain[0].fall_transition == Approx(0.045));
+
+    // At derate 0.6 the table value times 0.6 is the 20% to 80% time
+    spec.derate = 0.6;
+    const auto derated = fsig::decode_state(spec, 0, values);
+    CHECK(derated[0].rise_transition == Approx(0.100));
+    CHECK(derated[0].fall_transition == Approx(0.075));
+    CHECK(derated[0].cell_rise == Approx(0.010));
+}
+
+TEST_CASE("deck: a header in other units than ns and pF is refused", "[deck]") {
+    std::cout << "deck: header units" << std::endl;
+    fsig::LibraryHeader header;
+    header.time_unit = "1ns";
+    header.capacitive_load_scale = 1.0;
+    header.capacitive_load_unit = "pf";
+    header.slew_derate_from_library = 1.0;
+    CHECK_NOTHROW(fsig::check_written_units(header));
+
+    auto other = header;
+    other.time_unit = "1ps";
+    CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
+    other = header;
+    other.capacitive_load_unit = "ff";
+    CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
+    other = header;
+    other.capacitive_load_scale = 1000.0;
+    CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
+    other = header;
+    other.slew_derate_from_library = 0.0;
+    CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
 }
 
 TEST_CASE("deck: an output that did not settle fails", "[deck]") {

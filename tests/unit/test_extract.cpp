@@ -11,7 +11,7 @@
 
 #include "netlist/checks.h"
 #include "netlist/netlist.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 namespace {
 

@@ -10,7 +10,7 @@ using Catch::Approx;
 #include <iostream>
 
 #include "char/grid.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 namespace fs = std::filesystem;
 
@@ -29,24 +29,39 @@ TEST_CASE("grid: the bound is 5% or 2 ps, whichever is larger", "[grid]") {
     CHECK(fsig::bound_ratio(0.010, 0.0079, bound) > 1.0);
 }
 
-TEST_CASE("grid: probes lie at the midpoints of every interval", "[grid]") {
+TEST_CASE("grid: probes lie at the thirds of every interval and never at a centre", "[grid]") {
     std::cout << "grid: probe points" << std::endl;
-    const fsig::Axes axes{{0.01, 0.04, 0.16}, {0.001, 0.004}};
+    const fsig::Axes axes{{0.01, 0.04, 0.16}, {0.003, 0.006}};
     const auto probes = fsig::make_probes(axes);
 
-    // Slew edges (2 x 2), centres (2 x 1, arithmetic and geometric) and load edges (3 x 1)
-    REQUIRE(probes.size() == 4 + 4 + 3);
-    CHECK(probes[0].point.slew == Approx(0.025));
-    CHECK(probes[0].point.load == Approx(0.001));
+    // Slew edges (2 intervals x 2 thirds x 2 loads), load edges (1 x 2 x 3 slews), insides (2 x 1 x 2)
+    REQUIRE(probes.size() == 8 + 6 + 4);
+    CHECK(probes[0].point.slew == Approx(0.02));
+    CHECK(probes[0].point.load == Approx(0.003));
     CHECK(probes[0].kind == fsig::ProbeKind::SlewEdge);
-    CHECK(probes[2].point.slew == Approx(0.025));
-    CHECK(probes[2].point.load == Approx(0.0025));
-    CHECK(probes[3].point.slew == Approx(0.02));
-    CHECK(probes[3].point.load == Approx(0.002));
-    CHECK(probes[3].kind == fsig::ProbeKind::Centre);
-    CHECK(probes.back().point.slew == Approx(0.16));
-    CHECK(probes.back().point.load == Approx(0.0025));
-    CHECK(probes.back().kind == fsig::ProbeKind::LoadEdge);
+    CHECK(probes[3].point.slew == Approx(0.03));
+    CHECK(probes[3].point.load == Approx(0.006));
+    CHECK(probes[7].point.slew == Approx(0.12));
+    CHECK(probes[7].slew_interval == 1);
+    CHECK(probes[8].point.slew == Approx(0.01));
+    CHECK(probes[8].point.load == Approx(0.004));
+    CHECK(probes[8].kind == fsig::ProbeKind::LoadEdge);
+    CHECK(probes[13].point.slew == Approx(0.16));
+    CHECK(probes[13].point.load == Approx(0.005));
+    CHECK(probes[14].point.slew == Approx(0.02));
+    CHECK(probes[14].point.load == Approx(0.004));
+    CHECK(probes[14].kind == fsig::ProbeKind::Inside);
+    CHECK(probes.back().point.slew == Approx(0.12));
+    CHECK(probes.back().point.load == Approx(0.005));
+    CHECK(probes.back().slew_interval == 1);
+    CHECK(probes.back().load_interval == 0);
+
+    // No probe sits at the centre of an interval in either axis
+    for (const auto& probe : probes) {
+        for (std::size_t i = 0; i + 1 < axes.slew.size(); ++i)
+            CHECK(probe.point.slew != Approx(0.5 * (axes.slew[i] + axes.slew[i + 1])));
+        CHECK(probe.point.load != Approx(0.0045));
+    }
 }
 
 namespace {
@@ -57,24 +72,24 @@ fsig::ProbeResult missed(fsig::ProbeKind kind, std::size_t slew_interval, std::s
 
 }  // namespace
 
-TEST_CASE("grid: a probe just past 80% of the bound splits its interval", "[grid]") {
+TEST_CASE("grid: a probe just past 70% of the bound splits its interval", "[grid]") {
     std::cout << "grid: split threshold" << std::endl;
     const fsig::Axes axes{{0.01, 0.03, 0.07}, {0.001, 0.003}};
     const fsig::GridBound bound;
 
-    auto none = fsig::grow_axes(axes, {missed(fsig::ProbeKind::SlewEdge, 1, 0, 0.80)}, bound);
+    auto none = fsig::grow_axes(axes, {missed(fsig::ProbeKind::SlewEdge, 1, 0, 0.70)}, bound);
     CHECK(none.axes.slew == axes.slew);
     CHECK(none.axes.load == axes.load);
 
-    auto slew = fsig::grow_axes(axes, {missed(fsig::ProbeKind::SlewEdge, 1, 0, 0.81)}, bound);
+    auto slew = fsig::grow_axes(axes, {missed(fsig::ProbeKind::SlewEdge, 1, 0, 0.71)}, bound);
     CHECK(slew.axes.slew == std::vector<double>{0.01, 0.03, 0.05, 0.07});
     CHECK(slew.axes.load == axes.load);
 
-    auto load = fsig::grow_axes(axes, {missed(fsig::ProbeKind::LoadEdge, 2, 0, 0.81)}, bound);
+    auto load = fsig::grow_axes(axes, {missed(fsig::ProbeKind::LoadEdge, 2, 0, 0.71)}, bound);
     CHECK(load.axes.slew == axes.slew);
     CHECK(load.axes.load == std::vector<double>{0.001, 0.002, 0.003});
 
-    auto both = fsig::grow_axes(axes, {missed(fsig::ProbeKind::Centre, 0, 0, 2.0)}, bound);
+    auto both = fsig::grow_axes(axes, {missed(fsig::ProbeKind::Inside, 0, 0, 2.0)}, bound);
     CHECK(both.axes.slew == std::vector<double>{0.01, 0.02, 0.03, 0.07});
     CHECK(both.axes.load == std::vector<double>{0.001, 0.002, 0.003});
 }
@@ -167,4 +182,52 @@ TEST_CASE("grid: a grid file holds at most 13 points an axis", "[grid]") {
         fsig::read_grid_file(grid_case("fourteen", "cell = \"cell\"\nslew = " + axis_of(14) + "\n" + load).string(),
                              "cell", 13),
         std::runtime_error);
+}
+
+namespace {
+
+fsig::PointResult point_of(double cell_rise, double cell_fall, double rise_transition, double fall_transition) {
+    fsig::PointResult point;
+    point.cell_rise = cell_rise;
+    point.cell_fall = cell_fall;
+    point.rise_transition = rise_transition;
+    point.fall_transition = fall_transition;
+    return point;
+}
+
+}  // namespace
+
+TEST_CASE("grid: a probe takes its worst table over every setup, in either order", "[grid]") {
+    std::cout << "grid: worst over setups" << std::endl;
+    fsig::DeckSpec spec;
+    spec.states = {{{"A", "Y", "positive_unate", {}}, {}}};
+    const fsig::Axes axes{{0.1, 0.2}, {0.001, 0.002}};
+    const fsig::GridBound bound;
+
+    // Flat grid tables, so each table interpolates to its grid value at the probe
+    const fsig::PointResult flat = point_of(0.100, 0.200, 0.300, 0.400);
+    const std::vector<fsig::PointResult> grid(4, flat);
+
+    // One setup misses in fall_transition by 1.2 of the bound, the other in cell_rise by 0.5
+    auto results_with = [&](const fsig::PointResult& probe) {
+        auto state = grid;
+        state.push_back(probe);
+        return std::vector<std::vector<fsig::PointResult>>{state};
+    };
+    const auto transition_miss = results_with(point_of(0.100, 0.200, 0.300, 0.400 / (1.0 - 0.06)));
+    const auto delay_miss = results_with(point_of(0.100 / (1.0 - 0.025), 0.200, 0.300, 0.400));
+
+    const fsig::Probe probe{{0.15, 0.0015}, fsig::ProbeKind::Inside, 0, 0};
+    using Setup = std::pair<std::string, std::vector<std::vector<fsig::PointResult>>>;
+    for (const auto& order : {std::vector<Setup>{{"first", transition_miss}, {"second", delay_miss}},
+                              std::vector<Setup>{{"second", delay_miss}, {"first", transition_miss}}}) {
+        std::vector<fsig::ProbeResult> ratios{{probe, 0.0}};
+        fsig::ProbeMiss worst;
+        for (const auto& [title, results] : order)
+            fsig::judge_probes(title, spec, axes, results, grid.size(), bound, ratios, worst);
+        CHECK(ratios[0].ratio == Approx(1.2).epsilon(1e-6));
+        CHECK(worst.setup == "first");
+        CHECK(worst.table == "A positive_unate fall_transition");
+        CHECK(worst.interpolated == Approx(0.400));
+    }
 }

@@ -14,16 +14,14 @@ namespace {
 const std::set<fsig::MeasureKey> expected{{"0", "delay1"}, {"0", "slew1"}, {"1", "delay1"}};
 
 const std::string good_log =
-    "Circuit: test\n"
     "fsig 0 delay1 2.75665E-11\n"
     "fsig 0 slew1 1.5e-11\n"
-    "Doing analysis at TEMP = 25.000000\n"
     "fsig 1 delay1 -3.0E-12\n";
 
 }  // namespace
 
-TEST_CASE("measure: a complete log parses", "[measure]") {
-    std::cout << "measure: complete log" << std::endl;
+TEST_CASE("measure: complete lines parse", "[measure]") {
+    std::cout << "measure: complete lines" << std::endl;
     const auto values = parse_measurements(good_log, expected);
     REQUIRE(values.size() == 3);
     CHECK(values.at({"0", "delay1"}) == 2.75665e-11);
@@ -67,17 +65,8 @@ TEST_CASE("measure: garbled lines fail", "[measure]") {
     REQUIRE_THROWS_AS(parse_measurements(stranger, expected), std::runtime_error);
 }
 
-TEST_CASE("measure: an ngspice error line fails", "[measure]") {
-    std::cout << "measure: error line" << std::endl;
-    REQUIRE_THROWS_AS(parse_measurements(good_log + "Error: &slew1: no such variable.\n", expected),
-                      std::runtime_error);
-    REQUIRE_THROWS_AS(parse_measurements("doAnalyses: TRAN:  Timestep too small\n" + good_log, expected),
-                      std::runtime_error);
-}
-
-TEST_CASE("measure: the cache keeps only measurement lines", "[measure]") {
-    std::cout << "measure: cache lines" << std::endl;
-    const std::string kept = fsig::measurement_lines(good_log);
-    CHECK(kept == "fsig 0 delay1 2.75665E-11\nfsig 0 slew1 1.5e-11\nfsig 1 delay1 -3.0E-12\n");
-    CHECK(parse_measurements(kept, expected).size() == 3);
+TEST_CASE("measure: a line that is not a measurement fails", "[measure]") {
+    std::cout << "measure: stray line" << std::endl;
+    REQUIRE_THROWS_AS(parse_measurements("Circuit: test\n" + good_log, expected), std::runtime_error);
+    REQUIRE_THROWS_AS(parse_measurements(good_log + "fsig: 1 delay1 1e-11\n", expected), std::runtime_error);
 }

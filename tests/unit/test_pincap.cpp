@@ -8,7 +8,7 @@
 #include "char/cellchar.h"
 #include "liberty/reader.h"
 #include "run/pool.h"
-#include "run/text_file.h"
+#include "common/text_file.h"
 
 namespace fs = std::filesystem;
 
@@ -71,7 +71,7 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
 
     std::set<fsig::MeasureKey> expected;
     for (int k = 0; k <= steps; ++k) expected.insert({std::to_string(k), "cap"});
-    const auto values = fsig::DeckPool(work / "ac", work / "cache", 1).run({{"pincap-ac", deck, expected}}).at(0);
+    const auto values = fsig::run_decks(fsig::DeckPool(work / "ac", work / "cache", 1), {{"pincap-ac", deck, expected}}).at(0);
 
     // Integrate by the trapezoid rule and divide by the swing
     double charge = 0.0;

@@ -7,6 +7,8 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "char/measure.h"
+#include "common/text_file.h"
 #include "run/pool.h"
 
 namespace fs = std::filesystem;
@@ -29,6 +31,14 @@ std::string rc_deck(const std::string& target) {
            ".end\n";
 }
 
+const std::set<fsig::MeasureKey> t50_key{{"0", "t50"}};
+
+fsig::DeckJob rc_job(const std::string& name, const std::string& target) {
+    return {name, rc_deck(target), [](const std::string& lines) { fsig::parse_measurements(lines, t50_key); }};
+}
+
+double t50_of(const std::string& lines) { return fsig::parse_measurements(lines, t50_key).at({"0", "t50"}); }
+
 fs::path fresh_folder(const std::string& name) {
     const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / name;
     fs::remove_all(folder);
@@ -44,21 +54,42 @@ std::size_t cache_entries(const fs::path& folder) {
     return count;
 }
 
+// A start-up file that shunts every node, which moves the RC step's 50% point by about 5%
+void plant_spiceinit(const fs::path& folder) {
+    fs::create_directories(folder);
+    fsig::write_text_file(folder / ".spiceinit", "option rshunt=10k\n");
+}
+
 }  // namespace
 
 TEST_CASE("pool: a deck runs, is cached and is read back", "[pool][sim]") {
     std::cout << "pool: RC deck on two workers" << std::endl;
     const fs::path folder = fresh_folder("pool-pass");
     const fsig::DeckPool pool(folder / "run", folder / "cache", 2);
-    const fsig::DeckJob job{"rc", rc_deck("0.5"), {{"0", "t50"}}};
+    const auto job = rc_job("rc", "0.5");
 
     // The 50% point of a 1 ns RC step lies at 1 ns plus RC ln 2
     const auto first = pool.run({job});
-    CHECK(first.at(0).at({"0", "t50"}) == Catch::Approx(1.0e-9 + 0.693e-9).epsilon(0.01));
+    CHECK(t50_of(first.at(0)) == Catch::Approx(1.0e-9 + 0.693e-9).epsilon(0.01));
     CHECK(cache_entries(folder / "cache") == 1);
 
     const auto second = pool.run({job});
-    CHECK(second.at(0).at({"0", "t50"}) == first.at(0).at({"0", "t50"}));
+    CHECK(second.at(0) == first.at(0));
+}
+
+TEST_CASE("pool: a planted cache entry is served without running ngspice", "[pool]") {
+    std::cout << "pool: cache hit" << std::endl;
+    const fs::path folder = fresh_folder("pool-hit");
+    const auto job = rc_job("planted", "0.5");
+
+    // Plant a value that no simulation of this deck gives
+    const fsig::DeckCache cache(folder / "cache");
+    cache.put(fsig::DeckCache::key_of(job.text), "fsig 0 t50 4.25e-07\n");
+
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    const auto lines = pool.run({job});
+    CHECK(t50_of(lines.at(0)) == 4.25e-07);
+    CHECK_FALSE(fs::exists(folder / "run" / "w0" / "deck.sp"));
 }
 
 TEST_CASE("pool: a failed deck fails and is never cached", "[pool][sim]") {
@@ -67,10 +98,68 @@ TEST_CASE("pool: a failed deck fails and is never cached", "[pool][sim]") {
     const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
 
     // The output never reaches 2 V, so the measurement fails
-    const fsig::DeckJob job{"never", rc_deck("2"), {{"0", "t50"}}};
-    CHECK_THROWS_AS(pool.run({job}), std::runtime_error);
+    CHECK_THROWS_AS(pool.run({rc_job("never", "2")}), std::runtime_error);
     CHECK(cache_entries(folder / "cache") == 0);
     CHECK(fs::exists(folder / "run" / "failed" / "never.log"));
+}
+
+TEST_CASE("pool: lines that the job's check refuses fail and are never cached", "[pool][sim]") {
+    std::cout << "pool: refused lines" << std::endl;
+    const fs::path folder = fresh_folder("pool-refused");
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    fsig::DeckJob job = rc_job("refused", "0.5");
+    job.check = [](const std::string& lines) {
+        fsig::parse_measurements(lines, {{"0", "t50"}, {"0", "t90"}});
+    };
+    CHECK_THROWS_AS(pool.run({job}), std::runtime_error);
+    CHECK(cache_entries(folder / "cache") == 0);
+}
+
+TEST_CASE("pool: a .spiceinit in HOME or in the run folder changes nothing", "[pool][sim]") {
+    std::cout << "pool: start-up files" << std::endl;
+    const fs::path folder = fresh_folder("pool-spiceinit");
+    const fs::path home = folder / "home";
+    plant_spiceinit(home);
+    const char* saved_home = std::getenv("HOME");
+    const std::string old_home = saved_home ? saved_home : "";
+    ::setenv("HOME", home.c_str(), 1);
+
+    // Show that the planted file moves a plain batch run
+    const fs::path plain = folder / "plain";
+    fs::create_directories(plain);
+    fsig::write_text_file(plain / "deck.sp", rc_deck("0.5"));
+    const int status = std::system(("cd '" + plain.string() + "' && ngspice -b deck.sp > deck.log 2>&1").c_str());
+    REQUIRE(status == 0);
+    const double shunted = t50_of(fsig::measurement_lines(fsig::read_text_file(plain / "deck.log")));
+    std::cout << "pool: plain ngspice -b with the planted file gives " << shunted << " s" << std::endl;
+    CHECK(shunted > 1.01 * (1.0e-9 + 0.693e-9));
+
+    // Plant the file in the workers' folders too, then run through the pool
+    plant_spiceinit(folder / "run" / "w0");
+    plant_spiceinit(folder / "run" / "w1");
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 2);
+    const auto lines = pool.run({rc_job("home", "0.5"), rc_job("again", "0.50")});
+    for (const auto& line : lines)
+        CHECK(t50_of(line) == Catch::Approx(1.0e-9 + 0.693e-9).epsilon(0.005));
+
+    if (saved_home) ::setenv("HOME", old_home.c_str(), 1);
+    else ::unsetenv("HOME");
+}
+
+TEST_CASE("pool: an ngspice error line fails the log", "[pool]") {
+    std::cout << "pool: error lines" << std::endl;
+    const std::string good = "Circuit: test\nfsig 0 t50 1e-9\nDoing analysis at TEMP = 25.000000\n";
+    CHECK_NOTHROW(fsig::check_simulator_log(good));
+    CHECK_THROWS_AS(fsig::check_simulator_log(good + "Error: &t50: no such variable.\n"), std::runtime_error);
+    CHECK_THROWS_AS(fsig::check_simulator_log("doAnalyses: TRAN:  Timestep too small\n" + good), std::runtime_error);
+    CHECK_THROWS_AS(fsig::check_simulator_log(good + " meas tran t50 when v(out)=2 rise=1 failed!\n"),
+                    std::runtime_error);
+}
+
+TEST_CASE("pool: the cache keeps only measurement lines", "[pool]") {
+    std::cout << "pool: measurement lines" << std::endl;
+    const std::string log = "Circuit: test\nfsig 0 delay1 2.75665E-11\nnote\nfsig 1 delay1 -3.0E-12\n";
+    CHECK(fsig::measurement_lines(log) == "fsig 0 delay1 2.75665E-11\nfsig 1 delay1 -3.0E-12\n");
 }
 
 TEST_CASE("pool: the worker count must be a count", "[pool]") {

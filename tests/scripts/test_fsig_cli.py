@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""fsig command-line tests"""
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+SOURCE = Path(__file__).resolve().parents[2]
+FSIG = Path(sys.argv.pop(1) if len(sys.argv) > 1 else SOURCE / "build/cmake/fsig").resolve()
+
+
+def run(arguments, folder):
+    return subprocess.run([str(FSIG), *arguments], cwd=folder, capture_output=True, text=True)
+
+
+class FsigCommandTest(unittest.TestCase):
+    def setUp(self):
+        print(f"cli: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+
+        # Copy small inputs, so a refusal that failed could only damage copies
+        cases = SOURCE / "tests/cases"
+        self.inputs = {
+            "netlist": cases / "netlist/sky130_fd_sc_hd__xnor2_1.coupled.spice",
+            "kit": cases / "liberty/made_up_cells.lib",
+            "header": cases / "liberty/made_up_cells.lib",
+            "cells": cases / "corner/cells.toml",
+        }
+        for name, source in self.inputs.items():
+            self.inputs[name] = self.folder / f"{name}{source.suffix}"
+            shutil.copyfile(source, self.inputs[name])
+        self.grid = self.folder / "grid.toml"
+        self.grid.write_text('cell = "sky130_fd_sc_hd__xnor2_1"\nslew = [0.01, 0.1]\nload = [0.001, 0.002]\n')
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def char_arguments(self, output, axes=("--grid", "grid.toml")):
+        return ["char", "--cell", "sky130_fd_sc_hd__xnor2_1", "--cells", "cells.toml", "--models", "models.lib",
+                "--kit-lib", "kit.lib", "--header-lib", "header.lib", "--netlist", "netlist.spice",
+                "--corner", "tt_025C_1v80", "--policy", "coupled", "--library-name", "test", *axes, "-o", output]
+
+    def grid_arguments(self, output):
+        return ["grid", "--cell", "sky130_fd_sc_hd__xnor2_1", "--cells", "cells.toml", "--models", "models.lib",
+                "--kit-lib", "kit.lib", "--header-lib", "header.lib", "--netlist", "netlist.spice",
+                "--corner", "tt_025C_1v80", "--policy", "coupled", "--grid", "grid.toml", "-o", output]
+
+    def assert_refused(self, arguments, victim):
+        before = victim.read_bytes()
+        result = run(arguments, self.folder)
+        self.assertNotEqual(result.returncode, 0, result.stdout)
+        self.assertIn("is the input", result.stderr)
+        self.assertEqual(victim.read_bytes(), before)
+
+    def each_link_to(self, victim):
+        """Yield an output path that is the victim itself, a symbolic link to it and a hard link of it"""
+        yield victim.name
+        symbolic = self.folder / f"symbolic-{victim.name}"
+        symbolic.symlink_to(victim)
+        yield symbolic.name
+        hard = self.folder / f"hard-{victim.name}"
+        os.link(victim, hard)
+        yield hard.name
+
+    def test_version(self):
+        result = run(["--version"], self.folder)
+        self.assertEqual(result.returncode, 0)
+        self.assertRegex(result.stdout.strip(), r"^fsig \d+\.\d+\.\d+$")
+
+    def test_char_needs_a_grid_or_kit_axes(self):
+        result = run(self.char_arguments("out.lib", axes=()), self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("--kit-axes", result.stderr)
+        self.assertFalse((self.folder / "out.lib").exists())
+        both = run(self.char_arguments("out.lib", axes=("--grid", "grid.toml", "--kit-axes")), self.folder)
+        self.assertNotEqual(both.returncode, 0)
+
+    def test_decks_lie_beside_the_executable(self):
+        result = run(["char", "--help"], Path("/"))
+        self.assertIn(str(FSIG.parent / "decks"), result.stdout)
+        for template in ("comb.sp", "comb_state.sp"):
+            self.assertEqual((FSIG.parent / "decks" / template).read_bytes(),
+                             (SOURCE / "decks" / template).read_bytes())
+
+    def test_char_never_writes_over_an_input(self):
+        for name in ("netlist", "kit", "header", "cells"):
+            for output in self.each_link_to(self.inputs[name]):
+                self.assert_refused(self.char_arguments(output), self.inputs[name])
+        for output in self.each_link_to(self.grid):
+            self.assert_refused(self.char_arguments(output), self.grid)
+
+    def test_grid_never_writes_over_an_input(self):
+        for name in ("netlist", "kit", "cells"):
+            for output in self.each_link_to(self.inputs[name]):
+                self.assert_refused(self.grid_arguments(output), self.inputs[name])
+        for output in self.each_link_to(self.grid):
+            self.assert_refused(self.grid_arguments(output), self.grid)
+
+    def test_merge_never_writes_over_an_input(self):
+        for output in self.each_link_to(self.inputs["kit"]):
+            self.assert_refused(["merge", "--header-from", "header.lib", "--name", "test", "-o", output, "kit.lib"],
+                                self.inputs["kit"])
+        for output in self.each_link_to(self.inputs["header"]):
+            self.assert_refused(["merge", "--header-from", "header.lib", "--name", "test", "-o", output, "kit.lib"],
+                                self.inputs["header"])
+
+    def test_header_check_needs_a_written_library(self):
+        result = run(["header-check", "--hd", "header.lib", "--hdll", "kit.lib"], self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("--written", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=1)

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Makefile dry-run tests"""
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+SOURCE = Path(__file__).resolve().parents[2]
+GRID = "grids/hd/sky130_fd_sc_hd__xnor2_1.toml"
+
+
+def copy_tree(target):
+    """Copy the source files without the build, so the dry run sees no build of its own"""
+    files = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=SOURCE,
+                           capture_output=True, text=True, check=True)
+    for name in files.stdout.split():
+        if not (SOURCE / name).is_file():
+            continue
+        destination = target / name
+        destination.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(SOURCE / name, destination)
+
+
+def dry_run(folder, *goals):
+    # -o keeps make from rebuilding fsig, which the copy has no build of
+    return subprocess.run(["make", "-n", "-o", "build/cmake/fsig", *goals], cwd=folder, capture_output=True,
+                          text=True)
+
+
+class MakefileTest(unittest.TestCase):
+    def setUp(self):
+        print(f"make: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        copy_tree(self.folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_cells_are_built_on_their_grid_file(self):
+        result = dry_run(self.folder, "all")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(f"--grid {GRID}", result.stdout)
+        self.assertNotIn("--kit-axes", result.stdout)
+
+    def test_a_missing_grid_file_stops_the_build(self):
+        (self.folder / GRID).unlink()
+        result = dry_run(self.folder, "all")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(GRID, result.stderr)
+        self.assertNotIn("fsig char", result.stdout)
+
+    def test_make_grid_starts_from_the_kit_axes_on_purpose(self):
+        result = dry_run(self.folder, "grid")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("--kit-axes", result.stdout)
+        self.assertIn("--policy coupled --policy plain", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=1)

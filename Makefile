@@ -45,7 +45,7 @@ $(BUILD)/kit/hdll/%.lib:
 
 # Extract coupled and plain netlists from one Magic run, then check ports and devices
 define extract_rule
-$(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extract.tcl flow/extract_caps.tcl $(FSIG)
+$(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extract.tcl flow/extract_caps.tcl flow/magic_cell.tcl $(FSIG)
 	mkdir -p $(BUILD)/extract/$(1)/$(2) $(BUILD)/netlists/$(1)/coupled $(BUILD)/netlists/$(1)/plain
 	cd $(BUILD)/extract/$(1)/$(2) && FSIG_CELL=$(2) FSIG_GDS=$(KIT_$(1)_gds) FSIG_CDL=$(KIT_$(1)_cdl) \
 	  FSIG_OUT_COUPLED=$(CURDIR)/$(call netlist,$(1),coupled,$(2)) \

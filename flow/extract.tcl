@@ -7,19 +7,9 @@ proc fail {message} {
 
 # Magic reports an error in a script it was given and then exits with status
 # 0, so every step that can fail is caught and ends in exit 1.
-if {[catch {source [file join [file dirname [file normalize [info script]]] extract_caps.tcl]} message]} {
+set flow [file dirname [file normalize [info script]]]
+if {[catch {source [file join $flow extract_caps.tcl]; source [file join $flow magic_cell.tcl]} message]} {
     fail $message
-}
-
-# List the layout ports in index order
-proc layout_ports {} {
-    set ports {}
-    set index [port first]
-    while {$index != -1 && $index ne ""} {
-        lappend ports [port $index name]
-        set index [port $index next]
-    }
-    return $ports
 }
 
 proc main {} {
@@ -32,30 +22,7 @@ proc main {} {
     require_file $cdl "CDL"
     puts "extract.tcl: extracting $cell"
 
-    set ports [cdl_ports $cdl $cell]
-
-    # Read the layout library
-    gds readonly true
-    gds read $gds
-    if {[cellname list exists $cell] eq "0"} {
-        fail "cell $cell is not in $gds"
-    }
-
-    # Impose the CDL port order before the cell is loaded
-    set port_file "$cell.ports.cdl"
-    set handle [open $port_file w]
-    puts $handle ".subckt $cell $ports"
-    puts $handle ".ends"
-    close $handle
-    readspice $port_file
-    load $cell
-    if {[cellname list children $cell] ne ""} {
-        fail "cell $cell has subcells, and extresist needs a flat cell"
-    }
-    set found [layout_ports]
-    if {$found ne $ports} {
-        fail "layout ports of $cell are {$found}, CDL has {$ports}"
-    }
+    set ports [load_cell $gds $cdl $cell]
 
     # Extract devices, lumped capacitance and resistive networks
     select top cell

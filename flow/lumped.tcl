@@ -7,7 +7,8 @@ proc fail {message} {
 
 # Magic reports an error in a script it was given and then exits with status
 # 0, so every step that can fail is caught and ends in exit 1.
-if {[catch {source [file join [file dirname [file normalize [info script]]] extract_caps.tcl]} message]} {
+set flow [file dirname [file normalize [info script]]]
+if {[catch {source [file join $flow extract_caps.tcl]; source [file join $flow magic_cell.tcl]} message]} {
     fail $message
 }
 
@@ -25,21 +26,7 @@ proc main {} {
     }
     puts "lumped.tcl: extracting $cell"
 
-    set ports [cdl_ports $cdl $cell]
-
-    # Read the layout with the CDL port order
-    gds readonly true
-    gds read $gds
-    if {[cellname list exists $cell] eq "0"} {
-        fail "cell $cell is not in $gds"
-    }
-    set port_file "$cell.ports.cdl"
-    set handle [open $port_file w]
-    puts $handle ".subckt $cell $ports"
-    puts $handle ".ends"
-    close $handle
-    readspice $port_file
-    load $cell
+    set ports [load_cell $gds $cdl $cell]
 
     # Extract without resistance
     select top cell

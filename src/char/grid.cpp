@@ -157,6 +157,9 @@ void judge_probes(const std::string& setup_title, const DeckSpec& spec, const Ax
                   const GridBound& bound, std::vector<ProbeResult>& probe_ratios, ProbeMiss& worst) {
     std::vector<std::vector<PointResult>> grid_results, probe_results;
     for (const auto& state_results : results) {
+        if (state_results.size() != grid_count + probe_ratios.size())
+            throw std::runtime_error(fmt::format("{}: a state has {} results for {} grid points and {} probes",
+                                                 setup_title, state_results.size(), grid_count, probe_ratios.size()));
         grid_results.emplace_back(state_results.begin(), state_results.begin() + grid_count);
         probe_results.emplace_back(state_results.begin() + grid_count, state_results.end());
     }

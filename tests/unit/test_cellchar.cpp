@@ -6,17 +6,11 @@
 #include <stdexcept>
 
 #include "char/cellchar.h"
+#include "point_results.h"
 
 namespace {
 
-fsig::PointResult result(double cell_rise, double cell_fall, double rise_transition, double fall_transition) {
-    fsig::PointResult point;
-    point.cell_rise = cell_rise;
-    point.cell_fall = cell_fall;
-    point.rise_transition = rise_transition;
-    point.fall_transition = fall_transition;
-    return point;
-}
+using fsig_test::timing_point;
 
 fsig::PointResult capacitance(double rise, double fall) {
     fsig::PointResult point;
@@ -69,9 +63,9 @@ TEST_CASE("cellchar: each group holds its slowest state at each point", "[cellch
 
     // Every quantity has its own values, and the slower A state changes between quantities and points
     const std::vector<std::vector<fsig::PointResult>> results{
-        {result(0.050, 0.081, 0.032, 0.047), result(0.060, 0.094, 0.039, 0.058)},
-        {result(0.040, 0.083, 0.035, 0.044), result(0.070, 0.091, 0.036, 0.061)},
-        {result(0.021, 0.025, 0.012, 0.017), result(0.031, 0.033, 0.013, 0.018)}};
+        {timing_point(0.050, 0.081, 0.032, 0.047), timing_point(0.060, 0.094, 0.039, 0.058)},
+        {timing_point(0.040, 0.083, 0.035, 0.044), timing_point(0.070, 0.091, 0.036, 0.061)},
+        {timing_point(0.021, 0.025, 0.012, 0.017), timing_point(0.031, 0.033, 0.013, 0.018)}};
     const auto groups = fsig::group_tables(spec, grid, results);
     REQUIRE(groups.size() == 2);
     CHECK(groups[0].related_pin == "A");

@@ -10,6 +10,7 @@ using Catch::Approx;
 #include <iostream>
 
 #include "char/grid.h"
+#include "point_results.h"
 #include "common/text_file.h"
 
 namespace fs = std::filesystem;
@@ -184,19 +185,6 @@ TEST_CASE("grid: a grid file holds at most 13 points an axis", "[grid]") {
         std::runtime_error);
 }
 
-namespace {
-
-fsig::PointResult point_of(double cell_rise, double cell_fall, double rise_transition, double fall_transition) {
-    fsig::PointResult point;
-    point.cell_rise = cell_rise;
-    point.cell_fall = cell_fall;
-    point.rise_transition = rise_transition;
-    point.fall_transition = fall_transition;
-    return point;
-}
-
-}  // namespace
-
 TEST_CASE("grid: a probe takes its worst table over every setup, in either order", "[grid]") {
     std::cout << "grid: worst over setups" << std::endl;
     fsig::DeckSpec spec;
@@ -205,7 +193,7 @@ TEST_CASE("grid: a probe takes its worst table over every setup, in either order
     const fsig::GridBound bound;
 
     // Flat grid tables, so each table interpolates to its grid value at the probe
-    const fsig::PointResult flat = point_of(0.100, 0.200, 0.300, 0.400);
+    const fsig::PointResult flat = fsig_test::timing_point(0.100, 0.200, 0.300, 0.400);
     const std::vector<fsig::PointResult> grid(4, flat);
 
     // One setup misses in fall_transition by 1.2 of the bound, the other in cell_rise by 0.5
@@ -214,8 +202,8 @@ TEST_CASE("grid: a probe takes its worst table over every setup, in either order
         state.push_back(probe);
         return std::vector<std::vector<fsig::PointResult>>{state};
     };
-    const auto transition_miss = results_with(point_of(0.100, 0.200, 0.300, 0.400 / (1.0 - 0.06)));
-    const auto delay_miss = results_with(point_of(0.100 / (1.0 - 0.025), 0.200, 0.300, 0.400));
+    const auto transition_miss = results_with(fsig_test::timing_point(0.100, 0.200, 0.300, 0.400 / (1.0 - 0.06)));
+    const auto delay_miss = results_with(fsig_test::timing_point(0.100 / (1.0 - 0.025), 0.200, 0.300, 0.400));
 
     const fsig::Probe probe{{0.15, 0.0015}, fsig::ProbeKind::Inside, 0, 0};
     using Setup = std::pair<std::string, std::vector<std::vector<fsig::PointResult>>>;
@@ -230,4 +218,10 @@ TEST_CASE("grid: a probe takes its worst table over every setup, in either order
         CHECK(worst.table == "A positive_unate fall_transition");
         CHECK(worst.interpolated == Approx(0.400));
     }
+
+    // A state short of its probe result fails
+    std::vector<fsig::ProbeResult> ratios{{probe, 0.0}};
+    fsig::ProbeMiss worst;
+    CHECK_THROWS_AS(fsig::judge_probes("short", spec, axes, {grid}, grid.size(), bound, ratios, worst),
+                    std::runtime_error);
 }

@@ -6,7 +6,7 @@ fringe-sigma characterises each cell from its own layout. Magic extracts the cel
 Extraction
 ----------
 
-``flow/extract.tcl`` runs Magic once per cell with the kit's magicrc and writes both netlists of the cell from that run.
+``flow/extract.tcl`` runs Magic once per cell with the kit's magicrc and writes both netlists of the cell from that run. The procedures that need no Magic command (file readers and the capacitor block) are in ``flow/extract_caps.tcl``, which ``tests/scripts/test_extract_caps.tcl`` exercises in a plain ``tclsh``.
 
 .. list-table::
    :header-rows: 1
@@ -20,22 +20,124 @@ Extraction
 
 Before the layout is loaded, the script reads the cell's ``.subckt`` line from the kit's CDL with ``readspice``. Read from the GDS alone, sky130_fd_sc_hdll__xnor2_1 has no Y port and the hd cell has its ports in layout order, so the CDL is the only source of the kit's port order. The make rule then runs ``fsig check-ports`` against the CDL on both netlists and ``fsig check-plain``, which requires the same devices in both netlists once each coupled node ``NET.t#`` or ``NET.n#`` is mapped to ``NET``.
 
-The substrate of every sky130 cell is VNB, and the script stops if Magic names any other substrate net.
+The substrate of every sky130 cell is VNB, and the script stops if Magic names any other substrate net. Note that Magic ignores a Tcl error in a script and exits with status 0, so both scripts catch every error themselves and exit with status 1.
 
 Capacitors of the coupled netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic 8.3.629 turns the coupling capacitance of every net that ``extresist`` processes into capacitance to the substrate, and its ``ext2spice`` output then counts port-to-port coupling twice, grounds coupling to internal nets, and drops the ground capacitance of some internal nets. The script therefore keeps Magic's devices and resistors and writes the capacitors afresh from the lumped ``.ext`` file. Each net's ground capacitance is spread over its nodes in the proportions that the resistance extraction used, and each coupling capacitance is placed between the port node of each net, or for an internal net the node with the largest share. The total capacitance is then the lumped total. For the hd cell that is 4.26 fF, where Magic's own netlist held 7.39 fF (hdll: 4.63 fF and 8.02 fF), as ``flow/extract.tcl`` printed in ``make netlists`` on commit 5af2d28 on 2026-12-20. Magic gives no position for a coupling capacitance, so the placement is an approximation that the coupled, grounded and reduced policies share. The script sorts the coupling lines of the ``.ext`` file before the resistance extraction, because Magic writes them in a new order on each run and the last digits of the values followed that order.
+The coupled netlist keeps Magic's devices and resistors, and ``flow/extract.tcl`` writes its capacitors afresh from the lumped ``.ext`` file. Each net's ground capacitance, with any coupling to VNB added, is spread over the net's nodes in proportion to the positive node capacitances in ``CELL.res.ext``. Negative node capacitances, which ``extresist`` sometimes writes (-3.82 aF on B of sky130_fd_sc_hd__xnor2_1), are left out, and a net with no positive node capacitance is spread evenly. The ground capacitance written for each net is therefore exactly its lumped value. Each coupling capacitance is placed between the port node of each net, or for an internal net the node with the largest share. Magic gives no position for a coupling capacitance, so this placement is an approximation that the coupled, grounded and reduced policies share. The script stops if a capacitor would sit on a node that no device or resistor of Magic's netlist touches. It also sorts the coupling lines of the ``.ext`` file before the resistance extraction, because Magic writes them in a new order on each run and the last digits of the distributed values followed that order.
+
+The capacitors are rebuilt because Magic 8.3.629 counts coupling twice in its own netlist (``CELL.magic.spice`` in the extraction folder). With the default ``extresist`` tolerance, every net that ``extresist`` processes (the ports and supplies in these cells) receives its ``.ext`` ground capacitance plus its whole coupling capacitance as capacitance to VNB, while ``ext2spice`` still writes the coupling capacitors. Internal nets keep their ground and coupling capacitance. The table gives the total capacitance of each net (ground plus every coupling) in Magic's netlist against a lumped extraction of the same cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - xnor2_1 hd
+     - xnor2_1 hdll
+     - einvp_2 hd
+     - einvp_2 hdll
+   * - A
+     - +77.1%
+     - +76.2%
+     - +66.3%
+     - +65.2%
+   * - B (TE in einvp_2)
+     - +85.1%
+     - +84.8%
+     - +60.4%
+     - +59.8%
+   * - Y (Z in einvp_2)
+     - +82.3%
+     - +81.8%
+     - +96.2%
+     - +95.4%
+   * - VGND
+     - +59.1%
+     - +58.5%
+     - +58.9%
+     - +58.1%
+   * - VPWR
+     - +64.8%
+     - +64.9%
+     - +68.5%
+     - +67.8%
+   * - VPB
+     - +29.6%
+     - +29.9%
+     - +35.9%
+     - +35.8%
+   * - internal nets
+     - -5.7% to +0.2%
+     - -5.6% to +0.3%
+     - 0.0% to +0.7%
+     - 0.0% to +0.4%
+
+The -5.7% on a_129_47 (hd) and a_139_47 (hdll) is a 0.95 aF capacitor to VPWR that ``ext2spice`` writes as 0. ``ext2spice`` prints capacitance to 0.01 aF and wrote every capacitor below 1 aF in these cells as 0, which is why ``flow/lumped.tcl`` writes its capacitors from the ``.ext`` file and keeps Magic's own lumped netlist beside it as ``CELL.lumped.magic.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lumped run (fF)
+     - Magic's netlist (fF)
+     - Coupled netlist (fF)
+     - Largest net difference, coupled against lumped
+   * - sky130_fd_sc_hd__xnor2_1
+     - 4.245
+     - 7.391
+     - 4.256
+     - VGND +0.75%
+   * - sky130_fd_sc_hdll__xnor2_1
+     - 4.610
+     - 8.017
+     - 4.626
+     - VGND +1.04%
+   * - sky130_fd_sc_hd__einvp_2
+     - 4.554
+     - 7.350
+     - 4.559
+     - a_204_47 +0.72%
+   * - sky130_fd_sc_hdll__einvp_2
+     - 4.886
+     - 7.867
+     - 4.891
+     - a_214_47 +0.41%
+
+The coupled netlist differs from the lumped run only because ``extract do resistance`` itself raises the ground capacitance of some nets in the ``.ext`` file and leaves every coupling capacitance unchanged. In xnor2_1 it raises VGND by 1.8% (hd) and 2.4% (hdll) and A by 1.2%. The small internal diffusion nets rise by 7% to 15% (a_204_47 of hd einvp_2 by 14.7%), which is under 1% of their total capacitance. The cell totals rise by 0.1% to 0.35%.
+
+With ``extresist all``, which the flow does not use, two further effects appear in Magic's netlist. Coupling capacitors that touch an internal net are left out, and that coupling remains only as ground capacitance. Each internal net also loses its own ground capacitance, so a_47_47 of xnor2_1 carries 14.4% (hd) and 14.3% (hdll) less than in the lumped run, while the ports carry 16% to 67% more. The coupled netlist has the same net totals in both cases.
+
+Every figure of this section was printed by ``scripts/net_capacitance.py`` through the commands below, run on commit a054965 on 2026-12-20. The ``extresist all`` figures come from the same commands with the ``extresist`` line of a scratch copy of ``flow/extract.tcl`` changed to ``extresist all``. To reproduce the figures for sky130_fd_sc_hd__xnor2_1, you run:
+
+.. code-block:: bash
+
+   cell=sky130_fd_sc_hd__xnor2_1
+   kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+   make build/netlists/hd/coupled/$cell.spice
+   mkdir -p build/lumped/hd/$cell
+   (cd build/lumped/hd/$cell && FSIG_CELL=$cell FSIG_GDS=$kit/gds/sky130_fd_sc_hd.gds \
+     FSIG_CDL=$kit/cdl/sky130_fd_sc_hd.cdl FSIG_OUT_LUMPED=$cell.lumped.spice \
+     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../../../flow/lumped.tcl)
+   python3 scripts/net_capacitance.py lumped=build/lumped/hd/$cell/$cell.lumped.spice \
+     magic=build/extract/hd/$cell/$cell.magic.spice coupled=build/netlists/hd/coupled/$cell.spice
+
+For the hdll cells, the kit folder is ``$PDK_ROOT/sky130_fd_sc_hdll`` and hd becomes hdll in the file and folder names. ``flow/lumped.tcl`` refuses to run in a folder that holds a ``CELL.res.ext``, because it would replace that run's ``.ext`` file.
 
 Resistance extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``extresist`` runs with Magic's default tolerance, which leaves out the networks of nets whose resistance is small beside that of their driving devices. In the xnor2_1 cells this keeps the networks of the ports and the supplies and leaves the four internal nets lumped. Note that forcing every net (``extresist all``) gave a kit median error of 11.1% (hd) and 12.4% (hdll) in the coupled policy, above the 10% limit, against 8.6% and 9.0% with the default tolerance. Both figures come from ``signoff run signoff/LIB.toml -D policy=coupled`` on 2026-12-20, on libraries built with the kit's 7 by 7 axes by the flow of the first commit, with only that line of ``flow/extract.tcl`` changed. Much of the difference is contact resistance, because the hd and hdll cells contact most diffusions with one licon cut (585 ohm on p diffusion in the kit's Magic technology file).
 
+Corners
+-------
+
+You name a corner to ``fsig char`` and ``fsig grid`` by its name in the ``[[corner]]`` table of ``cells.toml``, and the command takes the model section, supply and temperature from that table. The hd Liberty that you give as ``--header-lib`` must be of the same corner: its ``default_operating_conditions`` must carry the corner's name, and that group's voltage and temperature, ``nom_voltage`` and ``nom_temperature`` must equal the corner's. A corner that is in no table, or a header of another corner, is refused before anything is simulated.
+
 Arcs
 ----
 
-Each delay arc is derived from the output's ``function`` by Boolean difference. For every input and every assignment of the other inputs, the input controls the output when flipping it flips the output, and the side state is positive or negative unate by the direction of that change. xnor2_1 gives four side states: A with B low (negative), A with B high (positive), and the same for B. Each timing group of the written Liberty holds one related pin and one sense, and its tables hold the slowest side state at each point, because a group without ``when`` must cover all of its states.
+Each delay arc is derived from the output's ``function`` by Boolean difference. For every input and every assignment of the other inputs, the input controls the output when flipping it flips the output, and the side state is positive or negative unate by the direction of that change. xnor2_1 gives four side states: A with B low (negative), A with B high (positive), and the same for B. Each timing group of the written Liberty holds one related pin and one sense, and its tables hold the slowest side state at each point, because a group without ``when`` must cover all of its states. Sequential cells and three-state outputs are refused with a message that says so, because this release characterises combinational cells with one output.
 
 Decks
 -----
@@ -54,34 +156,42 @@ One deck holds every measurement of one cell, corner and policy. The deck text c
    * - delay
      - input at ``input_threshold_pct_*`` to output at ``output_threshold_pct_*`` (50% and 50%)
    * - transition
-     - 20% to 80% of the swing (``slew_*_threshold_pct_*``), times ``slew_derate_from_library``
+     - the 20% to 80% time of the swing (``slew_*_threshold_pct_*``) divided by ``slew_derate_from_library``, because a reader multiplies the table value by the derate to get the threshold time (at a derate of 0.6, a measured 0.060 ns is written as 0.100 ns)
    * - pin capacitance
-     - charge over swing: the integral of the input source's current over one edge, divided by the supply, at the middle slew and the first load, the largest over the pin's side states
+     - charge over swing: the integral of the input source's current over one edge, divided by the supply, at the middle slew (nearest the geometric centre of the slew axis) and the first load, the largest over the pin's side states
    * - hold and stop times
      - each edge is held for the ramp plus 100 ps plus 5 x 25 kohm x (load + 5 fF)
    * - settling
      - the output must lie within 1% of the swing from its rail just before the next edge and at the end, or the deck fails
 
+Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``time_unit`` is not 1ns or whose ``capacitive_load_unit`` is not (1, pf).
+
 Every measurement is printed as ``fsig POINT QUANTITY VALUE``. A missing, repeated, failed, ``nan`` or garbled line, or any ngspice error line, fails the deck, and no value is ever defaulted.
 
-The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent.
+The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` moved the pool test's RC step from 1.6937 ns to 1.7264 ns, and the cache, whose key is the deck text, could not have seen it.
 
 Job pool and cache
 ------------------
 
-``fsig`` runs ngspice in batch on ``FSIG_WORKERS`` workers (two by default), each in its own run folder under ``build/run/``, with ``set num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment. There is no wall-clock time-out, because every transient is bounded by its stop time. A deck that fails is copied with its log to ``build/run/JOB/failed/`` and is never cached. The measurement lines of a deck that passed are cached under ``build/cache/`` by the SHA-256 of the deck text, written to a temporary name and renamed, and an entry without its closing line is never read.
+``fsig`` runs ngspice in batch on ``FSIG_WORKERS`` workers (two by default), each in its own run folder under ``build/run/``, with ``set num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment. There is no wall-clock time-out, because every transient is bounded by its stop time. The pool fails a run on a non-zero exit or an ngspice error line, and hands back the ``fsig`` lines of its log, which ``src/char`` parses before the result is cached. A deck that fails is copied with its log to ``build/run/JOB/failed/`` and is never cached. The measurement lines of a deck that passed are cached under ``build/cache/`` by the SHA-256 of the deck text, written to a temporary name and renamed, and an entry without its closing line or of an older format is never read.
+
+Each ``fsig char`` call renders one deck, so ``FSIG_WORKERS`` matters only for ``fsig grid``, which runs one deck for each corner and policy in each pass. To characterise cells side by side, you run make with ``-j``.
 
 Grid
 ----
 
-The kit's index axes of each table are the base grid. ``make grid`` refines them at each built corner in the coupled policy and commits the result under ``grids/LIB/CELL.toml``, which every other step reads.
+The kit's index axes of each table are the base grid. ``make grid`` refines them and commits the result under ``grids/LIB/CELL.toml``, which every other step reads. It refines one set of axes per cell over every corner and policy of the CI sample at once, so each axis takes the union of the points that the corners and policies need. It is the only step that starts from the kit's axes, and it asks for them with ``--kit-axes``. ``fsig char`` refuses to run without ``--grid`` or ``--kit-axes``, and make stops when a cell's grid file is missing.
 
-Each pass simulates the grid and probe points in one deck: the arithmetic midpoint of every slew interval at every grid load, the arithmetic midpoint of every load interval at every grid slew, and the arithmetic and geometric centres of every cell. Signoff's between items lie at arithmetic centres. Where bilinear interpolation of a table misses a probe by more than 80% of the bound (5% or 2 ps, whichever is larger), the interval that the probe tests is split at its arithmetic midpoint. Points are added worst first, and an axis holds at most 13 points. Passes repeat until no probe misses or no axis can grow.
+Each pass simulates the grid and its probes in one deck per corner and policy. A probe lies at one third and at two thirds of every interval of each axis, at every grid value of the other axis, and at one third and two thirds of the way across every grid cell in both axes. Where bilinear interpolation of a table misses a probe by more than 70% of the bound (5% or 2 ps, whichever is larger), the interval that the probe tests is split at its midpoint. The interpolation error of a smooth table is largest near the middle of an interval, about 1.125 times that at its thirds, so 70% at the thirds keeps the centre below 80% of the bound. Points are added worst first, and an axis holds at most 13 points. Passes repeat until no probe misses or no axis can grow.
+
+No probe lies at the centre of an interval, where signoff's arcs check places its item between grid points. CI therefore judges one point between the grid for each table (signoff's), a point that neither the table nor its refinement has seen, and the project writes no check of its own between grid points.
 
 Written Liberty
 ---------------
 
-Every written library carries the hd header of its corner: thresholds, ``slew_derate_from_library``, units, ``nom_*``, operating conditions, ``voltage_map`` and ``normalized_driver_waveform``. ``fsig header-check`` compares every merged library's header with the hd header, and the hd header with the hdll header on thresholds, units, ``nom_*`` and operating conditions. It prints the derate, driver model and ``voltage_map`` differences of the hdll kit as a kit difference. From the kit's Liberty only the interface is read: pins, directions, ``function``, ``area`` and the index axes. No table value comes from the kit. Each output carries ``max_capacitance`` at its last load index.
+Every written library carries the hd header of its corner: thresholds, ``slew_derate_from_library``, units, ``nom_*``, operating conditions, ``voltage_map`` and ``normalized_driver_waveform``. ``fsig header-check`` compares every merged library's header with the hd header, and the hd header with the hdll header on thresholds, units, ``nom_*`` and operating conditions, and it fails when it is given no written library. It prints the derate, driver model and ``voltage_map`` differences of the hdll kit as a kit difference. From the kit's Liberty only the interface is read: pins, directions, ``function``, ``area`` and the index axes. No table value comes from the kit. Each output carries ``max_capacitance`` at its last load index.
+
+No command writes over its input. ``fsig char``, ``fsig grid`` and ``fsig merge`` compare their output with every input by device and inode before they read or simulate anything, so an output that is an input, a symbolic link to one or a hard link of one is refused, and every output is written to a temporary name and renamed.
 
 Limits
 ------

@@ -4,6 +4,7 @@
 #include <fmt/format.h>
 
 #include <cmath>
+#include <fstream>
 #include <stdexcept>
 
 #include <toml++/toml.hpp>
@@ -17,6 +18,8 @@ bool same_value(double first, double second) { return std::fabs(first - second) 
 }  // namespace
 
 Corner read_corner(const std::string& path, const std::string& name) {
+    if (!std::ifstream(path))
+        throw std::runtime_error("cannot read the corner table " + path + "; give the project's cells.toml with --cells");
     toml::table table;
     try {
         table = toml::parse_file(path);

@@ -9,25 +9,41 @@ This release characterises the xnor2_1 twins at tt_025C_1v80 in the coupled and 
 You need the sky130A kit and the hdll library under `$PDK_ROOT` (default `/opt/pdk`), Magic, ngspice, OpenSTA, Yosys and `signoff` on your PATH, and Debian's build packages. One command installs the packages and builds the tools:
 
 ```
-sudo apt-get install -y build-essential cmake libeigen3-dev catch2 libcli11-dev libtomlplusplus-dev \
+sudo apt-get install -y build-essential cmake tcl git libeigen3-dev catch2 libcli11-dev libtomlplusplus-dev \
   nlohmann-json3-dev libfmt-dev libssl-dev && make build
 ```
+
+`make build` compiles with every core of the machine. `build/cmake/fsig --version` prints the version of the tool that you built.
 
 ## Running the flow
 
 ```
-make
+make -j 2
 ```
 
-This extracts the cells of the CI sample, characterises them and writes the merged libraries under `build/lib/LIB/POLICY/`. `FSIG_WORKERS` sets the number of ngspice workers (two by default), and each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
+This extracts the cells of the CI sample, characterises them and writes the merged libraries under `build/lib/LIB/POLICY/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
 
-| Target | What it does |
-|---|---|
-| `make` | extracts, characterises and merges the CI sample |
-| `make netlists` | extracts the coupled and plain netlists only |
-| `make grid` | refines the axes of each CI cell and writes `grids/LIB/CELL.toml` |
-| `make signoff` | runs `signoff` for each library and policy |
-| `make test` | builds and runs the unit tests |
+To characterise one cell at one corner in one policy, you name all four:
+
+```
+make cell LIB=hd CELL=sky130_fd_sc_hd__xnor2_1 CORNER=tt_025C_1v80 POLICY=coupled
+```
+
+The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the twin table of `cells.toml` and have a grid file under `grids/`, which `make grid` writes for the cells of the CI sample. Sequential cells and three-state outputs are refused with a message, because this release characterises combinational cells with one output.
+
+| Target | What it does | Time |
+|---|---|---|
+| `make build` | compiles `fsig` and the unit tests | 2 min 2 s |
+| `make netlists` | extracts the coupled and plain netlists of the CI sample | 9 s |
+| `make -j 2` | extracts, characterises and merges the CI sample | 1 min 32 s |
+| `make cell ...` | characterises one cell, corner and policy | 44 s |
+| `make -j 2 grid` | refines the axes of each CI cell over every CI corner and policy and writes `grids/LIB/CELL.toml` | 10 min 21 s |
+| `make signoff` | runs `signoff` for each library and policy | 21 s |
+| `make test` | builds and runs the unit tests | 30 s |
+
+The times were taken on a clean clone of commit 303501a on 2026-12-20, on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two and no cached decks. `make -j 2` was timed from `make clean` and includes the extraction. `make cell` was timed after `make netlists`, `make test` after `make build`, and `make signoff` after `make -j 2`.
+
+You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
 
 ## Testing
 
@@ -35,7 +51,7 @@ This extracts the cells of the CI sample, characterises them and writes the merg
 ctest --test-dir build/cmake --output-on-failure
 ```
 
-The unit tests run Magic and ngspice on the xnor2_1 twins, so they need the kit and the tools too. `.ci/run` installs the packages, builds, runs the tests and the flow, and signs off every library and policy.
+The unit tests run Magic and ngspice on the xnor2_1 twins, so they need the kit and the tools too. `.ci/run` installs the packages, builds, runs the tests and the flow, signs off every library and policy, and prints the time of each stage.
 
 ## Sign-off
 
@@ -51,6 +67,6 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 
 | Document | Contents |
 |---|---|
-| `doc/method.rst` | extraction, decks, measurement and grid refinement |
+| `doc/method.rst` | extraction, corners, decks, measurement and grid refinement |
 | `doc/design_review.rst` | each finding of the design review and the test that covers it |
 | `reports/` | short reports, each naming the run that made it |

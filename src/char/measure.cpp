@@ -68,15 +68,14 @@ Measurements parse_measurements(const std::string& lines, const std::set<Measure
 }
 
 std::vector<Measurements> run_decks(const DeckPool& pool, const std::vector<Deck>& decks) {
+    // Keep the measurements that each check parses, cached or fresh
+    std::vector<Measurements> results(decks.size());
     std::vector<DeckJob> jobs;
-    for (const Deck& deck : decks)
-        jobs.push_back({deck.name, deck.text, [expected = deck.expected](const std::string& lines) {
-                            parse_measurements(lines, expected);
+    for (std::size_t k = 0; k < decks.size(); ++k)
+        jobs.push_back({decks[k].name, decks[k].text, [&results, &decks, k](const std::string& lines) {
+                            results[k] = parse_measurements(lines, decks[k].expected);
                         }});
-    const auto lines = pool.run(jobs);
-
-    std::vector<Measurements> results;
-    for (std::size_t k = 0; k < decks.size(); ++k) results.push_back(parse_measurements(lines[k], decks[k].expected));
+    pool.run(jobs);
     return results;
 }
 

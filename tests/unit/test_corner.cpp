@@ -39,6 +39,7 @@ TEST_CASE("corner: an unknown name, a missing field or a garbled table fails", "
     CHECK_THROWS_AS(fsig::read_corner(case_file("no_supply.toml"), "tt_025C_1v80"), std::runtime_error);
     CHECK_THROWS_AS(fsig::read_corner(case_file("garbled.toml"), "tt_025C_1v80"), std::runtime_error);
     CHECK_THROWS_AS(fsig::read_corner(case_file("absent.toml"), "tt_025C_1v80"), std::runtime_error);
+    CHECK_THROWS_AS(fsig::read_corner(case_file("no_volts.toml"), "tt_025C_1v80"), std::runtime_error);
 }
 
 TEST_CASE("corner: a header of another corner is refused field by field", "[corner]") {
@@ -53,6 +54,16 @@ TEST_CASE("corner: a header of another corner is refused field by field", "[corn
     fsig::Corner hot = typical;
     hot.temp = 100.0;
     CHECK_THROWS_AS(fsig::check_header_corner(header, hot), std::runtime_error);
+
+    // A supply or temperature just past agreement fails, and one within rounding passes
+    fsig::Corner near = typical;
+    near.vdd = 1.8 * (1.0 + 1e-12);
+    CHECK_NOTHROW(fsig::check_header_corner(header, near));
+    near.vdd = 1.8 * (1.0 + 1e-6);
+    CHECK_THROWS_AS(fsig::check_header_corner(header, near), std::runtime_error);
+    near = typical;
+    near.temp = 25.001;
+    CHECK_THROWS_AS(fsig::check_header_corner(header, near), std::runtime_error);
 
     // Each header field on its own
     auto changed = [&](auto change) {

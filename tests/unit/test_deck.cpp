@@ -92,7 +92,19 @@ TEST_CASE("deck: a header in other units than ns and pF is refused", "[deck]") {
     other.capacitive_load_scale = 1000.0;
     CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
     other = header;
+    other.capacitive_load_scale = 1.001;
+    CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
+    other = header;
+    other.capacitive_load_unit = "pF";
+    CHECK_NOTHROW(fsig::check_written_units(other));
+
+    // The derate lies in (0, 1]: just inside and just past each end
+    other = header;
     other.slew_derate_from_library = 0.0;
+    CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
+    other.slew_derate_from_library = 0.001;
+    CHECK_NOTHROW(fsig::check_written_units(other));
+    other.slew_derate_from_library = 1.001;
     CHECK_THROWS_AS(fsig::check_written_units(other), std::runtime_error);
 }
 

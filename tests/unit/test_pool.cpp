@@ -139,8 +139,10 @@ TEST_CASE("pool: a .spiceinit in HOME or in the run folder changes nothing", "[p
     plant_spiceinit(folder / "run" / "w1");
     const fsig::DeckPool pool(folder / "run", folder / "cache", 2);
     const auto lines = pool.run({rc_job("home", "0.5"), rc_job("again", "0.50")});
-    for (const auto& line : lines)
+    for (const auto& line : lines) {
+        std::cout << "pool: the pool with the planted files gives " << t50_of(line) << " s" << std::endl;
         CHECK(t50_of(line) == Catch::Approx(1.0e-9 + 0.693e-9).epsilon(0.005));
+    }
 
     if (saved_home) ::setenv("HOME", old_home.c_str(), 1);
     else ::unsetenv("HOME");

@@ -1,0 +1,38 @@
+// Output path tests
+#include <catch2/catch_test_macros.hpp>
+
+#include <filesystem>
+#include <iostream>
+#include <stdexcept>
+
+#include "common/output_path.h"
+#include "common/text_file.h"
+
+namespace fs = std::filesystem;
+
+TEST_CASE("output path: an input, a link to one or a missing input is refused", "[output]") {
+    std::cout << "output: paths" << std::endl;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "output-path";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    const fs::path input = folder / "input.lib";
+    const fs::path other = folder / "other.lib";
+    fsig::write_text_file(input, "input\n");
+    fsig::write_text_file(other, "other\n");
+    fs::create_symlink(input, folder / "symbolic.lib");
+    fs::create_hard_link(input, folder / "hard.lib");
+
+    // A new output and an existing file that is no input pass
+    CHECK_NOTHROW(fsig::check_output_path((folder / "new.lib").string(), {input.string()}));
+    CHECK_NOTHROW(fsig::check_output_path(other.string(), {input.string()}));
+
+    // The input itself and both kinds of link fail, in either place of the input list
+    for (const char* name : {"input.lib", "symbolic.lib", "hard.lib"}) {
+        const std::string output = (folder / name).string();
+        CHECK_THROWS_AS(fsig::check_output_path(output, {input.string(), other.string()}), std::runtime_error);
+        CHECK_THROWS_AS(fsig::check_output_path(output, {other.string(), input.string()}), std::runtime_error);
+    }
+
+    // An input that cannot be read fails rather than passing unchecked
+    CHECK_THROWS_AS(fsig::check_output_path(other.string(), {(folder / "absent.lib").string()}), std::runtime_error);
+}

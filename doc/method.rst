@@ -168,7 +168,7 @@ Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``t
 
 Every measurement is printed as ``fsig POINT QUANTITY VALUE``. A missing, repeated, failed, ``nan`` or garbled line, or any ngspice error line, fails the deck, and no value is ever defaulted.
 
-The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` moved the pool test's RC step from 1.6937 ns to 1.7264 ns, and the cache, whose key is the deck text, could not have seen it.
+The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` in your home folder moves the 50% point of the pool test's RC step from 1.6937 ns (through the pool) to 1.7264 ns (plain ``ngspice -b``), as the unit test ``pool: a .spiceinit in HOME or in the run folder changes nothing`` printed on commit 18def49 on 2026-12-20, and the cache, whose key is the deck text, could not have seen it.
 
 Job pool and cache
 ------------------

@@ -22,7 +22,7 @@ netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
 LIBRARIES := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
   $(call merged_lib,$(lib),$(policy),$(corner)))))
 
-.PHONY: all build test netlists grid cell signoff clean
+.PHONY: all build test policy-tests netlists grid cell report check-shift signoff clean
 all: $(LIBRARIES)
 
 # Build the C++ tools
@@ -34,6 +34,13 @@ $(FSIG): $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 
 test: build
 	ctest --test-dir $(BUILD)/cmake --output-on-failure -j 4
+
+# Build and run the policy tests alone in a fresh folder, as the planted faults need
+policy-tests:
+	folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && \
+	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=Release > /dev/null && \
+	  cmake --build "$$folder" --target policy_tests -j 2 > /dev/null && \
+	  "$$folder/policy_tests" --colour-mode none
 
 # Unpack the kit's Liberty
 $(BUILD)/kit/hd/%.lib:
@@ -58,7 +65,20 @@ $(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extrac
 endef
 $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call extract_rule,$(lib),$(cell)))))
 
-netlists: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell))))
+# Write the grounded and reduced netlists from the coupled one, and check every reduction
+define policy_rule
+$(call netlist,$(1),grounded,$(2)): $(call netlist,$(1),coupled,$(2)) $(FSIG)
+	mkdir -p $$(@D)
+	$(FSIG) ground $$< --reference VNB -o $$@
+$(call netlist,$(1),reduced,$(2)): $(call netlist,$(1),coupled,$(2)) $(FSIG)
+	mkdir -p $$(@D)
+	$(FSIG) reduce $$< --reference VNB -o $$@
+	$(FSIG) check-reduction --original $$< --reduced $$@ --reference VNB
+endef
+$(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call policy_rule,$(lib),$(cell)))))
+
+netlists: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+  $(call netlist,$(lib),$(policy),$(cell)))))
 
 # Characterise one cell, corner and policy on the committed grid of the cell
 common_args = --cell $(2) --cells cells.toml --models $(KIT_models) --decks decks \
@@ -112,9 +132,24 @@ $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(eval $(call grid_rule,$(l
 .PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),grid-$(lib)-$(cell)))
 grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),grid-$(lib)-$(cell)))
 
-# Judge every library and policy of the CI sample
+# Report the shift of every arc between policies at tt, and check one point per pair by direct runs
+REPORT_CORNER := tt_025C_1v80
+REPORT_MD ?= reports/policy-shifts.md
+RUN ?= make report on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+    $(call cell_lib,$(lib),$(policy),$(cell),$(REPORT_CORNER))))) cells.toml $(FSIG)
+	mkdir -p $(BUILD)/report $(dir $(REPORT_MD))
+	$(FSIG) report shifts --cells cells.toml --corner $(REPORT_CORNER) \
+	  --cell-lib '$(BUILD)/cells/{lib}/{policy}/{cell}.{corner}.lib' \
+	  --csv $(BUILD)/report/policy-shifts.csv --markdown $(REPORT_MD) --run "$(RUN)"
+check-shift: report
+	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
+
+# Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES)
-	$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),signoff run signoff/$(lib).toml -D policy=$(policy);))
+	$(foreach policy,$(POLICIES),signoff run signoff/hd.toml -D policy=$(policy) \
+	  -D faults=$(if $(filter $(policy),$(firstword $(POLICIES))),all,none);)
+	$(foreach policy,$(POLICIES),signoff run signoff/hdll.toml -D policy=$(policy);)
 
 clean:
 	rm -rf $(BUILD)/cells $(BUILD)/lib $(BUILD)/netlists $(BUILD)/extract $(BUILD)/run

@@ -36,7 +36,7 @@ This chapter follows each finding of the design review of fringe-sigma to the te
      - Policy runs would share one signoff folder and one set of pending keys.
      - medium
      - ``name = "LIB-$policy"``, so each policy has its own folder and keys.
-     - CI runs the coupled and plain policies of both libraries, each in ``build/signoff/LIB-POLICY/``.
+     - CI runs all four policies of both libraries, each in ``build/signoff/LIB-POLICY/``.
    * - L1
      - The sdfrtp_1 constraint search could not finish, because a failing probe has no Q edge.
      - high
@@ -71,7 +71,7 @@ This chapter follows each finding of the design review of fringe-sigma to the te
      - The 1% reduction check could not pass at tau = 1 ps.
      - high
      - tau follows from the 35 GHz band, so the default is 45 fs.
-     - Not built yet: ``fsig reduce`` is pending.
+     - ``fsig check-reduction`` on every reduced netlist of the flow, and the test ``policy: reduction check bound`` (0.99% passes, 1.01% fails).
    * - B5
      - ``make proof`` of every sigma entry could not finish.
      - medium
@@ -151,7 +151,7 @@ These cases came from reading the changed plan and the next pieces of work after
      - The refined grids and the mapping base push CI past its budget once Monte Carlo lands.
      - high
      - The budget is rebased on measured decks, ``make bench`` decides the CI sample, and each fault is planted once per CI run.
-     - Not built yet: ``make bench`` is in the pending row ``project:flow:full``.
+     - Each fault is planted once per CI run: ``signoff/hd.toml`` takes its faults from ``signoff/faults-$faults.toml``, only the first hd run of ``.ci/run`` and ``make signoff`` uses ``faults=all``, and ``scripts/signoff_report.py --faults 2`` fails CI unless both are planted once and caught. ``make bench`` is not built yet and is in the pending row ``project:flow:full``.
    * - C5
      - Probes at the centres of the grid are the very points that signoff's check between grid points judges, and plain tables were never probed.
      - medium

@@ -129,6 +129,38 @@ Resistance extraction
 
 ``extresist`` runs with Magic's default tolerance, which leaves out the networks of nets whose resistance is small beside that of their driving devices. In the xnor2_1 cells this keeps the networks of the ports and the supplies and leaves the four internal nets lumped. Note that forcing every net (``extresist all``) gave a kit median error of 11.1% (hd) and 12.4% (hdll) in the coupled policy, above the 10% limit, against 8.6% and 9.0% with the default tolerance. Both figures come from ``signoff run signoff/LIB.toml -D policy=coupled`` on 2026-12-20, on libraries built with the kit's 7 by 7 axes by the flow of the first commit, with only that line of ``flow/extract.tcl`` changed. Much of the difference is contact resistance, because the hd and hdll cells contact most diffusions with one licon cut (585 ohm on p diffusion in the kit's Magic technology file).
 
+Grounded and reduced netlists
+-----------------------------
+
+The grounded and reduced netlists are written from the coupled netlist of the same cell, so each differs from coupled in one respect and a shift between two policies has one cause. ``make`` runs the two commands for you:
+
+.. code-block:: bash
+
+   fsig ground build/netlists/hd/coupled/CELL.spice --reference VNB -o build/netlists/hd/grounded/CELL.spice
+   fsig reduce build/netlists/hd/coupled/CELL.spice --reference VNB -o build/netlists/hd/reduced/CELL.spice
+   fsig check-reduction --original build/netlists/hd/coupled/CELL.spice \
+     --reduced build/netlists/hd/reduced/CELL.spice --reference VNB
+
+Both commands read the netlist through the parasitic reader. The selected resistors join nodes into conductors. A conductor is retained when one of its nodes is a port, a global (``0``, ``gnd`` or a ``.global`` name), a device terminal or a node that you name with ``--keep``, and every other conductor is floating. Capacitance and conductance are held as sparse nodal matrices in Eigen over every node, the reference's nodes among them.
+
+The reference is the substrate net that you name with ``--reference``, together with all of its distributed nodes (``VNB`` and ``VNB.t#`` in these cells). The option is required, a name that is not a node of the netlist is an error, and node 0 is the reference only when you name it. Otherwise node 0 is a global like any other net, and coupling to it is grounded.
+
+Grounding
+~~~~~~~~~
+
+``fsig ground`` first eliminates every floating conductor by star-mesh reduction, the exact Schur complement of its node. Each pair of neighbours (i, j) of a floating node F gains c_Fi c_Fj / sum_k c_Fk. Nodes go in order of fewest neighbours, and a node with more than 64 neighbours at its turn stops the command with its name and count, because the fill would be dense. You should keep the coupled netlist for such a cell. A floating conductor that contains a resistor is refused by name, because one capacitance cannot stand for its dynamics.
+
+Every capacitance between two different conductors, neither of them the reference, is then removed, and its full value is added from each of its two nodes to the reference's port node. Capacitance between nodes of one conductor and capacitance already on a node of the reference stay where they are, and every resistor keeps its name, value and nodes. The total capacitance at every retained node off the reference is therefore the same as in the coupled netlist after floating elimination. Inter-net transfer is gone, so the grounded and coupled netlists are not equivalent, and the policy-shift report lists how far each arc moves instead.
+
+Reduction
+~~~~~~~~~
+
+``fsig reduce`` eliminates internal nodes with the TICER rule. An internal node is no port, global, device terminal, kept node or node of the reference. The fastest internal node goes first while its time constant (total capacitance over total conductance) is below ``--tau``. Its conductances are star-mesh reduced, and each of its capacitances moves to its resistive neighbours in proportion to their conductances, so a coupling capacitance moves with its node. A node with more than 64 neighbours at its turn is kept, and the command logs it. The default tau of 45 fs gives an error of about 1% on a transfer admittance at 35 GHz, the band of the fastest input edge (10 ps, 20% to 80%).
+
+``fsig check-reduction`` compares the port admittance Y(s) = G + sC of the reduced netlist with that of the original at DC and at ten frequencies from 3.5 GHz to 35 GHz. The ports are the original's ports, globals, device terminals and reference nodes, and every other node of each netlist is eliminated exactly by Eigen's sparse LU. Every entry larger than 0.1% of its row's diagonal is judged, and the worst relative error must stay below 1%. At DC a node without conductance carries no current and is left out. The check reads the coupled netlist, never an earlier output, prints the node counts before and after, and fails the make step, which then deletes the reduced netlist.
+
+Neither command writes over its input. The output is compared with the input by device and inode, so a symbolic or hard link to the input is refused too, and the netlist is written to a temporary name and renamed, so a command that fails leaves no output.
+
 Corners
 -------
 

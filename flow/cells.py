@@ -18,6 +18,9 @@ for name in sample["twins"]:
 for name in sample["corners"]:
     if name not in corners:
         sys.exit(f"cells.toml: CI corner {name} is not in the corner table")
+for name in sample["policies"]:
+    if name not in ("plain", "coupled", "grounded", "reduced"):
+        sys.exit(f"cells.toml: CI policy {name} is not plain, coupled, grounded or reduced")
 
 # Write one variable per list
 print("# Generated from cells.toml by flow/cells.py")

@@ -36,33 +36,52 @@ def summarise(folder):
     if not items:
         raise ValueError(f"{path} holds no arcs item with table and ngspice values")
 
+    # Count the planted faults that were caught
+    if "faults" not in report["checks"]:
+        raise ValueError(f"{path} holds no faults check")
+    faults = report["checks"]["faults"]
+    caught = sum(1 for item in faults["items"] if item["status"] == "pass")
+    planted = f"{caught} of {len(faults['items'])} caught" if faults["items"] else faults["status"]
+    fault_counts = (caught, len(faults["items"]))
+
     # Pick the largest error by magnitude
     worst = max(items, key=lambda i: abs(arc_error(i)))
     spice = worst["ngspice_ps"] if isinstance(worst["ngspice_ps"], list) else [worst["ngspice_ps"]]
     worst_ps = min((worst["table_ps"] - v for v in spice), key=abs)
     return {"name": report["name"], "verdict": verdict, "medians": medians, "worst": worst["name"],
-            "worst_pct": arc_error(worst), "worst_ps": worst_ps, "arcs": len(items)}
+            "worst_pct": arc_error(worst), "worst_ps": worst_ps, "arcs": len(items),
+            "faults": planted, "fault_counts": fault_counts}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="build/signoff/NAME folders")
     parser.add_argument("--run", required=True, help="command, commit and date of the run")
+    parser.add_argument("--faults", type=int, help="planted faults that the runs must catch between them")
     arguments = parser.parse_args()
 
     # Write one table row per run
     rows = []
+    caught = planted = 0
     for folder in arguments.folders:
         summary = summarise(folder)
+        caught += summary["fault_counts"][0]
+        planted += summary["fault_counts"][1]
         print(f"report: {summary['name']} read", file=sys.stderr)
         median = "; ".join(f"{k.removeprefix('kit_median_error_')} {v:.2f}%" for k, v in sorted(summary["medians"].items()))
         rows.append(f"| {summary['name']} | {summary['verdict']} | {median} | {summary['arcs']} | "
-                    f"{summary['worst_pct']:+.2f}% ({summary['worst_ps']:+.2f} ps) at {summary['worst']} |")
-    print("| Run | Verdict | Kit median error | Arcs items | Worst arcs item |")
-    print("|---|---|---|---|---|")
+                    f"{summary['worst_pct']:+.2f}% ({summary['worst_ps']:+.2f} ps) at {summary['worst']} | "
+                    f"{summary['faults']} |")
+    print("| Run | Verdict | Kit median error | Arcs items | Worst arcs item | Planted faults |")
+    print("|---|---|---|---|---|---|")
     print("\n".join(rows))
     print()
     print(f"Made by {arguments.run}.")
+
+    # Check that each planted fault was planted once and caught
+    if arguments.faults is not None and (planted != arguments.faults or caught != planted):
+        sys.exit(f"report: {caught} of {planted} planted faults caught, and {arguments.faults} must be planted "
+                 "once and caught")
 
 
 if __name__ == "__main__":

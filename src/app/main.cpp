@@ -13,6 +13,8 @@ int main(int argc, char** argv) {
     fsig::add_netlist_commands(app);
     fsig::add_liberty_commands(app);
     fsig::add_char_commands(app);
+    fsig::add_policy_commands(app);
+    fsig::add_report_commands(app);
 
     try {
         app.parse(argc, argv);

@@ -389,13 +389,16 @@ void write_netlist(const Netlist& netlist, std::ostream& output) {
 
 void write_netlist_file(const Netlist& netlist, const std::string& path) {
     std::string temporary = path + ".tmp";
-    {
+    try {
         std::ofstream output(temporary);
         if (!output)
             throw std::runtime_error(fmt::format("cannot write netlist {}", temporary));
         write_netlist(netlist, output);
         if (!output.flush())
             throw std::runtime_error(fmt::format("cannot write netlist {}", temporary));
+    } catch (...) {
+        std::filesystem::remove(temporary);
+        throw;
     }
     std::filesystem::rename(temporary, path);
 }

@@ -107,6 +107,50 @@ class FsigCommandTest(unittest.TestCase):
             self.assert_refused(["merge", "--header-from", "header.lib", "--name", "test", "-o", output, "kit.lib"],
                                 self.inputs["header"])
 
+    def test_policies_never_write_over_their_input(self):
+        for command in ("ground", "reduce"):
+            for output in self.each_link_to(self.inputs["netlist"]):
+                self.assert_refused([command, "netlist.spice", "--reference", "VNB", "-o", output],
+                                    self.inputs["netlist"])
+            for link in ("symbolic-netlist.spice", "hard-netlist.spice"):
+                (self.folder / link).unlink()
+
+    def test_policies_need_a_reference_that_exists(self):
+        for command in ("ground", "reduce"):
+            result = run([command, "netlist.spice", "-o", "out.spice"], self.folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("--reference", result.stderr)
+            result = run([command, "netlist.spice", "--reference", "VSUB", "-o", "out.spice"], self.folder)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("reference VSUB is not a node", result.stderr)
+            self.assertEqual(sorted(path.name for path in self.folder.glob("out*")), [])
+
+    def test_a_failed_ground_leaves_no_output(self):
+        island = SOURCE / "tests/cases/policy/island.spice"
+        result = run(["ground", str(island), "--reference", "VNB", "-o", "out.spice"], self.folder)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("{I1 I2}", result.stderr)
+        self.assertEqual(sorted(path.name for path in self.folder.glob("out*")), [])
+
+    def test_reduce_then_check(self):
+        result = run(["reduce", "netlist.spice", "--reference", "VNB", "-o", "reduced.spice"], self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        check = run(["check-reduction", "--original", "netlist.spice", "--reduced", "reduced.spice",
+                     "--reference", "VNB"], self.folder)
+        self.assertEqual(check.returncode, 0, check.stderr)
+        self.assertRegex(check.stdout, r"61 nodes before, 39 after")
+        self.assertIn("PASS", check.stdout)
+
+        # Check that a reduction past the bound fails the command
+        cases = SOURCE / "tests/cases/policy"
+        missed = run(["check-reduction", "--original", str(cases / "chain_original.spice"), "--reduced",
+                      str(cases / "chain_past.spice"), "--reference", "VNB"], self.folder)
+        self.assertNotEqual(missed.returncode, 0)
+        self.assertIn("misses the reduction bound", missed.stderr)
+        absent = run(["check-reduction", "--original", "netlist.spice", "--reduced", "absent.spice",
+                      "--reference", "VNB"], self.folder)
+        self.assertNotEqual(absent.returncode, 0)
+
     def test_header_check_needs_a_written_library(self):
         result = run(["header-check", "--hd", "header.lib", "--hdll", "kit.lib"], self.folder)
         self.assertNotEqual(result.returncode, 0)

@@ -54,7 +54,33 @@ class MakefileTest(unittest.TestCase):
         result = dry_run(self.folder, "grid")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("--kit-axes", result.stdout)
-        self.assertIn("--policy coupled --policy plain", result.stdout)
+        self.assertIn("--policy coupled --policy plain --policy grounded --policy reduced", result.stdout)
+
+    def test_every_reduced_netlist_is_checked(self):
+        result = dry_run(self.folder, "all")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        reduced = [line for line in result.stdout.splitlines() if " reduce " in line]
+        checked = [line for line in result.stdout.splitlines() if " check-reduction " in line]
+        self.assertEqual(len(reduced), 2)
+        self.assertEqual(len(checked), len(reduced))
+        for line in reduced:
+            output = line.split(" -o ")[1].split()[0]
+            self.assertTrue(any(f"--reduced {output}" in check for check in checked), output)
+
+    def test_signoff_plants_the_faults_once(self):
+        result = dry_run(self.folder, "signoff")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        runs = [part for part in result.stdout.replace("\\\n", " ").split(";") if "signoff run" in part]
+        self.assertEqual(len(runs), 8)
+        self.assertEqual(sum("faults=all" in run for run in runs), 1)
+        self.assertEqual(sum("faults=none" in run for run in runs), 3)
+
+    def test_an_unknown_policy_is_refused(self):
+        cells = self.folder / "cells.toml"
+        cells.write_text(cells.read_text().replace('"reduced"]', '"reduced", "nopolicy"]'))
+        result = dry_run(self.folder, "all")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("CI policy nopolicy", result.stderr)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Signoff summary report tests"""
 import json
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -14,10 +15,11 @@ def arcs_item(name, table, spice):
     return {"name": name, "status": "pass", "text": "", "table_ps": table, "ngspice_ps": spice}
 
 
-def write_report(folder, items, figures=None):
+def write_report(folder, items, figures=None, faults=None):
+    faults = faults if faults is not None else {"status": "n/a", "items": []}
     report = {"name": "hd-coupled", "verdict": "SIGNOFF OPEN",
               "figures": figures if figures is not None else {"kit_median_error_tt_extracted_pct": 8.5},
-              "checks": {"arcs": {"items": items}}}
+              "checks": {"arcs": {"items": items}, "faults": faults}}
     Path(folder, "report.json").write_text(json.dumps(report))
 
 
@@ -35,6 +37,33 @@ class SignoffReportTest(unittest.TestCase):
         self.assertEqual(signoff_report.summarise(self.folder)["worst"], "b")
         self.assertAlmostEqual(signoff_report.summarise(self.folder)["worst_pct"], -4.0)
         self.assertAlmostEqual(signoff_report.summarise(self.folder)["worst_ps"], -4.0)
+
+    def test_faults_are_counted_and_a_missing_check_fails(self):
+        caught = {"status": "fail", "items": [{"name": "a", "status": "pass"}, {"name": "b", "status": "fail"}]}
+        write_report(self.folder, [arcs_item("a", 100.0, 100.0)], faults=caught)
+        self.assertEqual(signoff_report.summarise(self.folder)["faults"], "1 of 2 caught")
+        write_report(self.folder, [arcs_item("a", 100.0, 100.0)])
+        self.assertEqual(signoff_report.summarise(self.folder)["faults"], "n/a")
+        path = Path(self.folder, "report.json")
+        report = json.loads(path.read_text())
+        del report["checks"]["faults"]
+        path.write_text(json.dumps(report))
+        with self.assertRaises(ValueError):
+            signoff_report.summarise(self.folder)
+
+    def test_the_planted_faults_must_be_caught_once(self):
+        script = Path(__file__).resolve().parents[2] / "scripts/signoff_report.py"
+        caught = {"status": "pass", "items": [{"name": "a", "status": "pass"}, {"name": "b", "status": "pass"}]}
+        missed = {"status": "fail", "items": [{"name": "a", "status": "pass"}, {"name": "b", "status": "fail"}]}
+        folders = [tempfile.mkdtemp() for _ in range(2)]
+        cases = [((caught, None), 2, 0), ((caught, caught), 2, 1), ((None, None), 2, 1), ((missed, None), 2, 1),
+                 ((None, caught), 2, 0), ((caught, None), 3, 1)]
+        for (first, second), expected, status in cases:
+            write_report(folders[0], [arcs_item("a", 100.0, 100.0)], faults=first)
+            write_report(folders[1], [arcs_item("a", 100.0, 100.0)], faults=second)
+            result = subprocess.run([sys.executable, str(script), *folders, "--run", "test",
+                                     "--faults", str(expected)], capture_output=True, text=True)
+            self.assertEqual(result.returncode, status, (first, second, expected, result.stderr))
 
     def test_range_counts_from_its_nearest_end(self):
         self.assertEqual(signoff_report.arc_error(arcs_item("a", 100.5, [100.0, 101.0])), 0.0)

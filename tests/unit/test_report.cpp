@@ -1,0 +1,298 @@
+// Policy shift report tests
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+
+#include "common/text_file.h"
+#include "report/shift_report.h"
+#include "report/shifts.h"
+
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::StartsWith;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string corner = "tt_025C_1v80";
+const std::string cell = "made_up_nand2";
+
+std::string cases() {
+    return std::string(FSIG_SOURCE_DIR) + "/tests/cases/report";
+}
+
+std::string cell_lib(const std::string& policy) {
+    return cases() + "/hd/" + policy + "/" + cell + "." + corner + ".lib";
+}
+
+fsig::Cell read_policy(const std::string& policy) {
+    return fsig::read_policy_cell(cell_lib(policy), cell, corner);
+}
+
+fsig::ShiftRequest request_for(const std::vector<std::string>& pairs) {
+    fsig::ShiftRequest request;
+    request.cells = cases() + "/cells.toml";
+    request.corner = corner;
+    request.cell_lib = cases() + "/{lib}/{policy}/{cell}.{corner}.lib";
+    request.libraries = {"hd"};
+    request.pairs.clear();
+    for (const auto& pair : pairs) request.pairs.push_back(fsig::parse_policy_pair(pair));
+    return request;
+}
+
+const fsig::Table& table_of(const fsig::Cell& cell_model, const std::string& related,
+                            std::optional<fsig::Table> fsig::TimingGroup::*kind) {
+    for (const auto& pin : cell_model.pins)
+        for (const auto& group : pin.timing)
+            if (group.related_pin == related) return *(group.*kind);
+    throw std::runtime_error("no arc from " + related);
+}
+
+const fsig::PointShift& point_at(const std::vector<fsig::PointShift>& points, double slew, double load) {
+    for (const auto& point : points)
+        if (point.slew == slew && point.load == load) return point;
+    throw std::runtime_error("no point at the slew and load");
+}
+
+const fsig::ShiftFigure& figure_of(const std::vector<fsig::ShiftFigure>& figures, const std::string& related,
+                                   const std::string& quantity, const std::string& statistic) {
+    for (const auto& figure : figures)
+        if (figure.related_pin == related && figure.quantity == quantity && figure.statistic == statistic)
+            return figure;
+    throw std::runtime_error("no figure " + related + " " + quantity + " " + statistic);
+}
+
+std::string failure_of(const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    FAIL("the call did not fail");
+    return {};
+}
+
+std::vector<fsig::ShiftFigure> coupled_against_plain() {
+    const fsig::ShiftContext context{"hd", corner, {"coupled", "plain"}, cell_lib("coupled"), cell_lib("plain")};
+    return fsig::compare_cells(read_policy("coupled"), read_policy("plain"), context);
+}
+
+}  // namespace
+
+TEST_CASE("report: a shift at one point is first minus second", "[report]") {
+    std::cout << "report: shift at a point" << std::endl;
+    const auto points = fsig::table_shifts(table_of(read_policy("coupled"), "A", &fsig::TimingGroup::cell_rise),
+                                           table_of(read_policy("plain"), "A", &fsig::TimingGroup::cell_rise));
+    REQUIRE(points.size() == 6);
+
+    // Coupled 0.150 ns against plain 0.142 ns
+    const auto& point = point_at(points, 0.01, 0.01);
+    CHECK(point.shift == Approx(0.008));
+    CHECK(point.percent == Approx(100.0 * 0.008 / 0.142));
+
+    // Pin capacitance, coupled 2.0 fF against plain 1.6 fF
+    const auto figures = coupled_against_plain();
+    const auto& rise = figures.at(figures.size() - 4);
+    CHECK(rise.pin == "A");
+    CHECK(rise.quantity == "rise_capacitance");
+    CHECK(rise.shift == Approx(0.4));
+    CHECK(rise.percent == Approx(25.0));
+}
+
+TEST_CASE("report: the median of an even count is the mean of the middle two", "[report]") {
+    std::cout << "report: median" << std::endl;
+    CHECK(fsig::median({4, 8, 12, 20, 6, 30}) == Approx(10.0));
+    CHECK(fsig::median({3, -1, 2}) == Approx(2.0));
+    CHECK_THROWS(fsig::median({}));
+
+    // Shifts of 4, 8, 12, 20, 6 and 30 ps
+    const auto& figure = figure_of(coupled_against_plain(), "A", "cell_rise", "median");
+    CHECK(figure.shift == Approx(10.0));
+    CHECK_FALSE(figure.slew);
+}
+
+TEST_CASE("report: the worst is the largest absolute shift with its sign, in either order", "[report]") {
+    std::cout << "report: worst" << std::endl;
+    CHECK(fsig::worst_index({9, -2, 1, -8}) == 0);
+    CHECK(fsig::worst_index({-8, 1, -2, 9}) == 3);
+    CHECK(fsig::worst_index({-9, 2, -1, 8}) == 0);
+    CHECK(fsig::worst_index({8, -1, 2, -9}) == 3);
+
+    // Largest positive first: +9, -2, +1, -8, +3, 0 ps
+    const auto figures = coupled_against_plain();
+    const auto& positive = figure_of(figures, "A", "cell_fall", "worst");
+    CHECK(positive.shift == Approx(9.0));
+    CHECK(*positive.slew == 0.01);
+    CHECK(*positive.load == 0.001);
+    CHECK(positive.percent == Approx(100.0 * 9.0 / 41.0));
+
+    // Largest negative first: -9, +2, -1, +8, 0, +3 ps
+    const auto& negative = figure_of(figures, "B", "cell_rise", "worst");
+    CHECK(negative.shift == Approx(-9.0));
+    CHECK(*negative.slew == 0.01);
+    CHECK(*negative.load == 0.001);
+    CHECK(negative.percent == Approx(-100.0 * 9.0 / 119.0));
+    CHECK(*negative.first_value == Approx(110.0));
+    CHECK(*negative.second_value == Approx(119.0));
+}
+
+TEST_CASE("report: a missing cell file fails and names every one", "[report]") {
+    std::cout << "report: missing file" << std::endl;
+    const auto twins = fsig::read_ci_twins(cases() + "/cells.toml");
+    const std::string message = failure_of([&] {
+        fsig::collect_shifts(request_for({"grounded:coupled", "reduced:coupled", "coupled:plain"}), twins);
+    });
+    CHECK_THAT(message, ContainsSubstring(cell_lib("grounded")));
+    CHECK_THAT(message, ContainsSubstring(cell_lib("reduced")));
+    CHECK_THAT(message, !ContainsSubstring(cell_lib("plain")));
+
+    CHECK_NOTHROW(fsig::collect_shifts(request_for({"coupled:plain"}), twins));
+}
+
+TEST_CASE("report: a garbled cell file fails and names it", "[report]") {
+    std::cout << "report: garbled file" << std::endl;
+    const auto twins = fsig::read_ci_twins(cases() + "/cells.toml");
+    const std::string message =
+        failure_of([&] { fsig::collect_shifts(request_for({"coupled:garbled"}), twins); });
+    CHECK_THAT(message, StartsWith(cell_lib("garbled")));
+
+    // A corner that the table lacks, or a file of another corner, is refused too
+    fsig::ShiftRequest request = request_for({"coupled:plain"});
+    request.corner = "ss_n40C_1v44";
+    CHECK_THAT(failure_of([&] { fsig::collect_shifts(request, twins); }), ContainsSubstring("ss_n40C_1v44"));
+    CHECK_THAT(failure_of([&] { fsig::read_policy_cell(cell_lib("plain"), cell, "ss_n40C_1v44"); }),
+               ContainsSubstring("default_operating_conditions"));
+}
+
+TEST_CASE("report: an arc in one policy only fails and names it", "[report]") {
+    std::cout << "report: missing arc" << std::endl;
+    const auto twins = fsig::read_ci_twins(cases() + "/cells.toml");
+    for (const char* pair : {"coupled:no_arc", "no_arc:coupled"}) {
+        const std::string message = failure_of([&] { fsig::collect_shifts(request_for({pair}), twins); });
+        CHECK_THAT(message, ContainsSubstring("B to Y (negative_unate)"));
+        CHECK_THAT(message, ContainsSubstring("missing from"));
+        CHECK_THAT(message, ContainsSubstring(cell_lib("no_arc")));
+    }
+}
+
+TEST_CASE("report: other axes are interpolated off the grid and in the last interval", "[report]") {
+    std::cout << "report: interpolation" << std::endl;
+    const fsig::Cell coarse_cell = read_policy("coarse");
+    const fsig::Table& coarse = table_of(coarse_cell, "A", &fsig::TimingGroup::cell_rise);
+    REQUIRE(coarse.values.front().front() != coarse.values.front().back());
+    REQUIRE(coarse.values.back().front() != coarse.values.back().back());
+    REQUIRE(coarse.values.front().front() != coarse.values.back().back());
+    const auto points =
+        fsig::table_shifts(table_of(read_policy("coupled"), "A", &fsig::TimingGroup::cell_rise), coarse);
+
+    // Slew 0.4 is 3/4 of the way from 0.1 to 0.5, load 0.04 half way from 0.02 to 0.06
+    const auto& last = point_at(points, 0.4, 0.04);
+    const double expected = 0.25 * 0.5 * 0.300 + 0.25 * 0.5 * 0.500 + 0.75 * 0.5 * 0.700 + 0.75 * 0.5 * 1.100;
+    CHECK(last.second == Approx(expected));
+    CHECK(last.second == Approx(0.775));
+    CHECK(last.shift == Approx(0.800 - 0.775));
+    CHECK(last.percent == Approx(100.0 * 0.025 / 0.775));
+
+    // Slew 0.01 and load 0.01 in the first interval of each axis
+    const double along_slew = (0.01 - 0.005) / (0.1 - 0.005);
+    const double along_load = (0.01 - 0.0005) / (0.02 - 0.0005);
+    const double first = (1 - along_slew) * (1 - along_load) * 0.080 + (1 - along_slew) * along_load * 0.200 +
+                         along_slew * (1 - along_load) * 0.100 + along_slew * along_load * 0.300;
+    CHECK(point_at(points, 0.01, 0.01).second == Approx(first));
+    CHECK(point_at(points, 0.01, 0.01).shift == Approx(0.150 - first));
+}
+
+TEST_CASE("report: a three-state group or output is refused in plain words", "[report]") {
+    std::cout << "report: three-state" << std::endl;
+    const auto twins = fsig::read_ci_twins(cases() + "/cells.toml");
+    const std::string message = failure_of([&] { fsig::collect_shifts(request_for({"three_state:plain"}), twins); });
+    CHECK_THAT(message, ContainsSubstring("three_state_enable"));
+    CHECK_THAT(message, ContainsSubstring("total load"));
+    CHECK_THAT(message, ContainsSubstring(cell_lib("three_state")));
+
+    // An output with a three_state attribute
+    fsig::Cell first = read_policy("coupled");
+    fsig::Cell second = read_policy("plain");
+    for (auto& pin : first.pins)
+        if (pin.name == "Y") pin.three_state = "!A";
+    const fsig::ShiftContext context{"hd", corner, {"coupled", "plain"}, "first.lib", "second.lib"};
+    CHECK_THAT(failure_of([&] { fsig::compare_cells(first, second, context); }),
+               ContainsSubstring("three-state output"));
+}
+
+TEST_CASE("report: both files are written whole, and an input is never an output", "[report]") {
+    std::cout << "report: files" << std::endl;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "report";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "hd");
+    for (const char* policy : {"coupled", "plain"})
+        fs::copy(cases() + "/hd/" + policy, folder / "hd" / policy, fs::copy_options::recursive);
+    fs::copy_file(cases() + "/cells.toml", folder / "cells.toml");
+
+    fsig::ShiftRequest request = request_for({"coupled:plain"});
+    request.cells = (folder / "cells.toml").string();
+    request.cell_lib = (folder / "{lib}/{policy}/{cell}.{corner}.lib").string();
+    fsig::ShiftOutputs outputs{(folder / "out/shifts.csv").string(), (folder / "out/shifts.md").string(),
+                               "test run on commit 0000000", "fsig report shifts --pair coupled:plain",
+                               "2026-01-01 00:00 UTC"};
+    REQUIRE(fsig::write_shift_report(request, outputs) == 12);
+
+    // Check the head of the summary and the rows of the CSV
+    const std::string markdown = fsig::read_text_file(outputs.markdown);
+    CHECK_THAT(markdown, StartsWith("# Policy shifts at tt_025C_1v80\n"));
+    CHECK_THAT(markdown, ContainsSubstring("test run on commit 0000000"));
+    CHECK_THAT(markdown, ContainsSubstring("`fsig report shifts --pair coupled:plain`"));
+    CHECK_THAT(markdown, ContainsSubstring("2026-01-01 00:00 UTC"));
+    CHECK_THAT(markdown, ContainsSubstring("not equivalent"));
+    CHECK_THAT(markdown, ContainsSubstring("| Library | Cell | Arc | Table | coupled:plain median, ps (%) | "
+                                           "worst, ps |"));
+    CHECK_THAT(markdown, ContainsSubstring("| hd | made_up_nand2 | A to Y (negative) | cell_rise | +10.00 ("));
+    const std::string csv = fsig::read_text_file(outputs.csv);
+    CHECK(std::count(csv.begin(), csv.end(), '\n') == 13);
+    CHECK_THAT(csv, StartsWith("library,cell,corner,first,second,kind,"));
+    for (const auto& entry : fs::directory_iterator(folder / "out"))
+        CHECK(entry.path().filename().string().find(".tmp") == std::string::npos);
+
+    // Refuse an input, a link to one, and one file for both outputs
+    const std::string input = (folder / "hd/plain" / (cell + "." + corner + ".lib")).string();
+    const std::string before = fsig::read_text_file(input);
+    fs::create_symlink(input, folder / "link.csv");
+    for (const std::string& output : {input, (folder / "link.csv").string(), request.cells}) {
+        fsig::ShiftOutputs refused = outputs;
+        refused.csv = output;
+        CHECK_THROWS_AS(fsig::write_shift_report(request, refused), std::runtime_error);
+        refused = outputs;
+        refused.markdown = output;
+        CHECK_THROWS_AS(fsig::write_shift_report(request, refused), std::runtime_error);
+    }
+    fsig::ShiftOutputs same = outputs;
+    same.markdown = same.csv;
+    CHECK_THROWS_AS(fsig::write_shift_report(request, same), std::runtime_error);
+    CHECK(fsig::read_text_file(input) == before);
+}
+
+TEST_CASE("report: pairs, patterns and the twin table are checked", "[report]") {
+    std::cout << "report: options" << std::endl;
+    CHECK(fsig::parse_policy_pair("grounded:coupled").label() == "grounded:coupled");
+    for (const char* bad : {"coupled", "coupled:", ":plain", "a:b:c", "plain:plain"})
+        CHECK_THROWS_AS(fsig::parse_policy_pair(bad), std::runtime_error);
+    CHECK(fsig::default_policy_pairs().size() == 3);
+
+    CHECK(fsig::cell_lib_path("b/{lib}/{policy}/{cell}.{corner}.lib", "hd", "plain", "c", "tt") == "b/hd/plain/c.tt.lib");
+    CHECK_THROWS(fsig::cell_lib_path("b/{lib}/{cell}.lib", "hd", "plain", "c", "tt"));
+    CHECK_THROWS(fsig::cell_lib_path("b/{policy}/{cell}.{process}.lib", "hd", "plain", "c", "tt"));
+
+    const auto twins = fsig::read_ci_twins(cases() + "/cells.toml");
+    REQUIRE(twins.size() == 1);
+    CHECK(twins.front().cell("hd") == "made_up_nand2");
+    CHECK(twins.front().cell("hdll") == "made_up_nand2_hdll");
+    CHECK_THROWS(fsig::read_ci_twins(cases() + "/absent.toml"));
+}

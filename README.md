@@ -2,7 +2,7 @@
 
 fringe-sigma measures how far the parasitic capacitance policy moves the timing of sky130 standard cells, and whether each sky130_fd_sc_hdll cell differs from its sky130_fd_sc_hd twin once wiring is in the netlist. Magic extracts each layout from the kit's GDS, the `fsig` command (C++17 with Eigen) writes the SPICE decks, runs ngspice on a small job pool and writes Liberty, and make merges one library per kit, corner and policy. The machine's `signoff` command then judges every library against fresh ngspice runs and against the kit's own tables.
 
-This release characterises the xnor2_1 twins at tt_025C_1v80 in the coupled and plain policies. Everything that is not built yet is listed in `signoff/pending`.
+This release characterises the xnor2_1 twins at tt_025C_1v80 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). `reports/policy-shifts.md` gives the shift of every arc between policies. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -21,7 +21,7 @@ sudo apt-get install -y build-essential cmake tcl git libeigen3-dev catch2 libcl
 make -j 2
 ```
 
-This extracts the cells of the CI sample, characterises them and writes the merged libraries under `build/lib/LIB/POLICY/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
+This extracts the cells of the CI sample, writes their grounded and reduced netlists with `fsig ground` and `fsig reduce` (checking every reduced netlist with `fsig check-reduction`), characterises them and writes the merged libraries under `build/lib/LIB/POLICY/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
 
 To characterise one cell at one corner in one policy, you name all four:
 

@@ -1,6 +1,8 @@
 // Deck rendering for combinational arcs
 #include "char/deck.h"
 
+#include "common/text.h"
+
 #include <fmt/format.h>
 
 #include <cmath>
@@ -25,11 +27,6 @@ std::string replace_all(std::string text, const std::string& from, const std::st
     return text;
 }
 
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string point_name(std::size_t state, std::size_t point) {
     return std::to_string(state * 10000 + point);
 }
@@ -41,7 +38,7 @@ std::string spice_number(double value) { return fmt::format("{:.9g}", value); }
 void check_written_units(const LibraryHeader& header) {
     if (header.time_unit != "1ns")
         throw std::runtime_error("header time_unit is " + header.time_unit + ", and fsig writes every time in 1ns");
-    if (header.capacitive_load_scale != 1.0 || lower(header.capacitive_load_unit) != "pf")
+    if (header.capacitive_load_scale != 1.0 || lower_case(header.capacitive_load_unit) != "pf")
         throw std::runtime_error(fmt::format("header capacitive_load_unit is ({}, {}), and fsig writes every load in "
                                              "(1, pf)", header.capacitive_load_scale, header.capacitive_load_unit));
     if (!(header.slew_derate() > 0.0) || header.slew_derate() > 1.0)
@@ -77,7 +74,7 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
         std::string alter_side;
         for (const auto& [pin, value] : state.side) {
             const double level = value ? vdd : 0.0;
-            alter_side += fmt::format("alter @v{}[pulse] = [ {} {} 0 1p 1p 1 2 ]\n", lower(pin),
+            alter_side += fmt::format("alter @v{}[pulse] = [ {} {} 0 1p 1p 1 2 ]\n", lower_case(pin),
                                       spice_number(level), spice_number(level));
         }
 
@@ -100,8 +97,8 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
 
         std::map<std::string, std::string> fields{
             {"STATE", std::to_string(index)},
-            {"INPUT", lower(state.input)},
-            {"OUTPUT", lower(state.output)},
+            {"INPUT", lower_case(state.input)},
+            {"OUTPUT", lower_case(state.output)},
             {"SENSE", state.sense},
             {"SIDE", side_label(state)},
             {"ALTER_SIDE", alter_side},
@@ -134,11 +131,11 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
 
     // Render the deck around them
     std::string ports, supplies, inputs;
-    for (const auto& port : spec.ports) ports += (ports.empty() ? "" : " ") + lower(port);
+    for (const auto& port : spec.ports) ports += (ports.empty() ? "" : " ") + lower_case(port);
     for (const auto& [pin, volts] : spec.supplies)
-        supplies += fmt::format("v{} {} 0 {}\n", lower(pin), lower(pin), spice_number(volts));
+        supplies += fmt::format("v{} {} 0 {}\n", lower_case(pin), lower_case(pin), spice_number(volts));
     for (const auto& pin : spec.inputs)
-        inputs += fmt::format("v{} {} 0 pulse(0 0 0 1p 1p 1 2)\n", lower(pin), lower(pin));
+        inputs += fmt::format("v{} {} 0 pulse(0 0 0 1p 1p 1 2)\n", lower_case(pin), lower_case(pin));
 
     std::map<std::string, std::string> fields{
         {"TITLE", spec.title},
@@ -152,7 +149,7 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
         {"CELL", spec.cell},
         {"SUPPLIES", supplies},
         {"INPUTS", inputs},
-        {"OUTPUT", lower(spec.output)},
+        {"OUTPUT", lower_case(spec.output)},
     };
     // Fill the body last, so text inside the netlist is never taken for a field
     const std::string text = fill_template(replace_all(deck_template, "{{BODY}}", "\x01"), fields);

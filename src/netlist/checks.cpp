@@ -1,6 +1,8 @@
 // Port and device checks of extracted netlists
 #include "netlist/checks.h"
 
+#include "common/text.h"
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -17,12 +19,6 @@ namespace fsig {
 namespace {
 
 const std::vector<std::string> compared_parameters = {"w", "l", "ad", "as", "pd", "ps"};
-
-std::string lower(std::string text) {
-    for (char& character : text)
-        character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
-    return text;
-}
 
 std::vector<std::string> split(const std::string& text) {
     std::vector<std::string> tokens;
@@ -47,7 +43,7 @@ struct Signature {
 
 Signature signature(const Device& device, bool coupled, const std::string& source) {
     Signature result;
-    result.model = device.letter() + std::string(":") + lower(device.model) + lower(device.value);
+    result.model = device.letter() + std::string(":") + lower_case(device.model) + lower_case(device.value);
     for (const std::string& node : device.nodes)
         result.nodes.push_back(coupled ? base_net(node) : node);
     try {
@@ -106,7 +102,7 @@ std::vector<std::string> read_cdl_ports(const std::string& path, const std::stri
     int found_at = 0;
     for (const auto& [card_line, text] : cards) {
         std::vector<std::string> tokens = split(text);
-        if (tokens.size() < 2 || lower(tokens[0]) != ".subckt" || tokens[1] != cell)
+        if (tokens.size() < 2 || lower_case(tokens[0]) != ".subckt" || tokens[1] != cell)
             continue;
         if (found_at != 0)
             throw std::runtime_error(

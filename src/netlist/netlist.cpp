@@ -1,6 +1,8 @@
 // Extracted subcircuit netlist
 #include "netlist/netlist.h"
 
+#include "common/text.h"
+
 #include <cctype>
 #include <filesystem>
 #include <fstream>
@@ -16,12 +18,6 @@
 namespace fsig {
 
 namespace {
-
-std::string lower(std::string text) {
-    for (char& character : text)
-        character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
-    return text;
-}
 
 bool is_space(char character) {
     return std::isspace(static_cast<unsigned char>(character)) != 0;
@@ -117,7 +113,7 @@ std::vector<Parameter> read_parameters(const std::vector<std::string>& tokens, s
         std::size_t equal = token.find('=');
         if (equal == std::string::npos || equal == 0)
             throw NetlistError(source, line, fmt::format("{} is not a key=value parameter", token));
-        parameters.push_back({lower(token.substr(0, equal)), token.substr(equal + 1)});
+        parameters.push_back({lower_case(token.substr(0, equal)), token.substr(equal + 1)});
     }
     return parameters;
 }
@@ -130,9 +126,9 @@ void check_node(const std::string& node, const std::string& element, const std::
 class Reader {
 public:
     Reader(const std::string& source, const ReadOptions& options) : source_(source), options_(options) {
-        if (lower(options.resistor_pattern).rfind('r', 0) != 0)
+        if (lower_case(options.resistor_pattern).rfind('r', 0) != 0)
             throw std::runtime_error(fmt::format("resistor pattern '{}' must begin with R", options.resistor_pattern));
-        if (lower(options.capacitor_pattern).rfind('c', 0) != 0)
+        if (lower_case(options.capacitor_pattern).rfind('c', 0) != 0)
             throw std::runtime_error(
                 fmt::format("capacitor pattern '{}' must begin with C", options.capacitor_pattern));
         netlist_.source = source;
@@ -167,7 +163,7 @@ private:
             return;
         }
         std::vector<std::string> tokens = tokenize(line.text);
-        std::string keyword = lower(tokens.front());
+        std::string keyword = lower_case(tokens.front());
 
         if (keyword.front() == '.') {
             if (keyword == ".subckt")
@@ -222,7 +218,7 @@ private:
     }
 
     void check_name(const std::string& name, int line) {
-        if (!names_.insert(lower(name)).second)
+        if (!names_.insert(lower_case(name)).second)
             throw NetlistError(source_, line, fmt::format("element {} is defined twice", name));
     }
 
@@ -322,7 +318,7 @@ char Device::letter() const {
 }
 
 std::optional<double> Device::number(const std::string& key) const {
-    std::string wanted = lower(key);
+    std::string wanted = lower_case(key);
     for (const Parameter& parameter : parameters) {
         if (parameter.key != wanted)
             continue;
@@ -354,7 +350,7 @@ std::size_t Netlist::node_count() const {
 }
 
 bool matches_pattern(const std::string& name, const std::string& pattern) {
-    return glob_match(lower(name).c_str(), lower(pattern).c_str());
+    return glob_match(lower_case(name).c_str(), lower_case(pattern).c_str());
 }
 
 Netlist parse_netlist(std::istream& input, const std::string& source, const ReadOptions& options) {

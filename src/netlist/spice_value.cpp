@@ -1,6 +1,8 @@
 // SPICE numbers
 #include "netlist/spice_value.h"
 
+#include "common/text.h"
+
 #include <cctype>
 #include <cstdlib>
 #include <stdexcept>
@@ -14,13 +16,6 @@ namespace {
 
 bool is_digit(char character) {
     return std::isdigit(static_cast<unsigned char>(character)) != 0;
-}
-
-std::string lower(std::string_view text) {
-    std::string result(text);
-    for (char& character : result)
-        character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
-    return result;
 }
 
 // Return the length of the leading decimal number, or 0
@@ -69,7 +64,7 @@ double parse_spice_value(const std::string& text, ValueUnit unit) {
     }
 
     double value = std::strtod(text.substr(0, length).c_str(), nullptr);
-    std::string rest = lower(std::string_view(text).substr(length));
+    std::string rest = lower_case(std::string_view(text).substr(length));
 
     // Read the scale factor, meg before m
     double scale = 1.0;

@@ -1,6 +1,8 @@
 // Parasitic RC network
 #include "policy/network.h"
 
+#include "common/text.h"
+
 #include <algorithm>
 #include <cctype>
 #include <numeric>
@@ -14,12 +16,6 @@ namespace fsig {
 
 namespace {
 
-std::string lower(std::string text) {
-    for (char& character : text)
-        character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
-    return text;
-}
-
 // Names after .global cards, anywhere in the file
 std::set<std::string> global_names(const Netlist& netlist) {
     std::set<std::string> names{"0", "gnd"};
@@ -28,10 +24,10 @@ std::set<std::string> global_names(const Netlist& netlist) {
             continue;
         std::istringstream stream(entry.text);
         std::string word;
-        if (!(stream >> word) || lower(word) != ".global")
+        if (!(stream >> word) || lower_case(word) != ".global")
             continue;
         while (stream >> word)
-            names.insert(lower(word));
+            names.insert(lower_case(word));
     }
     return names;
 }
@@ -98,7 +94,7 @@ Network build_network(const Netlist& netlist, const NetworkOptions& options) {
         network.terminal[network.index.at(port)] = true;
     std::set<std::string> globals = global_names(netlist);
     for (int node = 0; node < count; ++node)
-        if (globals.count(lower(network.nodes[node])) != 0)
+        if (globals.count(lower_case(network.nodes[node])) != 0)
             network.terminal[node] = true;
     for (const Device& device : netlist.devices)
         for (const std::string& node : device.nodes)
@@ -218,17 +214,17 @@ Netlist write_network(const Netlist& input, const Network& network, bool keep_re
     // Take element names that no device uses
     std::set<std::string> taken;
     for (const Device& device : input.devices)
-        taken.insert(lower(device.name));
+        taken.insert(lower_case(device.name));
     if (keep_resistors)
         for (const Parasitic& parasitic : input.parasitics)
             if (parasitic.kind == ParasiticKind::resistor)
-                taken.insert(lower(parasitic.name));
+                taken.insert(lower_case(parasitic.name));
     int serial = 0;
     auto fresh_name = [&](char letter) {
         std::string name;
         do
             name = fmt::format("{}{}", letter, serial++);
-        while (taken.count(lower(name)) != 0);
+        while (taken.count(lower_case(name)) != 0);
         return name;
     };
 

@@ -260,39 +260,27 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
         }
     }
 
-    // Write the delay table, median and worst of each pair
-    std::string head = "| Library | Cell | Arc | Table |";
-    std::string rule = "|---|---|---|---|";
-    for (const PolicyPair& pair : stamp.pairs) {
-        head += fmt::format(" {} median, ps (%) | worst, ps |", pair.label());
-        rule += "---|---|";
-    }
-    text += "\n" + head + "\n" + rule + "\n";
-    for (const Row& row : delay_rows) {
-        text += "| " + row.label + " |";
+    // Write one table with a column group per pair
+    auto write_table = [&stamp, &text](const std::string& head, const std::string& group, int width,
+                                       const std::vector<Row>& rows) {
+        std::string rule = "|---|---|---|---|";
+        text += "\n" + head;
         for (const PolicyPair& pair : stamp.pairs) {
-            auto found = row.cells.find(pair.label());
-            text += " " + (found == row.cells.end() ? std::string("| ") : found->second) + " |";
+            text += fmt::format(" {}{} |", pair.label(), group);
+            for (int column = 0; column < width; ++column) rule += "---|";
         }
-        text += "\n";
-    }
-
-    // Write the input pin capacitance
-    head = "| Library | Cell | Pin | Capacitance |";
-    rule = "|---|---|---|---|";
-    for (const PolicyPair& pair : stamp.pairs) {
-        head += fmt::format(" {}, fF (%) |", pair.label());
-        rule += "---|";
-    }
-    text += "\n" + head + "\n" + rule + "\n";
-    for (const Row& row : capacitance_rows) {
-        text += "| " + row.label + " |";
-        for (const PolicyPair& pair : stamp.pairs) {
-            auto found = row.cells.find(pair.label());
-            text += " " + (found == row.cells.end() ? std::string() : found->second) + " |";
+        text += "\n" + rule + "\n";
+        for (const Row& row : rows) {
+            text += "| " + row.label + " |";
+            for (const PolicyPair& pair : stamp.pairs) {
+                auto found = row.cells.find(pair.label());
+                text += " " + (found != row.cells.end() ? found->second : std::string(width - 1, '|')) + " |";
+            }
+            text += "\n";
         }
-        text += "\n";
-    }
+    };
+    write_table("| Library | Cell | Arc | Table |", " median, ps (%) | worst, ps", 2, delay_rows);
+    write_table("| Library | Cell | Pin | Capacitance |", ", fF (%)", 1, capacitance_rows);
     return text;
 }
 

@@ -96,7 +96,7 @@ These cases came from a second reading of the plan. None of the parts that they 
      - Comparing einvp_2 tables at equal index load cancels the output wiring capacitance that the comparison should show.
      - medium
      - Both comparison reports choose one external load for Z and look each table up at that load plus its own measured Z capacitance.
-     - Not built yet: rule of the pending rows ``project:report:policy-shifts`` and ``project:report:hd-vs-hdll``.
+     - Not built yet: ``fsig report shifts`` refuses a three-state output (test ``report: a three-state group or output is refused in plain words``), and the rule stands in the pending rows ``project:report:policy-shifts`` and ``project:report:hd-vs-hdll``.
    * - R2
      - LVF sigmas centred on the sample mean are applied by readers to the nominal delay.
      - high

@@ -159,6 +159,8 @@ Reduction
 
 ``fsig check-reduction`` compares the port admittance Y(s) = G + sC of the reduced netlist with that of the original at DC and at ten frequencies from 3.5 GHz to 35 GHz. The ports are the original's ports, globals, device terminals and reference nodes, and every other node of each netlist is eliminated exactly by Eigen's sparse LU. Every entry larger than 0.1% of its row's diagonal is judged, and the worst relative error must stay below 1%. At DC a node without conductance carries no current and is left out. The check reads the coupled netlist, never an earlier output, prints the node counts before and after, and fails the make step, which then deletes the reduced netlist.
 
+In the xnor2_1 cells no conductor floats. ``fsig ground`` moves 37 coupling capacitances to VNB, 2.27 fF in hd and 2.42 fF in hdll. ``fsig reduce`` eliminates every internal node of the RC networks, 22 of 61 nodes in hd and 23 of 62 in hdll, and the reduction check finds a worst error of 0.068% (hd) and 0.074% (hdll), both at 35 GHz. These figures come from the flow stage of ``.ci/run`` on a clean clone of commit 871448a.
+
 Neither command writes over its input. The output is compared with the input by device and inode, so a symbolic or hard link to the input is refused too, and the netlist is written to a temporary name and renamed, so a command that fails leaves no output.
 
 Corners
@@ -224,6 +226,17 @@ Written Liberty
 Every written library carries the hd header of its corner: thresholds, ``slew_derate_from_library``, units, ``nom_*``, operating conditions, ``voltage_map`` and ``normalized_driver_waveform``. ``fsig header-check`` compares every merged library's header with the hd header, and the hd header with the hdll header on thresholds, units, ``nom_*`` and operating conditions, and it fails when it is given no written library. It prints the derate, driver model and ``voltage_map`` differences of the hdll kit as a kit difference. From the kit's Liberty only the interface is read: pins, directions, ``function``, ``area`` and the index axes. No table value comes from the kit. Each output carries ``max_capacitance`` at its last load index.
 
 No command writes over its input. ``fsig char``, ``fsig grid`` and ``fsig merge`` compare their output with every input by device and inode before they read or simulate anything, so an output that is an input, a symbolic link to one or a hard link of one is refused, and every output is written to a temporary name and renamed.
+
+Policy-shift report
+-------------------
+
+``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
+
+In the run of ``.ci/run`` on a clean clone of commit 871448a, whose table is ``reports/policy-shifts.md``, grounding moves the xnor2_1 delays by medians of -6.6 ps to +0.8 ps per table and by 8.1 ps at most, and it lowers the pin capacitance of B by 4.0% (hd) and 2.7% (hdll). Reduction moves no delay by more than 0.7 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds medians of 14 ps to 53 ps. Signoff's kit median error in that run is 8.20% (hd) and 8.47% (hdll) for coupled, 7.26% and 7.97% for grounded, 8.21% and 8.47% for reduced, and 6.30% and 6.27% for plain.
+
+``make check-shift`` checks the report with a second simulation. ``scripts/check_shift.py`` renders its own deck from ``decks/direct_arc.sp``, which drives one input edge from the DC operating point with a straight ramp and holds the other inputs at their rails, and runs ngspice once per policy, edge and side state, taking the slowest side state as the characteriser does. For each library and pair it takes one worst delay point of the report, choosing the point that best clears the tolerance for telling a factor of 2 and a swapped edge. The direct shift must agree with the report's within 5% or 2 ps, the specification's arcs bound. A point is undecided when its shift is too small for that tolerance to tell a factor of 2 (below 4 ps), or when the other edge moves by nearly the same amount, so that a swapped edge could not be told. An undecided point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND``, a point that misses never may, and a listed point that passes fails the check until its row is removed.
+
+In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.70 ps at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.74 ps and -5.29 ps in the direct runs, too close together for a swapped edge to show.
 
 Limits
 ------

@@ -33,15 +33,19 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 
 | Target | What it does | Time |
 |---|---|---|
-| `make build` | compiles `fsig` and the unit tests | 2 min 2 s |
-| `make netlists` | extracts the coupled and plain netlists of the CI sample | 9 s |
-| `make -j 2` | extracts, characterises and merges the CI sample | 1 min 32 s |
-| `make cell ...` | characterises one cell, corner and policy | 44 s |
-| `make -j 2 grid` | refines the axes of each CI cell over every CI corner and policy and writes `grids/LIB/CELL.toml` | 10 min 21 s |
-| `make signoff` | runs `signoff` for each library and policy | 21 s |
-| `make test` | builds and runs the unit tests | 30 s |
+| `make build` | compiles `fsig` and the unit tests | 3 min 13 s |
+| `make netlists` | extracts the coupled and plain netlists of the CI sample and writes their grounded and reduced netlists | 10 s |
+| `make -j 2` | extracts, characterises and merges the CI sample in four policies | 3 min 9 s |
+| `make cell ...` | characterises one cell, corner and policy | 49 s |
+| `make -j 2 grid` | refines the axes of each CI cell over every CI corner and policy and writes `grids/LIB/CELL.toml` | 23 min 6 s |
+| `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | 3 min 33 s |
+| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 58 s |
+| `make test` | builds and runs the unit tests | 26 s |
+| `make policy-tests` | builds and runs the policy unit tests alone in a fresh folder | 53 s |
 
-The times were taken on a clean clone of commit 303501a on 2026-12-20, on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two and no cached decks. `make -j 2` was timed from `make clean` and includes the extraction. `make cell` was timed after `make netlists`, `make test` after `make build`, and `make signoff` after `make -j 2`.
+The times were taken on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, on clean clones of commit 871448a on 2026-12-20, while other work ran on the machine's other cores. The times of `make build`, `make -j 2`, `make signoff`, `make check-shift` and `make test` are those of the matching stages of one `.ci/run`, which runs the same commands, and in which `make -j 2` started with no cached deck and included the extraction. `make -j 2 grid` ran from the kit's axes with no cached deck and wrote the committed grid files again unchanged. `make netlists` was timed after `make clean`, and `make cell` (the grounded hd xnor2_1 at tt) after `make netlists` with the deck cache removed.
+
+`make report` writes the shift of every arc between policies at tt to `reports/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
 
 You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
 

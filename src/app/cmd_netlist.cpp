@@ -28,13 +28,6 @@ struct PlainCheckOptions {
     ReadOptions read;
 };
 
-void add_pattern_options(CLI::App* command, ReadOptions& read) {
-    command->add_option("--resistors", read.resistor_pattern, "name pattern of parasitic resistors")
-        ->capture_default_str();
-    command->add_option("--capacitors", read.capacitor_pattern, "name pattern of parasitic capacitors")
-        ->capture_default_str();
-}
-
 // Check every netlist before failing, so one run names all the bad ones
 void run_port_check(const PortCheckOptions& options) {
     std::vector<std::string> ports = read_cdl_ports(options.cdl, options.cell);
@@ -63,6 +56,13 @@ void run_plain_check(const PlainCheckOptions& options) {
 }
 
 }  // namespace
+
+void add_pattern_options(CLI::App* command, ReadOptions& read) {
+    command->add_option("--resistors", read.resistor_pattern, "name pattern of parasitic resistors")
+        ->capture_default_str();
+    command->add_option("--capacitors", read.capacitor_pattern, "name pattern of parasitic capacitors")
+        ->capture_default_str();
+}
 
 void add_netlist_commands(CLI::App& app) {
     auto ports = std::make_shared<PortCheckOptions>();

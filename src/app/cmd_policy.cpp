@@ -39,10 +39,7 @@ void add_common_options(CLI::App* command, PolicyOptions& options) {
                         "substrate net with all its distributed nodes (VNB in sky130 cells)")
         ->required();
     command->add_option("--keep", options.network.keep, "node kept as if it were a device terminal");
-    command->add_option("--resistors", options.read.resistor_pattern, "name pattern of parasitic resistors")
-        ->capture_default_str();
-    command->add_option("--capacitors", options.read.capacitor_pattern, "name pattern of parasitic capacitors")
-        ->capture_default_str();
+    add_pattern_options(command, options.read);
 }
 
 void run_ground(const PolicyOptions& options) {
@@ -109,6 +106,7 @@ void add_policy_commands(CLI::App& app) {
     check_command->add_option("--original", check->original, "netlist that was reduced")->required();
     check_command->add_option("--reduced", check->reduced, "reduced netlist")->required();
     check_command->add_option("--reference", check->reference, "substrate net")->required();
+    add_pattern_options(check_command, check->read);
     check_command->callback([check] { run_check(*check); });
 }
 

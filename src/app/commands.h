@@ -3,6 +3,8 @@
 
 #include <CLI/CLI.hpp>
 
+#include "netlist/netlist.h"
+
 namespace fsig {
 
 void add_netlist_commands(CLI::App& app);
@@ -10,5 +12,8 @@ void add_liberty_commands(CLI::App& app);
 void add_char_commands(CLI::App& app);
 void add_policy_commands(CLI::App& app);
 void add_report_commands(CLI::App& app);
+
+// Options --resistors and --capacitors of a command that reads netlists
+void add_pattern_options(CLI::App* command, ReadOptions& read);
 
 }  // namespace fsig

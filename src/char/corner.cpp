@@ -4,10 +4,9 @@
 #include <fmt/format.h>
 
 #include <cmath>
-#include <fstream>
 #include <stdexcept>
 
-#include <toml++/toml.hpp>
+#include "char/toml_file.h"
 
 namespace fsig {
 
@@ -18,14 +17,7 @@ bool same_value(double first, double second) { return std::fabs(first - second) 
 }  // namespace
 
 Corner read_corner(const std::string& path, const std::string& name) {
-    if (!std::ifstream(path))
-        throw std::runtime_error("cannot read the corner table " + path + "; give the project's cells.toml with --cells");
-    toml::table table;
-    try {
-        table = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ": " + std::string(error.description()));
-    }
+    toml::table table = read_toml_file(path, "corner table", "give the project's cells.toml with --cells");
     const auto* corners = table["corner"].as_array();
     if (!corners) throw std::runtime_error(path + " has no [[corner]] table");
 

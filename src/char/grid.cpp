@@ -9,7 +9,7 @@
 #include <map>
 #include <stdexcept>
 
-#include <toml++/toml.hpp>
+#include "char/toml_file.h"
 
 #include "liberty/interpolate.h"
 #include "common/text_file.h"
@@ -122,12 +122,7 @@ std::string axis_text(const std::vector<double>& axis) {
 }  // namespace
 
 Axes read_grid_file(const std::string& path, const std::string& cell, std::size_t max_points) {
-    toml::table table;
-    try {
-        table = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(path + ": " + std::string(error.description()));
-    }
+    toml::table table = read_toml_file(path, "grid file");
     if (table["cell"].value_or(std::string()) != cell) throw std::runtime_error(path + " is not the grid of " + cell);
 
     // Slews must be positive, loads may start at zero
@@ -147,9 +142,7 @@ std::string format_grid(const std::string& cell, const Axes& axes, const std::ve
 void write_grid_file(const std::filesystem::path& path, const std::string& cell, const Axes& axes,
                      const std::vector<std::string>& comments) {
     if (path.has_parent_path()) std::filesystem::create_directories(path.parent_path());
-    const std::filesystem::path temporary = path.string() + ".tmp";
-    write_text_file(temporary, format_grid(cell, axes, comments));
-    std::filesystem::rename(temporary, path);
+    replace_text_file(path, format_grid(cell, axes, comments));
 }
 
 void judge_probes(const std::string& setup_title, const DeckSpec& spec, const Axes& axes,

@@ -4,6 +4,9 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <system_error>
+
+#include <unistd.h>
 
 namespace fsig {
 
@@ -20,6 +23,18 @@ void write_text_file(const std::filesystem::path& path, const std::string& text)
     out << text;
     out.flush();
     if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+void replace_text_file(const std::filesystem::path& path, const std::string& text) {
+    const std::filesystem::path temporary = path.string() + ".tmp" + std::to_string(static_cast<long>(::getpid()));
+    try {
+        write_text_file(temporary, text);
+        std::filesystem::rename(temporary, path);
+    } catch (...) {
+        std::error_code ignored;
+        std::filesystem::remove(temporary, ignored);
+        throw;
+    }
 }
 
 }  // namespace fsig

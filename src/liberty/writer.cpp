@@ -1,14 +1,13 @@
 // Liberty writer
 #include "liberty/writer.h"
 
+#include "common/text_file.h"
+
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <set>
 #include <stdexcept>
-#include <unistd.h>
 
 #include <fmt/format.h>
 
@@ -362,25 +361,7 @@ void write_library(const std::string& path, const std::string& name, const Libra
         text = "/* " + generator + " */\n" + text;
     }
 
-    std::string temporary = fmt::format("{}.tmp{}", path, static_cast<long>(::getpid()));
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        if (!out)
-            throw std::runtime_error(fmt::format("{}: cannot write", temporary));
-        out << text;
-        out.close();
-        if (!out) {
-            std::remove(temporary.c_str());
-            throw std::runtime_error(fmt::format("{}: write failed", temporary));
-        }
-    }
-
-    std::error_code error;
-    std::filesystem::rename(temporary, path, error);
-    if (error) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error(fmt::format("{}: cannot rename into place ({})", path, error.message()));
-    }
+    replace_text_file(path, text);
 }
 
 }  // namespace fsig

@@ -2,6 +2,7 @@
 #include "netlist/netlist.h"
 
 #include "common/text.h"
+#include "common/text_file.h"
 
 #include <cctype>
 #include <filesystem>
@@ -384,19 +385,9 @@ void write_netlist(const Netlist& netlist, std::ostream& output) {
 }
 
 void write_netlist_file(const Netlist& netlist, const std::string& path) {
-    std::string temporary = path + ".tmp";
-    try {
-        std::ofstream output(temporary);
-        if (!output)
-            throw std::runtime_error(fmt::format("cannot write netlist {}", temporary));
-        write_netlist(netlist, output);
-        if (!output.flush())
-            throw std::runtime_error(fmt::format("cannot write netlist {}", temporary));
-    } catch (...) {
-        std::filesystem::remove(temporary);
-        throw;
-    }
-    std::filesystem::rename(temporary, path);
+    std::ostringstream text;
+    write_netlist(netlist, text);
+    replace_text_file(path, text.str());
 }
 
 }  // namespace fsig

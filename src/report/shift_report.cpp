@@ -2,20 +2,18 @@
 #include "report/shift_report.h"
 
 #include <fmt/format.h>
-#include <unistd.h>
 
 #include <algorithm>
-#include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <stdexcept>
 
-#include <toml++/toml.hpp>
 
 #include "char/corner.h"
+#include "char/toml_file.h"
 #include "char/deck.h"
 #include "common/output_path.h"
+#include "common/text_file.h"
 #include "liberty/header.h"
 #include "liberty/model_reader.h"
 #include "liberty/reader.h"
@@ -67,13 +65,7 @@ const std::string& Twin::cell(const std::string& library) const {
 }
 
 std::vector<Twin> read_ci_twins(const std::string& cells_path) {
-    if (!std::ifstream(cells_path)) throw std::runtime_error("cannot read the twin table " + cells_path);
-    toml::table table;
-    try {
-        table = toml::parse_file(cells_path);
-    } catch (const toml::parse_error& error) {
-        throw std::runtime_error(cells_path + ": " + std::string(error.description()));
-    }
+    toml::table table = read_toml_file(cells_path, "twin table");
 
     // Read every row of the twin table
     const auto* rows = table["twin"].as_array();
@@ -287,23 +279,7 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
 void write_report_file(const std::string& path, const std::string& text) {
     const fs::path target(path);
     if (target.has_parent_path()) fs::create_directories(target.parent_path());
-    const std::string temporary = fmt::format("{}.tmp{}", path, static_cast<long>(::getpid()));
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        if (!out) throw std::runtime_error(temporary + ": cannot write");
-        out << text;
-        out.close();
-        if (!out) {
-            std::remove(temporary.c_str());
-            throw std::runtime_error(temporary + ": write failed");
-        }
-    }
-    std::error_code error;
-    fs::rename(temporary, target, error);
-    if (error) {
-        std::remove(temporary.c_str());
-        throw std::runtime_error(path + ": cannot rename into place (" + error.message() + ")");
-    }
+    replace_text_file(target, text);
 }
 
 std::size_t write_shift_report(const ShiftRequest& request, const ShiftOutputs& outputs) {

@@ -36,3 +36,33 @@ TEST_CASE("output path: an input, a link to one or a missing input is refused", 
     // An input that cannot be read fails rather than passing unchecked
     CHECK_THROWS_AS(fsig::check_output_path(other.string(), {(folder / "absent.lib").string()}), std::runtime_error);
 }
+
+TEST_CASE("output path: a replaced file is written whole or not at all", "[output]") {
+    std::cout << "output: replace" << std::endl;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "replace";
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+
+    // Replace an existing file and leave no temporary behind
+    const fs::path target = folder / "out.txt";
+    fsig::write_text_file(target, "old\n");
+    fsig::replace_text_file(target, "new\n");
+    CHECK(fsig::read_text_file(target) == "new\n");
+
+    // Fail in a folder that does not exist, leaving nothing
+    const fs::path absent = folder / "absent" / "out.txt";
+    CHECK_THROWS(fsig::replace_text_file(absent, "text\n"));
+    CHECK_FALSE(fs::exists(absent));
+
+    // Fail on a target that is a folder, leaving the folder and no temporary
+    fs::create_directories(folder / "taken" / "inside");
+    CHECK_THROWS(fsig::replace_text_file(folder / "taken", "text\n"));
+    CHECK(fs::is_directory(folder / "taken"));
+    std::size_t files = 0;
+    for (const auto& entry : fs::directory_iterator(folder)) {
+        INFO(entry.path().string());
+        CHECK(entry.path().filename().string().find(".tmp") == std::string::npos);
+        ++files;
+    }
+    CHECK(files == 2);
+}

@@ -85,7 +85,7 @@ common_args = --cell $(2) --cells cells.toml --models $(KIT_models) --decks deck
   --run-root $(BUILD)/run --cache $(BUILD)/cache
 define char_rule
 $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_lib,$(1),$(4)) \
-    $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp decks/comb_state.sp $(FSIG)
+    $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp $(FSIG)
 	mkdir -p $$(@D)
 	$(FSIG) char $(call common_args,$(1),$(3)) --grid grids/$(1)/$(3).toml --kit-lib $(call kit_lib,$(1),$(4)) \
 	  --header-lib $(call kit_lib,hd,$(4)) --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --policy $(2) \
@@ -122,7 +122,7 @@ $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
 define grid_rule
 grid-$(1)-$(2): $(foreach policy,$(POLICIES),$(call netlist,$(1),$(policy),$(2))) \
     $(foreach corner,$(CORNERS),$(call kit_lib,$(1),$(corner)) $(call kit_lib,hd,$(corner))) \
-    cells.toml decks/comb.sp decks/comb_state.sp $(FSIG)
+    cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp $(FSIG)
 	$(FSIG) grid $(call common_args,$(1),$(2)) --kit-axes --kit-lib $(BUILD)/kit/$(1)/{corner}.lib \
 	  --header-lib $(BUILD)/kit/hd/{corner}.lib --netlist $(BUILD)/netlists/$(1)/{policy}/$(2).spice \
 	  $(foreach corner,$(CORNERS),--corner $(corner)) $(foreach policy,$(POLICIES),--policy $(policy)) \

@@ -112,7 +112,7 @@ DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points)
     spec.model_fingerprint = setup.model_fingerprint;
     spec.inputs = inputs;
     spec.output = output.name;
-    spec.settle_ohms = setup.settle_ohms;
+    spec.drive_ohms = setup.drive_ohms;
 
     // Tie the supply pins by their kind
     for (const auto& pin : cell.pg_pins) {
@@ -152,6 +152,32 @@ std::vector<std::vector<std::vector<PointResult>>> simulate_all(const std::vecto
         for (std::size_t state = 0; state < specs[k].states.size(); ++state)
             results[k].push_back(decode_state(specs[k], state, measured[k]));
     return results;
+}
+
+void measure_drives(const std::vector<CharSetup*>& setups, const Axes& axes, const DeckPool& pool) {
+    if (axes.slew.empty() || axes.load.empty()) throw std::runtime_error("drive transient needs the cell's axes");
+    const DeckPoint point{*std::min_element(axes.slew.begin(), axes.slew.end()),
+                          *std::max_element(axes.load.begin(), axes.load.end())};
+
+    // Render one drive deck per setup with the probe's long hold
+    std::vector<DeckSpec> specs;
+    std::vector<Deck> decks;
+    for (CharSetup* setup : setups) {
+        CharSetup probe = *setup;
+        probe.drive_ohms = drive_probe_ohms;
+        specs.push_back(make_spec(probe, {point}));
+        decks.push_back(render_drive_deck(specs.back(), setup->deck_template, setup->drive_template,
+                                          setup->job_name + ".drive"));
+    }
+    const auto measured = run_decks(pool, decks);
+
+    // Keep each setup's slowest state and edge
+    for (std::size_t k = 0; k < setups.size(); ++k) {
+        setups[k]->drive_ohms = decode_drive(specs[k], measured[k]);
+        if (setups[k]->drive_ohms > drive_probe_ohms)
+            throw std::runtime_error(fmt::format("{}: drive resistance {:.4g} ohm is above the probe's {:.4g} ohm",
+                                                 setups[k]->title, setups[k]->drive_ohms, drive_probe_ohms));
+    }
 }
 
 std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,

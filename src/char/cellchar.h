@@ -29,12 +29,17 @@ struct CharSetup {
     std::string section;
     double vdd = 1.8;
     double temp = 25.0;
-    double settle_ohms = 25e3;
+    double drive_ohms = 0.0;           // measured by measure_drives before any grid deck
     std::string ngspice_version;
     std::string model_fingerprint;
     std::string deck_template;
     std::string state_template;
+    std::string drive_template;
 };
+
+// Upper bound of the drive resistance that the drive transient allows for; its hold is long enough
+// for an output of this resistance to settle
+constexpr double drive_probe_ohms = 1e6;
 
 // The one output pin and the input pins of a combinational cell
 const PinInterface& single_output(const CellInterface& cell);
@@ -45,6 +50,10 @@ Axes kit_axes(const CellInterface& cell);
 
 // Deck of every side state at the given points
 DeckSpec make_spec(const CharSetup& setup, const std::vector<DeckPoint>& points);
+
+// Measure the drive resistance of every setup by one transient per side state at the largest load and
+// smallest slew, run side by side on the pool, and store it in the setup
+void measure_drives(const std::vector<CharSetup*>& setups, const Axes& axes, const DeckPool& pool);
 
 // Per state, per point results of a spec
 std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,

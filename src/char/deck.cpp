@@ -5,6 +5,7 @@
 
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -14,6 +15,8 @@ namespace {
 
 const char* const quantities[] = {"delay1", "slew1", "delay2", "slew2",
                                   "charge1", "charge2", "level1", "level2"};
+
+const char* const drive_quantities[] = {"settle1", "settle2"};
 
 // Settled output must lie within this share of the swing from its rail
 constexpr double settle_tolerance = 0.01;
@@ -55,9 +58,15 @@ std::string fill_template(std::string text, const std::map<std::string, std::str
     return text;
 }
 
-Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,
-                 const std::string& job_name) {
+double hold_time_constants() { return 2.0 * std::log(1.0 / settle_tolerance); }
+
+namespace {
+
+template <typename Quantities>
+Deck render_any(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,
+                const std::string& job_name, const Quantities& quantities) {
     if (spec.states.empty()) throw std::runtime_error("deck " + job_name + " has no state to measure");
+    if (!(spec.drive_ohms > 0.0)) throw std::runtime_error("deck " + job_name + " has no drive resistance");
     const double vdd = spec.vdd;
     const Thresholds& levels = spec.thresholds;
     Deck deck;
@@ -108,7 +117,7 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
             {"COUNT", std::to_string(deck_state.points.size())},
             {"RAMP_FACTOR", spice_number(spec.ramp_factor)},
             {"SETTLE_BASE", "100p"},
-            {"SETTLE_OHMS", spice_number(spec.settle_ohms * 5.0)},
+            {"SETTLE_OHMS", spice_number(spec.drive_ohms * hold_time_constants())},
             {"SETTLE_CAP", spice_number(spec.settle_cap)},
             {"START", "50p"},
             {"VDD", spice_number(vdd)},
@@ -122,6 +131,8 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
             {"OUT2_TO", spice_number(positive ? fall_to : rise_to)},
             {"EDGE1", positive ? "rise" : "fall"},
             {"EDGE2", positive ? "fall" : "rise"},
+            {"SETTLE1", spice_number((positive ? 1.0 - settle_tolerance : settle_tolerance) * vdd)},
+            {"SETTLE2", spice_number((positive ? settle_tolerance : 1.0 - settle_tolerance) * vdd)},
         };
         body += fill_template(state_template, fields);
 
@@ -155,6 +166,43 @@ Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const s
     const std::string text = fill_template(replace_all(deck_template, "{{BODY}}", "\x01"), fields);
     deck.text = replace_all(text, "\x01", body);
     return deck;
+}
+
+}  // namespace
+
+Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,
+                 const std::string& job_name) {
+    return render_any(spec, deck_template, state_template, job_name, quantities);
+}
+
+Deck render_drive_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& drive_template,
+                       const std::string& job_name) {
+    for (const auto& deck_state : spec.states)
+        if (deck_state.points.size() != 1)
+            throw std::runtime_error("drive deck " + job_name + " needs exactly one point per state");
+    return render_any(spec, deck_template, drive_template, job_name, drive_quantities);
+}
+
+double decode_drive(const DeckSpec& spec, const Measurements& values) {
+    double slowest = 0.0;
+    for (std::size_t index = 0; index < spec.states.size(); ++index) {
+        const DeckPoint& point = spec.states[index].points.at(0);
+        for (const char* quantity : drive_quantities) {
+            const auto found = values.find({point_name(index, 0), quantity});
+            if (found == values.end())
+                throw std::runtime_error(fmt::format("{}: drive measurement {} of state {} is missing", spec.title,
+                                                     quantity, index));
+            if (!(found->second > 0.0))
+                throw std::runtime_error(fmt::format("{}: drive measurement {} of state {} is {:.4g} s, not a "
+                                                     "positive time", spec.title, quantity, index, found->second));
+
+            // Take the edge as an RC settling within the tolerance of its rail
+            const double farads = point.load * 1e-12 + spec.settle_cap;
+            slowest = std::max(slowest, found->second / (std::log(1.0 / settle_tolerance) * farads));
+        }
+    }
+    if (!(slowest > 0.0)) throw std::runtime_error(spec.title + ": the drive deck has no state");
+    return slowest;
 }
 
 std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_index,

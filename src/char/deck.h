@@ -38,8 +38,8 @@ struct DeckSpec {
     Thresholds thresholds;                 // fractions of the swing, from the hd header
     double derate = 1.0;                   // slew_derate_from_library
     double ramp_factor = 1.0 / 0.6;        // full-swing ramp per unit of Liberty slew
-    double settle_ohms = 25e3;             // drive resistance guess for the hold time
-    double settle_cap = 5e-15;             // farads of the cell's own output, in the guess
+    double drive_ohms = 0.0;               // measured drive resistance, which sets each hold time
+    double settle_cap = 5e-15;             // farads of the cell's own output, added to the load in the hold
     std::vector<DeckState> states;
 };
 
@@ -55,6 +55,17 @@ struct PointResult {
 
 Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,
                  const std::string& job_name);
+
+// Deck of the drive transient: one point per state, whose settling times the drive template prints
+Deck render_drive_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& drive_template,
+                       const std::string& job_name);
+
+// RC time constants in each hold: twice the time that an RC output takes to settle within 1% of its rail
+double hold_time_constants();
+
+// Drive resistance from the settling times of a drive deck: the slowest state and edge, taken as an RC
+// that settles within 1% of the rail in that time at the load of the point plus the own output guess
+double decode_drive(const DeckSpec& spec, const Measurements& values);
 
 // Map the raw measurements of one state to rise and fall figures; a level that did not settle throws.
 // A table transition is the measured threshold-to-threshold time divided by the derate.

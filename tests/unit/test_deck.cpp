@@ -2,6 +2,7 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <cmath>
 #include <iostream>
 #include <stdexcept>
 
@@ -17,6 +18,7 @@ fsig::DeckSpec two_state_spec() {
     spec.vdd = 1.8;
     spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
     spec.derate = 1.0;
+    spec.drive_ohms = 10e3;
     spec.states = {{{"A", "Y", "positive_unate", {}}, {{0.01, 0.0005}}},
                    {{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}}}};
     return spec;
@@ -148,4 +150,60 @@ TEST_CASE("deck: templates render fully or fail", "[deck]") {
     CHECK_THROWS_AS(fsig::render_deck(spec, deck + "{{UNKNOWN}}", "{{STATE}}\n", "t"), std::runtime_error);
     spec.states.clear();
     CHECK_THROWS_AS(fsig::render_deck(spec, deck, "{{STATE}}\n", "t"), std::runtime_error);
+}
+
+namespace {
+
+fsig::Measurements settling(double first_rise, double first_fall, double second_rise, double second_fall) {
+    return {{{"0", "settle1"}, first_rise}, {{"0", "settle2"}, first_fall},
+            {{"10000", "settle1"}, second_rise}, {{"10000", "settle2"}, second_fall}};
+}
+
+}  // namespace
+
+TEST_CASE("deck: the drive is the slowest settling state and edge as an RC", "[deck]") {
+    std::cout << "deck: drive resistance" << std::endl;
+    auto spec = two_state_spec();
+    for (auto& state : spec.states) state.points = {{0.01, 0.095}};
+
+    // Settling within 1% takes ln(100) RC, here at 95 fF plus the 5 fF guess
+    const double rc_share = std::log(100.0) * 100e-15;
+    CHECK(fsig::decode_drive(spec, settling(1e-9, 2e-9, 3e-9, 4e-9)) == Approx(4e-9 / rc_share));
+    CHECK(fsig::decode_drive(spec, settling(4e-9, 3e-9, 2e-9, 1e-9)) == Approx(4e-9 / rc_share));
+    CHECK(fsig::decode_drive(spec, settling(1e-9, 5e-9, 2e-9, 1e-9)) == Approx(5e-9 / rc_share));
+
+    // Each hold holds twice that settling time at its load
+    CHECK(fsig::hold_time_constants() == Approx(2.0 * std::log(100.0)));
+}
+
+TEST_CASE("deck: a missing or unphysical settling time fails the drive", "[deck]") {
+    std::cout << "deck: drive failures" << std::endl;
+    auto spec = two_state_spec();
+    for (auto& state : spec.states) state.points = {{0.01, 0.095}};
+    auto values = settling(1e-9, 2e-9, 3e-9, 4e-9);
+    values.erase({"10000", "settle2"});
+    CHECK_THROWS_AS(fsig::decode_drive(spec, values), std::runtime_error);
+    CHECK_THROWS_AS(fsig::decode_drive(spec, settling(1e-9, 0.0, 3e-9, 4e-9)), std::runtime_error);
+    CHECK_THROWS_AS(fsig::decode_drive(spec, settling(1e-9, 2e-9, -3e-9, 4e-9)), std::runtime_error);
+}
+
+TEST_CASE("deck: a drive deck takes one point per state and the settle-check levels", "[deck]") {
+    std::cout << "deck: drive deck" << std::endl;
+    auto spec = two_state_spec();
+    spec.cell = "cell";
+    spec.inputs = {"A"};
+    spec.output = "Y";
+    const std::string deck = "* {{TITLE}}\n{{DUT}}\n{{BODY}}\n";
+    const auto job = fsig::render_drive_deck(spec, deck, "{{STATE}} {{SETTLE1}} {{SETTLE2}} {{SETTLE_OHMS}}\n", "t");
+    CHECK(job.text.find("0 1.782 0.018 92103.4037") != std::string::npos);
+    CHECK(job.text.find("1 0.018 1.782 92103.4037") != std::string::npos);
+    CHECK(job.expected.size() == 4);
+
+    // Two points in one state, or no drive at all, are refused
+    auto two = spec;
+    two.states[0].points.push_back({0.02, 0.001});
+    CHECK_THROWS_AS(fsig::render_drive_deck(two, deck, "{{STATE}}\n", "t"), std::runtime_error);
+    auto undriven = spec;
+    undriven.drive_ohms = 0.0;
+    CHECK_THROWS_AS(fsig::render_deck(undriven, deck, "{{STATE}}\n", "t"), std::runtime_error);
 }

@@ -35,6 +35,9 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     setup.deck_template = fsig::read_text_file(fs::path(source) / "decks/comb.sp");
     setup.state_template = fsig::read_text_file(fs::path(source) / "decks/comb_state.sp");
 
+    // Take the drive that the drive transient measures for this cell at tt, to skip that run here
+    setup.drive_ohms = 12.2e3;
+
     // Measure charge over swing through the product's deck
     const double load = 0.0005;
     const auto spec = fsig::make_spec(setup, {{0.1224745, load}});

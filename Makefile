@@ -10,20 +10,35 @@ BUILD := build
 FSIG := $(BUILD)/cmake/fsig
 LIBS := hd hdll
 
-# Read the CI sample and the kit paths
-$(shell mkdir -p $(BUILD) && python3 flow/cells.py cells.toml > $(BUILD)/cells.mk.tmp && mv $(BUILD)/cells.mk.tmp $(BUILD)/cells.mk)
+# Read the samples, the kit paths and the corners that signoff/pending leaves out
+$(shell mkdir -p $(BUILD) && python3 flow/cells.py cells.toml signoff/pending > $(BUILD)/cells.mk.tmp \
+  && mv $(BUILD)/cells.mk.tmp $(BUILD)/cells.mk || rm -f $(BUILD)/cells.mk)
 include $(BUILD)/cells.mk
 
 kit_lib = $(BUILD)/kit/$(1)/$(2).lib
 cell_lib = $(BUILD)/cells/$(1)/$(2)/$(3).$(4).lib
-merged_lib = $(BUILD)/lib/$(1)/$(2)/sky130_fd_sc_$(1)__$(3).lib
 netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
+lib_name = sky130_fd_sc_$(1)__$(2).lib
 
-LIBRARIES := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
-  $(call merged_lib,$(lib),$(policy),$(corner)))))
+# Each sample merges every corner that it characterises, and writes only those that pending keeps in
+CI_SETS := $(foreach corner,$(CORNERS),$(foreach policy,$(POLICIES_AT_$(corner)),\
+  $(foreach lib,$(LIBS),$(lib)/$(policy)/$(corner))))
+FULL_SETS := $(foreach corner,$(FULL_CORNERS),$(foreach policy,$(FULL_POLICIES_AT_$(corner)),\
+  $(foreach lib,$(LIBS),$(lib)/$(policy)/$(corner))))
+part = $(word $(1),$(subst /, ,$(2)))
+set_file = $(1)/$(call part,1,$(2))/$(call part,2,$(2))/$(call lib_name,$(call part,1,$(2)),$(call part,3,$(2)))
+MERGED := $(foreach set,$(CI_SETS),$(call set_file,$(BUILD)/merged,$(set)))
+LIBRARIES := $(foreach set,$(filter-out $(LEFT_OUT),$(CI_SETS)),$(call set_file,$(BUILD)/lib,$(set)))
+FULL_MERGED := $(foreach set,$(FULL_SETS),$(call set_file,$(BUILD)/full/merged,$(set)))
+FULL_LIBRARIES := $(foreach set,$(filter-out $(LEFT_OUT),$(FULL_SETS)),$(call set_file,$(BUILD)/full/lib,$(set)))
+SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy).toml \
+  $(BUILD)/signoff-config/$(lib)-$(policy)-corners.toml)) \
+  $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml))
 
-.PHONY: all build test policy-tests netlists grid cell report check-shift signoff clean
-all: $(LIBRARIES)
+.PHONY: all full build test policy-tests netlists grid cell report check-shift signoff signoff-full corner-medians \
+  bench clean
+all: $(MERGED) $(LIBRARIES) $(SIGNOFF_CONFIGS)
+full: $(FULL_MERGED) $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
 
 # Build the C++ tools
 build: $(FSIG)
@@ -77,7 +92,7 @@ $(call netlist,$(1),reduced,$(2)): $(call netlist,$(1),coupled,$(2)) $(FSIG)
 endef
 $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call policy_rule,$(lib),$(cell)))))
 
-netlists: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+netlists: $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach cell,$(FULL_CELLS_$(lib)),\
   $(call netlist,$(lib),$(policy),$(cell)))))
 
 # Characterise one cell, corner and policy on the committed grid of the cell
@@ -91,7 +106,7 @@ $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_
 	  --header-lib $(call kit_lib,hd,$(4)) --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --policy $(2) \
 	  --library-name sky130_fd_sc_$(1)__$(4) -o $$@
 endef
-$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(ALL_CORNERS),\
+$(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach corner,$(ALL_CORNERS),\
   $(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call char_rule,$(lib),$(policy),$(cell),$(corner)))))))
 
 # Build one cell, as in make cell LIB=hd CELL=sky130_fd_sc_hd__xnor2_1 CORNER=tt_025C_1v80 POLICY=coupled
@@ -100,43 +115,53 @@ cell:
 	  || { echo "make cell needs LIB, CELL, CORNER and POLICY" >&2; exit 1; }
 	@test -n "$(filter $(LIB),$(LIBS))" -a -n "$(filter $(CELL),$(ALL_CELLS_$(LIB)))" \
 	  || { echo "make cell: $(CELL) is not a $(LIB) cell of the twin table in cells.toml" >&2; exit 1; }
-	@test -n "$(filter $(CORNER),$(ALL_CORNERS))" -a -n "$(filter $(POLICY),$(POLICIES))" \
+	@test -n "$(filter $(CORNER),$(ALL_CORNERS))" -a -n "$(filter $(POLICY),$(FULL_POLICIES))" \
 	  || { echo "make cell: corner $(CORNER) or policy $(POLICY) is not in cells.toml" >&2; exit 1; }
 	@test -f grids/$(LIB)/$(CELL).toml \
 	  || { echo "make cell: grids/$(LIB)/$(CELL).toml is missing; make grid writes it for the CI cells" >&2; exit 1; }
 	$(MAKE) $(call cell_lib,$(LIB),$(POLICY),$(CELL),$(CORNER))
 
-# Merge each library, policy and corner under the hd header
+# Merge each library, policy and corner of a sample under the hd header
 define merge_rule
-$(call merged_lib,$(1),$(2),$(3)): $(foreach cell,$(CELLS_$(1)),$(call cell_lib,$(1),$(2),$(cell),$(3))) \
-    $(call kit_lib,hd,$(3)) $(call kit_lib,hdll,$(3))
+$(call set_file,$(1)/merged,$(2)/$(3)/$(4)): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) \
+    $(call kit_lib,hd,$(4)) $(call kit_lib,hdll,$(4))
 	mkdir -p $$(@D)
-	$(FSIG) merge --header-from $(call kit_lib,hd,$(3)) --name sky130_fd_sc_$(1)__$(3) -o $$@.tmp $$(filter $(BUILD)/cells/%,$$^)
-	$(FSIG) header-check --hd $(call kit_lib,hd,$(3)) --hdll $(call kit_lib,hdll,$(3)) --written $$@.tmp
+	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) -o $$@.tmp $$(filter $(BUILD)/cells/%,$$^)
+	$(FSIG) header-check --hd $(call kit_lib,hd,$(4)) --hdll $(call kit_lib,hdll,$(4)) --written $$@.tmp
 	mv $$@.tmp $$@
+$(call set_file,$(1)/lib,$(2)/$(3)/$(4)): $(call set_file,$(1)/merged,$(2)/$(3)/$(4))
+	mkdir -p $$(@D)
+	cp $$< $$@
 endef
-$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
-  $(eval $(call merge_rule,$(lib),$(policy),$(corner))))))
+merge_set = $(call merge_rule,$(1),$(call part,1,$(2)),$(call part,2,$(2)),$(call part,3,$(2)),$(3))
+$(foreach set,$(CI_SETS),$(eval $(call merge_set,$(BUILD),$(set),$(CELLS_$(call part,1,$(set))))))
+$(foreach set,$(FULL_SETS),$(eval $(call merge_set,$(BUILD)/full,$(set),$(FULL_CELLS_$(call part,1,$(set))))))
 
-# Refine the axes of every CI cell from the kit's index, over every CI corner and policy
+# List the corners that each signoff configuration judges
+$(BUILD)/signoff-config/%.toml: cells.toml signoff/pending flow/cells.py flow/signoff_corners.py
+	mkdir -p $(@D)
+	python3 flow/signoff_corners.py --build $(BUILD) --config $* -o $@ $(LEFT_OUT:%=--left-out %) \
+	  $(foreach set,$(CI_SETS),--ci $(set)) $(foreach set,$(FULL_SETS),--full $(set))
+
+# Refine the axes of every cell of the full sample from the kit's index, over its corners and policies
 define grid_rule
-grid-$(1)-$(2): $(foreach policy,$(POLICIES),$(call netlist,$(1),$(policy),$(2))) \
-    $(foreach corner,$(CORNERS),$(call kit_lib,$(1),$(corner)) $(call kit_lib,hd,$(corner))) \
+grid-$(1)-$(2): $(foreach policy,$(FULL_POLICIES),$(call netlist,$(1),$(policy),$(2))) \
+    $(foreach corner,$(FULL_CORNERS),$(call kit_lib,$(1),$(corner)) $(call kit_lib,hd,$(corner))) \
     cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp $(FSIG)
 	$(FSIG) grid $(call common_args,$(1),$(2)) --kit-axes --kit-lib $(BUILD)/kit/$(1)/{corner}.lib \
 	  --header-lib $(BUILD)/kit/hd/{corner}.lib --netlist $(BUILD)/netlists/$(1)/{policy}/$(2).spice \
-	  $(foreach corner,$(CORNERS),--corner $(corner)) $(foreach policy,$(POLICIES),--policy $(policy)) \
+	  $(foreach corner,$(FULL_CORNERS),--corner $(corner)) $(foreach policy,$(FULL_POLICIES),--policy $(policy)) \
 	  --command "make grid" -o grids/$(1)/$(2).toml
 endef
-$(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),$(eval $(call grid_rule,$(lib),$(cell)))))
-.PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),grid-$(lib)-$(cell)))
-grid: $(foreach lib,$(LIBS),$(foreach cell,$(CELLS_$(lib)),grid-$(lib)-$(cell)))
+$(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),$(eval $(call grid_rule,$(lib),$(cell)))))
+.PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),grid-$(lib)-$(cell)))
+grid: $(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),grid-$(lib)-$(cell)))
 
 # Report the shift of every arc between policies at tt, and check one point per pair by direct runs
 REPORT_CORNER := tt_025C_1v80
 REPORT_MD ?= reports/policy-shifts.md
-RUN ?= make report on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
-report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+RUN ?= make $(firstword $(MAKECMDGOALS)) on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES_AT_$(REPORT_CORNER)),$(foreach cell,$(CELLS_$(lib)),\
     $(call cell_lib,$(lib),$(policy),$(cell),$(REPORT_CORNER))))) cells.toml $(FSIG)
 	mkdir -p $(BUILD)/report $(dir $(REPORT_MD))
 	$(FSIG) report shifts --cells cells.toml --corner $(REPORT_CORNER) \
@@ -146,10 +171,24 @@ check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
-signoff: $(LIBRARIES)
+signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)
 	$(foreach policy,$(POLICIES),signoff run signoff/hd.toml -D policy=$(policy) \
 	  -D faults=$(if $(filter $(policy),$(firstword $(POLICIES))),all,none);)
 	$(foreach policy,$(POLICIES),signoff run signoff/hdll.toml -D policy=$(policy);)
 
+# Judge every written library of the full sample
+signoff-full: $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
+	$(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),signoff run signoff/$(lib)-full.toml -D policy=$(policy);))
+
+# Measure the kit median of every characterised corner, written or left out, and hold pending to it
+CORNER_MD ?= $(BUILD)/report/corner-medians.md
+corner-medians: $(MERGED) $(SIGNOFF_CONFIGS)
+	mkdir -p $(BUILD)/report
+	$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),\
+	  signoff run signoff/$(lib)-corners.toml -D policy=$(policy) --only reference > /dev/null || true;))
+	python3 scripts/corner_medians.py --pending signoff/pending --markdown $(CORNER_MD) --run "$(RUN)" \
+	  $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/signoff/$(lib)-$(policy)-corners))
+
 clean:
-	rm -rf $(BUILD)/cells $(BUILD)/lib $(BUILD)/netlists $(BUILD)/extract $(BUILD)/run
+	rm -rf $(BUILD)/cells $(BUILD)/merged $(BUILD)/lib $(BUILD)/full $(BUILD)/signoff-config $(BUILD)/netlists \
+	  $(BUILD)/extract $(BUILD)/run

@@ -22,7 +22,7 @@ netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
 LIBRARIES := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
   $(call merged_lib,$(lib),$(policy),$(corner)))))
 
-.PHONY: all build test policy-tests netlists grid cell report check-shift signoff clean
+.PHONY: all build test policy-tests netlists grid cell report check-shift timed-paths signoff clean
 all: $(LIBRARIES)
 
 # Build the C++ tools
@@ -144,6 +144,16 @@ report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELL
 	  --csv $(BUILD)/report/policy-shifts.csv --markdown $(REPORT_MD) --run "$(RUN)"
 check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
+
+# Time the path of flow/timed_path.toml in OpenSTA and in ngspice on every written library
+TIMED_PATHS_RUN = $(if $(filter file,$(origin RUN)),make timed-paths on commit \
+  $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown),$(RUN))
+timed-paths: $(LIBRARIES) $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+    $(call netlist,$(lib),$(policy),$(cell))))) flow/timed_path.toml flow/timed_path.tcl decks/path.sp cells.toml
+	mkdir -p $(BUILD)/report
+	python3 scripts/timed_path.py --jobs 2 --cells cells.toml --netlist '$(BUILD)/netlists/{lib}/{policy}/{cell}.spice' \
+	  --run-root $(BUILD)/timed-paths --csv $(BUILD)/report/timed-paths.csv \
+	  --markdown $(BUILD)/report/timed-paths.md --run "$(TIMED_PATHS_RUN)" $(LIBRARIES)
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES)

@@ -82,6 +82,24 @@ class MakefileTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("CI policy nopolicy", result.stderr)
 
+    def test_timed_paths_judge_every_written_library(self):
+        # Take the libraries and netlists as built, so the dry run shows the gate's own command
+        libraries = [f"build/lib/{lib}/{policy}/sky130_fd_sc_{lib}__{corner}.lib" for lib in ("hd", "hdll")
+                     for policy in ("coupled", "plain", "grounded", "reduced")
+                     for corner in ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")]
+        netlists = [f"build/netlists/{lib}/{policy}/sky130_fd_sc_{lib}__{cell}.spice" for lib in ("hd", "hdll")
+                    for policy in ("coupled", "plain", "grounded", "reduced")
+                    for cell in ("xnor2_1", "inv_1", "nand2_1")]
+        built = [word for path in libraries + netlists for word in ("-o", path)]
+        result = dry_run(self.folder, *built, "timed-paths", "RUN=CI on commit 0000000")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        command = result.stdout.replace("\\\n", " ")
+        self.assertIn("scripts/timed_path.py --jobs 2", command)
+        self.assertIn('--run "CI on commit 0000000"', command)
+        self.assertIn("--csv build/report/timed-paths.csv", command)
+        for library in libraries:
+            self.assertIn(f" {library}", command)
+
 
 if __name__ == "__main__":
     unittest.main(verbosity=1)

@@ -1,0 +1,757 @@
+#!/usr/bin/env python3
+"""Timed path check"""
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SOURCE = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(SOURCE / "scripts"))
+from check_shift import (CheckError, ERROR_MARKERS, header_number, number_list, parse_function,  # noqa: E402
+                         parse_liberty, ramp_time, read_corner, spice)
+
+# Bound on OpenSTA's arrival against ngspice, in percent of ngspice
+BOUND_PERCENT = 10.0
+
+# Hold each input level for 4 ns. The output level is measured before each edge and at the end, so a path
+# that has not settled fails.
+HOLD_NS = 4.0
+INPUT_START_NS = 0.2
+
+LIBRARY_NAME = re.compile(r"^sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$")
+COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "spice_rise_ns", "spice_fall_ns",
+           "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns", "verdict", "reason"]
+MEASUREMENTS = ("delay_rise", "delay_fall", "level_start", "level_between", "level_end")
+MEASUREMENT = re.compile(r"^(\w+)\s*=\s*(\S+)")
+SECTIONS = ("rise", "fall", "sdf-rise", "sdf-fall")
+PIN_LINE = re.compile(r"^\s*(?:-?\d+\.\d+\s+)*(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
+ARRIVAL_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+ISSUE = re.compile(r"warning|error", re.I)
+
+
+# Path file
+
+@dataclass
+class Stage:
+    cell: str
+    input: str
+    output: str
+    ties: dict
+
+
+@dataclass
+class PathDefinition:
+    design: str
+    input_port: str
+    output_port: str
+    input_slew_ns: float
+    load_ff: float
+    segments_ohm: list
+    nodes_ff: list
+    stages: list
+
+
+def positive_number(table, name, where):
+    value = table.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CheckError(f"{where}: {name} must be a positive number")
+    return float(value)
+
+
+def read_path(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: {error}") from None
+    names = {}
+    for name in ("design", "input_port", "output_port"):
+        value = table.get(name)
+        if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
+            raise CheckError(f"{path}: {name} must be a plain identifier")
+        names[name] = value
+    wire = table.get("wire", {})
+    segments = wire.get("segments_ohm")
+    nodes = wire.get("nodes_ff")
+    if not isinstance(segments, list) or not segments or not isinstance(nodes, list):
+        raise CheckError(f"{path}: [wire] needs segments_ohm and nodes_ff lists")
+    if len(nodes) != len(segments) + 1:
+        raise CheckError(f"{path}: [wire] needs one node capacitance more than segments")
+    for value in segments:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or not math.isfinite(value):
+            raise CheckError(f"{path}: every segment resistance must be positive")
+    for value in nodes:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 or not math.isfinite(value):
+            raise CheckError(f"{path}: every node capacitance must be zero or positive")
+
+    # Read the stages, each tie naming a supply
+    stages = []
+    for number, entry in enumerate(table.get("stage", []), start=1):
+        try:
+            stage = Stage(str(entry["cell"]), str(entry["input"]), str(entry["output"]), dict(entry["ties"]))
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"{path}: stage {number} needs cell, input, output and ties") from None
+        for pin, level in stage.ties.items():
+            if level not in ("VPWR", "VGND"):
+                raise CheckError(f"{path}: stage {number} ties {pin} to {level!r}, not to VPWR or VGND")
+        if stage.input in stage.ties or stage.output in stage.ties:
+            raise CheckError(f"{path}: stage {number} ties its own input or output")
+        stages.append(stage)
+    if not stages:
+        raise CheckError(f"{path} holds no [[stage]]")
+    return PathDefinition(names["design"], names["input_port"], names["output_port"],
+                 positive_number(table, "input_slew_ns", path), positive_number(table, "load_ff", path),
+                 [float(value) for value in segments], [float(value) for value in nodes], stages)
+
+
+# Library
+
+@dataclass
+class LibraryCell:
+    inputs: list
+    outputs: dict
+    slews: list
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    policy: str
+    corner: str
+    levels: dict
+    derate: float
+    waveform: dict
+    cells: dict = field(default_factory=dict)
+
+    def cell_name(self, cell):
+        return f"sky130_fd_sc_{self.name}__{cell}"
+
+
+def library_key(path):
+    """Library, policy and corner from build/lib/LIB/POLICY/sky130_fd_sc_LIB__CORNER.lib"""
+    path = Path(path)
+    match = LIBRARY_NAME.match(path.name)
+    if not match or len(path.parts) < 3 or path.parent.parent.name != match.group(1):
+        raise CheckError(f"{path} is not named LIB/POLICY/sky130_fd_sc_LIB__CORNER.lib")
+    return match.group(1), path.parent.name, match.group(2)
+
+
+def read_library(path):
+    name, policy, corner = library_key(path)
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist")
+    library = parse_liberty(path.read_text(), path)
+    if library["attributes"].get("time_unit") != "1ns" or library["attributes"].get("capacitive_load_unit") != ["1", "pf"]:
+        raise CheckError(f"{path} is not in ns and pF")
+    levels = {key: header_number(library, key, path) / 100 for key in (
+        "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+        "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+        "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall")}
+    waveform = next((group for group in library["groups"] if group["type"] == "normalized_driver_waveform"), None)
+    result = Library(path, name, policy, corner, levels, header_number(library, "slew_derate_from_library", path),
+                     waveform)
+
+    # Take each cell's pins, output functions and the slew axes of its tables
+    for group in library["groups"]:
+        if group["type"] != "cell":
+            continue
+        pins = [pin for pin in group["groups"] if pin["type"] == "pin"]
+        slews = []
+        for pin in pins:
+            for timing in (child for child in pin["groups"] if child["type"] == "timing"):
+                for table in timing["groups"]:
+                    if table["type"] in ("cell_rise", "cell_fall") and "index_1" in table["attributes"]:
+                        slews += number_list(table["attributes"]["index_1"][0], path)
+        result.cells[group["args"][0]] = LibraryCell(
+            [pin["args"][0] for pin in pins if pin["attributes"].get("direction") == "input"],
+            {pin["args"][0]: pin["attributes"].get("function") for pin in pins
+             if pin["attributes"].get("direction") == "output"},
+            slews)
+    return result
+
+
+def stage_senses(path_definition, library):
+    """Sense of each stage with its ties, True where the output follows the input"""
+    senses = []
+    for number, stage in enumerate(path_definition.stages, start=1):
+        name = library.cell_name(stage.cell)
+        cell = library.cells.get(name)
+        if cell is None:
+            raise CheckError(f"{library.path} has no cell {name}")
+        if stage.input not in cell.inputs or set(stage.ties) - set(cell.inputs):
+            raise CheckError(f"stage {number}: {name} has no input pin {stage.input} or a tied pin")
+        if set(cell.inputs) != {stage.input, *stage.ties}:
+            raise CheckError(f"stage {number}: every input of {name} but {stage.input} must be tied")
+        function = cell.outputs.get(stage.output)
+        if not function:
+            raise CheckError(f"stage {number}: {name} has no output {stage.output} with a function")
+        evaluate = parse_function(function)
+        levels = {pin: level == "VPWR" for pin, level in stage.ties.items()}
+        low, high = evaluate({**levels, stage.input: False}), evaluate({**levels, stage.input: True})
+        if low == high:
+            raise CheckError(f"stage {number}: the ties hold the output of {name} constant")
+        senses.append(high)
+    return senses
+
+
+def expected_edges(senses, rising):
+    """Edge of each stage output for one input edge"""
+    edges = []
+    for positive in senses:
+        rising = rising if positive else not rising
+        edges.append(rising)
+    return edges
+
+
+# Nets
+
+@dataclass
+class Wire:
+    net: str
+    driver: tuple
+    receiver: tuple
+    spef_nodes: list
+    deck_nodes: list
+    segments_ohm: list
+    nodes_ff: list
+
+
+def stage_nets(path_definition):
+    """Input and output net of each stage"""
+    count = len(path_definition.stages)
+    outputs = [f"n{number}" for number in range(1, count)] + [path_definition.output_port]
+    return [path_definition.input_port] + outputs[:-1], outputs
+
+
+def wires(path_definition, library):
+    """One RC wire on every stage output, ending at the next stage's input or at the output port"""
+    outputs = stage_nets(path_definition)[1]
+    stages = path_definition.stages
+    result = []
+    for index, stage in enumerate(stages):
+        net = outputs[index]
+        instance = f"stage{index + 1}"
+        driver = (instance, stage.output, library.cell_name(stage.cell))
+        if index + 1 < len(stages):
+            following = stages[index + 1]
+            receiver = (f"stage{index + 2}", following.input, library.cell_name(following.cell))
+            far_spef = f"{receiver[0]}:{receiver[1]}"
+        else:
+            receiver = None
+            far_spef = net
+        inner = len(path_definition.segments_ohm) - 1
+        spef_nodes = [f"{instance}:{stage.output}"] + [f"{net}:{k}" for k in range(1, inner + 1)] + [far_spef]
+        deck_nodes = [f"{net}_drive"] + [f"{net}_{k}" for k in range(1, inner + 1)] + [net]
+        result.append(Wire(net, driver, receiver, spef_nodes, deck_nodes, path_definition.segments_ohm,
+                           path_definition.nodes_ff))
+    return result
+
+
+# Verilog and SPEF
+
+def verilog_text(path_definition, library):
+    inputs, outputs = stage_nets(path_definition)
+    lines = [f"module {path_definition.design} ({path_definition.input_port}, {path_definition.output_port});",
+             f"  input {path_definition.input_port};", f"  output {path_definition.output_port};"]
+    if outputs[:-1]:
+        lines.append(f"  wire {', '.join(outputs[:-1])};")
+    for index, stage in enumerate(path_definition.stages):
+        connections = {stage.input: inputs[index], stage.output: outputs[index]}
+        connections.update({pin: "1'b1" if level == "VPWR" else "1'b0" for pin, level in stage.ties.items()})
+        pins = ", ".join(f".{pin}({net})" for pin, net in sorted(connections.items()))
+        lines.append(f"  {library.cell_name(stage.cell)} stage{index + 1} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def spef_text(path_definition, library):
+    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{path_definition.design}"', '*DATE ""',
+             '*VENDOR "fringe-sigma"', '*PROGRAM "scripts/timed_path.py"', '*VERSION "1"',
+             '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+             "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+             "*PORTS", f"{path_definition.input_port} I", f"{path_definition.output_port} O", ""]
+    for wire in wires(path_definition, library):
+        lines += [f"*D_NET {wire.net} {number(sum(wire.nodes_ff))}", "*CONN",
+                  f"*I {wire.driver[0]}:{wire.driver[1]} O *D {wire.driver[2]}"]
+        if wire.receiver:
+            lines.append(f"*I {wire.receiver[0]}:{wire.receiver[1]} I *D {wire.receiver[2]}")
+        else:
+            lines.append(f"*P {wire.net} O")
+        lines.append("*CAP")
+        entry = 0
+        for node, capacitance in zip(wire.spef_nodes, wire.nodes_ff):
+            if capacitance > 0:
+                entry += 1
+                lines.append(f"{entry} {node} {number(capacitance)}")
+        lines.append("*RES")
+        for index, resistance in enumerate(wire.segments_ohm):
+            lines.append(f"{index + 1} {wire.spef_nodes[index]} {wire.spef_nodes[index + 1]} {number(resistance)}")
+        lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+# Deck
+
+def read_netlist(path, cell):
+    """Subcircuit text and port list of one cell netlist"""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist")
+    text = path.read_text()
+    subckts = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if len(subckts) != 1 or len(subckts[0]) < 2 or subckts[0][1] != cell:
+        raise CheckError(f"{path} must hold exactly the subcircuit {cell}")
+    if not any(line.strip().lower().startswith(".ends") for line in text.splitlines()):
+        raise CheckError(f"{path} has no .ends line")
+    return text.rstrip() + "\n", subckts[0][2:]
+
+
+def render_deck(template, path_definition, library, netlists, corner, senses):
+    """Deck of the whole path with a rising and a falling input edge"""
+    vdd = corner["vdd"]
+    inputs, outputs = stage_nets(path_definition)
+    path_wires = wires(path_definition, library)
+
+    # Connect each stage by port name, ties to the supply nodes
+    stages = []
+    for index, stage in enumerate(path_definition.stages):
+        name = library.cell_name(stage.cell)
+        ports = netlists[name][1]
+        connections = {"VPWR": "VPWR", "VPB": "VPB", "VGND": "VGND", "VNB": "VNB", stage.input: inputs[index],
+                       stage.output: path_wires[index].deck_nodes[0]}
+        connections.update(stage.ties)
+        for port in ports:
+            if port not in connections:
+                raise CheckError(f"the netlist of {name} has port {port}, which is no supply and no path pin")
+        for pin in connections:
+            if pin not in ports:
+                raise CheckError(f"the netlist of {name} has no port {pin}")
+        stages.append(f"xstage{index + 1} {' '.join(connections[port] for port in ports)} {name}")
+
+    # Write each wire's segments and node capacitances
+    elements = []
+    for wire in path_wires:
+        for index, resistance in enumerate(wire.segments_ohm):
+            elements.append(f"r{wire.net}_{index + 1} {wire.deck_nodes[index]} {wire.deck_nodes[index + 1]} "
+                            f"{spice(resistance)}")
+        for index, capacitance in enumerate(wire.nodes_ff):
+            if capacitance > 0:
+                elements.append(f"c{wire.net}_{index} {wire.deck_nodes[index]} 0 {spice(capacitance * 1e-15)}")
+
+    # Ramp up, hold, ramp down and hold
+    slew = path_definition.input_slew_ns
+    rise_ramp = ramp_time(library, slew, True, library.path) * 1e-9
+    fall_ramp = ramp_time(library, slew, False, library.path) * 1e-9
+    rise_start = INPUT_START_NS * 1e-9
+    fall_start = rise_start + rise_ramp + HOLD_NS * 1e-9
+    stop = fall_start + fall_ramp + HOLD_NS * 1e-9
+    ramp = " ".join(spice(value) for value in (0, 0, rise_start, 0, rise_start + rise_ramp, vdd, fall_start, vdd,
+                                               fall_start + fall_ramp, 0))
+    after_rise = expected_edges(senses, True)[-1]
+    after_fall = expected_edges(senses, False)[-1]
+
+    def mid(kind, rising):
+        return spice(library.levels[f"{kind}_threshold_pct_{'rise' if rising else 'fall'}"] * vdd)
+
+    used = []
+    for stage in path_definition.stages:
+        if library.cell_name(stage.cell) not in used:
+            used.append(library.cell_name(stage.cell))
+    fields = {
+        "TITLE": f"timed path {path_definition.design}, {library.name} {library.policy} {library.corner}",
+        "MODELS": corner["models"],
+        "SECTION": corner["section"],
+        "TEMP": spice(corner["temp"]),
+        "NETLISTS": "\n".join(netlists[name][0] for name in used),
+        "VDD": spice(vdd),
+        "INPUT": path_definition.input_port,
+        "RAMP": ramp,
+        "STAGES": "\n".join(stages),
+        "WIRES": "\n".join(elements),
+        "OUTPUT": path_definition.output_port,
+        "LOAD": spice(path_definition.load_ff * 1e-15),
+        "STEP": spice(min(rise_ramp, fall_ramp) / 50),
+        "STOP": spice(stop),
+        "MAX_STEP": spice(min(rise_ramp / 10, fall_ramp / 10, 5e-12)),
+        "INPUT_MID_RISE": mid("input", True),
+        "INPUT_MID_FALL": mid("input", False),
+        "OUTPUT_MID_AFTER_RISE": mid("output", after_rise),
+        "OUTPUT_MID_AFTER_FALL": mid("output", after_fall),
+        "OUTPUT_EDGE_AFTER_RISE": "rise" if after_rise else "fall",
+        "OUTPUT_EDGE_AFTER_FALL": "rise" if after_fall else "fall",
+        "RISE_START": spice(rise_start),
+        "FALL_START": spice(fall_start),
+        "END": spice(stop - 10e-12),
+    }
+    deck = template
+    for name, value in fields.items():
+        deck = deck.replace("{{" + name + "}}", value)
+    if "{{" in deck:
+        raise CheckError(f"the deck template leaves {deck[deck.index('{{'):].split()[0]} unfilled")
+    return deck
+
+
+def parse_spice_log(log, vdd, output_follows, where):
+    """Both path delays in ns, after the log's own checks and the output's levels"""
+    values = {}
+    for line_number, line in enumerate(log.splitlines(), start=1):
+        if any(marker in line for marker in ERROR_MARKERS):
+            raise CheckError(f"{where}: ngspice line {line_number}: {line.strip()}")
+        match = MEASUREMENT.match(line)
+        if match and match.group(1) in MEASUREMENTS:
+            name, text = match.groups()
+            if name in values:
+                raise CheckError(f"{where}: {name} is printed twice")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise CheckError(f"{where}: {name} is {text!r}, not a number") from None
+            if not math.isfinite(values[name]):
+                raise CheckError(f"{where}: {name} is not finite")
+    for name in MEASUREMENTS:
+        if name not in values:
+            raise CheckError(f"{where}: no {name} in the ngspice log")
+
+    # Check that the output sat at its rail before each edge and at the end
+    low, high = (0.0, vdd) if output_follows else (vdd, 0.0)
+    for name, level in (("level_start", low), ("level_between", high), ("level_end", low)):
+        if abs(values[name] - level) > 0.02 * vdd:
+            raise CheckError(f"{where}: the output is at {values[name]:.4g} V for {name}, not at {level:g} V")
+    for name in ("delay_rise", "delay_fall"):
+        if not values[name] > 0:
+            raise CheckError(f"{where}: {name} is {values[name]:.4g} s, not positive")
+    return {"rise": values["delay_rise"] * 1e9, "fall": values["delay_fall"] * 1e9}
+
+
+def run_spice(folder, deck, vdd, output_follows):
+    for stale in ("path.sp", "ngspice.log"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "path.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-n", "-b", "path.sp"], cwd=folder, capture_output=True, text=True,
+                                env=environment)
+    except FileNotFoundError:
+        raise CheckError("ngspice is not installed") from None
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise CheckError(f"ngspice exited with status {result.returncode} (log in {folder})")
+    return parse_spice_log(log, vdd, output_follows, f"ngspice in {folder}")
+
+
+# OpenSTA
+
+def sections(log, where):
+    """Text between the begin and end markers of each report, every marker exactly once"""
+    found = {}
+    current = None
+    for line in log.splitlines():
+        marker = re.fullmatch(r"timed-path: (begin|end) (\S+)", line.strip())
+        if marker:
+            kind, name = marker.groups()
+            if kind == "begin":
+                if current is not None or name in found:
+                    raise CheckError(f"{where}: the report section {name} opens twice or inside another")
+                current = name
+                found[name] = []
+            else:
+                if current != name:
+                    raise CheckError(f"{where}: the report section {name} closes without opening")
+                current = None
+        elif current is not None:
+            found[current].append(line)
+    if current is not None:
+        raise CheckError(f"{where}: the report section {current} is not closed")
+    return found
+
+
+def parse_path_report(lines, path_definition, senses, rising, where):
+    """Arrival at the output in ns, after checking the pins and edges along the path"""
+    text = "\n".join(lines)
+    if not re.search(rf"^Startpoint: {re.escape(path_definition.input_port)} \(input port\)", text, re.M):
+        raise CheckError(f"{where}: the path does not start at input port {path_definition.input_port}")
+    if not re.search(rf"^Endpoint: {re.escape(path_definition.output_port)} \(output port\)", text, re.M):
+        raise CheckError(f"{where}: the path does not end at output port {path_definition.output_port}")
+
+    # Expect every pin of the path, in order, with the edge that the stage senses give
+    inputs, outputs = stage_nets(path_definition)
+    edges = expected_edges(senses, rising)
+    expected = [(path_definition.input_port, rising)]
+    for index, stage in enumerate(path_definition.stages):
+        before = rising if index == 0 else edges[index - 1]
+        expected += [(f"stage{index + 1}/{stage.input}", before), (f"stage{index + 1}/{stage.output}", edges[index])]
+    expected.append((path_definition.output_port, edges[-1]))
+    pins = []
+    arrivals = []
+    for line in lines:
+        match = PIN_LINE.match(line)
+        if match:
+            pins.append((match.group(3), match.group(2) == "^"))
+        match = ARRIVAL_LINE.match(line)
+        if match:
+            arrivals.append(float(match.group(1)))
+    if pins != expected:
+        def show(items):
+            return " ".join(f"{pin}{'^' if edge else 'v'}" for pin, edge in items)
+        raise CheckError(f"{where}: the path runs {show(pins) or 'through no pin'}, not {show(expected)}")
+    if len(arrivals) != 1:
+        raise CheckError(f"{where}: {len(arrivals)} data arrival time lines, not one")
+    if not arrivals[0] > 0:
+        raise CheckError(f"{where}: the arrival {arrivals[0]} ns is not positive")
+    return arrivals[0]
+
+
+def parse_sta_log(log, path_definition, senses, where):
+    """Arrivals of both input edges in ns, from the parasitics and from the written SDF"""
+    for line_number, line in enumerate(log.splitlines(), start=1):
+        if ISSUE.search(line):
+            raise CheckError(f"{where}: OpenSTA line {line_number}: {line.strip()}")
+    found = sections(log, where)
+    arrivals = {}
+    for name in SECTIONS:
+        if name not in found:
+            raise CheckError(f"{where}: the report section {name} is missing")
+        arrivals[name] = parse_path_report(found[name], path_definition, senses, name.endswith("rise"),
+                                           f"{where}, section {name}")
+    if "timed-path: done" not in (line.strip() for line in log.splitlines()):
+        raise CheckError(f"{where}: OpenSTA did not reach the end of the script")
+    return arrivals
+
+
+def run_sta(folder, library, path_definition, senses, script):
+    environment = dict(os.environ, TIMED_PATH_LIBERTY=str(Path(library.path).resolve()),
+                       TIMED_PATH_VERILOG=str((folder / "path.v").resolve()),
+                       TIMED_PATH_SPEF=str((folder / "path.spef").resolve()),
+                       TIMED_PATH_SDF=str((folder / "path.sdf").resolve()),
+                       TIMED_PATH_TOP=path_definition.design, TIMED_PATH_INPUT=path_definition.input_port,
+                       TIMED_PATH_OUTPUT=path_definition.output_port,
+                       TIMED_PATH_SLEW=repr(path_definition.input_slew_ns),
+                       TIMED_PATH_LOAD=repr(path_definition.load_ff * 1e-3))
+    (folder / "path.sdf").unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                                capture_output=True, text=True, env=environment)
+    except FileNotFoundError:
+        raise CheckError("sta (OpenSTA) is not installed") from None
+    log = result.stdout + result.stderr
+    (folder / "sta.log").write_text(log)
+    if result.returncode != 0:
+        raise CheckError(f"OpenSTA exited with status {result.returncode} (log in {folder})")
+    return parse_sta_log(log, path_definition, senses, f"OpenSTA in {folder}")
+
+
+# Judgement
+
+def error_percent(sta, spice_delay):
+    if not spice_delay > 0:
+        raise CheckError(f"the ngspice delay {spice_delay} ns is not positive")
+    return 100.0 * (sta - spice_delay) / spice_delay
+
+
+def judge(errors):
+    """Verdict of one path from the errors of both edges, each within the bound"""
+    return all(abs(error) <= BOUND_PERCENT for error in errors)
+
+
+def worst(errors):
+    """Error of largest magnitude, with its sign; the first of equal magnitudes"""
+    if not errors:
+        raise CheckError("no error to take the worst of")
+    result = errors[0]
+    for error in errors[1:]:
+        if abs(error) > abs(result):
+            result = error
+    return result
+
+
+# Run
+
+@dataclass
+class Result:
+    library: str
+    policy: str
+    corner: str
+    sta: dict = None
+    sdf: dict = None
+    spice: dict = None
+    errors: dict = None
+    reason: str = ""
+
+    @property
+    def passed(self):
+        return self.errors is not None and judge(list(self.errors.values()))
+
+
+def prepare(library_path, path_definition, arguments, template):
+    """Library, run folder, senses and deck of one library"""
+    library = read_library(library_path)
+    senses = stage_senses(path_definition, library)
+    slews = library.cells[library.cell_name(path_definition.stages[0].cell)].slews
+    if not slews or not min(slews) <= path_definition.input_slew_ns <= max(slews):
+        raise CheckError(f"the input slew {path_definition.input_slew_ns} ns lies outside the slew axis of "
+                         f"{library.cell_name(path_definition.stages[0].cell)}")
+    corner = read_corner(arguments.cells, library.corner)
+    netlists = {}
+    for stage in path_definition.stages:
+        name = library.cell_name(stage.cell)
+        if name not in netlists:
+            path = Path(arguments.netlist.format(lib=library.name, policy=library.policy, cell=name))
+            netlists[name] = read_netlist(path, name)
+    folder = Path(arguments.run_root) / library.name / library.policy / library.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "path.v").write_text(verilog_text(path_definition, library))
+    (folder / "path.spef").write_text(spef_text(path_definition, library))
+    deck = render_deck(template, path_definition, library, netlists, corner, senses)
+    return library, senses, corner, folder, deck
+
+
+def check_library(library_path, path_definition, arguments, template, pool):
+    try:
+        key = library_key(library_path)
+    except CheckError as error:
+        return Result("?", "?", "?", reason=str(error))
+    result = Result(*key)
+    try:
+        library, senses, corner, folder, deck = prepare(library_path, path_definition, arguments, template)
+        follows = expected_edges(senses, True)[-1]
+        spice_future = pool.submit(run_spice, folder, deck, corner["vdd"], follows)
+        arrivals = run_sta(folder, library, path_definition, senses, arguments.script)
+        result.sta = {edge: arrivals[edge] for edge in ("rise", "fall")}
+        result.sdf = {edge: arrivals[f"sdf-{edge}"] for edge in ("rise", "fall")}
+        result.spice = spice_future.result()
+        result.errors = {edge: error_percent(result.sta[edge], result.spice[edge]) for edge in ("rise", "fall")}
+    except (CheckError, OSError) as error:
+        result.reason = str(error)
+    return result
+
+
+def figure(value, digits=4):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def write_csv(path, results):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for result in results:
+            sta, spice_delays, errors, sdf = result.sta or {}, result.spice or {}, result.errors or {}, result.sdf or {}
+            writer.writerow([result.library, result.policy, result.corner, figure(sta.get("rise")),
+                             figure(sta.get("fall")), figure(spice_delays.get("rise")),
+                             figure(spice_delays.get("fall")), figure(errors.get("rise"), 2),
+                             figure(errors.get("fall"), 2), figure(sdf.get("rise")), figure(sdf.get("fall")),
+                             "pass" if result.passed else "fail", result.reason])
+
+
+def write_markdown(path, results, label, command, worst_error):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "",
+             "Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, "
+             f"for a rising and a falling input edge. An error is OpenSTA minus ngspice in percent of ngspice, "
+             f"and a row passes when both errors are within {BOUND_PERCENT:g}%. The SDF columns give the arrival "
+             "after OpenSTA reads back the SDF that it wrote, and are not judged.", "",
+             "| Library | Policy | Corner | OpenSTA rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps "
+             "| ngspice fall, ps | Error fall | SDF rise, ps | SDF fall, ps | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        if result.errors is None:
+            lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | "
+                         f"fail: {result.reason.replace('|', '/')} |")
+            continue
+        lines.append(f"| {result.library} | {result.policy} | {result.corner} | {result.sta['rise'] * 1e3:.1f} | "
+                     f"{result.spice['rise'] * 1e3:.1f} | {result.errors['rise']:+.2f}% | "
+                     f"{result.sta['fall'] * 1e3:.1f} | {result.spice['fall'] * 1e3:.1f} | "
+                     f"{result.errors['fall']:+.2f}% | {result.sdf['rise'] * 1e3:.1f} | {result.sdf['fall'] * 1e3:.1f} | "
+                     f"{'pass' if result.passed else 'fail'} |")
+    lines += ["", f"Worst error: {'none judged' if worst_error is None else f'{worst_error:+.2f}%'}", ""]
+    path.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("libraries", nargs="+", help="written libraries, build/lib/LIB/POLICY/sky130_fd_sc_LIB__CORNER.lib")
+    parser.add_argument("--path", default=str(SOURCE / "flow/timed_path.toml"), help="the path definition")
+    parser.add_argument("--cells", default="cells.toml", help="the twin table, for the corner and the models")
+    parser.add_argument("--netlist", default="build/netlists/{lib}/{policy}/{cell}.spice",
+                        help="the netlist of each cell, with {lib}, {policy} and {cell}")
+    parser.add_argument("--deck", default=str(SOURCE / "decks/path.sp"), help="deck template")
+    parser.add_argument("--script", default=str(SOURCE / "flow/timed_path.tcl"), help="OpenSTA script")
+    parser.add_argument("--run-root", default="build/timed-paths", help="folder of the run folders")
+    parser.add_argument("--csv", default="build/report/timed-paths.csv", help="CSV of every library")
+    parser.add_argument("--markdown", default="build/report/timed-paths.md", help="Markdown table")
+    parser.add_argument("--run", default="", help="label of the run for the Markdown table")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
+    arguments = parser.parse_intermixed_args()
+    if not 1 <= arguments.jobs <= 2:
+        parser.error("--jobs must be 1 or 2")
+    if not arguments.run:
+        parser.error("--run needs a label")
+    command = " ".join(shlex.quote(word) for word in ["scripts/timed_path.py", *sys.argv[1:]])
+
+    # Read the path and the template once
+    try:
+        path_definition = read_path(arguments.path)
+        template = Path(arguments.deck).read_text()
+        if not Path(arguments.script).is_file():
+            raise CheckError(f"{arguments.script} does not exist")
+    except (CheckError, OSError) as error:
+        print(f"timed-path: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    # Time every library and simulate its path, ngspice on the pool
+    results = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as checks:
+            futures = [checks.submit(check_library, library, path_definition, arguments, template, pool)
+                       for library in arguments.libraries]
+            for library, future in zip(arguments.libraries, futures):
+                print(f"timed-path: {library}: timing and simulating", flush=True)
+                result = future.result()
+                results.append(result)
+                name = f"{result.library} {result.policy} {result.corner}"
+                if result.errors is None:
+                    print(f"timed-path: {name}: FAIL: {result.reason}", flush=True)
+                    continue
+                print(f"timed-path: {name}: rise OpenSTA {result.sta['rise'] * 1e3:.1f} ps, ngspice "
+                      f"{result.spice['rise'] * 1e3:.1f} ps, error {result.errors['rise']:+.2f}%; fall OpenSTA "
+                      f"{result.sta['fall'] * 1e3:.1f} ps, ngspice {result.spice['fall'] * 1e3:.1f} ps, error "
+                      f"{result.errors['fall']:+.2f}%; after the SDF {result.sdf['rise'] * 1e3:.1f} and "
+                      f"{result.sdf['fall'] * 1e3:.1f} ps: {'PASS' if result.passed else 'FAIL'}", flush=True)
+
+    # Write the reports and the worst error over every judged edge
+    judged = [error for result in results if result.errors for error in result.errors.values()]
+    worst_error = worst(judged) if judged else None
+    try:
+        write_csv(arguments.csv, results)
+        write_markdown(arguments.markdown, results, arguments.run, command, worst_error)
+    except OSError as error:
+        print(f"timed-path: FAIL: {error}", file=sys.stderr)
+        return 1
+    failed = sum(not result.passed for result in results)
+    print(f"timed-path: {len(results) - failed} of {len(results)} paths within {BOUND_PERCENT:g}%, worst error "
+          f"{'none judged' if worst_error is None else f'{worst_error:+.2f}%'}: {'FAIL' if failed else 'PASS'}",
+          flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -47,6 +47,8 @@ The times were taken on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two,
 
 `make report` writes the shift of every arc between policies at tt to `reports/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
 
+`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. Both input edges must agree within 10% of ngspice. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`.
+
 You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
 
 ## Testing

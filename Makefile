@@ -35,7 +35,7 @@ SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/s
   $(BUILD)/signoff-config/$(lib)-$(policy)-corners.toml)) \
   $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml))
 
-.PHONY: all full build test policy-tests netlists grid cell report check-shift signoff signoff-full corner-medians \
+.PHONY: all full build test policy-tests netlists grid cell report check-shift timed-paths mapping signoff signoff-full corner-medians \
   bench clean
 all: $(MERGED) $(LIBRARIES) $(SIGNOFF_CONFIGS)
 full: $(FULL_MERGED) $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
@@ -169,6 +169,14 @@ report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES_AT_$(REPORT_CORNER)),$
 	  --csv $(BUILD)/report/policy-shifts.csv --markdown $(REPORT_MD) --run "$(RUN)"
 check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
+
+# Time the path of flow/timed_path.toml in OpenSTA and in ngspice on every written library
+timed-paths: $(LIBRARIES) $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+    $(call netlist,$(lib),$(policy),$(cell))))) flow/timed_path.toml flow/timed_path.tcl decks/path.sp cells.toml
+	mkdir -p $(BUILD)/report
+	python3 scripts/timed_path.py --jobs 2 --cells cells.toml --netlist '$(BUILD)/netlists/{lib}/{policy}/{cell}.spice' \
+	  --run-root $(BUILD)/timed-paths --csv $(BUILD)/report/timed-paths.csv \
+	  --markdown $(BUILD)/report/timed-paths.md --run "$(RUN)" $(LIBRARIES)
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)

@@ -197,6 +197,14 @@ corner-medians: $(MERGED) $(SIGNOFF_CONFIGS)
 	python3 scripts/corner_medians.py --pending signoff/pending --markdown $(CORNER_MD) --run "$(RUN)" \
 	  $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/signoff/$(lib)-$(policy)-corners))
 
+# Run the whole CI flow of HEAD in a fresh clone with an empty cache on two cores, and print each stage's time
+BENCH_CORES ?= 0,1
+bench:
+	folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && git clone -q . "$$folder/fringe-sigma" && \
+	  cd "$$folder/fringe-sigma" && HOME="$$folder" CI_SKIP_INSTALL=1 \
+	  CI_RUN_LABEL="make bench on commit $$(git rev-parse --short HEAD) on cores $(BENCH_CORES)" \
+	  taskset -c $(BENCH_CORES) bash .ci/run
+
 clean:
 	rm -rf $(BUILD)/cells $(BUILD)/merged $(BUILD)/lib $(BUILD)/full $(BUILD)/signoff-config $(BUILD)/netlists \
 	  $(BUILD)/extract $(BUILD)/run

@@ -61,7 +61,7 @@ class MakefileTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         reduced = [line for line in result.stdout.splitlines() if " reduce " in line]
         checked = [line for line in result.stdout.splitlines() if " check-reduction " in line]
-        self.assertEqual(len(reduced), 2)
+        self.assertEqual(len(reduced), 6)
         self.assertEqual(len(checked), len(reduced))
         for line in reduced:
             output = line.split(" -o ")[1].split()[0]
@@ -81,6 +81,46 @@ class MakefileTest(unittest.TestCase):
         result = dry_run(self.folder, "all")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("CI policy nopolicy", result.stderr)
+
+    def test_pending_leaves_a_corner_out_of_the_written_library(self):
+        ss_written = "cp build/merged/hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44.lib build/lib/hd/coupled/"
+        tt_written = "cp build/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hd/coupled/"
+        result = dry_run(self.folder, "all")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("-o build/merged/hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44.lib.tmp", result.stdout)
+        self.assertIn(tt_written, result.stdout)
+        self.assertNotIn(ss_written, result.stdout)
+
+        # Drop the present row, and the corner is written
+        pending = self.folder / "signoff/pending"
+        rows = [row for row in pending.read_text().splitlines()
+                if not row.startswith("hd-coupled:liberty:ss_n40C_1v44/present")]
+        pending.write_text("\n".join(rows) + "\n")
+        result = dry_run(self.folder, "all")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn(ss_written, result.stdout)
+
+    def test_signoff_configurations_list_the_written_corners(self):
+        sets = [f"--ci=hd/coupled/{corner}" for corner in ("tt_025C_1v80", "ss_n40C_1v44")]
+        for config, expected, absent in (("hd-coupled", ["build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"],
+                                          ["ss_n40C_1v44"]),
+                                         ("hd-coupled-corners", ["build/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80",
+                                                                 "build/merged/hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44"],
+                                          []),
+                                         ("hdll-coupled", [], ["[[corner]]"])):
+            output = self.folder / f"{config}.toml"
+            result = subprocess.run(["python3", "flow/signoff_corners.py", "--build", "build", "--config", config,
+                                     "-o", str(output), "--left-out", "hd/coupled/ss_n40C_1v44", *sets],
+                                    cwd=self.folder, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            text = output.read_text()
+            for part in expected:
+                self.assertIn(part, text)
+            for part in absent:
+                self.assertNotIn(part, text)
+        result = subprocess.run(["python3", "flow/signoff_corners.py", "--build", "build", "--config", "nokit-coupled",
+                                 "-o", str(self.folder / "x.toml")], cwd=self.folder, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
 
     def test_timed_paths_judge_every_written_library(self):
         # Take the libraries and netlists as built, so the dry run shows the gate's own command

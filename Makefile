@@ -22,7 +22,7 @@ netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
 LIBRARIES := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach corner,$(CORNERS),\
   $(call merged_lib,$(lib),$(policy),$(corner)))))
 
-.PHONY: all build test policy-tests netlists grid cell report check-shift signoff clean
+.PHONY: all build test policy-tests netlists grid cell report check-shift mapping signoff clean
 all: $(LIBRARIES)
 
 # Build the C++ tools
@@ -144,6 +144,10 @@ report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELL
 	  --csv $(BUILD)/report/policy-shifts.csv --markdown $(REPORT_MD) --run "$(RUN)"
 check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
+
+# Map a small design onto every written library with Yosys and time it in OpenSTA
+mapping: $(LIBRARIES)
+	python3 scripts/check_mapping.py --markdown $(BUILD)/report/mapping.md $(LIBRARIES)
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES)

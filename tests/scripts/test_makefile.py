@@ -3,6 +3,7 @@
 import shutil
 import subprocess
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -81,6 +82,20 @@ class MakefileTest(unittest.TestCase):
         result = dry_run(self.folder, "all")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("CI policy nopolicy", result.stderr)
+
+    def test_mapping_checks_every_written_library(self):
+        with open(self.folder / "cells.toml", "rb") as stream:
+            ci = tomllib.load(stream)["ci"]
+        libraries = [f"build/lib/{lib}/{policy}/sky130_fd_sc_{lib}__{corner}.lib" for lib in ("hd", "hdll")
+                     for policy in ci["policies"] for corner in ci["corners"]]
+
+        # Take the libraries as built, so the dry run shows the check alone
+        old = [option for library in libraries for option in ("-o", library)]
+        result = dry_run(self.folder, *old, "mapping")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        checks = [line.split() for line in result.stdout.splitlines() if "scripts/check_mapping.py" in line]
+        self.assertEqual(len(checks), 1)
+        self.assertEqual(sorted(word for word in checks[0] if word.endswith(".lib")), sorted(libraries))
 
 
 if __name__ == "__main__":

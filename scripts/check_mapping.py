@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""Yosys mapping check of written libraries"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from check_shift import CheckError, parse_liberty
+
+SOURCE = Path(__file__).resolve().parents[1]
+DESIGN = SOURCE / "tests/cases/mapping/compare_vote.v"
+TOP = "compare_vote"
+MAP_SCRIPT = SOURCE / "flow/map_design.tcl"
+TIME_SCRIPT = SOURCE / "flow/time_design.tcl"
+SECTION_BEGIN = "fsig-mapping: begin"
+SECTION_END = "fsig-mapping: end"
+
+# Warnings and errors as Yosys, the ABC inside it and OpenSTA spell them
+YOSYS_PROBLEM = re.compile(r"^(?:ABC:\s*)?(?:warnings?|errors?)\b|^yosys-abc:", re.IGNORECASE)
+STA_PROBLEM = re.compile(r"^(?:warning|error)(?:\s+\d+)?:", re.IGNORECASE)
+
+# ABC prints this notice for every library without a buffer cell, as the libraries of the CI sample are.
+# Only this exact line is let through, and every other ABC warning fails.
+YOSYS_NOTICES = {"ABC: Warnings: genlib library reader cannot detect the buffer gate."}
+
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+DECLARATIONS = {"input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1", "tri"}
+
+
+# Library and logs
+
+def library_cells(path):
+    """Cell names of a Liberty file"""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist")
+    library = parse_liberty(path.read_text(), path)
+    cells = {group["args"][0] for group in library["groups"] if group["type"] == "cell" and group["args"]}
+    if not cells:
+        raise CheckError(f"{path} holds no cell")
+    return cells
+
+
+def first_problem(lines, pattern, notices=frozenset()):
+    """The first warning or error line of a log, or None"""
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if pattern.search(text) and text not in notices:
+            return number, text
+    return None
+
+
+# Mapped netlist
+
+def strip_comments(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    return re.sub(r"//[^\n]*", " ", text)
+
+
+def bare(name):
+    return name[1:] if name.startswith("\\") else name
+
+
+def read_netlist(path, top):
+    """Instance count of each cell type in a flat structural netlist"""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} does not exist")
+    text = strip_comments(path.read_text())
+    modules = list(re.finditer(rf"\bmodule\s+({IDENTIFIER})\s*(?:\(.*?\))?\s*;(.*?)\bendmodule\b", text, re.S))
+    if len(modules) != 1:
+        raise CheckError(f"{path} holds {len(modules)} modules, not one flat module")
+    module = modules[0]
+    if text[:module.start()].strip() or text[module.end():].strip():
+        raise CheckError(f"{path} has text outside its module")
+    if bare(module.group(1)) != top:
+        raise CheckError(f"{path}: the module is {bare(module.group(1))}, not {top}")
+
+    cells = Counter()
+    instance = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
+    for statement in module.group(2).split(";"):
+        statement = statement.strip()
+        if not statement or statement.split()[0] in DECLARATIONS:
+            continue
+        match = instance.match(statement)
+        if not match:
+            raise CheckError(f"{path}: cannot read the statement {' '.join(statement.split())[:80]!r}")
+        connections = [part.strip() for part in match.group(3).split(",") if part.strip()]
+        if not connections or not all(re.fullmatch(r"\.\w+\s*\(.*\)", part, re.S) for part in connections):
+            raise CheckError(f"{path}: instance {bare(match.group(2))} is not connected by pin name")
+        cells[bare(match.group(1))] += 1
+    return cells
+
+
+def judge_netlist(cells, library, path):
+    internal = sorted(name for name in cells if name.startswith("$"))
+    if internal:
+        raise CheckError(f"{path} holds leftover internal Yosys gates: {', '.join(internal)}")
+    foreign = sorted(name for name in cells if name not in library)
+    if foreign:
+        raise CheckError(f"{path} holds cells that are not in the library: {', '.join(foreign)}")
+    if not cells:
+        raise CheckError(f"{path} uses no cell of the library")
+
+
+# Timing report
+
+@dataclass
+class Report:
+    startpoint: str
+    endpoint: str
+    arrival: float
+
+
+def read_report(lines):
+    """Worst path of the report section"""
+    try:
+        begin = lines.index(SECTION_BEGIN)
+        end = lines.index(SECTION_END, begin)
+    except ValueError:
+        raise CheckError("the OpenSTA log has no complete report section") from None
+    section = lines[begin + 1:end]
+
+    points = {}
+    for key in ("Startpoint", "Endpoint"):
+        found = [line.split(":", 1)[1].split()[0] for line in section if line.startswith(f"{key}: ")
+                 and line.split(":", 1)[1].split()]
+        if len(found) != 1:
+            raise CheckError(f"the report section holds {len(found)} {key} lines, not one")
+        points[key] = found[0]
+
+    # Read the arrival of the data path and its negation in the slack sum
+    arrivals = []
+    for line in section:
+        if line.rstrip().endswith("data arrival time"):
+            text = line.split()[0]
+            try:
+                arrivals.append(float(text))
+            except ValueError:
+                raise CheckError(f"the arrival {text!r} of the report section is not a number") from None
+    if len(arrivals) != 2 or not all(math.isfinite(value) for value in arrivals) or arrivals[1] != -arrivals[0]:
+        raise CheckError(f"the report section's arrival lines {arrivals} are not one arrival and its negation")
+    if arrivals[0] <= 0:
+        raise CheckError(f"the worst arrival {arrivals[0]:g} ns is not positive, so no cell was timed")
+    if not any(re.fullmatch(r"\s*\S+\s+slack \((MET|VIOLATED)\)\s*", line) for line in section):
+        raise CheckError("the report section has no slack line")
+    return Report(points["Startpoint"], points["Endpoint"], arrivals[0])
+
+
+# Runs
+
+@dataclass
+class Result:
+    cells: Counter
+    report: Report
+
+
+def run_folder(library, root):
+    """Run folder of a library, by its place under build/lib when it has one"""
+    library = Path(library).resolve()
+    written = SOURCE / "build/lib"
+    if library.is_relative_to(written):
+        return Path(root) / library.relative_to(written).with_suffix("")
+    return Path(root) / library.stem
+
+
+def run_tool(name, command, folder, environment):
+    settings = [f"{key}={value}" for key, value in sorted(environment.items())
+                if key.startswith("FSIG_") or key == "TMPDIR"]
+    print(f"check-mapping:   cd {folder} && {' '.join(settings + [str(part) for part in command])}", flush=True)
+    log = folder / f"{name}.log"
+    with log.open("w") as stream:
+        status = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
+    lines = log.read_text(errors="replace").splitlines()
+    if status != 0:
+        pattern = YOSYS_PROBLEM if name == "yosys" else STA_PROBLEM
+        problems = [line.strip() for line in lines if pattern.search(line.strip())]
+        errors = [line for line in problems if "error" in line.lower()]
+        reason = (errors or problems or [""])[0]
+        raise CheckError(f"{name} exited with status {status}" + (f": {reason}" if reason else ""))
+    return lines
+
+
+def check_library(library, folder, design=DESIGN, top=TOP, environment=None):
+    """Map the design onto one library with Yosys, time it in OpenSTA and judge both"""
+    library = Path(library).resolve()
+    cells = library_cells(library)
+    if not Path(design).is_file():
+        raise CheckError(f"{design} does not exist")
+    environment = dict(os.environ if environment is None else environment)
+    for tool in ("yosys", "sta"):
+        if shutil.which(tool, path=environment.get("PATH")) is None:
+            raise CheckError(f"{tool} is not on PATH")
+
+    # Start from an empty run folder with its own temporary folder, so no cached SCL of another run is read
+    folder = Path(folder).resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "tmp").mkdir(parents=True)
+    netlist = folder / "mapped.v"
+    environment.update(FSIG_LIBERTY=str(library), FSIG_DESIGN=str(Path(design).resolve()), FSIG_TOP=top,
+                       FSIG_NETLIST=str(netlist), TMPDIR=str(folder / "tmp"))
+
+    # Map and judge the netlist
+    lines = run_tool("yosys", ["yosys", "-c", MAP_SCRIPT], folder, environment)
+    problem = first_problem(lines, YOSYS_PROBLEM, YOSYS_NOTICES)
+    if problem:
+        raise CheckError(f"yosys.log:{problem[0]}: {problem[1]}")
+    used = read_netlist(netlist, top)
+    judge_netlist(used, cells, netlist)
+
+    # Time and read the report
+    lines = run_tool("sta", ["sta", "-no_init", "-no_splash", "-exit", TIME_SCRIPT], folder, environment)
+    problem = first_problem(lines, STA_PROBLEM)
+    if problem:
+        raise CheckError(f"sta.log:{problem[0]}: {problem[1]}")
+    return Result(used, read_report(lines))
+
+
+# Report
+
+def cell_list(cells):
+    return ", ".join(f"{name} x{count}" for name, count in sorted(cells.items()))
+
+
+def write_markdown(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["| Library | Cells used | Worst arrival (ns) | Endpoint | Result |", "|---|---|---|---|---|"]
+    for library, result, reason in rows:
+        if result is None:
+            lines.append(f"| {library} | | | | FAIL: {reason} |")
+        else:
+            lines.append(f"| {library} | {cell_list(result.cells)} | {result.report.arrival:.4f} | "
+                         f"{result.report.endpoint} | PASS |")
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Map a small design onto each library with Yosys and time it "
+                                                 "in OpenSTA")
+    parser.add_argument("libraries", nargs="+", type=Path, help="written Liberty files")
+    parser.add_argument("--run-root", type=Path, default=SOURCE / "build/mapping", help="run folders")
+    parser.add_argument("--design", type=Path, default=DESIGN, help="Verilog design to map")
+    parser.add_argument("--top", default=TOP, help="top module of the design")
+    parser.add_argument("--markdown", type=Path, help="write a table of the results here")
+    arguments = parser.parse_args(argv)
+
+    # Refuse two libraries that would share a run folder
+    folders = [run_folder(library, arguments.run_root) for library in arguments.libraries]
+    for index, folder in enumerate(folders):
+        if folders.index(folder) != index:
+            print(f"check-mapping: {arguments.libraries[index]} would share the run folder {folder}: FAIL")
+            return 1
+
+    rows = []
+    for library, folder in zip(arguments.libraries, folders):
+        print(f"check-mapping: {library} in {folder}", flush=True)
+        try:
+            result = check_library(library, folder, arguments.design, arguments.top)
+        except CheckError as error:
+            print(f"check-mapping: {library}: {error}: FAIL", flush=True)
+            rows.append((library, None, str(error)))
+            continue
+        print(f"check-mapping: {library}: {cell_list(result.cells)}; worst arrival {result.report.arrival:.4f} ns "
+              f"from {result.report.startpoint} to {result.report.endpoint}: PASS", flush=True)
+        rows.append((library, result, ""))
+
+    if arguments.markdown:
+        write_markdown(arguments.markdown, rows)
+    failed = sum(result is None for _, result, _ in rows)
+    print(f"check-mapping: {len(rows) - failed} of {len(rows)} libraries pass", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -178,6 +178,11 @@ timed-paths: $(LIBRARIES) $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(f
 	  --run-root $(BUILD)/timed-paths --csv $(BUILD)/report/timed-paths.csv \
 	  --markdown $(BUILD)/report/timed-paths.md --run "$(RUN)" $(LIBRARIES)
 
+# Map a small design onto every written library with Yosys and time it in OpenSTA
+mapping: $(LIBRARIES)
+	mkdir -p $(BUILD)/report
+	python3 scripts/check_mapping.py --markdown $(BUILD)/report/mapping.md $(LIBRARIES)
+
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)
 	$(foreach policy,$(POLICIES),signoff run signoff/hd.toml -D policy=$(policy) \

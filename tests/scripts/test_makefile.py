@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Makefile dry-run tests"""
+import re
 import shutil
 import subprocess
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -20,6 +22,13 @@ def copy_tree(target):
         destination = target / name
         destination.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(SOURCE / name, destination)
+
+
+def left_out(folder):
+    """Library files of the corners that the copy's pending list leaves out"""
+    rows = (folder / "signoff/pending").read_text().splitlines()
+    found = (re.match(r"^(hd|hdll)-(\w+?)\*?:liberty:(\w+)/present\s", row) for row in rows)
+    return {f"build/lib/{m[1]}/{m[2]}/sky130_fd_sc_{m[1]}__{m[3]}.lib" for m in found if m}
 
 
 def dry_run(folder, *goals):
@@ -137,12 +146,28 @@ class MakefileTest(unittest.TestCase):
         self.assertIn("scripts/timed_path.py --jobs 2", command)
         self.assertIn('--run "CI on commit 0000000"', command)
         self.assertIn("--csv build/report/timed-paths.csv", command)
-        # Judge the written tt libraries, and none that pending leaves out
+        # Judge the written libraries, and none that pending leaves out
+        skipped = left_out(self.folder)
         for library in libraries:
-            if "tt_025C_1v80" in library:
-                self.assertIn(f" {library}", command)
-            else:
+            if library in skipped:
                 self.assertNotIn(f" {library}", command)
+            else:
+                self.assertIn(f" {library}", command)
+
+    def test_mapping_checks_every_written_library(self):
+        with open(self.folder / "cells.toml", "rb") as stream:
+            ci = tomllib.load(stream)["ci"]
+        libraries = [f"build/lib/{lib}/{policy}/sky130_fd_sc_{lib}__{corner}.lib" for lib in ("hd", "hdll")
+                     for policy in ci["policies"] for corner in ci["corners"]]
+
+        # Take the libraries as built, so the dry run shows the check alone
+        old = [option for library in libraries for option in ("-o", library)]
+        result = dry_run(self.folder, *old, "mapping")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        checks = [line.split() for line in result.stdout.splitlines() if "scripts/check_mapping.py" in line]
+        self.assertEqual(len(checks), 1)
+        written = sorted(set(libraries) - left_out(self.folder))
+        self.assertEqual(sorted(word for word in checks[0] if word.endswith(".lib")), written)
 
 
 if __name__ == "__main__":

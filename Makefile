@@ -33,10 +33,11 @@ FULL_MERGED := $(foreach set,$(FULL_SETS),$(call set_file,$(BUILD)/full/merged,$
 FULL_LIBRARIES := $(foreach set,$(filter-out $(LEFT_OUT),$(FULL_SETS)),$(call set_file,$(BUILD)/full/lib,$(set)))
 SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy).toml \
   $(BUILD)/signoff-config/$(lib)-$(policy)-corners.toml)) \
-  $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml))
+  $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml \
+  $(BUILD)/signoff-config/$(lib)-$(policy)-full-corners.toml))
 
-.PHONY: all full build test policy-tests netlists grid cell report check-shift timed-paths mapping signoff signoff-full corner-medians \
-  bench clean
+.PHONY: all full build test policy-tests netlists grid cell report check-shift timed-paths mapping signoff \
+  signoff-full corner-medians corner-medians-full timed-paths-full mapping-full bench clean
 all: $(MERGED) $(LIBRARIES) $(SIGNOFF_CONFIGS)
 full: $(FULL_MERGED) $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
 
@@ -170,18 +171,22 @@ report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES_AT_$(REPORT_CORNER)),$
 check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
 
-# Time the path of flow/timed_path.toml in OpenSTA and in ngspice on every written library
-timed-paths: $(LIBRARIES) $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(foreach cell,$(CELLS_$(lib)),\
+# Time the path of flow/timed_path.toml in OpenSTA and in ngspice on every written library of a sample
+define path_rule
+$(1): $(2) $(foreach lib,$(LIBS),$(foreach policy,$(3),$(foreach cell,$($(4)_$(lib)),\
     $(call netlist,$(lib),$(policy),$(cell))))) flow/timed_path.toml flow/timed_path.tcl decks/path.sp cells.toml
 	mkdir -p $(BUILD)/report
 	python3 scripts/timed_path.py --jobs 2 --cells cells.toml --netlist '$(BUILD)/netlists/{lib}/{policy}/{cell}.spice' \
-	  --run-root $(BUILD)/timed-paths --csv $(BUILD)/report/timed-paths.csv \
-	  --markdown $(BUILD)/report/timed-paths.md --run "$(RUN)" $(LIBRARIES)
+	  --run-root $(BUILD)/$(1) --csv $(BUILD)/report/$(1).csv \
+	  --markdown $(BUILD)/report/$(1).md --run "$$(RUN)" $(2)
 
-# Map a small design onto every written library with Yosys and time it in OpenSTA
-mapping: $(LIBRARIES)
+# Map a small design onto every written library of a sample with Yosys, and time it in OpenSTA
+$(5): $(2)
 	mkdir -p $(BUILD)/report
-	python3 scripts/check_mapping.py --markdown $(BUILD)/report/mapping.md $(LIBRARIES)
+	python3 scripts/check_mapping.py --run-root $(BUILD)/$(5) --markdown $(BUILD)/report/$(5).md $(2)
+endef
+$(eval $(call path_rule,timed-paths,$(LIBRARIES),$(POLICIES),CELLS,mapping))
+$(eval $(call path_rule,timed-paths-full,$(FULL_LIBRARIES),$(FULL_POLICIES),FULL_CELLS,mapping-full))
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)
@@ -193,14 +198,17 @@ signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)
 signoff-full: $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
 	$(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),signoff run signoff/$(lib)-full.toml -D policy=$(policy);))
 
-# Measure the kit median of every characterised corner, written or left out, and hold pending to it
-CORNER_MD ?= $(BUILD)/report/corner-medians.md
-corner-medians: $(MERGED) $(SIGNOFF_CONFIGS)
+# Measure the kit median of every characterised corner of a sample, written or left out, and hold pending to it
+define corner_rule
+$(1): $(2) $(SIGNOFF_CONFIGS)
 	mkdir -p $(BUILD)/report
-	$(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),\
-	  signoff run signoff/$(lib)-corners.toml -D policy=$(policy) --only reference > /dev/null || true;))
-	python3 scripts/corner_medians.py --pending signoff/pending --markdown $(CORNER_MD) --run "$(RUN)" \
-	  $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/signoff/$(lib)-$(policy)-corners))
+	$(foreach lib,$(LIBS),$(foreach policy,$(3),\
+	  signoff run signoff/$(lib)-corners.toml -D policy=$(policy) $(if $(4),-D sample=$(4)) --only reference > /dev/null || true;))
+	python3 scripts/corner_medians.py --pending signoff/pending --markdown $(BUILD)/report/$(1).md --run "$$(RUN)" \
+	  $(foreach lib,$(LIBS),$(foreach policy,$(3),$(BUILD)/signoff/$(lib)-$(policy)$(4)-corners))
+endef
+$(eval $(call corner_rule,corner-medians,$(MERGED),$(POLICIES),))
+$(eval $(call corner_rule,corner-medians-full,$(FULL_MERGED),$(FULL_POLICIES),-full))
 
 # Run the whole CI flow of HEAD in a fresh clone with an empty cache on two cores, and print each stage's time
 BENCH_CORES ?= 0,1

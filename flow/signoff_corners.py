@@ -4,12 +4,12 @@ import argparse
 import re
 import sys
 
-NAME = re.compile(r"^(hd|hdll)-(coupled|plain|grounded|reduced)(?:-(full|corners))?$")
+NAME = re.compile(r"^(hd|hdll)-(coupled|plain|grounded|reduced)(?:-(full|corners|full-corners))?$")
 
 # Read the sets of both samples and the corners left out
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("--build", required=True)
-parser.add_argument("--config", required=True, help="LIB-POLICY, LIB-POLICY-full or LIB-POLICY-corners")
+parser.add_argument("--config", required=True, help="LIB-POLICY with -full, -corners or -full-corners")
 parser.add_argument("--ci", action="append", default=[], help="LIB/POLICY/CORNER of the CI sample")
 parser.add_argument("--full", action="append", default=[], help="LIB/POLICY/CORNER of the full sample")
 parser.add_argument("--left-out", action="append", default=[], help="LIB/POLICY/CORNER left out by pending")
@@ -17,12 +17,14 @@ parser.add_argument("-o", "--output", required=True)
 options = parser.parse_args()
 found = NAME.match(options.config)
 if not found:
-    sys.exit(f"signoff_corners: {options.config} is not LIB-POLICY, LIB-POLICY-full or LIB-POLICY-corners")
+    sys.exit(f"signoff_corners: {options.config} is not LIB-POLICY with -full, -corners or -full-corners")
 library, policy, kind = found.groups()
 
 # Pick the corners and the folder of the libraries that the configuration judges
 if kind == "corners":
     sets, folder, what = options.ci, f"{options.build}/merged", "every characterised corner of the CI sample"
+elif kind == "full-corners":
+    sets, folder, what = options.full, f"{options.build}/full/merged", "every characterised corner of the full sample"
 elif kind == "full":
     sets = [entry for entry in options.full if entry not in options.left_out]
     folder, what = f"{options.build}/full/lib", "the written corners of the full sample"

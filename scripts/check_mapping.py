@@ -162,11 +162,11 @@ class Result:
 
 
 def run_folder(library, root):
-    """Run folder of a library, by its place under build/lib when it has one"""
-    library = Path(library).resolve()
-    written = SOURCE / "build/lib"
-    if library.is_relative_to(written):
-        return Path(root) / library.relative_to(written).with_suffix("")
+    """Run folder of a library: LIB/POLICY/NAME for a written library, else its name alone"""
+    library = Path(library)
+    found = re.match(r"^sky130_fd_sc_([a-z]+)__", library.name)
+    if found and library.parent.parent.name == found.group(1):
+        return Path(root) / found.group(1) / library.parent.name / library.stem
     return Path(root) / library.stem
 
 

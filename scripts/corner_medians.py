@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
-FOLDER = re.compile(r"^(hd|hdll)-(coupled|plain|grounded|reduced)-corners$")
+FOLDER = re.compile(r"^(hd|hdll)-(coupled|plain|grounded|reduced)(?:-full)?-corners$")
 FIGURE = re.compile(r"^kit_median_error_(.+)_(extracted|plain)_pct$")
 PRESENT = re.compile(r"^(hd|hdll)-(coupled|plain|grounded|reduced)\*?:liberty:([A-Za-z0-9_]+)/present\s")
 
@@ -68,7 +68,7 @@ def read_run(folder):
     folder = Path(folder)
     found = FOLDER.match(folder.name)
     if not found:
-        raise MedianError(f"{folder} is not a build/signoff/LIB-POLICY-corners folder")
+        raise MedianError(f"{folder} is not a build/signoff/LIB-POLICY-corners or LIB-POLICY-full-corners folder")
     library, policy = found.groups()
     path = folder / "report.json"
     if not path.is_file():
@@ -107,7 +107,7 @@ def judge(row, bounds, left_out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folders", nargs="+", help="build/signoff/LIB-POLICY-corners folders")
+    parser.add_argument("folders", nargs="+", help="build/signoff/LIB-POLICY-corners or LIB-POLICY-full-corners folders")
     parser.add_argument("--pending", required=True)
     parser.add_argument("--markdown", required=True)
     parser.add_argument("--run", required=True, help="command, commit and date of the run")

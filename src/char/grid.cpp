@@ -121,28 +121,38 @@ std::string axis_text(const std::vector<double>& axis) {
 
 }  // namespace
 
-Axes read_grid_file(const std::string& path, const std::string& cell, std::size_t max_points) {
+Axes read_grid_file(const std::string& path, const std::string& cell, const std::string& corner,
+                    std::size_t max_points) {
     toml::table table = read_toml_file(path, "grid file");
     if (table["cell"].value_or(std::string()) != cell) throw std::runtime_error(path + " is not the grid of " + cell);
+    const toml::table* axes = table[corner].as_table();
+    if (!axes)
+        throw std::runtime_error(path + " holds no axes for corner " + corner + "; make grid writes every corner's");
 
     // Slews must be positive, loads may start at zero
+    const std::string where = path + " [" + corner + "]";
     const double least_slew = std::nextafter(0.0, 1.0);
-    return {grid_axis(table, "slew", path, least_slew, max_points), grid_axis(table, "load", path, 0.0, max_points)};
+    return {grid_axis(*axes, "slew", where, least_slew, max_points), grid_axis(*axes, "load", where, 0.0, max_points)};
 }
 
-std::string format_grid(const std::string& cell, const Axes& axes, const std::vector<std::string>& comments) {
+std::string format_grid(const std::string& cell, const std::vector<CornerAxes>& corners,
+                        const std::vector<std::string>& comments) {
     std::string text;
     for (const auto& comment : comments) text += "# " + comment + "\n";
     text += "cell = \"" + cell + "\"\n";
-    text += "slew = " + axis_text(axes.slew) + "   # ns\n";
-    text += "load = " + axis_text(axes.load) + "   # pF\n";
+    for (const auto& [corner, axes] : corners) {
+        text += "\n[" + corner + "]\n";
+        text += "slew = " + axis_text(axes.slew) + "   # ns\n";
+        text += "load = " + axis_text(axes.load) + "   # pF\n";
+    }
     return text;
 }
 
-void write_grid_file(const std::filesystem::path& path, const std::string& cell, const Axes& axes,
-                     const std::vector<std::string>& comments) {
+void write_grid_file(const std::filesystem::path& path, const std::string& cell,
+                     const std::vector<CornerAxes>& corners, const std::vector<std::string>& comments) {
+    if (corners.empty()) throw std::runtime_error("grid file " + path.string() + " needs at least one corner");
     if (path.has_parent_path()) std::filesystem::create_directories(path.parent_path());
-    replace_text_file(path, format_grid(cell, axes, comments));
+    replace_text_file(path, format_grid(cell, corners, comments));
 }
 
 void judge_probes(const std::string& setup_title, const DeckSpec& spec, const Axes& axes,

@@ -74,14 +74,22 @@ void judge_probes(const std::string& setup_title, const DeckSpec& spec, const Ax
                   const std::vector<std::vector<PointResult>>& results, std::size_t grid_count,
                   const GridBound& bound, std::vector<ProbeResult>& probe_ratios, ProbeMiss& worst);
 
-// Axes of a grid file; each must rise strictly from a positive slew or a load of zero or more,
-// with 2 to max_points entries
-Axes read_grid_file(const std::string& path, const std::string& cell, std::size_t max_points);
+// Axes of one corner of a grid file, which holds a table of axes per corner; each axis must rise
+// strictly from a positive slew or a load of zero or more, with 2 to max_points entries
+Axes read_grid_file(const std::string& path, const std::string& cell, const std::string& corner,
+                    std::size_t max_points);
+
+// Axes of one corner, in the order that the file lists them
+struct CornerAxes {
+    std::string corner;
+    Axes axes;
+};
 
 // Grid file text, with its comment lines first, written through a temporary name
-std::string format_grid(const std::string& cell, const Axes& axes, const std::vector<std::string>& comments);
-void write_grid_file(const std::filesystem::path& path, const std::string& cell, const Axes& axes,
-                     const std::vector<std::string>& comments);
+std::string format_grid(const std::string& cell, const std::vector<CornerAxes>& corners,
+                        const std::vector<std::string>& comments);
+void write_grid_file(const std::filesystem::path& path, const std::string& cell,
+                     const std::vector<CornerAxes>& corners, const std::vector<std::string>& comments);
 
 // Refine one set of axes against every setup (corner and policy) at once, so that each axis takes
 // the union of the points that the setups need

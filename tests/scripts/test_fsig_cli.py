@@ -33,7 +33,7 @@ class FsigCommandTest(unittest.TestCase):
             self.inputs[name] = self.folder / f"{name}{source.suffix}"
             shutil.copyfile(source, self.inputs[name])
         self.grid = self.folder / "grid.toml"
-        self.grid.write_text('cell = "sky130_fd_sc_hd__xnor2_1"\nslew = [0.01, 0.1]\nload = [0.001, 0.002]\n')
+        self.grid.write_text('cell = "sky130_fd_sc_hd__xnor2_1"\n[tt_025C_1v80]\nslew = [0.01, 0.1]\nload = [0.001, 0.002]\n')
 
     def tearDown(self):
         shutil.rmtree(self.folder)

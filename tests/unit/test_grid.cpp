@@ -141,47 +141,58 @@ std::string axis_of(int count) {
 TEST_CASE("grid: grid files round trip", "[grid]") {
     std::cout << "grid: file round trip" << std::endl;
     const fsig::Axes axes{{0.01, 0.0230506, 1.5}, {0.0, 0.00113824, 0.0695901}};
+    const fsig::Axes other{{0.01, 0.0281727, 3.4}, {0.0005, 0.0011, 0.0262609}};
     const fs::path path = fs::path(FSIG_BINARY_DIR) / "test-output" / "grid-files" / "round.toml";
-    fsig::write_grid_file(path, "cell", axes, {"Made by the grid test"});
-    const auto read = fsig::read_grid_file(path.string(), "cell", 13);
+    fsig::write_grid_file(path, "cell", {{"tt_025C_1v80", axes}, {"ss_n40C_1v44", other}}, {"Made by the grid test"});
+
+    // Each corner reads back its own axes
+    const auto read = fsig::read_grid_file(path.string(), "cell", "tt_025C_1v80", 13);
     CHECK(read.slew == axes.slew);
     CHECK(read.load == axes.load);
+    const auto slow = fsig::read_grid_file(path.string(), "cell", "ss_n40C_1v44", 13);
+    CHECK(slow.slew == other.slew);
+    CHECK(slow.load == other.load);
     CHECK(fsig::read_text_file(path).rfind("# Made by the grid test\n", 0) == 0);
+
+    // A corner that the file does not hold fails
+    CHECK_THROWS_AS(fsig::read_grid_file(path.string(), "cell", "ff_100C_1v95", 13), std::runtime_error);
+    CHECK_THROWS_AS(fsig::write_grid_file(path, "cell", {}, {}), std::runtime_error);
 }
 
 TEST_CASE("grid: a missing or garbled grid file fails", "[grid]") {
     std::cout << "grid: bad files" << std::endl;
     const std::string good_load = "load = [0.0005, 0.001]\n";
-    auto read = [](const fs::path& path) { return fsig::read_grid_file(path.string(), "cell", 13); };
+    auto read = [](const fs::path& path) { return fsig::read_grid_file(path.string(), "cell", "tt", 13); };
 
-    CHECK_THROWS_AS(fsig::read_grid_file("no/such/grid.toml", "cell", 13), std::runtime_error);
-    CHECK_THROWS_AS(read(grid_case("garbled", "cell = \"cell\"\nslew = [0.01, \n")), std::runtime_error);
-    CHECK_THROWS_AS(read(grid_case("other", "cell = \"other\"\nslew = [0.01, 0.02]\n" + good_load)),
+    CHECK_THROWS_AS(fsig::read_grid_file("no/such/grid.toml", "cell", "tt", 13), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("garbled", "cell = \"cell\"\n[tt]\nslew = [0.01, \n")), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("other", "cell = \"other\"\n[tt]\nslew = [0.01, 0.02]\n" + good_load)),
                     std::runtime_error);
-    CHECK_THROWS_AS(read(grid_case("word", "cell = \"cell\"\nslew = [0.01, \"x\"]\n" + good_load)),
+    CHECK_THROWS_AS(read(grid_case("word", "cell = \"cell\"\n[tt]\nslew = [0.01, \"x\"]\n" + good_load)),
                     std::runtime_error);
-    CHECK_THROWS_AS(read(grid_case("falling", "cell = \"cell\"\nslew = [0.02, 0.01]\n" + good_load)),
+    CHECK_THROWS_AS(read(grid_case("falling", "cell = \"cell\"\n[tt]\nslew = [0.02, 0.01]\n" + good_load)),
                     std::runtime_error);
-    CHECK_THROWS_AS(read(grid_case("single", "cell = \"cell\"\nslew = [0.01]\n" + good_load)), std::runtime_error);
-    CHECK_THROWS_AS(read(grid_case("no-load", "cell = \"cell\"\nslew = [0.01, 0.02]\n")), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("single", "cell = \"cell\"\n[tt]\nslew = [0.01]\n" + good_load)), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("no-load", "cell = \"cell\"\n[tt]\nslew = [0.01, 0.02]\n")), std::runtime_error);
+    CHECK_THROWS_AS(read(grid_case("no-corner", "cell = \"cell\"\nslew = [0.01, 0.02]\n" + good_load)), std::runtime_error);
 
     // Slews start above zero, loads may start at zero
-    CHECK_THROWS_AS(read(grid_case("zero-slew", "cell = \"cell\"\nslew = [0.0, 0.02]\n" + good_load)),
+    CHECK_THROWS_AS(read(grid_case("zero-slew", "cell = \"cell\"\n[tt]\nslew = [0.0, 0.02]\n" + good_load)),
                     std::runtime_error);
-    CHECK_NOTHROW(read(grid_case("zero-load", "cell = \"cell\"\nslew = [0.01, 0.02]\nload = [0.0, 0.001]\n")));
-    CHECK_THROWS_AS(read(grid_case("negative-load", "cell = \"cell\"\nslew = [0.01, 0.02]\nload = [-0.001, 0.001]\n")),
+    CHECK_NOTHROW(read(grid_case("zero-load", "cell = \"cell\"\n[tt]\nslew = [0.01, 0.02]\nload = [0.0, 0.001]\n")));
+    CHECK_THROWS_AS(read(grid_case("negative-load", "cell = \"cell\"\n[tt]\nslew = [0.01, 0.02]\nload = [-0.001, 0.001]\n")),
                     std::runtime_error);
 }
 
 TEST_CASE("grid: a grid file holds at most 13 points an axis", "[grid]") {
     std::cout << "grid: file point limit" << std::endl;
     const std::string load = "load = [0.0005, 0.001]\n";
-    CHECK(fsig::read_grid_file(grid_case("thirteen", "cell = \"cell\"\nslew = " + axis_of(13) + "\n" + load).string(),
-                               "cell", 13)
+    CHECK(fsig::read_grid_file(grid_case("thirteen", "cell = \"cell\"\n[tt]\nslew = " + axis_of(13) + "\n" + load).string(),
+                               "cell", "tt", 13)
               .slew.size() == 13);
     CHECK_THROWS_AS(
-        fsig::read_grid_file(grid_case("fourteen", "cell = \"cell\"\nslew = " + axis_of(14) + "\n" + load).string(),
-                             "cell", 13),
+        fsig::read_grid_file(grid_case("fourteen", "cell = \"cell\"\n[tt]\nslew = " + axis_of(14) + "\n" + load).string(),
+                             "cell", "tt", 13),
         std::runtime_error);
 }
 

@@ -11,8 +11,9 @@ FSIG := $(BUILD)/cmake/fsig
 LIBS := hd hdll
 
 # Read the samples, the kit paths and the corners that signoff/pending leaves out
-$(shell mkdir -p $(BUILD) && python3 flow/cells.py cells.toml signoff/pending > $(BUILD)/cells.mk.tmp \
-  && mv $(BUILD)/cells.mk.tmp $(BUILD)/cells.mk || rm -f $(BUILD)/cells.mk)
+# Each make writes its own temporary name, so that two makes started together never share one
+$(shell mkdir -p $(BUILD) && python3 flow/cells.py cells.toml signoff/pending > $(BUILD)/cells.mk.$$$$ \
+  && mv $(BUILD)/cells.mk.$$$$ $(BUILD)/cells.mk || rm -f $(BUILD)/cells.mk $(BUILD)/cells.mk.$$$$)
 include $(BUILD)/cells.mk
 
 kit_lib = $(BUILD)/kit/$(1)/$(2).lib

@@ -2,6 +2,7 @@
 #include "run/pool.h"
 #include "common/text_file.h"
 
+#include <sys/file.h>
 #include <sys/wait.h>
 #include <fcntl.h>
 #include <unistd.h>
@@ -110,7 +111,35 @@ DeckPool::DeckPool(fs::path run_root, fs::path cache_root, int workers)
     if (workers_ < 1) throw std::runtime_error("the pool needs at least one worker");
 }
 
+namespace {
+
+// Exclusive hold on a run root for the life of one pool run, released when the descriptor closes
+class RunRootLock {
+public:
+    explicit RunRootLock(const fs::path& root) {
+        fs::create_directories(root);
+        const fs::path path = root / "lock";
+        descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+        if (descriptor_ < 0) throw std::runtime_error("cannot open " + path.string());
+        if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+            ::close(descriptor_);
+            throw std::runtime_error("run folder " + root.string() + " is in use by another fsig run of the same "
+                                     "cell; run one at a time");
+        }
+    }
+    ~RunRootLock() { ::close(descriptor_); }
+    RunRootLock(const RunRootLock&) = delete;
+    RunRootLock& operator=(const RunRootLock&) = delete;
+
+private:
+    int descriptor_ = -1;
+};
+
+}  // namespace
+
 std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
+    // Refuse a second run on the same run folders, whose decks and logs would mix
+    const RunRootLock lock(run_root_);
     std::vector<std::string> results(jobs.size());
     std::vector<std::string> failures(jobs.size());
     std::atomic<std::size_t> next{0};

@@ -2,6 +2,10 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <sys/file.h>
+#include <fcntl.h>
+#include <unistd.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
@@ -175,4 +179,24 @@ TEST_CASE("pool: the worker count must be a count", "[pool]") {
     ::unsetenv("FSIG_WORKERS");
     CHECK(fsig::default_workers() == 2);
     CHECK_THROWS_AS(fsig::DeckPool("a", "b", 0), std::runtime_error);
+}
+
+TEST_CASE("pool: a second run on the same run folders is refused while the first holds them", "[pool]") {
+    std::cout << "pool: run folder lock" << std::endl;
+    const fs::path folder = fresh_folder("pool-lock");
+    const auto job = rc_job("locked", "0.5");
+    const fsig::DeckCache cache(folder / "cache");
+    cache.put(fsig::DeckCache::key_of(job.text), "fsig 0 t50 4.25e-07\n");
+
+    // Hold the lock as another fsig run would
+    fs::create_directories(folder / "run");
+    const int holder = ::open((folder / "run" / "lock").c_str(), O_RDWR | O_CREAT, 0644);
+    REQUIRE(holder >= 0);
+    REQUIRE(::flock(holder, LOCK_EX | LOCK_NB) == 0);
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    CHECK_THROWS_AS(pool.run({job}), std::runtime_error);
+
+    // Released, the same run goes ahead
+    ::close(holder);
+    CHECK(t50_of(pool.run({job}).at(0)) == 4.25e-07);
 }

@@ -194,7 +194,7 @@ One deck holds every measurement of one cell, corner and policy. The deck text c
    * - pin capacitance
      - charge over swing: the integral of the input source's current over one edge, divided by the supply, at the middle slew (nearest the geometric centre of the slew axis) and the first load, the largest over the pin's side states
    * - hold and stop times
-     - each edge is held for the ramp plus 100 ps plus 5 x 25 kohm x (load + 5 fF)
+     - each edge is held for the ramp plus 100 ps plus 2 ln(100) R (load + 5 fF), where R is the drive resistance measured for the cell, corner and policy (see below)
    * - settling
      - the output must lie within 1% of the swing from its rail just before the next edge and at the end, or the deck fails
 
@@ -203,6 +203,13 @@ Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``t
 Every measurement is printed as ``fsig POINT QUANTITY VALUE``. A missing, repeated, failed, ``nan`` or garbled line, or any ngspice error line, fails the deck, and no value is ever defaulted.
 
 The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` in your home folder moves the 50% point of the pool test's RC step from 1.6937 ns (through the pool) to 1.7264 ns (plain ``ngspice -b``), as the unit test ``pool: a .spiceinit in HOME or in the run folder changes nothing`` printed on commit 18def49 on 2026-12-20, and the cache, whose key is the deck text, could not have seen it.
+
+Drive and hold times
+--------------------
+
+A fixed drive guess cannot serve every corner. At ss_n40C_1v44 the 25 kohm guess that was tuned at tt left the hd xnor2_1 coupled output at 1.421 V of 1.44 V at the end of its hold (10 ps, 13.4 fF). Before any grid deck, ``fsig char`` and ``fsig grid`` therefore run one drive deck per cell, corner and policy (``decks/drive_state.sp``). It holds one transient per side state at the largest load and the smallest slew of the axes, with a hold long enough for a 1 Mohm output, and it prints the time from the input's 50% crossing to the output's arrival within 1% of its rail, for both edges. The slowest state and edge gives the drive resistance R as an RC that settles within 1% in that time, R = t / (ln(100) (load + 5 fF)). Every hold of the grid deck is then the ramp plus 100 ps plus 2 ln(100) R (load + 5 fF), twice that settling time at each load, and the settle check still fails any point whose output is more than 1% of the swing from its rail. The drive is printed (``drive: ... drives 31 kohm``), and a settling time that is missing, not positive or beyond the probe's 1 Mohm fails the run.
+
+The rising output of the pull-up network sets R in every cell measured so far. For the hd xnor2_1 coupled cell it is 12.2 kohm at tt, 31 kohm at ss and 10.8 kohm at ff (``make grid`` on commit 1000210). No kit table enters the measurement.
 
 Job pool and cache
 ------------------
@@ -214,7 +221,7 @@ Each ``fsig char`` call renders one deck, so ``FSIG_WORKERS`` matters only for `
 Grid
 ----
 
-The kit's index axes of each table are the base grid. ``make grid`` refines them and commits the result under ``grids/LIB/CELL.toml``, which every other step reads. It refines one set of axes per cell over every corner and policy of the CI sample at once, so each axis takes the union of the points that the corners and policies need. It is the only step that starts from the kit's axes, and it asks for them with ``--kit-axes``. ``fsig char`` refuses to run without ``--grid`` or ``--kit-axes``, and make stops when a cell's grid file is missing.
+The kit's index axes of each table at each corner are the base grid of that corner, because the kit uses other axes at each corner (the hd xnor2_1 slews reach 1.5 ns at tt and further at ss). ``make grid`` refines them and commits the result under ``grids/LIB/CELL.toml``, which holds one table of axes per corner and which every other step reads. It refines each corner's axes over every policy of the full sample at once, so each axis takes the union of the points that the policies need, and ``fsig char`` takes the axes of the corner that you name. It is the only step that starts from the kit's axes, and it asks for them with ``--kit-axes``. ``fsig char`` refuses to run without ``--grid`` or ``--kit-axes``, and make stops when a cell's grid file is missing.
 
 Each pass simulates the grid and its probes in one deck per corner and policy. A probe lies at one third and at two thirds of every interval of each axis, at every grid value of the other axis, and at one third and two thirds of the way across every grid cell in both axes. Where bilinear interpolation of a table misses a probe by more than 70% of the bound (5% or 2 ps, whichever is larger), the interval that the probe tests is split at its midpoint. The interpolation error of a smooth table is largest near the middle of an interval, about 1.125 times that at its thirds, so 70% at the thirds keeps the centre below 80% of the bound. Points are added worst first, and an axis holds at most 13 points. Passes repeat until no probe misses or no axis can grow.
 

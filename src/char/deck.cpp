@@ -30,8 +30,18 @@ std::string replace_all(std::string text, const std::string& from, const std::st
     return text;
 }
 
+// ngspice's compose takes at most 998 values, one of which is the trailing unused entry
+constexpr std::size_t block_points = 997;
+constexpr std::size_t most_states = 100;
+
+// Block of a state's points: the first keeps the state's number, and each later one is rendered as a
+// state of its own, numbered past every real state
+std::size_t block_number(std::size_t state, std::size_t point) {
+    return state + most_states * (point / block_points);
+}
+
 std::string point_name(std::size_t state, std::size_t point) {
-    return std::to_string(state * 10000 + point);
+    return std::to_string(block_number(state, point) * 10000 + point % block_points);
 }
 
 }  // namespace
@@ -79,6 +89,8 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
         const SideState& state = deck_state.state;
         if (deck_state.points.empty() || deck_state.points.size() >= 10000)
             throw std::runtime_error("state " + std::to_string(index) + " needs 1 to 9999 points");
+        if (index >= most_states)
+            throw std::runtime_error(fmt::format("a deck holds at most {} states", most_states));
 
         std::string alter_side;
         for (const auto& [pin, value] : state.side) {
@@ -87,13 +99,9 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
                                       spice_number(level), spice_number(level));
         }
 
-        std::string slews, loads;
-        for (const auto& point : deck_state.points) {
+        for (const auto& point : deck_state.points)
             if (!(point.slew > 0.0) || !(point.load >= 0.0))
                 throw std::runtime_error("deck point needs a positive slew and a load of zero or more");
-            slews += " " + spice_number(point.slew * 1e-9);
-            loads += " " + spice_number(point.load * 1e-12);
-        }
 
         // Edge 1 is the input rise; a negative unate output falls on it
         const bool positive = state.sense == "positive_unate";
@@ -105,16 +113,11 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
         const double fall_from = levels.slew_upper_fall * vdd, fall_to = levels.slew_lower_fall * vdd;
 
         std::map<std::string, std::string> fields{
-            {"STATE", std::to_string(index)},
             {"INPUT", lower_case(state.input)},
             {"OUTPUT", lower_case(state.output)},
             {"SENSE", state.sense},
             {"SIDE", side_label(state)},
             {"ALTER_SIDE", alter_side},
-            // A trailing unused entry keeps a one-point list a vector, which ngspice can index
-            {"SLEWS", slews.substr(1) + " 0"},
-            {"LOADS", loads.substr(1) + " 0"},
-            {"COUNT", std::to_string(deck_state.points.size())},
             {"RAMP_FACTOR", spice_number(spec.ramp_factor)},
             {"SETTLE_BASE", "100p"},
             {"SETTLE_OHMS", spice_number(spec.drive_ohms * hold_time_constants())},
@@ -134,7 +137,22 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
             {"SETTLE1", spice_number((positive ? 1.0 - settle_tolerance : settle_tolerance) * vdd)},
             {"SETTLE2", spice_number((positive ? settle_tolerance : 1.0 - settle_tolerance) * vdd)},
         };
-        body += fill_template(state_template, fields);
+
+        // Render the points in blocks that compose can take
+        for (std::size_t first = 0; first < deck_state.points.size(); first += block_points) {
+            const std::size_t last = std::min(first + block_points, deck_state.points.size());
+            std::string slews, loads;
+            for (std::size_t k = first; k < last; ++k) {
+                slews += " " + spice_number(deck_state.points[k].slew * 1e-9);
+                loads += " " + spice_number(deck_state.points[k].load * 1e-12);
+            }
+            fields["STATE"] = std::to_string(block_number(index, first));
+            // A trailing unused entry keeps a one-point list a vector, which ngspice can index
+            fields["SLEWS"] = slews.substr(1) + " 0";
+            fields["LOADS"] = loads.substr(1) + " 0";
+            fields["COUNT"] = std::to_string(last - first);
+            body += fill_template(state_template, fields);
+        }
 
         for (std::size_t k = 0; k < deck_state.points.size(); ++k)
             for (const char* quantity : quantities) deck.expected.insert({point_name(index, k), quantity});

@@ -207,3 +207,41 @@ TEST_CASE("deck: a drive deck takes one point per state and the settle-check lev
     undriven.drive_ohms = 0.0;
     CHECK_THROWS_AS(fsig::render_deck(undriven, deck, "{{STATE}}\n", "t"), std::runtime_error);
 }
+
+TEST_CASE("deck: a state of more points than compose takes is rendered in blocks", "[deck]") {
+    std::cout << "deck: compose blocks" << std::endl;
+    auto spec = two_state_spec();
+    spec.cell = "cell";
+    spec.inputs = {"A"};
+    spec.output = "Y";
+    spec.states.resize(1);
+    spec.states[0].points.clear();
+    for (int k = 0; k < 2000; ++k) spec.states[0].points.push_back({0.01 + 1e-5 * k, 0.001});
+    const std::string block = "compose slews{{STATE}} values {{SLEWS}}\ncount {{STATE}} {{COUNT}}\n";
+    const auto job = fsig::render_deck(spec, "{{BODY}}", block, "t");
+
+    // Three blocks of at most 997 points and a trailing entry, numbered apart from every real state
+    CHECK(job.text.find("count 0 997\n") != std::string::npos);
+    CHECK(job.text.find("count 100 997\n") != std::string::npos);
+    CHECK(job.text.find("count 200 6\n") != std::string::npos);
+    std::size_t longest = 0, start = 0;
+    while (start < job.text.size()) {
+        const auto end = job.text.find('\n', start);
+        const std::string line = job.text.substr(start, end - start);
+        if (line.rfind("compose", 0) == 0) {
+            std::size_t values = 0;
+            for (std::size_t at = line.find("values") + 6; at < line.size(); ++at)
+                if (line[at] != ' ' && (line[at - 1] == ' ')) ++values;
+            longest = std::max(longest, values);
+        }
+        start = end == std::string::npos ? job.text.size() : end + 1;
+    }
+    CHECK(longest == 998);
+
+    // Every point keeps one expected key of its own
+    CHECK(job.expected.size() == 2000 * 8);
+    CHECK(job.expected.count({"0", "delay1"}) == 1);
+    CHECK(job.expected.count({"1000000", "delay1"}) == 1);
+    CHECK(job.expected.count({"2000005", "level2"}) == 1);
+    CHECK(job.expected.count({"997", "delay1"}) == 0);
+}

@@ -1,12 +1,12 @@
 * state {{STATE}}: {{INPUT}} to {{OUTPUT}}, {{SENSE}}, side {{SIDE}}
 {{ALTER_SIDE}}
-compose slews{{STATE}} values {{SLEWS}}
-compose loads{{STATE}} values {{LOADS}}
+compose slews{{VECTOR}} values {{SLEWS}}
+compose loads{{VECTOR}} values {{LOADS}}
 let k = 0
 while k < {{COUNT}}
-  let p = {{STATE}}*10000 + k
-  let ramp = slews{{STATE}}[k] * {{RAMP_FACTOR}}
-  let c = loads{{STATE}}[k]
+  let p = {{STATE}}*10000 + {{FIRST}}k
+  let ramp = slews{{VECTOR}}[k] * {{RAMP_FACTOR}}
+  let c = loads{{VECTOR}}[k]
   let hold = ramp + {{SETTLE_BASE}} + {{SETTLE_OHMS}} * (c + {{SETTLE_CAP}})
   let edge2 = {{START}} + ramp + hold
   let settled = edge2 + ramp + hold

@@ -234,6 +234,22 @@ Every written library carries the hd header of its corner: thresholds, ``slew_de
 
 No command writes over its input. ``fsig char``, ``fsig grid`` and ``fsig merge`` compare their output with every input by device and inode before they read or simulate anything, so an output that is an input, a symbolic link to one or a hard link of one is refused, and every output is written to a temporary name and renamed.
 
+Mapping base and Yosys mapping
+------------------------------
+
+Yosys's ABC cannot map onto a library of one cell ("Library with only 1 cell classes cannot be used"), so every library also holds the inv_1 and nand2_1 twins, extracted and characterised like xnor2_1 in every policy and at every corner. ``make mapping`` runs ``scripts/check_mapping.py`` on every written library. The Yosys script ``flow/map_design.tcl`` reads the combinational design ``tests/cases/mapping/compare_vote.v`` (a 4-bit equality compare, a 4-bit parity and a majority vote), synthesises it and maps it with ABC's classic mapper (``abc -liberty LIB -script +strash;map;topo``), because ABC's default script ends in "ABC failed with status B" on these three cells. OpenSTA then reads the mapped netlist with the same library (``flow/time_design.tcl``) and reports the worst path against a virtual clock. The check fails on a non-zero exit, on any warning or error line of either tool, on a mapped netlist with a cell that is not in the library, with no cell of the library or with a gate that Yosys left unmapped, and on a missing or garbled path report.
+
+ABC prints one warning for every written library, "genlib library reader cannot detect the buffer gate.", because the mapping base holds no buffer. The check lets exactly that line through, and ``signoff/pending`` holds it under ``project:check:yosys-mapping/buffer-notice`` until a buffer joins the written libraries.
+
+Timed paths
+-----------
+
+``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns.
+
+``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF and reads it back. The gate fails on an error above 10% on either edge, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
+
+The arrivals after the SDF is read back are printed but not judged. OpenSTA writes the two A to Y groups of xnor2_1 as two ``IOPATH A Y`` entries without a condition, and reading them back puts the last one's delays on the arc that the tied input leaves enabled. This is listed in ``signoff/pending`` under ``project:check:sdf-round-trip``.
+
 Policy-shift report
 -------------------
 

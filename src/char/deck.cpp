@@ -32,16 +32,12 @@ std::string replace_all(std::string text, const std::string& from, const std::st
 
 // ngspice's compose takes at most 998 values, one of which is the trailing unused entry
 constexpr std::size_t block_points = 997;
+
+// Keep every point number below 10^6, which ngspice's echo would print in exponent form
 constexpr std::size_t most_states = 100;
 
-// Block of a state's points: the first keeps the state's number, and each later one is rendered as a
-// state of its own, numbered past every real state
-std::size_t block_number(std::size_t state, std::size_t point) {
-    return state + most_states * (point / block_points);
-}
-
 std::string point_name(std::size_t state, std::size_t point) {
-    return std::to_string(block_number(state, point) * 10000 + point % block_points);
+    return std::to_string(state * 10000 + point);
 }
 
 }  // namespace
@@ -146,7 +142,10 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
                 slews += " " + spice_number(deck_state.points[k].slew * 1e-9);
                 loads += " " + spice_number(deck_state.points[k].load * 1e-12);
             }
-            fields["STATE"] = std::to_string(block_number(index, first));
+            // Name each later block's vectors apart, and number its points on from the block before
+            fields["STATE"] = std::to_string(index);
+            fields["VECTOR"] = first == 0 ? std::to_string(index) : fmt::format("{}b{}", index, first / block_points);
+            fields["FIRST"] = first == 0 ? "" : fmt::format("{} + ", first);
             // A trailing unused entry keeps a one-point list a vector, which ngspice can index
             fields["SLEWS"] = slews.substr(1) + " 0";
             fields["LOADS"] = loads.substr(1) + " 0";

@@ -217,13 +217,16 @@ TEST_CASE("deck: a state of more points than compose takes is rendered in blocks
     spec.states.resize(1);
     spec.states[0].points.clear();
     for (int k = 0; k < 2000; ++k) spec.states[0].points.push_back({0.01 + 1e-5 * k, 0.001});
-    const std::string block = "compose slews{{STATE}} values {{SLEWS}}\ncount {{STATE}} {{COUNT}}\n";
+    const std::string block = "compose slews{{VECTOR}} values {{SLEWS}}\ncount {{STATE}} {{FIRST}}{{COUNT}}\n";
     const auto job = fsig::render_deck(spec, "{{BODY}}", block, "t");
 
-    // Three blocks of at most 997 points and a trailing entry, numbered apart from every real state
+    // Three blocks of at most 997 points and a trailing entry, each numbered on from the one before
+    CHECK(job.text.find("compose slews0 values") != std::string::npos);
+    CHECK(job.text.find("compose slews0b1 values") != std::string::npos);
+    CHECK(job.text.find("compose slews0b2 values") != std::string::npos);
     CHECK(job.text.find("count 0 997\n") != std::string::npos);
-    CHECK(job.text.find("count 100 997\n") != std::string::npos);
-    CHECK(job.text.find("count 200 6\n") != std::string::npos);
+    CHECK(job.text.find("count 0 997 + 997\n") != std::string::npos);
+    CHECK(job.text.find("count 0 1994 + 6\n") != std::string::npos);
     std::size_t longest = 0, start = 0;
     while (start < job.text.size()) {
         const auto end = job.text.find('\n', start);
@@ -241,7 +244,7 @@ TEST_CASE("deck: a state of more points than compose takes is rendered in blocks
     // Every point keeps one expected key of its own
     CHECK(job.expected.size() == 2000 * 8);
     CHECK(job.expected.count({"0", "delay1"}) == 1);
-    CHECK(job.expected.count({"1000000", "delay1"}) == 1);
-    CHECK(job.expected.count({"2000005", "level2"}) == 1);
-    CHECK(job.expected.count({"997", "delay1"}) == 0);
+    CHECK(job.expected.count({"997", "delay1"}) == 1);
+    CHECK(job.expected.count({"1999", "level2"}) == 1);
+    CHECK(job.expected.count({"2000", "delay1"}) == 0);
 }

@@ -51,7 +51,7 @@ This chapter follows each finding of the design review of fringe-sigma to the te
      - The CI sample was the whole run.
      - medium
      - The CI sample is fixed in ``cells.toml``, and a cell joins it only after ``make bench``.
-     - ``cells.toml`` holds the xnor2_1 twins at tt in the coupled and plain policies. ``make bench`` is not built yet.
+     - ``cells.toml`` holds the CI sample and the full sample, and ``make bench`` runs ``.ci/run`` on two cores in a fresh clone and prints each stage's time.
    * - B1
      - Grid probes and a dense set of unseen points multiplied the nominal work.
      - high
@@ -136,12 +136,12 @@ These cases came from reading the changed plan and the next pieces of work after
      - Yosys cannot map onto the CI libraries with ABC's default script, which ends in "ABC failed with status B".
      - high
      - Map with ABC's classic mapper (``-script +strash;map;topo``).
-     - Not built yet: the mapping check is the pending row ``project:check:yosys-mapping``.
+     - ``make mapping`` on every written library in CI (``scripts/check_mapping.py``), and its tests in ``scripts: check mapping``, which map a made-up three-cell library end to end and show that a one-cell library fails.
    * - C2
      - At ss and ff the fixed drive guess leaves decks unsettled, and the kit median may miss.
      - high
      - Holds come from a drive measured per cell, corner and policy. A corner that misses its median is still characterised, left out of the written library and listed with its measured median and reason.
-     - The settle check is built (``deck: an output that did not settle fails``). The measured drive and the ss and ff corners are not built yet (the ``present`` rows of ss_n40C_1v44 and ff_100C_1v95).
+     - The drive deck (``deck: the drive is the slowest settling state and edge as an RC``) and the settle check (``deck: an output that did not settle fails``). ``make corner-medians`` measures the kit median of every characterised corner and fails when a corner that meets its bound is left out or one that misses is written, and the corners that miss stand in ``signoff/pending`` as ``present`` rows with their medians.
    * - C3
      - A direct Monte Carlo check against the sample's own extreme quantiles fails a correct build.
      - high
@@ -151,7 +151,7 @@ These cases came from reading the changed plan and the next pieces of work after
      - The refined grids and the mapping base push CI past its budget once Monte Carlo lands.
      - high
      - The budget is rebased on measured decks, ``make bench`` decides the CI sample, and each fault is planted once per CI run.
-     - Each fault is planted once per CI run: ``signoff/hd.toml`` takes its faults from ``signoff/faults-$faults.toml``, only the first hd run of ``.ci/run`` and ``make signoff`` uses ``faults=all``, and ``scripts/signoff_report.py --faults 2`` fails CI unless both are planted once and caught. ``make bench`` is not built yet and is in the pending row ``project:flow:full``.
+     - Each fault is planted once per CI run: ``signoff/hd.toml`` takes its faults from ``signoff/faults-$faults.toml``, only the first hd run of ``.ci/run`` and ``make signoff`` uses ``faults=all``, and ``scripts/signoff_report.py --faults 2`` fails CI unless both are planted once and caught. ``make bench`` runs the CI flow on two cores, and ``.ci/run`` prints its time per stage.
    * - C5
      - Probes at the centres of the grid are the very points that signoff's check between grid points judges, and plain tables were never probed.
      - medium

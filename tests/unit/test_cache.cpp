@@ -41,6 +41,7 @@ TEST_CASE("cache: the key changes when the netlist changes under the same path",
     spec.inputs = {"A"};
     spec.output = "Y";
     spec.supplies = {{"VGND", 0.0}, {"VPWR", 1.8}};
+    spec.drive_ohms = 10e3;
     spec.states = {{{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}}}};
     const std::string deck = "* {{TITLE}}\n{{DUT}}\n{{PORTS}} {{CELL}} {{SUPPLIES}} {{INPUTS}} {{OUTPUT}}\n"
                              "{{MODELS}} {{SECTION}} {{TEMP}} {{NGSPICE_VERSION}} {{MODEL_FINGERPRINT}}\n{{BODY}}";

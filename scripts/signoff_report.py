@@ -22,6 +22,17 @@ def arc_error(item):
     return 100.0 * (table - nearest) / nearest
 
 
+def written_nothing(report):
+    """True for a run in which every corner is left out, so that each model check ends open on its run item"""
+    if report.get("verdict") != "OPEN":
+        return False
+    for check in ("logic", "liberty", "arcs", "reference"):
+        items = report["checks"].get(check, {}).get("items", [])
+        if report["checks"].get(check, {}).get("status") != "open" or [i.get("name") for i in items] != ["run"]:
+            return False
+    return True
+
+
 def summarise(folder):
     """Verdict, kit median and worst arcs item of one signoff run folder"""
     path = Path(folder) / "report.json"
@@ -30,10 +41,16 @@ def summarise(folder):
     report = json.loads(path.read_text())
     verdict = report["verdict"]
     medians = {k: v for k, v in report["figures"].items() if k.startswith("kit_median_error_")}
-    if not medians:
-        raise ValueError(f"{path} holds no kit median figure")
     items = [i for i in report["checks"]["arcs"]["items"] if "table_ps" in i]
-    if not items:
+    written = True
+    if not medians and not items:
+        # Accept a run with no written corner only as signoff itself left it: open, under pending rows
+        if not written_nothing(report):
+            raise ValueError(f"{path} holds no kit median figure and no arcs item")
+        written = False
+    elif not medians:
+        raise ValueError(f"{path} holds no kit median figure")
+    elif not items:
         raise ValueError(f"{path} holds no arcs item with table and ngspice values")
 
     # Count the planted faults that were caught
@@ -45,6 +62,9 @@ def summarise(folder):
     fault_counts = (caught, len(faults["items"]))
 
     # Pick the largest error by magnitude
+    if not written:
+        return {"name": report["name"], "verdict": verdict, "medians": {}, "worst": None, "worst_pct": 0.0,
+                "worst_ps": 0.0, "arcs": 0, "faults": planted, "fault_counts": fault_counts}
     worst = max(items, key=lambda i: abs(arc_error(i)))
     spice = worst["ngspice_ps"] if isinstance(worst["ngspice_ps"], list) else [worst["ngspice_ps"]]
     worst_ps = min((worst["table_ps"] - v for v in spice), key=abs)
@@ -69,9 +89,10 @@ def main():
         planted += summary["fault_counts"][1]
         print(f"report: {summary['name']} read", file=sys.stderr)
         median = "; ".join(f"{k.removeprefix('kit_median_error_')} {v:.2f}%" for k, v in sorted(summary["medians"].items()))
-        rows.append(f"| {summary['name']} | {summary['verdict']} | {median} | {summary['arcs']} | "
-                    f"{summary['worst_pct']:+.2f}% ({summary['worst_ps']:+.2f} ps) at {summary['worst']} | "
-                    f"{summary['faults']} |")
+        worst = (f"{summary['worst_pct']:+.2f}% ({summary['worst_ps']:+.2f} ps) at {summary['worst']}"
+                 if summary["worst"] else "none")
+        rows.append(f"| {summary['name']} | {summary['verdict']} | {median or 'no written corner'} | "
+                    f"{summary['arcs']} | {worst} | {summary['faults']} |")
     print("| Run | Verdict | Kit median error | Arcs items | Worst arcs item | Planted faults |")
     print("|---|---|---|---|---|---|")
     print("\n".join(rows))

@@ -23,6 +23,15 @@ def write_report(folder, items, figures=None, faults=None):
     Path(folder, "report.json").write_text(json.dumps(report))
 
 
+def write_unwritten(folder, verdict="OPEN", status="open"):
+    """A run in which every corner is left out, as signoff writes it"""
+    run = {"status": status, "items": [{"name": "run", "status": "error"}]}
+    report = {"name": "hd-coupled", "verdict": verdict, "figures": {},
+              "checks": {"logic": run, "liberty": run, "arcs": run, "reference": run,
+                         "faults": {"status": "n/a", "items": []}}}
+    Path(folder, "report.json").write_text(json.dumps(report))
+
+
 class SignoffReportTest(unittest.TestCase):
     def setUp(self):
         print(f"report: {self._testMethodName}", flush=True)
@@ -37,6 +46,24 @@ class SignoffReportTest(unittest.TestCase):
         self.assertEqual(signoff_report.summarise(self.folder)["worst"], "b")
         self.assertAlmostEqual(signoff_report.summarise(self.folder)["worst_pct"], -4.0)
         self.assertAlmostEqual(signoff_report.summarise(self.folder)["worst_ps"], -4.0)
+
+    def test_a_run_with_no_written_corner_is_reported_only_when_signoff_left_it_open(self):
+        write_unwritten(self.folder)
+        summary = signoff_report.summarise(self.folder)
+        self.assertEqual(summary["arcs"], 0)
+        self.assertIsNone(summary["worst"])
+        for verdict, status in (("FAIL", "open"), ("OPEN", "error"), ("PASS", "open")):
+            write_unwritten(self.folder, verdict, status)
+            with self.assertRaises(ValueError):
+                signoff_report.summarise(self.folder)
+
+    def test_a_written_run_without_its_median_or_its_arcs_fails(self):
+        write_report(self.folder, [arcs_item("a", 100.0, 100.0)], figures={})
+        with self.assertRaises(ValueError):
+            signoff_report.summarise(self.folder)
+        write_report(self.folder, [])
+        with self.assertRaises(ValueError):
+            signoff_report.summarise(self.folder)
 
     def test_faults_are_counted_and_a_missing_check_fails(self):
         caught = {"status": "fail", "items": [{"name": "a", "status": "pass"}, {"name": "b", "status": "fail"}]}

@@ -92,22 +92,22 @@ class MakefileTest(unittest.TestCase):
         self.assertIn("CI policy nopolicy", result.stderr)
 
     def test_pending_leaves_a_corner_out_of_the_written_library(self):
-        ss_written = "cp build/merged/hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44.lib build/lib/hd/coupled/"
-        tt_written = "cp build/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hd/coupled/"
+        coupled = "cp build/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hd/coupled/"
+        plain = "cp build/merged/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hd/plain/"
+        pending = self.folder / "signoff/pending"
+        rows = [row for row in pending.read_text().splitlines() if not row.startswith("hd-coupled")]
+        pending.write_text("\n".join(rows + ["hd-coupled*:liberty:tt_025C_1v80/present  left out by this test"]) + "\n")
         result = dry_run(self.folder, "all")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("-o build/merged/hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44.lib.tmp", result.stdout)
-        self.assertIn(tt_written, result.stdout)
-        self.assertNotIn(ss_written, result.stdout)
+        self.assertIn("-o build/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib.tmp", result.stdout)
+        self.assertIn(plain, result.stdout)
+        self.assertNotIn(coupled, result.stdout)
 
         # Drop the present row, and the corner is written
-        pending = self.folder / "signoff/pending"
-        rows = [row for row in pending.read_text().splitlines()
-                if not row.startswith("hd-coupled:liberty:ss_n40C_1v44/present")]
         pending.write_text("\n".join(rows) + "\n")
         result = dry_run(self.folder, "all")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn(ss_written, result.stdout)
+        self.assertIn(coupled, result.stdout)
 
     def test_signoff_configurations_list_the_written_corners(self):
         sets = [f"--ci=hd/coupled/{corner}" for corner in ("tt_025C_1v80", "ss_n40C_1v44")]

@@ -2,7 +2,7 @@
 
 fringe-sigma measures how far the parasitic capacitance policy moves the timing of sky130 standard cells, and whether each sky130_fd_sc_hdll cell differs from its sky130_fd_sc_hd twin once wiring is in the netlist. Magic extracts each layout from the kit's GDS, the `fsig` command (C++17 with Eigen) writes the SPICE decks, runs ngspice on a small job pool and writes Liberty, and make merges one library per kit, corner and policy. The machine's `signoff` command then judges every library against fresh ngspice runs and against the kit's own tables.
 
-This release characterises the xnor2_1 twins at tt_025C_1v80 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). `reports/policy-shifts.md` gives the shift of every arc between policies. Everything that is not built yet is listed in `signoff/pending`.
+This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). A library is written for a corner only where its kit median meets the specification's bound, so the written libraries are plain at all three corners and grounded at tt, and every other corner stands in `signoff/pending` with its measured median and reason. `reports/` holds the policy shifts, the corner medians and the timed paths. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -21,7 +21,7 @@ sudo apt-get install -y build-essential cmake tcl git libeigen3-dev catch2 libcl
 make -j 2
 ```
 
-This extracts the cells of the CI sample, writes their grounded and reduced netlists with `fsig ground` and `fsig reduce` (checking every reduced netlist with `fsig check-reduction`), characterises them and writes the merged libraries under `build/lib/LIB/POLICY/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
+This extracts the cells of the CI sample, writes their grounded and reduced netlists with `fsig ground` and `fsig reduce` (checking every reduced netlist with `fsig check-reduction`), characterises them, merges every corner under `build/merged/LIB/POLICY/` and copies the written corners to `build/lib/LIB/POLICY/`. `make full` does the same for the full sample under `build/full/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
 
 To characterise one cell at one corner in one policy, you name all four:
 
@@ -29,7 +29,7 @@ To characterise one cell at one corner in one policy, you name all four:
 make cell LIB=hd CELL=sky130_fd_sc_hd__xnor2_1 CORNER=tt_025C_1v80 POLICY=coupled
 ```
 
-The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the twin table of `cells.toml` and have a grid file under `grids/`, which `make grid` writes for the cells of the CI sample. Sequential cells and three-state outputs are refused with a message, because this release characterises combinational cells with one output.
+The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the twin table of `cells.toml` and have a grid file under `grids/`, which `make grid` writes for the cells of the full sample with one table of axes per corner. Sequential cells and three-state outputs are refused with a message, because this release characterises combinational cells with one output.
 
 | Target | What it does | Time |
 |---|---|---|

@@ -580,7 +580,9 @@ def run_deck(run, vdd, output_rises):
     (run.folder / "deck.sp").write_text(run.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-n", "-b", "deck.sp"], cwd=run.folder, capture_output=True, text=True,
+        # Run in the kit's compatibility mode, as fsig and signoff do
+        result = subprocess.run(["ngspice", "-n", "-D", "ngbehavior=hsa", "-b", "deck.sp"],
+                                cwd=run.folder, capture_output=True, text=True,
                                 env=environment)
     except FileNotFoundError:
         raise CheckError("ngspice is not installed") from None

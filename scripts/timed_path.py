@@ -445,7 +445,9 @@ def run_spice(folder, deck, vdd, output_follows):
     (folder / "path.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-n", "-b", "path.sp"], cwd=folder, capture_output=True, text=True,
+        # Run in the kit's compatibility mode, as fsig and signoff do
+        result = subprocess.run(["ngspice", "-n", "-D", "ngbehavior=hsa", "-b", "path.sp"],
+                                cwd=folder, capture_output=True, text=True,
                                 env=environment)
     except FileNotFoundError:
         raise CheckError("ngspice is not installed") from None

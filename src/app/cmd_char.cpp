@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <filesystem>
+#include <future>
 #include <iostream>
 #include <memory>
 #include <stdexcept>
@@ -112,7 +113,7 @@ CharSetup make_setup(const CommonOptions& options, const SetupPaths& paths) {
     setup.temp = corner.temp;
     setup.title = fmt::format("{} at {} in the {} policy", options.cell, corner.name, paths.policy);
     setup.job_name = fmt::format("{}.{}.{}", options.cell, corner.name, paths.policy);
-    setup.ngspice_version = ngspice_version();
+    setup.ngspice_version = simulator_identity();
     setup.model_fingerprint = folder_fingerprint(fs::path(setup.models).parent_path());
     const auto decks = deck_files(options);
     setup.deck_template = read_text_file(decks[0]);
@@ -183,7 +184,6 @@ void run_grid(const GridOptions& options) {
     // Refine each corner from its own kit axes against every policy at once
     std::vector<CharSetup> setups;
     for (const auto& paths : every) setups.push_back(make_setup(options, paths));
-    const DeckPool pool(fs::path(options.run_root) / (options.cell + ".grid"), options.cache, default_workers());
     auto join = [](const std::vector<std::string>& names) {
         std::string text;
         for (std::size_t k = 0; k < names.size(); ++k)
@@ -196,24 +196,49 @@ void run_grid(const GridOptions& options) {
         header, "Do not edit. Every other step reads these axes.",
         fmt::format("Each corner starts from the kit's axes of that corner and is refined in the {} {}",
                     join(options.policies), options.policies.size() == 1 ? "policy" : "policies")};
-    std::vector<CornerAxes> corners;
-    for (std::size_t first = 0; first < setups.size(); first += options.policies.size()) {
-        const std::string& corner = every[first].corner;
-        std::vector<CharSetup*> writable;
-        for (std::size_t k = first; k < first + options.policies.size(); ++k) writable.push_back(&setups[k]);
-        const Axes start = start_axes(options, setups[first].interface, corner);
 
-        // Measure each drive at the largest load, which refinement never moves
-        measure_drives(writable, start, pool);
-        for (const CharSetup* setup : writable) print_drive(*setup);
-        const std::vector<const CharSetup*> pointers(writable.begin(), writable.end());
-        const GridOutcome outcome = refine_grid(pointers, start, pool, GridBound{});
-        for (const auto& line : outcome.log) std::cout << "grid: " << corner << ": " << line << std::endl;
-        corners.push_back({corner, outcome.axes});
-        comments.push_back(fmt::format("{}: {} passes, worst probe of the last pass {:.2f} of the bound at {}, {}",
-                                       corner, outcome.passes, outcome.worst.ratio, outcome.worst.setup,
-                                       outcome.worst.table));
+    // Run the corners side by side, each on a pool and run folders of its own
+    struct CornerRun {
+        std::string corner;
+        std::vector<CharSetup*> setups;
+        Axes start;
+    };
+    std::vector<CornerRun> runs;
+    for (std::size_t first = 0; first < setups.size(); first += options.policies.size()) {
+        CornerRun run{every[first].corner, {}, {}};
+        for (std::size_t k = first; k < first + options.policies.size(); ++k) run.setups.push_back(&setups[k]);
+        run.start = start_axes(options, setups[first].interface, run.corner);
+        runs.push_back(run);
     }
+    std::vector<std::future<GridOutcome>> outcomes;
+    for (const CornerRun& run : runs)
+        outcomes.push_back(std::async(std::launch::async, [&options, &run] {
+            const DeckPool pool(fs::path(options.run_root) / (options.cell + ".grid") / run.corner, options.cache,
+                                default_workers());
+
+            // Measure each drive at the largest load, which refinement never moves
+            measure_drives(run.setups, run.start, pool);
+            const std::vector<const CharSetup*> pointers(run.setups.begin(), run.setups.end());
+            return refine_grid(pointers, run.start, pool, GridBound{});
+        }));
+
+    // Collect every corner before a failure is thrown, so that no run is left behind
+    std::vector<CornerAxes> corners;
+    std::string failures;
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        try {
+            const GridOutcome outcome = outcomes[k].get();
+            for (const CharSetup* setup : runs[k].setups) print_drive(*setup);
+            for (const auto& line : outcome.log) std::cout << "grid: " << runs[k].corner << ": " << line << std::endl;
+            corners.push_back({runs[k].corner, outcome.axes});
+            comments.push_back(fmt::format("{}: {} passes, worst probe of the last pass {:.2f} of the bound at {}, {}",
+                                           runs[k].corner, outcome.passes, outcome.worst.ratio, outcome.worst.setup,
+                                           outcome.worst.table));
+        } catch (const std::exception& error) {
+            failures += "\n  " + runs[k].corner + ": " + error.what();
+        }
+    }
+    if (!failures.empty()) throw std::runtime_error("grid refinement failed:" + failures);
 
     write_grid_file(options.output, options.cell, corners, comments);
     std::cout << "grid: wrote " << options.output << std::endl;

@@ -39,7 +39,8 @@ int run_ngspice(const fs::path& folder, const std::string& deck, const std::stri
         const int input = ::open("/dev/null", O_RDONLY);
         if (input >= 0) ::dup2(input, 0);
         ::setenv("OMP_NUM_THREADS", "1", 1);
-        ::execlp("ngspice", "ngspice", "-n", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        const std::string behaviour = std::string("ngbehavior=") + ngspice_behaviour;
+        ::execlp("ngspice", "ngspice", "-n", "-D", behaviour.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
         ::_exit(127);
     }
     int status = 0;
@@ -87,6 +88,8 @@ int default_workers() {
         throw std::runtime_error(std::string("FSIG_WORKERS must be a count from 1 to 256, not '") + text + "'");
     return static_cast<int>(count);
 }
+
+std::string simulator_identity() { return ngspice_version() + " with ngbehavior=" + ngspice_behaviour; }
 
 std::string ngspice_version() {
     FILE* pipe = ::popen("ngspice --version 2>&1", "r");

@@ -21,8 +21,15 @@ struct DeckJob {
 // Worker count from FSIG_WORKERS, default two
 int default_workers();
 
-// The first line that `ngspice --version` prints, for the deck text
+// The first line that `ngspice --version` prints
 std::string ngspice_version();
+
+// Compatibility mode of every run: the kit's own ngspice start-up file sets it, and signoff simulates in it.
+// It is given on the command line because runs skip every start-up file.
+constexpr const char* ngspice_behaviour = "hsa";
+
+// Version and compatibility mode of the runs, for the deck text, so that a change of either changes the cache key
+std::string simulator_identity();
 
 // Keep only the `fsig POINT QUANTITY VALUE` lines of an ngspice log
 std::string measurement_lines(const std::string& log);

@@ -30,7 +30,7 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     fsig::load_netlist(setup, netlist.string());
     setup.models = pdk + "/sky130A/libs.tech/combined/sky130.lib.spice";
     setup.section = "tt";
-    setup.ngspice_version = fsig::ngspice_version();
+    setup.ngspice_version = fsig::simulator_identity();
     setup.model_fingerprint = "test";
     setup.deck_template = fsig::read_text_file(fs::path(source) / "decks/comb.sp");
     setup.state_template = fsig::read_text_file(fs::path(source) / "decks/comb_state.sp");

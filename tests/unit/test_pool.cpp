@@ -200,3 +200,14 @@ TEST_CASE("pool: a second run on the same run folders is refused while the first
     ::close(holder);
     CHECK(t50_of(pool.run({job}).at(0)) == 4.25e-07);
 }
+
+TEST_CASE("pool: every run is in the kit's compatibility mode, which the deck text names", "[pool][sim]") {
+    std::cout << "pool: ngspice compatibility mode" << std::endl;
+    const fs::path folder = fresh_folder("pool-mode");
+    const std::string deck = "* mode test\n.control\nif $?ngbehavior\n  echo fsig 0 mode $ngbehavior\nelse\n"
+                             "  echo fsig 0 mode none\nend\nquit\n.endc\n.end\n";
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    const auto lines = pool.run({{"mode", deck, nullptr}});
+    CHECK(lines.at(0) == "fsig 0 mode hsa\n");
+    CHECK(fsig::simulator_identity().find("ngbehavior=hsa") != std::string::npos);
+}

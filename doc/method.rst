@@ -250,6 +250,8 @@ Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``t
 
 Every measurement is printed as ``fsig POINT QUANTITY VALUE``. A missing, repeated, failed, ``nan`` or garbled line, or any ngspice error line, fails the deck, and no value is ever defaulted.
 
+Every ngspice run of the project, the characterisation decks as well as the direct runs of the shift check and the timed paths, starts in ngspice's compatibility mode ``hsa`` (``ngspice -D ngbehavior=hsa``), which the kit's own ngspice start-up file sets and in which signoff simulates. The mode changes how the models evaluate some devices. The hdll inv_1 pull-up (a 0.18 um pfet_01v8_hvt) at ss_n40C_1v44, at a 79.37 ps slew and 16.04 fF, rises in 450.0 ps in the default mode and in 521.2 ps in ``hsa``, and a plain library made in the default mode failed 27 of signoff's arcs items at ss for hdll, while every hd item stayed within its 5% or 2 ps. The deck text names the mode beside the ngspice version, so the cache key changes with it.
+
 The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` in your home folder moves the 50% point of the pool test's RC step from 1.6937 ns (through the pool) to 1.7264 ns (plain ``ngspice -b``), as the unit test ``pool: a .spiceinit in HOME or in the run folder changes nothing`` printed on commit 18def49 on 2026-12-20, and the cache, whose key is the deck text, could not have seen it.
 
 Drive and hold times
@@ -264,7 +266,9 @@ Job pool and cache
 
 ``fsig`` runs ngspice in batch on ``FSIG_WORKERS`` workers (two by default), each in its own run folder under ``build/run/``, with ``set num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment. There is no wall-clock time-out, because every transient is bounded by its stop time. The pool fails a run on a non-zero exit or an ngspice error line, and hands back the ``fsig`` lines of its log, which ``src/char`` parses before the result is cached. A deck that fails is copied with its log to ``build/run/JOB/failed/`` and is never cached. The measurement lines of a deck that passed are cached under ``build/cache/`` by the SHA-256 of the deck text, written to a temporary name and renamed, and an entry without its closing line or of an older format is never read.
 
-Each ``fsig char`` call renders one deck, so ``FSIG_WORKERS`` matters only for ``fsig grid``, which runs one deck for each corner and policy in each pass. To characterise cells side by side, you run make with ``-j``.
+A pool takes an exclusive lock on its run root for the length of a run, so a second ``fsig`` on the same run folders stops with a message instead of mixing its decks and logs with the first one's.
+
+Each ``fsig char`` call renders one drive deck and one grid deck, so ``FSIG_WORKERS`` matters only for ``fsig grid``, which refines the corners side by side, each on a pool of ``FSIG_WORKERS`` workers and run folders of its own, and runs one deck for each policy in each pass. To characterise cells side by side, you run make with ``-j``.
 
 Grid
 ----

@@ -466,14 +466,20 @@ def side_states(function, inputs, related, sense):
 
 # Direct simulation
 
-def read_corner(cells_path, name):
-    path = Path(cells_path)
+def read_toml(path):
+    """Table of a TOML file that must exist and parse"""
+    path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} does not exist")
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path}: {error}") from None
+
+
+def read_corner(cells_path, name):
+    path = Path(cells_path)
+    table = read_toml(path)
     corners = [entry for entry in table.get("corner", []) if entry.get("name") == name]
     if len(corners) != 1:
         raise CheckError(f"{path} holds {len(corners)} [[corner]] entries named {name}")

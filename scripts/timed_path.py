@@ -9,14 +9,13 @@ import re
 import shlex
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
 from check_shift import (CheckError, ERROR_MARKERS, header_number, number_list, parse_function,  # noqa: E402
-                         parse_liberty, ramp_time, read_corner, spice)
+                         parse_liberty, ramp_time, read_corner, read_toml, spice)
 
 # Bound on OpenSTA's arrival against ngspice, in percent of ngspice
 BOUND_PERCENT = 10.0
@@ -68,12 +67,7 @@ def positive_number(table, name, where):
 
 def read_path(path):
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} does not exist")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
+    table = read_toml(path)
     names = {}
     for name in ("design", "input_port", "output_port"):
         value = table.get(name)

@@ -259,7 +259,7 @@ Drive and hold times
 
 A fixed drive guess cannot serve every corner. At ss_n40C_1v44 the 25 kohm guess that was tuned at tt left the hd xnor2_1 coupled output at 1.421 V of 1.44 V at the end of its hold (10 ps, 13.4 fF). Before any grid deck, ``fsig char`` and ``fsig grid`` therefore run one drive deck per cell, corner and policy (``decks/drive_state.sp``). It holds one transient per side state at the largest load and the smallest slew of the axes, with a hold long enough for a 1 Mohm output, and it prints the time from the input's 50% crossing to the output's arrival within 1% of its rail, for both edges. The slowest state and edge gives the drive resistance R as an RC that settles within 1% in that time, R = t / (ln(100) (load + 5 fF)). Every hold of the grid deck is then the ramp plus 100 ps plus 2 ln(100) R (load + 5 fF), twice that settling time at each load, and the settle check still fails any point whose output is more than 1% of the swing from its rail. The drive is printed (``drive: ... drives 31 kohm``), and a settling time that is missing, not positive or beyond the probe's 1 Mohm fails the run.
 
-The rising output of the pull-up network sets R in every cell measured so far. For the hd xnor2_1 coupled cell it is 12.2 kohm at tt, 31 kohm at ss and 10.8 kohm at ff (``make grid`` on commit 1000210). No kit table enters the measurement.
+The rising output of the pull-up network sets R in every cell measured so far. For the hd xnor2_1 coupled cell it is 12.2 kohm at tt, 31.1 kohm at ss and 9.74 kohm at ff (``make grid`` on commit b8f8af3). No kit table enters the measurement.
 
 Job pool and cache
 ------------------

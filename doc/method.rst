@@ -172,7 +172,7 @@ Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the 
 
 ``make corner-medians`` measures the kit median of every characterised corner, written or left out. It runs signoff's reference check (``--only reference``) on ``signoff/LIB-corners.toml``, whose verdict signs nothing off, and ``scripts/corner_medians.py`` reads the median of each corner from the run's figures and a signed median (own against kit) from its reference table. The script fails when a corner that meets its bound (10% extracted, 25% plain) is left out, or one that misses it is written, so the pending list cannot drift from the measurement. ``make corner-medians-full`` does the same for the full sample.
 
-.. list-table:: Kit median error by corner (``make corner-medians-full`` on commit 4467fbc); signed medians, own against kit, in parentheses
+.. list-table:: Kit median error by corner (``make corner-medians-full`` on commit a040ef0); signed medians, own against kit, in parentheses
    :header-rows: 1
 
    * - Library and policy
@@ -181,38 +181,38 @@ Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the 
      - ff_100C_1v95
    * - hd plain
      - 6.22% (-2.2%), written
-     - 20.02% (-18.9%), written
-     - 11.19% (+10.1%), written
+     - 19.81% (-18.7%), written
+     - 10.78% (+9.6%), written
    * - hd coupled
      - 10.44% (+10.3%), left out
-     - 14.31% (-9.1%), left out
-     - 25.63% (+25.3%), left out
+     - 14.25% (-8.8%), left out
+     - 25.25% (+25.0%), left out
    * - hd grounded
      - 9.90% (+9.7%), written
-     - 14.58% (-10.0%), left out
-     - 25.16% (+24.9%), left out
+     - 14.50% (-9.6%), left out
+     - 24.88% (+24.6%), left out
    * - hd reduced
      - 10.44% (+10.3%), left out
-     - 14.31% (-9.1%), left out
-     - 25.62% (+25.3%), left out
+     - 14.24% (-8.8%), left out
+     - 25.27% (+25.0%), left out
    * - hdll plain
-     - 6.35% (-3.5%), written
-     - 19.32% (-18.4%), written
-     - 8.02% (+4.2%), written
+     - 6.36% (-3.5%), written
+     - 19.28% (-12.4%), written
+     - 8.74% (+5.4%), written
    * - hdll coupled
      - 10.01% (+9.9%), left out
-     - 12.73% (-8.6%), left out
-     - 20.13% (+19.9%), left out
+     - 14.66% (-0.4%), left out
+     - 21.95% (+21.8%), left out
    * - hdll grounded
      - 9.48% (+9.4%), written
-     - 13.07% (-9.3%), left out
-     - 19.90% (+19.5%), left out
+     - 14.35% (-0.6%), left out
+     - 21.45% (+21.2%), left out
    * - hdll reduced
      - 10.03% (+9.9%), left out
-     - 12.73% (-8.6%), left out
-     - 20.12% (+19.9%), left out
+     - 14.66% (-0.4%), left out
+     - 21.95% (+21.8%), left out
 
-At tt the extracted policies sit above the kit. The xnor2_1 twins alone give 8.2% (hd) and 8.5% (hdll), but inv_1 and nand2_1 have signed medians of +7.7% to +12.8% in coupled against -0.2% to +4.7% in plain, so their wiring carries the coupled and reduced libraries just past 10%, and grounding (which removes the coupling to other nets) keeps them just inside. At ss the kit's tables are slower than the cells' own devices under the combined models' ss section (plain signed medians near -19%, xnor2_1 near -22%), and at ff faster (plain +4% to +10%), so the extracted libraries miss there for a reason that lies in the kit's tables and not in the wiring. Every library that misses is still characterised, and the comparison reports read its cell libraries.
+At tt the extracted policies sit above the kit. The xnor2_1 twins alone give 8.2% (hd) and 8.5% (hdll), but inv_1 and nand2_1 have signed medians of +7.7% to +12.8% in coupled against -0.2% to +4.7% in plain, so their wiring carries the coupled and reduced libraries just past 10%, and grounding (which removes the coupling to other nets) keeps them just inside. At ss the kit's tables depart from the cells' own devices under the combined models' ss section (plain kit medians near 19.5%, xnor2_1 signed -22.0% in hd and -15.5% in hdll), and at ff they are faster than the devices (plain +5% to +10% signed), so the extracted libraries miss there for a reason that lies in the kit's tables and not in the wiring. Every library that misses is still characterised, and the comparison reports read its cell libraries.
 
 In signoff, a configuration whose every corner is left out cannot run logic, liberty, arcs or reference ("no [[corner]] has a lib"). Those four checks of the coupled and reduced runs therefore stand in ``signoff/pending`` under rows that begin with 'tool:', and ``make corner-medians`` stands in for them.
 

@@ -12,7 +12,7 @@ while k < {{COUNT}}
   let settled = edge2 + ramp + hold
   let stop = settled + 10p
   let step = ramp / 20
-  let most = ramp / 2 + 20p
+  let most = ramp / 20 + 5p
   alter @v{{INPUT}}[pulse] = [ 0 {{VDD}} {{START}} $&ramp $&ramp $&hold 1 ]
   alter cload = $&c
   tran $&step $&stop 0 $&most

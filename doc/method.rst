@@ -172,7 +172,7 @@ Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the 
 
 ``make corner-medians`` measures the kit median of every characterised corner, written or left out. It runs signoff's reference check (``--only reference``) on ``signoff/LIB-corners.toml``, whose verdict signs nothing off, and ``scripts/corner_medians.py`` reads the median of each corner from the run's figures and a signed median (own against kit) from its reference table. The script fails when a corner that meets its bound (10% extracted, 25% plain) is left out, or one that misses it is written, so the pending list cannot drift from the measurement. ``make corner-medians-full`` does the same for the full sample.
 
-.. list-table:: Kit median error by corner (``make corner-medians-full`` on commit a040ef0); signed medians, own against kit, in parentheses
+.. list-table:: Kit median error by corner (make corner-medians-full on commit ebccd91); signed medians, own against kit, in parentheses
    :header-rows: 1
 
    * - Library and policy
@@ -180,39 +180,39 @@ Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the 
      - ss_n40C_1v44
      - ff_100C_1v95
    * - hd plain
-     - 6.22% (-2.2%), written
+     - 6.20% (-2.2%), written
      - 19.81% (-18.7%), written
      - 10.78% (+9.6%), written
    * - hd coupled
      - 10.44% (+10.3%), left out
-     - 14.25% (-8.8%), left out
-     - 25.25% (+25.0%), left out
+     - 14.24% (-8.8%), left out
+     - 25.17% (+24.9%), left out
    * - hd grounded
-     - 9.90% (+9.7%), written
-     - 14.50% (-9.6%), left out
-     - 24.88% (+24.6%), left out
+     - 9.89% (+9.7%), written
+     - 14.50% (-9.7%), left out
+     - 24.82% (+24.5%), left out
    * - hd reduced
      - 10.44% (+10.3%), left out
      - 14.24% (-8.8%), left out
-     - 25.27% (+25.0%), left out
+     - 25.19% (+24.9%), left out
    * - hdll plain
-     - 6.36% (-3.5%), written
-     - 19.28% (-12.4%), written
-     - 8.74% (+5.4%), written
+     - 6.37% (-3.5%), written
+     - 19.30% (-12.4%), written
+     - 8.74% (+5.3%), written
    * - hdll coupled
      - 10.01% (+9.9%), left out
-     - 14.66% (-0.4%), left out
-     - 21.95% (+21.8%), left out
+     - 14.64% (-0.4%), left out
+     - 21.92% (+21.7%), left out
    * - hdll grounded
-     - 9.48% (+9.4%), written
-     - 14.35% (-0.6%), left out
-     - 21.45% (+21.2%), left out
+     - 9.47% (+9.4%), written
+     - 14.32% (-0.6%), left out
+     - 21.44% (+21.2%), left out
    * - hdll reduced
-     - 10.03% (+9.9%), left out
-     - 14.66% (-0.4%), left out
-     - 21.95% (+21.8%), left out
+     - 10.01% (+9.9%), left out
+     - 14.64% (-0.4%), left out
+     - 21.92% (+21.7%), left out
 
-At tt the extracted policies sit above the kit. The xnor2_1 twins alone give 8.2% (hd) and 8.5% (hdll), but inv_1 and nand2_1 have signed medians of +7.7% to +12.8% in coupled against -0.2% to +4.7% in plain, so their wiring carries the coupled and reduced libraries just past 10%, and grounding (which removes the coupling to other nets) keeps them just inside. At ss the kit's tables depart from the cells' own devices under the combined models' ss section (plain kit medians near 19.5%, xnor2_1 signed -22.0% in hd and -15.5% in hdll), and at ff they are faster than the devices (plain +5% to +10% signed), so the extracted libraries miss there for a reason that lies in the kit's tables and not in the wiring. Every library that misses is still characterised, and the comparison reports read its cell libraries.
+At tt the extracted policies sit above the kit. The xnor2_1 twins alone give 8.2% (hd) and 8.5% (hdll), but inv_1 and nand2_1 have signed medians of +7.6% to +12.8% in coupled against -0.3% to +4.7% in plain, so their wiring carries the coupled and reduced libraries just past 10%, and grounding (which removes the coupling to other nets) keeps them just inside. At ss the kit's tables depart from the cells' own devices under the combined models' ss section (plain kit medians near 19.5%, xnor2_1 signed -22.0% in hd and -15.5% in hdll), and at ff they are faster than the devices (plain +5% to +10% signed), so the extracted libraries miss there for a reason that lies in the kit's tables and not in the wiring. Every library that misses is still characterised, and the comparison reports read its cell libraries.
 
 In signoff, a configuration whose every corner is left out cannot run logic, liberty, arcs or reference ("no [[corner]] has a lib"). Those four checks of the coupled and reduced runs therefore stand in ``signoff/pending`` under rows that begin with 'tool:', and ``make corner-medians`` stands in for them.
 
@@ -312,6 +312,20 @@ In the run of ``.ci/run`` on a clean clone of commit 871448a, whose table is ``r
 ``make check-shift`` checks the report with a second simulation. ``scripts/check_shift.py`` renders its own deck from ``decks/direct_arc.sp``, which drives one input edge from the DC operating point with a straight ramp and holds the other inputs at their rails, and runs ngspice once per policy, edge and side state, taking the slowest side state as the characteriser does. For each library and pair it takes one worst delay point of the report, choosing the point that best clears the tolerance for telling a factor of 2 and a swapped edge. The direct shift must agree with the report's within 5% or 2 ps, the specification's arcs bound. A point is undecided when its shift is too small for that tolerance to tell a factor of 2 (below 4 ps), or when the other edge moves by nearly the same amount, so that a swapped edge could not be told. An undecided point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND``, a point that misses never may, and a listed point that passes fails the check until its row is removed.
 
 In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.70 ps at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.74 ps and -5.29 ps in the direct runs, too close together for a swapped edge to show.
+
+Samples and budget
+------------------
+
+``cells.toml`` fixes two samples. The full sample holds every built cell (the xnor2_1, inv_1 and nand2_1 twins) at the three corners in the four policies, and ``make full``, ``make signoff-full``, ``make corner-medians-full``, ``make mapping-full`` and ``make timed-paths-full`` build and judge it under ``build/full/``. The CI sample holds the same cells in the four policies at tt, and at ss and ff only the plain policy, whose libraries are written there. The coupled, grounded and reduced corners at ss and ff are left out of the written libraries, so CI would characterise them only for the reports, and the full sample carries them.
+
+``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage of about 16 minutes.
+
+.. list-table:: Stage times of ``make bench`` on commit @BENCH_COMMIT@ (two cores, with other work on the machine's other cores)
+   :header-rows: 1
+
+   * - Stage
+     - Time
+@BENCH_ROWS@
 
 Limits
 ------

@@ -33,21 +33,28 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 
 | Target | What it does | Time |
 |---|---|---|
-| `make build` | compiles `fsig` and the unit tests | 3 min 13 s |
-| `make netlists` | extracts the coupled and plain netlists of the CI sample and writes their grounded and reduced netlists | 10 s |
-| `make -j 2` | extracts, characterises and merges the CI sample in four policies | 3 min 9 s |
-| `make cell ...` | characterises one cell, corner and policy | 49 s |
-| `make -j 2 grid` | refines the axes of each CI cell over every CI corner and policy and writes `grids/LIB/CELL.toml` | 23 min 6 s |
-| `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | 3 min 33 s |
-| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 58 s |
-| `make test` | builds and runs the unit tests | 26 s |
-| `make policy-tests` | builds and runs the policy unit tests alone in a fresh folder | 53 s |
+| `make build` | compiles `fsig` and the unit tests | @building@ |
+| `make test` | builds and runs the unit tests | @unit tests@ |
+| `make netlists` | extracts the coupled and plain netlists of the full sample and writes their grounded and reduced netlists | part of `make -j 2` |
+| `make -j 2` | extracts, characterises and merges the CI sample and writes its written corners | @flow@ |
+| `make cell ...` | characterises one cell, corner and policy | not timed in this release |
+| `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | @signoff@ |
+| `make corner-medians` | measures the kit median of every characterised corner and holds `signoff/pending` to it | @corner medians@ |
+| `make mapping` | maps a small design onto every written library with Yosys and times it in OpenSTA | @yosys mapping@ |
+| `make timed-paths` | times a path of five stages in OpenSTA against one ngspice run, on every written library | @timed paths@ |
+| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | @policy shifts@ |
+| `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | @whole run@ |
+| `make -j 8 grid` | refines the axes of every cell of the full sample at each corner and writes `grids/LIB/CELL.toml` | about 35 min on eight cores |
+| `make full`, `make signoff-full` | the same for the full sample, under `build/full/` | not timed on two cores |
+| `make policy-tests` | builds and runs the policy unit tests alone in a fresh folder | not timed in this release |
 
-The times were taken on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, on clean clones of commit 871448a on 2026-12-20, while other work ran on the machine's other cores. The times of `make build`, `make -j 2`, `make signoff`, `make check-shift` and `make test` are those of the matching stages of one `.ci/run`, which runs the same commands, and in which `make -j 2` started with no cached deck and included the extraction. `make -j 2 grid` ran from the kit's axes with no cached deck and wrote the committed grid files again unchanged. `make netlists` was timed after `make clean`, and `make cell` (the grounded hd xnor2_1 at tt) after `make netlists` with the deck cache removed.
+The times of the first eleven rows are the stage times of `make bench` on commit @BENCH_COMMIT@ on 2026-12-21, on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores.
 
 `make report` writes the shift of every arc between policies at tt to `reports/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
 
-`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. Both input edges must agree within 10% of ngspice. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`.
+`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. Both input edges must agree within 10% of ngspice. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper and times the mapped netlist in OpenSTA, and it fails on any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
+
+A corner is written to `build/lib/` only when `signoff/pending` holds no `present` row for it. `make corner-medians` runs signoff's reference check on every characterised corner and fails when the pending list and the measured medians disagree, so that you remove a `present` row when its corner meets its bound.
 
 You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
 

@@ -24,7 +24,7 @@ COLUMNS = ["library", "cell", "corner", "first", "second", "kind", "pin", "relat
            "quantity", "statistic", "shift", "unit", "percent", "slew_ns", "load_pf", "first_value", "second_value"]
 KINDS = {"delay", "transition", "capacitance"}
 STATISTICS = {"median", "worst", "value"}
-MEASUREMENT = re.compile(r"^(delay|before|after)\s*=\s*(\S+)")
+MEASUREMENT = re.compile(r"^(\w+)\s*=\s*(\S+)")
 ERROR_MARKERS = ("Error", "ERROR", "error:", "failed", "aborted", "Timestep too small", "singular matrix")
 
 
@@ -466,6 +466,26 @@ def side_states(function, inputs, related, sense):
 
 # Direct simulation
 
+def read_measurements(log, where, names):
+    """The named .measure values of an ngspice log, each printed at most once; an error line fails the log"""
+    values = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        if any(marker in line for marker in ERROR_MARKERS):
+            raise CheckError(f"{where}: ngspice line {number}: {line.strip()}")
+        match = MEASUREMENT.match(line)
+        if match and match.group(1) in names:
+            name, text = match.groups()
+            if name in values:
+                raise CheckError(f"{where}: {name} is printed twice")
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise CheckError(f"{where}: {name} is {text!r}, not a number") from None
+            if not math.isfinite(values[name]):
+                raise CheckError(f"{where}: {name} is not finite")
+    return values
+
+
 def read_toml(path):
     """Table of a TOML file that must exist and parse"""
     path = Path(path)
@@ -596,19 +616,7 @@ def run_deck(run, vdd, output_rises):
     (run.folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise CheckError(f"{run.name}: ngspice exited with status {result.returncode} (log in {run.folder})")
-    values = {}
-    for number, line in enumerate(log.splitlines(), start=1):
-        if any(marker in line for marker in ERROR_MARKERS):
-            raise CheckError(f"{run.name}: ngspice line {number}: {line.strip()} (log in {run.folder})")
-        match = MEASUREMENT.match(line)
-        if match:
-            name, text = match.groups()
-            if name in values:
-                raise CheckError(f"{run.name}: {name} is printed twice")
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise CheckError(f"{run.name}: {name} is {text!r}, not a number") from None
+    values = read_measurements(log, f"{run.name} (log in {run.folder})", ("delay", "before", "after"))
     for name in ("delay", "before", "after"):
         if name not in values or not math.isfinite(values[name]):
             raise CheckError(f"{run.name}: no {name} in the log (log in {run.folder})")

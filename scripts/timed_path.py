@@ -14,8 +14,8 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
-from check_shift import (CheckError, ERROR_MARKERS, header_number, number_list, parse_function,  # noqa: E402
-                         parse_liberty, ramp_time, read_corner, read_toml, spice)
+from check_shift import (CheckError, header_number, number_list, parse_function, parse_liberty,  # noqa: E402
+                         ramp_time, read_corner, read_measurements, read_toml, spice)
 
 # Bound on OpenSTA's arrival against ngspice, in percent of ngspice
 BOUND_PERCENT = 10.0
@@ -29,7 +29,6 @@ LIBRARY_NAME = re.compile(r"^sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$")
 COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "spice_rise_ns", "spice_fall_ns",
            "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns", "verdict", "reason"]
 MEASUREMENTS = ("delay_rise", "delay_fall", "level_start", "level_between", "level_end")
-MEASUREMENT = re.compile(r"^(\w+)\s*=\s*(\S+)")
 SECTIONS = ("rise", "fall", "sdf-rise", "sdf-fall")
 PIN_LINE = re.compile(r"^\s*(?:-?\d+\.\d+\s+)*(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
 ARRIVAL_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
@@ -403,21 +402,7 @@ def render_deck(template, path_definition, library, netlists, corner, senses):
 
 def parse_spice_log(log, vdd, output_follows, where):
     """Both path delays in ns, after the log's own checks and the output's levels"""
-    values = {}
-    for line_number, line in enumerate(log.splitlines(), start=1):
-        if any(marker in line for marker in ERROR_MARKERS):
-            raise CheckError(f"{where}: ngspice line {line_number}: {line.strip()}")
-        match = MEASUREMENT.match(line)
-        if match and match.group(1) in MEASUREMENTS:
-            name, text = match.groups()
-            if name in values:
-                raise CheckError(f"{where}: {name} is printed twice")
-            try:
-                values[name] = float(text)
-            except ValueError:
-                raise CheckError(f"{where}: {name} is {text!r}, not a number") from None
-            if not math.isfinite(values[name]):
-                raise CheckError(f"{where}: {name} is not finite")
+    values = read_measurements(log, where, MEASUREMENTS)
     for name in MEASUREMENTS:
         if name not in values:
             raise CheckError(f"{where}: no {name} in the ngspice log")

@@ -371,7 +371,7 @@ class WriterTest(unittest.TestCase):
         self.assertEqual(timed_path.library_key("build/lib/hdll/grounded/sky130_fd_sc_hdll__ss_n40C_1v44.lib"),
                          ("hdll", "grounded", "ss_n40C_1v44"))
         for wrong in ("build/lib/hd/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib",
-                      "/work/devlibs/sky130_fd_sc_hd__tt_025C_1v80.merged.lib"):
+                      "lib/sky130_fd_sc_hd__tt_025C_1v80.merged.lib"):
             with self.assertRaises(CheckError):
                 timed_path.library_key(wrong)
 

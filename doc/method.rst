@@ -300,6 +300,8 @@ Timed paths
 
 ``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF and reads it back. The gate fails on an error above 10% on either edge, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
+In CI on commit 0ebe84a (``reports/timed-paths.md``) every written library passes. The errors lie between -3.31% and +2.54% at tt and ff, and the rising edge at ss is the worst, at +6.92% (hd plain) and +7.32% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
+
 The arrivals after the SDF is read back are printed but not judged. OpenSTA writes the two A to Y groups of xnor2_1 as two ``IOPATH A Y`` entries without a condition, and reading them back puts the last one's delays on the arc that the tied input leaves enabled. This is listed in ``signoff/pending`` under ``project:check:sdf-round-trip``.
 
 Policy-shift report
@@ -307,25 +309,44 @@ Policy-shift report
 
 ``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
 
-In the run of ``.ci/run`` on a clean clone of commit 871448a, whose table is ``reports/policy-shifts.md``, grounding moves the xnor2_1 delays by medians of -6.6 ps to +0.8 ps per table and by 8.1 ps at most, and it lowers the pin capacitance of B by 4.0% (hd) and 2.7% (hdll). Reduction moves no delay by more than 0.7 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds medians of 14 ps to 53 ps. Signoff's kit median error in that run is 8.20% (hd) and 8.47% (hdll) for coupled, 7.26% and 7.97% for grounded, 8.21% and 8.47% for reduced, and 6.30% and 6.27% for plain.
+In the run of ``.ci/run`` on a clean clone of commit 0ebe84a, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.63 ps to +0.81 ps per table and by 8.09 ps at most, and it lowers the pin capacitance by 0.6% to 4.2% (xnor2_1 B most). Reduction moves no delay by more than 0.61 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 11.4 ps to 52.8 ps per table and 17% to 33% of pin capacitance. Signoff's kit median error in that run is given in the corner table above, and the coupled and reduced libraries are not written.
 
 ``make check-shift`` checks the report with a second simulation. ``scripts/check_shift.py`` renders its own deck from ``decks/direct_arc.sp``, which drives one input edge from the DC operating point with a straight ramp and holds the other inputs at their rails, and runs ngspice once per policy, edge and side state, taking the slowest side state as the characteriser does. For each library and pair it takes one worst delay point of the report, choosing the point that best clears the tolerance for telling a factor of 2 and a swapped edge. The direct shift must agree with the report's within 5% or 2 ps, the specification's arcs bound. A point is undecided when its shift is too small for that tolerance to tell a factor of 2 (below 4 ps), or when the other edge moves by nearly the same amount, so that a swapped edge could not be told. An undecided point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND``, a point that misses never may, and a listed point that passes fails the check until its row is removed.
 
-In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.70 ps at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.74 ps and -5.29 ps in the direct runs, too close together for a swapped edge to show.
+In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.48 ps (hd) and 0.61 ps (hdll) at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.71 ps and -5.14 ps in the direct runs, too close together for a swapped edge to show.
 
 Samples and budget
 ------------------
 
 ``cells.toml`` fixes two samples. The full sample holds every built cell (the xnor2_1, inv_1 and nand2_1 twins) at the three corners in the four policies, and ``make full``, ``make signoff-full``, ``make corner-medians-full``, ``make mapping-full`` and ``make timed-paths-full`` build and judge it under ``build/full/``. The CI sample holds the same cells in the four policies at tt, and at ss and ff only the plain policy, whose libraries are written there. The coupled, grounded and reduced corners at ss and ff are left out of the written libraries, so CI would characterise them only for the reports, and the full sample carries them.
 
-``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage of about 16 minutes.
+``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage of about 16 minutes. On commit 0ebe84a it took 27 min 32 s, which leaves 1 min 28 s beside that stage. The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 14 minutes, which does not fit beside the Monte Carlo stage.
 
-.. list-table:: Stage times of ``make bench`` on commit @BENCH_COMMIT@ (two cores, with other work on the machine's other cores)
+.. list-table:: Stage times of ``make bench`` on commit 0ebe84a (two cores, with other work on the machine's other cores)
    :header-rows: 1
 
    * - Stage
      - Time
-@BENCH_ROWS@
+   * - building
+     - 4 min 9 s
+   * - unit tests
+     - 41 s
+   * - flow (``make -j 2 all``, no cached deck)
+     - 13 min 51 s
+   * - signoff, eight runs, the faults planted in the first
+     - 4 min 35 s
+   * - signoff figures
+     - 1 s
+   * - corner medians
+     - 59 s
+   * - yosys mapping
+     - 4 s
+   * - timed paths
+     - 52 s
+   * - policy shifts (``make check-shift``)
+     - 2 min 20 s
+   * - whole run
+     - 27 min 32 s
 
 Limits
 ------

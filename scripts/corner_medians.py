@@ -5,9 +5,11 @@ import csv
 import json
 import math
 import re
+import shlex
 import statistics
 import sys
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
@@ -130,7 +132,9 @@ def main():
         return 1
 
     # Write the table
-    lines = [f"Made by {arguments.run}.", "",
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    command = " ".join(shlex.quote(part) for part in sys.argv)
+    lines = [f"Made by {arguments.run} on {stamp}, with `{command}`.", "",
              "| Library | Policy | Corner | Kit median error | Signed median, own against kit | Outcome |",
              "|---|---|---|---|---|---|"]
     for row in sorted(rows, key=lambda r: (r["library"], r["policy"], r["corner"])):

@@ -10,6 +10,7 @@ import shlex
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
@@ -645,7 +646,8 @@ def write_csv(path, results):
 def write_markdown(path, results, label, command, worst_error):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "",
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "", f"Date: {stamp}", "",
              "Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, "
              f"for a rising and a falling input edge. An error is OpenSTA minus ngspice in percent of ngspice, "
              f"and a row passes when both errors are within {BOUND_PERCENT:g}%. The SDF columns give the arrival "

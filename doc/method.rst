@@ -300,7 +300,7 @@ Timed paths
 
 ``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF and reads it back. The gate fails on an error above 10% on either edge, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
-In CI on commit 0ebe84a (``reports/timed-paths.md``) every written library passes. The errors lie between -3.31% and +2.54% at tt and ff, and the rising edge at ss is the worst, at +6.92% (hd plain) and +7.32% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
+In CI on commit 0ebe84a, and again in ``make timed-paths`` on commit 2783962 (``reports/timed-paths.md``), every written library passes. The errors lie between -3.31% and +2.54% at tt and ff, and the rising edge at ss is the worst, at +6.92% (hd plain) and +7.32% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 
 The arrivals after the SDF is read back are printed but not judged. OpenSTA writes the two A to Y groups of xnor2_1 as two ``IOPATH A Y`` entries without a condition, and reading them back puts the last one's delays on the arc that the tied input leaves enabled. This is listed in ``signoff/pending`` under ``project:check:sdf-round-trip``.
 

@@ -250,9 +250,9 @@ Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``t
 
 Every measurement is printed as ``fsig POINT QUANTITY VALUE``. A missing, repeated, failed, ``nan`` or garbled line, or any ngspice error line, fails the deck, and no value is ever defaulted.
 
-Every ngspice run of the project, the characterisation decks as well as the direct runs of the shift check and the timed paths, starts in ngspice's compatibility mode ``hsa`` (``ngspice -D ngbehavior=hsa``), which the kit's own ngspice start-up file sets and in which signoff simulates. The mode changes how the models evaluate some devices. The hdll inv_1 pull-up (a 0.18 um pfet_01v8_hvt) at ss_n40C_1v44, at a 79.37 ps slew and 16.04 fF, rises in 450.0 ps in the default mode and in 521.2 ps in ``hsa``, and a plain library made in the default mode failed 27 of signoff's arcs items at ss for hdll, while every hd item stayed within its 5% or 2 ps. The deck text names the mode beside the ngspice version, so the cache key changes with it.
+Every ngspice run of the project, the characterisation decks as well as the direct runs of the shift check and the timed paths, starts in ngspice's compatibility mode ``hsa`` (``ngspice -D ngbehavior=hsa``), which the kit's own ngspice start-up file sets and in which signoff simulates. The mode changes how the models evaluate some devices. The hdll inv_1 pull-up (a 0.18 um pfet_01v8_hvt) at ss_n40C_1v44, at a 79.37 ps slew and 16.04 fF, rises in 450.0 ps in the default mode and in 521.2 ps in ``hsa`` (signoff's own arcs deck of the hdll-plain run on commit 1e5d985, run again in each mode), and a plain library made in the default mode failed 27 of signoff's arcs items at ss for hdll, while every hd item stayed within its 5% or 2 ps. The deck text names the mode beside the ngspice version, so the cache key changes with it.
 
-The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``, and the largest time step of each transient is one twentieth of the full-swing ramp plus 5 ps. A largest step of half the ramp left about 0.2% of noise on the delays of slow ramps into large loads (hd inv_1 at 0.65 ns and 0.18 pF gave 1746.4 ps in coupled and 1744.3 ps in reduced, where a direct run of each gives 1742.8 ps), which the policy-shift check cannot tell from a shift. The smaller step made the xnor2_1 deck about a fifth slower. The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` in your home folder moves the 50% point of the pool test's RC step from 1.6937 ns (through the pool) to 1.7264 ns (plain ``ngspice -b``), as the unit test ``pool: a .spiceinit in HOME or in the run folder changes nothing`` printed on commit 18def49 on 2026-12-20, and the cache, whose key is the deck text, could not have seen it.
+The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``, and the largest time step of each transient is one twentieth of the full-swing ramp plus 5 ps. A largest step of half the ramp left about 0.2% of noise on the delays of slow ramps into large loads (hd inv_1 at 0.65 ns and 0.18 pF gave 1746.4 ps in coupled and 1744.3 ps in reduced, where a direct run of each gives 1742.8 ps, in CI on commit a72d259), which the policy-shift check cannot tell from a shift. The smaller step made the hd xnor2_1 coupled deck at tt about a fifth slower (70.5 s against 59.0 s on one core, a probe on commit a72d259). The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` in your home folder moves the 50% point of the pool test's RC step from 1.6937 ns (through the pool) to 1.7264 ns (plain ``ngspice -b``), as the unit test ``pool: a .spiceinit in HOME or in the run folder changes nothing`` printed on commit 18def49 on 2026-12-20, and the cache, whose key is the deck text, could not have seen it.
 
 Drive and hold times
 --------------------

@@ -256,13 +256,20 @@ class CellLiberty:
     waveform: dict
 
 
-def read_cell_liberty(path, cell_name):
+def read_liberty_file(path):
+    """A Liberty file that must exist, parse and hold its values in ns and pF"""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} does not exist")
     library = parse_liberty(path.read_text(), path)
     if library["attributes"].get("time_unit") != "1ns" or library["attributes"].get("capacitive_load_unit") != ["1", "pf"]:
         raise CheckError(f"{path} is not in ns and pF")
+    return library
+
+
+def read_cell_liberty(path, cell_name):
+    path = Path(path)
+    library = read_liberty_file(path)
     cells = [group for group in library["groups"] if group["type"] == "cell"]
     if len(cells) != 1 or cells[0]["args"] != [cell_name]:
         raise CheckError(f"{path} must hold exactly the cell {cell_name}")

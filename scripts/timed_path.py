@@ -15,8 +15,8 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
-from check_shift import (CheckError, header_number, number_list, parse_function, parse_liberty,  # noqa: E402
-                         ramp_time, read_corner, read_measurements, read_toml, spice)
+from check_shift import (CheckError, header_number, number_list, parse_function,  # noqa: E402
+                         ramp_time, read_corner, read_liberty_file, read_measurements, read_toml, spice)
 
 # Bound on OpenSTA's arrival against ngspice, in percent of ngspice
 BOUND_PERCENT = 10.0
@@ -144,11 +144,7 @@ def library_key(path):
 def read_library(path):
     name, policy, corner = library_key(path)
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} does not exist")
-    library = parse_liberty(path.read_text(), path)
-    if library["attributes"].get("time_unit") != "1ns" or library["attributes"].get("capacitive_load_unit") != ["1", "pf"]:
-        raise CheckError(f"{path} is not in ns and pF")
+    library = read_liberty_file(path)
     levels = {key: header_number(library, key, path) / 100 for key in (
         "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
         "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",

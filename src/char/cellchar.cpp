@@ -172,12 +172,7 @@ void measure_drives(const std::vector<CharSetup*>& setups, const Axes& axes, con
     const auto measured = run_decks(pool, decks);
 
     // Keep each setup's slowest state and edge
-    for (std::size_t k = 0; k < setups.size(); ++k) {
-        setups[k]->drive_ohms = decode_drive(specs[k], measured[k]);
-        if (setups[k]->drive_ohms > drive_probe_ohms)
-            throw std::runtime_error(fmt::format("{}: drive resistance {:.4g} ohm is above the probe's {:.4g} ohm",
-                                                 setups[k]->title, setups[k]->drive_ohms, drive_probe_ohms));
-    }
+    for (std::size_t k = 0; k < setups.size(); ++k) setups[k]->drive_ohms = decode_drive(specs[k], measured[k]);
 }
 
 std::vector<std::vector<PointResult>> simulate(const DeckSpec& spec, const CharSetup& setup,

@@ -219,6 +219,11 @@ double decode_drive(const DeckSpec& spec, const Measurements& values) {
         }
     }
     if (!(slowest > 0.0)) throw std::runtime_error(spec.title + ": the drive deck has no state");
+
+    // Refuse a drive beyond the one that the deck's own hold allowed for
+    if (slowest > spec.drive_ohms)
+        throw std::runtime_error(fmt::format("{}: drive resistance {:.4g} ohm is above the {:.4g} ohm that the drive "
+                                             "deck's hold allows for", spec.title, slowest, spec.drive_ohms));
     return slowest;
 }
 

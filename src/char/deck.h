@@ -64,7 +64,8 @@ Deck render_drive_deck(const DeckSpec& spec, const std::string& deck_template, c
 double hold_time_constants();
 
 // Drive resistance from the settling times of a drive deck: the slowest state and edge, taken as an RC
-// that settles within 1% of the rail in that time at the load of the point plus the own output guess
+// that settles within 1% of the rail in that time at the load of the point plus the own output guess, which may not
+// exceed the drive resistance that the deck was rendered with
 double decode_drive(const DeckSpec& spec, const Measurements& values);
 
 // Map the raw measurements of one state to rise and fall figures; a level that did not settle throws.

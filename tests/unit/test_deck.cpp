@@ -6,6 +6,7 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "char/cellchar.h"
 #include "char/deck.h"
 
 using Catch::Approx;
@@ -165,6 +166,7 @@ TEST_CASE("deck: the drive is the slowest settling state and edge as an RC", "[d
     std::cout << "deck: drive resistance" << std::endl;
     auto spec = two_state_spec();
     for (auto& state : spec.states) state.points = {{0.01, 0.095}};
+    spec.drive_ohms = fsig::drive_probe_ohms;
 
     // Settling within 1% takes ln(100) RC, here at 95 fF plus the 5 fF guess
     const double rc_share = std::log(100.0) * 100e-15;
@@ -185,6 +187,11 @@ TEST_CASE("deck: a missing or unphysical settling time fails the drive", "[deck]
     CHECK_THROWS_AS(fsig::decode_drive(spec, values), std::runtime_error);
     CHECK_THROWS_AS(fsig::decode_drive(spec, settling(1e-9, 0.0, 3e-9, 4e-9)), std::runtime_error);
     CHECK_THROWS_AS(fsig::decode_drive(spec, settling(1e-9, 2e-9, -3e-9, 4e-9)), std::runtime_error);
+
+    // A drive just past the one that the deck was rendered with fails, and one just inside passes
+    const double limit = spec.drive_ohms * std::log(100.0) * 100e-15;
+    CHECK_NOTHROW(fsig::decode_drive(spec, settling(1e-9, 0.999 * limit, 1e-9, 1e-9)));
+    CHECK_THROWS_AS(fsig::decode_drive(spec, settling(1e-9, 1.001 * limit, 1e-9, 1e-9)), std::runtime_error);
 }
 
 TEST_CASE("deck: a drive deck takes one point per state and the settle-check levels", "[deck]") {

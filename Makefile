@@ -60,25 +60,34 @@ policy-tests:
 	  "$$folder/policy_tests" --colour-mode none
 
 # Unpack the kit's Liberty
-$(BUILD)/kit/hd/%.lib:
+$(BUILD)/kit/hd/%.lib: $(call KIT_hd_liberty,%)
 	mkdir -p $(@D)
-	cp $(call KIT_hd_liberty,$*) $@
-$(BUILD)/kit/hdll/%.lib:
+	cp $< $@
+$(BUILD)/kit/hdll/%.lib: $(call KIT_hdll_liberty,%)
 	mkdir -p $(@D)
-	zcat $(call KIT_hdll_liberty,$*) > $@
+	zcat $< > $@.tmp
+	mv $@.tmp $@
 
-# Extract coupled and plain netlists from one Magic run, then check ports and devices
+# Extract coupled and plain netlists from one Magic run, give each transistor terminal its access
+# resistance once (the extracted network in coupled, the models' default on contacted terminals in
+# plain), then check ports, devices and access resistance
+extracted = $(BUILD)/extract/$(1)/$(2)/$(2).$(3)
 define extract_rule
 $(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2)) &: flow/extract.tcl flow/extract_caps.tcl flow/magic_cell.tcl $(FSIG)
 	mkdir -p $(BUILD)/extract/$(1)/$(2) $(BUILD)/netlists/$(1)/coupled $(BUILD)/netlists/$(1)/plain
 	cd $(BUILD)/extract/$(1)/$(2) && FSIG_CELL=$(2) FSIG_GDS=$(KIT_$(1)_gds) FSIG_CDL=$(KIT_$(1)_cdl) \
-	  FSIG_OUT_COUPLED=$(CURDIR)/$(call netlist,$(1),coupled,$(2)) \
-	  FSIG_OUT_PLAIN=$(CURDIR)/$(call netlist,$(1),plain,$(2)) \
+	  FSIG_OUT_COUPLED=$(CURDIR)/$(call extracted,$(1),$(2),coupled.spice) \
+	  FSIG_OUT_PLAIN=$(CURDIR)/$(call extracted,$(1),$(2),plain.spice) \
 	  magic -dnull -noconsole -rcfile $(KIT_magicrc) $(CURDIR)/flow/extract.tcl > extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
+	$(FSIG) set-access --policy rc $(call extracted,$(1),$(2),coupled.spice) -o $(call netlist,$(1),coupled,$(2))
+	$(FSIG) set-access --policy plain --ext $(call extracted,$(1),$(2),ext) \
+	  $(call extracted,$(1),$(2),plain.spice) -o $(call netlist,$(1),plain,$(2))
 	$(FSIG) check-ports --cdl $(KIT_$(1)_cdl) --cell $(2) \
 	  $(call netlist,$(1),coupled,$(2)) $(call netlist,$(1),plain,$(2))
 	$(FSIG) check-plain --coupled $(call netlist,$(1),coupled,$(2)) --plain $(call netlist,$(1),plain,$(2))
+	$(FSIG) check-access --ext $(call extracted,$(1),$(2),ext) \
+	  --plain $(call netlist,$(1),plain,$(2)) --rc $(call netlist,$(1),coupled,$(2))
 endef
 $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call extract_rule,$(lib),$(cell)))))
 
@@ -87,10 +96,12 @@ define policy_rule
 $(call netlist,$(1),grounded,$(2)): $(call netlist,$(1),coupled,$(2)) $(FSIG)
 	mkdir -p $$(@D)
 	$(FSIG) ground $$< --reference VNB -o $$@
+	$(FSIG) check-access --rc $$@
 $(call netlist,$(1),reduced,$(2)): $(call netlist,$(1),coupled,$(2)) $(FSIG)
 	mkdir -p $$(@D)
 	$(FSIG) reduce $$< --reference VNB -o $$@
 	$(FSIG) check-reduction --original $$< --reduced $$@ --reference VNB
+	$(FSIG) check-access --rc $$@
 endef
 $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call policy_rule,$(lib),$(cell)))))
 
@@ -123,17 +134,19 @@ cell:
 	  || { echo "make cell: grids/$(LIB)/$(CELL).toml is missing; make grid writes it for the CI cells" >&2; exit 1; }
 	$(MAKE) $(call cell_lib,$(LIB),$(POLICY),$(CELL),$(CORNER))
 
-# Merge each library, policy and corner of a sample under the hd header
-define merge_rule
-$(call set_file,$(1)/merged,$(2)/$(3)/$(4)): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) \
-    $(call kit_lib,hd,$(4)) $(call kit_lib,hdll,$(4))
+# Merge each library, policy and corner of a sample under the hd header: every characterised cell
+# for the corner medians, and for the written library every cell that pending does not leave out
+written_cells = $(foreach cell,$(4),$(if $(filter $(1)/$(2)/$(3)/$(cell),$(LEFT_OUT_CELLS)),,$(cell)))
+define merge_one
+$(1): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) $(call kit_lib,hd,$(4)) $(call kit_lib,hdll,$(4))
 	mkdir -p $$(@D)
 	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) -o $$@.tmp $$(filter $(BUILD)/cells/%,$$^)
 	$(FSIG) header-check --hd $(call kit_lib,hd,$(4)) --hdll $(call kit_lib,hdll,$(4)) --written $$@.tmp
 	mv $$@.tmp $$@
-$(call set_file,$(1)/lib,$(2)/$(3)/$(4)): $(call set_file,$(1)/merged,$(2)/$(3)/$(4))
-	mkdir -p $$(@D)
-	cp $$< $$@
+endef
+define merge_rule
+$(call merge_one,$(call set_file,$(1)/merged,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(5))
+$(call merge_one,$(call set_file,$(1)/lib,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(call written_cells,$(2),$(3),$(4),$(5)))
 endef
 merge_set = $(call merge_rule,$(1),$(call part,1,$(2)),$(call part,2,$(2)),$(call part,3,$(2)),$(3))
 $(foreach set,$(CI_SETS),$(eval $(call merge_set,$(BUILD),$(set),$(CELLS_$(call part,1,$(set))))))
@@ -199,17 +212,24 @@ signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)
 signoff-full: $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
 	$(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),signoff run signoff/$(lib)-full.toml -D policy=$(policy);))
 
-# Measure the kit median of every characterised corner of a sample, written or left out, and hold pending to it
+# Measure the kit median of every characterised cell and corner of a sample, written or left out, and hold
+# pending to it. Signoff's reference check fails (status 1) on a corner that misses, which the script judges
+# from report.json; any other status stops the rule. The full sample must measure every present row.
 define corner_rule
-$(1): $(2) $(SIGNOFF_CONFIGS)
-	mkdir -p $(BUILD)/report
+$(1): $(2) $(SIGNOFF_CONFIGS) flow/present_rows.py
+	mkdir -p $(BUILD)/report/$(1)
 	$(foreach lib,$(LIBS),$(foreach policy,$(3),\
-	  signoff run signoff/$(lib)-corners.toml -D policy=$(policy) $(if $(4),-D sample=$(4)) --only reference > /dev/null || true;))
-	python3 scripts/corner_medians.py --pending signoff/pending --markdown $(BUILD)/report/$(1).md --run "$$(RUN)" \
+	  signoff run signoff/$(lib)-corners.toml -D policy=$(policy) $(if $(4),-D sample=$(4)) --only reference \
+	    > $(BUILD)/report/$(1)/$(lib)-$(policy).txt || test $$$$? -eq 1 \
+	    || { cat $(BUILD)/report/$(1)/$(lib)-$(policy).txt; exit 1; }; \
+	  tail -n 1 $(BUILD)/report/$(1)/$(lib)-$(policy).txt | grep '^SIGNOFF ' \
+	    || { echo "$(1): signoff gave no verdict line for $(lib)-$(policy)"; exit 1; };))
+	python3 scripts/corner_medians.py --pending signoff/pending --config-dir $(BUILD)/signoff-config $(5) \
+	  --markdown $(BUILD)/report/$(1).md --run "$$(RUN)" \
 	  $(foreach lib,$(LIBS),$(foreach policy,$(3),$(BUILD)/signoff/$(lib)-$(policy)$(4)-corners))
 endef
-$(eval $(call corner_rule,corner-medians,$(MERGED),$(POLICIES),))
-$(eval $(call corner_rule,corner-medians-full,$(FULL_MERGED),$(FULL_POLICIES),-full))
+$(eval $(call corner_rule,corner-medians,$(MERGED),$(POLICIES),,))
+$(eval $(call corner_rule,corner-medians-full,$(FULL_MERGED),$(FULL_POLICIES),-full,--every-row))
 
 # Run the whole CI flow of HEAD in a fresh clone with an empty cache on two cores, and print each stage's time
 BENCH_CORES ?= 0,1

@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
 """Make variables from cells.toml and signoff/pending"""
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-POLICIES = ("coupled", "plain", "grounded", "reduced")
-LIBRARIES = ("hd", "hdll")
-
-# A corner left out of a written library stands in the pending list as its present row
-LEFT_OUT = re.compile(r"^(hd|hdll)-(" + "|".join(POLICIES) + r")\*?:liberty:([A-Za-z0-9_]+)/present\s")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from present_rows import LIBRARIES, POLICIES, RowError, core_cells, read_present_rows, short_name  # noqa: E402
 
 # Read the twin table and the pending list
 cells_path = Path(sys.argv[1] if len(sys.argv) > 1 else "cells.toml")
@@ -49,17 +45,27 @@ for corner, policies in ci_at.items():
     if missing or not set(table["ci"]["twins"]) <= set(table["full"]["twins"]):
         sys.exit(f"{cells_path}: the full sample must hold the CI sample")
 
-# Read the corners that the pending list leaves out
-left_out = []
-if not pending_path.is_file():
-    sys.exit(f"{pending_path} does not exist")
-for line in pending_path.read_text().splitlines():
-    found = LEFT_OUT.match(line)
-    if found:
-        library, policy, corner = found.groups()
-        if corner not in corners:
-            sys.exit(f"{pending_path}: {line.split()[0]} names {corner}, which is not in the corner table")
-        left_out.append(f"{library}/{policy}/{corner}")
+# Read the corners and cells that the pending list leaves out; a core cell leaves its corner out whole
+left_out, left_out_cells = [], []
+try:
+    rows = read_present_rows(pending_path)
+    core = core_cells(cells_path, cells_path.parent / "flow" / "timed_path.toml")
+except RowError as error:
+    sys.exit(str(error))
+cells = {twin[library] for twin in table["twin"] for library in LIBRARIES}
+for row in rows:
+    name = f"{pending_path}:{row['line']}"
+    if row["corner"] not in corners:
+        sys.exit(f"{name}: {row['corner']} is not in the corner table")
+    if row["cell"] is None:
+        left_out.append(f"{row['library']}/{row['policy']}/{row['corner']}")
+        continue
+    if row["cell"] not in cells:
+        sys.exit(f"{name}: {row['cell']} is not in the twin table")
+    if short_name(row["cell"]) in core:
+        sys.exit(f"{name}: {row['cell']} is a core cell, so it leaves its corner out whole "
+                 f"({row['library']}-{row['policy']}:liberty:{row['corner']}/present)")
+    left_out_cells.append(f"{row['library']}/{row['policy']}/{row['corner']}/{row['cell']}")
 
 # Write one variable per list
 print("# Generated from cells.toml and signoff/pending by flow/cells.py")
@@ -76,6 +82,7 @@ for corner in corners:
     print(f"POLICIES_AT_{corner} := {' '.join(ci_at.get(corner, []))}")
     print(f"FULL_POLICIES_AT_{corner} := {' '.join(full_at.get(corner, []))}")
 print(f"LEFT_OUT := {' '.join(left_out)}")
+print(f"LEFT_OUT_CELLS := {' '.join(left_out_cells)}")
 for key, value in table["kit"].items():
     value = value.replace('$PDK_ROOT', '$(PDK_ROOT)').replace('{corner}', '$(1)')
     print(f"KIT_{key} = {value}")

@@ -33,7 +33,8 @@ proc main {} {
         fail "Magic wrote no $cell.ext"
     }
     sort_ext_couplings "$cell.ext"
-    extresist
+    # Extract the resistive network of every net, so that every device terminal has its own
+    extresist all
     if {![file readable "$cell.res.ext"]} {
         fail "Magic wrote no $cell.res.ext"
     }

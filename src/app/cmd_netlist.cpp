@@ -8,6 +8,8 @@
 #include <fmt/format.h>
 
 #include "app/commands.h"
+#include "common/output_path.h"
+#include "netlist/access.h"
 #include "netlist/checks.h"
 #include "netlist/netlist.h"
 
@@ -55,6 +57,82 @@ void run_plain_check(const PlainCheckOptions& options) {
                              options.coupled);
 }
 
+struct SetAccessOptions {
+    std::string input;
+    std::string output;
+    std::string policy;
+    std::string ext;
+    ReadOptions read;
+};
+
+struct CheckAccessOptions {
+    std::string ext;
+    std::vector<std::string> plain;
+    std::vector<std::string> rc;
+    ReadOptions read;
+};
+
+AccessPolicy access_policy(const std::string& name) {
+    if (name == "plain")
+        return AccessPolicy::plain;
+    if (name == "rc")
+        return AccessPolicy::rc;
+    throw std::runtime_error(fmt::format("access policy {} is neither plain nor rc", name));
+}
+
+void run_set_access(const SetAccessOptions& options) {
+    AccessPolicy policy = access_policy(options.policy);
+    if (policy == AccessPolicy::plain && options.ext.empty())
+        throw std::runtime_error("set-access --policy plain needs --ext, the Magic extraction of the cell");
+    check_output_path(options.output, {options.input});
+    Netlist netlist = read_netlist(options.input, options.read);
+    DiffusionNets contacts;
+    if (!options.ext.empty())
+        contacts = read_ext_contacts(options.ext);
+
+    // Set the terminals, check them as the netlist check will, then write
+    int zeroed = set_access(netlist, policy, options.ext.empty() ? nullptr : &contacts);
+    int judged = check_access(netlist, policy, options.ext.empty() ? nullptr : &contacts);
+    std::string note = fmt::format("* access resistance: fsig set-access --policy {}{} from {}", options.policy,
+                                   options.ext.empty() ? "" : " --ext " + options.ext, options.input);
+    netlist.entries.insert(netlist.entries.begin() + (netlist.entries.empty() ? 0 : 1),
+                           Netlist::Entry{Netlist::EntryKind::text, note, 0});
+    write_netlist_file(netlist, options.output);
+    std::cout << fmt::format("set-access: {}: {} of {} drain and source terminals at nrd or nrs 0 ({} policy)\n",
+                             options.output, zeroed, judged, options.policy);
+}
+
+// Check every netlist before failing, so one run names all the bad ones
+void run_check_access(const CheckAccessOptions& options) {
+    if (options.plain.empty() && options.rc.empty())
+        throw std::runtime_error("check-access needs a --plain or an --rc netlist");
+    if (!options.plain.empty() && options.ext.empty())
+        throw std::runtime_error("check-access --plain needs --ext, the Magic extraction of the cell");
+    DiffusionNets contacts;
+    if (!options.ext.empty())
+        contacts = read_ext_contacts(options.ext);
+    std::size_t failures = 0;
+    auto check = [&](const std::string& path, AccessPolicy policy, const char* name) {
+        try {
+            int judged = check_access(read_netlist(path, options.read), policy,
+                                      options.ext.empty() ? nullptr : &contacts);
+            std::cout << fmt::format("check-access: {}: {} drain and source terminals follow the {} rule\n", path,
+                                     judged, name);
+        } catch (const std::runtime_error& error) {
+            std::cout << fmt::format("check-access: {}: FAILED\n", path);
+            std::cerr << "check-access: " << error.what() << "\n";
+            ++failures;
+        }
+    };
+    for (const std::string& path : options.plain)
+        check(path, AccessPolicy::plain, "plain");
+    for (const std::string& path : options.rc)
+        check(path, AccessPolicy::rc, "RC");
+    if (failures > 0)
+        throw std::runtime_error(fmt::format("{} of {} netlists fail the access resistance check", failures,
+                                             options.plain.size() + options.rc.size()));
+}
+
 }  // namespace
 
 void add_pattern_options(CLI::App* command, ReadOptions& read) {
@@ -81,6 +159,27 @@ void add_netlist_commands(CLI::App& app) {
     plain_command->add_option("--plain", plain->plain, "plain netlist")->required();
     add_pattern_options(plain_command, plain->read);
     plain_command->callback([plain] { run_plain_check(*plain); });
+
+    auto set = std::make_shared<SetAccessOptions>();
+    CLI::App* set_command = app.add_subcommand(
+        "set-access", "give each transistor terminal its access resistance once: nrd and nrs by the policy");
+    set_command->add_option("input", set->input, "netlist written by flow/extract.tcl")->required();
+    set_command->add_option("-o,--output", set->output, "netlist to write")->required();
+    set_command->add_option("--policy", set->policy, "plain (defaults on contacted terminals, 0 on the others) or "
+                                                     "rc (0 on every terminal, whose network is extracted)")
+        ->required();
+    set_command->add_option("--ext", set->ext, "Magic .ext file of the same run, which tells the contacted nets");
+    add_pattern_options(set_command, set->read);
+    set_command->callback([set] { run_set_access(*set); });
+
+    auto access = std::make_shared<CheckAccessOptions>();
+    CLI::App* access_command = app.add_subcommand(
+        "check-access", "check that every transistor terminal carries its access resistance exactly once");
+    access_command->add_option("--ext", access->ext, "Magic .ext file of the cell, needed by --plain");
+    access_command->add_option("--plain", access->plain, "plain netlist");
+    access_command->add_option("--rc", access->rc, "coupled, grounded or reduced netlist");
+    add_pattern_options(access_command, access->read);
+    access_command->callback([access] { run_check_access(*access); });
 }
 
 }  // namespace fsig

@@ -1,6 +1,7 @@
 // Port admittance check of a reduced network
 #include "policy/admittance.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -109,18 +110,21 @@ ReductionCheck check_reduction(const Netlist& original, const Netlist& reduced, 
     }
     check.ports = static_cast<int>(ports_before.size());
 
-    // Judge every entry above the floor of its row's diagonal
+    // Judge every entry above the floor of its row's diagonal, and every entry of a row whose
+    // diagonal lies below the admittance floor against that floor
     for (double frequency : check_frequencies()) {
         Eigen::MatrixXcd expected = port_admittance(before, ports_before, frequency);
         Eigen::MatrixXcd found = port_admittance(after, ports_after, frequency);
         for (int row = 0; row < check.ports; ++row) {
             double diagonal = std::abs(expected(row, row));
+            bool small_row = !(diagonal >= admittance_floor);
             for (int column = 0; column < check.ports; ++column) {
                 double size = std::abs(expected(row, column));
-                if (!(size > entry_floor * diagonal))
+                if (!small_row && !(size > entry_floor * diagonal))
                     continue;
                 ++check.entries;
-                double error = std::abs(found(row, column) - expected(row, column)) / size;
+                double scale = small_row ? std::max(size, admittance_floor) : size;
+                double error = std::abs(found(row, column) - expected(row, column)) / scale;
                 if (!std::isfinite(error))
                     throw std::runtime_error(fmt::format("admittance of {} is not finite at {:.4g} GHz",
                                                          reduced.source, frequency * 1e-9));

@@ -15,6 +15,10 @@ namespace fsig {
 constexpr double reduction_bound = 0.01;
 constexpr double entry_floor = 1e-3;
 
+// A row whose expected diagonal lies below this admittance (1 uS, 4.5 aF at 35 GHz) is judged
+// entry by entry against it, since a share of its diagonal would judge nothing
+constexpr double admittance_floor = 1e-6;
+
 // DC and ten frequencies up to the 35 GHz band
 std::vector<double> check_frequencies();
 

@@ -138,7 +138,7 @@ class FsigCommandTest(unittest.TestCase):
         check = run(["check-reduction", "--original", "netlist.spice", "--reduced", "reduced.spice",
                      "--reference", "VNB"], self.folder)
         self.assertEqual(check.returncode, 0, check.stderr)
-        self.assertRegex(check.stdout, r"61 nodes before, 39 after")
+        self.assertRegex(check.stdout, r"73 nodes before, 48 after")
         self.assertIn("PASS", check.stdout)
 
         # Check that a reduction past the bound fails the command

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Makefile dry-run tests"""
+import os
 import re
 import shutil
 import subprocess
@@ -92,8 +93,8 @@ class MakefileTest(unittest.TestCase):
         self.assertIn("CI policy nopolicy", result.stderr)
 
     def test_pending_leaves_a_corner_out_of_the_written_library(self):
-        coupled = "cp build/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hd/coupled/"
-        plain = "cp build/merged/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hd/plain/"
+        coupled = "-o build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib.tmp"
+        plain = "-o build/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib.tmp"
         pending = self.folder / "signoff/pending"
         rows = [row for row in pending.read_text().splitlines() if not row.startswith("hd-coupled")]
         pending.write_text("\n".join(rows + ["hd-coupled*:liberty:tt_025C_1v80/present  left out by this test"]) + "\n")
@@ -108,6 +109,54 @@ class MakefileTest(unittest.TestCase):
         result = dry_run(self.folder, "all")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn(coupled, result.stdout)
+
+    def test_pending_leaves_a_cell_out_of_the_written_library(self):
+        # Add buf_8, which is outside the core, to the copy's CI sample on a copy of inv_1's grid
+        cells = self.folder / "cells.toml"
+        cells.write_text(cells.read_text().replace('twins = ["xnor2", "inv", "nand2"]\ncorners',
+                                                   'twins = ["xnor2", "inv", "nand2", "buf"]\ncorners'))
+        for library in ("hd", "hdll"):
+            grid = (self.folder / f"grids/{library}/sky130_fd_sc_{library}__inv_1.toml").read_text()
+            (self.folder / f"grids/{library}/sky130_fd_sc_{library}__buf_8.toml").write_text(
+                grid.replace("inv_1", "buf_8"))
+        pending = self.folder / "signoff/pending"
+        rows = pending.read_text().splitlines()
+        buf = "build/cells/hd/coupled/sky130_fd_sc_hd__buf_8.tt_025C_1v80.lib"
+        pending.write_text("\n".join(rows + ["hd-coupled*:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present  "
+                                             "kit median 10.01% (left out by this test)"]) + "\n")
+        result = dry_run(self.folder, "all")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        merges = [line for line in result.stdout.splitlines() if "fsig merge" in line and "hd/coupled/" in line
+                  and "tt_025C_1v80" in line]
+        merged = [line for line in merges if "-o build/merged/" in line]
+        written = [line for line in merges if "-o build/lib/" in line]
+        self.assertEqual((len(merged), len(written)), (1, 1), merges)
+        self.assertIn(buf, merged[0])
+        self.assertNotIn(buf, written[0])
+        self.assertIn("build/cells/hd/coupled/sky130_fd_sc_hd__inv_1.tt_025C_1v80.lib", written[0])
+
+        # Check that a core cell cannot be left out alone
+        pending.write_text("\n".join(rows + ["hd-coupled*:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  "
+                                             "kit median 10.01% (left out by this test)"]) + "\n")
+        result = dry_run(self.folder, "all")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("core cell", result.stderr)
+
+    def test_a_changed_kit_liberty_is_copied_again(self):
+        kit = self.folder / "kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+        kit.parent.mkdir(parents=True)
+        kit.write_text("library (kit) { }\n")
+        copy = self.folder / "build/kit/hd/tt_025C_1v80.lib"
+        copy.parent.mkdir(parents=True)
+        copy.write_text("library (kit) { }\n")
+        environment = {**os.environ, "PDK_ROOT": str(self.folder / "kit")}
+        goal = ["make", "-n", "-o", "build/cmake/fsig", "build/kit/hd/tt_025C_1v80.lib"]
+        for kit_time, copied in ((1000, False), (3000, True)):
+            os.utime(copy, (2000, 2000))
+            os.utime(kit, (kit_time, kit_time))
+            result = subprocess.run(goal, cwd=self.folder, capture_output=True, text=True, env=environment)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(f"cp {kit} build/kit/hd/tt_025C_1v80.lib" in result.stdout, copied, result.stdout)
 
     def test_signoff_configurations_list_the_written_corners(self):
         sets = [f"--ci=hd/coupled/{corner}" for corner in ("tt_025C_1v80", "ss_n40C_1v44")]

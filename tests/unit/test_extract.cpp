@@ -9,6 +9,7 @@
 #include <sstream>
 #include <string>
 
+#include "netlist/access.h"
 #include "netlist/checks.h"
 #include "netlist/netlist.h"
 #include "common/text_file.h"
@@ -57,6 +58,13 @@ void extract_and_check(const std::string& cell, const std::string& gds, const st
     fsig::check_ports(plain, cell, ports);
     fsig::check_plain(coupled, plain);
     REQUIRE(coupled.count(fsig::ParasiticKind::resistor) > 0);
+
+    // Give each terminal its access resistance once, as the flow does, and check both netlists
+    fsig::DiffusionNets contacts = fsig::read_ext_contacts((folder / (cell + ".ext")).string());
+    fsig::set_access(coupled, fsig::AccessPolicy::rc, nullptr);
+    fsig::set_access(plain, fsig::AccessPolicy::plain, &contacts);
+    CHECK(fsig::check_access(coupled, fsig::AccessPolicy::rc, nullptr) == 2 * static_cast<int>(coupled.devices.size()));
+    CHECK(fsig::check_access(plain, fsig::AccessPolicy::plain, &contacts) == 2 * static_cast<int>(plain.devices.size()));
     REQUIRE(coupled.count(fsig::ParasiticKind::capacitor) > 0);
 
     // Every capacitor node lies on a port net or a device net

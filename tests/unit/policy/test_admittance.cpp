@@ -27,6 +27,19 @@ TEST_CASE("policy: reduction check bound", "[policy]") {
     }
 }
 
+TEST_CASE("policy: a port whose expected row is zero is judged against the admittance floor", "[policy]") {
+    fsig::Netlist original = read_case("zero_row_original.spice");
+
+    // Check 4e-20 F and 5e-20 F on the zero row at 35 GHz: 0.88% and 1.10% of the 1 uS floor
+    fsig::ReductionCheck inside = fsig::check_reduction(original, read_case("zero_row_inside.spice"), "VNB");
+    fsig::ReductionCheck past = fsig::check_reduction(original, read_case("zero_row_past.spice"), "VNB");
+    CHECK(inside.worst == Approx(2 * 3.14159265358979 * 35e9 * 4e-20 / 1e-6).epsilon(1e-6));
+    CHECK(inside.passed());
+    CHECK(past.worst == Approx(2 * 3.14159265358979 * 35e9 * 5e-20 / 1e-6).epsilon(1e-6));
+    CHECK_FALSE(past.passed());
+    CHECK_THAT(past.worst_where, ContainsSubstring("Y(T, "));
+}
+
 TEST_CASE("policy: reduction check takes the same worst in either order", "[policy]") {
     fsig::Netlist original = read_case("chains_original.spice");
     fsig::ReductionCheck small_first = fsig::check_reduction(original, read_case("chains_small_first.spice"), "VNB");

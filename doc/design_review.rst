@@ -157,3 +157,33 @@ These cases came from reading the changed plan and the next pieces of work after
      - medium
      - Refinement probes at one third and two thirds of every interval and inside every grid cell, splits at 70% of the bound, probes every corner and policy built, and each axis takes the union. The project writes no check of its own between grid points.
      - The grid tests ``grid: probes lie at the thirds of every interval and never at a centre``, ``grid: a probe just past 70% of the bound splits its interval`` and ``grid: a probe takes its worst table over every setup, in either order``, the committed output of ``make grid``, and signoff's arcs check, which judges one item between grid points for each table.
+
+Review of the access resistance and the corner judgement
+---------------------------------------------------------
+
+These cases came from reviewing the change that counts each terminal's access resistance once and judges the kit median cell by cell. T3 and T4 concern the Monte Carlo budget and decks: T3's nominal figures are given with ``make bench`` in the budget section of the method chapter, and T4 is recorded with the Monte Carlo work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Leaving out one cell could make the timed-path gate impossible to run: at hd coupled ss_n40C_1v44 xnor2_1 would be left out alone, and the timed path, which uses it in two stages, stops with "has no cell".
+     - high
+     - Each library has a core, the mapping base and the cells of its timed paths. A core cell that misses leaves its corner out whole, with the cells named in its row, and only cells outside the core are left out alone.
+     - The per-cell judgement's tests in ``scripts: corner medians`` (a core cell and a cell outside the core each at 10.01% and 9.99%, in both orders, and a cell row at a corner that is out whole), the refusal of a core cell's row in ``flow/cells.py`` (same tests, and ``scripts: makefile``), and the timed-path gate on every written library in CI and in ``make timed-paths-full`` (12 of 12 within 10% on commit 90a52ae).
+   * - T2
+     - The rule for a lost mapping base was wrong: ABC's classic mapper refuses a library of two cell classes, so losing one of the three base cells cannot be mapped round.
+     - high
+     - The three cells are the mapping base in ``cells.toml`` and part of every library's core, as in T1.
+     - ``make mapping`` on every written library in CI, and ``make mapping-full`` (12 of 12 libraries on commit 90a52ae).
+   * - T5
+     - Plain and coupled differed in two respects: plain kept the models' default access resistance on the uncontacted diffusion inside transistor stacks (hd xnor2_1 ``a_129_47``: 38.8 ohm extracted against 250 ohm of defaults), so the coupled-against-plain shift mixed that resistance into what it calls wiring.
+     - medium
+     - Plain keeps the defaults only on contacted terminals and gets zero on uncontacted ones, from the contacts of the same Magic run.
+     - ``fsig check-access`` in every extraction rule and on every grounded and reduced netlist, and its tests in ``[access]`` (``a_129_47`` just inside and just past, a contacted terminal with a value, an RC terminal with the default, with 1e-6 and with no network, and garbled lines and records), and the ``[extract]`` test, which sets and checks the access resistance of Magic's own output.

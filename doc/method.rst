@@ -14,11 +14,11 @@ Extraction
    * - Policy
      - Contents
    * - coupled
-     - the devices, Magic's resistor networks (``extract do resistance``, then ``extresist`` with Magic's default tolerance) and every capacitor (``cthresh 0``, ``rthresh 0``)
+     - the devices with ``nrd=0 nrs=0``, Magic's resistor network of every net (``extract do resistance``, then ``extresist all``) and every capacitor (``cthresh 0``, ``rthresh 0``)
    * - plain
-     - the same devices with the same W, L, AD, AS, PD and PS, and no wiring resistance or capacitance
+     - the same devices with the same W, L, AD, AS, PD and PS, the models' default nrd and nrs on contacted terminals and zero on the others, and no wiring resistance or capacitance
 
-Before the layout is loaded, the script reads the cell's ``.subckt`` line from the kit's CDL with ``readspice``. Read from the GDS alone, sky130_fd_sc_hdll__xnor2_1 has no Y port and the hd cell has its ports in layout order, so the CDL is the only source of the kit's port order. The make rule then runs ``fsig check-ports`` against the CDL on both netlists and ``fsig check-plain``, which requires the same devices in both netlists once each coupled node ``NET.t#`` or ``NET.n#`` is mapped to ``NET``.
+Before the layout is loaded, the script reads the cell's ``.subckt`` line from the kit's CDL with ``readspice``. Read from the GDS alone, sky130_fd_sc_hdll__xnor2_1 has no Y port and the hd cell has its ports in layout order, so the CDL is the only source of the kit's port order. Magic's two netlists go to ``build/extract/LIB/CELL/``, and ``fsig set-access`` writes the netlists under ``build/netlists/`` from them with each terminal's access resistance set (see "Access resistance" below). The make rule then runs ``fsig check-ports`` against the CDL on both netlists, ``fsig check-plain``, which requires the same devices in both netlists once each coupled node ``NET.t#`` or ``NET.n#`` is mapped to ``NET``, and ``fsig check-access`` on both.
 
 The substrate of every sky130 cell is VNB, and the script stops if Magic names any other substrate net. Note that Magic ignores a Tcl error in a script and exits with status 0, so both scripts catch every error themselves and exit with status 1.
 
@@ -127,7 +127,67 @@ For the hdll cells, the kit folder is ``$PDK_ROOT/sky130_fd_sc_hdll`` and hd bec
 Resistance extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``extresist`` runs with Magic's default tolerance, which leaves out the networks of nets whose resistance is small beside that of their driving devices. In the xnor2_1 cells this keeps the networks of the ports and the supplies and leaves the four internal nets lumped. Note that forcing every net (``extresist all``) gave a kit median error of 11.1% (hd) and 12.4% (hdll) in the coupled policy, above the 10% limit, against 8.6% and 9.0% with the default tolerance. Both figures come from ``signoff run signoff/LIB.toml -D policy=coupled`` on 2026-12-20, on libraries built with the kit's 7 by 7 axes by the flow of the first commit, with only that line of ``flow/extract.tcl`` changed. Much of the difference is contact resistance, because the hd and hdll cells contact most diffusions with one licon cut (585 ohm on p diffusion in the kit's Magic technology file).
+``extresist all`` extracts the resistive network of every net, so that every drain and source terminal of every device has its own network, from the terminal through the licon cuts and the diffusion to the rest of its net. Magic's per-cut values agree with the kit's resistance table, and it divides them by the cut count (585 ohm over three cuts and 185 ohm over two in the hd inv_1). With Magic's default tolerance the four internal nets of the hd xnor2_1 (``a_47_47``, ``a_129_47``, ``a_285_47`` and ``a_377_297``) stayed lumped and got no contact resistance at all.
+
+Access resistance
+~~~~~~~~~~~~~~~~~
+
+The sky130 device models carry the contact and diffusion resistance of a contacted source and drain themselves. In the combined models the nfet_01v8 subcircuit sets ``rsh = 89.1 nf/w + 443.5`` and pfet_01v8_hvt ``rsh = 361 nf/w + 1489``, with ``rdsmod = 0`` and default ``nrd = nrs = 0.14/w``, the distance from the contact's middle to the gate in widths. An extracted netlist whose devices keep those defaults counts the access resistance twice, once in the model and once in Magic's network. ``fsig set-access`` therefore writes each terminal's access resistance exactly once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - nrd and nrs
+   * - coupled, and so grounded and reduced
+     - ``nrd=0 nrs=0`` on every device, because every terminal has its extracted network
+   * - plain, terminal on a contacted diffusion
+     - the models' defaults, which stand for the contacted layout
+   * - plain, terminal on a diffusion with no contact (inside a transistor stack)
+     - zero, because there the default would add resistance that the layout does not have
+
+In hd xnor2_1 the nfet stack node ``a_129_47`` has 38.8 ohm extracted between its two terminals against 2 x 125 ohm of defaults, and the pfet stack node ``a_377_297`` 41.4 ohm against 2 x 259 ohm, so plain and coupled still differ only by wiring. Which nets carry a contact comes from the same Magic run: ``fsig`` reads each node record of ``CELL.ext``, and a net with diffusion area is contacted when it also has local interconnect or metal area, which only a licon can join to diffusion. The reader refuses an ``.ext`` file of another technology or extraction style, or whose resist classes differ from those of sky130A's ngspice style, because it finds the diffusion and local interconnect areas by their place in that list.
+
+``fsig check-access`` refuses an RC netlist (``--rc``) in which a drain or source terminal has no extracted network or has any nrd or nrs other than an explicit 0, and a plain netlist (``--plain`` with ``--ext``) in which a contacted terminal carries any nrd or nrs or an uncontacted one lacks an explicit 0. A garbled value, a value given twice, a device that is not a sky130 transistor and a terminal on a net that Magic did not record are refused too, each with its line. make runs it on the coupled and plain netlists after extraction and on every grounded and reduced netlist after it is written.
+
+As a hand calculation for one terminal, take the drain of the hd inv_1 pfet (w 1 um, one finger) on the output Y:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Resistance from the drain to Y
+   * - models' default: rsh x nrd = (361 x 1 / 1 + 1489) ohm x 0.14
+     - 259 ohm
+   * - Magic's network in the coupled netlist: 235.56 ohm from ``Y.t1`` to ``Y.n0``, then 2.23 ohm and 1.55 ohm in parallel to ``Y``
+     - 236.5 ohm
+
+The two agree within 9%, so keeping both would count the drain's resistance twice. The nfet's default is rsh x nrd = (89.1 / 0.65 + 443.5) ohm x 0.14 / 0.65 = 125 ohm per side.
+
+The delay before and after the repair, at one point of the hd inv_1 coupled netlist (tt_025C_1v80, input slew 0.01 ns, load 67.89 fF), comes from ``fsig char`` on a 2 by 2 grid (slews 0.01 and 0.122474 ns, loads 25.42 and 67.89 fF), run on commit 90a52ae on ``build/netlists/hd/coupled/sky130_fd_sc_hd__inv_1.spice`` as it is and with ``nrd=0 nrs=0`` removed. The hand estimate of the change is the removed resistance (drain and source defaults of the device that switches) times the load that it drives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Defaults kept
+     - nrd=0 nrs=0
+     - Change
+     - Hand estimate
+   * - A to Y cell_rise (pfet)
+     - 557.7 ps
+     - 524.5 ps
+     - -33.2 ps
+     - -518 ohm x 67.89 fF = -35.2 ps
+   * - A to Y cell_fall (nfet)
+     - 247.5 ps
+     - 235.3 ps
+     - -12.2 ps
+     - -250 ohm x 67.89 fF = -17.0 ps
+
+Both changes have the estimate's sign and lie within a factor of 1.4 of it, so a factor of 2 or a swapped edge would show.
+
+On the kit's tables, the repair took the coupled libraries at tt from a kit median of 10.44% (hd) and 10.01% (hdll), both left out, to 5.42% and 5.02%, both written (``make corner-medians-full`` on commits ebccd91 and 90a52ae). Single-cut contacts are real extra resistance (585 ohm on a 1 um pfet against the models' 259 ohm), so the coupled policy still sits above plain.
 
 Grounded and reduced netlists
 -----------------------------
@@ -157,9 +217,9 @@ Reduction
 
 ``fsig reduce`` eliminates internal nodes with the TICER rule. An internal node is no port, global, device terminal, kept node or node of the reference. The fastest internal node goes first while its time constant (total capacitance over total conductance) is below ``--tau``. Its conductances are star-mesh reduced, and each of its capacitances moves to its resistive neighbours in proportion to their conductances, so a coupling capacitance moves with its node. A node with more than 64 neighbours at its turn is kept, and the command logs it. The default tau of 45 fs gives an error of about 1% on a transfer admittance at 35 GHz, the band of the fastest input edge (10 ps, 20% to 80%).
 
-``fsig check-reduction`` compares the port admittance Y(s) = G + sC of the reduced netlist with that of the original at DC and at ten frequencies from 3.5 GHz to 35 GHz. The ports are the original's ports, globals, device terminals and reference nodes, and every other node of each netlist is eliminated exactly by Eigen's sparse LU. Every entry larger than 0.1% of its row's diagonal is judged, and the worst relative error must stay below 1%. At DC a node without conductance carries no current and is left out. The check reads the coupled netlist, never an earlier output, prints the node counts before and after, and fails the make step, which then deletes the reduced netlist.
+``fsig check-reduction`` compares the port admittance Y(s) = G + sC of the reduced netlist with that of the original at DC and at ten frequencies from 3.5 GHz to 35 GHz. The ports are the original's ports, globals, device terminals and reference nodes, and every other node of each netlist is eliminated exactly by Eigen's sparse LU. Every entry larger than 0.1% of its row's diagonal is judged, and the worst relative error must stay below 1%. A row whose expected diagonal lies below 1 uS (4.5 aF at 35 GHz), such as a port that nothing loads, is judged entry by entry against that floor instead, so a reduction that adds admittance to it fails. At DC a node without conductance carries no current and is left out. The check reads the coupled netlist, never an earlier output, prints the node counts before and after, and fails the make step, which then deletes the reduced netlist.
 
-In the xnor2_1 cells no conductor floats. ``fsig ground`` moves 37 coupling capacitances to VNB, 2.27 fF in hd and 2.42 fF in hdll. ``fsig reduce`` eliminates every internal node of the RC networks, 22 of 61 nodes in hd and 23 of 62 in hdll, and the reduction check finds a worst error of 0.068% (hd) and 0.074% (hdll), both at 35 GHz. These figures come from the flow stage of ``.ci/run`` on a clean clone of commit 871448a.
+In the xnor2_1 cells no conductor floats. ``fsig ground`` moves 37 coupling capacitances to VNB, 2.27 fF in hd and 2.42 fF in hdll. ``fsig reduce`` eliminates every internal node of the RC networks, 25 of 73 nodes in hd and 26 of 74 in hdll, and the reduction check finds a worst error of 0.068% (hd) and 0.074% (hdll), both at 35 GHz. These figures come from ``fsig ground``, ``fsig reduce`` and ``fsig check-reduction`` on the netlists of ``make netlists`` on commit 90a52ae.
 
 Neither command writes over its input. The output is compared with the input by device and inode, so a symbolic or hard link to the input is refused too, and the netlist is written to a temporary name and renamed, so a command that fails leaves no output.
 
@@ -168,11 +228,20 @@ Corners
 
 You name a corner to ``fsig char`` and ``fsig grid`` by its name in the ``[[corner]]`` table of ``cells.toml``, and the command takes the model section, supply and temperature from that table. The hd Liberty that you give as ``--header-lib`` must be of the same corner: its ``default_operating_conditions`` must carry the corner's name, and that group's voltage and temperature, ``nom_voltage`` and ``nom_temperature`` must equal the corner's. A corner that is in no table, or a header of another corner, is refused before anything is simulated.
 
-Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both kits ship, each under the hd header of its corner and on the grid axes of its corner. make merges every characterised corner of a sample into ``build/merged/LIB/POLICY/``, and it writes a corner to ``build/lib/LIB/POLICY/`` only when ``signoff/pending`` holds no ``present`` row for that library, policy and corner. ``flow/signoff_corners.py`` lists the written corners for each signoff configuration, so a corner that is left out is never judged as written, and its ``present`` row carries its measured median and the reason.
+Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the three corners that both kits ship, each under the hd header of its corner and on the grid axes of its corner. make merges every characterised cell of a sample into ``build/merged/LIB/POLICY/`` at each corner, for the corner medians. It writes ``build/lib/LIB/POLICY/`` from the cells that ``signoff/pending`` keeps in: a corner with a ``LIB-POLICY:liberty:CORNER/present`` row is not written at all, and a cell with a ``LIB-POLICY:liberty:CELL/CORNER/present`` row (signoff's own form) is left out of that corner's library alone. ``flow/signoff_corners.py`` lists the written corners for each signoff configuration, so a corner that is left out is never judged as written. A present row with nothing after ``/present`` is refused by ``flow/cells.py`` and by ``scripts/corner_medians.py``, which share ``flow/present_rows.py``.
 
-``make corner-medians`` measures the kit median of every characterised corner, written or left out. It runs signoff's reference check (``--only reference``) on ``signoff/LIB-corners.toml``, whose verdict signs nothing off, and ``scripts/corner_medians.py`` reads the median of each corner from the run's figures and a signed median (own against kit) from its reference table. The script fails when a corner that meets its bound (10% extracted, 25% plain) is left out, or one that misses it is written, so the pending list cannot drift from the measurement. ``make corner-medians-full`` does the same for the full sample.
+Each library has a core: the mapping base (``[mapping] base`` in ``cells.toml``) and every cell of the timed paths (``flow/timed_path.toml``), today xnor2_1, inv_1 and nand2_1. ABC's classic mapper refuses a library of two cell classes, and the timed path names its cells, so a written library without a core cell could be neither mapped nor timed. A core cell whose median misses therefore leaves its corner out whole, and the corner's row names each such cell with its median. A cell outside the core whose median misses is left out alone, with its measured median in its row. ``flow/cells.py`` refuses a cell row for a core cell. Signoff's reference check still judges each written library as a whole.
 
-.. list-table:: Kit median error by corner (make corner-medians-full on commit ebccd91); signed medians, own against kit, in parentheses
+``make corner-medians`` measures the kit median of every characterised cell and corner, written or left out. It runs signoff's reference check (``--only reference``) on ``signoff/LIB-corners.toml``, keeps signoff's exit status (1, a median that misses, is expected; any other failure stops the rule) and requires its verdict line. ``scripts/corner_medians.py`` then checks each run's report: the verdict is there, no check other than reference failed, every corner that the run was given (``build/signoff-config/LIB-POLICY-corners.toml``) has its figure, every cell of the sample has entries in the corner's reference table, and the median recomputed from that table equals signoff's figure within 0.01 points. It takes each cell's median of the absolute errors from the table, and fails when:
+
+* a core cell misses and its corner is written, or the corner's row does not name that cell with its median to two decimals;
+* every core cell meets its bound and the corner stands out whole;
+* a cell outside the core misses and is written, meets and is left out, or is left out without its measured median (``kit median X.XX%``) in its row;
+* a cell row stands at a corner that is out whole.
+
+The bound is the locked one: 10% for the extracted policies, 25% for plain. CI characterises the extracted policies at tt only, so their rows at ss and ff are not measured there; CI prints, for each such row, the ``make corner-medians-full`` run that last measured it, which the row must name, and fails a row that names none. ``make corner-medians-full`` judges the full sample and fails any present row that it does not measure.
+
+.. list-table:: Kit median error by corner (make corner-medians-full on commit 90a52ae); signed medians, own against kit, in parentheses
    :header-rows: 1
 
    * - Library and policy
@@ -180,41 +249,39 @@ Every cell is characterised at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, the 
      - ss_n40C_1v44
      - ff_100C_1v95
    * - hd plain
-     - 6.20% (-2.2%), written
-     - 19.81% (-18.7%), written
-     - 10.78% (+9.6%), written
+     - 6.91% (-3.35%), written
+     - 20.91% (-19.92%), written
+     - 9.16% (+7.78%), written
    * - hd coupled
-     - 10.44% (+10.3%), left out
-     - 14.24% (-8.8%), left out
-     - 25.17% (+24.9%), left out
+     - 5.42% (+5.23%), written
+     - 15.10% (-11.61%), left out
+     - 18.63% (+18.17%), left out
    * - hd grounded
-     - 9.89% (+9.7%), written
-     - 14.50% (-9.7%), left out
-     - 24.82% (+24.5%), left out
+     - 4.80% (+4.62%), written
+     - 15.41% (-12.34%), left out
+     - 18.01% (+17.55%), left out
    * - hd reduced
-     - 10.44% (+10.3%), left out
-     - 14.24% (-8.8%), left out
-     - 25.19% (+24.9%), left out
+     - 5.42% (+5.22%), written
+     - 15.10% (-11.61%), left out
+     - 18.62% (+18.17%), left out
    * - hdll plain
-     - 6.37% (-3.5%), written
-     - 19.30% (-12.4%), written
-     - 8.74% (+5.3%), written
+     - 6.86% (-4.36%), written
+     - 19.64% (-13.39%), written
+     - 7.39% (+3.74%), written
    * - hdll coupled
-     - 10.01% (+9.9%), left out
-     - 14.64% (-0.4%), left out
-     - 21.92% (+21.7%), left out
+     - 5.02% (+4.87%), written
+     - 14.69% (-3.42%), left out
+     - 14.76% (+14.60%), left out
    * - hdll grounded
-     - 9.47% (+9.4%), written
-     - 14.32% (-0.6%), left out
-     - 21.44% (+21.2%), left out
+     - 4.68% (+4.52%), written
+     - 14.91% (-3.77%), left out
+     - 14.41% (+14.17%), left out
    * - hdll reduced
-     - 10.01% (+9.9%), left out
-     - 14.64% (-0.4%), left out
-     - 21.92% (+21.7%), left out
+     - 5.02% (+4.86%), written
+     - 14.68% (-3.42%), left out
+     - 14.76% (+14.60%), left out
 
-At tt the extracted policies sit above the kit. The xnor2_1 twins alone give 8.2% (hd) and 8.5% (hdll), but inv_1 and nand2_1 have signed medians of +7.6% to +12.8% in coupled against -0.3% to +4.7% in plain, so their wiring carries the coupled and reduced libraries just past 10%, and grounding (which removes the coupling to other nets) keeps them just inside. At ss the kit's tables depart from the cells' own devices under the combined models' ss section (plain kit medians near 19.5%, xnor2_1 signed -22.0% in hd and -15.5% in hdll), and at ff they are faster than the devices (plain +5% to +10% signed), so the extracted libraries miss there for a reason that lies in the kit's tables and not in the wiring. Every library that misses is still characterised, and the comparison reports read its cell libraries.
-
-In signoff, a configuration whose every corner is left out cannot run logic, liberty, arcs or reference ("no [[corner]] has a lib"). Those four checks of the coupled and reduced runs therefore stand in ``signoff/pending`` under rows that begin with 'tool:', and ``make corner-medians`` stands in for them.
+At tt every policy is written in both kits. The cell furthest from the kit is inv_1, at 9.78% (hd coupled) and 9.86% (hd grounded) against the 10% bound. At ss and ff every extracted corner misses because of at least two core cells, so each is left out whole. The plain policy, the same devices with no wiring, moves by as much as the extracted ones between corners: hd plain goes from -3.35% signed at tt to -19.92% at ss and +7.78% at ff, and hd coupled from +5.23% to -11.61% and +18.17%. The swing across corners therefore comes with the devices under the combined models' corner sections against the kit's tables, not with the wiring, and the rows at ss and ff say so with these figures. Every cell and corner that misses is still characterised, and the comparison reports read its cell libraries.
 
 Arcs
 ----

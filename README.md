@@ -2,7 +2,7 @@
 
 fringe-sigma measures how far the parasitic capacitance policy moves the timing of sky130 standard cells, and whether each sky130_fd_sc_hdll cell differs from its sky130_fd_sc_hd twin once wiring is in the netlist. Magic extracts each layout from the kit's GDS, the `fsig` command (C++17 with Eigen) writes the SPICE decks, runs ngspice on a small job pool and writes Liberty, and make merges one library per kit, corner and policy. The machine's `signoff` command then judges every library against fresh ngspice runs and against the kit's own tables.
 
-This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). A library is written for a corner only where its kit median meets the specification's bound, so the written libraries are plain at all three corners and grounded at tt, and every other corner stands in `signoff/pending` with its measured median and reason. `reports/` holds the policy shifts, the corner medians and the timed paths. Everything that is not built yet is listed in `signoff/pending`.
+This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, so the written libraries are all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason. `reports/` holds the policy shifts, the corner medians and the timed paths. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -39,7 +39,7 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 | `make -j 2` | extracts, characterises and merges the CI sample and writes its written corners | 13 min 51 s |
 | `make cell ...` | characterises one cell, corner and policy | not timed in this release |
 | `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | 4 min 35 s |
-| `make corner-medians` | measures the kit median of every characterised corner and holds `signoff/pending` to it | 59 s |
+| `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 59 s |
 | `make mapping` | maps a small design onto every written library with Yosys and times it in OpenSTA | 4 s |
 | `make timed-paths` | times a path of five stages in OpenSTA against one ngspice run, on every written library | 52 s |
 | `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 2 min 20 s |
@@ -54,7 +54,9 @@ The times given from `make build` to `make bench` are stage times of `make bench
 
 `make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. Both input edges must agree within 10% of ngspice. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper and times the mapped netlist in OpenSTA, and it fails on any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
 
-A corner is written to `build/lib/` only when `signoff/pending` holds no `present` row for it. `make corner-medians` runs signoff's reference check on every characterised corner and fails when the pending list and the measured medians disagree, so that you remove a `present` row when its corner meets its bound.
+A corner is written to `build/lib/` only when `signoff/pending` holds no `present` row for it, and a cell is left out of one corner's library when its own `LIB-POLICY:liberty:CELL/CORNER/present` row stands there. The mapping base and the cells of the timed paths are each library's core and can only leave their corner out whole. `make corner-medians` runs signoff's reference check on every characterised corner, takes each cell's kit median from its reference table, and fails when the pending list and the measured medians disagree, so that you remove a `present` row when its cell or corner meets its bound. For each row that CI does not measure (the extracted policies at ss and ff), it prints the `make corner-medians-full` run that last did, and `make corner-medians-full` fails on any row that it does not measure.
+
+`make netlists` extracts every cell with `extresist all`, then `fsig set-access` writes each netlist's `nrd` and `nrs` and `fsig check-access` checks them: every device of the coupled, grounded and reduced netlists has `nrd=0 nrs=0`, and the plain netlist keeps the models' defaults only on terminals whose diffusion Magic found contacted (read from `CELL.ext`), with zero on the others.
 
 You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
 

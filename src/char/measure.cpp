@@ -1,6 +1,8 @@
 // ngspice measurement parser
 #include "char/measure.h"
 
+#include "common/text.h"
+
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
@@ -10,14 +12,6 @@
 namespace fsig {
 
 namespace {
-
-std::vector<std::string> split(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> tokens;
-    std::string token;
-    while (in >> token) tokens.push_back(token);
-    return tokens;
-}
 
 double parse_number(const std::string& text, int line_number) {
     const char* begin = text.c_str();
@@ -46,7 +40,7 @@ Measurements parse_measurements(const std::string& lines, const std::set<Measure
         if (line.empty()) continue;
 
         // Check the shape of a measurement line
-        const auto tokens = split(line);
+        const auto tokens = split_words(line);
         if (tokens.size() != 4 || tokens[0] != "fsig")
             throw std::runtime_error("measurement line " + std::to_string(line_number) +
                                      " is garbled: '" + line + "'");

@@ -2,6 +2,7 @@
 #include "common/text.h"
 
 #include <cctype>
+#include <sstream>
 
 namespace fsig {
 
@@ -10,6 +11,15 @@ std::string lower_case(std::string_view text) {
     for (char& character : result)
         character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
     return result;
+}
+
+std::vector<std::string> split_words(const std::string& text) {
+    std::vector<std::string> words;
+    std::istringstream stream(text);
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
 }
 
 }  // namespace fsig

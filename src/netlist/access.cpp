@@ -31,15 +31,6 @@ const std::array<const char*, 2> terminal_keys = {"nrd", "nrs"};
 const std::array<std::size_t, 2> terminal_nodes = {0, 2};
 const std::array<const char*, 2> terminal_names = {"drain", "source"};
 
-std::vector<std::string> split(const std::string& text) {
-    std::vector<std::string> tokens;
-    std::istringstream stream(text);
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
-}
-
 long whole_number(const std::string& token, const std::string& source, int line) {
     std::size_t used = 0;
     long value = 0;
@@ -117,7 +108,7 @@ DiffusionNets parse_ext_contacts(std::istream& input, const std::string& source)
     int number = 0;
     while (std::getline(input, line)) {
         ++number;
-        std::vector<std::string> tokens = split(line);
+        std::vector<std::string> tokens = split_words(line);
         if (tokens.empty())
             continue;
 

@@ -20,15 +20,6 @@ namespace {
 
 const std::vector<std::string> compared_parameters = {"w", "l", "ad", "as", "pd", "ps"};
 
-std::vector<std::string> split(const std::string& text) {
-    std::vector<std::string> tokens;
-    std::istringstream stream(text);
-    std::string token;
-    while (stream >> token)
-        tokens.push_back(token);
-    return tokens;
-}
-
 std::string joined(const std::vector<std::string>& items) {
     return fmt::format("{}", fmt::join(items, " "));
 }
@@ -101,7 +92,7 @@ std::vector<std::string> read_cdl_ports(const std::string& path, const std::stri
     std::vector<std::string> ports;
     int found_at = 0;
     for (const auto& [card_line, text] : cards) {
-        std::vector<std::string> tokens = split(text);
+        std::vector<std::string> tokens = split_words(text);
         if (tokens.size() < 2 || lower_case(tokens[0]) != ".subckt" || tokens[1] != cell)
             continue;
         if (found_at != 0)

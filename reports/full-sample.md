@@ -1,85 +1,165 @@
 # Full sample at every corner and policy
 
-The full sample holds the xnor2_1, inv_1 and nand2_1 twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in the coupled, plain, grounded and reduced policies. These runs were made on commit ebccd91 on 2026-12-21 with `make -j 8 full`, `make signoff-full`, `make corner-medians-full`, `make mapping-full` and `make timed-paths-full`. CI covers the same cells at tt in every policy and at ss and ff in the plain policy, which is the only policy written there.
+The full sample holds the xnor2_1, inv_1 and nand2_1 twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in the coupled, plain, grounded and reduced policies, on the netlists that count each terminal's access resistance once. The cells were characterised by `make -j 4 full` on commit 90a52ae, and the runs below were made on commit d6b2c84 on 2026-12-21 with `make full` (no cell to characterise again), `make signoff-full`, `make corner-medians-full`, `make mapping-full` and `make timed-paths-full`. Commit d6b2c84 changes only the reasons of the ss and ff rows of `signoff/pending`, the documents and the committed samples, so the libraries are those of 90a52ae. CI covers the same cells at tt in every policy and at ss and ff in the plain policy, which is the only policy written there.
 
 ## Signoff
 
 | Run | Verdict |
 |---|---|
-| hd-coupled-full | SIGNOFF OPEN (not signed off): 1 passed; open: logic, liberty, arcs, reference; not applicable: spec, rebuilt, goals, faults |
-| hd-plain-full | SIGNOFF PASS: 5 passed; not applicable: spec, rebuilt, goals, faults |
-| hd-grounded-full | SIGNOFF OPEN (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
-| hd-reduced-full | SIGNOFF OPEN (not signed off): 1 passed; open: logic, liberty, arcs, reference; not applicable: spec, rebuilt, goals, faults |
-| hdll-coupled-full | SIGNOFF OPEN (not signed off): 1 passed; open: logic, liberty, arcs, reference; not applicable: spec, rebuilt, goals, faults |
-| hdll-plain-full | SIGNOFF PASS: 5 passed; not applicable: spec, rebuilt, goals, faults |
-| hdll-grounded-full | SIGNOFF OPEN (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
-| hdll-reduced-full | SIGNOFF OPEN (not signed off): 1 passed; open: logic, liberty, arcs, reference; not applicable: spec, rebuilt, goals, faults |
+| hd-coupled-full | SIGNOFF OPEN hd-coupled-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
+| hd-plain-full | SIGNOFF PASS hd-plain-full: 5 passed; not applicable: spec, rebuilt, goals, faults |
+| hd-grounded-full | SIGNOFF OPEN hd-grounded-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
+| hd-reduced-full | SIGNOFF OPEN hd-reduced-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
+| hdll-coupled-full | SIGNOFF OPEN hdll-coupled-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
+| hdll-plain-full | SIGNOFF PASS hdll-plain-full: 5 passed; not applicable: spec, rebuilt, goals, faults |
+| hdll-grounded-full | SIGNOFF OPEN hdll-grounded-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
+| hdll-reduced-full | SIGNOFF OPEN hdll-reduced-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
 
-A run whose every corner is left out ends open on its logic, liberty, arcs and reference checks under the 'tool:' rows of `signoff/pending`, because signoff cannot run a models configuration with no library.
+Every extracted run ends open on its liberty check alone: its ss and ff corners are left out and stand in `signoff/pending` as present rows. Its logic, arcs and reference checks pass on the tt library, and the grids needed no new points for signoff's points between the grid.
 
-## Kit median of every corner
+## Kit median of every cell and corner
 
-Made by make corner-medians-full on commit ebccd91.
+Made by make corner-medians-full on commit d6b2c84 on 2026-12-21 05:23 UTC, with `scripts/corner_medians.py --pending signoff/pending --config-dir build/signoff-config --every-row --markdown build/report/corner-medians-full.md --run 'make corner-medians-full on commit d6b2c84' build/signoff/hd-coupled-full-corners build/signoff/hd-plain-full-corners build/signoff/hd-grounded-full-corners build/signoff/hd-reduced-full-corners build/signoff/hdll-coupled-full-corners build/signoff/hdll-plain-full-corners build/signoff/hdll-grounded-full-corners build/signoff/hdll-reduced-full-corners`.
 
-| Library | Policy | Corner | Kit median error | Signed median, own against kit | Outcome |
-|---|---|---|---|---|---|
-| hd | coupled | ff_100C_1v95 | 25.17% | +24.94% | left out |
-| hd | coupled | ss_n40C_1v44 | 14.24% | -8.83% | left out |
-| hd | coupled | tt_025C_1v80 | 10.44% | +10.28% | left out |
-| hd | grounded | ff_100C_1v95 | 24.82% | +24.50% | left out |
-| hd | grounded | ss_n40C_1v44 | 14.50% | -9.65% | left out |
-| hd | grounded | tt_025C_1v80 | 9.89% | +9.71% | written |
-| hd | plain | ff_100C_1v95 | 10.78% | +9.61% | written |
-| hd | plain | ss_n40C_1v44 | 19.81% | -18.69% | written |
-| hd | plain | tt_025C_1v80 | 6.20% | -2.22% | written |
-| hd | reduced | ff_100C_1v95 | 25.19% | +24.95% | left out |
-| hd | reduced | ss_n40C_1v44 | 14.24% | -8.82% | left out |
-| hd | reduced | tt_025C_1v80 | 10.44% | +10.26% | left out |
-| hdll | coupled | ff_100C_1v95 | 21.92% | +21.73% | left out |
-| hdll | coupled | ss_n40C_1v44 | 14.64% | -0.43% | left out |
-| hdll | coupled | tt_025C_1v80 | 10.01% | +9.90% | left out |
-| hdll | grounded | ff_100C_1v95 | 21.44% | +21.22% | left out |
-| hdll | grounded | ss_n40C_1v44 | 14.32% | -0.55% | left out |
-| hdll | grounded | tt_025C_1v80 | 9.47% | +9.37% | written |
-| hdll | plain | ff_100C_1v95 | 8.74% | +5.34% | written |
-| hdll | plain | ss_n40C_1v44 | 19.30% | -12.45% | written |
-| hdll | plain | tt_025C_1v80 | 6.37% | -3.46% | written |
-| hdll | reduced | ff_100C_1v95 | 21.92% | +21.73% | left out |
-| hdll | reduced | ss_n40C_1v44 | 14.64% | -0.43% | left out |
-| hdll | reduced | tt_025C_1v80 | 10.01% | +9.90% | left out |
+| Library | Policy | Corner | Cell | Kit median error | Signed median, own against kit | Outcome |
+|---|---|---|---|---|---|---|
+| hd | coupled | tt_025C_1v80 | library | 5.42% | +5.23% | written |
+| hd | coupled | tt_025C_1v80 | xnor2_1 (core) | 4.23% | +4.23% | written |
+| hd | coupled | tt_025C_1v80 | inv_1 (core) | 9.78% | +7.50% | written |
+| hd | coupled | tt_025C_1v80 | nand2_1 (core) | 8.36% | +8.19% | written |
+| hd | coupled | ss_n40C_1v44 | library | 15.10% | -11.61% | left out |
+| hd | coupled | ss_n40C_1v44 | xnor2_1 (core) | 14.12% | -14.12% | left out with its corner |
+| hd | coupled | ss_n40C_1v44 | inv_1 (core) | 21.12% | +0.12% | left out with its corner |
+| hd | coupled | ss_n40C_1v44 | nand2_1 (core) | 13.10% | -1.29% | left out with its corner |
+| hd | coupled | ff_100C_1v95 | library | 18.63% | +18.17% | left out |
+| hd | coupled | ff_100C_1v95 | xnor2_1 (core) | 17.19% | +16.86% | left out with its corner |
+| hd | coupled | ff_100C_1v95 | inv_1 (core) | 19.36% | +19.08% | left out with its corner |
+| hd | coupled | ff_100C_1v95 | nand2_1 (core) | 23.12% | +22.36% | left out with its corner |
+| hd | plain | tt_025C_1v80 | library | 6.91% | -3.35% | written |
+| hd | plain | tt_025C_1v80 | xnor2_1 (core) | 7.21% | -7.21% | written |
+| hd | plain | tt_025C_1v80 | inv_1 (core) | 8.95% | +1.53% | written |
+| hd | plain | tt_025C_1v80 | nand2_1 (core) | 5.19% | +0.74% | written |
+| hd | plain | ss_n40C_1v44 | library | 20.91% | -19.92% | written |
+| hd | plain | ss_n40C_1v44 | xnor2_1 (core) | 22.77% | -22.77% | written |
+| hd | plain | ss_n40C_1v44 | inv_1 (core) | 21.31% | -3.12% | written |
+| hd | plain | ss_n40C_1v44 | nand2_1 (core) | 10.47% | -6.52% | written |
+| hd | plain | ff_100C_1v95 | library | 9.16% | +7.78% | written |
+| hd | plain | ff_100C_1v95 | xnor2_1 (core) | 7.18% | +4.43% | written |
+| hd | plain | ff_100C_1v95 | inv_1 (core) | 12.70% | +10.05% | written |
+| hd | plain | ff_100C_1v95 | nand2_1 (core) | 13.37% | +12.83% | written |
+| hd | grounded | tt_025C_1v80 | library | 4.80% | +4.62% | written |
+| hd | grounded | tt_025C_1v80 | xnor2_1 (core) | 3.53% | +3.52% | written |
+| hd | grounded | tt_025C_1v80 | inv_1 (core) | 9.86% | +7.55% | written |
+| hd | grounded | tt_025C_1v80 | nand2_1 (core) | 8.45% | +8.24% | written |
+| hd | grounded | ss_n40C_1v44 | library | 15.41% | -12.34% | left out |
+| hd | grounded | ss_n40C_1v44 | xnor2_1 (core) | 14.85% | -14.85% | left out with its corner |
+| hd | grounded | ss_n40C_1v44 | inv_1 (core) | 21.30% | +0.63% | left out with its corner |
+| hd | grounded | ss_n40C_1v44 | nand2_1 (core) | 12.75% | -0.58% | left out with its corner |
+| hd | grounded | ff_100C_1v95 | library | 18.01% | +17.55% | left out |
+| hd | grounded | ff_100C_1v95 | xnor2_1 (core) | 16.62% | +16.38% | left out with its corner |
+| hd | grounded | ff_100C_1v95 | inv_1 (core) | 18.78% | +18.72% | left out with its corner |
+| hd | grounded | ff_100C_1v95 | nand2_1 (core) | 22.78% | +22.12% | left out with its corner |
+| hd | reduced | tt_025C_1v80 | library | 5.42% | +5.22% | written |
+| hd | reduced | tt_025C_1v80 | xnor2_1 (core) | 4.23% | +4.22% | written |
+| hd | reduced | tt_025C_1v80 | inv_1 (core) | 9.79% | +7.50% | written |
+| hd | reduced | tt_025C_1v80 | nand2_1 (core) | 8.36% | +8.21% | written |
+| hd | reduced | ss_n40C_1v44 | library | 15.10% | -11.61% | left out |
+| hd | reduced | ss_n40C_1v44 | xnor2_1 (core) | 14.13% | -14.13% | left out with its corner |
+| hd | reduced | ss_n40C_1v44 | inv_1 (core) | 21.12% | +0.13% | left out with its corner |
+| hd | reduced | ss_n40C_1v44 | nand2_1 (core) | 13.11% | -1.39% | left out with its corner |
+| hd | reduced | ff_100C_1v95 | library | 18.62% | +18.17% | left out |
+| hd | reduced | ff_100C_1v95 | xnor2_1 (core) | 17.20% | +16.86% | left out with its corner |
+| hd | reduced | ff_100C_1v95 | inv_1 (core) | 19.38% | +19.10% | left out with its corner |
+| hd | reduced | ff_100C_1v95 | nand2_1 (core) | 23.15% | +22.35% | left out with its corner |
+| hdll | coupled | tt_025C_1v80 | library | 5.02% | +4.87% | written |
+| hdll | coupled | tt_025C_1v80 | xnor2_1 (core) | 4.17% | +4.17% | written |
+| hdll | coupled | tt_025C_1v80 | inv_1 (core) | 7.95% | +5.18% | written |
+| hdll | coupled | tt_025C_1v80 | nand2_1 (core) | 6.13% | +6.12% | written |
+| hdll | coupled | ss_n40C_1v44 | library | 14.69% | -3.42% | left out |
+| hdll | coupled | ss_n40C_1v44 | xnor2_1 (core) | 8.57% | -4.23% | left out with its corner |
+| hdll | coupled | ss_n40C_1v44 | inv_1 (core) | 21.88% | +1.28% | left out with its corner |
+| hdll | coupled | ss_n40C_1v44 | nand2_1 (core) | 21.34% | +1.35% | left out with its corner |
+| hdll | coupled | ff_100C_1v95 | library | 14.76% | +14.60% | left out |
+| hdll | coupled | ff_100C_1v95 | xnor2_1 (core) | 14.04% | +13.88% | left out with its corner |
+| hdll | coupled | ff_100C_1v95 | inv_1 (core) | 16.52% | +16.25% | left out with its corner |
+| hdll | coupled | ff_100C_1v95 | nand2_1 (core) | 18.50% | +17.51% | left out with its corner |
+| hdll | plain | tt_025C_1v80 | library | 6.86% | -4.36% | written |
+| hdll | plain | tt_025C_1v80 | xnor2_1 (core) | 6.97% | -6.97% | written |
+| hdll | plain | tt_025C_1v80 | inv_1 (core) | 8.88% | -0.29% | written |
+| hdll | plain | tt_025C_1v80 | nand2_1 (core) | 5.24% | +0.79% | written |
+| hdll | plain | ss_n40C_1v44 | library | 19.64% | -13.39% | written |
+| hdll | plain | ss_n40C_1v44 | xnor2_1 (core) | 16.48% | -16.48% | written |
+| hdll | plain | ss_n40C_1v44 | inv_1 (core) | 23.44% | -2.89% | written |
+| hdll | plain | ss_n40C_1v44 | nand2_1 (core) | 21.02% | -4.25% | written |
+| hdll | plain | ff_100C_1v95 | library | 7.39% | +3.74% | written |
+| hdll | plain | ff_100C_1v95 | xnor2_1 (core) | 5.33% | +0.85% | written |
+| hdll | plain | ff_100C_1v95 | inv_1 (core) | 12.27% | +9.02% | written |
+| hdll | plain | ff_100C_1v95 | nand2_1 (core) | 11.33% | +11.20% | written |
+| hdll | grounded | tt_025C_1v80 | library | 4.68% | +4.52% | written |
+| hdll | grounded | tt_025C_1v80 | xnor2_1 (core) | 3.80% | +3.80% | written |
+| hdll | grounded | tt_025C_1v80 | inv_1 (core) | 7.91% | +5.25% | written |
+| hdll | grounded | tt_025C_1v80 | nand2_1 (core) | 6.13% | +6.06% | written |
+| hdll | grounded | ss_n40C_1v44 | library | 14.91% | -3.77% | left out |
+| hdll | grounded | ss_n40C_1v44 | xnor2_1 (core) | 9.56% | -5.03% | left out with its corner |
+| hdll | grounded | ss_n40C_1v44 | inv_1 (core) | 21.91% | +1.77% | left out with its corner |
+| hdll | grounded | ss_n40C_1v44 | nand2_1 (core) | 21.30% | +2.15% | left out with its corner |
+| hdll | grounded | ff_100C_1v95 | library | 14.41% | +14.17% | left out |
+| hdll | grounded | ff_100C_1v95 | xnor2_1 (core) | 13.52% | +13.43% | left out with its corner |
+| hdll | grounded | ff_100C_1v95 | inv_1 (core) | 16.37% | +16.14% | left out with its corner |
+| hdll | grounded | ff_100C_1v95 | nand2_1 (core) | 18.52% | +16.93% | left out with its corner |
+| hdll | reduced | tt_025C_1v80 | library | 5.02% | +4.86% | written |
+| hdll | reduced | tt_025C_1v80 | xnor2_1 (core) | 4.17% | +4.17% | written |
+| hdll | reduced | tt_025C_1v80 | inv_1 (core) | 7.98% | +5.18% | written |
+| hdll | reduced | tt_025C_1v80 | nand2_1 (core) | 6.12% | +6.11% | written |
+| hdll | reduced | ss_n40C_1v44 | library | 14.68% | -3.42% | left out |
+| hdll | reduced | ss_n40C_1v44 | xnor2_1 (core) | 8.56% | -4.23% | left out with its corner |
+| hdll | reduced | ss_n40C_1v44 | inv_1 (core) | 21.88% | +1.26% | left out with its corner |
+| hdll | reduced | ss_n40C_1v44 | nand2_1 (core) | 21.33% | +1.45% | left out with its corner |
+| hdll | reduced | ff_100C_1v95 | library | 14.76% | +14.60% | left out |
+| hdll | reduced | ff_100C_1v95 | xnor2_1 (core) | 14.04% | +13.89% | left out with its corner |
+| hdll | reduced | ff_100C_1v95 | inv_1 (core) | 16.52% | +16.21% | left out with its corner |
+| hdll | reduced | ff_100C_1v95 | nand2_1 (core) | 18.50% | +17.51% | left out with its corner |
 
 ## Timed paths
 
-# Timed paths
+Run: make timed-paths-full on commit d6b2c84
 
-Run: make timed-paths-full on commit ebccd91
+Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --run-root build/timed-paths-full --csv build/report/timed-paths-full.csv --markdown build/report/timed-paths-full.md --run 'make timed-paths-full on commit d6b2c84' build/full/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
 
-Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --run-root build/timed-paths-full --csv build/report/timed-paths-full.csv --markdown build/report/timed-paths-full.md --run 'make timed-paths-full on commit ebccd91' build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
+Date: 2026-12-21 05:24 UTC
 
 Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, for a rising and a falling input edge. An error is OpenSTA minus ngspice in percent of ngspice, and a row passes when both errors are within 10%. The SDF columns give the arrival after OpenSTA reads back the SDF that it wrote, and are not judged.
 
 | Library | Policy | Corner | OpenSTA rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF fall, ps | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| hd | plain | tt_025C_1v80 | 651.3 | 636.2 | +2.37% | 758.2 | 780.3 | -2.84% | 740.1 | 705.4 | pass |
-| hdll | plain | tt_025C_1v80 | 711.1 | 693.5 | +2.54% | 833.2 | 856.8 | -2.75% | 821.6 | 769.8 | pass |
-| hd | grounded | tt_025C_1v80 | 759.7 | 750.8 | +1.18% | 869.6 | 899.4 | -3.31% | 841.1 | 799.9 | pass |
-| hdll | grounded | tt_025C_1v80 | 833.0 | 821.2 | +1.44% | 956.9 | 987.6 | -3.11% | 936.2 | 875.2 | pass |
-| hd | plain | ss_n40C_1v44 | 1771.2 | 1656.6 | +6.92% | 1998.2 | 2054.4 | -2.74% | 2119.6 | 1847.6 | pass |
-| hdll | plain | ss_n40C_1v44 | 2024.7 | 1886.6 | +7.32% | 2271.4 | 2323.8 | -2.26% | 2444.9 | 2087.4 | pass |
-| hd | plain | ff_100C_1v95 | 519.0 | 514.5 | +0.88% | 587.2 | 599.7 | -2.08% | 571.8 | 547.3 | pass |
-| hdll | plain | ff_100C_1v95 | 531.0 | 525.4 | +1.06% | 636.1 | 651.8 | -2.41% | 607.5 | 587.1 | pass |
+| hd | coupled | tt_025C_1v80 | 729.8 | 720.7 | +1.26% | 825.1 | 847.8 | -2.68% | 800.7 | 760.1 | pass |
+| hdll | coupled | tt_025C_1v80 | 799.0 | 787.8 | +1.42% | 908.4 | 931.4 | -2.47% | 890.7 | 832.4 | pass |
+| hd | plain | tt_025C_1v80 | 647.7 | 635.0 | +2.00% | 740.8 | 762.7 | -2.87% | 730.2 | 687.9 | pass |
+| hdll | plain | tt_025C_1v80 | 706.9 | 692.0 | +2.15% | 814.1 | 837.5 | -2.79% | 810.0 | 750.8 | pass |
+| hd | grounded | tt_025C_1v80 | 723.9 | 715.7 | +1.14% | 820.1 | 844.6 | -2.90% | 797.5 | 756.9 | pass |
+| hdll | grounded | tt_025C_1v80 | 792.5 | 782.2 | +1.32% | 902.6 | 927.6 | -2.69% | 886.7 | 828.1 | pass |
+| hd | reduced | tt_025C_1v80 | 729.9 | 720.7 | +1.28% | 825.2 | 847.8 | -2.67% | 801.0 | 760.2 | pass |
+| hdll | reduced | tt_025C_1v80 | 799.1 | 787.8 | +1.43% | 908.5 | 931.4 | -2.46% | 890.7 | 832.3 | pass |
+| hd | plain | ss_n40C_1v44 | 1762.4 | 1653.7 | +6.57% | 1966.4 | 2021.2 | -2.71% | 2098.5 | 1815.8 | pass |
+| hdll | plain | ss_n40C_1v44 | 2015.1 | 1883.5 | +6.99% | 2237.9 | 2288.8 | -2.22% | 2421.7 | 2053.8 | pass |
+| hd | plain | ff_100C_1v95 | 516.8 | 513.6 | +0.61% | 574.4 | 586.8 | -2.11% | 565.7 | 534.5 | pass |
+| hdll | plain | ff_100C_1v95 | 528.1 | 524.4 | +0.71% | 621.0 | 636.7 | -2.47% | 599.1 | 572.0 | pass |
 
-Worst error: +7.32%
+Worst error: +6.99%
 
 ## Yosys mapping
 
 | Library | Cells used | Worst arrival (ns) | Endpoint | Result |
 |---|---|---|---|---|
-| build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.3208 | equal | PASS |
-| build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.3639 | equal | PASS |
-| build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.3946 | equal | PASS |
-| build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.4473 | equal | PASS |
-| build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.8714 | equal | PASS |
-| build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 1.0214 | equal | PASS |
-| build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.2493 | equal | PASS |
-| build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.2738 | equal | PASS |
+| build/full/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.3734 | equal | PASS |
+| build/full/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.4236 | equal | PASS |
+| build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.3135 | equal | PASS |
+| build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.3553 | equal | PASS |
+| build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.3707 | equal | PASS |
+| build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.4203 | equal | PASS |
+| build/full/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.3734 | equal | PASS |
+| build/full/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.4236 | equal | PASS |
+| build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.8581 | equal | PASS |
+| build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 1.0069 | equal | PASS |
+| build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib | sky130_fd_sc_hd__inv_1 x5, sky130_fd_sc_hd__nand2_1 x8, sky130_fd_sc_hd__xnor2_1 x7 | 0.2442 | equal | PASS |
+| build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib | sky130_fd_sc_hdll__inv_1 x5, sky130_fd_sc_hdll__nand2_1 x8, sky130_fd_sc_hdll__xnor2_1 x7 | 0.2672 | equal | PASS |

@@ -161,7 +161,7 @@ These cases came from reading the changed plan and the next pieces of work after
 Review of the access resistance and the corner judgement
 ---------------------------------------------------------
 
-These cases came from reviewing the change that counts each terminal's access resistance once and judges the kit median cell by cell. T3 and T4 concern the Monte Carlo budget and decks: T3's nominal figures are given with ``make bench`` in the budget section of the method chapter, and T4 is recorded with the Monte Carlo work.
+These cases came from reviewing the change that counts each terminal's access resistance once and judges the kit median cell by cell. T4 concerns the Monte Carlo decks and is recorded with the Monte Carlo work.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,11 @@ These cases came from reviewing the change that counts each terminal's access re
      - high
      - The three cells are the mapping base in ``cells.toml`` and part of every library's core, as in T1.
      - ``make mapping`` on every written library in CI, and ``make mapping-full`` (12 of 12 libraries on commit 90a52ae).
+   * - T3
+     - The CI budget did not close once Monte Carlo and the direct check join it: 27 min 32 s before Monte Carlo, against 45 minutes.
+     - high
+     - Extracted policies at ss and ff stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it. The sigma sub-grid, the direct check and the model subset come with the Monte Carlo work.
+     - ``make bench`` on commit d6b2c84: 23 min 42 s on two cores before Monte Carlo (flow 12 min 0 s, signoff 3 min 41 s, policy shifts 2 min 1 s; the stage table is in the budget section of the method chapter), which leaves 21 min 18 s of the 45 minutes for the Monte Carlo stages.
    * - T5
      - Plain and coupled differed in two respects: plain kept the models' default access resistance on the uncontacted diffusion inside transistor stacks (hd xnor2_1 ``a_129_47``: 38.8 ohm extracted against 250 ohm of defaults), so the coupled-against-plain shift mixed that resistance into what it calls wiring.
      - medium

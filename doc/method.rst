@@ -387,33 +387,33 @@ Samples and budget
 
 ``cells.toml`` fixes two samples. The full sample holds every built cell (the xnor2_1, inv_1 and nand2_1 twins) at the three corners in the four policies, and ``make full``, ``make signoff-full``, ``make corner-medians-full``, ``make mapping-full`` and ``make timed-paths-full`` build and judge it under ``build/full/``. The CI sample holds the same cells in the four policies at tt, and at ss and ff only the plain policy, whose libraries are written there. The coupled, grounded and reduced corners at ss and ff are left out of the written libraries, so CI would characterise them only for the reports, and the full sample carries them.
 
-``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage of about 16 minutes. On commit 0ebe84a it took 27 min 32 s, which leaves 1 min 28 s beside that stage. The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 14 minutes, which does not fit beside the Monte Carlo stage.
+``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage. On commit d6b2c84, with every net extracted and each terminal's access resistance counted once, it took 23 min 42 s (27 min 32 s on commit 0ebe84a before the repair). The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 12 minutes; they stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it.
 
-.. list-table:: Stage times of ``make bench`` on commit 0ebe84a (two cores, with other work on the machine's other cores)
+.. list-table:: Stage times of ``make bench`` on commit d6b2c84 (two cores, with other work on the machine's other cores)
    :header-rows: 1
 
    * - Stage
      - Time
    * - building
-     - 4 min 9 s
+     - 3 min 28 s
    * - unit tests
-     - 41 s
+     - 30 s
    * - flow (``make -j 2 all``, no cached deck)
-     - 13 min 51 s
+     - 12 min 0 s
    * - signoff, eight runs, the faults planted in the first
-     - 4 min 35 s
+     - 3 min 41 s
    * - signoff figures
-     - 1 s
-   * - corner medians
-     - 59 s
-   * - yosys mapping
-     - 4 s
-   * - timed paths
+     - below 1 s
+   * - corner medians (eight reference runs and the cell-by-cell judgement)
      - 52 s
+   * - yosys mapping
+     - 5 s
+   * - timed paths
+     - 1 min 5 s
    * - policy shifts (``make check-shift``)
-     - 2 min 20 s
+     - 2 min 1 s
    * - whole run
-     - 27 min 32 s
+     - 23 min 42 s
 
 Limits
 ------

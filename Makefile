@@ -135,10 +135,11 @@ cell:
 	$(MAKE) $(call cell_lib,$(LIB),$(POLICY),$(CELL),$(CORNER))
 
 # Merge each library, policy and corner of a sample under the hd header: every characterised cell
-# for the corner medians, and for the written library every cell that pending does not leave out
+# for the corner medians, and for the written library every cell that pending does not leave out,
+# merged again whenever pending changes
 written_cells = $(foreach cell,$(4),$(if $(filter $(1)/$(2)/$(3)/$(cell),$(LEFT_OUT_CELLS)),,$(cell)))
 define merge_one
-$(1): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) $(call kit_lib,hd,$(4)) $(call kit_lib,hdll,$(4))
+$(1): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) $(call kit_lib,hd,$(4)) $(call kit_lib,hdll,$(4)) $(6)
 	mkdir -p $$(@D)
 	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) -o $$@.tmp $$(filter $(BUILD)/cells/%,$$^)
 	$(FSIG) header-check --hd $(call kit_lib,hd,$(4)) --hdll $(call kit_lib,hdll,$(4)) --written $$@.tmp
@@ -146,7 +147,7 @@ $(1): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) $(call kit_li
 endef
 define merge_rule
 $(call merge_one,$(call set_file,$(1)/merged,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(5))
-$(call merge_one,$(call set_file,$(1)/lib,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(call written_cells,$(2),$(3),$(4),$(5)))
+$(call merge_one,$(call set_file,$(1)/lib,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(call written_cells,$(2),$(3),$(4),$(5)),signoff/pending)
 endef
 merge_set = $(call merge_rule,$(1),$(call part,1,$(2)),$(call part,2,$(2)),$(call part,3,$(2)),$(3))
 $(foreach set,$(CI_SETS),$(eval $(call merge_set,$(BUILD),$(set),$(CELLS_$(call part,1,$(set))))))

@@ -142,6 +142,17 @@ class MakefileTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("core cell", result.stderr)
 
+    def test_a_written_library_follows_the_pending_list(self):
+        result = subprocess.run(["make", "-p", "-n", "-o", "build/cmake/fsig", "all"], cwd=self.folder,
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rules = {line.split(":", 1)[0]: line for line in result.stdout.splitlines()
+                 if line.startswith(("build/lib/hd/plain/", "build/merged/hd/plain/")) and ": " in line}
+        written = rules["build/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"]
+        merged = rules["build/merged/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"]
+        self.assertIn("signoff/pending", written.split())
+        self.assertNotIn("signoff/pending", merged.split())
+
     def test_a_changed_kit_liberty_is_copied_again(self):
         kit = self.folder / "kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
         kit.parent.mkdir(parents=True)

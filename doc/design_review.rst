@@ -188,7 +188,7 @@ These cases came from reviewing the change that counts each terminal's access re
      - Extracted policies at ss and ff stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it. The sigma sub-grid, the direct check and the model subset come with the Monte Carlo work.
      - ``make bench`` on commit d6b2c84: 23 min 42 s on two cores before Monte Carlo (flow 12 min 0 s, signoff 3 min 41 s, policy shifts 2 min 1 s; the stage table is in the budget section of the method chapter), which leaves 21 min 18 s of the 45 minutes for the Monte Carlo stages.
    * - T5
-     - Plain and coupled differed in two respects: plain kept the models' default access resistance on the uncontacted diffusion inside transistor stacks (hd xnor2_1 ``a_129_47``: 38.8 ohm extracted against 250 ohm of defaults), so the coupled-against-plain shift mixed that resistance into what it calls wiring.
+     - Plain and coupled differed in two respects: plain kept the models' default access resistance on the uncontacted diffusion inside transistor stacks (hd xnor2_1 ``a_129_47``: 38.8 ohm extracted against 250 ohm of defaults, coupled netlist of ``make netlists`` on commit 90a52ae), so the coupled-against-plain shift mixed that resistance into what it calls wiring.
      - medium
      - Plain keeps the defaults only on contacted terminals and gets zero on uncontacted ones, from the contacts of the same Magic run.
      - ``fsig check-access`` in every extraction rule and on every grounded and reduced netlist, and its tests in ``[access]`` (``a_129_47`` just inside and just past, a contacted terminal with a value, an RC terminal with the default, with 1e-6 and with no network, and garbled lines and records), and the ``[extract]`` test, which sets and checks the access resistance of Magic's own output.

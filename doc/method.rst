@@ -127,7 +127,7 @@ For the hdll cells, the kit folder is ``$PDK_ROOT/sky130_fd_sc_hdll`` and hd bec
 Resistance extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``extresist all`` extracts the resistive network of every net, so that every drain and source terminal of every device has its own network, from the terminal through the licon cuts and the diffusion to the rest of its net. Magic's per-cut values agree with the kit's resistance table, and it divides them by the cut count (585 ohm over three cuts and 185 ohm over two in the hd inv_1). With Magic's default tolerance the four internal nets of the hd xnor2_1 (``a_47_47``, ``a_129_47``, ``a_285_47`` and ``a_377_297``) stayed lumped and got no contact resistance at all.
+``extresist all`` extracts the resistive network of every net, so that every drain and source terminal of every device has its own network, from the terminal through the licon cuts and the diffusion to the rest of its net. Magic's per-cut values agree with the kit's resistance table, and it divides them by the cut count (585 ohm over three cuts and 185 ohm over two in the hd inv_1, as the design review counted them against the GDS; this project did not count them again). With Magic's default tolerance the four internal nets of the hd xnor2_1 (``a_47_47``, ``a_129_47``, ``a_285_47`` and ``a_377_297``) stayed lumped and got no contact resistance at all.
 
 Access resistance
 ~~~~~~~~~~~~~~~~~
@@ -146,7 +146,7 @@ The sky130 device models carry the contact and diffusion resistance of a contact
    * - plain, terminal on a diffusion with no contact (inside a transistor stack)
      - zero, because there the default would add resistance that the layout does not have
 
-In hd xnor2_1 the nfet stack node ``a_129_47`` has 38.8 ohm extracted between its two terminals against 2 x 125 ohm of defaults, and the pfet stack node ``a_377_297`` 41.4 ohm against 2 x 259 ohm, so plain and coupled still differ only by wiring. Which nets carry a contact comes from the same Magic run: ``fsig`` reads each node record of ``CELL.ext``, and a net with diffusion area is contacted when it also has local interconnect or metal area, which only a licon can join to diffusion. The reader refuses an ``.ext`` file of another technology or extraction style, or whose resist classes differ from those of sky130A's ngspice style, because it finds the diffusion and local interconnect areas by their place in that list.
+In hd xnor2_1 the nfet stack node ``a_129_47`` has 38.8 ohm extracted between its two terminals against 2 x 125 ohm of defaults, and the pfet stack node ``a_377_297`` 41.4 ohm against 2 x 259 ohm (resistors R59 and R60 of the coupled netlist of ``make netlists`` on commit 90a52ae), so plain and coupled still differ only by wiring. Which nets carry a contact comes from the same Magic run: ``fsig`` reads each node record of ``CELL.ext``, and a net with diffusion area is contacted when it also has local interconnect or metal area, which only a licon can join to diffusion. The reader refuses an ``.ext`` file of another technology or extraction style, or whose resist classes differ from those of sky130A's ngspice style, because it finds the diffusion and local interconnect areas by their place in that list.
 
 ``fsig check-access`` refuses an RC netlist (``--rc``) in which a drain or source terminal has no extracted network or has any nrd or nrs other than an explicit 0, and a plain netlist (``--plain`` with ``--ext``) in which a contacted terminal carries any nrd or nrs or an uncontacted one lacks an explicit 0. A garbled value, a value given twice, a device that is not a sky130 transistor and a terminal on a net that Magic did not record are refused too, each with its line. make runs it on the coupled and plain netlists after extraction and on every grounded and reduced netlist after it is written.
 
@@ -159,7 +159,7 @@ As a hand calculation for one terminal, take the drain of the hd inv_1 pfet (w 1
      - Resistance from the drain to Y
    * - models' default: rsh x nrd = (361 x 1 / 1 + 1489) ohm x 0.14
      - 259 ohm
-   * - Magic's network in the coupled netlist: 235.56 ohm from ``Y.t1`` to ``Y.n0``, then 2.23 ohm and 1.55 ohm in parallel to ``Y``
+   * - Magic's network in the coupled netlist of ``make netlists`` on commit 90a52ae: 235.56 ohm from ``Y.t1`` to ``Y.n0``, then 2.23 ohm and 1.55 ohm in parallel to ``Y``
      - 236.5 ohm
 
 The two agree within 9%, so keeping both would count the drain's resistance twice. The nfet's default is rsh x nrd = (89.1 / 0.65 + 443.5) ohm x 0.14 / 0.65 = 125 ohm per side.
@@ -187,7 +187,7 @@ The delay before and after the repair, at one point of the hd inv_1 coupled netl
 
 Both changes have the estimate's sign and lie within a factor of 1.4 of it, so a factor of 2 or a swapped edge would show.
 
-On the kit's tables, the repair took the coupled libraries at tt from a kit median of 10.44% (hd) and 10.01% (hdll), both left out, to 5.42% and 5.02%, both written (``make corner-medians-full`` on commits ebccd91 and 90a52ae). Single-cut contacts are real extra resistance (585 ohm on a 1 um pfet against the models' 259 ohm), so the coupled policy still sits above plain.
+On the kit's tables, the repair took the coupled libraries at tt from a kit median of 10.44% (hd) and 10.01% (hdll), both left out, to 5.42% and 5.02%, both written (``make corner-medians-full`` on commits ebccd91 and 90a52ae). Single-cut contacts are real extra resistance (585 ohm on a 1 um pfet, the kit's Magic value, against the models' 259 ohm), so the coupled policy still sits above plain.
 
 Grounded and reduced netlists
 -----------------------------

@@ -234,12 +234,13 @@ def main():
                 for miss in misses:
                     print(f"corner-medians: FAIL: {name}: {miss}", flush=True)
                 failures += len(misses)
-                measured.add((row["library"], row["policy"], row["corner"], None))
+                corner_key = (row["library"], row["policy"], row["corner"])
+                measured.add(corner_key + (None,))
+                outcome = "FAIL" if misses else "left out" if corner_key + (None,) in present else "written"
                 lines.append(f"| {row['library']} | {row['policy']} | {row['corner']} | library | "
-                             f"{row['median']:.2f}% | {row['signed']:+.2f}% | "
-                             f"{'FAIL' if misses else ('left out' if (row['library'], row['policy'], row['corner'], None) in present else 'written')} |")
+                             f"{row['median']:.2f}% | {row['signed']:+.2f}% | {outcome} |")
                 for cell, (median, signed) in row["cells"].items():
-                    measured.add((row["library"], row["policy"], row["corner"], cell))
+                    measured.add(corner_key + (cell,))
                     tag = " (core)" if short_name(cell) in core else ""
                     lines.append(f"| {row['library']} | {row['policy']} | {row['corner']} | {short_name(cell)}{tag} | "
                                  f"{median:.2f}% | {signed:+.2f}% | {verdicts[cell]} |")

@@ -37,10 +37,29 @@ SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/s
   $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml \
   $(BUILD)/signoff-config/$(lib)-$(policy)-full-corners.toml))
 
-.PHONY: all full build test policy-tests netlists grid cell report check-shift timed-paths mapping signoff \
-  signoff-full corner-medians corner-medians-full timed-paths-full mapping-full bench clean
+.PHONY: all full build test policy-tests netlists grid cell report reports-update check-shift timed-paths mapping \
+  signoff signoff-full corner-medians corner-medians-full timed-paths-full mapping-full bench clean
+
+comma := ,
+
+# Print the written libraries of a sample, and every corner and cell that pending leaves out of it
+left_out_text = $(if $(call part,4,$(2)),$(call part,4,$(2)) in )$(call set_file,$(1),$(call part,1,$(2))/$(call \
+  part,2,$(2))/$(call part,3,$(2))) ($(PENDING_ROW/$(2)))
+count_of = $(1) $(if $(filter 1,$(1)),$(2),$(patsubst %y,%ie,$(2))s)
+left_out_cells = $(foreach entry,$(LEFT_OUT_IN_$(1)),$(if $(call part,4,$(entry)),$(entry)))
+left_out_count = $(call count_of,$(words $(filter-out $(call left_out_cells,$(1)),$(LEFT_OUT_IN_$(1)))),corner) \
+  and $(call count_of,$(words $(call left_out_cells,$(1))),cell)
+define summary
+	@echo "fsig: $(call count_of,$(words $(2)),library) written for the $(1) sample$(if $(2),:)"
+	$(if $(2),@printf '  %s\n' $(2))
+	@echo "fsig: signoff/pending leaves $(call left_out_count,$(1)) of the $(1) sample out$(if \
+	  $(LEFT_OUT_IN_$(1)),$(comma) merged only in:)"
+	$(if $(LEFT_OUT_IN_$(1)),@printf '  %s\n' $(foreach entry,$(LEFT_OUT_IN_$(1)),'$(call left_out_text,$(3),$(entry))'))
+endef
 all: $(MERGED) $(LIBRARIES) $(SIGNOFF_CONFIGS)
+	$(call summary,CI,$(LIBRARIES),$(BUILD)/merged)
 full: $(FULL_MERGED) $(FULL_LIBRARIES) $(SIGNOFF_CONFIGS)
+	$(call summary,full,$(FULL_LIBRARIES),$(BUILD)/full/merged)
 
 # Build the C++ tools
 build: $(FSIG)
@@ -108,12 +127,21 @@ $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call policy_ru
 netlists: $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach cell,$(FULL_CELLS_$(lib)),\
   $(call netlist,$(lib),$(policy),$(cell)))))
 
+# Number each characterisation within the goal's sample, the full sample for its own goals and else the CI one
+FULL_GOALS := full signoff-full corner-medians-full timed-paths-full mapping-full
+PROGRESS_SAMPLE ?= $(if $(filter $(FULL_GOALS),$(MAKECMDGOALS)),full,CI)
+COUNT_cell := 1
+NUMBER_cell/$(LIB)/$(POLICY)/$(CELL)/$(CORNER) := 1
+progress = $(if $(NUMBER_$(PROGRESS_SAMPLE)/$(1)),cell $(NUMBER_$(PROGRESS_SAMPLE)/$(1)) of \
+  $(COUNT_$(PROGRESS_SAMPLE)),cell outside the $(PROGRESS_SAMPLE) sample): $(subst /, ,$(1))
+
 # Characterise one cell, corner and policy on the committed grid of the cell
 common_args = --cell $(2) --cells cells.toml --models $(KIT_models) --decks decks \
   --run-root $(BUILD)/run --cache $(BUILD)/cache
 define char_rule
 $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_lib,$(1),$(4)) \
     $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp $(FSIG)
+	@echo "fsig: $(call progress,$(1)/$(2)/$(3)/$(4))"
 	mkdir -p $$(@D)
 	$(FSIG) char $(call common_args,$(1),$(3)) --grid grids/$(1)/$(3).toml --kit-lib $(call kit_lib,$(1),$(4)) \
 	  --header-lib $(call kit_lib,hd,$(4)) --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --policy $(2) \
@@ -126,13 +154,19 @@ $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach corner,$(ALL_C
 cell:
 	@test -n "$(LIB)" -a -n "$(CELL)" -a -n "$(CORNER)" -a -n "$(POLICY)" \
 	  || { echo "make cell needs LIB, CELL, CORNER and POLICY" >&2; exit 1; }
-	@test -n "$(filter $(LIB),$(LIBS))" -a -n "$(filter $(CELL),$(ALL_CELLS_$(LIB)))" \
+	@test -n "$(filter $(LIB),$(LIBS))" \
+	  || { echo "make cell: library $(LIB) is not one of $(LIBS)" >&2; exit 1; }
+	@test -n "$(filter $(CELL),$(ALL_CELLS_$(LIB)))" \
 	  || { echo "make cell: $(CELL) is not a $(LIB) cell of the twin table in cells.toml" >&2; exit 1; }
-	@test -n "$(filter $(CORNER),$(ALL_CORNERS))" -a -n "$(filter $(POLICY),$(FULL_POLICIES))" \
-	  || { echo "make cell: corner $(CORNER) or policy $(POLICY) is not in cells.toml" >&2; exit 1; }
+	@test -n "$(filter $(CORNER),$(ALL_CORNERS))" \
+	  || { echo "make cell: corner $(CORNER) is not in the corner table of cells.toml, which holds $(ALL_CORNERS)" >&2; \
+	  exit 1; }
+	@test -n "$(filter $(POLICY),$(FULL_POLICIES))" \
+	  || { echo "make cell: policy $(POLICY) is not a policy of the full sample in cells.toml, which holds" \
+	  "$(FULL_POLICIES)" >&2; exit 1; }
 	@test -f grids/$(LIB)/$(CELL).toml \
-	  || { echo "make cell: grids/$(LIB)/$(CELL).toml is missing; make grid writes it for the CI cells" >&2; exit 1; }
-	$(MAKE) $(call cell_lib,$(LIB),$(POLICY),$(CELL),$(CORNER))
+	  || { echo "make cell: grids/$(LIB)/$(CELL).toml is missing; make grid-$(LIB)-$(CELL) writes it" >&2; exit 1; }
+	$(MAKE) PROGRESS_SAMPLE=cell $(call cell_lib,$(LIB),$(POLICY),$(CELL),$(CORNER))
 
 # Merge each library, policy and corner of a sample under the hd header: every characterised cell
 # for the corner medians, and for the written library every cell that pending does not leave out,
@@ -159,32 +193,43 @@ $(BUILD)/signoff-config/%.toml: cells.toml signoff/pending flow/cells.py flow/si
 	python3 flow/signoff_corners.py --build $(BUILD) --config $* -o $@ $(LEFT_OUT:%=--left-out %) \
 	  $(foreach set,$(CI_SETS),--ci $(set)) $(foreach set,$(FULL_SETS),--full $(set))
 
-# Refine the axes of every cell of the full sample from the kit's index, over its corners and policies
+# Refine the axes of a cell of the twin table from the kit's index, over every corner that make cell takes
+# and every policy of the full sample; make grid refines the cells of the full sample
 define grid_rule
 grid-$(1)-$(2): $(foreach policy,$(FULL_POLICIES),$(call netlist,$(1),$(policy),$(2))) \
-    $(foreach corner,$(FULL_CORNERS),$(call kit_lib,$(1),$(corner)) $(call kit_lib,hd,$(corner))) \
+    $(foreach corner,$(ALL_CORNERS),$(call kit_lib,$(1),$(corner)) $(call kit_lib,hd,$(corner))) \
     cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp $(FSIG)
 	$(FSIG) grid $(call common_args,$(1),$(2)) --kit-axes --kit-lib $(BUILD)/kit/$(1)/{corner}.lib \
 	  --header-lib $(BUILD)/kit/hd/{corner}.lib --netlist $(BUILD)/netlists/$(1)/{policy}/$(2).spice \
-	  $(foreach corner,$(FULL_CORNERS),--corner $(corner)) $(foreach policy,$(FULL_POLICIES),--policy $(policy)) \
-	  --command "make grid" -o grids/$(1)/$(2).toml
+	  $(foreach corner,$(ALL_CORNERS),--corner $(corner)) $(foreach policy,$(FULL_POLICIES),--policy $(policy)) \
+	  --command "make $(if $(filter $(2),$(FULL_CELLS_$(1))),grid,grid-$(1)-$(2))" -o grids/$(1)/$(2).toml
 endef
-$(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),$(eval $(call grid_rule,$(lib),$(cell)))))
-.PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),grid-$(lib)-$(cell)))
+$(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call grid_rule,$(lib),$(cell)))))
+.PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),grid-$(lib)-$(cell)))
 grid: $(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),grid-$(lib)-$(cell)))
 
 # Report the shift of every arc between policies at tt, and check one point per pair by direct runs
 REPORT_CORNER := tt_025C_1v80
-REPORT_MD ?= reports/policy-shifts.md
 RUN ?= make $(firstword $(MAKECMDGOALS)) on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES_AT_$(REPORT_CORNER)),$(foreach cell,$(CELLS_$(lib)),\
     $(call cell_lib,$(lib),$(policy),$(cell),$(REPORT_CORNER))))) cells.toml $(FSIG)
-	mkdir -p $(BUILD)/report $(dir $(REPORT_MD))
+	mkdir -p $(BUILD)/report
 	$(FSIG) report shifts --cells cells.toml --corner $(REPORT_CORNER) \
 	  --cell-lib '$(BUILD)/cells/{lib}/{policy}/{cell}.{corner}.lib' \
-	  --csv $(BUILD)/report/policy-shifts.csv --markdown $(REPORT_MD) --run "$(RUN)"
+	  --csv $(BUILD)/report/policy-shifts.csv --markdown $(BUILD)/report/policy-shifts.md --run "$(RUN)"
 check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
+
+# Copy the tracked reports from build/report into reports/, only when every one of them is there
+REPORT_COPIES := policy-shifts timed-paths signoff
+made_by_policy-shifts := make report
+made_by_timed-paths := make timed-paths
+made_by_signoff := the signoff figures stage of .ci/run
+reports-update:
+	@$(foreach name,$(REPORT_COPIES),test -f $(BUILD)/report/$(name).md || { echo "make reports-update:" \
+	  "$(BUILD)/report/$(name).md is missing; $(made_by_$(name)) writes it" >&2; exit 1; };)
+	$(foreach name,$(REPORT_COPIES),cp $(BUILD)/report/$(name).md reports/$(name).md.tmp; \
+	  mv reports/$(name).md.tmp reports/$(name).md;)
 
 # Time the path of flow/timed_path.toml in OpenSTA and in ngspice on every written library of a sample
 define path_rule

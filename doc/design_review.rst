@@ -192,3 +192,73 @@ These cases came from reviewing the change that counts each terminal's access re
      - medium
      - Plain keeps the defaults only on contacted terminals and gets zero on uncontacted ones, from the contacts of the same Magic run.
      - ``fsig check-access`` in every extraction rule and on every grounded and reduced netlist, and its tests in ``[access]`` (``a_129_47`` just inside and just past, a contacted terminal with a value, an RC terminal with the default, with 1e-6 and with no network, and garbled lines and records), and the ``[extract]`` test, which sets and checks the access resistance of Magic's own output.
+
+Review of the timed SDF, the mapping check and a new user's run
+----------------------------------------------------------------
+
+These cases came from timing the written libraries after OpenSTA reads back the SDF that it wrote, from reading the mapping check, and from a run of the project as a new user would make it (the README's set-up, ``make -j 1``, ``make cell``, commands run by hand, bad inputs, an interrupt and a design of one's own), all on commit fc24ca4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - After the SDF read-back the timed path missed by up to +29.6% (hdll plain ss rise, 2444.9 ps against 1886.6 ps), because the two A to Y groups of xnor2_1 had no ``when``, so OpenSTA wrote two IOPATH lines without a COND and read the last one back onto both senses.
+     - high
+     - Where an input's side states give both senses, each state is its own timing group with its ``when`` and ``sdf_cond``. A group that holds the slowest of several states of one sense keeps no ``when``. The timed-path gate holds the arrivals after the read-back to the same 10%.
+     - ``scripts: timed path`` (an SDF arrival just past 10% alone fails, on either edge and sign, and OpenSTA keeps the arrival through the read-back with the conditions and moves it without them), the ``[cellchar]`` and ``[liberty]`` tests of the groups, conditions and their round trip, signoff's arcs check (one item per condition, named ``A-Y@!B``), and the timed-path gate on every written library in CI.
+   * - N2
+     - The mapping check never proved that the mapped netlist computes the design, so a library with a wrong ``function`` mapped, timed and passed.
+     - high
+     - A Yosys SAT proof of the mapped netlist, with the cells built from their Liberty functions, against the design, and of each used cell's function against the kit's, because ABC maps with the same functions and the first proof alone passes a wrong one.
+     - ``scripts: check mapping`` (nand2_1 written as ``(A&B)`` and xnor2_1 written as XOR fail with a counterexample although ABC maps and OpenSTA times, the right library passes, and a missing or doubled proof, an undecided verdict, a crash or a warning fails), and ``make mapping`` on every written library.
+   * - N3
+     - ``R999 Y nowhere_node 100`` was accepted: grounding copied it, reduction dropped it and the reduction check passed.
+     - medium
+     - The parasitic reader refuses a resistor or capacitor whose node no other element, port or global touches, naming the line.
+     - The ``[netlist]`` tests (one element just past, two just inside, a port, a global, node 0, a resistor from a node to itself, the xnor2_1 case with ``R999``) and ``scripts: policy command line``.
+   * - N4
+     - ``fsig ground --reference Y`` grounded 77 couplings to Y and exited 0.
+     - medium
+     - The reference must be the net of the n-channel bodies, and mixed bodies or no n-channel device are refused, in ground, reduce and check-reduction.
+     - The policy tests (VNB accepted, Y, VPB, VGND and a made-up net refused, mixed and unjoined bodies and a p-channel-only cell refused) and ``scripts: policy command line``.
+   * - N5
+     - ``fsig char --policy banana`` on a coupled netlist wrote a library "in the banana policy".
+     - medium
+     - ground and reduce write their policy on the netlist's first line, and char and grid refuse an unknown policy or one that differs from the first line.
+     - ``scripts: fsig command line`` (five refusals of char and two of grid, with no output left) and the ``[cellchar]`` first-line tests.
+   * - N6
+     - ``kill -INT`` of ``fsig char`` exited 130 with no message and left its ngspice child running.
+     - medium
+     - The signal is passed on to every child, which is waited for, nothing is cached or written from a stopped run, and the decks that were left are printed before the exit with 130 or 143.
+     - ``scripts: fsig interrupt`` (SIGINT to char, SIGTERM to grid with two workers, a second signal to a child that ignores the first, and a rerun to the same library from the cache) and the ``[pool]`` stop test.
+   * - N7
+     - ``make cell`` advised ``make grid`` for a cell outside the full sample, and named the corner or the policy as wrong without saying which.
+     - low
+     - ``make grid-LIB-CELL`` exists for every cell of the twin table and is the advice, and ``make cell`` names the wrong library, corner or policy with the valid ones.
+     - ``scripts: makefile``, which takes the advised target from the message and dry-runs it.
+   * - N8
+     - ``-o`` naming a directory gave a raw filesystem error, and ``check-reduction`` with one file as both networks passed with an empty location.
+     - low
+     - Every output path that names a directory is refused, and check-reduction refuses one file given twice and always names its worst entry.
+     - ``[output_path]`` tests and ``scripts: policy command line`` (every command with ``-o`` given a directory), and the policy tests of the reduction check.
+   * - N9
+     - The written libraries carried no ``max_transition``, so OpenSTA's slew checks reported nothing.
+     - low
+     - Each output carries ``max_transition`` at its last slew index and the library ``default_max_transition`` at the least of them.
+     - The ``[liberty]`` round trip and refusal tests.
+   * - N10
+     - The README's Yosys recipe (plain ``abc -liberty LIB``) stops with "ABC failed with status B".
+     - low
+     - The README gives the classic-mapper recipe and the OpenSTA commands with an input transition and a load.
+     - The recipe was run as written on the hd coupled tt library with a three-input design, and ``scripts/check_mapping.py --design`` runs the same steps on any design.
+   * - N11
+     - The flow printed no progress and no summary, ``make report`` rewrote a tracked report, and ``reports/xnor2_1-tt.md`` still said that ss and ff were not built.
+     - low
+     - Each characterisation prints ``cell n of N`` and the run ends with the written and left-out libraries. Reports are written under ``build/report/`` and copied by ``make reports-update`` alone, and the sign-off summary of every run replaces the xnor2_1 report.
+     - ``scripts: makefile`` (numbers 1 to N once each, a cell that is up to date skipped, the summary text) and ``scripts: signoff report``.

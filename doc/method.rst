@@ -201,9 +201,9 @@ The grounded and reduced netlists are written from the coupled netlist of the sa
    fsig check-reduction --original build/netlists/hd/coupled/CELL.spice \
      --reduced build/netlists/hd/reduced/CELL.spice --reference VNB
 
-Both commands read the netlist through the parasitic reader. The selected resistors join nodes into conductors. A conductor is retained when one of its nodes is a port, a global (``0``, ``gnd`` or a ``.global`` name), a device terminal or a node that you name with ``--keep``, and every other conductor is floating. Capacitance and conductance are held as sparse nodal matrices in Eigen over every node, the reference's nodes among them.
+Both commands read the netlist through the parasitic reader, which refuses a resistor or capacitor with a node that no other element, port or global touches, and names its line (``R999 Y nowhere_node 100`` would otherwise be copied by grounding and dropped by reduction without a word). The selected resistors join nodes into conductors. A conductor is retained when one of its nodes is a port, a global (``0``, ``gnd`` or a ``.global`` name), a device terminal or a node that you name with ``--keep``, and every other conductor is floating. Capacitance and conductance are held as sparse nodal matrices in Eigen over every node, the reference's nodes among them.
 
-The reference is the substrate net that you name with ``--reference``, together with all of its distributed nodes (``VNB`` and ``VNB.t#`` in these cells). The option is required, a name that is not a node of the netlist is an error, and node 0 is the reference only when you name it. Otherwise node 0 is a global like any other net, and coupling to it is grounded.
+The reference is the substrate net that you name with ``--reference``, together with all of its distributed nodes (``VNB`` and ``VNB.t#`` in these cells). The option is required, and the net must be the body of the cell's n-channel devices, joined over its resistors. A net that is not that body (``--reference Y``), a cell whose n-channel bodies lie on more than one net and a cell with no n-channel device are refused by ``fsig ground``, ``fsig reduce`` and ``fsig check-reduction``. Node 0 is the reference only when you name it. Otherwise node 0 is a global like any other net, and coupling to it is grounded.
 
 Grounding
 ~~~~~~~~~
@@ -217,9 +217,11 @@ Reduction
 
 ``fsig reduce`` eliminates internal nodes with the TICER rule. An internal node is no port, global, device terminal, kept node or node of the reference. The fastest internal node goes first while its time constant (total capacitance over total conductance) is below ``--tau``. Its conductances are star-mesh reduced, and each of its capacitances moves to its resistive neighbours in proportion to their conductances, so a coupling capacitance moves with its node. A node with more than 64 neighbours at its turn is kept, and the command logs it. The default tau of 45 fs gives an error of about 1% on a transfer admittance at 35 GHz, the band of the fastest input edge (10 ps, 20% to 80%).
 
-``fsig check-reduction`` compares the port admittance Y(s) = G + sC of the reduced netlist with that of the original at DC and at ten frequencies from 3.5 GHz to 35 GHz. The ports are the original's ports, globals, device terminals and reference nodes, and every other node of each netlist is eliminated exactly by Eigen's sparse LU. Every entry larger than 0.1% of its row's diagonal is judged, and the worst relative error must stay below 1%. A row whose expected diagonal lies below 1 uS (4.5 aF at 35 GHz), such as a port that nothing loads, is judged entry by entry against that floor instead, so a reduction that adds admittance to it fails. At DC a node without conductance carries no current and is left out. The check reads the coupled netlist, never an earlier output, prints the node counts before and after, and fails the make step, which then deletes the reduced netlist.
+``fsig check-reduction`` compares the port admittance Y(s) = G + sC of the reduced netlist with that of the original at DC and at ten frequencies from 3.5 GHz to 35 GHz. The ports are the original's ports, globals, device terminals and reference nodes, and every other node of each netlist is eliminated exactly by Eigen's sparse LU. Every entry larger than 0.1% of its row's diagonal is judged, and the worst relative error must stay below 1%. A row whose expected diagonal lies below 1 uS (4.5 aF at 35 GHz), such as a port that nothing loads, is judged entry by entry against that floor instead, so a reduction that adds admittance to it fails. At DC a node without conductance carries no current and is left out. The check reads the coupled netlist, never an earlier output, prints the node counts before and after, and fails the make step, which then deletes the reduced netlist. It refuses one file given as both networks (compared by device and inode), and it names the entry of the worst error even when every error is zero.
 
 In the xnor2_1 cells no conductor floats. ``fsig ground`` moves 37 coupling capacitances to VNB, 2.27 fF in hd and 2.42 fF in hdll. ``fsig reduce`` eliminates every internal node of the RC networks, 25 of 73 nodes in hd and 26 of 74 in hdll, and the reduction check finds a worst error of 0.068% (hd) and 0.074% (hdll), both at 35 GHz. These figures come from ``fsig ground``, ``fsig reduce`` and ``fsig check-reduction`` on the netlists of ``make netlists`` on commit 90a52ae.
+
+Each command writes its own policy on the netlist's first line (``* CELL grounded, written by fsig ground --reference VNB from PATH``), followed by the coupled netlist's header lines, so that the first line of every netlist names its policy. ``fsig char`` and ``fsig grid`` read it and refuse a ``--policy`` that differs from it or that is not one of plain, coupled, grounded and reduced.
 
 Neither command writes over its input. The output is compared with the input by device and inode, so a symbolic or hard link to the input is refused too, and the netlist is written to a temporary name and renamed, so a command that fails leaves no output.
 
@@ -286,7 +288,7 @@ At tt every policy is written in both kits. The cell furthest from the kit is in
 Arcs
 ----
 
-Each delay arc is derived from the output's ``function`` by Boolean difference. For every input and every assignment of the other inputs, the input controls the output when flipping it flips the output, and the side state is positive or negative unate by the direction of that change. xnor2_1 gives four side states: A with B low (negative), A with B high (positive), and the same for B. Each timing group of the written Liberty holds one related pin and one sense, and its tables hold the slowest side state at each point, because a group without ``when`` must cover all of its states. Sequential cells and three-state outputs are refused with a message that says so, because this release characterises combinational cells with one output.
+Each delay arc is derived from the output's ``function`` by Boolean difference. For every input and every assignment of the other inputs, the input controls the output when flipping it flips the output, and the side state is positive or negative unate by the direction of that change. xnor2_1 gives four side states: A with B low (negative), A with B high (positive), and the same for B. Where one input's side states give both senses, as in xnor2_1, the side state selects the arc, so each of those states is written as its own timing group with its ``when`` (``!B``) and ``sdf_cond`` (``B == 1'b0``). OpenSTA then writes each as an ``IOPATH`` under its own ``COND`` in the SDF and reads it back onto the same arc. Where all of an input's side states give one sense, as for nand2_1, they share one group with no ``when``, whose tables hold the slowest side state at each point, because a group without ``when`` must cover all of its states. Signoff's arcs check simulates the slowest side state that each ``when`` allows. Sequential cells and three-state outputs are refused with a message that says so, because this release characterises combinational cells with one output.
 
 Decks
 -----
@@ -333,6 +335,8 @@ Job pool and cache
 
 ``fsig`` runs ngspice in batch on ``FSIG_WORKERS`` workers (two by default), each in its own run folder under ``build/run/``, with ``set num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment. There is no wall-clock time-out, because every transient is bounded by its stop time. The pool fails a run on a non-zero exit or an ngspice error line, and hands back the ``fsig`` lines of its log, which ``src/char`` parses before the result is cached. A deck that fails is copied with its log to ``build/run/JOB/failed/`` and is never cached. The measurement lines of a deck that passed are cached under ``build/cache/`` by the SHA-256 of the deck text, written to a temporary name and renamed, and an entry without its closing line or of an older format is never read.
 
+When ``fsig char`` or ``fsig grid`` receives SIGINT or SIGTERM, it passes the signal on to every running ngspice process, waits for them, starts no further deck, caches nothing from a stopped run and writes no library or grid file. It prints the decks that were stopped and those that were never started, and exits with status 130 (SIGINT) or 143 (SIGTERM). A second signal kills the children that ignored the first. The signals are taken on one thread with ``sigwait``, so no work runs in a signal handler. A test stops a run while a stand-in ngspice blocks, checks that the child is gone and that no output or cache entry was left, and then runs the same command again, which writes the library, and a third time from the cache, which writes the same library.
+
 A pool takes an exclusive lock on its run root for the length of a run, so a second ``fsig`` on the same run folders stops with a message instead of mixing its decks and logs with the first one's.
 
 Each ``fsig char`` call renders one drive deck and one grid deck, so ``FSIG_WORKERS`` matters only for ``fsig grid``, which refines the corners side by side, each on a pool of ``FSIG_WORKERS`` workers and run folders of its own, and runs one deck for each policy in each pass. To characterise cells side by side, you run make with ``-j``.
@@ -349,7 +353,7 @@ No probe lies at the centre of an interval, where signoff's arcs check places it
 Written Liberty
 ---------------
 
-Every written library carries the hd header of its corner: thresholds, ``slew_derate_from_library``, units, ``nom_*``, operating conditions, ``voltage_map`` and ``normalized_driver_waveform``. ``fsig header-check`` compares every merged library's header with the hd header, and the hd header with the hdll header on thresholds, units, ``nom_*`` and operating conditions, and it fails when it is given no written library. It prints the derate, driver model and ``voltage_map`` differences of the hdll kit as a kit difference. From the kit's Liberty only the interface is read: pins, directions, ``function``, ``area`` and the index axes. No table value comes from the kit. Each output carries ``max_capacitance`` at its last load index.
+Every written library carries the hd header of its corner: thresholds, ``slew_derate_from_library``, units, ``nom_*``, operating conditions, ``voltage_map`` and ``normalized_driver_waveform``. ``fsig header-check`` compares every merged library's header with the hd header, and the hd header with the hdll header on thresholds, units, ``nom_*`` and operating conditions, and it fails when it is given no written library. It prints the derate, driver model and ``voltage_map`` differences of the hdll kit as a kit difference. From the kit's Liberty only the interface is read: pins, directions, ``function``, ``area`` and the index axes. No table value comes from the kit. Each output carries ``max_capacitance`` at its last load index and ``max_transition`` at its last slew index, so that OpenSTA's slew and capacitance checks stop where the tables end. The library's ``default_max_transition`` is the smallest output ``max_transition`` of its cells, which keeps every input within the slew range that its cell was characterised over.
 
 No command writes over its input. ``fsig char``, ``fsig grid`` and ``fsig merge`` compare their output with every input by device and inode before they read or simulate anything, so an output that is an input, a symbolic link to one or a hard link of one is refused, and every output is written to a temporary name and renamed.
 
@@ -358,6 +362,8 @@ Mapping base and Yosys mapping
 
 Yosys's ABC cannot map onto a library of one cell ("Library with only 1 cell classes cannot be used"), so every library also holds the inv_1 and nand2_1 twins, extracted and characterised like xnor2_1 in every policy and at every corner. ``make mapping`` runs ``scripts/check_mapping.py`` on every written library. The Yosys script ``flow/map_design.tcl`` reads the combinational design ``tests/cases/mapping/compare_vote.v`` (a 4-bit equality compare, a 4-bit parity and a majority vote), synthesises it and maps it with ABC's classic mapper (``abc -liberty LIB -script +strash;map;topo``), because ABC's default script ends in "ABC failed with status B" on these three cells. OpenSTA then reads the mapped netlist with the same library (``flow/time_design.tcl``) and reports the worst path against a virtual clock. The check fails on a non-zero exit, on any warning or error line of either tool, on a mapped netlist with a cell that is not in the library, with no cell of the library or with a gate that Yosys left unmapped, and on a missing or garbled path report.
 
+A third Yosys run (``flow/prove_design.tcl``) proves the mapping. It reads the design through generic synthesis alone (``prep -flatten``) as the gold side, and the mapped netlist with every cell built from its Liberty ``function`` (``read_liberty`` without ``-lib``) as the gate side, and proves the two equal with a miter and ``sat -verify -prove-asserts``. The design is combinational, so a proof over one step is complete. Undef modelling is on with defined inputs, because without it an undriven net of the design (an x) would match the zero that ``setundef`` ties in the netlist. This proof alone cannot catch a wrong ``function``, because ABC maps with the same functions that the proof reads: a library whose nand2_1 was written as ``(A&B)`` was mapped with nand2_1 as an AND, and the netlist was equal to the design. The same run therefore also proves the function of every cell that the netlist uses equal to the kit's function of that cell, read from the kit's Liberty of the same corner. A counterexample, an undecided or missing proof, a warning in the proof's log or a crash fails the check, and a counterexample is printed with the input values (for example "Y is 1 in the kit and 0 in the library at A=0 B=0"). A test maps onto a library whose nand2_1 is written as ``(A&B)`` and requires the check to fail, although ABC maps the design and OpenSTA times it.
+
 ABC prints one warning for every written library, "genlib library reader cannot detect the buffer gate.", because the mapping base holds no buffer. The check lets exactly that line through, and ``signoff/pending`` holds it under ``project:check:yosys-mapping/buffer-notice`` until a buffer joins the written libraries.
 
 Timed paths
@@ -365,16 +371,16 @@ Timed paths
 
 ``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns.
 
-``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF and reads it back. The gate fails on an error above 10% on either edge, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
+``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back and reports both arrivals again. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
 In CI on commit 0ebe84a, and again in ``make timed-paths`` on commit 2783962 (``reports/timed-paths.md``), every written library passes. The errors lie between -3.31% and +2.54% at tt and ff, and the rising edge at ss is the worst, at +6.92% (hd plain) and +7.32% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 
-The arrivals after the SDF is read back are printed but not judged. OpenSTA writes the two A to Y groups of xnor2_1 as two ``IOPATH A Y`` entries without a condition, and reading them back puts the last one's delays on the arc that the tied input leaves enabled. This is listed in ``signoff/pending`` under ``project:check:sdf-round-trip``.
+Before the xnor2_1 groups carried their side state, OpenSTA wrote its two A to Y groups as two ``IOPATH A Y`` entries without a condition, and reading them back put the last one's delays on the arc that the tied input leaves enabled, up to +29.6% on hdll plain at ss (CI on commit fc24ca4). With ``when`` and ``sdf_cond`` on each group, each entry carries its ``COND``, and the arrival after the read-back agrees with the one before it within 0.2 ps on every written library (``make timed-paths`` on the working tree of this change, before its commit). A test times a small library with and without the conditions in OpenSTA and requires the read-back to keep the arrival with them and to move it without them.
 
 Policy-shift report
 -------------------
 
-``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
+``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``build/report/policy-shifts.md``, which ``make reports-update`` copies to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
 
 In the run of ``.ci/run`` on a clean clone of commit 0ebe84a, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.63 ps to +0.81 ps per table and by 8.09 ps at most, and it lowers the pin capacitance by 0.6% to 4.2% (xnor2_1 B most). Reduction moves no delay by more than 0.61 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 11.4 ps to 52.8 ps per table and 17% to 33% of pin capacitance. Signoff's kit median error in that run is given in the corner table above, and the coupled and reduced libraries are not written.
 

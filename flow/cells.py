@@ -67,6 +67,25 @@ for row in rows:
                  f"({row['library']}-{row['policy']}:liberty:{row['corner']}/present)")
     left_out_cells.append(f"{row['library']}/{row['policy']}/{row['corner']}/{row['cell']}")
 
+# Number every characterisation of each sample in the order in which make merges them
+samples = {"CI": (ci_at, table["ci"]["twins"]), "full": (full_at, table["full"]["twins"])}
+numbers = {}
+for sample, (at, sample_twins) in samples.items():
+    keys = [f"{library}/{policy}/{twins[name][library]}/{corner}" for corner, policies in at.items()
+            for policy in policies for library in LIBRARIES for name in sample_twins]
+    numbers[sample] = {key: number for number, key in enumerate(keys, start=1)}
+
+# Name the pending row behind each corner and cell that a sample leaves out
+pending_lines = pending_path.read_text().splitlines()
+row_of, left_out_of = {}, {sample: [] for sample in samples}
+for row in rows:
+    key = f"{row['library']}/{row['policy']}/{row['corner']}" + (f"/{row['cell']}" if row["cell"] else "")
+    row_of[key] = f"{pending_path}:{row['line']} {pending_lines[row['line'] - 1].split()[0]}"
+    for sample, (at, sample_twins) in samples.items():
+        sample_cells = {twins[name][row["library"]] for name in sample_twins}
+        if row["policy"] in at.get(row["corner"], []) and (row["cell"] is None or row["cell"] in sample_cells):
+            left_out_of[sample].append(key)
+
 # Write one variable per list
 print("# Generated from cells.toml and signoff/pending by flow/cells.py")
 for library in LIBRARIES:
@@ -83,6 +102,13 @@ for corner in corners:
     print(f"FULL_POLICIES_AT_{corner} := {' '.join(full_at.get(corner, []))}")
 print(f"LEFT_OUT := {' '.join(left_out)}")
 print(f"LEFT_OUT_CELLS := {' '.join(left_out_cells)}")
+for sample in samples:
+    print(f"COUNT_{sample} := {len(numbers[sample])}")
+    for key, number in numbers[sample].items():
+        print(f"NUMBER_{sample}/{key} := {number}")
+    print(f"LEFT_OUT_IN_{sample} := {' '.join(left_out_of[sample])}")
+for key, text in row_of.items():
+    print(f"PENDING_ROW/{key} := {text}")
 for key, value in table["kit"].items():
     value = value.replace('$PDK_ROOT', '$(PDK_ROOT)').replace('{corner}', '$(1)')
     print(f"KIT_{key} = {value}")

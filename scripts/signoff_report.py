@@ -6,6 +6,12 @@ import math
 import sys
 from pathlib import Path
 
+TITLE = "# Sign-off of every library and policy"
+COLUMNS = ("Each row gives one signoff run's verdict, the kit median error of each written corner, the number "
+           "of arcs items with table and ngspice values, the arcs item furthest from its fresh ngspice run (in "
+           "percent of ngspice and in ps) and the planted faults that the faults check caught, as "
+           "scripts/signoff_report.py reads them from the run's report.json.")
+
 
 def arc_error(item):
     """Signed error of one arcs item in percent of ngspice, nearest end of a range"""
@@ -73,18 +79,39 @@ def summarise(folder):
             "faults": planted, "fault_counts": fault_counts}
 
 
+def write_markdown(path, table, run):
+    """Write the table under its title through a temporary name"""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text("\n".join([TITLE, "", COLUMNS, "", *table, "", f"Made by {run}.", ""]))
+    temporary.replace(path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="build/signoff/NAME folders")
     parser.add_argument("--run", required=True, help="command, commit and date of the run")
     parser.add_argument("--faults", type=int, help="planted faults that the runs must catch between them")
+    parser.add_argument("--markdown", type=Path, help="write the table here as well, only when every check passes")
     arguments = parser.parse_args()
+
+    # Remove the table of an earlier run first, so that a failed run leaves none behind to be copied
+    if arguments.markdown:
+        arguments.markdown.unlink(missing_ok=True)
 
     # Write one table row per run
     rows = []
     caught = planted = 0
     for folder in arguments.folders:
-        summary = summarise(folder)
+        try:
+            summary = summarise(folder)
+        except KeyError as error:
+            sys.exit(f"report: {Path(folder) / 'report.json'} has no {error} field")
+        except json.JSONDecodeError as error:
+            sys.exit(f"report: {Path(folder) / 'report.json'} is not JSON: {error}")
+        except (OSError, ValueError) as error:
+            sys.exit(f"report: {error}")
         caught += summary["fault_counts"][0]
         planted += summary["fault_counts"][1]
         print(f"report: {summary['name']} read", file=sys.stderr)
@@ -93,9 +120,9 @@ def main():
                  if summary["worst"] else "none")
         rows.append(f"| {summary['name']} | {summary['verdict']} | {median or 'no written corner'} | "
                     f"{summary['arcs']} | {worst} | {summary['faults']} |")
-    print("| Run | Verdict | Kit median error | Arcs items | Worst arcs item | Planted faults |")
-    print("|---|---|---|---|---|---|")
-    print("\n".join(rows))
+    table = ["| Run | Verdict | Kit median error | Arcs items | Worst arcs item | Planted faults |",
+             "|---|---|---|---|---|---|", *rows]
+    print("\n".join(table))
     print()
     print(f"Made by {arguments.run}.")
 
@@ -103,6 +130,9 @@ def main():
     if arguments.faults is not None and (planted != arguments.faults or caught != planted):
         sys.exit(f"report: {caught} of {planted} planted faults caught, and {arguments.faults} must be planted "
                  "once and caught")
+    if arguments.markdown:
+        write_markdown(arguments.markdown, table, arguments.run)
+        print(f"report: {arguments.markdown} written", file=sys.stderr)
 
 
 if __name__ == "__main__":

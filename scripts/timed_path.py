@@ -28,7 +28,10 @@ INPUT_START_NS = 0.2
 
 LIBRARY_NAME = re.compile(r"^sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$")
 COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "spice_rise_ns", "spice_fall_ns",
-           "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns", "verdict", "reason"]
+           "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns", "error_sdf_rise_percent",
+           "error_sdf_fall_percent", "verdict", "reason"]
+# Judged arrivals: OpenSTA with the Liberty delays, then after it reads back the SDF that it wrote
+JUDGED = ("rise", "fall", "sdf-rise", "sdf-fall")
 MEASUREMENTS = ("delay_rise", "delay_fall", "level_start", "level_between", "level_end")
 SECTIONS = ("rise", "fall", "sdf-rise", "sdf-fall")
 PIN_LINE = re.compile(r"^\s*(?:-?\d+\.\d+\s+)*(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
@@ -543,8 +546,15 @@ def error_percent(sta, spice_delay):
     return 100.0 * (sta - spice_delay) / spice_delay
 
 
+def path_errors(sta, sdf, spice_delays):
+    """Error of each judged arrival against ngspice, before and after the SDF"""
+    errors = {edge: error_percent(sta[edge], spice_delays[edge]) for edge in ("rise", "fall")}
+    errors.update({f"sdf-{edge}": error_percent(sdf[edge], spice_delays[edge]) for edge in ("rise", "fall")})
+    return errors
+
+
 def judge(errors):
-    """Verdict of one path from the errors of both edges, each within the bound"""
+    """Verdict of one path from the errors of every judged arrival, each within the bound"""
     return all(abs(error) <= BOUND_PERCENT for error in errors)
 
 
@@ -574,7 +584,12 @@ class Result:
 
     @property
     def passed(self):
-        return self.errors is not None and judge(list(self.errors.values()))
+        if self.errors is None:
+            return False
+        if set(self.errors) != set(JUDGED):
+            raise CheckError(f"{self.library} {self.policy} {self.corner}: errors of {sorted(self.errors)} "
+                             f"instead of {list(JUDGED)}")
+        return judge(list(self.errors.values()))
 
 
 def prepare(library_path, path_definition, arguments, template):
@@ -614,7 +629,7 @@ def check_library(library_path, path_definition, arguments, template, pool):
         result.sta = {edge: arrivals[edge] for edge in ("rise", "fall")}
         result.sdf = {edge: arrivals[f"sdf-{edge}"] for edge in ("rise", "fall")}
         result.spice = spice_future.result()
-        result.errors = {edge: error_percent(result.sta[edge], result.spice[edge]) for edge in ("rise", "fall")}
+        result.errors = path_errors(result.sta, result.sdf, result.spice)
     except (CheckError, OSError) as error:
         result.reason = str(error)
     return result
@@ -636,6 +651,7 @@ def write_csv(path, results):
                              figure(sta.get("fall")), figure(spice_delays.get("rise")),
                              figure(spice_delays.get("fall")), figure(errors.get("rise"), 2),
                              figure(errors.get("fall"), 2), figure(sdf.get("rise")), figure(sdf.get("fall")),
+                             figure(errors.get("sdf-rise"), 2), figure(errors.get("sdf-fall"), 2),
                              "pass" if result.passed else "fail", result.reason])
 
 
@@ -645,22 +661,25 @@ def write_markdown(path, results, label, command, worst_error):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "", f"Date: {stamp}", "",
              "Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, "
-             f"for a rising and a falling input edge. An error is OpenSTA minus ngspice in percent of ngspice, "
-             f"and a row passes when both errors are within {BOUND_PERCENT:g}%. The SDF columns give the arrival "
-             "after OpenSTA reads back the SDF that it wrote, and are not judged.", "",
+             "for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty "
+             "and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA "
+             f"minus ngspice in percent of ngspice, and a row passes when all four errors are within "
+             f"{BOUND_PERCENT:g}%.", "",
              "| Library | Policy | Corner | OpenSTA rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps "
-             "| ngspice fall, ps | Error fall | SDF rise, ps | SDF fall, ps | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall "
+             "| Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         if result.errors is None:
-            lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | "
+            lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | | | "
                          f"fail: {result.reason.replace('|', '/')} |")
             continue
         lines.append(f"| {result.library} | {result.policy} | {result.corner} | {result.sta['rise'] * 1e3:.1f} | "
                      f"{result.spice['rise'] * 1e3:.1f} | {result.errors['rise']:+.2f}% | "
                      f"{result.sta['fall'] * 1e3:.1f} | {result.spice['fall'] * 1e3:.1f} | "
-                     f"{result.errors['fall']:+.2f}% | {result.sdf['rise'] * 1e3:.1f} | {result.sdf['fall'] * 1e3:.1f} | "
-                     f"{'pass' if result.passed else 'fail'} |")
+                     f"{result.errors['fall']:+.2f}% | {result.sdf['rise'] * 1e3:.1f} | "
+                     f"{result.errors['sdf-rise']:+.2f}% | {result.sdf['fall'] * 1e3:.1f} | "
+                     f"{result.errors['sdf-fall']:+.2f}% | {'pass' if result.passed else 'fail'} |")
     lines += ["", f"Worst error: {'none judged' if worst_error is None else f'{worst_error:+.2f}%'}", ""]
     path.write_text("\n".join(lines))
 
@@ -713,8 +732,9 @@ def main():
                 print(f"timed-path: {name}: rise OpenSTA {result.sta['rise'] * 1e3:.1f} ps, ngspice "
                       f"{result.spice['rise'] * 1e3:.1f} ps, error {result.errors['rise']:+.2f}%; fall OpenSTA "
                       f"{result.sta['fall'] * 1e3:.1f} ps, ngspice {result.spice['fall'] * 1e3:.1f} ps, error "
-                      f"{result.errors['fall']:+.2f}%; after the SDF {result.sdf['rise'] * 1e3:.1f} and "
-                      f"{result.sdf['fall'] * 1e3:.1f} ps: {'PASS' if result.passed else 'FAIL'}", flush=True)
+                      f"{result.errors['fall']:+.2f}%; after the SDF rise {result.sdf['rise'] * 1e3:.1f} ps, "
+                      f"error {result.errors['sdf-rise']:+.2f}%, fall {result.sdf['fall'] * 1e3:.1f} ps, error "
+                      f"{result.errors['sdf-fall']:+.2f}%: {'PASS' if result.passed else 'FAIL'}", flush=True)
 
     # Write the reports and the worst error over every judged edge
     judged = [error for result in results if result.errors for error in result.errors.values()]

@@ -45,11 +45,12 @@ void add_common_options(CLI::App* command, PolicyOptions& options) {
 void run_ground(const PolicyOptions& options) {
     check_output_path(options.output, {options.input});
     Netlist input = read_netlist(options.input, options.read);
+    check_substrate(input, options.network.reference);
     GroundResult result = ground_network(input, options.network);
     for (const std::string& line : result.log)
         std::cout << "ground: " << line << "\n";
 
-    std::string note = fmt::format("grounded policy, written by fsig ground --reference {} from {}",
+    std::string note = fmt::format("grounded, written by fsig ground --reference {} from {}",
                                    options.network.reference, options.input);
     write_netlist_file(write_network(input, result.network, true, note), options.output);
     std::cout << fmt::format("ground: wrote {}\n", options.output);
@@ -58,11 +59,12 @@ void run_ground(const PolicyOptions& options) {
 void run_reduce(const PolicyOptions& options) {
     check_output_path(options.output, {options.input});
     Netlist input = read_netlist(options.input, options.read);
+    check_substrate(input, options.network.reference);
     ReduceResult result = reduce_network(input, options.network, options.tau);
     for (const std::string& line : result.log)
         std::cout << "reduce: " << line << "\n";
 
-    std::string note = fmt::format("reduced policy, written by fsig reduce --reference {} --tau {} from {}",
+    std::string note = fmt::format("reduced, written by fsig reduce --reference {} --tau {} from {}",
                                    options.network.reference, options.tau, options.input);
     write_netlist_file(write_network(input, result.network, false, note), options.output);
     std::cout << fmt::format("reduce: eliminated {} of {} nodes ({} fast nodes kept by the neighbour limit), "
@@ -71,8 +73,15 @@ void run_reduce(const PolicyOptions& options) {
 }
 
 void run_check(const CheckOptions& options) {
+    if (same_file(options.original, options.reduced))
+        throw std::runtime_error(fmt::format("--original {} and --reduced {} are the same file, and a netlist "
+                                             "compared with itself checks nothing; give the netlist written by "
+                                             "fsig reduce as --reduced",
+                                             options.original, options.reduced));
     Netlist original = read_netlist(options.original, options.read);
     Netlist reduced = read_netlist(options.reduced, options.read);
+    check_substrate(original, options.reference);
+    check_substrate(reduced, options.reference);
     ReductionCheck check = check_reduction(original, reduced, options.reference);
     std::cout << fmt::format("check-reduction: {}: {} nodes before, {} after, {} ports, {} entries judged at DC "
                              "and 10 frequencies to 35 GHz\n",

@@ -51,4 +51,14 @@ std::string side_label(const SideState& state) {
     return label.empty() ? "1" : label;
 }
 
+std::string sdf_condition(const SideState& state) {
+    if (state.side.empty()) throw std::runtime_error("a side state of " + state.input + " has no other input");
+    std::string condition;
+    for (const auto& [name, value] : state.side) {
+        if (!condition.empty()) condition += " && ";
+        condition += name + (value ? " == 1'b1" : " == 1'b0");
+    }
+    return condition;
+}
+
 }  // namespace fsig

@@ -24,4 +24,7 @@ std::vector<SideState> enumerate_side_states(const BoolExpr& function, const std
 // A `when` style label such as "!A&B" for a side state
 std::string side_label(const SideState& state);
 
+// The same side state as an SDF condition, such as "A == 1'b0 && B == 1'b1"
+std::string sdf_condition(const SideState& state);
+
 }  // namespace fsig

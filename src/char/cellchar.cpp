@@ -6,9 +6,12 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <fstream>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
+#include "common/text.h"
 #include "netlist/netlist.h"
 
 namespace fsig {
@@ -82,10 +85,57 @@ Axes kit_axes(const CellInterface& cell) {
     return *axes;
 }
 
+const std::vector<std::string>& netlist_policies() {
+    static const std::vector<std::string> names{"plain", "coupled", "grounded", "reduced"};
+    return names;
+}
+
+namespace {
+
+std::string known_policies() {
+    const auto& names = netlist_policies();
+    std::string text;
+    for (std::size_t k = 0; k < names.size(); ++k)
+        text += (k == 0 ? "" : k + 1 == names.size() ? " or " : ", ") + names[k];
+    return text;
+}
+
+bool is_policy(const std::string& name) {
+    const auto& names = netlist_policies();
+    return std::find(names.begin(), names.end(), name) != names.end();
+}
+
+}  // namespace
+
+void check_policy_name(const std::string& policy) {
+    if (!is_policy(policy))
+        throw std::runtime_error("unknown policy '" + policy + "': a policy is " + known_policies());
+}
+
+NetlistTitle parse_netlist_title(const std::string& line, const std::string& path) {
+    const auto words = split_words(line);
+    const bool shaped = words.size() >= 3 && words[0] == "*" && words[2].size() > 1 && words[2].back() == ',';
+    if (!shaped || !is_policy(words[2].substr(0, words[2].size() - 1)))
+        throw std::runtime_error(path + ": first line '" + line + "' is not `* CELL POLICY, ...` with POLICY one of " +
+                                 known_policies());
+    return {words[1], words[2].substr(0, words[2].size() - 1)};
+}
+
 void load_netlist(CharSetup& setup, const std::string& path) {
     const Netlist netlist = read_netlist(path);
     if (netlist.name != setup.interface.name)
         throw std::runtime_error(path + " holds subcircuit " + netlist.name + ", not " + setup.interface.name);
+
+    // Take the policy from the first line, which must name the same cell
+    std::ifstream in(path);
+    std::string line;
+    std::getline(in, line);
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    const NetlistTitle title = parse_netlist_title(line, path);
+    if (title.cell != setup.interface.name)
+        throw std::runtime_error(path + ": first line names cell " + title.cell + ", not " + setup.interface.name);
+    setup.policy = title.policy;
+
     std::ostringstream text;
     write_netlist(netlist, text);
     setup.netlist_text = text.str();
@@ -185,19 +235,31 @@ std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
     const std::size_t rows = axes.slew.size(), columns = axes.load.size();
     std::vector<TimingGroup> groups;
 
+    // Find the related pins whose side state selects the sense
+    std::map<std::string, std::set<std::string>> senses;
+    for (const auto& entry : spec.states) senses[entry.state.input].insert(entry.state.sense);
+
     for (std::size_t index = 0; index < spec.states.size(); ++index) {
         const SideState& state = spec.states[index].state;
         if (results.at(index).size() != rows * columns)
             throw std::runtime_error("state " + std::to_string(index) + " has no result for every grid point");
 
-        // Find or open the group of this related pin and sense
+        // Give each such state its own group with its condition, so that an SDF COND reads back onto it.
+        // The other states of one pin and sense share a group that holds the slowest, with no condition.
+        const bool conditional = senses[state.input].size() > 1;
+        const std::string when = conditional ? side_label(state) : std::string();
+
+        // Find or open the group of this related pin, sense and condition
         auto group = std::find_if(groups.begin(), groups.end(), [&](const TimingGroup& candidate) {
-            return candidate.related_pin == state.input && candidate.timing_sense == state.sense;
+            return candidate.related_pin == state.input && candidate.timing_sense == state.sense &&
+                   candidate.when == when;
         });
         if (group == groups.end()) {
             TimingGroup fresh;
             fresh.related_pin = state.input;
             fresh.timing_sense = state.sense;
+            fresh.when = when;
+            if (conditional) fresh.sdf_cond = sdf_condition(state);
             const Table empty{axes.slew, axes.load,
                               std::vector<std::vector<double>>(rows, std::vector<double>(columns, -1e30))};
             fresh.cell_rise = fresh.cell_fall = fresh.rise_transition = fresh.fall_transition = empty;
@@ -268,6 +330,7 @@ Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool
         } else {
             pin.function = kit_pin.function;
             pin.max_capacitance = axes.load.back();
+            pin.max_transition = axes.slew.back();
             pin.timing = group_tables(spec, axes, results);
         }
         cell.pins.push_back(pin);

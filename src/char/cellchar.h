@@ -24,6 +24,7 @@ struct CharSetup {
     CellInterface interface;           // from the kit's Liberty: pins, function, area, axes
     LibraryHeader header;              // from the hd Liberty of the corner
     std::string netlist_text;
+    std::string policy;                // from the netlist's first line
     std::vector<std::string> ports;
     std::string models;
     std::string section;
@@ -80,7 +81,21 @@ Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool
 std::vector<TimingGroup> group_tables(const DeckSpec& spec, const Axes& axes,
                                       const std::vector<std::vector<PointResult>>& results);
 
-// Read a netlist through the parasitic reader, check its subcircuit name and fill the setup
+// Policies that a netlist's first line can name, `* CELL POLICY, ...`
+const std::vector<std::string>& netlist_policies();
+
+// Refuse a policy name that is not one of them
+void check_policy_name(const std::string& policy);
+
+// Cell and policy that the first line of a netlist names; throws when the line is not of that form
+struct NetlistTitle {
+    std::string cell;
+    std::string policy;
+};
+NetlistTitle parse_netlist_title(const std::string& line, const std::string& path);
+
+// Read a netlist through the parasitic reader, check that its first line and its subcircuit name the
+// setup's cell, and fill the setup, its policy from that line
 void load_netlist(CharSetup& setup, const std::string& path);
 
 }  // namespace fsig

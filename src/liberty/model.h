@@ -21,6 +21,8 @@ struct TimingGroup {
     std::string related_pin;
     std::string timing_sense;             // positive_unate, negative_unate, non_unate
     std::string timing_type;              // empty for combinational
+    std::string when;                     // side state in Liberty syntax, empty for every state
+    std::string sdf_cond;                 // the same state as an SDF condition, given with when
     std::optional<Table> cell_rise;
     std::optional<Table> cell_fall;
     std::optional<Table> rise_transition;
@@ -36,6 +38,7 @@ struct Pin {
     std::optional<double> rise_capacitance;
     std::optional<double> fall_capacitance;
     std::optional<double> max_capacitance;
+    std::optional<double> max_transition;  // ns
     std::vector<TimingGroup> timing;
 };
 

@@ -73,7 +73,7 @@ private:
     Pin read_pin(const LibertyGroup& group) const {
         allow_only(group,
                    {"direction", "capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
-                    "function", "three_state", "related_power_pin", "related_ground_pin"},
+                    "max_transition", "function", "three_state", "related_power_pin", "related_ground_pin"},
                    {"timing"});
         Pin pin;
         pin.name = group.name();
@@ -84,18 +84,21 @@ private:
         pin.rise_capacitance = optional_number(group, "rise_capacitance");
         pin.fall_capacitance = optional_number(group, "fall_capacitance");
         pin.max_capacitance = optional_number(group, "max_capacitance");
+        pin.max_transition = optional_number(group, "max_transition");
         for (const LibertyGroup* timing : group.children("timing"))
             pin.timing.push_back(read_timing(*timing));
         return pin;
     }
 
     TimingGroup read_timing(const LibertyGroup& group) const {
-        allow_only(group, {"related_pin", "timing_sense", "timing_type"},
+        allow_only(group, {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
                    {"cell_rise", "cell_fall", "rise_transition", "fall_transition"});
         TimingGroup timing;
         timing.related_pin = simple_text(file_, require_attribute(file_, group, "related_pin"));
         timing.timing_sense = optional_text(group, "timing_sense");
         timing.timing_type = optional_text(group, "timing_type");
+        timing.when = optional_text(group, "when");
+        timing.sdf_cond = optional_text(group, "sdf_cond");
         timing.cell_rise = read_table(group, "cell_rise");
         timing.cell_fall = read_table(group, "cell_fall");
         timing.rise_transition = read_table(group, "rise_transition");

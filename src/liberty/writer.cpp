@@ -6,8 +6,10 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <set>
 #include <stdexcept>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -141,17 +143,39 @@ private:
         }
     }
 
+    // Limit every pin to the smallest slew range that a written cell covers
+    std::optional<double> default_max_transition() const {
+        std::optional<double> least;
+        for (const Cell& cell : cells_)
+            for (const Pin& pin : cell.pins)
+                if (pin.max_transition && (!least || *pin.max_transition < *least))
+                    least = pin.max_transition;
+        return least;
+    }
+
     void check_pin(const Cell& cell, const Pin& pin) {
         if (pin.name.empty())
             throw std::runtime_error(fmt::format("cell {} has a pin without a name", cell.name));
         if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout")
             throw std::runtime_error(fmt::format("cell {} pin {} has direction '{}'", cell.name, pin.name,
                                                  pin.direction));
+        if (pin.max_transition && !(*pin.max_transition > 0.0 && std::isfinite(*pin.max_transition)))
+            throw std::runtime_error(fmt::format("cell {} pin {} has max_transition {}", cell.name, pin.name,
+                                                 *pin.max_transition));
+
+        std::set<std::tuple<std::string, std::string, std::string, std::string>> arcs;
         for (const TimingGroup& timing : pin.timing) {
             std::string where = fmt::format("cell {} pin {} timing from {}", cell.name, pin.name, timing.related_pin);
             if (timing.related_pin.empty())
                 throw std::runtime_error(fmt::format("cell {} pin {} has a timing group without related_pin",
                                                      cell.name, pin.name));
+
+            // Refuse a condition without its SDF form, and two groups that STA cannot tell apart
+            if (timing.when.empty() != timing.sdf_cond.empty())
+                throw std::runtime_error(where + " needs when and sdf_cond together");
+            if (!arcs.insert({timing.related_pin, timing.timing_sense, timing.timing_type, timing.when}).second)
+                throw std::runtime_error(fmt::format("{} is given twice for sense '{}' and when '{}'", where,
+                                                     timing.timing_sense, timing.when));
             bool any = false;
             for (const auto& [kind, table] : tables_of(timing)) {
                 if (!table->has_value())
@@ -208,6 +232,8 @@ private:
             line(1, "}");
         }
         quoted(1, "default_operating_conditions", header_.default_operating_conditions);
+        if (const std::optional<double> limit = default_max_transition())
+            simple(1, "default_max_transition", number(*limit));
 
         for (const auto& [supply, voltage] : header_.voltage_map)
             line(1, fmt::format("voltage_map (\"{}\", {});", supply, number(voltage)));
@@ -309,6 +335,8 @@ private:
             quoted(3, "related_ground_pin", ground_pin);
         if (pin.max_capacitance)
             simple(3, "max_capacitance", number(*pin.max_capacitance));
+        if (pin.max_transition)
+            simple(3, "max_transition", number(*pin.max_transition));
 
         for (const TimingGroup& timing : pin.timing) {
             line(3, "timing () {");
@@ -317,6 +345,10 @@ private:
                 quoted(4, "timing_sense", timing.timing_sense);
             if (!timing.timing_type.empty())
                 quoted(4, "timing_type", timing.timing_type);
+            if (!timing.when.empty()) {
+                quoted(4, "when", timing.when);
+                quoted(4, "sdf_cond", timing.sdf_cond);
+            }
             for (const auto& [kind, table] : tables_of(timing)) {
                 if (!table->has_value())
                     continue;

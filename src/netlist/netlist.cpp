@@ -8,6 +8,7 @@
 #include <filesystem>
 #include <fstream>
 #include <istream>
+#include <map>
 #include <ostream>
 #include <set>
 #include <sstream>
@@ -148,6 +149,7 @@ public:
         if (!block_placed_)
             netlist_.entries.insert(netlist_.entries.begin() + static_cast<std::ptrdiff_t>(ends_entry_),
                                     Netlist::Entry{Netlist::EntryKind::parasitics, "", 0});
+        check_dangling();
         return std::move(netlist_);
     }
 
@@ -171,6 +173,9 @@ private:
                 open_subckt(tokens, line);
             else if (keyword == ".ends")
                 close_subckt(line);
+            else if (keyword == ".global")
+                for (std::size_t index = 1; index < tokens.size(); ++index)
+                    globals_.insert(lower_case(tokens[index]));
             add_text(line);
             return;
         }
@@ -300,11 +305,37 @@ private:
         netlist_.parasitics.push_back({kind, name, tokens[1], tokens[2], value, line.line});
     }
 
+    // Refuse a parasitic node that no other element, port or global touches. The count is of
+    // elements, so a resistor from a node to itself still leaves that node dangling.
+    void check_dangling() const {
+        std::map<std::string, int> touches;
+        auto count = [&touches](const std::vector<std::string>& nodes) {
+            for (const std::string& node : std::set<std::string>(nodes.begin(), nodes.end()))
+                ++touches[node];
+        };
+        for (const Device& device : netlist_.devices)
+            count(device.nodes);
+        for (const Parasitic& parasitic : netlist_.parasitics)
+            count({parasitic.first, parasitic.second});
+
+        std::set<std::string> ports(netlist_.ports.begin(), netlist_.ports.end());
+        for (const Parasitic& parasitic : netlist_.parasitics)
+            for (const std::string& node : {parasitic.first, parasitic.second}) {
+                bool outside = ports.count(node) != 0 || globals_.count(lower_case(node)) != 0;
+                if (touches.at(node) == 1 && !outside)
+                    throw NetlistError(source_, parasitic.line,
+                                       fmt::format("{} connects {}, which touches nothing else (no other element, "
+                                                   "port or global)",
+                                                   parasitic.name, node));
+            }
+    }
+
     std::string source_;
     ReadOptions options_;
     Netlist netlist_;
     State state_ = State::before;
     std::set<std::string> names_;
+    std::set<std::string> globals_{"0", "gnd"};
     bool block_placed_ = false;
     std::size_t ends_entry_ = 0;
 };

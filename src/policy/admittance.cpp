@@ -111,7 +111,8 @@ ReductionCheck check_reduction(const Netlist& original, const Netlist& reduced, 
     check.ports = static_cast<int>(ports_before.size());
 
     // Judge every entry above the floor of its row's diagonal, and every entry of a row whose
-    // diagonal lies below the admittance floor against that floor
+    // diagonal lies below the admittance floor against that floor. The first entry judged is
+    // the worst until one is worse, so a check with no error still names its place.
     for (double frequency : check_frequencies()) {
         Eigen::MatrixXcd expected = port_admittance(before, ports_before, frequency);
         Eigen::MatrixXcd found = port_admittance(after, ports_after, frequency);
@@ -128,7 +129,7 @@ ReductionCheck check_reduction(const Netlist& original, const Netlist& reduced, 
                 if (!std::isfinite(error))
                     throw std::runtime_error(fmt::format("admittance of {} is not finite at {:.4g} GHz",
                                                          reduced.source, frequency * 1e-9));
-                if (error > check.worst) {
+                if (error > check.worst || check.worst_where.empty()) {
                     check.worst = error;
                     check.worst_where = fmt::format("Y({}, {}) at {:.4g} GHz", before.nodes[ports_before[row]],
                                                     before.nodes[ports_before[column]], frequency * 1e-9);

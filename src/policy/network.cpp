@@ -148,6 +148,48 @@ Network build_network(const Netlist& netlist, const NetworkOptions& options) {
     return network;
 }
 
+void check_substrate(const Netlist& netlist, const std::string& reference) {
+    Network network = build_network(netlist, {reference, {}});
+
+    // Gather the bodies of the n-channel devices on one net
+    const Device* first = nullptr;
+    int body_conductor = -1;
+    for (const Device& device : netlist.devices) {
+        if (lower_case(device.model).find("nfet") == std::string::npos)
+            continue;
+        if (device.nodes.size() < 4)
+            throw NetlistError(netlist.source, device.line,
+                               fmt::format("n-channel device {} has no fourth (body) terminal", device.name));
+        int conductor = network.conductor[network.index.at(device.nodes[3])];
+        if (first == nullptr) {
+            first = &device;
+            body_conductor = conductor;
+        } else if (conductor != body_conductor) {
+            throw NetlistError(netlist.source, device.line,
+                               fmt::format("n-channel bodies are on more than one net: {} has body {} and {} has "
+                                           "body {}, and no resistor joins them",
+                                           first->name, first->nodes[3], device.name, device.nodes[3]));
+        }
+    }
+    if (first == nullptr)
+        throw std::runtime_error(fmt::format(
+            "{} has no n-channel device (model containing nfet), whose body would name the substrate net",
+            netlist.source));
+
+    // Name the substrate by its port when it has one
+    if (network.reference_conductor != body_conductor) {
+        std::string substrate = first->nodes[3];
+        for (const std::string& port : netlist.ports)
+            if (network.conductor[network.index.at(port)] == body_conductor) {
+                substrate = port;
+                break;
+            }
+        throw std::runtime_error(fmt::format("reference {} is not the substrate net of {}, which is {} (the body of "
+                                             "n-channel device {} is {})",
+                                             reference, netlist.source, substrate, first->name, first->nodes[3]));
+    }
+}
+
 double element(const Eigen::SparseMatrix<double>& matrix, int first, int second) {
     return -matrix.coeff(first, second);
 }
@@ -253,12 +295,9 @@ Netlist write_network(const Netlist& input, const Network& network, bool keep_re
     }
     write_matrix(network.capacitance, ParasiticKind::capacitor);
 
-    // Say what wrote the file after its first comment lines
-    auto place = output.entries.begin();
-    while (place != output.entries.end() && place->kind == Netlist::EntryKind::text &&
-           !place->text.empty() && place->text.front() == '*')
-        ++place;
-    output.entries.insert(place, Netlist::Entry{Netlist::EntryKind::text, "* " + note, 0});
+    // Name the cell, policy and writer on the first line, ahead of the input's own header
+    output.entries.insert(output.entries.begin(),
+                          Netlist::Entry{Netlist::EntryKind::text, fmt::format("* {} {}", input.name, note), 0});
     return output;
 }
 

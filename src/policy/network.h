@@ -41,6 +41,11 @@ struct Network {
 
 Network build_network(const Netlist& netlist, const NetworkOptions& options);
 
+// Refuse a reference that is not the net of the n-channel bodies (fourth terminal of every
+// device whose model contains nfet), bodies on more than one net, and a netlist without an
+// n-channel device. Nets are joined over the resistors, so VNB.t0 is the net of VNB.
+void check_substrate(const Netlist& netlist, const std::string& reference);
+
 // Element between two nodes, and every node joined to one by a nonzero element
 double element(const Eigen::SparseMatrix<double>& matrix, int first, int second);
 std::vector<int> neighbours(const Eigen::SparseMatrix<double>& matrix, int node);
@@ -58,7 +63,9 @@ void detach(Eigen::SparseMatrix<double>& matrix, int node);
 void star_mesh(Eigen::SparseMatrix<double>& matrix, int node);
 
 // Copy of the netlist whose parasitic block holds the network's elements. With
-// keep_resistors the input's resistor cards are written as they were read.
+// keep_resistors the input's resistor cards are written as they were read. The first line
+// is "* CELL " and the note, which begins with the policy and a comma ("grounded, written
+// by ..."), and the input's lines follow it.
 Netlist write_network(const Netlist& input, const Network& network, bool keep_resistors,
                       const std::string& note);
 

@@ -106,16 +106,22 @@ void DeckCache::put(const std::string& key, const std::string& measurements) con
     const fs::path temporary =
         path.parent_path() / (key + ".tmp." + std::to_string(::getpid()) + "." +
                               std::to_string(reinterpret_cast<std::uintptr_t>(&measurements)));
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
-        out << entry_magic << measurements;
-        if (!measurements.empty() && measurements.back() != '\n') out << '\n';
-        out << "end " << key << "\n";
-        out.flush();
-        if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
+    try {
+        {
+            std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+            if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
+            out << entry_magic << measurements;
+            if (!measurements.empty() && measurements.back() != '\n') out << '\n';
+            out << "end " << key << "\n";
+            out.flush();
+            if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
+        }
+        fs::rename(temporary, path);
+    } catch (...) {
+        std::error_code ignored;
+        fs::remove(temporary, ignored);
+        throw;
     }
-    fs::rename(temporary, path);
 }
 
 }  // namespace fsig

@@ -1,6 +1,7 @@
 // ngspice job pool
 #include "run/pool.h"
 #include "common/text_file.h"
+#include "run/interrupt.h"
 
 #include <sys/file.h>
 #include <sys/wait.h>
@@ -8,12 +9,14 @@
 #include <unistd.h>
 
 #include <atomic>
+#include <cerrno>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
@@ -24,12 +27,14 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Run ngspice in batch in its own folder with one thread; returns its exit status.
+// Run ngspice in batch in its own folder with one thread; returns its exit status, or nothing when a
+// stop came before it started.
 // -n keeps a .spiceinit in HOME or in the run folder out of the run, because the cache key
 // sees only the deck text.
-int run_ngspice(const fs::path& folder, const std::string& deck, const std::string& log) {
-    const pid_t child = ::fork();
-    if (child < 0) throw std::runtime_error("cannot start ngspice");
+std::optional<int> run_ngspice(const fs::path& folder, const std::string& deck, const std::string& log) {
+    const std::string behaviour = std::string("ngbehavior=") + ngspice_behaviour;
+    const pid_t child = fork_stoppable();
+    if (child < 0) return std::nullopt;
     if (child == 0) {
         if (::chdir(folder.c_str()) != 0) ::_exit(126);
         const int output = ::open(log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
@@ -39,13 +44,10 @@ int run_ngspice(const fs::path& folder, const std::string& deck, const std::stri
         const int input = ::open("/dev/null", O_RDONLY);
         if (input >= 0) ::dup2(input, 0);
         ::setenv("OMP_NUM_THREADS", "1", 1);
-        const std::string behaviour = std::string("ngbehavior=") + ngspice_behaviour;
         ::execlp("ngspice", "ngspice", "-n", "-D", behaviour.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
         ::_exit(127);
     }
-    int status = 0;
-    while (::waitpid(child, &status, 0) < 0) {
-    }
+    const int status = wait_stoppable(child);
     if (WIFEXITED(status)) return WEXITSTATUS(status);
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 }
@@ -92,12 +94,42 @@ int default_workers() {
 std::string simulator_identity() { return ngspice_version() + " with ngbehavior=" + ngspice_behaviour; }
 
 std::string ngspice_version() {
-    FILE* pipe = ::popen("ngspice --version 2>&1", "r");
-    if (!pipe) throw std::runtime_error("cannot run ngspice --version");
+    // Read the version through a pipe from a child that a stop reaches
+    int ends[2];
+    if (::pipe2(ends, O_CLOEXEC) != 0) throw std::runtime_error("cannot run ngspice --version");
+    pid_t child = -1;
+    try {
+        child = fork_stoppable();
+    } catch (...) {
+        ::close(ends[0]);
+        ::close(ends[1]);
+        throw;
+    }
+    if (child < 0) {
+        ::close(ends[0]);
+        ::close(ends[1]);
+        check_stop({});
+        throw std::runtime_error("ngspice --version was not started");
+    }
+    if (child == 0) {
+        ::dup2(ends[1], 1);
+        ::dup2(ends[1], 2);
+        ::execlp("ngspice", "ngspice", "--version", static_cast<char*>(nullptr));
+        ::_exit(127);
+    }
+    ::close(ends[1]);
     std::string text;
     char buffer[512];
-    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
-    const int status = ::pclose(pipe);
+    for (;;) {
+        const ssize_t count = ::read(ends[0], buffer, sizeof buffer);
+        if (count > 0) text.append(buffer, static_cast<std::size_t>(count));
+        else if (count == 0 || errno != EINTR) break;
+    }
+    ::close(ends[0]);
+    const int wait_status = wait_stoppable(child);
+    check_stop({});
+    const int status = WIFEXITED(wait_status) ? WEXITSTATUS(wait_status) : 128 + WTERMSIG(wait_status);
+
     std::istringstream in(text);
     std::string line;
     while (std::getline(in, line))
@@ -145,13 +177,15 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
     const RunRootLock lock(run_root_);
     std::vector<std::string> results(jobs.size());
     std::vector<std::string> failures(jobs.size());
+    enum class Progress { waiting, stopped, ended };
+    std::vector<Progress> progress(jobs.size(), Progress::waiting);
     std::atomic<std::size_t> next{0};
     std::mutex print_lock;
 
     auto worker = [&](int index) {
         const fs::path folder = run_root_ / ("w" + std::to_string(index));
         fs::create_directories(folder);
-        for (std::size_t k = next++; k < jobs.size(); k = next++) {
+        for (std::size_t k = next++; k < jobs.size() && !stop_signal(); k = next++) {
             const DeckJob& job = jobs[k];
             const auto start = std::chrono::steady_clock::now();
             const std::string key = DeckCache::key_of(job.text);
@@ -164,10 +198,20 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
                 } else {
                     how = "ran";
                     write_text_file(folder / "deck.sp", job.text);
-                    const int status = run_ngspice(folder, "deck.sp", "deck.log");
+                    const std::optional<int> status = run_ngspice(folder, "deck.sp", "deck.log");
+                    if (!status) break;
+
+                    // Keep nothing of a run that a stop may have cut short, whatever its status
+                    if (stop_signal()) {
+                        progress[k] = Progress::stopped;
+                        std::lock_guard<std::mutex> hold(print_lock);
+                        std::cout << "pool: " << job.name << " stopped by " << signal_name(stop_signal())
+                                  << " on worker " << index << std::endl;
+                        break;
+                    }
                     const std::string log = read_text_file(folder / "deck.log");
-                    if (status != 0)
-                        throw std::runtime_error("ngspice exited with status " + std::to_string(status));
+                    if (*status != 0)
+                        throw std::runtime_error("ngspice exited with status " + std::to_string(*status));
                     check_simulator_log(log);
                     const std::string lines = measurement_lines(log);
                     if (job.check) job.check(lines);
@@ -186,6 +230,7 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
                 failures[k] = job.name + ": " + error.what() + " (deck and log in " + kept.string() + ")";
                 how = "FAILED";
             }
+            progress[k] = Progress::ended;
             const double seconds =
                 std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             std::lock_guard<std::mutex> hold(print_lock);
@@ -198,6 +243,28 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
     const int count = std::min<int>(workers_, static_cast<int>(std::max<std::size_t>(jobs.size(), 1)));
     for (int index = 0; index < count; ++index) threads.emplace_back(worker, index);
     for (auto& thread : threads) thread.join();
+
+    // Name what a stop left undone, once every child has ended
+    if (const int signal = stop_signal()) {
+        std::vector<std::string> stopped, waiting, failed;
+        for (std::size_t k = 0; k < jobs.size(); ++k) {
+            if (progress[k] == Progress::stopped) stopped.push_back(jobs[k].name);
+            if (progress[k] == Progress::waiting) waiting.push_back(jobs[k].name);
+            if (!failures[k].empty()) failed.push_back(failures[k]);
+        }
+        if (!stopped.empty() || !waiting.empty()) {
+            auto join = [](const std::vector<std::string>& names) {
+                std::string text;
+                for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+                return text;
+            };
+            std::vector<std::string> left;
+            if (!stopped.empty()) left.push_back("ngspice stopped while running " + join(stopped));
+            if (!waiting.empty()) left.push_back("not started: " + join(waiting));
+            for (const auto& failure : failed) left.push_back("failed: " + failure);
+            throw Interrupted(signal, left);
+        }
+    }
 
     std::string message;
     for (const auto& failure : failures)

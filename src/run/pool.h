@@ -42,7 +42,8 @@ public:
     DeckPool(std::filesystem::path run_root, std::filesystem::path cache_root, int workers);
 
     // Run every deck and hand back its measurement lines; throws after all have ended when any
-    // failed, naming each with its log
+    // failed, naming each with its log. A stop ends the running decks, starts no more and caches none
+    // of them, and throws Interrupted naming both.
     std::vector<std::string> run(const std::vector<DeckJob>& jobs) const;
 
 private:

@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Yosys mapping check tests"""
+import contextlib
+import gzip
+import io
 import os
+import re
 import shutil
 import stat
 import sys
@@ -13,6 +17,11 @@ sys.path.insert(0, str(SOURCE / "scripts"))
 import check_mapping  # noqa: E402
 
 CASES = SOURCE / "tests/cases/mapping"
+WRONG_NAND2 = CASES / "nand2_as_and.lib"
+NAND2_WRONG = 'function : "(A&B)";'
+NAND2_RIGHT = 'function : "(!A) | (!B)";'
+XNOR2_RIGHT = 'function : "(!A&!B) | (A&B)";'
+XNOR2_AS_XOR = 'function : "(A&!B) | (!A&B)";'
 
 CELLS = {
     "made_up_inv": (["A"], "!A", "negative_unate"),
@@ -146,11 +155,50 @@ Path Type: max
 fsig-mapping: end
 """
 
-# The stand-in tools run on a PATH of their own folder alone, so they name cat and cp in full
+GOOD_PROOF_LOG = """fsig-proof: begin
+fsig-proof: cell made_up_nand2
+9. Executing SAT pass (solving SAT problems in the circuit).
+Import show expression: \\gate_Y
+Import show expression: \\gold_Y
+SAT proof finished - no model found: SUCCESS!
+fsig-proof: cell made_up_xnor2
+11. Executing SAT pass (solving SAT problems in the circuit).
+Import show expression: \\gate_Y
+Import show expression: \\gold_Y
+SAT proof finished - no model found: SUCCESS!
+fsig-proof: design
+13. Executing SAT pass (solving SAT problems in the circuit).
+Import show expression: \\in_a
+Import show expression: \\in_b
+Import show expression: \\gate_equal
+Import show expression: \\gold_equal
+SAT proof finished - no model found: SUCCESS!
+fsig-proof: end
+End of script. Logfile hash: 0, time: 0.10s
+"""
+
+FAILED_PROOF_TAIL = """Solving problem with 33 variables and 79 clauses..
+ERROR: Called with -verify and proof did fail!
+SAT proof finished - model found: FAIL!
+
+  Signal Name             Dec       Hex           Bin
+  --------------- ----------- --------- -------------
+  \\gate_equal              0         0             0
+  \\gold_equal              1         1             1
+  \\in_a                    2         2            10
+  \\in_b                    2         2            10
+  \\trigger                 1         1             1
+
+"""
+
+# The stand-in tools run on a PATH of their own folder alone, so they name cat, cp and basename in full.
+# Each stand-in prints the log staged for the script it is given, which is its last argument.
 STUB = """#!/bin/sh
-{cat} "{folder}/{tool}.out"
-if [ -f "{folder}/mapped.v" ] && [ -n "$FSIG_NETLIST" ]; then {cp} "{folder}/mapped.v" "$FSIG_NETLIST"; fi
-exit $({cat} "{folder}/{tool}.status")
+for script; do :; done
+name=$({basename} "$script" .tcl)
+{cat} "{folder}/$name.out"
+if [ "$name" = map_design ] && [ -f "{folder}/mapped.v" ]; then {cp} "{folder}/mapped.v" "$FSIG_NETLIST"; fi
+exit $({cat} "{folder}/$name.status")
 """
 
 
@@ -164,7 +212,8 @@ class StubTest(unittest.TestCase):
         self.tools.mkdir()
         for tool in ("yosys", "sta"):
             stub = self.tools / tool
-            stub.write_text(STUB.format(folder=self.tools, tool=tool, cat=shutil.which("cat"), cp=shutil.which("cp")))
+            stub.write_text(STUB.format(folder=self.tools, cat=shutil.which("cat"), cp=shutil.which("cp"),
+                                        basename=shutil.which("basename")))
             stub.chmod(stub.stat().st_mode | stat.S_IXUSR)
         self.library = made_up_library(self.folder / "made_up_three.lib")
         self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST)
@@ -172,11 +221,12 @@ class StubTest(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def stage(self, yosys_log, sta_log, netlist, yosys_status=0, sta_status=0):
-        (self.tools / "yosys.out").write_text(yosys_log)
-        (self.tools / "sta.out").write_text(sta_log)
-        (self.tools / "yosys.status").write_text(str(yosys_status))
-        (self.tools / "sta.status").write_text(str(sta_status))
+    def stage(self, yosys_log, sta_log, netlist, yosys_status=0, sta_status=0, proof_log=GOOD_PROOF_LOG,
+              proof_status=0):
+        for name, log, status in (("map_design", yosys_log, yosys_status), ("time_design", sta_log, sta_status),
+                                  ("prove_design", proof_log, proof_status)):
+            (self.tools / f"{name}.out").write_text(log)
+            (self.tools / f"{name}.status").write_text(str(status))
         if netlist is None:
             (self.tools / "mapped.v").unlink(missing_ok=True)
         else:
@@ -184,7 +234,8 @@ class StubTest(unittest.TestCase):
 
     def check(self, library=None, path=None):
         environment = dict(os.environ, PATH=str(self.tools) if path is None else path)
-        return check_mapping.check_library(library or self.library, self.folder / "run", environment=environment)
+        return check_mapping.check_library(library or self.library, self.folder / "run", environment=environment,
+                                           reference=self.library)
 
     def refused(self, text):
         with self.assertRaises(check_mapping.CheckError) as caught:
@@ -196,6 +247,13 @@ class StubTest(unittest.TestCase):
         self.assertEqual(dict(result.cells), {"made_up_xnor2": 2, "made_up_nand2": 1})
         self.assertEqual((result.report.startpoint, result.report.endpoint), ("a[1]", "equal"))
         self.assertAlmostEqual(result.report.arrival, 0.077)
+        self.assertEqual(result.proof.cells, ["made_up_nand2", "made_up_xnor2"])
+        self.assertEqual(result.proof.outputs, ["equal"])
+        self.assertEqual(result.proof.summary(), "SAT proof: 2 used cells equal to made_up_three.lib, outputs equal "
+                                                 "equal to the design")
+        reference = (self.folder / "run/reference.lib").read_text()
+        self.assertIn("cell (made_up_nand2)", reference)
+        self.assertNotIn("cell (made_up_inv)", reference)
 
     def test_a_yosys_warning_fails(self):
         self.stage(GOOD_YOSYS_LOG + "Warning: Wire compare_vote.\\x is used but has no driver.\n", GOOD_STA_LOG,
@@ -293,7 +351,7 @@ class StubTest(unittest.TestCase):
     def test_a_missing_design_fails(self):
         with self.assertRaises(check_mapping.CheckError) as caught:
             check_mapping.check_library(self.library, self.folder / "run", design=self.folder / "absent.v",
-                                        environment=dict(os.environ, PATH=str(self.tools)))
+                                        environment=dict(os.environ, PATH=str(self.tools)), reference=self.library)
         self.assertIn("absent.v does not exist", str(caught.exception))
 
     def test_a_missing_tool_fails(self):
@@ -305,14 +363,101 @@ class StubTest(unittest.TestCase):
         os.environ["PATH"], saved = str(self.tools), os.environ["PATH"]
         try:
             status = check_mapping.main([str(self.library), str(self.folder / "absent.lib"), "--run-root",
-                                         str(self.folder / "runs"), "--markdown", str(table)])
+                                         str(self.folder / "runs"), "--markdown", str(table), "--reference",
+                                         str(self.library)])
         finally:
             os.environ["PATH"] = saved
         self.assertEqual(status, 1)
         rows = table.read_text().splitlines()
         self.assertEqual(len(rows), 4)
-        self.assertIn("made_up_nand2 x1, made_up_xnor2 x2 | 0.0770 | equal | PASS", rows[2])
+        self.assertIn("made_up_nand2 x1, made_up_xnor2 x2 | SAT proof: 2 used cells equal to made_up_three.lib, "
+                      "outputs equal equal to the design | 0.0770 | equal | PASS", rows[2])
         self.assertIn("FAIL", rows[3])
+
+    def test_a_failed_proof_names_the_library_on_the_command_line(self):
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log="")
+        table = self.folder / "mapping.md"
+        output = io.StringIO()
+        os.environ["PATH"], saved = str(self.tools), os.environ["PATH"]
+        try:
+            with contextlib.redirect_stdout(output):
+                status = check_mapping.main([str(self.library), "--run-root", str(self.folder / "runs"),
+                                             "--markdown", str(table), "--reference", str(self.library)])
+        finally:
+            os.environ["PATH"] = saved
+        self.assertEqual(status, 1)
+        self.assertIn(f"{self.library}: the Yosys proof log has no complete proof section: FAIL", output.getvalue())
+        self.assertIn(f"| {self.library} | | | | | FAIL: the Yosys proof log has no complete proof section |",
+                      table.read_text())
+
+    def test_a_missing_proof_section_fails(self):
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log="")
+        self.refused("the Yosys proof log has no complete proof section")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log=GOOD_PROOF_LOG.replace("fsig-proof: end\n", ""))
+        self.refused("the Yosys proof log has no complete proof section")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log=GOOD_PROOF_LOG.replace("fsig-proof: begin\n", ""))
+        self.refused("the Yosys proof log has no complete proof section")
+
+    def test_a_missing_or_extra_proof_fails(self):
+        log = GOOD_PROOF_LOG.split("fsig-proof: cell made_up_xnor2\n")
+        log = log[0] + "fsig-proof: design\n" + log[1].split("fsig-proof: design\n")[1]
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log=log)
+        self.refused("holds the proofs ['cell made_up_nand2', 'design'], not ['cell made_up_nand2', "
+                     "'cell made_up_xnor2', 'design']")
+        log = GOOD_PROOF_LOG.replace("fsig-proof: end\n", "fsig-proof: cell made_up_inv\nfsig-proof: end\n")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log=log)
+        self.refused("holds the proofs")
+        log = GOOD_PROOF_LOG.replace("fsig-proof: end\n", "fsig-proof: design\nfsig-proof: end\n")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log=log)
+        self.refused("holds the proof 'design' twice")
+
+    def test_an_undecided_proof_fails(self):
+        success = "SAT proof finished - no model found: SUCCESS!\n"
+        parts = GOOD_PROOF_LOG.split(success)
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log=success.join(parts[:2]) + parts[2] + success + parts[3])
+        self.refused("the proof of the cell made_up_xnor2 is undecided: no SAT verdict")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log=GOOD_PROOF_LOG.replace(success, "SAT solving timed out\n"))
+        self.refused("the proof of the cell made_up_nand2 is undecided: SAT solving timed out")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log=success.join(parts[:3]) + success + success + parts[3])
+        self.refused("the proof of the design is undecided")
+
+    def test_a_design_proof_without_outputs_fails(self):
+        log = "".join(line + "\n" for line in GOOD_PROOF_LOG.splitlines() if "gold_equal" not in line)
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log=log)
+        self.refused("the proof of the design names no output")
+
+    def test_a_counterexample_names_the_output_and_the_inputs(self):
+        log = GOOD_PROOF_LOG.split("SAT proof finished - no model found: SUCCESS!\nfsig-proof: end")[0]
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log=log + FAILED_PROOF_TAIL, proof_status=1)
+        self.refused("yosys exited with status 1: the mapped netlist is not equivalent to the design: equal is 1 in "
+                     "the design and 0 in the mapped netlist at a=10 b=10")
+        log = GOOD_PROOF_LOG.split("fsig-proof: cell made_up_xnor2")[0]
+        tail = FAILED_PROOF_TAIL.replace("equal", "Y").replace("in_a ", "in_A ").replace("in_b ", "in_B ")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log=log + "fsig-proof: cell made_up_xnor2\n" + tail, proof_status=1)
+        self.refused("the function of made_up_xnor2 differs from made_up_three.lib: Y is 1 in made_up_three.lib and "
+                     "0 in the library at A=10 B=10")
+
+    def test_a_counterexample_fails_with_a_clean_exit_too(self):
+        log = GOOD_PROOF_LOG.replace("SAT proof finished - no model found: SUCCESS!\nfsig-proof: end",
+                                     FAILED_PROOF_TAIL + "fsig-proof: end")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log=log)
+        self.refused("the mapped netlist is not equivalent to the design: equal is 1")
+
+    def test_a_yosys_crash_or_warning_in_the_proof_fails(self):
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST, proof_log="fsig-proof: begin\n", proof_status=139)
+        self.refused("yosys exited with status 139")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log="ERROR: Missing function on output Y of cell made_up_nand2.\n", proof_status=1)
+        self.refused("yosys exited with status 1: ERROR: Missing function on output Y of cell made_up_nand2.")
+        self.stage(GOOD_YOSYS_LOG, GOOD_STA_LOG, GOOD_NETLIST,
+                   proof_log="Warning: Selection is empty.\n" + GOOD_PROOF_LOG)
+        self.refused("proof.log:1: Warning: Selection is empty.")
 
     def test_two_libraries_of_one_run_folder_are_refused(self):
         other = self.folder / "other"
@@ -323,8 +468,95 @@ class StubTest(unittest.TestCase):
         self.assertEqual(status, 1)
 
 
+class ReferenceTest(unittest.TestCase):
+    """Finding the kit's Liberty and copying cells out of a reference"""
+
+    def setUp(self):
+        print(f"check-mapping: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def refused(self, text, call, *arguments):
+        with self.assertRaises(check_mapping.CheckError) as caught:
+            call(*arguments)
+        self.assertIn(text, str(caught.exception))
+
+    def test_the_kit_liberty_follows_the_library_name(self):
+        table = self.folder / "cells.toml"
+        table.write_text(f'[kit]\nhd_liberty = "{self.folder}/kit/sky130_fd_sc_hd__{{corner}}.lib"\n'
+                         f'hdll_liberty = "$FSIG_NO_SUCH_ROOT/sky130_fd_sc_hdll__{{corner}}.lib.gz"\n')
+        (self.folder / "kit").mkdir()
+        (self.folder / "kit/sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("library (kit) {\n}\n")
+        self.assertEqual(check_mapping.kit_liberty("sky130_fd_sc_hd__tt_025C_1v80", table),
+                         self.folder / "kit/sky130_fd_sc_hd__tt_025C_1v80.lib")
+        self.refused("sky130_fd_sc_hd__ss_n40C_1v44.lib of sky130_fd_sc_hd__ss_n40C_1v44 cannot be found",
+                     check_mapping.kit_liberty, "sky130_fd_sc_hd__ss_n40C_1v44", table)
+        self.refused("cannot be found; is PDK_ROOT set?", check_mapping.kit_liberty, "sky130_fd_sc_hdll__tt_025C_1v80",
+                     table)
+        self.refused("has no [kit] ms_liberty", check_mapping.kit_liberty, "sky130_fd_sc_ms__tt_025C_1v80", table)
+        self.refused("'made_up_three' is not sky130_fd_sc_LIB__CORNER", check_mapping.kit_liberty, "made_up_three",
+                     table)
+        self.refused("does not exist", check_mapping.kit_liberty, "sky130_fd_sc_hd__tt_025C_1v80",
+                     self.folder / "absent.toml")
+
+    def test_the_installed_kit_holds_the_mapping_base(self):
+        for lib in ("hd", "hdll"):
+            names = [f"sky130_fd_sc_{lib}__{cell}" for cell in ("inv_1", "nand2_1", "xnor2_1")]
+            groups = check_mapping.cell_groups(check_mapping.kit_liberty(f"sky130_fd_sc_{lib}__tt_025C_1v80"), names)
+            for name, group in zip(names, groups):
+                self.assertTrue(group.startswith(f'cell ("{name}")') and group.endswith("}"), name)
+                self.assertEqual(len(re.findall(r"(?<!_)function :", group)), 1, name)
+
+    def test_a_cell_group_is_copied_whole_and_by_its_exact_name(self):
+        library = made_up_library(self.folder / "made_up_three.lib")
+        inverter, xnor = check_mapping.cell_groups(library, ["made_up_inv", "made_up_xnor2"])
+        self.assertTrue(inverter.startswith("cell (made_up_inv) {") and inverter.endswith("    }"))
+        self.assertIn('function : "!A"', inverter)
+        self.assertNotIn("made_up_nand2", inverter)
+        self.assertIn('function : "(!A&!B) | (A&B)"', xnor)
+
+        # Braces inside a comment or a string do not end the group
+        text = library.read_text().replace("area : 2;", 'area : 2;\n        /* } */\n        note : "}";')
+        (self.folder / "braces.lib").write_text(text)
+        inverter = check_mapping.cell_groups(self.folder / "braces.lib", ["made_up_inv"])[0]
+        self.assertIn('function : "!A"', inverter)
+
+        # A gzipped reference reads as the plain one
+        with gzip.open(self.folder / "made_up_three.lib.gz", "wt") as stream:
+            stream.write(library.read_text())
+        self.assertEqual(check_mapping.cell_groups(self.folder / "made_up_three.lib.gz", ["made_up_xnor2"]), [xnor])
+
+    def test_a_missing_duplicate_or_open_cell_fails(self):
+        library = made_up_library(self.folder / "made_up_three.lib")
+        self.refused("holds 0 cells named made_up_in, not one", check_mapping.cell_groups, library, ["made_up_in"])
+        self.refused("holds 0 cells named made_up_nand, not one", check_mapping.cell_groups, library,
+                     ["made_up_nand"])
+        doubled = self.folder / "doubled.lib"
+        doubled.write_text(library.read_text().replace("cell (made_up_nand2)", "cell (made_up_inv)"))
+        self.refused("holds 2 cells named made_up_inv, not one", check_mapping.cell_groups, doubled, ["made_up_inv"])
+        open_group = self.folder / "open.lib"
+        open_group.write_text(library.read_text().split("        pin (Y)")[0])
+        self.refused("the group of cell made_up_inv does not end", check_mapping.cell_groups, open_group,
+                     ["made_up_inv"])
+        self.refused("absent.lib does not exist", check_mapping.cell_groups, self.folder / "absent.lib",
+                     ["made_up_inv"])
+        garbled = self.folder / "garbled.lib.gz"
+        garbled.write_bytes(b"not gzip")
+        self.refused("cannot read", check_mapping.cell_groups, garbled, ["made_up_inv"])
+
+    def test_the_reference_is_written_whole(self):
+        library = made_up_library(self.folder / "made_up_three.lib")
+        written = check_mapping.write_reference(self.folder / "reference.lib", library, ["made_up_inv"])
+        text = written.read_text()
+        self.assertTrue(text.startswith("/* Generated by check_mapping.py of fringe-sigma: cells made_up_inv of "))
+        self.assertEqual(check_mapping.read_library(written).cells, {"made_up_inv"})
+        self.assertFalse((self.folder / "reference.lib.tmp").exists())
+
+
 class EndToEndTest(unittest.TestCase):
-    """The design mapped by Yosys and timed by OpenSTA on a made-up library of three cells"""
+    """The design mapped by Yosys, timed by OpenSTA and proved on a made-up library of three cells"""
 
     def setUp(self):
         print(f"check-mapping: {self._testMethodName}", flush=True)
@@ -335,24 +567,129 @@ class EndToEndTest(unittest.TestCase):
 
     def test_the_design_maps_onto_three_made_up_cells(self):
         library = made_up_library(self.folder / "made_up_three.lib")
-        result = check_mapping.check_library(library, self.folder / "run")
+        result = check_mapping.check_library(library, self.folder / "run", reference=library)
         print(f"check-mapping: {check_mapping.cell_list(result.cells)}, worst arrival "
-              f"{result.report.arrival:.4f} ns", flush=True)
+              f"{result.report.arrival:.4f} ns; {result.proof.summary()}", flush=True)
         self.assertLessEqual(set(result.cells), set(CELLS))
         self.assertIn("made_up_xnor2", result.cells)
         self.assertGreater(result.report.arrival, 0)
+        self.assertEqual(result.proof.cells, sorted(result.cells))
+        self.assertEqual(result.proof.outputs, ["equal", "majority", "parity"])
 
-    def test_an_undriven_wire_fails_on_the_yosys_warning(self):
+    def test_an_undriven_wire_fails_on_the_yosys_warning_and_in_the_proof(self):
         library = made_up_library(self.folder / "made_up_three.lib")
         with self.assertRaises(check_mapping.CheckError) as caught:
-            check_mapping.check_library(library, self.folder / "run", design=CASES / "undriven.v", top="undriven")
+            check_mapping.check_library(library, self.folder / "run", design=CASES / "undriven.v", top="undriven",
+                                        reference=library)
         self.assertIn("Warning: Wire undriven.\\floating is used but has no driver.", str(caught.exception))
+
+        # Prove the netlist that Yosys wrote before the warning failed it
+        with self.assertRaises(check_mapping.CheckError) as caught:
+            check_mapping.prove_netlist(library, library, self.folder / "run/mapped.v", {"made_up_xnor2"},
+                                        self.folder / "proof", design=CASES / "undriven.v", top="undriven")
+        self.assertIn("the mapped netlist is not equivalent to the design: spare is x in the design and 0 in the "
+                      "mapped netlist", str(caught.exception))
 
     def test_a_library_of_xnor2_alone_fails(self):
         library = made_up_library(self.folder / "made_up_xnor2.lib", ["made_up_xnor2"])
         with self.assertRaises(check_mapping.CheckError) as caught:
-            check_mapping.check_library(library, self.folder / "run")
+            check_mapping.check_library(library, self.folder / "run", reference=library)
         self.assertIn("yosys exited with status", str(caught.exception))
+
+
+
+class WrittenLibraryTest(unittest.TestCase):
+    """A written library of the CI sample, once with a wrong function, proved against the kit"""
+
+    def setUp(self):
+        print(f"check-mapping: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        wrong = WRONG_NAND2.read_text()
+        self.assertEqual(wrong.count(NAND2_WRONG), 1)
+        self.right = self.variant("right", wrong.replace(NAND2_WRONG, NAND2_RIGHT))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def variant(self, name, text):
+        path = self.folder / name / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+        path.parent.mkdir()
+        path.write_text(text)
+        return path
+
+    def refused(self, library, text):
+        with self.assertRaises(check_mapping.CheckError) as caught:
+            check_mapping.check_library(library, self.folder / "run")
+        print(f"check-mapping: refused: {caught.exception}", flush=True)
+        self.assertIn(text, str(caught.exception))
+
+    def mapped_netlist(self):
+        """Map onto the right library and keep its netlist and used cells"""
+        result = check_mapping.check_library(self.right, self.folder / "right-run")
+        return self.folder / "right-run/mapped.v", set(result.cells)
+
+    def test_the_library_with_the_right_functions_passes(self):
+        result = check_mapping.check_library(self.right, self.folder / "run")
+        print(f"check-mapping: {result.proof.summary()}", flush=True)
+        names = [f"sky130_fd_sc_hd__{cell}" for cell in ("inv_1", "nand2_1", "xnor2_1")]
+        self.assertEqual(sorted(result.cells), names)
+        self.assertEqual(result.proof.cells, names)
+        self.assertEqual(result.proof.outputs, ["equal", "majority", "parity"])
+        self.assertEqual(result.proof.reference, "the kit")
+
+    def test_nand2_written_as_and_fails_although_it_maps_and_times(self):
+        self.refused(WRONG_NAND2, "the function of sky130_fd_sc_hd__nand2_1 differs from the kit: Y is 1 in the kit "
+                                  "and 0 in the library at A=0 B=0")
+
+        # ABC mapped onto the wrong cell and OpenSTA timed the netlist before the proof failed
+        used = check_mapping.read_netlist(self.folder / "run/mapped.v", "compare_vote")
+        self.assertIn("sky130_fd_sc_hd__nand2_1", used)
+        report = check_mapping.read_report((self.folder / "run/sta.log").read_text().splitlines())
+        self.assertGreater(report.arrival, 0)
+
+    def test_xnor2_written_as_xor_fails(self):
+        text = self.right.read_text()
+        self.assertEqual(text.count(XNOR2_RIGHT), 1)
+        library = self.variant("xor", text.replace(XNOR2_RIGHT, XNOR2_AS_XOR))
+        self.refused(library, "the function of sky130_fd_sc_hd__xnor2_1 differs from the kit: Y is ")
+
+    def test_the_design_proof_depends_on_the_cell_functions(self):
+        netlist, cells = self.mapped_netlist()
+
+        # Prove the right netlist with nand2_1 read as an AND gate on both sides of the cell proof
+        with self.assertRaises(check_mapping.CheckError) as caught:
+            check_mapping.prove_netlist(WRONG_NAND2, WRONG_NAND2, netlist, cells, self.folder / "proof")
+        print(f"check-mapping: refused: {caught.exception}", flush=True)
+        self.assertIn("the mapped netlist is not equivalent to the design: ", str(caught.exception))
+        self.assertRegex(str(caught.exception), r" at a=[01]{4} b=[01]{4} votes=[01]{3}$")
+
+    def test_a_missing_or_garbled_function_fails(self):
+        netlist, cells = self.mapped_netlist()
+        text = self.right.read_text()
+        cases = {
+            "missing": (text.replace(f"            {NAND2_RIGHT}\n", ""),
+                        "Missing function on output Y of cell sky130_fd_sc_hd__nand2_1"),
+            "garbled": (text.replace(NAND2_RIGHT, 'function : "(!A) @ (!B)";'),
+                        "ERROR: Expected identifier at `@ (!B)' in sky130_fd_sc_hd__nand2_1"),
+        }
+        for name, (variant, message) in cases.items():
+            self.assertNotEqual(variant, text)
+            library = self.variant(name, variant)
+
+            # ABC cannot map without the cell, and the proof cannot read the cell
+            self.refused(library, "yosys exited with status 1")
+            with self.assertRaises(check_mapping.CheckError) as caught:
+                check_mapping.prove_netlist(library, library, netlist, cells, self.folder / name)
+            print(f"check-mapping: refused: {caught.exception}", flush=True)
+            self.assertIn(message, str(caught.exception))
+
+    def test_a_reference_without_a_used_cell_fails(self):
+        netlist, cells = self.mapped_netlist()
+        reference = self.variant("renamed", self.right.read_text().replace('cell ("sky130_fd_sc_hd__inv_1")',
+                                                                           'cell ("sky130_fd_sc_hd__inv_2")'))
+        with self.assertRaises(check_mapping.CheckError) as caught:
+            check_mapping.prove_netlist(self.right, reference, netlist, cells, self.folder / "proof")
+        self.assertIn("holds 0 cells named sky130_fd_sc_hd__inv_1, not one", str(caught.exception))
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[2]
 FSIG = Path(sys.argv.pop(1) if len(sys.argv) > 1 else SOURCE / "build/cmake/fsig").resolve()
+KIT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+       / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
 def run(arguments, folder):
@@ -150,6 +152,54 @@ class FsigCommandTest(unittest.TestCase):
         absent = run(["check-reduction", "--original", "netlist.spice", "--reduced", "absent.spice",
                       "--reference", "VNB"], self.folder)
         self.assertNotEqual(absent.returncode, 0)
+
+    def test_the_policy_must_be_the_netlist_own(self):
+        self.assertTrue(KIT.is_file(), f"the kit's Liberty {KIT} is missing")
+        first, rest = self.inputs["netlist"].read_text().split("\n", 1)
+        (self.folder / "grounded.spice").write_text(
+            "* sky130_fd_sc_hd__xnor2_1 grounded, written by fsig ground --reference VNB from netlist.spice\n" + rest)
+        (self.folder / "untitled.spice").write_text(rest)
+        (self.folder / "other.spice").write_text(first.replace("xnor2_1", "xnor2_2") + "\n" + rest)
+        (self.folder / "coupled.spice").write_text(first + "\n" + rest)
+        (self.folder / "plain.spice").write_text(first + "\n" + rest)
+
+        def with_kit(arguments):
+            for option in ("--kit-lib", "--header-lib"):
+                arguments[arguments.index(option) + 1] = str(KIT)
+            return arguments
+
+        # Refuse an unknown policy, a netlist without the first line, another cell and another policy
+        refusals = [
+            ("banana", "netlist.spice", ["unknown policy 'banana'", "plain, coupled, grounded or reduced"]),
+            ("plain", "netlist.spice", ["netlist.spice is a coupled netlist by its first line, not plain"]),
+            ("coupled", "grounded.spice", ["grounded.spice is a grounded netlist by its first line, not coupled"]),
+            ("coupled", "untitled.spice", ["untitled.spice: first line '* access resistance", "CELL POLICY"]),
+            ("coupled", "other.spice", ["other.spice: first line names cell sky130_fd_sc_hd__xnor2_2"]),
+        ]
+        for policy, netlist, messages in refusals:
+            arguments = self.char_arguments("out.lib")
+            arguments[arguments.index("--policy") + 1] = policy
+            arguments[arguments.index("--netlist") + 1] = netlist
+            result = run(with_kit(arguments), self.folder)
+            self.assertNotEqual(result.returncode, 0, result.stdout)
+            for message in messages:
+                self.assertIn(message, result.stderr)
+            self.assertEqual(sorted(path.name for path in self.folder.glob("out*")), [])
+
+        # Check every policy and netlist pair of a grid
+        mismatch = "plain.spice is a coupled netlist by its first line, not plain"
+        for policies, message in ((["coupled", "plain"], mismatch),
+                                  (["coupled", "nopolicy"], "unknown policy 'nopolicy'")):
+            arguments = self.grid_arguments("out.toml")
+            arguments[arguments.index("--netlist") + 1] = "{policy}.spice"
+            arguments.remove("--policy")
+            arguments.remove("coupled")
+            for policy in policies:
+                arguments += ["--policy", policy]
+            result = run(with_kit(arguments), self.folder)
+            self.assertNotEqual(result.returncode, 0, result.stdout)
+            self.assertIn(message, result.stderr)
+            self.assertEqual(sorted(path.name for path in self.folder.glob("out*")), [])
 
     def test_header_check_needs_a_written_library(self):
         result = run(["header-check", "--hd", "header.lib", "--hdll", "kit.lib"], self.folder)

@@ -229,6 +229,176 @@ class MakefileTest(unittest.TestCase):
         written = sorted(set(libraries) - left_out(self.folder))
         self.assertEqual(sorted(word for word in checks[0] if word.endswith(".lib")), written)
 
+    def test_make_cell_advises_a_grid_target_that_exists(self):
+        with open(self.folder / "cells.toml", "rb") as stream:
+            corners = [corner["name"] for corner in tomllib.load(stream)["corner"]]
+
+        # Advise the grid target of a cell outside the full sample, and of a full-sample cell without its grid
+        (self.folder / GRID).unlink()
+        for cell in ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__xnor2_1"):
+            result = subprocess.run(["make", "cell", "LIB=hd", f"CELL={cell}", "CORNER=tt_025C_1v80",
+                                     "POLICY=coupled"], cwd=self.folder, capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            advice = re.search(r"make (grid-\S+) writes it", result.stderr)
+            self.assertIsNotNone(advice, result.stderr)
+            self.assertEqual(advice[1], f"grid-hd-{cell}")
+            result = dry_run(self.folder, advice[1])
+            self.assertEqual(result.returncode, 0, result.stderr)
+            grid = [line for line in result.stdout.splitlines() if " grid " in line]
+            self.assertEqual(len(grid), 1, result.stdout)
+            self.assertIn(f"-o grids/hd/{cell}.toml", grid[0])
+            self.assertIn("--kit-axes", grid[0])
+            self.assertIn(" ".join(f"--corner {corner}" for corner in corners), grid[0])
+
+        # Keep make grid to the full sample
+        result = dry_run(self.folder, "grid")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertNotIn("buf_8", result.stdout)
+
+    def test_make_cell_names_the_wrong_corner_or_policy(self):
+        cell = ["make", "cell", "LIB=hd", "CELL=sky130_fd_sc_hd__xnor2_1"]
+        cases = (("tt_025C_1v80", "wired", "policy wired", "corner",
+                  "full sample in cells.toml, which holds coupled plain grounded reduced"),
+                 ("nocorner", "coupled", "corner nocorner", "policy",
+                  "corner table of cells.toml, which holds tt_025C_1v80 ss_n40C_1v44 ff_100C_1v95"),
+                 ("nocorner", "wired", "corner nocorner", "policy", "corner table"))
+        for corner, policy, wrong, right, valid in cases:
+            result = subprocess.run([*cell, f"CORNER={corner}", f"POLICY={policy}"], cwd=self.folder,
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn(f"make cell: {wrong} is not", result.stderr)
+            self.assertIn(valid, result.stderr)
+            self.assertNotIn(right, result.stderr.split("make cell: ")[1].split(" is not")[0])
+            self.assertNotIn("fsig char", result.stdout)
+        result = subprocess.run([*cell[:2], "LIB=nokit", cell[3], "CORNER=tt_025C_1v80", "POLICY=coupled"],
+                                cwd=self.folder, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("library nokit is not one of hd hdll", result.stderr)
+
+    def test_each_characterisation_is_counted_within_its_sample(self):
+        with open(self.folder / "cells.toml", "rb") as stream:
+            table = tomllib.load(stream)
+
+        def count(sample):
+            at = {corner: sample.get("policies_at", {}).get(corner, sample["policies"])
+                  for corner in sample["corners"]}
+            return sum(len(policies) for policies in at.values()) * 2 * len(sample["twins"])
+
+        def progress(result):
+            self.assertEqual(result.returncode, 0, result.stderr)
+            found = [re.search(r'^echo "fsig: cell (\d+) of (\d+): (\w+) (\w+) (\w+) (\w+)"$', line)
+                     for line in result.stdout.splitlines() if "fsig: cell" in line]
+            self.assertTrue(all(found), result.stdout)
+            return [(int(line[1]), int(line[2]), line[3], line[4], line[5], line[6]) for line in found]
+
+        # Number the CI sample for make all and the full sample for make full, each from 1 to its size
+        for goal, sample in (("all", "ci"), ("full", "full")):
+            lines = progress(dry_run(self.folder, goal))
+            size = count(table[sample])
+            self.assertEqual(sorted(line[0] for line in lines), list(range(1, size + 1)), goal)
+            self.assertEqual({line[1] for line in lines}, {size}, goal)
+            self.assertEqual(len({line[2:] for line in lines}), size, goal)
+        self.assertIn((1, count(table["ci"]), "hd", "coupled", "sky130_fd_sc_hd__xnor2_1", "tt_025C_1v80"),
+                      progress(dry_run(self.folder, "all")))
+
+        # Skip the number of a cell that is up to date, and keep the others
+        done = "build/cells/hd/coupled/sky130_fd_sc_hd__xnor2_1.tt_025C_1v80.lib"
+        numbers = sorted(line[0] for line in progress(dry_run(self.folder, "-o", done, "all")))
+        self.assertEqual(numbers, list(range(2, count(table["ci"]) + 1)))
+
+        # Count one for make cell
+        result = dry_run(self.folder, "cell", "LIB=hdll", "CELL=sky130_fd_sc_hdll__inv_1", "CORNER=ss_n40C_1v44",
+                         "POLICY=grounded")
+        self.assertEqual(progress(result), [(1, 1, "hdll", "grounded", "sky130_fd_sc_hdll__inv_1", "ss_n40C_1v44")])
+
+        # Say so when a cell outside the sample is built by its file name
+        grid = (self.folder / "grids/hd/sky130_fd_sc_hd__inv_1.toml").read_text()
+        (self.folder / "grids/hd/sky130_fd_sc_hd__buf_8.toml").write_text(grid.replace("inv_1", "buf_8"))
+        result = dry_run(self.folder, "build/cells/hd/coupled/sky130_fd_sc_hd__buf_8.tt_025C_1v80.lib")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn('echo "fsig: cell outside the CI sample: hd coupled sky130_fd_sc_hd__buf_8 tt_025C_1v80"',
+                      result.stdout)
+
+    def test_the_flow_ends_with_the_written_and_left_out_libraries(self):
+        # Add buf_8 to both samples of the copy, and leave out two corners and buf_8 at tt
+        cells = self.folder / "cells.toml"
+        cells.write_text(cells.read_text().replace('twins = ["xnor2", "inv", "nand2"]\ncorners',
+                                                   'twins = ["xnor2", "inv", "nand2", "buf"]\ncorners'))
+        for library in ("hd", "hdll"):
+            grid = (self.folder / f"grids/{library}/sky130_fd_sc_{library}__inv_1.toml").read_text()
+            (self.folder / f"grids/{library}/sky130_fd_sc_{library}__buf_8.toml").write_text(
+                grid.replace("inv_1", "buf_8"))
+        rows = ["hd-coupled*:liberty:ss_n40C_1v44/present", "hdll-plain*:liberty:ff_100C_1v95/present",
+                "hd-coupled*:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present"]
+        (self.folder / "signoff/pending").write_text("".join(f"{row}  left out by this test\n" for row in rows))
+        with open(cells, "rb") as stream:
+            table = tomllib.load(stream)
+
+        # Take every prerequisite of the goal as built, so that make runs the summary alone
+        def summary(goal):
+            database = subprocess.run(["make", "-p", "-n", "-o", "build/cmake/fsig", goal], cwd=self.folder,
+                                      capture_output=True, text=True)
+            self.assertEqual(database.returncode, 0, database.stderr)
+            rule = next(line for line in database.stdout.splitlines() if line.startswith(f"{goal}: "))
+            built = [word for path in rule.split(":", 1)[1].split() for word in ("-o", path)]
+            result = subprocess.run(["make", *built, goal], cwd=self.folder, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertNotIn("fsig: cell", result.stdout)
+            return result.stdout.splitlines()
+
+        # Expect every written library, then each left-out corner and cell with its merged library and row
+        rows_of = {"hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44.lib": 1,
+                   "hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib": 2}
+        for goal, sample, name, folder, left in (("all", "ci", "CI", "build", 1),
+                                                 ("full", "full", "full", "build/full", 2)):
+            at = table[sample].get("policies_at", {})
+            sets = [f"{lib}/{policy}/sky130_fd_sc_{lib}__{corner}.lib" for corner in table[sample]["corners"]
+                    for policy in at.get(corner, table[sample]["policies"]) for lib in ("hd", "hdll")]
+            written = [f"  {folder}/lib/{path}" for path in sets if path not in rows_of]
+            corners = [f"  {folder}/merged/{path} (signoff/pending:{number} {rows[number - 1]})"
+                       for path, number in rows_of.items() if path in sets]
+            self.assertEqual(len(corners), left)
+            expected = [f"fsig: {len(written)} libraries written for the {name} sample:", *written,
+                        f"fsig: signoff/pending leaves {left} corner{'s' if left > 1 else ''} and 1 cell of the {name} "
+                        "sample out, merged only in:", *corners,
+                        f"  sky130_fd_sc_hd__buf_8 in {folder}/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib "
+                        f"(signoff/pending:3 {rows[2]})"]
+            self.assertEqual(summary(goal), expected, goal)
+
+    def test_make_report_writes_under_build_only(self):
+        result = dry_run(self.folder, "report", "RUN=test")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        command = result.stdout.replace("\\\n", " ")
+        self.assertIn("--markdown build/report/policy-shifts.md", command)
+        self.assertIn("--csv build/report/policy-shifts.csv", command)
+        self.assertFalse(re.search(r"(^|[\s'\"])reports/", command), command)
+
+    def test_reports_update_copies_every_report_or_none(self):
+        names = ("policy-shifts", "timed-paths", "signoff")
+        before = {name: (self.folder / f"reports/{name}.md").read_text()
+                  for name in names if (self.folder / f"reports/{name}.md").is_file()}
+        report = self.folder / "build/report"
+        report.mkdir(parents=True)
+        for name in names[:2]:
+            (report / f"{name}.md").write_text(f"# {name} of this test\n")
+
+        # Refuse while one report is missing, and copy none
+        result = subprocess.run(["make", "reports-update"], cwd=self.folder, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("build/report/signoff.md is missing; the signoff figures stage of .ci/run writes it",
+                      result.stderr)
+        after = {name: (self.folder / f"reports/{name}.md").read_text()
+                 for name in names if (self.folder / f"reports/{name}.md").is_file()}
+        self.assertEqual(after, before)
+
+        # Copy all three once every one is there
+        (report / "signoff.md").write_text("# signoff of this test\n")
+        result = subprocess.run(["make", "reports-update"], cwd=self.folder, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        for name in names:
+            self.assertEqual((self.folder / f"reports/{name}.md").read_text(), f"# {name} of this test\n")
+        self.assertEqual(list((self.folder / "reports").glob("*.tmp")), [])
+
 
 if __name__ == "__main__":
     unittest.main(verbosity=1)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Signoff summary report tests"""
 import json
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -91,6 +92,44 @@ class SignoffReportTest(unittest.TestCase):
             result = subprocess.run([sys.executable, str(script), *folders, "--run", "test",
                                      "--faults", str(expected)], capture_output=True, text=True)
             self.assertEqual(result.returncode, status, (first, second, expected, result.stderr))
+
+    def test_markdown_is_written_only_when_the_report_succeeds(self):
+        script = Path(__file__).resolve().parents[2] / "scripts/signoff_report.py"
+        output = Path(self.folder, "report", "signoff.md")
+        caught = {"status": "pass", "items": [{"name": "a", "status": "pass"}]}
+        write_report(self.folder, [arcs_item("a", 103.0, 100.0)], faults=caught)
+        command = [sys.executable, str(script), "--run", "CI on commit 0000000", "--faults", "1",
+                   "--markdown", str(output)]
+
+        # Write the title, the column sentence, the table and the run
+        result = subprocess.run([*command, self.folder], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = output.read_text().splitlines()
+        self.assertEqual(lines[0], "# Sign-off of every library and policy")
+        self.assertIn("verdict", lines[2])
+        self.assertIn("| Run | Verdict | Kit median error | Arcs items | Worst arcs item | Planted faults |", lines)
+        self.assertTrue(any(line.startswith("| hd-coupled | SIGNOFF OPEN | tt_extracted_pct 8.50% | 1 | +3.00%")
+                            for line in lines), lines)
+        self.assertEqual(lines[-1], "Made by CI on commit 0000000.")
+        self.assertEqual(sorted(path.name for path in output.parent.iterdir()), ["signoff.md"])
+
+        # Fail on a missing folder, a garbled report and a missed fault, and leave no table behind
+        missing = str(Path(self.folder, "nokit-coupled"))
+        garbled, missed = tempfile.mkdtemp(), tempfile.mkdtemp()
+        for folder in (garbled, missed):
+            self.addCleanup(shutil.rmtree, folder)
+        Path(garbled, "report.json").write_text("{ not json")
+        write_report(missed, [arcs_item("a", 100.0, 100.0)], faults={"status": "fail", "items": [
+            {"name": "a", "status": "fail"}]})
+        for folders, message in (([self.folder, missing], "report.json does not exist"),
+                                 ([garbled], "is not JSON"), ([missed], "0 of 1 planted faults caught")):
+            write_report(self.folder, [arcs_item("a", 103.0, 100.0)], faults=caught)
+            self.assertEqual(subprocess.run([*command, self.folder], capture_output=True).returncode, 0)
+            result = subprocess.run([*command, *folders], capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0, folders)
+            self.assertIn(message, result.stderr)
+            self.assertNotIn("Traceback", result.stderr)
+            self.assertEqual(list(output.parent.iterdir()), [], folders)
 
     def test_range_counts_from_its_nearest_end(self):
         self.assertEqual(signoff_report.arc_error(arcs_item("a", 100.5, [100.0, 101.0])), 0.0)

@@ -37,7 +37,7 @@ def made_up_library():
     return library
 
 
-def arc(related, sense, delay):
+def arc(related, sense, delay, when=None):
     tables = "".join(f"""
         {table} (grid) {{
           index_1 ("0.01, 1.5");
@@ -45,10 +45,16 @@ def arc(related, sense, delay):
           values ("{value}, {value}", "{value}, {value}");
         }}""" for table, value in (("cell_rise", delay), ("cell_fall", delay), ("rise_transition", 0.05),
                                    ("fall_transition", 0.05)))
+    condition = ""
+    if when:
+        other = when.lstrip("!")
+        condition = f"""
+        when : "{when}";
+        sdf_cond : "{other} == 1'b{0 if when.startswith('!') else 1}";"""
     return f"""
       timing () {{
         related_pin : "{related}";
-        timing_sense : {sense};{tables}
+        timing_sense : {sense};{condition}{tables}
       }}"""
 
 
@@ -68,12 +74,14 @@ def cell(name, function, inputs, arcs):
   }}"""
 
 
-def tiny_liberty():
+def tiny_liberty(conditions=False):
     """A library of the path's three cells with flat tables, the allowed xnor2 senses faster than the others"""
+    def when(state):
+        return state if conditions else None
     cells = [
         cell("sky130_fd_sc_hd__xnor2_1", "(!A&!B) | (A&B)", ["A", "B"],
-             [arc("A", "negative_unate", 0.3), arc("A", "positive_unate", 0.1), arc("B", "negative_unate", 0.3),
-              arc("B", "positive_unate", 0.3)]),
+             [arc("A", "negative_unate", 0.3, when("!B")), arc("A", "positive_unate", 0.1, when("B")),
+              arc("B", "negative_unate", 0.3, when("!A")), arc("B", "positive_unate", 0.3, when("A"))]),
         cell("sky130_fd_sc_hd__inv_1", "(!A)", ["A"], [arc("A", "negative_unate", 0.05)]),
         cell("sky130_fd_sc_hd__nand2_1", "(!A) | (!B)", ["A", "B"],
              [arc("A", "negative_unate", 0.07), arc("B", "negative_unate", 0.07)]),
@@ -144,12 +152,38 @@ class JudgeTest(unittest.TestCase):
         self.assertFalse(timed_path.judge([timed_path.error_percent(1.1001, 1.0), 0.0]))
         self.assertTrue(timed_path.judge([timed_path.error_percent(0.9001, 1.0), 0.0]))
 
-    def test_a_result_passes_only_when_both_edges_do(self):
-        result = timed_path.Result("hd", "coupled", "tt_025C_1v80", errors={"rise": 9.99, "fall": -10.01})
-        self.assertFalse(result.passed)
-        result.errors = {"rise": -9.99, "fall": 9.99}
+    def test_a_result_passes_only_when_every_arrival_does(self):
+        inside = {"rise": -9.99, "fall": 9.99, "sdf-rise": 9.99, "sdf-fall": -9.99}
+        result = timed_path.Result("hd", "coupled", "tt_025C_1v80", errors=dict(inside))
         self.assertTrue(result.passed)
+        for arrival in timed_path.JUDGED:
+            for past in (10.01, -10.01):
+                result.errors = dict(inside, **{arrival: past})
+                self.assertFalse(result.passed, f"{arrival} at {past}%")
         self.assertFalse(timed_path.Result("hd", "coupled", "tt_025C_1v80", reason="no run").passed)
+
+    def test_a_result_without_the_sdf_arrivals_fails(self):
+        result = timed_path.Result("hd", "coupled", "tt_025C_1v80", errors={"rise": 1.0, "fall": 1.0})
+        with self.assertRaises(CheckError):
+            result.passed
+
+    def test_an_sdf_arrival_just_past_the_bound_fails_alone(self):
+        spice = {"rise": 1.0, "fall": 2.0}
+        sta = {"rise": 1.0, "fall": 2.0}
+        for sdf, verdict in (({"rise": 1.0999, "fall": 2.0}, True), ({"rise": 1.1001, "fall": 2.0}, False),
+                             ({"rise": 1.0, "fall": 1.8002}, True), ({"rise": 1.0, "fall": 1.7998}, False)):
+            errors = timed_path.path_errors(sta, sdf, spice)
+            self.assertEqual((errors["rise"], errors["fall"]), (0.0, 0.0))
+            result = timed_path.Result("hd", "plain", "ss_n40C_1v44", errors=errors)
+            self.assertEqual(result.passed, verdict, sdf)
+
+    def test_the_sdf_errors_keep_their_edges(self):
+        errors = timed_path.path_errors({"rise": 0.7, "fall": 0.8}, {"rise": 0.66, "fall": 0.88},
+                                        {"rise": 0.6, "fall": 0.8})
+        self.assertAlmostEqual(errors["sdf-rise"], 10.0)
+        self.assertAlmostEqual(errors["sdf-fall"], 10.0)
+        self.assertAlmostEqual(errors["rise"], 100.0 * 0.1 / 0.6)
+        self.assertAlmostEqual(errors["fall"], 0.0)
 
     def test_unequal_errors_give_one_worst_and_verdict_in_both_orders(self):
         for errors in ([3.0, -8.0], [-8.0, 3.0]):
@@ -405,6 +439,20 @@ class OpenStaTest(unittest.TestCase):
         self.assertIn("stage1 A Y constant positive_unate B=1", log)
         self.assertIn("stage4 A Y constant negative_unate B=0", log)
         self.assertTrue((self.folder / "path.sdf").is_file())
+
+    def test_the_sdf_reads_back_onto_the_conditioned_arcs(self):
+        # Each xnor2 group carries its side state, so each IOPATH of the SDF has a COND and keeps its own delay
+        (self.folder / "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(tiny_liberty(conditions=True))
+        self.library = timed_path.read_library(self.folder / "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib")
+        arrivals = self.run_sta()
+        for edge in ("rise", "fall"):
+            self.assertAlmostEqual(arrivals[f"sdf-{edge}"], arrivals[edge], delta=0.0005, msg=edge)
+
+    def test_the_sdf_of_unconditioned_arcs_moves_the_arrival(self):
+        # Without conditions the read-back puts the last IOPATH of A to Y on both senses, 0.2 ns slower here
+        arrivals = self.run_sta()
+        for edge in ("rise", "fall"):
+            self.assertGreater(arrivals[f"sdf-{edge}"], arrivals[edge] + 0.1, edge)
 
     def test_a_broken_spef_fails(self):
         spef = self.folder / "path.spef"

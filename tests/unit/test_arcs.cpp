@@ -26,6 +26,8 @@ TEST_CASE("arcs: xnor2 gives four side states", "[arcs]") {
     CHECK(states[3].input == "B");
     CHECK(states[3].sense == "positive_unate");
     CHECK(fsig::side_label(states[0]) == "!B");
+    CHECK(fsig::sdf_condition(states[0]) == "B == 1'b0");
+    CHECK(fsig::sdf_condition(states[3]) == "A == 1'b1");
 }
 
 TEST_CASE("arcs: a three-input function gives its side states", "[arcs]") {
@@ -46,6 +48,13 @@ TEST_CASE("arcs: a three-input function gives its side states", "[arcs]") {
     CHECK(states[4].input == "C");
     CHECK(fsig::side_label(states[4]) == "A&!B");
     for (int k = 2; k < 5; ++k) CHECK(states[k].sense == "negative_unate");
+    CHECK(fsig::sdf_condition(states[4]) == "A == 1'b1 && B == 1'b0");
+
+    // An input with no other input has no condition to write
+    const auto alone = enumerate_side_states(BoolExpr::parse("!A"), "Y", {"A"});
+    REQUIRE(alone.size() == 1);
+    CHECK(fsig::side_label(alone[0]) == "1");
+    CHECK_THROWS_AS(fsig::sdf_condition(alone[0]), std::runtime_error);
 }
 
 TEST_CASE("arcs: Liberty operators evaluate", "[arcs]") {

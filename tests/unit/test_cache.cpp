@@ -49,7 +49,8 @@ TEST_CASE("cache: the key changes when the netlist changes under the same path",
 
     // Render from the file, change it in place, render again
     auto render = [&](const std::string& capacitance) {
-        fsig::write_text_file(netlist, ".subckt cell A VGND VPWR Y\nC1 A VGND " + capacitance + "\n.ends\n");
+        fsig::write_text_file(netlist, "* cell coupled, written by the cache test\n"
+                                       ".subckt cell A VGND VPWR Y\nC1 A VGND " + capacitance + "\n.ends\n");
         fsig::load_netlist(setup, netlist.string());
         spec.ports = setup.ports;
         spec.netlist_text = setup.netlist_text;
@@ -86,4 +87,20 @@ TEST_CASE("cache: entries round trip and a torn entry is never read", "[cache]")
     // Leave no temporary name behind
     for (const auto& entry : fs::recursive_directory_iterator(folder))
         CHECK(entry.path().string().find(".tmp") == std::string::npos);
+}
+
+TEST_CASE("cache: a write that fails leaves neither an entry nor a temporary", "[cache]") {
+    std::cout << "cache: failed write" << std::endl;
+    const fs::path folder = fresh_folder("cache-failed-write");
+    const fsig::DeckCache cache(folder);
+    const std::string key = fsig::DeckCache::key_of("deck text");
+
+    // Stand a folder where the entry goes, so that the rename fails
+    fs::create_directories(cache.path_of(key));
+    CHECK_THROWS(cache.put(key, "fsig 0 delay1 1e-11\n"));
+    CHECK_FALSE(cache.get(key).has_value());
+    std::size_t files = 0;
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+        if (entry.is_regular_file()) ++files;
+    CHECK(files == 0);
 }

@@ -544,6 +544,7 @@ TEST_CASE("liberty writer: round trip of the made-up cells", "[liberty]") {
             CHECK(actual.rise_capacitance == expected.rise_capacitance);
             CHECK(actual.fall_capacitance == expected.fall_capacitance);
             CHECK(actual.max_capacitance == expected.max_capacitance);
+            CHECK(actual.max_transition == expected.max_transition);
             REQUIRE(actual.timing.size() == expected.timing.size());
             for (std::size_t arc = 0; arc < expected.timing.size(); ++arc) {
                 const fsig::TimingGroup& left = expected.timing[arc];
@@ -551,6 +552,8 @@ TEST_CASE("liberty writer: round trip of the made-up cells", "[liberty]") {
                 CHECK(right.related_pin == left.related_pin);
                 CHECK(right.timing_sense == left.timing_sense);
                 CHECK(right.timing_type == left.timing_type);
+                CHECK(right.when == left.when);
+                CHECK(right.sdf_cond == left.sdf_cond);
                 for (auto [first, second] : {std::pair(&left.cell_rise, &right.cell_rise),
                                              std::pair(&left.cell_fall, &right.cell_fall),
                                              std::pair(&left.rise_transition, &right.rise_transition),
@@ -565,6 +568,15 @@ TEST_CASE("liberty writer: round trip of the made-up cells", "[liberty]") {
             }
         }
     }
+
+    // Check the side-state conditions and the slew limits, the library's being the least
+    const fsig::Pin& y = cell_named(back, "sky130_fd_sc_hd__xnor2_1").pins[2];
+    CHECK(y.timing[0].when == "!B");
+    CHECK(y.timing[0].sdf_cond == "B == 1'b0");
+    CHECK(y.timing[3].when == "A");
+    CHECK(y.max_transition == 1.5);
+    CHECK_THAT(text, ContainsSubstring("default_max_transition : 1.2;"));
+    CHECK_THAT(text, ContainsSubstring("when : \"!B\";\n                sdf_cond : \"B == 1'b0\";"));
 
     const fsig::Pin& z = cell_named(back, "sky130_fd_sc_hd__einvp_2").pins[2];
     CHECK(z.three_state == "!TE");
@@ -629,6 +641,18 @@ TEST_CASE("liberty writer: bad cells are refused", "[liberty]") {
 
     CHECK_THAT(refuse([](auto& c) { c[0].pins[2].timing[0].rise_transition.reset(); }),
                ContainsSubstring("needs cell_rise and rise_transition together"));
+    CHECK_THAT(refuse([](auto& c) { c[0].pins[2].timing[1].sdf_cond.clear(); }),
+               ContainsSubstring("needs when and sdf_cond together"));
+    CHECK_THAT(refuse([](auto& c) { c[0].pins[2].timing[1].when.clear(); }),
+               ContainsSubstring("needs when and sdf_cond together"));
+    CHECK_THAT(refuse([](auto& c) {
+                   c[0].pins[2].timing[1].when = c[0].pins[2].timing[0].when;
+                   c[0].pins[2].timing[1].timing_sense = c[0].pins[2].timing[0].timing_sense;
+               }),
+               ContainsSubstring("is given twice for sense 'negative_unate' and when '!B'"));
+    CHECK_THAT(refuse([](auto& c) { c[0].pins[2].max_transition = 0.0; }), ContainsSubstring("max_transition 0"));
+    CHECK_THAT(refuse([](auto& c) { c[0].pins[2].max_transition = std::nan(""); }),
+               ContainsSubstring("max_transition nan"));
     CHECK_THAT(refuse([](auto& c) { c[1].pins[2].timing[2].fall_transition->values = {{0.0, 0.0}}; }),
                ContainsSubstring("must hold exactly one value"));
 

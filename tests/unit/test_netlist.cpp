@@ -2,7 +2,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
+#include <fstream>
 #include <iostream>
+#include <iterator>
 #include <sstream>
 #include <string>
 
@@ -253,6 +256,46 @@ TEST_CASE("netlist: garbled files fail", "[netlist]") {
     CHECK_THROWS_WITH(fsig::read_netlist(case_path("nokit.spice")), ContainsSubstring("cannot open"));
 }
 
+TEST_CASE("netlist: a parasitic node that touches nothing else is refused", "[netlist]") {
+    std::cout << "netlist: dangling nodes\n";
+
+    // Refuse a node with one element, and accept it with two
+    try {
+        fsig::read_netlist(case_path("dangling_one.spice"));
+        FAIL("dangling_one.spice was accepted");
+    } catch (const fsig::NetlistError& error) {
+        std::cout << "netlist:   rejected with \"" << error.what() << "\"\n";
+        CHECK(error.line() == 6);
+        CHECK_THAT(error.what(), ContainsSubstring("dangling_one.spice:6:") && ContainsSubstring("R999") &&
+                                     ContainsSubstring("nowhere_node"));
+    }
+    fsig::Netlist two = fsig::read_netlist(case_path("dangling_two.spice"));
+    CHECK(two.count(fsig::ParasiticKind::resistor) == 2);
+
+    // Take a port, a global, node 0 or a device terminal as touched from elsewhere
+    CHECK(error_line(one_card("R1 A Y 100")) == 0);
+    CHECK(error_line(".global VPWR\n.subckt demo A\nC1 A VPWR 1f\n.ends\n") == 0);
+    CHECK(error_line(".global vpwr\n.subckt demo A\nC1 A VPWR 1f\n.ends\n") == 0);
+    CHECK(error_line(".subckt demo A\nC1 A 0 1f\n.ends\n") == 0);
+    CHECK(error_line(".subckt demo A\nX0 n A A A nfet\nR1 n A 5\n.ends\n") == 0);
+
+    // Refuse either end, a node held only by a resistor to itself, and an element name that is no node
+    CHECK(error_line(one_card("R1 far Y 100")) == 3);
+    CHECK(error_line(one_card("C1 A far 1f")) == 3);
+    CHECK(error_line(".subckt demo A\nR1 n n 5\nC1 A n 1f\n.ends\n") == 0);
+    CHECK(error_line(".subckt demo A\nR1 n n 5\n.ends\n") == 2);
+    CHECK(error_line(".subckt demo A\nX0 A A A A nfet\nC1 X0 A 1f\n.ends\n") == 3);
+
+    // Refuse the extracted sample with one resistor to a new node, naming its line
+    std::ifstream sample(case_path("sky130_fd_sc_hd__xnor2_1.coupled.spice"));
+    std::string text((std::istreambuf_iterator<char>(sample)), std::istreambuf_iterator<char>());
+    std::size_t ends = text.find(".ends");
+    REQUIRE(ends != std::string::npos);
+    int line = static_cast<int>(std::count(text.begin(), text.begin() + static_cast<std::ptrdiff_t>(ends), '\n')) + 1;
+    CHECK(error_line(text) == 0);
+    CHECK(error_line(text.insert(ends, "R999 Y nowhere_node 100\n")) == line);
+}
+
 TEST_CASE("netlist: name patterns select the parasitics", "[netlist]") {
     std::cout << "netlist: resistor and capacitor patterns\n";
     CHECK(fsig::matches_pattern("Rw12", "rw*"));
@@ -262,7 +305,7 @@ TEST_CASE("netlist: name patterns select the parasitics", "[netlist]") {
 
     fsig::ReadOptions options;
     options.resistor_pattern = "RW*";
-    fsig::Netlist netlist = parse_text(".subckt demo A Y\nRW1 A A.n0 5\nRload Y 0 1k\nC1 A Y 1f\n.ends\n", options);
+    fsig::Netlist netlist = parse_text(".subckt demo A Y\nRW1 A A.n0 5\nRload Y 0 1k\nC1 A.n0 Y 1f\n.ends\n", options);
     REQUIRE(netlist.parasitics.size() == 2);
     REQUIRE(netlist.devices.size() == 1);
     CHECK(netlist.devices[0].name == "Rload");

@@ -1,18 +1,24 @@
 // Job pool tests
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <sys/file.h>
 #include <fcntl.h>
+#include <signal.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <cstdlib>
 #include <filesystem>
+#include <future>
 #include <iostream>
 #include <stdexcept>
+#include <thread>
 
 #include "char/measure.h"
 #include "common/text_file.h"
+#include "run/interrupt.h"
 #include "run/pool.h"
 
 namespace fs = std::filesystem;
@@ -210,4 +216,85 @@ TEST_CASE("pool: every run is in the kit's compatibility mode, which the deck te
     const auto lines = pool.run({{"mode", deck, nullptr}});
     CHECK(lines.at(0) == "fsig 0 mode hsa\n");
     CHECK(fsig::simulator_identity().find("ngbehavior=hsa") != std::string::npos);
+}
+
+namespace {
+
+// A stand-in ngspice first on PATH that notes its pid and blocks until it is stopped, and a stop
+// cleared again, for as long as the object lives
+class BlockingSimulator {
+public:
+    explicit BlockingSimulator(const fs::path& folder) : pids_(folder / "pids") {
+        fs::create_directories(folder / "bin");
+        fsig::write_text_file(folder / "bin" / "ngspice", "#!/bin/sh\n# Stand-in ngspice of the pool stop test\n"
+                                                          "echo $$ >> '" + pids_.string() + "'\n"
+                                                          "exec sleep infinity\n");
+        fs::permissions(folder / "bin" / "ngspice", fs::perms::owner_all);
+        const char* path = std::getenv("PATH");
+        saved_path_ = path ? path : "";
+        ::setenv("PATH", ((folder / "bin").string() + ":" + saved_path_).c_str(), 1);
+    }
+    ~BlockingSimulator() {
+        ::setenv("PATH", saved_path_.c_str(), 1);
+        fsig::clear_stop();
+    }
+
+    // Lines of the pid file, polled a bounded number of times until it holds the count
+    std::vector<pid_t> wait_for(std::size_t count) const {
+        std::vector<pid_t> pids;
+        for (int poll = 0; poll < 3000 && pids.size() < count; ++poll) {
+            std::this_thread::sleep_for(std::chrono::milliseconds(10));
+            pids = read();
+        }
+        return pids;
+    }
+
+    std::vector<pid_t> read() const {
+        std::vector<pid_t> pids;
+        if (!fs::exists(pids_)) return pids;
+        const std::string text = fsig::read_text_file(pids_);
+        std::size_t start = 0;
+        for (std::size_t end = text.find('\n'); end != std::string::npos; start = end + 1, end = text.find('\n', start))
+            pids.push_back(static_cast<pid_t>(std::stol(text.substr(start, end - start))));
+        return pids;
+    }
+
+private:
+    fs::path pids_;
+    std::string saved_path_;
+};
+
+bool process_exists(pid_t pid) { return ::kill(pid, 0) == 0 || errno != ESRCH; }
+
+}  // namespace
+
+TEST_CASE("pool: a stop ends the running deck, starts no other and caches nothing", "[pool]") {
+    std::cout << "pool: stop during a run" << std::endl;
+    using Catch::Matchers::ContainsSubstring;
+    const fs::path folder = fresh_folder("pool-stop");
+    const BlockingSimulator simulator(folder);
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    const std::vector<fsig::DeckJob> jobs{rc_job("first", "0.5"), rc_job("second", "0.6")};
+
+    // Stop the pool while its one worker runs the first deck
+    auto run = std::async(std::launch::async, [&] { return pool.run(jobs); });
+    const auto pids = simulator.wait_for(1);
+    REQUIRE(pids.size() == 1);
+    fsig::request_stop(SIGTERM);
+    try {
+        run.get();
+        FAIL("the stopped run returned");
+    } catch (const fsig::Interrupted& stop) {
+        std::cout << "pool: " << stop.what() << std::endl;
+        CHECK(stop.signal() == SIGTERM);
+        CHECK(stop.exit_status() == 143);
+        CHECK(stop.left() == std::vector<std::string>{"ngspice stopped while running first", "not started: second"});
+    }
+    CHECK_FALSE(process_exists(pids[0]));
+    CHECK(cache_entries(folder / "cache") == 0);
+    CHECK_FALSE(fs::exists(folder / "run" / "failed"));
+
+    // Start nothing more once stopped
+    CHECK_THROWS_WITH(pool.run(jobs), ContainsSubstring("not started: first, second"));
+    CHECK(simulator.read().size() == 1);
 }

@@ -40,10 +40,13 @@ library ("made_up_cells") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_capacitance : 0.0696;
+            max_transition : 1.5;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+                when : "!B";
+                sdf_cond : "B == 1'b0";
                 cell_rise ("fsig_delay_7x7") {
                     index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5");
                     index_2 ("0.0005, 0.001, 0.0025, 0.006, 0.013, 0.03, 0.07");
@@ -93,6 +96,8 @@ library ("made_up_cells") {
                 related_pin : "A";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
+                when : "B";
+                sdf_cond : "B == 1'b1";
                 cell_rise ("fsig_delay_7x7") {
                     index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5");
                     index_2 ("0.0005, 0.001, 0.0025, 0.006, 0.013, 0.03, 0.07");
@@ -142,6 +147,8 @@ library ("made_up_cells") {
                 related_pin : "B";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
+                when : "!A";
+                sdf_cond : "A == 1'b0";
                 cell_rise ("fsig_delay_7x7") {
                     index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5");
                     index_2 ("0.0005, 0.001, 0.0025, 0.006, 0.013, 0.03, 0.07");
@@ -191,6 +198,8 @@ library ("made_up_cells") {
                 related_pin : "B";
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
+                when : "A";
+                sdf_cond : "A == 1'b1";
                 cell_rise ("fsig_delay_7x7") {
                     index_1 ("0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5");
                     index_2 ("0.0005, 0.001, 0.0025, 0.006, 0.013, 0.03, 0.07");
@@ -280,6 +289,7 @@ library ("made_up_cells") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_capacitance : 0.1355;
+            max_transition : 1.2;
             timing () {
                 related_pin : "A";
                 timing_sense : "negative_unate";

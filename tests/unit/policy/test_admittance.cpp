@@ -50,6 +50,14 @@ TEST_CASE("policy: reduction check takes the same worst in either order", "[poli
     CHECK_THAT(large_first.worst_where, ContainsSubstring("P1"));
 }
 
+TEST_CASE("policy: a check without error names the first entry it judged", "[policy]") {
+    fsig::Netlist original = read_case("chain_original.spice");
+    fsig::ReductionCheck check = fsig::check_reduction(original, round_trip(original), "VNB");
+    CHECK(check.worst == 0.0);
+    CHECK(check.passed());
+    CHECK(check.worst_where == "Y(P, P) at 0 GHz");
+}
+
 TEST_CASE("policy: reduction check refuses a missing or garbled netlist", "[policy]") {
     fsig::Netlist original = read_case("chain_original.spice");
     CHECK_THROWS_WITH(fsig::read_netlist(case_path("chain_absent.spice")), ContainsSubstring("cannot open"));

@@ -3,7 +3,12 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <sstream>
+#include <string>
+#include <vector>
+
 #include "policy/ground.h"
+#include "policy/reduce.h"
 #include "policy_cases.h"
 
 using Catch::Approx;
@@ -122,4 +127,35 @@ TEST_CASE("policy: floating elimination stops above 64 neighbours", "[policy]") 
     CHECK_THROWS_WITH(fsig::ground_network(read_case("fan_floating_65.spice"), {"VNB", {}}),
                       ContainsSubstring("floating node F has 65 neighbours") &&
                           ContainsSubstring("coupled netlist instead"));
+}
+
+TEST_CASE("policy: a written netlist names its cell and policy on the first line", "[policy]") {
+    fsig::Netlist input = read_case("substrate_distributed.spice");
+    const std::string header = "* Substrate case: n-channel bodies on two distributed nodes of VNB, joined to it by "
+                               "resistors";
+    REQUIRE(input.entries.front().text == header);
+
+    // Put the policy line first and keep the input's header after it
+    auto first_lines = [](const fsig::Netlist& netlist) {
+        std::ostringstream text;
+        fsig::write_netlist(netlist, text);
+        std::istringstream lines(text.str());
+        std::vector<std::string> result(3);
+        for (std::string& line : result)
+            std::getline(lines, line);
+        return result;
+    };
+    fsig::GroundResult grounded = fsig::ground_network(input, {"VNB", {}});
+    std::vector<std::string> lines = first_lines(fsig::write_network(
+        input, grounded.network, true, "grounded, written by fsig ground --reference VNB from substrate.spice"));
+    CHECK(lines[0] == "* substrate grounded, written by fsig ground --reference VNB from substrate.spice");
+    CHECK(lines[1] == header);
+    CHECK(lines[2].rfind(".subckt substrate ", 0) == 0);
+
+    fsig::ReduceResult reduced = fsig::reduce_network(input, {"VNB", {}}, fsig::default_tau);
+    lines = first_lines(fsig::write_network(input, reduced.network, false,
+                                            "reduced, written by fsig reduce --reference VNB --tau 4.5e-14 from "
+                                            "substrate.spice"));
+    CHECK(lines[0] == "* substrate reduced, written by fsig reduce --reference VNB --tau 4.5e-14 from substrate.spice");
+    CHECK(lines[1] == header);
 }

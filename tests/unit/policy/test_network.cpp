@@ -3,6 +3,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
 #include "policy/ground.h"
 #include "policy/network.h"
 #include "policy_cases.h"
@@ -57,4 +61,44 @@ TEST_CASE("policy: the reference is the substrate, required, and never node 0 un
     // Take node 0 when it is named
     fsig::Network named = fsig::build_network(netlist, {"0", {}});
     CHECK(named.reference_node == node(named, "0"));
+}
+
+TEST_CASE("policy: the reference is the net of the n-channel bodies", "[policy]") {
+    auto expect_refusal = [](const fsig::Netlist& netlist, const std::string& reference, const std::string& words) {
+        try {
+            fsig::check_substrate(netlist, reference);
+            FAIL(netlist.source << " was accepted with reference " << reference);
+        } catch (const std::runtime_error& error) {
+            std::cout << "policy:   refused with \"" << error.what() << "\"\n";
+            CHECK_THAT(error.what(), ContainsSubstring(words));
+        }
+    };
+
+    // Accept VNB over its distributed body nodes, and refuse any other net
+    fsig::Netlist distributed = read_case("substrate_distributed.spice");
+    CHECK_NOTHROW(fsig::check_substrate(distributed, "VNB"));
+    CHECK_NOTHROW(fsig::check_substrate(distributed, "VNB.t1"));
+    expect_refusal(distributed, "Y", "reference Y is not the substrate net");
+    expect_refusal(distributed, "VPB", "which is VNB (the body of n-channel device X0 is VNB.t0)");
+    expect_refusal(distributed, "VSUB", "reference VSUB is not a node");
+
+    // Refuse bodies on two nets, whether on another port or on a body node that lost its resistor
+    expect_refusal(read_case("substrate_mixed.spice"), "VNB",
+                   "substrate_mixed.spice:5: n-channel bodies are on more than one net: X0 has body VNB.t0 and X2 "
+                   "has body VGND");
+    expect_refusal(read_case("substrate_unjoined.spice"), "VNB", "X2 has body VNB.t1");
+
+    // Refuse a netlist without an n-channel device, and one whose n-channel device has no body
+    expect_refusal(read_case("substrate_pfet_only.spice"), "VNB", "no n-channel device");
+    expect_refusal(read_case("star_two.spice"), "VNB", "no n-channel device");
+    std::istringstream three_nodes(".subckt demo A VNB\nX0 A A VNB sky130_fd_pr__nfet_01v8\nC1 A VNB 1f\n.ends\n");
+    expect_refusal(fsig::parse_netlist(three_nodes, "inline.spice"), "VNB", "inline.spice:2: n-channel device X0");
+
+    // Check both extracted samples, whose bodies lie on VNB.t# nodes
+    for (const char* name : {"sky130_fd_sc_hd__xnor2_1.coupled.spice", "sky130_fd_sc_hdll__xnor2_1.coupled.spice"}) {
+        fsig::Netlist sample = fsig::read_netlist(std::string(FSIG_SOURCE_DIR) + "/tests/cases/netlist/" + name);
+        CHECK_NOTHROW(fsig::check_substrate(sample, "VNB"));
+        expect_refusal(sample, "Y", "which is VNB");
+        expect_refusal(sample, "VGND", "which is VNB");
+    }
 }

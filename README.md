@@ -2,7 +2,7 @@
 
 fringe-sigma measures how far the parasitic capacitance policy moves the timing of sky130 standard cells, and whether each sky130_fd_sc_hdll cell differs from its sky130_fd_sc_hd twin once wiring is in the netlist. Magic extracts each layout from the kit's GDS, the `fsig` command (C++17 with Eigen) writes the SPICE decks, runs ngspice on a small job pool and writes Liberty, and make merges one library per kit, corner and policy. The machine's `signoff` command then judges every library against fresh ngspice runs and against the kit's own tables.
 
-This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, so the written libraries are all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason. `reports/` holds the policy shifts, the corner medians and the timed paths. Everything that is not built yet is listed in `signoff/pending`.
+This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, so the written libraries are all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason. `reports/` holds the policy shifts, the corner medians, the timed paths and the sign-off summary. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -23,13 +23,17 @@ make -j 2
 
 This extracts the cells of the CI sample, writes their grounded and reduced netlists with `fsig ground` and `fsig reduce` (checking every reduced netlist with `fsig check-reduction`), characterises them, merges every corner under `build/merged/LIB/POLICY/` and copies the written corners to `build/lib/LIB/POLICY/`. `make full` does the same for the full sample under `build/full/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
 
+Each characterisation prints `fsig: cell n of N: LIB POLICY CELL CORNER` as it starts, where N counts the characterisations of the goal's sample (36 for the CI sample) and a cell that is up to date is skipped with its number. The run ends with the libraries that it wrote and the corners and cells that `signoff/pending` leaves out, each with its merged path and its row. If you stop `fsig char` with Ctrl-C, it stops its ngspice runs, prints the decks that were left, writes nothing and exits with status 130 (143 for SIGTERM), and the next `make` picks up from the cache.
+
+The first line of every netlist names its policy (`* sky130_fd_sc_hd__xnor2_1 grounded, written by fsig ground ...`), and `fsig char` refuses a `--policy` that differs from it.
+
 To characterise one cell at one corner in one policy, you name all four:
 
 ```
 make cell LIB=hd CELL=sky130_fd_sc_hd__xnor2_1 CORNER=tt_025C_1v80 POLICY=coupled
 ```
 
-The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the twin table of `cells.toml` and have a grid file under `grids/`, which `make grid` writes for the cells of the full sample with one table of axes per corner. Sequential cells and three-state outputs are refused with a message, because this release characterises combinational cells with one output.
+The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the twin table of `cells.toml` and have a grid file under `grids/` with one table of axes per corner. `make grid` writes it for the cells of the full sample, and `make grid-LIB-CELL` (for example `make grid-hd-sky130_fd_sc_hd__buf_8`) writes `grids/LIB/CELL.toml` for any cell of the twin table. The corner must be in the corner table of `cells.toml` and the policy in its full sample, and `make cell` names the one that is not and lists the valid ones. Sequential cells and three-state outputs are refused with a message, because this release characterises combinational cells with one output.
 
 | Target | What it does | Time |
 |---|---|---|
@@ -45,20 +49,56 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 | `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 2 min 1 s |
 | `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 23 min 42 s |
 | `make -j 8 grid` | refines the axes of every cell of the full sample at each corner and writes `grids/LIB/CELL.toml` | about 35 min on eight cores |
+| `make grid-LIB-CELL` | refines the axes of one cell of the twin table and writes `grids/LIB/CELL.toml` | not timed in this release |
 | `make full`, `make signoff-full` | the same for the full sample, under `build/full/` | not timed on two cores |
 | `make policy-tests` | builds and runs the policy unit tests alone in a fresh folder | not timed in this release |
+| `make reports-update` | copies the policy shifts, the timed paths and the sign-off summary from `build/report/` into `reports/` | not timed in this release |
 
 The times given from `make build` to `make bench` are stage times of `make bench` on commit d6b2c84 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores.
 
-`make report` writes the shift of every arc between policies at tt to `reports/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
+`make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
 
-`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. Both input edges must agree within 10% of ngspice. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper and times the mapped netlist in OpenSTA, and it fails on any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
+`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. OpenSTA then writes SDF and reads it back, and both input edges must agree within 10% of ngspice before and after the SDF. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper, times the mapped netlist in OpenSTA, proves in Yosys that each cell used has the kit's function and that the mapped netlist is equivalent to the design, and fails on a counterexample, an undecided proof and any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
 
 A corner is written to `build/lib/` only when `signoff/pending` holds no `present` row for it, and a cell is left out of one corner's library when its own `LIB-POLICY:liberty:CELL/CORNER/present` row stands there. The mapping base and the cells of the timed paths are each library's core and can only leave their corner out whole. `make corner-medians` runs signoff's reference check on every characterised corner, takes each cell's kit median from its reference table, and fails when the pending list and the measured medians disagree, so that you remove a `present` row when its cell or corner meets its bound. For each row that CI does not measure (the extracted policies at ss and ff), it prints the `make corner-medians-full` run that last did, and `make corner-medians-full` fails on any row that it does not measure.
 
 `make netlists` extracts every cell with `extresist all`, then `fsig set-access` writes each netlist's `nrd` and `nrs` and `fsig check-access` checks them: every device of the coupled, grounded and reduced netlists has `nrd=0 nrs=0`, and the plain netlist keeps the models' defaults only on terminals whose diffusion Magic found contacted (read from `CELL.ext`), with zero on the others.
 
 You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
+
+### Mapping a design of your own
+
+You can map a combinational design of your own onto any written library under `build/lib/LIB/POLICY/`. Choose the policy and corner that you want to time with, for example `build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib` for Magic's RC extraction at tt. Every library holds only the cells of the CI sample (xnor2_1, inv_1 and nand2_1) and no flip-flop, so the design must be combinational. Save this Yosys script as `map.ys`, with your own design file, top module and library, and run `yosys -s map.ys`:
+
+```
+read_liberty -lib build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_verilog design.v
+synth -flatten -noabc -top TOP
+abc -liberty build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib -script +strash;map;topo
+setundef -zero
+opt_clean -purge
+write_verilog -noattr -noexpr mapped.v
+```
+
+The `abc` line asks for ABC's classic mapper, because the default script (plain `abc -liberty LIB`) stops on these three cells with "ABC failed with status B". ABC also prints "genlib library reader cannot detect the buffer gate", since the libraries hold no buffer, and you can ignore that line.
+
+To time the mapped netlist, save these OpenSTA commands as `time.tcl` and run `sta -no_init -no_splash -exit time.tcl`:
+
+```
+read_liberty build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_verilog mapped.v
+link_design TOP
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [all_outputs]
+report_checks -path_delay max
+```
+
+The written libraries give time in ns and capacitance in pF, so every input is driven with a 50 ps transition and every output is loaded with 5 fF, both inside the libraries' tables. Without `set_input_transition` and `set_load`, OpenSTA takes a zero transition and a zero load, which lie below the smallest index of every table.
+
+`python3 scripts/check_mapping.py --design design.v --top TOP --run-root build/my-mapping LIB` runs the same steps on your design as `make mapping` does on its own. It also proves that every cell used has the kit's function and that the mapped netlist is equivalent to your design, and it fails on any warning.
 
 ## Testing
 

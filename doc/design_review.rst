@@ -196,7 +196,7 @@ These cases came from reviewing the change that counts each terminal's access re
 Review of the timed SDF, the mapping check and a new user's run
 ----------------------------------------------------------------
 
-These cases came from timing the written libraries after OpenSTA reads back the SDF that it wrote, from reading the mapping check, and from a run of the project as a new user would make it (the README's set-up, ``make -j 1``, ``make cell``, commands run by hand, bad inputs, an interrupt and a design of one's own), all on commit fc24ca4.
+These cases came from timing the written libraries after OpenSTA reads back the SDF that it wrote, from reading the mapping check, and from a run of the project as a new user would make it (the README's set-up, ``make -j 1``, ``make cell``, commands run one at a time, bad inputs, an interrupt and a design of one's own), all on commit fc24ca4.
 
 .. list-table::
    :header-rows: 1

@@ -1,12 +1,7 @@
 # Yosys mapping onto one library
 yosys -import
 
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [file normalize [info script]]] require_env.tcl]
 
 set liberty [require_env FSIG_LIBERTY]
 set design [require_env FSIG_DESIGN]

@@ -1,10 +1,5 @@
 # OpenSTA timing of a mapped netlist
-proc require_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "environment variable $name is not set"
-    }
-    return $::env($name)
-}
+source [file join [file dirname [file normalize [info script]]] require_env.tcl]
 
 set liberty [require_env FSIG_LIBERTY]
 set netlist [require_env FSIG_NETLIST]

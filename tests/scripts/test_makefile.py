@@ -32,6 +32,16 @@ def left_out(folder):
     return {f"build/lib/{m[1]}/{m[2]}/sky130_fd_sc_{m[1]}__{m[3]}.lib" for m in found if m}
 
 
+def add_buf_8(folder):
+    """Add the buf_8 twins to the CI sample of a copy, each on a copy of inv_1's grid"""
+    cells = folder / "cells.toml"
+    cells.write_text(cells.read_text().replace('twins = ["xnor2", "inv", "nand2"]\ncorners',
+                                               'twins = ["xnor2", "inv", "nand2", "buf"]\ncorners'))
+    for library in ("hd", "hdll"):
+        grid = (folder / f"grids/{library}/sky130_fd_sc_{library}__inv_1.toml").read_text()
+        (folder / f"grids/{library}/sky130_fd_sc_{library}__buf_8.toml").write_text(grid.replace("inv_1", "buf_8"))
+
+
 def dry_run(folder, *goals):
     # -o keeps make from rebuilding fsig, which the copy has no build of
     return subprocess.run(["make", "-n", "-o", "build/cmake/fsig", *goals], cwd=folder, capture_output=True,
@@ -112,13 +122,7 @@ class MakefileTest(unittest.TestCase):
 
     def test_pending_leaves_a_cell_out_of_the_written_library(self):
         # Add buf_8, which is outside the core, to the copy's CI sample on a copy of inv_1's grid
-        cells = self.folder / "cells.toml"
-        cells.write_text(cells.read_text().replace('twins = ["xnor2", "inv", "nand2"]\ncorners',
-                                                   'twins = ["xnor2", "inv", "nand2", "buf"]\ncorners'))
-        for library in ("hd", "hdll"):
-            grid = (self.folder / f"grids/{library}/sky130_fd_sc_{library}__inv_1.toml").read_text()
-            (self.folder / f"grids/{library}/sky130_fd_sc_{library}__buf_8.toml").write_text(
-                grid.replace("inv_1", "buf_8"))
+        add_buf_8(self.folder)
         pending = self.folder / "signoff/pending"
         rows = pending.read_text().splitlines()
         buf = "build/cells/hd/coupled/sky130_fd_sc_hd__buf_8.tt_025C_1v80.lib"
@@ -321,17 +325,11 @@ class MakefileTest(unittest.TestCase):
 
     def test_the_flow_ends_with_the_written_and_left_out_libraries(self):
         # Add buf_8 to both samples of the copy, and leave out two corners and buf_8 at tt
-        cells = self.folder / "cells.toml"
-        cells.write_text(cells.read_text().replace('twins = ["xnor2", "inv", "nand2"]\ncorners',
-                                                   'twins = ["xnor2", "inv", "nand2", "buf"]\ncorners'))
-        for library in ("hd", "hdll"):
-            grid = (self.folder / f"grids/{library}/sky130_fd_sc_{library}__inv_1.toml").read_text()
-            (self.folder / f"grids/{library}/sky130_fd_sc_{library}__buf_8.toml").write_text(
-                grid.replace("inv_1", "buf_8"))
+        add_buf_8(self.folder)
         rows = ["hd-coupled*:liberty:ss_n40C_1v44/present", "hdll-plain*:liberty:ff_100C_1v95/present",
                 "hd-coupled*:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present"]
         (self.folder / "signoff/pending").write_text("".join(f"{row}  left out by this test\n" for row in rows))
-        with open(cells, "rb") as stream:
+        with open(self.folder / "cells.toml", "rb") as stream:
             table = tomllib.load(stream)
 
         # Take every prerequisite of the goal as built, so that make runs the summary alone

@@ -12,6 +12,11 @@ from pathlib import Path
 SOURCE = Path(__file__).resolve().parents[2]
 GRID = "grids/hd/sky130_fd_sc_hd__xnor2_1.toml"
 
+# Run every make of the tests as a top-level make. Under make bench the tests run inside a make, whose
+# variables would make each one print its directory and take on the outer make's flags.
+for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+    os.environ.pop(name, None)
+
 
 def copy_tree(target):
     """Copy the source files without the build, so the dry run sees no build of its own"""

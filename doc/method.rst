@@ -393,33 +393,33 @@ Samples and budget
 
 ``cells.toml`` fixes two samples. The full sample holds every built cell (the xnor2_1, inv_1 and nand2_1 twins) at the three corners in the four policies, and ``make full``, ``make signoff-full``, ``make corner-medians-full``, ``make mapping-full`` and ``make timed-paths-full`` build and judge it under ``build/full/``. The CI sample holds the same cells in the four policies at tt, and at ss and ff only the plain policy, whose libraries are written there. The coupled, grounded and reduced corners at ss and ff are left out of the written libraries, so CI would characterise them only for the reports, and the full sample carries them.
 
-``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage. On commit d6b2c84, with every net extracted and each terminal's access resistance counted once, it took 23 min 42 s (27 min 32 s on commit 0ebe84a before the repair). The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 12 minutes; they stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it.
+``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage. On commit 5db0ff3, with the SDF conditions, the mapping proof and the new checks of bad input, it took 22 min 8 s (23 min 42 s on commit d6b2c84, and 27 min 32 s on commit 0ebe84a before the access resistance was counted once). The mapping stage grew from 5 s to 23 s with the proof. The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 12 minutes; they stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it.
 
-.. list-table:: Stage times of ``make bench`` on commit d6b2c84 (two cores, with other work on the machine's other cores)
+.. list-table:: Stage times of ``make bench`` on commit 5db0ff3 (two cores, with other work on the machine's other cores)
    :header-rows: 1
 
    * - Stage
      - Time
    * - building
-     - 3 min 28 s
+     - 3 min 7 s
    * - unit tests
-     - 30 s
+     - 50 s
    * - flow (``make -j 2 all``, no cached deck)
-     - 12 min 0 s
+     - 10 min 33 s
    * - signoff, eight runs, the faults planted in the first
-     - 3 min 41 s
+     - 3 min 53 s
    * - signoff figures
      - below 1 s
    * - corner medians (eight reference runs and the cell-by-cell judgement)
-     - 52 s
-   * - yosys mapping
-     - 5 s
+     - 50 s
+   * - yosys mapping (with the proof)
+     - 23 s
    * - timed paths
-     - 1 min 5 s
+     - 52 s
    * - policy shifts (``make check-shift``)
-     - 2 min 1 s
+     - 1 min 40 s
    * - whole run
-     - 23 min 42 s
+     - 22 min 8 s
 
 Limits
 ------

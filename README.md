@@ -37,24 +37,24 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 
 | Target | What it does | Time |
 |---|---|---|
-| `make build` | compiles `fsig` and the unit tests | 3 min 28 s |
-| `make test` | builds and runs the unit tests | 30 s |
+| `make build` | compiles `fsig` and the unit tests | 3 min 7 s |
+| `make test` | builds and runs the unit tests | 50 s |
 | `make netlists` | extracts the coupled and plain netlists of the full sample and writes their grounded and reduced netlists | part of `make -j 2` |
-| `make -j 2` | extracts, characterises and merges the CI sample and writes its written corners | 12 min 0 s |
+| `make -j 2` | extracts, characterises and merges the CI sample and writes its written corners | 10 min 33 s |
 | `make cell ...` | characterises one cell, corner and policy | not timed in this release |
-| `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | 3 min 41 s |
-| `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 52 s |
-| `make mapping` | maps a small design onto every written library with Yosys and times it in OpenSTA | 5 s |
-| `make timed-paths` | times a path of five stages in OpenSTA against one ngspice run, on every written library | 1 min 5 s |
-| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 2 min 1 s |
-| `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 23 min 42 s |
+| `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | 3 min 53 s |
+| `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 50 s |
+| `make mapping` | maps a small design onto every written library with Yosys, proves it equivalent and times it in OpenSTA | 23 s |
+| `make timed-paths` | times a path of five stages in OpenSTA against one ngspice run, on every written library | 52 s |
+| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 40 s |
+| `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 22 min 8 s |
 | `make -j 8 grid` | refines the axes of every cell of the full sample at each corner and writes `grids/LIB/CELL.toml` | about 35 min on eight cores |
 | `make grid-LIB-CELL` | refines the axes of one cell of the twin table and writes `grids/LIB/CELL.toml` | not timed in this release |
 | `make full`, `make signoff-full` | the same for the full sample, under `build/full/` | not timed on two cores |
 | `make policy-tests` | builds and runs the policy unit tests alone in a fresh folder | not timed in this release |
 | `make reports-update` | copies the policy shifts, the timed paths and the sign-off summary from `build/report/` into `reports/` | not timed in this release |
 
-The times given from `make build` to `make bench` are stage times of `make bench` on commit d6b2c84 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores.
+The times given from `make build` to `make bench` are stage times of `make bench` on commit 5db0ff3 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores.
 
 `make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
 

@@ -18,6 +18,12 @@ include $(BUILD)/cells.mk
 
 kit_lib = $(BUILD)/kit/$(1)/$(2).lib
 cell_lib = $(BUILD)/cells/$(1)/$(2)/$(3).$(4).lib
+lvf_lib = $(BUILD)/lvf/$(1)/$(2)/$(3).$(4).lib
+mc_decks = $(BUILD)/mc/$(1)/$(2)/$(3).$(4)
+# The characterised cell of a sample, with its sigma where the sample's montecarlo entry names it
+sample_lib = $(if $(filter $(1)/$(2)/$(3)/$(4),$(MONTECARLO_$(5))),$(call lvf_lib,$(1),$(2),$(3),$(4)),$(call \
+  cell_lib,$(1),$(2),$(3),$(4)))
+MODELS := $(BUILD)/models/sky130.lib.spice
 netlist = $(BUILD)/netlists/$(1)/$(2)/$(3).spice
 lib_name = sky130_fd_sc_$(1)__$(2).lib
 
@@ -37,8 +43,9 @@ SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/s
   $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml \
   $(BUILD)/signoff-config/$(lib)-$(policy)-full-corners.toml))
 
-.PHONY: all full build test policy-tests netlists grid cell report reports-update check-shift timed-paths mapping \
-  signoff signoff-full corner-medians corner-medians-full timed-paths-full mapping-full bench clean
+.PHONY: all full build test policy-tests lvf-tests netlists models check-models grid cell report reports-update \
+  check-shift timed-paths mapping signoff signoff-full corner-medians corner-medians-full timed-paths-full \
+  mapping-full direct-mc direct-mc-full mc-seed-probe sigma-report report-full check-shift-full bench clean
 
 comma := ,
 
@@ -77,6 +84,13 @@ policy-tests:
 	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=Release > /dev/null && \
 	  cmake --build "$$folder" --target policy_tests -j 2 > /dev/null && \
 	  "$$folder/policy_tests" --colour-mode none
+
+# Build and run the sigma and LVF tests alone in a fresh folder, as the planted faults need
+lvf-tests:
+	folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && \
+	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=Release > /dev/null && \
+	  cmake --build "$$folder" --target lvf_tests -j 2 > /dev/null && \
+	  "$$folder/lvf_tests" --colour-mode none
 
 # Unpack the kit's Liberty
 $(BUILD)/kit/hd/%.lib: $(call KIT_hd_liberty,%)
@@ -127,6 +141,19 @@ $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call policy_ru
 netlists: $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach cell,$(FULL_CELLS_$(lib)),\
   $(call netlist,$(lib),$(policy),$(cell)))))
 
+# Write the subset of the kit's models that the full sample's netlists use, for every section of the corner table
+MODEL_NETLISTS := $(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),$(call netlist,$(lib),coupled,$(cell))))
+$(MODELS): $(MODEL_NETLISTS) cells.toml $(FSIG)
+	$(FSIG) models --models $(KIT_models) $(SECTIONS:%=--section %) $(MODEL_NETLISTS:%=--netlist %) -o $(@D)
+models: $(MODELS)
+
+# Run one deck per corner on the full kit section and on the subset, nominal and with one mismatch seed
+check-models: $(MODELS) $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) cells.toml decks/model_identity.sp
+	mkdir -p $(BUILD)/report
+	python3 scripts/check_models.py --cells cells.toml --full $(KIT_models) --subset $(MODELS) \
+	  --netlist $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) --cell sky130_fd_sc_hd__xnor2_1 \
+	  --run-root $(BUILD)/check-models --jobs 2 --markdown $(BUILD)/report/model-subset.md
+
 # Number each characterisation within the goal's sample, the full sample for its own goals and else the CI one
 FULL_GOALS := full signoff-full corner-medians-full timed-paths-full mapping-full
 PROGRESS_SAMPLE ?= $(if $(filter $(FULL_GOALS),$(MAKECMDGOALS)),full,CI)
@@ -136,11 +163,12 @@ progress = $(if $(NUMBER_$(PROGRESS_SAMPLE)/$(1)),cell $(NUMBER_$(PROGRESS_SAMPL
   $(COUNT_$(PROGRESS_SAMPLE)),cell outside the $(PROGRESS_SAMPLE) sample): $(subst /, ,$(1))
 
 # Characterise one cell, corner and policy on the committed grid of the cell
-common_args = --cell $(2) --cells cells.toml --models $(KIT_models) --decks decks \
+common_args = --cell $(2) --cells cells.toml --models $(MODELS) --decks decks \
   --run-root $(BUILD)/run --cache $(BUILD)/cache
 define char_rule
 $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_lib,$(1),$(4)) \
-    $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp $(FSIG)
+    $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp decks/comb_state.sp decks/drive_state.sp \
+    $(MODELS) $(FSIG)
 	@echo "fsig: $(call progress,$(1)/$(2)/$(3)/$(4))"
 	mkdir -p $$(@D)
 	$(FSIG) char $(call common_args,$(1),$(3)) --grid grids/$(1)/$(3).toml --kit-lib $(call kit_lib,$(1),$(4)) \
@@ -149,6 +177,21 @@ $(call cell_lib,$(1),$(2),$(3),$(4)): $(call netlist,$(1),$(2),$(3)) $(call kit_
 endef
 $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach corner,$(ALL_CORNERS),\
   $(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call char_rule,$(lib),$(policy),$(cell),$(corner)))))))
+
+# Draw the sigma of one cell, corner and policy on the corner's mismatch section, keeping every sample deck
+define mc_rule
+$(call lvf_lib,$(1),$(2),$(3),$(4)): $(call cell_lib,$(1),$(2),$(3),$(4)) $(call netlist,$(1),$(2),$(3)) \
+    $(call kit_lib,$(1),$(4)) $(call kit_lib,hd,$(4)) grids/$(1)/$(3).toml cells.toml decks/comb.sp \
+    decks/comb_state.sp decks/drive_state.sp $(MODELS) $(FSIG)
+	@echo "fsig: Monte Carlo of $(1) $(2) $(3) $(4)"
+	mkdir -p $$(@D)
+	$(FSIG) mc $(call common_args,$(1),$(3)) --grid grids/$(1)/$(3).toml --kit-lib $(call kit_lib,$(1),$(4)) \
+	  --header-lib $(call kit_lib,hd,$(4)) --netlist $(call netlist,$(1),$(2),$(3)) --corner $(4) --policy $(2) \
+	  --nominal $(call cell_lib,$(1),$(2),$(3),$(4)) --deck-dir $(call mc_decks,$(1),$(2),$(3),$(4)) \
+	  --moments $$(@:.lib=.csv) --library-name sky130_fd_sc_$(1)__$(4) -o $$@
+endef
+$(foreach key,$(MONTECARLO_full),$(eval $(call mc_rule,$(call part,1,$(key)),$(call part,2,$(key)),$(call \
+  part,3,$(key)),$(call part,4,$(key)))))
 
 # Build one cell, as in make cell LIB=hd CELL=sky130_fd_sc_hd__xnor2_1 CORNER=tt_025C_1v80 POLICY=coupled
 cell:
@@ -173,25 +216,28 @@ cell:
 # merged again whenever pending changes
 written_cells = $(foreach cell,$(4),$(if $(filter $(1)/$(2)/$(3)/$(cell),$(LEFT_OUT_CELLS)),,$(cell)))
 define merge_one
-$(1): $(foreach cell,$(5),$(call cell_lib,$(2),$(3),$(cell),$(4))) $(call kit_lib,hd,$(4)) $(call kit_lib,hdll,$(4)) $(6)
+$(1): $(foreach cell,$(5),$(call sample_lib,$(2),$(3),$(cell),$(4),$(7))) $(call kit_lib,hd,$(4)) \
+    $(call kit_lib,hdll,$(4)) $(6)
 	mkdir -p $$(@D)
-	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) -o $$@.tmp $$(filter $(BUILD)/cells/%,$$^)
+	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) -o $$@.tmp \
+	  $$(filter $(BUILD)/cells/% $(BUILD)/lvf/%,$$^)
 	$(FSIG) header-check --hd $(call kit_lib,hd,$(4)) --hdll $(call kit_lib,hdll,$(4)) --written $$@.tmp
 	mv $$@.tmp $$@
 endef
 define merge_rule
-$(call merge_one,$(call set_file,$(1)/merged,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(5))
-$(call merge_one,$(call set_file,$(1)/lib,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(call written_cells,$(2),$(3),$(4),$(5)),signoff/pending)
+$(call merge_one,$(call set_file,$(1)/merged,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(5),,$(6))
+$(call merge_one,$(call set_file,$(1)/lib,$(2)/$(3)/$(4)),$(2),$(3),$(4),$(call written_cells,$(2),$(3),$(4),$(5)),signoff/pending,$(6))
 endef
-merge_set = $(call merge_rule,$(1),$(call part,1,$(2)),$(call part,2,$(2)),$(call part,3,$(2)),$(3))
-$(foreach set,$(CI_SETS),$(eval $(call merge_set,$(BUILD),$(set),$(CELLS_$(call part,1,$(set))))))
-$(foreach set,$(FULL_SETS),$(eval $(call merge_set,$(BUILD)/full,$(set),$(FULL_CELLS_$(call part,1,$(set))))))
+merge_set = $(call merge_rule,$(1),$(call part,1,$(2)),$(call part,2,$(2)),$(call part,3,$(2)),$(3),$(4))
+$(foreach set,$(CI_SETS),$(eval $(call merge_set,$(BUILD),$(set),$(CELLS_$(call part,1,$(set))),CI)))
+$(foreach set,$(FULL_SETS),$(eval $(call merge_set,$(BUILD)/full,$(set),$(FULL_CELLS_$(call part,1,$(set))),full)))
 
 # List the corners that each signoff configuration judges
 $(BUILD)/signoff-config/%.toml: cells.toml signoff/pending flow/cells.py flow/signoff_corners.py
 	mkdir -p $(@D)
 	python3 flow/signoff_corners.py --build $(BUILD) --config $* -o $@ $(LEFT_OUT:%=--left-out %) \
-	  $(foreach set,$(CI_SETS),--ci $(set)) $(foreach set,$(FULL_SETS),--full $(set))
+	  $(foreach set,$(CI_SETS),--ci $(set)) $(foreach set,$(FULL_SETS),--full $(set)) \
+	  $(foreach key,$(if $(findstring -full,$*),$(MONTECARLO_full),$(MONTECARLO_CI)),--montecarlo $(key))
 
 # Refine the axes of a cell of the twin table from the kit's index, over every corner that make cell takes
 # and every policy of the full sample; make grid refines the cells of the full sample
@@ -220,8 +266,26 @@ report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES_AT_$(REPORT_CORNER)),$
 check-shift: report
 	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts.csv --jobs 2
 
+# Report the full sample's shifts with their sigma, and check one delay point of each pair and one sigma point
+report-full: $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES_AT_$(REPORT_CORNER)),$(foreach \
+    cell,$(FULL_CELLS_$(lib)),$(call lvf_lib,$(lib),$(policy),$(cell),$(REPORT_CORNER))))) cells.toml $(FSIG)
+	mkdir -p $(BUILD)/report
+	$(FSIG) report shifts --cells cells.toml --sample full --corner $(REPORT_CORNER) \
+	  --cell-lib '$(BUILD)/lvf/{lib}/{policy}/{cell}.{corner}.lib' \
+	  --csv $(BUILD)/report/policy-shifts-full.csv --markdown $(BUILD)/report/policy-shifts-full.md --run "$(RUN)"
+check-shift-full: report-full $(MODELS) decks/shift_mc.sp
+	python3 scripts/check_shift.py --csv $(BUILD)/report/policy-shifts-full.csv --cells cells.toml \
+	  --cell-lib '$(BUILD)/lvf/{lib}/{policy}/{cell}.{corner}.lib' --models $(MODELS) \
+	  --run-root $(BUILD)/run/check-shift-full --jobs 2
+
+# Report the sigma of the xnor2_1 twins at tt in every policy, drawing whatever Monte Carlo is missing
+sigma-report: $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),\
+    $(call lvf_lib,$(lib),$(policy),sky130_fd_sc_$(lib)__xnor2_1,tt_025C_1v80)))
+	python3 scripts/sigma_report.py --function xnor2_1 --markdown $(BUILD)/report/sigma-xnor2_1.md --run "$(RUN)"
+
 # Copy the tracked reports from build/report into reports/, only when every one of them is there
-REPORT_COPIES := policy-shifts timed-paths signoff
+REPORT_COPIES := policy-shifts timed-paths signoff sigma-xnor2_1
+made_by_sigma-xnor2_1 := make sigma-report
 made_by_policy-shifts := make report
 made_by_timed-paths := make timed-paths
 made_by_signoff := the signoff figures stage of .ci/run
@@ -247,6 +311,38 @@ $(5): $(2)
 endef
 $(eval $(call path_rule,timed-paths,$(LIBRARIES),$(POLICIES),CELLS,mapping))
 $(eval $(call path_rule,timed-paths-full,$(FULL_LIBRARIES),$(FULL_POLICIES),FULL_CELLS,mapping-full))
+
+# Hold the written sigma of the fixed entries to a Monte Carlo run of the check's own
+define direct_rule
+$(1): $(2) flow/$(3).toml decks/direct_mc.sp cells.toml $(MODELS)
+	mkdir -p $(BUILD)/report
+	python3 scripts/direct_mc.py --cells cells.toml --entries flow/$(3).toml --models $(MODELS) \
+	  --liberty '$(4)/{library}/{policy}/sky130_fd_sc_{library}__{corner}.lib' \
+	  --netlist '$(BUILD)/netlists/{library}/{policy}/{cell}.spice' --decks '$(BUILD)/mc/{library}/{policy}/{cell}.{corner}' \
+	  --run-root $(BUILD)/$(1) --jobs 2 --markdown $(BUILD)/report/$(1).md --csv $(BUILD)/report/$(1).csv --run "$$(RUN)"
+endef
+$(eval $(call direct_rule,direct-mc,$(LIBRARIES),direct_mc,$(BUILD)/lib))
+$(eval $(call direct_rule,direct-mc-full,$(FULL_LIBRARIES),direct_mc_full,$(BUILD)/full/lib))
+
+# Render the sample decks of one cell with a fresh build of fsig, and read their seeds back as the direct check
+# does; the planted fault of reused seeds runs this
+# It names no prerequisite, so that a patched source never makes it rebuild the flow; make all writes its inputs
+PROBE_INPUTS := $(call cell_lib,hd,coupled,sky130_fd_sc_hd__xnor2_1,tt_025C_1v80) $(MODELS) \
+  $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) $(call kit_lib,hd,tt_025C_1v80)
+mc-seed-probe:
+	@$(foreach input,$(PROBE_INPUTS),test -f $(input) || { echo "make mc-seed-probe: $(input) is missing;" \
+	  "make all writes it" >&2; exit 1; };)
+	folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && \
+	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=Release > /dev/null && \
+	  cmake --build "$$folder" --target fsig -j 2 > /dev/null && \
+	  "$$folder/fsig" mc --cell sky130_fd_sc_hd__xnor2_1 --cells cells.toml --models $(MODELS) --decks decks \
+	    --cache $(BUILD)/cache --grid grids/hd/sky130_fd_sc_hd__xnor2_1.toml \
+	    --kit-lib $(call kit_lib,hd,tt_025C_1v80) --header-lib $(call kit_lib,hd,tt_025C_1v80) \
+	    --netlist $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) --corner tt_025C_1v80 --policy coupled \
+	    --nominal $(call cell_lib,hd,coupled,sky130_fd_sc_hd__xnor2_1,tt_025C_1v80) --deck-dir "$$folder/decks" \
+	    --run-root "$$folder/run" --render-only && \
+	  python3 scripts/direct_mc.py --cells cells.toml --entries flow/direct_mc.toml --seeds-only \
+	    --decks "$$folder/decks"
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)

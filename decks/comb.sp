@@ -5,6 +5,7 @@
 .lib "{{MODELS}}" {{SECTION}}
 .temp {{TEMP}}
 .option noinit klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-13
+{{MISMATCH}}
 
 * device under test, written in full
 {{DUT}}

@@ -38,8 +38,27 @@ def check_sample(name, sample):
     return at
 
 
+def check_montecarlo(name, sample, at):
+    """Give the LIB/POLICY/CELL/CORNER keys of a sample that carry sigma"""
+    plan = sample.get("montecarlo", {"twins": [], "corners": [], "policies": []})
+    for twin in plan["twins"]:
+        if twin not in sample["twins"]:
+            sys.exit(f"{cells_path}: {name} montecarlo twin {twin} is not a {name} twin")
+    for corner in plan["corners"]:
+        for policy in plan["policies"]:
+            if policy not in at.get(corner, []):
+                sys.exit(f"{cells_path}: {name} montecarlo has {policy} at {corner}, which the {name} sample "
+                         "does not build")
+    return [f"{library}/{policy}/{twins[name][library]}/{corner}" for corner in plan["corners"]
+            for policy in plan["policies"] for library in LIBRARIES for name in plan["twins"]]
+
+
 ci_at = check_sample("CI", table["ci"])
 full_at = check_sample("full", table["full"])
+montecarlo = {"CI": check_montecarlo("CI", table["ci"], ci_at),
+              "full": check_montecarlo("full", table["full"], full_at)}
+if not set(montecarlo["CI"]) <= set(montecarlo["full"]):
+    sys.exit(f"{cells_path}: the full sample's montecarlo must hold the CI one")
 for corner, policies in ci_at.items():
     missing = set(policies) - set(full_at.get(corner, []))
     if missing or not set(table["ci"]["twins"]) <= set(table["full"]["twins"]):
@@ -100,6 +119,9 @@ print(f"FULL_POLICIES := {' '.join(table['full']['policies'])}")
 for corner in corners:
     print(f"POLICIES_AT_{corner} := {' '.join(ci_at.get(corner, []))}")
     print(f"FULL_POLICIES_AT_{corner} := {' '.join(full_at.get(corner, []))}")
+print(f"SECTIONS := {' '.join(dict.fromkeys(section for corner in corners.values() for section in (corner['section'], corner['mismatch'])))}")
+for sample, keys in montecarlo.items():
+    print(f"MONTECARLO_{sample} := {' '.join(keys)}")
 print(f"LEFT_OUT := {' '.join(left_out)}")
 print(f"LEFT_OUT_CELLS := {' '.join(left_out_cells)}")
 for sample in samples:

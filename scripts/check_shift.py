@@ -6,6 +6,7 @@ import csv
 import itertools
 import math
 import os
+import queue
 import re
 import subprocess
 import sys
@@ -20,9 +21,19 @@ SOURCE = Path(__file__).resolve().parents[1]
 TOLERANCE_PS = 2.0
 TOLERANCE_SHARE = 0.05
 
+# Hold the report's sigma shift to 5% or 1 ps of the direct one, the bound that each sigma entry has against
+# direct Monte Carlo. Both sides draw with the same seeds, so the sampling error of n samples is common to them.
+SIGMA_TOLERANCE_PS = 1.0
+SIGMA_TOLERANCE_SHARE = 0.05
+SIGMA_QUANTITIES = ("cell_rise", "cell_fall")
+SIGMA_TYPES = ("early", "late")
+SIGMA_START = 50e-12
+SEED_OPTION_LINE = re.compile(r"^\s*\.options?\b.*\bseed\b", re.I | re.M)
+
 COLUMNS = ["library", "cell", "corner", "first", "second", "kind", "pin", "related_pin", "timing_sense",
-           "quantity", "statistic", "shift", "unit", "percent", "slew_ns", "load_pf", "first_value", "second_value"]
-KINDS = {"delay", "transition", "capacitance"}
+           "quantity", "sigma_type", "statistic", "shift", "unit", "percent", "slew_ns", "load_pf", "first_value",
+           "second_value"]
+KINDS = {"delay", "transition", "sigma", "capacitance"}
 STATISTICS = {"median", "worst", "value"}
 MEASUREMENT = re.compile(r"^(\w+)\s*=\s*(\S+)")
 ERROR_MARKERS = ("Error", "ERROR", "error:", "failed", "aborted", "Timestep too small", "singular matrix")
@@ -51,6 +62,9 @@ def read_shift_csv(path):
             row = dict(zip(COLUMNS, fields))
             if row["kind"] not in KINDS or row["statistic"] not in STATISTICS:
                 raise CheckError(f"{path}:{number}: unknown kind {row['kind']!r} or statistic {row['statistic']!r}")
+            if (row["sigma_type"] in SIGMA_TYPES) != (row["kind"] == "sigma"):
+                raise CheckError(f"{path}:{number}: a {row['kind']} figure with sigma_type {row['sigma_type']!r}; "
+                                 f"a sigma figure is early or late and no other figure has one")
             numbers = ["shift", "percent"]
             if row["statistic"] == "worst":
                 numbers += ["slew_ns", "load_pf", "first_value", "second_value"]
@@ -147,6 +161,11 @@ def pending_rows(path):
 
 def pending_key(library, first, second):
     return f"project:check:policy-shift/{library}/{first}-{second}"
+
+
+# An undecided sigma point stands under the key of its library and pair with /sigma appended
+def sigma_pending_key(library, first, second):
+    return pending_key(library, first, second) + "/sigma"
 
 
 def settle(verdict, listed):
@@ -656,7 +675,11 @@ class Point:
 def direct_shifts(point, arguments, template):
     """Direct shift of the chosen edge and of the other edge at the same point, in ps"""
     row = point.row
-    corner = read_corner(arguments.cells, point.corner)
+    models = getattr(arguments, "models", None)
+    if models is None:
+        corner = read_corner(arguments.cells, point.corner)
+    else:
+        corner = read_sigma_corner(arguments.cells, point.corner, models, need_mismatch=False)
     positive = row["timing_sense"] == "positive_unate"
     if row["quantity"] not in ("cell_rise", "cell_fall"):
         raise CheckError(f"line {row['line']}: {row['quantity']} is no delay table")
@@ -701,30 +724,449 @@ def direct_shifts(point, arguments, template):
             "second": slowest[(point.second, chosen_input_rises)] * 1e3}
 
 
-def main():
+# Sigma point
+
+def sigma_candidate_rows(rows):
+    """Worst sigma points of the delay tables, over every library, corner and pair of the report"""
+    return [row for row in rows if row["kind"] == "sigma" and row["statistic"] == "worst" and
+            row["quantity"] in SIGMA_QUANTITIES]
+
+
+def sigma_tolerance(direct):
+    return max(SIGMA_TOLERANCE_PS, SIGMA_TOLERANCE_SHARE * abs(direct))
+
+
+def judge_sigma(reported, direct, other_edge, other_type):
+    """Compare the report's sigma shift with the direct one, at a point that can tell a factor of 2, a swapped
+    edge and early taken for late"""
+    limit = sigma_tolerance(direct)
+    if abs(reported - direct) > limit:
+        return Verdict("miss", f"the report misses the direct sigma shift by {reported - direct:+.2f} ps, "
+                               f"more than {limit:.2f} ps")
+    if not abs(direct) / 2 > limit:
+        return Verdict("undecided", f"the direct sigma shift {direct:+.2f} ps is too small for a tolerance of "
+                                    f"{limit:.2f} ps to tell a factor of 2")
+    if not abs(other_edge - direct) > limit:
+        return Verdict("undecided", f"the other edge's sigma shift {other_edge:+.2f} ps lies within {limit:.2f} ps "
+                                    f"of this edge's, so a swapped edge could not be told")
+    if not abs(other_type - direct) > limit:
+        return Verdict("undecided", f"the other sigma type's shift {other_type:+.2f} ps lies within {limit:.2f} ps "
+                                    f"of this one's, so early taken for late could not be told")
+    return Verdict("pass", f"within {limit:.2f} ps")
+
+
+def sigma_margin(shift, other_edge, other_type):
+    """How far a sigma point clears the tolerance for telling a factor of 2, a swapped edge and a swapped type"""
+    limit = sigma_tolerance(shift)
+    return min(abs(shift) / 2 - limit, abs(other_edge - shift) - limit, abs(other_type - shift) - limit)
+
+
+def choose_sigma_point(candidates):
+    """The candidate (row, other edge's shift, other type's shift) of largest margin, the first one on a tie"""
+    if not candidates:
+        raise CheckError("no worst sigma point to choose from")
+    def margin_of(candidate):
+        row, other_edge, other_type = candidate
+        return sigma_margin(row["shift"], other_edge, other_type)
+
+    best = candidates[0]
+    for candidate in candidates[1:]:
+        if margin_of(candidate) > margin_of(best):
+            best = candidate
+    return best
+
+
+def other_quantity(quantity):
+    return "cell_fall" if quantity == "cell_rise" else "cell_rise"
+
+
+def other_type(sigma_type):
+    return "late" if sigma_type == "early" else "early"
+
+
+def sigma_table_value(path, cell_name, row, quantity, sigma_type):
+    """Value (ps) of one sigma table of the row's arc at the row's point, which must lie on the table's own axes"""
+    library = parse_liberty(Path(path).read_text(), path)
+    cells = [group for group in library["groups"] if group["type"] == "cell" and group["args"] == [cell_name]]
+    pins = [group for cell in cells for group in cell["groups"] if group["type"] == "pin" and
+            group["args"] == [row["pin"]]]
+    timings = [group for pin in pins for group in pin["groups"] if group["type"] == "timing" and
+               group["attributes"].get("related_pin") == row["related_pin"] and
+               group["attributes"].get("timing_sense") == row["timing_sense"]]
+    if len(timings) != 1:
+        raise CheckError(f"{path}: {len(timings)} timing groups of {row['related_pin']} to {row['pin']} "
+                         f"({row['timing_sense']}), not one")
+    tables = [group for group in timings[0]["groups"] if group["type"] == f"ocv_sigma_{quantity}" and
+              group["attributes"].get("sigma_type") == sigma_type]
+    if len(tables) != 1:
+        raise CheckError(f"{path}: {len(tables)} {sigma_type} ocv_sigma_{quantity} tables of {row['related_pin']} "
+                         f"to {row['pin']} ({row['timing_sense']}), not one")
+    attributes = tables[0]["attributes"]
+    try:
+        slews = number_list(attributes["index_1"][0], path)
+        loads = number_list(attributes["index_2"][0], path)
+        values = [number_list(line, path) for line in attributes["values"]]
+    except (KeyError, IndexError):
+        raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {row['related_pin']} to "
+                         f"{row['pin']} lacks its index_1, index_2 or values") from None
+    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
+        raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {row['related_pin']} to "
+                         f"{row['pin']} does not match its axes")
+
+    def position(axis, value, name):
+        for index, entry in enumerate(axis):
+            if abs(entry - value) <= 1e-6 * max(abs(value), 1e-9):
+                return index
+        raise CheckError(f"{path}: {name} {value:g} is not on the {sigma_type} ocv_sigma_{quantity} grid")
+
+    return values[position(slews, row["slew_ns"], "slew")][position(loads, row["load_pf"], "load")] * 1e3
+
+
+def sigma_alternatives(row, arguments):
+    """Shifts of the other edge and of the other sigma type at the row's point, from the two Liberty files"""
+    shifts = []
+    for quantity, sigma_type in ((other_quantity(row["quantity"]), row["sigma_type"]),
+                                 (row["quantity"], other_type(row["sigma_type"]))):
+        values = []
+        for policy in (row["first"], row["second"]):
+            fields = {"lib": row["library"], "policy": policy, "cell": row["cell"], "corner": row["corner"]}
+            path = expand(arguments.cell_lib, fields)
+            if not path.is_file():
+                raise CheckError(f"{path} does not exist")
+            values.append(sigma_table_value(path, row["cell"], row, quantity, sigma_type))
+        shifts.append(values[0] - values[1])
+    return tuple(shifts)
+
+
+def montecarlo_seeds(cells_path):
+    """First seed and sample count of the [montecarlo] table"""
+    table = read_toml(cells_path)
+    section = table.get("montecarlo")
+    if not isinstance(section, dict):
+        raise CheckError(f"{cells_path} has no [montecarlo] table")
+    seed, samples = section.get("seed"), section.get("samples")
+    for name, value, least in (("seed", seed, 0), ("samples", samples, 3)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < least:
+            raise CheckError(f"{cells_path}: [montecarlo] {name} must be a whole number of at least {least}, "
+                             f"not {value!r}")
+    return seed, samples
+
+
+def read_sigma_corner(cells_path, name, models=None, need_mismatch=True):
+    """Nominal and mismatch sections, supply and temperature of a corner, with the models that the decks load"""
+    path = Path(cells_path)
+    table = read_toml(path)
+    corners = [entry for entry in table.get("corner", []) if entry.get("name") == name]
+    if len(corners) != 1:
+        raise CheckError(f"{path} holds {len(corners)} [[corner]] entries named {name}")
+    corner = corners[0]
+    if models is None:
+        models = os.path.expandvars(table.get("kit", {}).get("models", ""))
+    if not models or "$" in models or not Path(models).is_file():
+        raise CheckError(f"the models {models or '(none in [kit])'} cannot be found")
+    models = Path(models).resolve()
+    if need_mismatch and "mismatch" not in corner:
+        raise CheckError(f"{path}: corner {name} has no mismatch section for Monte Carlo")
+    try:
+        return {"section": str(corner["section"]), "mismatch": str(corner.get("mismatch", "")),
+                "vdd": float(corner["vdd"]), "temp": float(corner["temp"]), "models": str(models)}
+    except (KeyError, ValueError):
+        raise CheckError(f"{path}: corner {name} needs section, vdd and temp") from None
+
+
+def sample_moments(values):
+    """Mean, standard deviation (n - 1) and skewness (m3 / m2^1.5) of a sample"""
+    count = len(values)
+    if count < 3:
+        raise CheckError(f"{count} samples are too few for a skewness")
+    if len(set(values)) == 1:
+        raise CheckError(f"all {count} samples are equal ({values[0]:.6g}), so the seeds drew nothing")
+    mean = math.fsum(values) / count
+    deviations = [value - mean for value in values]
+    second = math.fsum(deviation ** 2 for deviation in deviations) / count
+    third = math.fsum(deviation ** 3 for deviation in deviations) / count
+    return mean, math.sqrt(second * count / (count - 1)), third / second ** 1.5
+
+
+def cornish_fisher(mean, std, skewness, z):
+    return mean + std * (z + (z * z - 1) * skewness / 6)
+
+
+def early_late(values, nominal):
+    """Early and late sigma of a sample, measured from the nominal value"""
+    mean, std, skewness = sample_moments(values)
+    return (nominal - cornish_fisher(mean, std, skewness, -3.0)) / 3, \
+        (cornish_fisher(mean, std, skewness, 3.0) - nominal) / 3
+
+
+def sigma_lines(label, state, related, output, sense, liberty, lib_path, corner, slew, load):
+    """Control lines of one side state: the related input rises, then falls, in one transient"""
+    vdd = corner["vdd"]
+    levels = liberty.levels
+    rise = ramp_time(liberty, slew, True, lib_path) * 1e-9
+    fall = ramp_time(liberty, slew, False, lib_path) * 1e-9
+    settle = 2e-9 + 1e5 * (load * 1e-12 + 5e-15)
+    edge2 = SIGMA_START + rise + rise + settle
+    end = edge2 + fall + fall + settle
+    step = min(rise, fall) / 20
+    positive = sense == "positive_unate"
+    first_edge, second_edge = ("rise", "fall") if positive else ("fall", "rise")
+    node, out = related.lower(), output.lower()
+    side = ", ".join(f"{pin}={int(level)}" for pin, level in sorted(state.items())) or "none"
+    lines = [f"* {label}: {related} to {output}, {sense}, side {side}"]
+    for pin, level in sorted(state.items()):
+        volts = spice(vdd if level else 0.0)
+        lines.append(f"alter @v{pin.lower()}[pulse] = [ {volts} {volts} 0 1p 1p 1 2 ]")
+    lines += [
+        f"alter @v{node}[pulse] = [ 0 {spice(vdd)} {spice(SIGMA_START)} {spice(rise)} {spice(fall)} "
+        f"{spice(rise + settle)} 1 ]",
+        f"tran {spice(step)} {spice(end + 10e-12)} 0 {spice(step + 5e-12)}",
+        f"meas tran in_rise_{label} trig v({node}) val={spice(levels['input_threshold_pct_rise'] * vdd)} rise=1 "
+        f"targ v({out}) val={spice(levels[f'output_threshold_pct_{first_edge}'] * vdd)} {first_edge}=1",
+        f"meas tran in_fall_{label} trig v({node}) val={spice(levels['input_threshold_pct_fall'] * vdd)} fall=1 "
+        f"td={spice(edge2)} targ v({out}) val={spice(levels[f'output_threshold_pct_{second_edge}'] * vdd)} "
+        f"{second_edge}=1 td={spice(edge2)}",
+        f"meas tran level0_{label} find v({out}) at={spice(SIGMA_START)}",
+        f"meas tran level1_{label} find v({out}) at={spice(edge2)}",
+        f"meas tran level2_{label} find v({out}) at={spice(end)}",
+        "destroy all",
+    ]
+    return lines
+
+
+def sigma_deck(template, cell, liberty, lib_path, netlist, corner, states, row, seed):
+    """Deck of one sample (seed None: the nominal section) with every side state of the arc in its own transient"""
+    ports = subckt_ports(netlist, cell)
+    supplies = []
+    for port in ports:
+        if port in ("VPWR", "VPB", "VGND", "VNB"):
+            volts = corner["vdd"] if port in ("VPWR", "VPB") else 0.0
+            supplies.append(f"v{port.lower()} {port.lower()} 0 {spice(volts)}")
+        elif port not in liberty.inputs and port != liberty.output:
+            raise CheckError(f"{netlist}: port {port} is no supply and no pin of {cell}")
+    for pin in liberty.inputs + [liberty.output]:
+        if pin not in ports:
+            raise CheckError(f"{netlist}: pin {pin} of {cell} is not a port")
+    inputs = [f"v{pin.lower()} {pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)" for pin in liberty.inputs]
+
+    # Give every side state its own transient of both edges
+    runs = []
+    for index, state in enumerate(states):
+        runs += sigma_lines(f"s{index}", state, row["related_pin"], liberty.output, row["timing_sense"], liberty,
+                            lib_path, corner, row["slew_ns"], row["load_pf"]) + [""]
+    run = "nominal section" if seed is None else f"{corner['mismatch']} seed {seed}"
+    fields = {
+        "TITLE": f"{cell}, {row['related_pin']} to {row['pin']} ({row['timing_sense']}) at slew {row['slew_ns']:g} "
+                 f"ns and load {row['load_pf']:g} pF, {run}",
+        "MODELS": corner["models"],
+        "SECTION": corner["section"] if seed is None else corner["mismatch"],
+        "SEED": "* nominal section, no seed" if seed is None else f".option seed={seed}",
+        "TEMP": spice(corner["temp"]),
+        "NETLIST": str(Path(netlist).resolve()),
+        "PORTS": " ".join(port.lower() for port in ports),
+        "CELL": cell,
+        "SUPPLIES": "\n".join(supplies),
+        "INPUTS": "\n".join(inputs),
+        "OUTPUT": liberty.output.lower(),
+        "LOAD": spice(row["load_pf"] * 1e-12),
+    }
+    for name in list(fields) + ["RUNS"]:
+        if "{{" + name + "}}" not in template:
+            raise CheckError(f"the sigma deck template has no {{{{{name}}}}}")
+    deck = template
+    for name, value in fields.items():
+        deck = deck.replace("{{" + name + "}}", value)
+    if "{{" in deck.replace("{{RUNS}}", ""):
+        raise CheckError(f"the sigma deck template leaves {deck[deck.index('{{'):].split()[0]} unfilled")
+    deck = deck.replace("{{RUNS}}", "\n".join(runs).rstrip("\n"))
+
+    # Hold each sample deck to exactly one seed line, since a second one would override the first
+    seeds = SEED_OPTION_LINE.findall(deck)
+    if len(seeds) != (0 if seed is None else 1):
+        raise CheckError(f"the sigma deck of {run} holds {len(seeds)} .option lines with a seed")
+    return deck
+
+
+def run_sigma_deck(deck, folder, name, labels, vdd, positive):
+    """Delays (ps) of each side state of one deck, keyed by (label, input edge), after the output level checks"""
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    deck_path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-n", "-D", "ngbehavior=hsa", "-b", deck_path.name], cwd=folder,
+                                capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise CheckError("ngspice is not installed") from None
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    where = f"{name} (log in {log_path})"
+    if result.returncode != 0:
+        raise CheckError(f"{where}: ngspice exited with status {result.returncode}")
+    names = [f"{quantity}_{label}" for label in labels
+             for quantity in ("in_rise", "in_fall", "level0", "level1", "level2")]
+    values = read_measurements(log, where, names)
+    missing = [measure for measure in names if measure not in values]
+    if missing:
+        raise CheckError(f"{where}: no {', '.join(missing)} in the log")
+
+    # Check that the output started, turned and ended at its rails
+    delays = {}
+    rails = (0.0, vdd, 0.0) if positive else (vdd, 0.0, vdd)
+    for label in labels:
+        for level, rail in zip(("level0", "level1", "level2"), rails):
+            if abs(values[f"{level}_{label}"] - rail) > 0.02 * vdd:
+                raise CheckError(f"{where}: side state {label}: the output is at {values[f'{level}_{label}']:.4g} V "
+                                 f"at {level}, not at {rail:g} V")
+        delays[(label, "rise")] = values[f"in_rise_{label}"] * 1e12
+        delays[(label, "fall")] = values[f"in_fall_{label}"] * 1e12
+    return delays
+
+
+def sigma_direct(row, arguments, template):
+    """Direct early and late sigma of both delay tables of the row's arc at its point, in both policies"""
+    corner = read_sigma_corner(arguments.cells, row["corner"], arguments.models)
+    first_seed, count = montecarlo_seeds(arguments.cells)
+    positive = row["timing_sense"] == "positive_unate"
+
+    # Render the nominal deck and one deck per seed of each policy
+    jobs = []
+    for policy in (row["first"], row["second"]):
+        fields = {"lib": row["library"], "policy": policy, "cell": row["cell"], "corner": row["corner"]}
+        lib_path = expand(arguments.cell_lib, fields)
+        netlist = expand(arguments.netlist, fields)
+        liberty = read_cell_liberty(lib_path, row["cell"])
+        if liberty.output != row["pin"]:
+            raise CheckError(f"{lib_path}: the output is {liberty.output}, the report names {row['pin']}")
+        states = side_states(liberty.function, liberty.inputs, row["related_pin"], row["timing_sense"])
+        labels = [f"s{index}" for index in range(len(states))]
+        for seed in [None] + list(range(first_seed, first_seed + count)):
+            deck = sigma_deck(template, row["cell"], liberty, lib_path, netlist, corner, states, row, seed)
+            name = f"{row['library']}-{policy}-" + ("nominal" if seed is None else f"seed{seed}")
+            jobs.append(((policy, seed), name, deck, labels))
+
+    # Run them on one folder per worker
+    folders = queue.Queue()
+    for worker in range(arguments.jobs):
+        folder = Path(arguments.run_root) / "sigma" / f"worker-{worker}"
+        folder.mkdir(parents=True, exist_ok=True)
+        folders.put(folder)
+
+    def work(name, deck, labels):
+        folder = folders.get()
+        try:
+            return run_sigma_deck(deck, folder, name, labels, corner["vdd"], positive)
+        finally:
+            folders.put(folder)
+
+    # Stop the decks not yet started once one fails, because the point has failed by then
+    delays = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = [(key, pool.submit(work, name, deck, labels)) for key, name, deck, labels in jobs]
+        try:
+            for key, future in futures:
+                delays[key] = future.result()
+        except BaseException:
+            for _, future in futures:
+                future.cancel()
+            raise
+
+    # Take the slowest side state of each run and each table, then the sigma about each policy's own nominal
+    def table_value_of(run, quantity):
+        edge = "rise" if (quantity == "cell_rise") == positive else "fall"
+        return max(value for (label, input_edge), value in run.items() if input_edge == edge)
+
+    sigma = {}
+    for policy in (row["first"], row["second"]):
+        for quantity in SIGMA_QUANTITIES:
+            nominal = table_value_of(delays[(policy, None)], quantity)
+            samples = [table_value_of(delays[(policy, seed)], quantity)
+                       for seed in range(first_seed, first_seed + count)]
+            try:
+                early, late = early_late(samples, nominal)
+            except CheckError as error:
+                raise CheckError(f"{row['library']} {policy} {row['cell']} {quantity}: {error}") from None
+            sigma[(policy, quantity, "early")], sigma[(policy, quantity, "late")] = early, late
+
+    def shift(quantity, sigma_type):
+        return sigma[(row["first"], quantity, sigma_type)] - sigma[(row["second"], quantity, sigma_type)]
+
+    quantity, sigma_type = row["quantity"], row["sigma_type"]
+    return {"direct": shift(quantity, sigma_type),
+            "other_edge": shift(other_quantity(quantity), sigma_type),
+            "other_type": shift(quantity, other_type(sigma_type)),
+            "first": sigma[(row["first"], quantity, sigma_type)],
+            "second": sigma[(row["second"], quantity, sigma_type)],
+            "seeds": (first_seed, count)}
+
+
+def settle_sigma_point(candidate, arguments, template, listed):
+    """Simulate the sigma point, print its line and return its outcome (pass, listed or fail)"""
+    row, table_edge, table_type = candidate
+    where = (f"{row['library']} {row['first']}:{row['second']} {row['cell']} {row['related_pin']} to {row['pin']} "
+             f"({row['timing_sense']}) {row['sigma_type']} sigma of {row['quantity']} at {row['slew_ns']:g} ns, "
+             f"{row['load_pf']:g} pF")
+    print(f"check-shift: {where}: simulating the sigma point (tables: other edge {table_edge:+.2f} ps, other type "
+          f"{table_type:+.2f} ps)", flush=True)
+    key = sigma_pending_key(row["library"], row["first"], row["second"])
+    try:
+        direct = sigma_direct(row, arguments, template)
+    except (CheckError, OSError) as error:
+        print(f"check-shift: {where}: FAIL: {error}", flush=True)
+        return "fail"
+    verdict = judge_sigma(row["shift"], direct["direct"], direct["other_edge"], direct["other_type"])
+    outcome, note = settle(verdict, key in listed)
+    first_seed, count = direct["seeds"]
+    print(f"check-shift: {where}: report {row['shift']:+.2f} ps ({row['first_value']:.2f} against "
+          f"{row['second_value']:.2f}), direct {direct['direct']:+.2f} ps ({direct['first']:.2f} against "
+          f"{direct['second']:.2f}, seeds {first_seed} to {first_seed + count - 1}), other edge "
+          f"{direct['other_edge']:+.2f} ps, other type {direct['other_type']:+.2f} ps: {verdict.status}, "
+          f"{verdict.reason}{'; ' + note if note else ''}: {outcome.upper()}", flush=True)
+    return outcome
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--csv", default="build/report/policy-shifts.csv", help="CSV of fsig report shifts")
-    parser.add_argument("--cells", default="cells.toml", help="the twin table, for the corner and the models")
+    parser.add_argument("--cells", default="cells.toml",
+                        help="the twin table, for the corner, the models and the Monte Carlo seeds")
     parser.add_argument("--cell-lib", default="build/cells/{lib}/{policy}/{cell}.{corner}.lib",
                         help="the Liberty of each cell, with {lib}, {policy}, {cell} and {corner}")
     parser.add_argument("--netlist", default="build/netlists/{lib}/{policy}/{cell}.spice",
                         help="the netlist of each cell, with {lib}, {policy} and {cell}")
+    parser.add_argument("--models", help="model file that every deck loads in place of the kit's models of "
+                                         "cells.toml, which must be the one that the product decks load")
     parser.add_argument("--deck", default=str(SOURCE / "decks/direct_arc.sp"), help="deck template")
+    parser.add_argument("--sigma-deck", default=str(SOURCE / "decks/shift_mc.sp"),
+                        help="deck template of the sigma point")
     parser.add_argument("--run-root", default="build/run/check-shift", help="folder of the run folders")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side")
     parser.add_argument("--pending", default="signoff/pending", help="the list of open items")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= 64:
         parser.error("--jobs must be from 1 to 64")
 
-    # Choose for each library and pair the worst delay point that best tells a factor of 2 and a swapped edge
-    failures = 0
+    # Choose for each library and pair the worst delay point that best tells a factor of 2 and a swapped edge,
+    # and one sigma point for the whole report that best tells those and early taken for late
     try:
+        if arguments.models is not None:
+            if not Path(arguments.models).is_file():
+                raise CheckError(f"the models {arguments.models} do not exist")
+            arguments.models = str(Path(arguments.models).resolve())
         template = Path(arguments.deck).read_text()
-        candidates = candidate_rows(read_shift_csv(arguments.csv))
+        figures = read_shift_csv(arguments.csv)
+        candidates = candidate_rows(figures)
         listed = pending_rows(arguments.pending)
         points = {key: choose_point([(row, other_edge_shift(row, arguments)) for row in rows])[0]
                   for key, rows in candidates.items()}
+        sigma_rows = sigma_candidate_rows(figures)
+        sigma_point = None
+        if sigma_rows:
+            sigma_template = Path(arguments.sigma_deck).read_text()
+            sigma_point = choose_sigma_point([(row,) + sigma_alternatives(row, arguments) for row in sigma_rows])
+        elif any(row["kind"] == "sigma" for row in figures):
+            raise CheckError(f"{arguments.csv} has sigma figures but no worst sigma point of a delay table")
     except (CheckError, OSError) as error:
         print(f"check-shift: {error}", file=sys.stderr)
         return 1
@@ -750,11 +1192,22 @@ def main():
               f"{direct['second']:.2f}), other edge {direct['other_edge']:+.2f} ps: {verdict.status}, "
               f"{verdict.reason}{'; ' + note if note else ''}: {outcome.upper()}", flush=True)
 
+    # Simulate the sigma point, when the report has sigma
+    known = {pending_key(library, first, second) for library, _, first, second in points}
+    if sigma_point is None:
+        print("check-shift: the report has no sigma figure, so no sigma point is simulated", flush=True)
+    else:
+        outcomes[settle_sigma_point(sigma_point, arguments, sigma_template, listed)] += 1
+        row = sigma_point[0]
+        known.add(sigma_pending_key(row["library"], row["first"], row["second"]))
+
     # Refuse a pending row of this check that names no point
-    for key in sorted(listed - {pending_key(library, first, second) for library, _, first, second in points}):
-        print(f"check-shift: the pending row {key} names no library and pair of the report: FAIL", flush=True)
+    for key in sorted(listed - known):
+        print(f"check-shift: the pending row {key} names no point of the report: FAIL", flush=True)
         outcomes["fail"] += 1
-    print(f"check-shift: {outcomes['pass']} of {len(points)} points agree, {outcomes['listed']} listed in "
+    total = len(points) + (sigma_point is not None)
+    included = ", the sigma point included" if sigma_point else ""
+    print(f"check-shift: {outcomes['pass']} of {total} points agree{included}, {outcomes['listed']} listed in "
           f"signoff/pending, {outcomes['fail']} failed", flush=True)
     return 1 if outcomes["fail"] else 0
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Timed path check"""
 import argparse
+import bisect
 import concurrent.futures
 import csv
+import io
 import math
 import os
 import re
@@ -27,9 +29,11 @@ HOLD_NS = 4.0
 INPUT_START_NS = 0.2
 
 LIBRARY_NAME = re.compile(r"^sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$")
-COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "spice_rise_ns", "spice_fall_ns",
-           "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns", "error_sdf_rise_percent",
-           "error_sdf_fall_percent", "verdict", "reason"]
+COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "sigma_rise_ns", "sigma_fall_ns",
+           "spice_rise_ns", "spice_fall_ns", "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns",
+           "error_sdf_rise_percent", "error_sdf_fall_percent", "pocv_mean_rise_ns", "pocv_mean_fall_ns",
+           "quantile_rise_ns", "quantile_fall_ns", "hand_sigma_rise_ns", "hand_sigma_fall_ns", "verdict", "reason"]
+NO_LVF = "no LVF"
 # Judged arrivals: OpenSTA with the Liberty delays, then after it reads back the SDF that it wrote
 JUDGED = ("rise", "fall", "sdf-rise", "sdf-fall")
 MEASUREMENTS = ("delay_rise", "delay_fall", "level_start", "level_between", "level_end")
@@ -114,10 +118,27 @@ def read_path(path):
 # Library
 
 @dataclass
+class SigmaTable:
+    index_1: list
+    index_2: list
+    values: list
+
+
+@dataclass
+class TimingGroup:
+    pin: str
+    related_pin: str
+    sense: str
+    when: str
+    sigma: dict
+
+
+@dataclass
 class LibraryCell:
     inputs: list
     outputs: dict
     slews: list
+    timings: list = field(default_factory=list)
 
 
 @dataclass
@@ -130,6 +151,7 @@ class Library:
     derate: float
     waveform: dict
     cells: dict = field(default_factory=dict)
+    lvf: bool = False
 
     def cell_name(self, cell):
         return f"sky130_fd_sc_{self.name}__{cell}"
@@ -156,23 +178,66 @@ def read_library(path):
     result = Library(path, name, policy, corner, levels, header_number(library, "slew_derate_from_library", path),
                      waveform)
 
-    # Take each cell's pins, output functions and the slew axes of its tables
+    # Take each cell's pins, output functions, the slew axes of its tables and its sigma tables
     for group in library["groups"]:
         if group["type"] != "cell":
             continue
         pins = [pin for pin in group["groups"] if pin["type"] == "pin"]
         slews = []
+        timings = []
         for pin in pins:
             for timing in (child for child in pin["groups"] if child["type"] == "timing"):
                 for table in timing["groups"]:
                     if table["type"] in ("cell_rise", "cell_fall") and "index_1" in table["attributes"]:
                         slews += number_list(table["attributes"]["index_1"][0], path)
+                timings.append(read_timing(pin["args"][0], timing, f"{path}:{timing['line']}"))
         result.cells[group["args"][0]] = LibraryCell(
             [pin["args"][0] for pin in pins if pin["attributes"].get("direction") == "input"],
             {pin["args"][0]: pin["attributes"].get("function") for pin in pins
              if pin["attributes"].get("direction") == "output"},
-            slews)
+            slews, timings)
+        result.lvf = result.lvf or any(timing.sigma for timing in timings)
     return result
+
+
+def read_sigma_table(group, where):
+    """Axes and rows of one sigma table, each row as long as index_2"""
+    attributes = group["attributes"]
+    for name in ("index_1", "index_2", "values"):
+        if name not in attributes:
+            raise CheckError(f"{where}: {group['type']} has no {name}")
+    index_1 = number_list(attributes["index_1"][0], where)
+    index_2 = number_list(attributes["index_2"][0], where)
+    values = [number_list(row, where) for row in attributes["values"]]
+    for axis in (index_1, index_2):
+        if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise CheckError(f"{where}: the axis of {group['type']} does not rise")
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise CheckError(f"{where}: {group['type']} holds {len(values)} rows for {len(index_1)} by {len(index_2)}")
+    if not all(math.isfinite(value) for row in values for value in row + index_1 + index_2):
+        raise CheckError(f"{where}: {group['type']} holds a value that is not finite")
+    return SigmaTable(index_1, index_2, values)
+
+
+def read_timing(pin, timing, where):
+    """Related pin, sense, condition and the sigma tables of one timing group, keyed (KIND, early|late|std_dev)"""
+    sigma = {}
+    for table in timing["groups"]:
+        kind = re.fullmatch(r"ocv_(sigma|std_dev)_(cell_rise|cell_fall|rise_transition|fall_transition)",
+                            table["type"])
+        if not kind:
+            continue
+        if kind.group(1) == "sigma":
+            key = (kind.group(2), table["attributes"].get("sigma_type"))
+            if key[1] not in ("early", "late"):
+                raise CheckError(f"{where}: {table['type']} has sigma_type {key[1]!r}, not early or late")
+        else:
+            key = (kind.group(2), "std_dev")
+        if key in sigma:
+            raise CheckError(f"{where}: {table['type']} {key[1]} is given twice in one timing group")
+        sigma[key] = read_sigma_table(table, f"{where}, {table['type']}")
+    return TimingGroup(pin, timing["attributes"].get("related_pin", ""), timing["attributes"].get("timing_sense", ""),
+                       timing["attributes"].get("when", ""), sigma)
 
 
 def stage_senses(path_definition, library):
@@ -516,7 +581,8 @@ def parse_sta_log(log, path_definition, senses, where):
     return arrivals
 
 
-def run_sta(folder, library, path_definition, senses, script):
+def run_opensta(folder, library, path_definition, script, mode, log_name):
+    """Log of one OpenSTA run of the script in the given mode"""
     environment = dict(os.environ, TIMED_PATH_LIBERTY=str(Path(library.path).resolve()),
                        TIMED_PATH_VERILOG=str((folder / "path.v").resolve()),
                        TIMED_PATH_SPEF=str((folder / "path.spef").resolve()),
@@ -524,18 +590,248 @@ def run_sta(folder, library, path_definition, senses, script):
                        TIMED_PATH_TOP=path_definition.design, TIMED_PATH_INPUT=path_definition.input_port,
                        TIMED_PATH_OUTPUT=path_definition.output_port,
                        TIMED_PATH_SLEW=repr(path_definition.input_slew_ns),
-                       TIMED_PATH_LOAD=repr(path_definition.load_ff * 1e-3))
-    (folder / "path.sdf").unlink(missing_ok=True)
+                       TIMED_PATH_LOAD=repr(path_definition.load_ff * 1e-3), TIMED_PATH_MODE=mode)
+    (folder / log_name).unlink(missing_ok=True)
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(Path(script).resolve())], cwd=folder,
                                 capture_output=True, text=True, env=environment)
     except FileNotFoundError:
         raise CheckError("sta (OpenSTA) is not installed") from None
     log = result.stdout + result.stderr
-    (folder / "sta.log").write_text(log)
+    (folder / log_name).write_text(log)
     if result.returncode != 0:
-        raise CheckError(f"OpenSTA exited with status {result.returncode} (log in {folder})")
+        raise CheckError(f"OpenSTA exited with status {result.returncode} (log {folder / log_name})")
+    return log
+
+
+def run_sta(folder, library, path_definition, senses, script):
+    (folder / "path.sdf").unlink(missing_ok=True)
+    log = run_opensta(folder, library, path_definition, script, "nominal", "sta.log")
     return parse_sta_log(log, path_definition, senses, f"OpenSTA in {folder}")
+
+
+# Path sigma
+
+# Hold OpenSTA's sigma to the hand figure within 1% of it plus 2 fs. Both read the same six-digit tables and
+# OpenSTA prints six decimals in ns, so a right figure agrees within 0.05% for any sigma above 1 ps. A factor
+# of 2 misses by 50% or more, and early taken for late, or one edge's table for the other, misses wherever
+# those tables differ by more than 1%. Every stage is compared as well as the path, because doubling a small
+# stage can move the quadrature sum by less than 1%.
+SIGMA_SHARE = 0.01
+SIGMA_FLOOR_NS = 2e-6
+POCV_SECTIONS = ("pocv-mean-rise", "pocv-mean-fall", "pocv-rise", "pocv-fall")
+POCV_MODE_LINE = re.compile(r"^timed-path: pocv mode (\S+) quantile (\S+)$")
+SIGMA_LINE = re.compile(r"^\s*(\S+)\s+sigma\s*$")
+PIN_NUMBERS = re.compile(r"^\s*((?:-?\d+\.\d+\s+)+)[\^v]\s+(\S+)\s+\(\S+\)\s*$")
+
+
+@dataclass
+class StagePoint:
+    slew: float
+    load: float
+    sigma: float
+
+
+@dataclass
+class PocvPath:
+    arrival: float
+    stages: list
+
+
+@dataclass
+class PathSigma:
+    sigma: float
+    mean_arrival: float
+    quantile_arrival: float
+    hand: float
+    stages: list
+    hand_stages: list
+
+
+def axis_interval(axis, value):
+    """First index of the interval that OpenSTA interpolates in, the end interval for a value outside the axis"""
+    if len(axis) < 2 or value <= axis[0]:
+        return 0
+    if value >= axis[-1]:
+        return len(axis) - 2
+    return bisect.bisect_right(axis, value) - 1
+
+
+def interpolate(table, slew, load):
+    """Bilinear value of a slew by load table as OpenSTA finds it, extrapolated linearly outside the axes"""
+    def place(axis, value):
+        if len(axis) == 1:
+            return 0, 0.0
+        index = axis_interval(axis, value)
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    row, along_slew = place(table.index_1, slew)
+    column, along_load = place(table.index_2, load)
+    last_row, last_column = len(table.index_1) - 1, len(table.index_2) - 1
+
+    def entry(i, j):
+        return table.values[min(i, last_row)][min(j, last_column)]
+
+    return ((1 - along_slew) * (1 - along_load) * entry(row, column)
+            + along_slew * (1 - along_load) * entry(row + 1, column)
+            + along_slew * along_load * entry(row + 1, column + 1)
+            + (1 - along_slew) * along_load * entry(row, column + 1))
+
+
+def stage_timing(library, stage, sense, number):
+    """The timing group that carries a stage's arc under its ties"""
+    name = library.cell_name(stage.cell)
+    wanted = "positive_unate" if sense else "negative_unate"
+    levels = {pin: level == "VPWR" for pin, level in stage.ties.items()}
+    groups = []
+    for timing in library.cells[name].timings:
+        if (timing.pin, timing.related_pin, timing.sense) != (stage.output, stage.input, wanted):
+            continue
+        if timing.when:
+            try:
+                if not parse_function(timing.when)(levels):
+                    continue
+            except KeyError as error:
+                raise CheckError(f"stage {number}: the when {timing.when!r} of {name} names {error.args[0]}, "
+                                 "which is not tied") from None
+        groups.append(timing)
+    if len(groups) != 1:
+        raise CheckError(f"stage {number}: {len(groups)} timing groups of {name} from {stage.input} to "
+                         f"{stage.output} are {wanted} under the ties, not one")
+    return groups[0]
+
+
+def stage_sigma(timing, rising_output, slew, load):
+    """Delay sigma of a max path in OpenSTA's normal POCV mode, which takes ocv_std_dev ahead of the late
+    ocv_sigma, and zero where the group has neither"""
+    kind = "cell_rise" if rising_output else "cell_fall"
+    table = timing.sigma.get((kind, "std_dev")) or timing.sigma.get((kind, "late"))
+    return 0.0 if table is None else interpolate(table, slew, load)
+
+
+def hand_sigmas(library, path_definition, senses, rising, points):
+    """Sigma of every stage from the library's own tables at OpenSTA's slews and loads"""
+    edges = expected_edges(senses, rising)
+    return [stage_sigma(stage_timing(library, stage, sense, number), edge, point.slew, point.load)
+            for number, (stage, sense, edge, point)
+            in enumerate(zip(path_definition.stages, senses, edges, points), start=1)]
+
+
+def quadrature(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
+def parse_pocv_report(lines, path_definition, senses, rising, where):
+    """Arrival and, for every stage, the input slew, output load and sigma that OpenSTA printed"""
+    arrival = parse_path_report(lines, path_definition, senses, rising, where)
+    if not any(re.search(r"\bVariation\b", line) for line in lines):
+        raise CheckError(f"{where}: the report has no Variation column")
+
+    # Take the slew at each stage input, the sigma line after it and the load at the stage output
+    inputs = {f"stage{number}/{stage.input}": number for number, stage in enumerate(path_definition.stages, 1)}
+    outputs = {f"stage{number}/{stage.output}": number for number, stage in enumerate(path_definition.stages, 1)}
+    slews, loads, sigmas = {}, {}, {}
+    current = None
+    for line in lines:
+        match = SIGMA_LINE.match(line)
+        if match:
+            if current is None or current in sigmas:
+                raise CheckError(f"{where}: a sigma line stands outside a stage or twice in one: {line.strip()}")
+            try:
+                sigmas[current] = float(match.group(1))
+            except ValueError:
+                raise CheckError(f"{where}: the sigma {match.group(1)!r} is not a number") from None
+            if not math.isfinite(sigmas[current]) or sigmas[current] < 0:
+                raise CheckError(f"{where}: the sigma {match.group(1)} of stage {current} is not a finite sigma")
+            continue
+        if "sigma" in line:
+            raise CheckError(f"{where}: the sigma line {line.strip()!r} cannot be read")
+        match = PIN_NUMBERS.match(line)
+        if not match:
+            continue
+        values = [float(value) for value in match.group(1).split()]
+        pin = match.group(2)
+        if pin in inputs:
+            if len(values) != 3:
+                raise CheckError(f"{where}: {pin} has {len(values)} figures, not slew, delay and time")
+            current = inputs[pin]
+            slews[current] = values[0]
+        elif pin in outputs:
+            if len(values) != 4 or outputs[pin] != current:
+                raise CheckError(f"{where}: {pin} does not give cap, slew, delay and time after its input")
+            loads[current] = values[0]
+            current = None
+    count = len(path_definition.stages)
+    for number in range(1, count + 1):
+        if number not in sigmas:
+            raise CheckError(f"{where}: stage {number} has no sigma line")
+    return PocvPath(arrival, [StagePoint(slews[number], loads[number], sigmas[number])
+                              for number in range(1, count + 1)])
+
+
+def parse_pocv_log(log, path_definition, senses, where):
+    """Quantile and, for each input edge, the path at the mean and at the quantile"""
+    lines = log.splitlines()
+    for line_number, line in enumerate(lines, start=1):
+        if ISSUE.search(line):
+            raise CheckError(f"{where}: OpenSTA line {line_number}: {line.strip()}")
+    modes = [POCV_MODE_LINE.match(line.strip()) for line in lines]
+    modes = [match for match in modes if match]
+    if len(modes) != 1 or modes[0].group(1) != "normal":
+        raise CheckError(f"{where}: the log does not say once that POCV runs in normal mode")
+    try:
+        quantile = float(modes[0].group(2))
+    except ValueError:
+        quantile = math.nan
+    if not quantile > 0 or not math.isfinite(quantile):
+        raise CheckError(f"{where}: the POCV quantile {modes[0].group(2)} is not a positive number")
+    found = sections(log, where)
+    paths = {}
+    for name in POCV_SECTIONS:
+        if name not in found:
+            raise CheckError(f"{where}: the report section {name} is missing")
+        paths[name] = parse_pocv_report(found[name], path_definition, senses, name.endswith("rise"),
+                                        f"{where}, section {name}")
+    if "timed-path: done" not in (line.strip() for line in lines):
+        raise CheckError(f"{where}: OpenSTA did not reach the end of the script")
+    result = {"quantile": quantile}
+    for edge in ("rise", "fall"):
+        mean, high = paths[f"pocv-mean-{edge}"], paths[f"pocv-{edge}"]
+        for number, (low_point, high_point) in enumerate(zip(mean.stages, high.stages), start=1):
+            if low_point.sigma != high_point.sigma:
+                raise CheckError(f"{where}: the sigma of stage {number} ({edge}) changes with the quantile")
+        if high.arrival < mean.arrival:
+            raise CheckError(f"{where}: the {edge} arrival at the quantile lies before the mean")
+        result[edge] = (mean, high)
+    return result
+
+
+def within(hand, reported):
+    return abs(reported - hand) <= SIGMA_SHARE * abs(hand) + SIGMA_FLOOR_NS
+
+
+def check_sigma(library, path_definition, senses, pocv):
+    """OpenSTA's path sigma of each edge beside the hand figure, and every miss between the two"""
+    figures, misses = {}, []
+    for edge in ("rise", "fall"):
+        mean, high = pocv[edge]
+        sigma = (high.arrival - mean.arrival) / pocv["quantile"]
+        hand_stages = hand_sigmas(library, path_definition, senses, edge == "rise", mean.stages)
+        hand = quadrature(hand_stages)
+        figures[edge] = PathSigma(sigma, mean.arrival, high.arrival, hand, [point.sigma for point in mean.stages],
+                                  hand_stages)
+        for number, (point, expected) in enumerate(zip(mean.stages, hand_stages), start=1):
+            if not within(expected, point.sigma):
+                misses.append(f"{edge} stage {number} sigma {point.sigma:.6f} ns, by hand {expected:.6f} ns")
+        if not within(hand, sigma):
+            misses.append(f"{edge} path sigma {sigma:.6f} ns, by hand {hand:.6f} ns")
+    return figures, misses
+
+
+def run_pocv(folder, library, path_definition, senses, script):
+    """OpenSTA's POCV run of a library with LVF tables, parsed"""
+    log = run_opensta(folder, library, path_definition, script, "pocv", "pocv.log")
+    return parse_pocv_log(log, path_definition, senses, f"OpenSTA POCV in {folder}")
 
 
 # Judgement
@@ -581,6 +877,9 @@ class Result:
     spice: dict = None
     errors: dict = None
     reason: str = ""
+    lvf: bool = None
+    sigma: dict = None
+    sigma_reason: str = ""
 
     @property
     def passed(self):
@@ -589,7 +888,14 @@ class Result:
         if set(self.errors) != set(JUDGED):
             raise CheckError(f"{self.library} {self.policy} {self.corner}: errors of {sorted(self.errors)} "
                              f"instead of {list(JUDGED)}")
+        if self.lvf and (self.sigma is None or self.sigma_reason):
+            return False
         return judge(list(self.errors.values()))
+
+    @property
+    def reasons(self):
+        return "; ".join(reason for reason in (self.reason, self.sigma_reason and f"path sigma: {self.sigma_reason}")
+                         if reason)
 
 
 def prepare(library_path, path_definition, arguments, template):
@@ -623,11 +929,22 @@ def check_library(library_path, path_definition, arguments, template, pool):
     result = Result(*key)
     try:
         library, senses, corner, folder, deck = prepare(library_path, path_definition, arguments, template)
+        result.lvf = library.lvf
         follows = expected_edges(senses, True)[-1]
         spice_future = pool.submit(run_spice, folder, deck, corner["vdd"], follows)
         arrivals = run_sta(folder, library, path_definition, senses, arguments.script)
         result.sta = {edge: arrivals[edge] for edge in ("rise", "fall")}
         result.sdf = {edge: arrivals[f"sdf-{edge}"] for edge in ("rise", "fall")}
+
+        # Take the path sigma from a POCV run where the library carries LVF tables
+        (folder / "pocv.log").unlink(missing_ok=True)
+        if library.lvf:
+            try:
+                pocv = run_pocv(folder, library, path_definition, senses, arguments.script)
+                result.sigma, misses = check_sigma(library, path_definition, senses, pocv)
+                result.sigma_reason = "; ".join(misses)
+            except (CheckError, OSError) as error:
+                result.sigma_reason = str(error)
         result.spice = spice_future.result()
         result.errors = path_errors(result.sta, result.sdf, result.spice)
     except (CheckError, OSError) as error:
@@ -639,25 +956,52 @@ def figure(value, digits=4):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def write_csv(path, results):
+def sigma_figures(result, edge):
+    """Path sigma, mean and quantile arrival of the POCV run and hand sigma of one edge as printed, or no LVF"""
+    if result.lvf is False:
+        return NO_LVF, "", "", ""
+    sigma = (result.sigma or {}).get(edge)
+    if sigma is None:
+        return "", "", "", ""
+    return (figure(sigma.sigma, 6), figure(sigma.mean_arrival, 6), figure(sigma.quantile_arrival, 6),
+            figure(sigma.hand, 6))
+
+
+def sigma_cell(result, edge):
+    """Path sigma of one edge in ps for the Markdown table"""
+    if result.lvf is False:
+        return NO_LVF
+    sigma = (result.sigma or {}).get(edge)
+    return "" if sigma is None else f"{sigma.sigma * 1e3:.2f}"
+
+
+def replace_text(path, text, newline=None):
+    """Write a whole file under a temporary name, then rename it"""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(COLUMNS)
-        for result in results:
-            sta, spice_delays, errors, sdf = result.sta or {}, result.spice or {}, result.errors or {}, result.sdf or {}
-            writer.writerow([result.library, result.policy, result.corner, figure(sta.get("rise")),
-                             figure(sta.get("fall")), figure(spice_delays.get("rise")),
-                             figure(spice_delays.get("fall")), figure(errors.get("rise"), 2),
-                             figure(errors.get("fall"), 2), figure(sdf.get("rise")), figure(sdf.get("fall")),
-                             figure(errors.get("sdf-rise"), 2), figure(errors.get("sdf-fall"), 2),
-                             "pass" if result.passed else "fail", result.reason])
+    partial = path.with_name(path.name + ".partial")
+    with partial.open("w", newline=newline) as stream:
+        stream.write(text)
+    partial.replace(path)
+
+
+def write_csv(path, results):
+    stream = io.StringIO(newline="")
+    writer = csv.writer(stream)
+    writer.writerow(COLUMNS)
+    for result in results:
+        sta, spice_delays, errors, sdf = result.sta or {}, result.spice or {}, result.errors or {}, result.sdf or {}
+        rise, fall = sigma_figures(result, "rise"), sigma_figures(result, "fall")
+        writer.writerow([result.library, result.policy, result.corner, figure(sta.get("rise")),
+                         figure(sta.get("fall")), rise[0], fall[0], figure(spice_delays.get("rise")),
+                         figure(spice_delays.get("fall")), figure(errors.get("rise"), 2),
+                         figure(errors.get("fall"), 2), figure(sdf.get("rise")), figure(sdf.get("fall")),
+                         figure(errors.get("sdf-rise"), 2), figure(errors.get("sdf-fall"), 2), rise[1], fall[1],
+                         rise[2], fall[2], rise[3], fall[3], "pass" if result.passed else "fail", result.reasons])
+    replace_text(path, stream.getvalue(), newline="")
 
 
 def write_markdown(path, results, label, command, worst_error):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "", f"Date: {stamp}", "",
              "Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, "
@@ -665,23 +1009,31 @@ def write_markdown(path, results, label, command, worst_error):
              "and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA "
              f"minus ngspice in percent of ngspice, and a row passes when all four errors are within "
              f"{BOUND_PERCENT:g}%.", "",
-             "| Library | Policy | Corner | OpenSTA rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps "
-             "| ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall "
-             "| Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Where the library carries LVF tables, a second OpenSTA run in POCV mode gives the late sigma of each "
+             "path (the sigma columns), with lumped loads in place of the SPEF wires. The sigma is not judged "
+             "against ngspice. Each stage's sigma and the path sigma must agree with a hand calculation from the "
+             f"library's own tables within {SIGMA_SHARE * 100:g}%, or the row fails. A library without LVF tables "
+             f"shows {NO_LVF}.", "",
+             "| Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise "
+             "| OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise "
+             "| SDF fall, ps | SDF error fall | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         if result.errors is None:
-            lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | | | "
-                         f"fail: {result.reason.replace('|', '/')} |")
+            lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | | | | | "
+                         f"fail: {result.reasons.replace('|', '/')} |")
             continue
+        verdict = "pass" if result.passed else "fail"
+        if not result.passed and result.reasons:
+            verdict += f": {result.reasons.replace('|', '/')}"
         lines.append(f"| {result.library} | {result.policy} | {result.corner} | {result.sta['rise'] * 1e3:.1f} | "
-                     f"{result.spice['rise'] * 1e3:.1f} | {result.errors['rise']:+.2f}% | "
-                     f"{result.sta['fall'] * 1e3:.1f} | {result.spice['fall'] * 1e3:.1f} | "
-                     f"{result.errors['fall']:+.2f}% | {result.sdf['rise'] * 1e3:.1f} | "
-                     f"{result.errors['sdf-rise']:+.2f}% | {result.sdf['fall'] * 1e3:.1f} | "
-                     f"{result.errors['sdf-fall']:+.2f}% | {'pass' if result.passed else 'fail'} |")
+                     f"{sigma_cell(result, 'rise')} | {result.spice['rise'] * 1e3:.1f} | "
+                     f"{result.errors['rise']:+.2f}% | {result.sta['fall'] * 1e3:.1f} | {sigma_cell(result, 'fall')} | "
+                     f"{result.spice['fall'] * 1e3:.1f} | {result.errors['fall']:+.2f}% | "
+                     f"{result.sdf['rise'] * 1e3:.1f} | {result.errors['sdf-rise']:+.2f}% | "
+                     f"{result.sdf['fall'] * 1e3:.1f} | {result.errors['sdf-fall']:+.2f}% | {verdict} |")
     lines += ["", f"Worst error: {'none judged' if worst_error is None else f'{worst_error:+.2f}%'}", ""]
-    path.write_text("\n".join(lines))
+    replace_text(path, "\n".join(lines))
 
 
 def main():
@@ -727,14 +1079,16 @@ def main():
                 results.append(result)
                 name = f"{result.library} {result.policy} {result.corner}"
                 if result.errors is None:
-                    print(f"timed-path: {name}: FAIL: {result.reason}", flush=True)
+                    print(f"timed-path: {name}: FAIL: {result.reasons}", flush=True)
                     continue
                 print(f"timed-path: {name}: rise OpenSTA {result.sta['rise'] * 1e3:.1f} ps, ngspice "
                       f"{result.spice['rise'] * 1e3:.1f} ps, error {result.errors['rise']:+.2f}%; fall OpenSTA "
                       f"{result.sta['fall'] * 1e3:.1f} ps, ngspice {result.spice['fall'] * 1e3:.1f} ps, error "
                       f"{result.errors['fall']:+.2f}%; after the SDF rise {result.sdf['rise'] * 1e3:.1f} ps, "
                       f"error {result.errors['sdf-rise']:+.2f}%, fall {result.sdf['fall'] * 1e3:.1f} ps, error "
-                      f"{result.errors['sdf-fall']:+.2f}%: {'PASS' if result.passed else 'FAIL'}", flush=True)
+                      f"{result.errors['sdf-fall']:+.2f}%; path sigma rise {sigma_cell(result, 'rise')}, fall "
+                      f"{sigma_cell(result, 'fall')}{'' if result.lvf is False else ' ps'}: "
+                      f"{'PASS' if result.passed else 'FAIL: ' + result.reasons}", flush=True)
 
     # Write the reports and the worst error over every judged edge
     judged = [error for result in results if result.errors for error in result.errors.values()]
@@ -746,7 +1100,7 @@ def main():
         print(f"timed-path: FAIL: {error}", file=sys.stderr)
         return 1
     failed = sum(not result.passed for result in results)
-    print(f"timed-path: {len(results) - failed} of {len(results)} paths within {BOUND_PERCENT:g}%, worst error "
+    print(f"timed-path: {len(results) - failed} of {len(results)} paths pass, worst error "
           f"{'none judged' if worst_error is None else f'{worst_error:+.2f}%'}: {'FAIL' if failed else 'PASS'}",
           flush=True)
     return 1 if failed else 0

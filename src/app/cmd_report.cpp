@@ -64,8 +64,9 @@ void run_shifts(ShiftOptions& options) {
     options.outputs.command = command_line();
     options.outputs.date = utc_now();
     const std::size_t count = write_shift_report(options.request, options.outputs);
-    std::cout << fmt::format("report: {} figures, {} pairs, written to {} and {}", count,
-                             options.request.pairs.size(), options.outputs.csv, options.outputs.markdown)
+    std::cout << fmt::format("report: {} figures, {} pairs, {} sample, written to {} and {}", count,
+                             options.request.pairs.size(), options.request.sample, options.outputs.csv,
+                             options.outputs.markdown)
               << std::endl;
 }
 
@@ -77,7 +78,11 @@ void add_report_commands(CLI::App& app) {
     // Shift of each arc between two policies
     auto options = std::make_shared<ShiftOptions>();
     CLI::App* shifts = report->add_subcommand("shifts", "timing and pin capacitance shift between netlist policies");
-    shifts->add_option("--cells", options->request.cells, "the twin table, whose [ci] twins are compared")
+    shifts->add_option("--cells", options->request.cells, "the twin table, whose sample's twins are compared")
+        ->capture_default_str();
+    shifts->add_option("--sample", options->request.sample,
+                       "the sample whose twins are compared: ci reads [ci] twins and full reads [full] twins")
+        ->check(CLI::IsMember({"ci", "full"}))
         ->capture_default_str();
     shifts->add_option("--corner", options->request.corner, "corner name, as in the [[corner]] table")->required();
     shifts->add_option("--cell-lib", options->request.cell_lib,

@@ -16,6 +16,7 @@ int main(int argc, char** argv) {
     fsig::add_char_commands(app);
     fsig::add_policy_commands(app);
     fsig::add_report_commands(app);
+    fsig::add_models_command(app);
 
     try {
         app.parse(argc, argv);

@@ -178,6 +178,7 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
         {"SUPPLIES", supplies},
         {"INPUTS", inputs},
         {"OUTPUT", lower_case(spec.output)},
+        {"MISMATCH", spec.seed ? fmt::format(".option seed={}", *spec.seed) : "* nominal, no mismatch seed"},
     };
     // Fill the body last, so text inside the netlist is never taken for a field
     const std::string text = fill_template(replace_all(deck_template, "{{BODY}}", "\x01"), fields);

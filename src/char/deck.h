@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -40,6 +41,7 @@ struct DeckSpec {
     double ramp_factor = 1.0 / 0.6;        // full-swing ramp per unit of Liberty slew
     double drive_ohms = 0.0;               // measured drive resistance, which sets each hold time
     double settle_cap = 5e-15;             // farads of the cell's own output, added to the load in the hold
+    std::optional<long> seed;              // mismatch seed of a Monte Carlo sample, none for a nominal deck
     std::vector<DeckState> states;
 };
 

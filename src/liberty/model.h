@@ -16,6 +16,13 @@ struct Table {
     std::vector<std::vector<double>> values;
 };
 
+// One LVF table: the early or late sigma of a delay or transition table, on its own sub-grid
+struct SigmaTable {
+    std::string kind;                     // cell_rise, cell_fall, rise_transition, fall_transition
+    std::string sigma_type;               // early, late
+    Table table;
+};
+
 // One timing group of an output pin
 struct TimingGroup {
     std::string related_pin;
@@ -27,6 +34,7 @@ struct TimingGroup {
     std::optional<Table> cell_fall;
     std::optional<Table> rise_transition;
     std::optional<Table> fall_transition;
+    std::vector<SigmaTable> sigma;        // written as ocv_sigma_KIND with sigma_type
 };
 
 struct Pin {

@@ -92,7 +92,8 @@ private:
 
     TimingGroup read_timing(const LibertyGroup& group) const {
         allow_only(group, {"related_pin", "timing_sense", "timing_type", "when", "sdf_cond"},
-                   {"cell_rise", "cell_fall", "rise_transition", "fall_transition"});
+                   {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "ocv_sigma_cell_rise",
+                    "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition"});
         TimingGroup timing;
         timing.related_pin = simple_text(file_, require_attribute(file_, group, "related_pin"));
         timing.timing_sense = optional_text(group, "timing_sense");
@@ -103,7 +104,29 @@ private:
         timing.cell_fall = read_table(group, "cell_fall");
         timing.rise_transition = read_table(group, "rise_transition");
         timing.fall_transition = read_table(group, "fall_transition");
+        timing.sigma = read_sigma(group);
         return timing;
+    }
+
+    // Read every LVF table, each kind at most once as early and once as late
+    std::vector<SigmaTable> read_sigma(const LibertyGroup& timing) const {
+        std::vector<SigmaTable> tables;
+        for (const char* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+            const std::string type = std::string("ocv_sigma_") + kind;
+            for (const LibertyGroup* group : timing.children(type)) {
+                allow_only(*group, {"sigma_type", "index_1", "index_2", "values"}, {});
+                const std::string sigma_type = simple_text(file_, require_attribute(file_, *group, "sigma_type"));
+                if (sigma_type != "early" && sigma_type != "late")
+                    fail(group->line, fmt::format("{} has sigma_type '{}', not early or late", type, sigma_type));
+                for (const SigmaTable& other : tables)
+                    if (other.kind == kind && other.sigma_type == sigma_type)
+                        fail(group->line, fmt::format("{} {} is given twice in one timing group", type, sigma_type));
+                if (group->name() == "scalar")
+                    fail(group->line, type + " needs its index_1 and index_2");
+                tables.push_back({kind, sigma_type, read_grid_table(*group, type)});
+            }
+        }
+        return tables;
     }
 
     std::optional<Table> read_table(const LibertyGroup& timing, const std::string& kind) const {
@@ -125,6 +148,11 @@ private:
                 fail(values.line, fmt::format("scalar {} must hold one value", kind));
             return table;
         }
+        return read_grid_table(group, kind);
+    }
+
+    Table read_grid_table(const LibertyGroup& group, const std::string& kind) const {
+        Table table;
         table.index_1 = complex_number_list(file_, require_attribute(file_, group, "index_1"));
         table.index_2 = complex_number_list(file_, require_attribute(file_, group, "index_2"));
         const LibertyAttribute& values = require_attribute(file_, group, "values");

@@ -3,6 +3,7 @@
 
 #include "common/text_file.h"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <map>
@@ -188,12 +189,46 @@ private:
             if (!any)
                 throw std::runtime_error(where + " has no table");
 
+            check_sigma(timing, where);
+
             // Refuse a delay without its transition, which OpenSTA reports as missing
             if (timing.cell_rise.has_value() != timing.rise_transition.has_value())
                 throw std::runtime_error(where + " needs cell_rise and rise_transition together");
             if (timing.cell_fall.has_value() != timing.fall_transition.has_value())
                 throw std::runtime_error(where + " needs cell_fall and fall_transition together");
         }
+    }
+
+    // Require early and late of every table kind that has sigma, each on an axis grid of its own, never negative
+    void check_sigma(const TimingGroup& timing, const std::string& where) {
+        std::set<std::pair<std::string, std::string>> seen;
+        for (const SigmaTable& sigma : timing.sigma) {
+            const std::string name = fmt::format("{} ocv_sigma_{} {}", where, sigma.kind, sigma.sigma_type);
+            if (sigma.sigma_type != "early" && sigma.sigma_type != "late")
+                throw std::runtime_error(name + ": sigma_type must be early or late");
+            const auto tables = tables_of(timing);
+            const auto nominal = std::find_if(tables.begin(), tables.end(),
+                                              [&](const auto& entry) { return sigma.kind == entry.first; });
+            if (nominal == tables.end())
+                throw std::runtime_error(name + ": no such table kind");
+            if (!nominal->second->has_value())
+                throw std::runtime_error(name + ": the group has no nominal " + sigma.kind + " table");
+            if (!seen.insert({sigma.kind, sigma.sigma_type}).second)
+                throw std::runtime_error(name + " is given twice");
+            if (is_scalar(sigma.table))
+                throw std::runtime_error(name + " needs index_1 and index_2");
+            check_table(sigma.table, name);
+            for (const auto& row : sigma.table.values)
+                for (double value : row)
+                    if (!(value >= 0.0))
+                        throw std::runtime_error(fmt::format("{} holds {}, and a sigma cannot be negative", name,
+                                                             value));
+            sizes_.insert({sigma.table.index_1.size(), sigma.table.index_2.size()});
+        }
+        for (const auto& [kind, type] : seen)
+            if (!seen.count({kind, type == "early" ? "late" : "early"}))
+                throw std::runtime_error(fmt::format("{} ocv_sigma_{} has {} sigma without {}", where, kind, type,
+                                                     type == "early" ? "late" : "early"));
     }
 
     void write_header() {
@@ -365,6 +400,20 @@ private:
                 write_values(5, values.values);
                 line(4, "}");
             }
+
+            // Write the LVF tables in table order, early before late
+            for (const auto& [kind, table] : tables_of(timing))
+                for (const char* type : {"early", "late"})
+                    for (const SigmaTable& sigma : timing.sigma) {
+                        if (sigma.kind != kind || sigma.sigma_type != type)
+                            continue;
+                        line(4, fmt::format("ocv_sigma_{} (\"{}\") {{", kind, template_name(sigma.table)));
+                        quoted(5, "sigma_type", type);
+                        line(5, fmt::format("index_1 (\"{}\");", number_list(sigma.table.index_1)));
+                        line(5, fmt::format("index_2 (\"{}\");", number_list(sigma.table.index_2)));
+                        write_values(5, sigma.table.values);
+                        line(4, "}");
+                    }
             line(3, "}");
         }
         line(2, "}");

@@ -4,6 +4,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cstddef>
 #include <filesystem>
 #include <map>
 #include <stdexcept>
@@ -64,7 +65,9 @@ const std::string& Twin::cell(const std::string& library) const {
     throw std::runtime_error("library " + library + " is not a column of the twin table (hd, hdll)");
 }
 
-std::vector<Twin> read_ci_twins(const std::string& cells_path) {
+std::vector<Twin> read_twins(const std::string& cells_path, const std::string& sample) {
+    if (sample != "ci" && sample != "full")
+        throw std::runtime_error("the sample is ci or full, not '" + sample + "'");
     toml::table table = read_toml_file(cells_path, "twin table");
 
     // Read every row of the twin table
@@ -84,19 +87,27 @@ std::vector<Twin> read_ci_twins(const std::string& cells_path) {
         every.push_back(twin);
     }
 
-    // Keep the ones that CI names
-    const auto* names = table["ci"]["twins"].as_array();
-    if (!names || names->empty()) throw std::runtime_error(cells_path + " names no twin in [ci] twins");
+    // Keep the ones that the sample names
+    const auto* names = table[sample]["twins"].as_array();
+    if (!names || names->empty())
+        throw std::runtime_error(fmt::format("{} names no twin in [{}] twins", cells_path, sample));
     std::vector<Twin> chosen;
     for (const auto& item : *names) {
         const auto name = item.value<std::string>();
-        if (!name) throw std::runtime_error(cells_path + ": [ci] twins must hold function names");
+        if (!name) throw std::runtime_error(fmt::format("{}: [{}] twins must hold function names", cells_path, sample));
         auto found = std::find_if(every.begin(), every.end(), [&](const Twin& twin) { return twin.function == *name; });
         if (found == every.end())
-            throw std::runtime_error(cells_path + ": [ci] names twin " + *name + ", which no [[twin]] row holds");
+            throw std::runtime_error(fmt::format("{}: [{}] names twin {}, which no [[twin]] row holds", cells_path,
+                                                 sample, *name));
+        if (std::any_of(chosen.begin(), chosen.end(), [&](const Twin& twin) { return twin.function == *name; }))
+            throw std::runtime_error(fmt::format("{}: [{}] names twin {} twice", cells_path, sample, *name));
         chosen.push_back(*found);
     }
     return chosen;
+}
+
+std::vector<Twin> read_ci_twins(const std::string& cells_path) {
+    return read_twins(cells_path, "ci");
 }
 
 std::string cell_lib_path(const std::string& pattern, const std::string& library, const std::string& policy,
@@ -180,13 +191,13 @@ std::vector<ShiftFigure> collect_shifts(const ShiftRequest& request, const std::
 
 std::string shifts_csv(const std::vector<ShiftFigure>& figures) {
     std::string text =
-        "library,cell,corner,first,second,kind,pin,related_pin,timing_sense,quantity,statistic,shift,unit,percent,"
-        "slew_ns,load_pf,first_value,second_value\n";
+        "library,cell,corner,first,second,kind,pin,related_pin,timing_sense,quantity,sigma_type,statistic,shift,unit,"
+        "percent,slew_ns,load_pf,first_value,second_value\n";
     for (const ShiftFigure& figure : figures) {
         const std::string unit = figure.kind == "capacitance" ? "fF" : "ps";
         const std::vector<std::string> fields{
             figure.library, figure.cell, figure.corner, figure.first, figure.second, figure.kind, figure.pin,
-            figure.related_pin, figure.timing_sense, figure.quantity, figure.statistic,
+            figure.related_pin, figure.timing_sense, figure.quantity, figure.sigma_type, figure.statistic,
             fmt::format("{:.6g}", figure.shift), unit, fmt::format("{:.6g}", figure.percent),
             optional_number(figure.slew), optional_number(figure.load), optional_number(figure.first_value),
             optional_number(figure.second_value)};
@@ -214,6 +225,7 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
         "equivalent, because grounding removes the transfer through coupling capacitance, so every row is a "
         "measured shift and not a pass or a fail. The transition tables and every worst point are in `{}`.\n",
         pairs, stamp.csv);
+    text += fmt::format("\nThe compared cells are the twins of the {} sample in the twin table.\n", stamp.sample);
     for (const Twin& twin : stamp.twins)
         if (!twin.substitute.empty())
             text += fmt::format("\nThe {} twin uses the substitute {}.\n", twin.function, twin.substitute);
@@ -223,7 +235,8 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
         std::string label;
         std::map<std::string, std::string> cells;
     };
-    std::vector<Row> delay_rows, capacitance_rows;
+    std::vector<Row> delay_rows, sigma_rows, capacitance_rows;
+    bool has_sigma = false;
     auto row_for = [](std::vector<Row>& rows, const std::string& label) -> Row& {
         for (Row& row : rows)
             if (row.label == label) return row;
@@ -233,14 +246,17 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
     for (std::size_t k = 0; k < figures.size(); ++k) {
         const ShiftFigure& figure = figures[k];
         const std::string pair = figure.first + ":" + figure.second;
-        if (figure.kind == "delay" && figure.statistic == "median") {
+        if (figure.kind == "sigma") has_sigma = true;
+        const bool delay_table = figure.quantity == "cell_rise" || figure.quantity == "cell_fall";
+        if ((figure.kind == "delay" || (figure.kind == "sigma" && delay_table)) && figure.statistic == "median") {
             if (k + 1 >= figures.size() || figures[k + 1].statistic != "worst")
                 throw std::logic_error("a median figure must be followed by its worst figure");
             const ShiftFigure& worst = figures[k + 1];
-            const std::string label = fmt::format("{} | {} | {} to {} ({}) | {}", figure.library, figure.cell,
-                                                  figure.related_pin, figure.pin, short_sense(figure.timing_sense),
-                                                  figure.quantity);
-            row_for(delay_rows, label).cells[pair] =
+            std::string label = fmt::format("{} | {} | {} to {} ({}) | {}", figure.library, figure.cell,
+                                            figure.related_pin, figure.pin, short_sense(figure.timing_sense),
+                                            figure.quantity);
+            if (figure.kind == "sigma") label += " | " + figure.sigma_type;
+            row_for(figure.kind == "sigma" ? sigma_rows : delay_rows, label).cells[pair] =
                 fmt::format("{} ({}%) | {}", signed_figure(figure.shift), signed_figure(figure.percent),
                             signed_figure(worst.shift));
         }
@@ -255,7 +271,9 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
     // Write one table with a column group per pair
     auto write_table = [&stamp, &text](const std::string& head, const std::string& group, int width,
                                        const std::vector<Row>& rows) {
-        std::string rule = "|---|---|---|---|";
+        const auto label_columns = std::count(head.begin(), head.end(), '|') - 1;
+        std::string rule = "|";
+        for (std::ptrdiff_t column = 0; column < label_columns; ++column) rule += "---|";
         text += "\n" + head;
         for (const PolicyPair& pair : stamp.pairs) {
             text += fmt::format(" {}{} |", pair.label(), group);
@@ -273,6 +291,18 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
     };
     write_table("| Library | Cell | Arc | Table |", " median, ps (%) | worst, ps", 2, delay_rows);
     write_table("| Library | Cell | Pin | Capacitance |", ", fF (%)", 1, capacitance_rows);
+
+    // Write the sigma part, or say that there is none
+    text += "\n## Sigma\n\n";
+    if (!has_sigma) {
+        text += "No sigma: the compared libraries carry no LVF.\n";
+        return text;
+    }
+    text += "The early and late LVF sigma of each delay table is compared on the sigma grid of the first policy, in "
+            "ps and in percent of the second policy's sigma, with the median and worst taken as for the delay "
+            "tables. Only arcs with sigma in both policies are listed, because a sigma table that one policy "
+            "carries and the other lacks stops the report. The transition sigma is in the CSV.\n";
+    write_table("| Library | Cell | Arc | Table | Sigma |", " median, ps (%) | worst, ps", 2, sigma_rows);
     return text;
 }
 
@@ -284,7 +314,7 @@ void write_report_file(const std::string& path, const std::string& text) {
 
 std::size_t write_shift_report(const ShiftRequest& request, const ShiftOutputs& outputs) {
     if (outputs.run.empty()) throw std::runtime_error("the run behind the report must be named (command, commit)");
-    const std::vector<Twin> twins = read_ci_twins(request.cells);
+    const std::vector<Twin> twins = read_twins(request.cells, request.sample);
 
     // Refuse outputs that are inputs or each other
     std::vector<std::string> inputs{request.cells};
@@ -303,6 +333,7 @@ std::size_t write_shift_report(const ShiftRequest& request, const ShiftOutputs& 
     stamp.command = outputs.command;
     stamp.date = outputs.date;
     stamp.corner = request.corner;
+    stamp.sample = request.sample;
     stamp.csv = outputs.csv;
     stamp.pairs = request.pairs;
     stamp.twins = twins;

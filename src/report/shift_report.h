@@ -19,11 +19,15 @@ struct Twin {
     const std::string& cell(const std::string& library) const;
 };
 
+// The twins that [SAMPLE] twins names, in its order (ci or full)
+std::vector<Twin> read_twins(const std::string& cells_path, const std::string& sample);
+
 // The twins that [ci] twins names, in its order
 std::vector<Twin> read_ci_twins(const std::string& cells_path);
 
 struct ShiftRequest {
     std::string cells = "cells.toml";
+    std::string sample = "ci";               // the table of cells.toml whose twins are compared
     std::string corner;
     std::string cell_lib;                    // with {lib}, {policy}, {cell} and {corner}
     std::vector<PolicyPair> pairs = default_policy_pairs();
@@ -48,6 +52,7 @@ struct ReportStamp {
     std::string command;
     std::string date;
     std::string corner;
+    std::string sample = "ci";
     std::string csv;
     std::vector<PolicyPair> pairs;
     std::vector<Twin> twins;

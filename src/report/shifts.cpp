@@ -94,6 +94,43 @@ std::map<ArcKey, const TimingGroup*> arcs_of(const Cell& cell, const std::string
     return arcs;
 }
 
+const SigmaTable* find_sigma(const TimingGroup& group, const std::string& kind, const std::string& sigma_type) {
+    for (const SigmaTable& table : group.sigma)
+        if (table.kind == kind && table.sigma_type == sigma_type) return &table;
+    return nullptr;
+}
+
+// Summarise one table pair by its median and its worst point, in ps
+void add_table_figures(std::vector<ShiftFigure>& figures, ShiftFigure figure, const Table& first_table,
+                       const Table& second_table, const ShiftContext& context, const std::string& what) {
+    std::vector<PointShift> points;
+    try {
+        points = table_shifts(first_table, second_table);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(fmt::format("{} against {}: {}: {}", context.first_path, context.second_path, what,
+                                             error.what()));
+    }
+    std::vector<double> shifts, percents;
+    for (const PointShift& point : points) {
+        shifts.push_back(point.shift * ps_per_ns);
+        percents.push_back(point.percent);
+    }
+    figure.statistic = "median";
+    figure.shift = median(shifts);
+    figure.percent = median(percents);
+    figures.push_back(figure);
+
+    const PointShift& worst = points[worst_index(shifts)];
+    figure.statistic = "worst";
+    figure.shift = worst.shift * ps_per_ns;
+    figure.percent = worst.percent;
+    figure.slew = worst.slew;
+    figure.load = worst.load;
+    figure.first_value = worst.first * ps_per_ns;
+    figure.second_value = worst.second * ps_per_ns;
+    figures.push_back(figure);
+}
+
 }  // namespace
 
 PolicyPair parse_policy_pair(const std::string& text) {
@@ -191,41 +228,38 @@ std::vector<ShiftFigure> compare_cells(const Cell& first, const Cell& second, co
                                                          arc_name(pin.name, group), first.name,
                                                          first_table ? first_path : second_path,
                                                          first_table ? second_path : first_path));
-                std::vector<PointShift> points;
-                try {
-                    points = table_shifts(*first_table, *second_table);
-                } catch (const std::exception& error) {
-                    throw std::runtime_error(fmt::format("{} against {}: {} of arc {}: {}", first_path, second_path,
-                                                         kind.name, arc_name(pin.name, group), error.what()));
-                }
-
-                // Summarise the table by its median and its worst point
                 ShiftFigure figure = base;
                 figure.kind = kind.kind;
                 figure.pin = pin.name;
                 figure.related_pin = group.related_pin;
                 figure.timing_sense = group.timing_sense;
                 figure.quantity = kind.name;
-                std::vector<double> shifts, percents;
-                for (const PointShift& point : points) {
-                    shifts.push_back(point.shift * ps_per_ns);
-                    percents.push_back(point.percent);
-                }
-                figure.statistic = "median";
-                figure.shift = median(shifts);
-                figure.percent = median(percents);
-                figures.push_back(figure);
-
-                const PointShift& worst = points[worst_index(shifts)];
-                figure.statistic = "worst";
-                figure.shift = worst.shift * ps_per_ns;
-                figure.percent = worst.percent;
-                figure.slew = worst.slew;
-                figure.load = worst.load;
-                figure.first_value = worst.first * ps_per_ns;
-                figure.second_value = worst.second * ps_per_ns;
-                figures.push_back(figure);
+                add_table_figures(figures, figure, *first_table, *second_table, context,
+                                  fmt::format("{} of arc {}", kind.name, arc_name(pin.name, group)));
             }
+
+            // Compare each sigma table that both policies carry
+            for (const TableKind& kind : table_kinds)
+                for (const char* sigma_type : {"early", "late"}) {
+                    const SigmaTable* first_sigma = find_sigma(group, kind.name, sigma_type);
+                    const SigmaTable* second_sigma = find_sigma(other, kind.name, sigma_type);
+                    if (!first_sigma && !second_sigma) continue;
+                    if (!first_sigma || !second_sigma)
+                        throw std::runtime_error(fmt::format(
+                            "{} sigma of {} of arc {} of {} is in {} and missing from {}", sigma_type, kind.name,
+                            arc_name(pin.name, group), first.name, first_sigma ? first_path : second_path,
+                            first_sigma ? second_path : first_path));
+                    ShiftFigure figure = base;
+                    figure.kind = "sigma";
+                    figure.pin = pin.name;
+                    figure.related_pin = group.related_pin;
+                    figure.timing_sense = group.timing_sense;
+                    figure.quantity = kind.name;
+                    figure.sigma_type = sigma_type;
+                    add_table_figures(figures, figure, first_sigma->table, second_sigma->table, context,
+                                      fmt::format("{} sigma of {} of arc {}", sigma_type, kind.name,
+                                                  arc_name(pin.name, group)));
+                }
         }
 
     // Compare the input capacitances pin by pin

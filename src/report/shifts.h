@@ -50,11 +50,12 @@ struct ShiftFigure {
     std::string corner;
     std::string first;
     std::string second;
-    std::string kind;          // delay, transition or capacitance
+    std::string kind;          // delay, transition, sigma or capacitance
     std::string pin;           // the output of a table, the input of a capacitance
     std::string related_pin;
     std::string timing_sense;
     std::string quantity;      // cell_rise, ..., rise_capacitance, fall_capacitance
+    std::string sigma_type;    // early or late for a sigma figure, else empty
     std::string statistic;     // median, worst or value
     double shift = 0.0;        // ps, or fF for a capacitance
     double percent = 0.0;
@@ -73,8 +74,8 @@ struct ShiftContext {
     std::string second_path;
 };
 
-// Every figure of one cell in two policies. An arc, table or pin capacitance present in one
-// policy only fails, and so does a three-state output.
+// Every figure of one cell in two policies. An arc, table, sigma table or pin capacitance present
+// in one policy only fails, and so does a three-state output.
 std::vector<ShiftFigure> compare_cells(const Cell& first, const Cell& second, const ShiftContext& context);
 
 }  // namespace fsig

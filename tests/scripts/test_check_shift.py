@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 """Policy shift check tests"""
+import contextlib
 import csv
+import io
+import json
+import os
 import shutil
+import stat
 import sys
 import tempfile
 import unittest
@@ -19,6 +24,12 @@ def worst_row(shift, related="A", quantity="cell_rise", library="hd"):
             "second": "plain", "kind": "delay", "pin": "Y", "related_pin": related, "timing_sense": "negative_unate",
             "quantity": quantity, "statistic": "worst", "shift": shift, "unit": "ps", "percent": shift / 10,
             "slew_ns": 0.01, "load_pf": 0.001, "first_value": 100 + shift, "second_value": 100}
+
+
+def sigma_row(shift, quantity="cell_rise", sigma_type="late", slew=0.4, load=0.04, first="sigma_coupled",
+              second="sigma_plain"):
+    return dict(worst_row(shift, quantity=quantity), kind="sigma", sigma_type=sigma_type, first=first,
+                second=second, slew_ns=slew, load_pf=load, first_value=30 + shift, second_value=30)
 
 
 def write_csv(path, rows):
@@ -201,6 +212,363 @@ class StimulusTest(unittest.TestCase):
             check_shift.read_cell_liberty(CASES / "hd/garbled/made_up_nand2.tt_025C_1v80.lib", "made_up_nand2")
         with self.assertRaises(check_shift.CheckError):
             check_shift.read_cell_liberty(CASES / "hd/absent/made_up_nand2.tt_025C_1v80.lib", "made_up_nand2")
+
+
+
+# Stand-in for ngspice: prints each measurement of a deck from the samples of a JSON file, as
+# nominal + scale * u[k] ps for sample k = seed - first seed, and the rails for the output levels
+STAND_IN = r'''#!/usr/bin/env python3
+import json, os, re, sys
+from pathlib import Path
+config = json.loads(Path(os.environ["STAND_IN_NGSPICE"]).read_text())
+deck = Path(sys.argv[-1]).read_text()
+seed = re.search(r"^\.option seed=(\d+)$", deck, re.M)
+section = re.search(r'^\.lib "[^"]*" (\S+)$', deck, re.M).group(1)
+policy = re.search(r'^\.include "([^"]*)"$', deck, re.M).group(1).split("/")[-2]
+if (seed is None) != (section == "tt"):
+    print("Error: the seed and the section disagree")
+    sys.exit(1)
+mode = config.get("mode", "")
+if mode == "error":
+    print("Error: stand-in failure")
+
+# Answer a delay deck with equal delays in every policy
+edge = re.search(r"targ v\(\w+\) val=\S+ (rise|fall)=1", deck)
+if re.search(r"^\.meas tran delay ", deck, re.M):
+    rises = edge.group(1) == "rise"
+    print(f"delay = {config['delay'] * 1e-12:e} targ= 0 trig= 0")
+    print(f"before = {0.0 if rises else 1.8:e}")
+    print(f"after = {1.8 if rises else 0.0:e}")
+    sys.exit(0)
+
+senses = dict(re.findall(r"^\* (s\d+): \w+ to \w+, (\w+),", deck, re.M))
+for name, label in re.findall(r"^meas tran ((?:in_rise|in_fall|level\d)_(s\d+)) ", deck, re.M):
+    quantity = name[:-len(label) - 1]
+    if quantity.startswith("level"):
+        rails = (0.0, 1.8, 0.0) if senses[label] == "positive_unate" else (1.8, 0.0, 1.8)
+        print(f"{name} = {0.9 if mode == 'stuck' and quantity == 'level2' else rails[int(quantity[-1])]:e}")
+        continue
+    if mode == "missing" and quantity == "in_fall":
+        continue
+    if mode == "garbled" and quantity == "in_fall":
+        print(f"{name} = three")
+        continue
+    nominal, scale = config["policies"][policy]["rise" if quantity == "in_rise" else "fall"]
+    value = nominal if seed is None else nominal + scale * config["u"][int(seed.group(1)) - config["first"]]
+    print(f"{name} = {value * 1e-12:e} targ= 0 trig= 0")
+'''
+
+# Samples of skewness near 1, which set early and late apart
+U = [-1.2, -0.9, -0.7, -0.4, -0.2, 0.0, 0.3, 0.6, 1.0, 2.5]
+NETLIST = ".subckt made_up_nand2 A B VGND VNB VPB VPWR Y\n.ends\n"
+
+
+class SigmaJudgeTest(unittest.TestCase):
+    def setUp(self):
+        print(f"check-shift: {self._testMethodName}", flush=True)
+
+    def test_just_inside_and_just_past_the_floor(self):
+        self.assertEqual(check_shift.sigma_tolerance(10.0), 1.0)
+        self.assertTrue(check_shift.judge_sigma(10.99, 10.0, 2.0, 5.0).passed)
+        self.assertTrue(check_shift.judge_sigma(9.01, 10.0, 2.0, 5.0).passed)
+        self.assertFalse(check_shift.judge_sigma(11.01, 10.0, 2.0, 5.0).passed)
+        self.assertFalse(check_shift.judge_sigma(8.99, 10.0, 2.0, 5.0).passed)
+        self.assertTrue(check_shift.judge_sigma(-10.99, -10.0, 2.0, 5.0).passed)
+        self.assertFalse(check_shift.judge_sigma(-11.01, -10.0, 2.0, 5.0).passed)
+
+    def test_just_inside_and_just_past_the_share(self):
+        self.assertEqual(check_shift.sigma_tolerance(40.0), 2.0)
+        self.assertTrue(check_shift.judge_sigma(41.99, 40.0, 0.0, 10.0).passed)
+        self.assertFalse(check_shift.judge_sigma(42.01, 40.0, 0.0, 10.0).passed)
+        self.assertTrue(check_shift.judge_sigma(38.01, 40.0, 0.0, 10.0).passed)
+        self.assertFalse(check_shift.judge_sigma(37.99, 40.0, 0.0, 10.0).passed)
+
+    def test_a_factor_of_two_fails(self):
+        for direct in (10.0, -10.0, 2.5):
+            self.assertFalse(check_shift.judge_sigma(2 * direct, direct, 0.0, -6.0).passed)
+            self.assertFalse(check_shift.judge_sigma(direct / 2, direct, 0.0, -6.0).passed)
+            self.assertTrue(check_shift.judge_sigma(direct, direct, 0.0, -6.0).passed)
+
+    def test_a_swapped_edge_or_type_fails(self):
+        verdict = check_shift.judge_sigma(3.0, 8.0, 3.0, 1.0)
+        self.assertEqual(verdict.status, "miss")
+        verdict = check_shift.judge_sigma(1.0, 8.0, 3.0, 1.0)
+        self.assertEqual(verdict.status, "miss")
+
+    def test_a_point_that_cannot_tell_a_swapped_edge_is_undecided(self):
+        verdict = check_shift.judge_sigma(8.0, 8.0, 7.5, 1.0)
+        self.assertEqual(verdict.status, "undecided")
+        self.assertIn("swapped edge", verdict.reason)
+
+    def test_a_point_that_cannot_tell_early_from_late_is_undecided(self):
+        verdict = check_shift.judge_sigma(8.0, 8.0, 1.0, 8.9)
+        self.assertEqual(verdict.status, "undecided")
+        self.assertIn("early taken for late", verdict.reason)
+        self.assertTrue(check_shift.judge_sigma(8.0, 8.0, 1.0, 9.1).passed)
+
+    def test_a_shift_too_small_for_a_factor_of_two_is_undecided(self):
+        verdict = check_shift.judge_sigma(1.9, 1.9, -5.0, 8.0)
+        self.assertEqual(verdict.status, "undecided")
+        self.assertIn("factor of 2", verdict.reason)
+        self.assertTrue(check_shift.judge_sigma(2.1, 2.1, -5.0, 8.0).passed)
+
+    def test_the_point_of_largest_margin_is_chosen_in_both_orders(self):
+        # The larger shift loses when its other type lies within the tolerance
+        large_but_close = (sigma_row(9.0), 0.0, 8.5)
+        smaller_but_clear = (sigma_row(5.0, "cell_fall"), 0.0, 0.0)
+        for candidates in ([large_but_close, smaller_but_clear], [smaller_but_clear, large_but_close]):
+            self.assertEqual(check_shift.choose_sigma_point(candidates)[0]["shift"], 5.0)
+        larger = (sigma_row(-12.0), 0.0, 0.0)
+        for candidates in ([larger, smaller_but_clear], [smaller_but_clear, larger]):
+            self.assertEqual(check_shift.choose_sigma_point(candidates)[0]["shift"], -12.0)
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.choose_sigma_point([])
+
+    def test_the_sigma_key_stands_beside_the_delay_key(self):
+        self.assertEqual(check_shift.sigma_pending_key("hd", "coupled", "plain"),
+                         "project:check:policy-shift/hd/coupled-plain/sigma")
+
+
+class SigmaInputTest(unittest.TestCase):
+    def setUp(self):
+        print(f"check-shift: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_moments_of_a_known_skewed_sample(self):
+        # Mean 4, m2 10, m3 36: deviation sqrt(12.5), skewness 36 / 10^1.5
+        mean, std, skewness = check_shift.sample_moments([1.0, 2.0, 3.0, 4.0, 10.0])
+        self.assertAlmostEqual(mean, 4.0)
+        self.assertAlmostEqual(std, 3.5355339059)
+        self.assertAlmostEqual(skewness, 1.1384199577)
+
+        # About a nominal of 3.5: late (19.97296 - 3.5) / 3 and early (3.5 + 1.24007) / 3
+        early, late = check_shift.early_late([1.0, 2.0, 3.0, 4.0, 10.0], 3.5)
+        self.assertAlmostEqual(early, 1.580013, places=5)
+        self.assertAlmostEqual(late, 5.491055, places=5)
+        early, late = check_shift.early_late([-1.0, -2.0, -3.0, -4.0, -10.0], -3.5)
+        self.assertAlmostEqual(early, 5.491055, places=5)
+        self.assertAlmostEqual(late, 1.580013, places=5)
+
+    def test_equal_or_too_few_samples_fail(self):
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sample_moments([5.0] * 10)
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sample_moments([1.0, 2.0])
+
+    def test_sigma_rows_are_read_with_their_type(self):
+        path = self.folder / "shifts.csv"
+        write_csv(path, [worst_row(9.0), sigma_row(2.0), sigma_row(1.0, "rise_transition", "early")])
+        rows = check_shift.read_shift_csv(path)
+        self.assertEqual([row["shift"] for row in check_shift.sigma_candidate_rows(rows)], [2.0])
+        for garbled in (sigma_row(2.0, sigma_type=""), sigma_row(2.0, sigma_type="middle"),
+                        dict(worst_row(9.0), sigma_type="late")):
+            write_csv(path, [worst_row(9.0), garbled])
+            with self.assertRaises(check_shift.CheckError):
+                check_shift.read_shift_csv(path)
+
+    def test_the_sigma_tables_are_read_at_the_point(self):
+        path = CASES / "hd/sigma_plain/made_up_nand2.tt_025C_1v80.lib"
+        row = sigma_row(6.0)
+        self.assertAlmostEqual(check_shift.sigma_table_value(path, "made_up_nand2", row, "cell_fall", "late"), 23.0)
+        self.assertAlmostEqual(check_shift.sigma_table_value(path, "made_up_nand2", dict(row, slew_ns=0.01),
+                                                             "cell_fall", "early"), 12.0 - 1.0)
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sigma_table_value(path, "made_up_nand2", dict(row, load_pf=0.02), "cell_fall", "late")
+        partial = CASES / "hd/sigma_partial/made_up_nand2.tt_025C_1v80.lib"
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sigma_table_value(partial, "made_up_nand2", dict(row, related_pin="B"), "cell_fall", "late")
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sigma_table_value(CASES / "hd/plain/made_up_nand2.tt_025C_1v80.lib", "made_up_nand2", row,
+                                          "cell_rise", "late")
+
+    def test_the_seeds_come_from_the_montecarlo_table(self):
+        self.assertEqual(check_shift.montecarlo_seeds(CASES / "cells_sigma.toml"), (1000, 10))
+        for text in ("", "[montecarlo]\nseed = 1000\n", "[montecarlo]\nseed = 1000\nsamples = 2\n",
+                     "[montecarlo]\nseed = -1\nsamples = 10\n", "[montecarlo]\nseed = true\nsamples = 10\n",
+                     "[montecarlo]\nseed = 1000\nsamples = \"ten\"\n", "[montecarlo\n"):
+            path = self.folder / "cells.toml"
+            path.write_text(text)
+            with self.assertRaises(check_shift.CheckError):
+                check_shift.montecarlo_seeds(path)
+
+    def test_the_corner_needs_its_mismatch_section_and_models(self):
+        models = self.folder / "models.spice"
+        models.write_text("* made-up models\n")
+        corner = check_shift.read_sigma_corner(CASES / "cells_sigma.toml", "tt_025C_1v80", str(models))
+        self.assertEqual((corner["section"], corner["mismatch"], corner["models"]), ("tt", "tt_mm", str(models)))
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.read_sigma_corner(CASES / "cells_sigma.toml", "tt_025C_1v80", str(self.folder / "absent"))
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.read_sigma_corner(CASES / "cells_sigma.toml", "tt_025C_1v80")
+        path = self.folder / "cells.toml"
+        path.write_text('[[corner]]\nname = "tt_025C_1v80"\nsection = "tt"\nvdd = 1.8\ntemp = 25\n')
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.read_sigma_corner(path, "tt_025C_1v80", str(models))
+
+    def test_a_sample_deck_holds_one_seed_on_the_mismatch_section(self):
+        models = self.folder / "models.spice"
+        models.write_text("* made-up models\n")
+        netlist = self.folder / "made_up_nand2.spice"
+        netlist.write_text(NETLIST)
+        lib = CASES / "hd/sigma_coupled/made_up_nand2.tt_025C_1v80.lib"
+        liberty = check_shift.read_cell_liberty(lib, "made_up_nand2")
+        corner = check_shift.read_sigma_corner(CASES / "cells_sigma.toml", "tt_025C_1v80", str(models))
+        template = (check_shift.SOURCE / "decks/shift_mc.sp").read_text()
+        states = check_shift.side_states(liberty.function, liberty.inputs, "A", "negative_unate")
+        sample = check_shift.sigma_deck(template, "made_up_nand2", liberty, lib, netlist, corner, states,
+                                        sigma_row(6.0), 1003)
+        self.assertEqual([line for line in sample.splitlines() if "seed" in line and line.startswith(".")],
+                         [".option seed=1003"])
+        self.assertIn(f'.lib "{models}" tt_mm', sample)
+        self.assertIn("alter @vb[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]", sample)
+        self.assertIn("cload y 0 4e-14", sample)
+        nominal = check_shift.sigma_deck(template, "made_up_nand2", liberty, lib, netlist, corner, states,
+                                         sigma_row(6.0), None)
+        self.assertNotIn(".option seed", nominal)
+        self.assertIn(f'.lib "{models}" tt\n', nominal)
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sigma_deck(template.replace("{{RUNS}}", ""), "made_up_nand2", liberty, lib, netlist, corner,
+                                   states, sigma_row(6.0), 1003)
+        with self.assertRaises(check_shift.CheckError):
+            check_shift.sigma_deck(template.replace("{{SEED}}", "{{SEED}}\n.option seed=7"), "made_up_nand2",
+                                   liberty, lib, netlist, corner, states, sigma_row(6.0), 1003)
+
+
+class SigmaPointTest(unittest.TestCase):
+    """The whole check on a report with sigma, with ngspice replaced by a stand-in"""
+
+    def setUp(self):
+        print(f"check-shift: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        bin_folder = self.folder / "bin"
+        bin_folder.mkdir()
+        stand_in = bin_folder / "ngspice"
+        stand_in.write_text(STAND_IN)
+        stand_in.chmod(stand_in.stat().st_mode | stat.S_IEXEC)
+        self.path = os.environ["PATH"]
+        os.environ["PATH"] = f"{bin_folder}{os.pathsep}{self.path}"
+        os.environ["STAND_IN_NGSPICE"] = str(self.folder / "stand_in.json")
+        for policy in ("sigma_coupled", "sigma_plain"):
+            netlist = self.folder / "netlists/hd" / policy / "made_up_nand2.spice"
+            netlist.parent.mkdir(parents=True)
+            netlist.write_text(NETLIST)
+        (self.folder / "models.spice").write_text("* made-up models\n")
+        self.pending = self.folder / "pending"
+
+        # Negative unate: the input fall gives cell_rise, the input rise cell_fall
+        self.config = {"first": 1000, "u": U, "delay": 100.0, "policies": {
+            "sigma_coupled": {"fall": [100.0, 10.0], "rise": [50.0, 4.0]},
+            "sigma_plain": {"fall": [95.0, 6.0], "rise": [48.0, 3.0]}}}
+        self.early, self.late = check_shift.early_late(U, 0.0)
+
+    def tearDown(self):
+        os.environ["PATH"] = self.path
+        del os.environ["STAND_IN_NGSPICE"]
+        shutil.rmtree(self.folder)
+
+    def run_check(self, reported, pending=("project:check:policy-shift/hd/sigma_coupled-sigma_plain",)):
+        (self.folder / "stand_in.json").write_text(json.dumps(self.config))
+        self.pending.write_text("".join(f"{key}  made-up row\n" for key in pending))
+        delay = dict(worst_row(0.5), first="sigma_coupled", second="sigma_plain", slew_ns=0.4, load_pf=0.04)
+        write_csv(self.folder / "shifts.csv", [delay, sigma_row(reported), sigma_row(0.1, "cell_fall")])
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            status = check_shift.main([
+                "--csv", str(self.folder / "shifts.csv"), "--cells", str(CASES / "cells_sigma.toml"),
+                "--cell-lib", str(CASES / "{lib}/{policy}/{cell}.{corner}.lib"),
+                "--netlist", str(self.folder / "netlists/{lib}/{policy}/{cell}.spice"),
+                "--models", str(self.folder / "models.spice"), "--run-root", str(self.folder / "run"),
+                "--jobs", "2", "--pending", str(self.pending)])
+        return status, output.getvalue()
+
+    def direct(self):
+        return (10.0 - 6.0) * self.late
+
+    def test_a_shift_just_within_the_tolerance_passes(self):
+        for reported in (self.direct() + 0.99, self.direct() - 0.99):
+            status, output = self.run_check(reported)
+            self.assertEqual(status, 0, output)
+            self.assertIn("late sigma of cell_rise", output)
+            self.assertIn(f"direct {self.direct():+.2f} ps", output)
+            self.assertIn(f"other edge {(4.0 - 3.0) * self.late:+.2f} ps", output)
+            self.assertIn(f"other type {(10.0 - 6.0) * self.early:+.2f} ps", output)
+            self.assertIn("seeds 1000 to 1009", output)
+
+    def test_a_shift_just_past_the_tolerance_fails(self):
+        for reported in (self.direct() + 1.01, self.direct() - 1.01):
+            status, output = self.run_check(reported)
+            self.assertEqual(status, 1, output)
+            self.assertIn("misses the direct sigma shift", output)
+
+    def test_the_other_type_or_edge_in_place_of_this_one_fails(self):
+        status, output = self.run_check((10.0 - 6.0) * self.early)
+        self.assertEqual(status, 1, output)
+        status, output = self.run_check((4.0 - 3.0) * self.late)
+        self.assertEqual(status, 1, output)
+
+    def test_a_small_shift_is_undecided_and_needs_its_pending_row(self):
+        self.config["policies"]["sigma_plain"]["fall"] = [95.0, 9.8]
+        direct = 0.2 * self.late
+        status, output = self.run_check(direct)
+        self.assertEqual(status, 1, output)
+        self.assertIn("too small", output)
+        status, output = self.run_check(direct, ("project:check:policy-shift/hd/sigma_coupled-sigma_plain",
+                                                 "project:check:policy-shift/hd/sigma_coupled-sigma_plain/sigma"))
+        self.assertEqual(status, 0, output)
+        self.assertIn("LISTED", output)
+
+    def test_a_pending_row_of_a_passing_point_fails(self):
+        status, output = self.run_check(self.direct(), (
+            "project:check:policy-shift/hd/sigma_coupled-sigma_plain",
+            "project:check:policy-shift/hd/sigma_coupled-sigma_plain/sigma"))
+        self.assertEqual(status, 1, output)
+        self.assertIn("must be removed", output)
+        status, output = self.run_check(self.direct(), (
+            "project:check:policy-shift/hd/sigma_coupled-sigma_plain",
+            "project:check:policy-shift/hdll/sigma_coupled-sigma_plain/sigma"))
+        self.assertEqual(status, 1, output)
+        self.assertIn("names no point", output)
+
+    def test_a_garbled_missing_failed_or_unsettled_measurement_fails(self):
+        for mode, message in (("garbled", "not a number"), ("missing", "no in_fall_s0"), ("error", "Error"),
+                              ("stuck", "not at 1.8 V")):
+            self.config["mode"] = mode
+            status, output = self.run_check(self.direct())
+            self.assertEqual(status, 1, output)
+            self.assertIn(message, output)
+
+    def test_samples_that_are_all_equal_fail(self):
+        self.config["policies"]["sigma_plain"]["fall"] = [95.0, 0.0]
+        status, output = self.run_check(self.direct())
+        self.assertEqual(status, 1, output)
+        self.assertIn("are equal", output)
+
+    def test_missing_models_fail_before_any_run(self):
+        (self.folder / "models.spice").unlink()
+        status, output = self.run_check(self.direct())
+        self.assertEqual(status, 1, output)
+        self.assertIn("models", output)
+        self.assertFalse((self.folder / "run").exists())
+
+    def test_a_report_without_sigma_simulates_no_sigma_point(self):
+        (self.folder / "stand_in.json").write_text(json.dumps(self.config))
+        self.pending.write_text("project:check:policy-shift/hd/sigma_coupled-sigma_plain  made-up row\n")
+        delay = dict(worst_row(0.5), first="sigma_coupled", second="sigma_plain", slew_ns=0.4, load_pf=0.04)
+        write_csv(self.folder / "shifts.csv", [delay])
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            status = check_shift.main([
+                "--csv", str(self.folder / "shifts.csv"), "--cells", str(CASES / "cells_sigma.toml"),
+                "--cell-lib", str(CASES / "{lib}/{policy}/{cell}.{corner}.lib"),
+                "--netlist", str(self.folder / "netlists/{lib}/{policy}/{cell}.spice"),
+                "--models", str(self.folder / "models.spice"), "--run-root", str(self.folder / "run"),
+                "--pending", str(self.pending)])
+        self.assertEqual(status, 0, output.getvalue())
+        self.assertIn("no sigma point", output.getvalue())
+        self.assertFalse((self.folder / "run/sigma").exists())
 
 
 if __name__ == "__main__":

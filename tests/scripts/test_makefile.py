@@ -377,12 +377,12 @@ class MakefileTest(unittest.TestCase):
         self.assertFalse(re.search(r"(^|[\s'\"])reports/", command), command)
 
     def test_reports_update_copies_every_report_or_none(self):
-        names = ("policy-shifts", "timed-paths", "signoff")
+        names = ("policy-shifts", "timed-paths", "sigma-xnor2_1", "signoff")
         before = {name: (self.folder / f"reports/{name}.md").read_text()
                   for name in names if (self.folder / f"reports/{name}.md").is_file()}
         report = self.folder / "build/report"
         report.mkdir(parents=True)
-        for name in names[:2]:
+        for name in names[:3]:
             (report / f"{name}.md").write_text(f"# {name} of this test\n")
 
         # Refuse while one report is missing, and copy none
@@ -394,7 +394,7 @@ class MakefileTest(unittest.TestCase):
                  for name in names if (self.folder / f"reports/{name}.md").is_file()}
         self.assertEqual(after, before)
 
-        # Copy all three once every one is there
+        # Copy all four once every one is there
         (report / "signoff.md").write_text("# signoff of this test\n")
         result = subprocess.run(["make", "reports-update"], cwd=self.folder, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Timed path check tests"""
+import concurrent.futures
+import csv
+import math
 import os
 import re
 import shutil
 import sys
 import tempfile
+import types
 import unittest
 from pathlib import Path
 
@@ -15,6 +19,8 @@ from check_shift import CheckError  # noqa: E402
 
 CASES = SOURCE / "tests/cases/timed-path"
 PATH_FILE = SOURCE / "flow/timed_path.toml"
+SIGMA_LIBRARY = CASES / "hd-coupled-tt-sigma.lib"
+LIBRARY_FILE = "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
 FUNCTIONS = {"xnor2_1": ("(!A&!B) | (A&B)", ["A", "B"]), "inv_1": ("(!A)", ["A"]), "nand2_1": ("(!A) | (!B)", ["A", "B"])}
 LEVELS = {"input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5, "output_threshold_pct_rise": 0.5,
           "output_threshold_pct_fall": 0.5, "slew_lower_threshold_pct_rise": 0.2, "slew_upper_threshold_pct_rise": 0.8,
@@ -112,6 +118,37 @@ def tiny_liberty(conditions=False):
   }}{"".join(cells)}
 }}
 """
+
+
+def strip_sigma(text, keep=()):
+    """The library text without the LVF groups of every cell but those kept"""
+    lines = []
+    cell = None
+    skipping = None
+    for line in text.splitlines():
+        match = re.match(r'^\s*cell \("sky130_fd_sc_hd__(\w+)"\) \{', line)
+        if match:
+            cell = match.group(1)
+        if skipping is None and re.match(r"^\s*ocv_sigma_\w+ \(", line) and cell not in keep:
+            skipping = line[:len(line) - len(line.lstrip())]
+            continue
+        if skipping is not None:
+            if line == skipping + "}":
+                skipping = None
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def swap_words(text, first, second):
+    return text.replace(first, "\0").replace(second, first).replace("\0", second)
+
+
+def write_library(folder, text):
+    path = Path(folder) / LIBRARY_FILE
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return timed_path.read_library(path)
 
 
 def spef_totals(text):
@@ -401,6 +438,42 @@ class WriterTest(unittest.TestCase):
         finally:
             shutil.rmtree(folder)
 
+    def test_the_reports_print_the_path_sigma_or_no_lvf(self):
+        delays = {"rise": 0.7, "fall": 0.8}
+        inside = {"rise": 1.0, "fall": -1.0, "sdf-rise": 1.0, "sdf-fall": -1.0}
+        figures = {edge: timed_path.PathSigma(0.0261, 0.7318, 0.8101, 0.02609, [], []) for edge in ("rise", "fall")}
+
+        def result(**fields):
+            return timed_path.Result("hd", "coupled", "tt_025C_1v80", sta=dict(delays), sdf=dict(delays),
+                                     spice=dict(delays), errors=dict(inside), **fields)
+
+        results = [result(lvf=False), result(lvf=True, sigma=figures),
+                   result(lvf=True, sigma=figures, sigma_reason="rise path sigma 0.026100 ns, by hand 0.013050 ns"),
+                   result(lvf=True, sigma_reason="OpenSTA exited with status 1")]
+        self.assertEqual([item.passed for item in results], [True, True, False, False])
+        folder = Path(tempfile.mkdtemp())
+        try:
+            timed_path.write_csv(folder / "paths.csv", results)
+            timed_path.write_markdown(folder / "paths.md", results, "test", "scripts/timed_path.py", 1.0)
+            rows = list(csv.DictReader((folder / "paths.csv").open()))
+            markdown = (folder / "paths.md").read_text()
+            self.assertEqual(sorted(path.name for path in folder.iterdir()), ["paths.csv", "paths.md"])
+        finally:
+            shutil.rmtree(folder)
+        self.assertEqual(list(rows[0]), timed_path.COLUMNS)
+        self.assertEqual((rows[0]["sigma_rise_ns"], rows[0]["sigma_fall_ns"]), ("no LVF", "no LVF"))
+        self.assertEqual((rows[0]["hand_sigma_rise_ns"], rows[0]["quantile_rise_ns"], rows[0]["pocv_mean_fall_ns"]),
+                         ("", "", ""))
+        self.assertEqual((rows[1]["sigma_rise_ns"], rows[1]["hand_sigma_fall_ns"]), ("0.026100", "0.026090"))
+        self.assertEqual((rows[1]["pocv_mean_rise_ns"], rows[1]["quantile_fall_ns"], rows[1]["verdict"]),
+                         ("0.731800", "0.810100", "pass"))
+        self.assertEqual(rows[2]["verdict"], "fail")
+        self.assertIn("path sigma: rise path sigma", rows[2]["reason"])
+        self.assertEqual((rows[3]["sigma_rise_ns"], rows[3]["verdict"]), ("", "fail"))
+        self.assertIn("| 700.0 | no LVF | 700.0 |", markdown)
+        self.assertIn("| 700.0 | 26.10 | 700.0 |", markdown)
+        self.assertIn("fail: path sigma: OpenSTA exited", markdown)
+
     def test_library_names_follow_the_build_layout(self):
         self.assertEqual(timed_path.library_key("build/lib/hdll/grounded/sky130_fd_sc_hdll__ss_n40C_1v44.lib"),
                          ("hdll", "grounded", "ss_n40C_1v44"))
@@ -462,6 +535,383 @@ class OpenStaTest(unittest.TestCase):
         spef.unlink()
         with self.assertRaises(CheckError):
             self.run_sta()
+
+
+class InterpolationTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        # Every corner of every cell differs, and the values are not bilinear over the table
+        self.table = timed_path.SigmaTable([0.1, 0.2, 0.4], [0.01, 0.02, 0.05],
+                                           [[1.0, 2.0, 4.0], [3.0, 5.0, 11.0], [6.0, 9.0, 20.0]])
+
+    def test_grid_points_give_their_entries(self):
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.1, 0.01), 1.0)
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.2, 0.05), 11.0)
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.4, 0.02), 9.0)
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.4, 0.05), 20.0)
+
+    def test_off_grid_in_both_axes(self):
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.15, 0.015), 2.75)
+        # Unequal weights on the two axes, so a transposed table or swapped weights gives 15.7
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.35, 0.044), 15.8)
+
+    def test_the_last_interval(self):
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.3, 0.035), 11.25)
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.3999, 0.0499),
+                               0.0005 * 0.0033333 * 5 + 0.9995 * 0.0033333 * 9 + 0.9995 * 0.9966667 * 20
+                               + 0.0005 * 0.9966667 * 11, places=4)
+
+    def test_points_outside_extrapolate_from_the_end_intervals(self):
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.6, 0.08), 45.0)
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.05, 0.005), -0.25)
+        self.assertAlmostEqual(timed_path.interpolate(self.table, 0.6, 0.015), 2 * 0.5 * 6 + 2 * 0.5 * 9
+                               - 0.5 * 3 - 0.5 * 5)
+
+    def test_a_single_point_axis_holds_its_value(self):
+        table = timed_path.SigmaTable([0.1], [0.01, 0.02], [[1.0, 3.0]])
+        self.assertAlmostEqual(timed_path.interpolate(table, 5.0, 0.015), 2.0)
+        self.assertAlmostEqual(timed_path.interpolate(table, 0.0, 0.03), 5.0)
+
+    def test_the_tolerance_just_inside_and_just_past(self):
+        for hand, reported, inside in ((0.02, 0.0202, True), (0.02, 0.0198, True), (0.02, 0.020203, False),
+                                       (0.02, 0.019797, False), (0.0, 0.0000019, True), (0.0, 0.0000021, False)):
+            self.assertEqual(timed_path.within(hand, reported), inside, (hand, reported))
+
+
+class SigmaLibraryTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        self.text = SIGMA_LIBRARY.read_text()
+        self.path = timed_path.read_path(PATH_FILE)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_every_timing_group_carries_eight_sigma_tables_on_the_corners_of_its_axes(self):
+        library = write_library(self.folder, self.text)
+        self.assertTrue(library.lvf)
+        self.assertIn("made up", self.text.splitlines()[0])
+        for name, cell in library.cells.items():
+            self.assertTrue(cell.timings, name)
+            for timing in cell.timings:
+                self.assertEqual(len(timing.sigma), 8, name)
+                for (kind, sigma_type), table in timing.sigma.items():
+                    self.assertEqual((len(table.index_1), len(table.index_2)), (4, 4))
+                    self.assertEqual(len({value for row in table.values for value in row}), 16)
+                    if kind.startswith("cell_"):
+                        self.assertIn(table.index_1[0], cell.slews)
+                        self.assertIn(table.index_1[-1], cell.slews)
+                early, late = timing.sigma[("cell_rise", "early")], timing.sigma[("cell_rise", "late")]
+                self.assertTrue(all(low < high for low_row, high_row in zip(early.values, late.values)
+                                    for low, high in zip(low_row, high_row)))
+
+    def test_a_library_without_sigma_groups_has_no_lvf(self):
+        library = write_library(self.folder, strip_sigma(self.text))
+        self.assertFalse(library.lvf)
+        self.assertTrue(write_library(self.folder, strip_sigma(self.text, keep=("xnor2_1",))).lvf)
+
+    def test_a_garbled_sigma_table_fails(self):
+        first = self.text.index('sigma_type : "late"')
+        for garbled in (self.text.replace('sigma_type : "late"', 'sigma_type : "typical"', 1),
+                        self.text[:first] + self.text[first:].replace('values ("', 'values ("0.1, ', 1),
+                        self.text[:first] + self.text[first:].replace('index_1 ("0.01, ', 'index_1 ("0.2, ', 1),
+                        self.text[:first] + self.text[first:].replace('index_2 ("', 'index_2 ("x', 1),
+                        self.text.replace('sigma_type : "early"', 'sigma_type : "late"', 1)):
+            self.assertNotEqual(garbled, self.text)
+            with self.assertRaises(CheckError):
+                write_library(self.folder, garbled)
+
+    def test_each_stage_takes_the_group_of_its_ties(self):
+        library = write_library(self.folder, self.text)
+        senses = timed_path.stage_senses(self.path, library)
+        first = timed_path.stage_timing(library, self.path.stages[0], senses[0], 1)
+        fourth = timed_path.stage_timing(library, self.path.stages[3], senses[3], 4)
+        self.assertEqual((first.sense, first.when), ("positive_unate", "B"))
+        self.assertEqual((fourth.sense, fourth.when), ("negative_unate", "!B"))
+        last = timed_path.stage_timing(library, self.path.stages[4], senses[4], 5)
+        self.assertEqual((last.related_pin, last.sense), ("B", "negative_unate"))
+        with self.assertRaises(CheckError):
+            timed_path.stage_timing(library, self.path.stages[0], not senses[0], 1)
+
+    def test_a_standard_deviation_group_comes_ahead_of_the_late_sigma(self):
+        library = write_library(self.folder, self.text)
+        timing = library.cells["sky130_fd_sc_hd__inv_1"].timings[0]
+        late = timed_path.stage_sigma(timing, True, 0.1, 0.01)
+        timing.sigma[("cell_rise", "std_dev")] = timed_path.SigmaTable([0.01, 1.5], [0.0005, 0.2],
+                                                                       [[0.05, 0.05], [0.05, 0.05]])
+        self.assertAlmostEqual(timed_path.stage_sigma(timing, True, 0.1, 0.01), 0.05)
+        self.assertNotAlmostEqual(late, 0.05)
+        timing.sigma.clear()
+        self.assertEqual(timed_path.stage_sigma(timing, True, 0.1, 0.01), 0.0)
+
+
+class PocvReportTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        self.text = SIGMA_LIBRARY.read_text()
+        self.path = timed_path.read_path(PATH_FILE)
+        self.library = write_library(self.folder, self.text)
+        self.senses = timed_path.stage_senses(self.path, self.library)
+        self.log = (CASES / "pocv-report.txt").read_text()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def parse(self, log):
+        return timed_path.parse_pocv_log(log, self.path, self.senses, "test")
+
+    def check(self, library=None, log=None):
+        return timed_path.check_sigma(library or self.library, self.path, self.senses, self.parse(log or self.log))
+
+    def test_the_report_gives_slews_loads_and_stage_sigmas(self):
+        pocv = self.parse(self.log)
+        self.assertEqual(pocv["quantile"], 3.0)
+        mean, high = pocv["rise"]
+        self.assertEqual((mean.arrival, high.arrival), (0.731837, 0.810091))
+        self.assertEqual([point.sigma for point in mean.stages], [0.01475, 0.005304, 0.01158, 0.006854, 0.015926])
+        self.assertEqual(mean.stages[0].slew, 0.1)
+        self.assertEqual(mean.stages[1].slew, 0.236952)
+        self.assertEqual(mean.stages[4].load, 0.016)
+        self.assertEqual(pocv["fall"][0].stages[3].sigma, 0.020076)
+
+    def test_the_hand_calculation_matches_the_report(self):
+        figures, misses = self.check()
+        self.assertEqual(misses, [])
+        self.assertAlmostEqual(figures["rise"].sigma, (0.810091 - 0.731837) / 3)
+        for edge in ("rise", "fall"):
+            self.assertAlmostEqual(figures[edge].hand, figures[edge].sigma, delta=2e-6)
+            self.assertAlmostEqual(figures[edge].hand, timed_path.quadrature(figures[edge].hand_stages))
+
+    def test_a_doubled_stage_sigma_fails(self):
+        # Double the inverter's tables, which only stage 2 uses
+        for timing in self.library.cells["sky130_fd_sc_hd__inv_1"].timings:
+            for table in timing.sigma.values():
+                table.values = [[2 * value for value in row] for row in table.values]
+        misses = self.check()[1]
+        self.assertTrue(any(miss.startswith("rise stage 2 ") for miss in misses), misses)
+        self.assertTrue(any(miss.startswith("fall stage 2 ") for miss in misses), misses)
+        self.assertTrue(any(miss.startswith("rise path ") for miss in misses), misses)
+
+    def test_a_doubled_stage_sigma_in_the_report_fails(self):
+        doubled = self.log.replace("0.005304               sigma", "0.010608               sigma")
+        self.assertNotEqual(doubled, self.log)
+        misses = self.check(log=doubled)[1]
+        self.assertTrue(any(miss.startswith("rise stage 2 ") for miss in misses), misses)
+
+    def test_early_and_late_swapped_fail(self):
+        # The made-up early tables are well under the late ones, so the swap moves every stage of the max path
+        swapped = swap_words(self.text, 'sigma_type : "early"', 'sigma_type : "late"')
+        misses = self.check(library=write_library(self.folder, swapped))[1]
+        for edge in ("rise", "fall"):
+            for number in range(1, 6):
+                self.assertTrue(any(miss.startswith(f"{edge} stage {number} ") for miss in misses), misses)
+            self.assertTrue(any(miss.startswith(f"{edge} path ") for miss in misses), misses)
+
+    def test_rise_and_fall_swapped_fail(self):
+        swapped = swap_words(self.text, "ocv_sigma_cell_rise", "ocv_sigma_cell_fall")
+        misses = self.check(library=write_library(self.folder, swapped))[1]
+        self.assertTrue(any(miss.startswith("rise path ") for miss in misses), misses)
+        self.assertTrue(any(miss.startswith("fall path ") for miss in misses), misses)
+
+    def test_a_missing_variation_section_fails(self):
+        start = self.log.index("timed-path: begin pocv-mean-fall")
+        end = self.log.index("timed-path: end pocv-mean-fall") + len("timed-path: end pocv-mean-fall\n")
+        for broken in ("", self.log[:start] + self.log[end:], self.log.replace("Variation", "         "),
+                       self.log.replace("timed-path: done\n", ""),
+                       self.log.replace("timed-path: pocv mode normal quantile 3.0\n", ""),
+                       self.log.replace("pocv mode normal", "pocv mode scalar"),
+                       self.log.replace("quantile 3.0", "quantile 0.0"),
+                       re.sub(r"^\s+0\.011580\s+sigma\n", "", self.log, count=1, flags=re.M)):
+            self.assertNotEqual(broken, self.log)
+            with self.assertRaises(CheckError):
+                self.parse(broken)
+
+    def test_a_garbled_variation_section_fails(self):
+        for garbled in (self.log.replace("0.014750               sigma", "0.0147x0               sigma", 1),
+                        self.log.replace("0.014750               sigma", "0.014750             sigmas", 1),
+                        self.log.replace("0.014750               sigma", "-0.014750              sigma", 1),
+                        self.log.replace("0.014750               sigma", "0.014750               sigma\n"
+                                         "                                       0.014750               sigma", 1),
+                        self.log.replace("0.005304               sigma", "0.005305               sigma", 1),
+                        self.log.replace("               0.100000    0.000000                0.000000 ^ stage1/A",
+                                         "               0.100000                0.000000 ^ stage1/A", 1),
+                        "Warning: made-up.lib line 1, library not found.\n" + self.log):
+            self.assertNotEqual(garbled, self.log)
+            with self.assertRaises(CheckError):
+                self.parse(garbled)
+
+
+class OpenStaPocvTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        self.text = SIGMA_LIBRARY.read_text()
+        self.path = timed_path.read_path(PATH_FILE)
+        self.use(self.text)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def use(self, text):
+        self.library = write_library(self.folder, text)
+        self.senses = timed_path.stage_senses(self.path, self.library)
+        (self.folder / "path.v").write_text(timed_path.verilog_text(self.path, self.library))
+        (self.folder / "path.spef").write_text(timed_path.spef_text(self.path, self.library))
+
+    def pocv(self, script=SOURCE / "flow/timed_path.tcl"):
+        pocv = timed_path.run_pocv(self.folder, self.library, self.path, self.senses, script)
+        return timed_path.check_sigma(self.library, self.path, self.senses, pocv)
+
+    def test_opensta_sums_the_stage_sigmas_that_the_tables_give(self):
+        figures, misses = self.pocv()
+        self.assertEqual(misses, [])
+        for edge in ("rise", "fall"):
+            self.assertGreater(figures[edge].sigma, 0.02, edge)
+            self.assertEqual(len(figures[edge].stages), 5)
+            self.assertTrue(all(sigma > 0 for sigma in figures[edge].stages), edge)
+        self.assertIn("timed-path: pocv mode normal quantile 3", (self.folder / "pocv.log").read_text())
+
+    def test_stages_without_tables_count_zero_as_in_opensta(self):
+        # OpenSTA prints a zero sigma for the inverter and the nand2 and leaves them out of the path sigma
+        self.use(strip_sigma(self.text, keep=("xnor2_1",)))
+        figures, misses = self.pocv()
+        self.assertEqual(misses, [])
+        for edge in ("rise", "fall"):
+            self.assertEqual([figures[edge].stages[index] for index in (1, 2, 4)], [0.0, 0.0, 0.0], edge)
+            self.assertAlmostEqual(figures[edge].sigma, math.hypot(figures[edge].stages[0], figures[edge].stages[3]),
+                                   delta=2e-6)
+
+    def test_points_outside_the_tables_extrapolate_as_in_opensta(self):
+        # A 4 ps input slew lies below every slew axis and a 200 fF load beyond the nand2 load axis
+        self.path.input_slew_ns = 0.004
+        self.path.load_ff = 200.0
+        self.use(self.text)
+        figures, misses = self.pocv()
+        self.assertEqual(misses, [])
+        pocv = timed_path.parse_pocv_log((self.folder / "pocv.log").read_text(), self.path, self.senses, "test")
+        self.assertEqual(pocv["rise"][0].stages[0].slew, 0.004)
+        self.assertGreater(pocv["rise"][0].stages[4].load, 0.166636)
+
+    def test_a_library_without_lvf_times_the_same_nominal_arrivals(self):
+        with_lvf = timed_path.run_sta(self.folder, self.library, self.path, self.senses,
+                                      SOURCE / "flow/timed_path.tcl")
+        self.use(strip_sigma(self.text))
+        self.assertFalse(self.library.lvf)
+        without = timed_path.run_sta(self.folder, self.library, self.path, self.senses, SOURCE / "flow/timed_path.tcl")
+        self.assertEqual(with_lvf, without)
+
+    def test_opensta_takes_a_standard_deviation_ahead_of_the_late_sigma(self):
+        # Give stage 1's arc a flat 50 ps standard deviation for its rising output
+        start = self.text.index('timing_sense : "positive_unate";')
+        position = self.text.index("ocv_sigma_cell_rise", start)
+        indent = " " * 16
+        group = (f'ocv_std_dev_cell_rise ("fsig_delay_4x4") {{\n{indent}    index_1 ("0.01, 1.5");\n'
+                 f'{indent}    index_2 ("0.0005, 0.0695901");\n{indent}    values ("0.05, 0.05", "0.05, 0.05");\n'
+                 f'{indent}}}\n{indent}')
+        self.use(self.text[:position] + group + self.text[position:])
+        figures, misses = self.pocv()
+        self.assertEqual(misses, [])
+        self.assertEqual(figures["rise"].stages[0], 0.05)
+        self.assertNotEqual(figures["fall"].stages[0], 0.05)
+
+    def test_a_mode_set_after_timing_crashes_opensta_and_fails(self):
+        # OpenSTA 3.1.0 stops with a segmentation fault when the POCV mode changes after a timing update
+        script = self.folder / "late_mode.tcl"
+        text = (SOURCE / "flow/timed_path.tcl").read_text()
+        early = "    sta::set_pocv_mode normal\n    read_design\n"
+        self.assertIn(early, text)
+        script.write_text(text.replace(early, "    read_design\n    report_checks -unconstrained\n"
+                                              "    sta::set_pocv_mode normal\n"))
+        with self.assertRaises(CheckError) as caught:
+            self.pocv(script)
+        self.assertIn("exited with status", str(caught.exception))
+
+    def test_the_default_delay_calculator_puts_sigma_on_the_wires(self):
+        # OpenSTA 3.1.0 copies each driver's sigma onto its SPEF wire delays, so the script uses lumped loads.
+        # This shows the copy, and fails once an OpenSTA release stops making it.
+        script = self.folder / "default_calculator.tcl"
+        text = (SOURCE / "flow/timed_path.tcl").read_text()
+        self.assertIn("set_delay_calculator lumped_cap", text)
+        script.write_text(text.replace("set_delay_calculator lumped_cap", "set_delay_calculator dmp_ceff_elmore"))
+        figures, misses = self.pocv(script)
+        for edge in ("rise", "fall"):
+            self.assertGreater(figures[edge].sigma, 1.2 * figures[edge].hand, edge)
+            self.assertTrue(any(miss.startswith(f"{edge} path ") for miss in misses), misses)
+
+
+class FinishedPool:
+    """Stands in for the ngspice pool with fixed delays"""
+    def __init__(self, delays):
+        self.delays = delays
+
+    def submit(self, function, *arguments):
+        future = concurrent.futures.Future()
+        future.set_result(dict(self.delays))
+        return future
+
+
+class CheckLibraryTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        self.text = SIGMA_LIBRARY.read_text()
+        self.path = timed_path.read_path(PATH_FILE)
+        (self.folder / "models.lib").write_text("* made-up models, never simulated\n")
+        (self.folder / "cells.toml").write_text(
+            f'[kit]\nmodels = "{self.folder / "models.lib"}"\n\n'
+            '[[corner]]\nname = "tt_025C_1v80"\nsection = "tt"\nvdd = 1.8\ntemp = 25.0\n')
+        for cell, (_, inputs) in FUNCTIONS.items():
+            name = f"sky130_fd_sc_hd__{cell}"
+            ports = " ".join(inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"])
+            (self.folder / f"{name}.spice").write_text(f".subckt {name} {ports}\nr0 Y VGND 1k\n.ends\n")
+        self.arguments = types.SimpleNamespace(cells=str(self.folder / "cells.toml"),
+                                               netlist=str(self.folder / "{cell}.spice"),
+                                               run_root=str(self.folder / "run"),
+                                               script=str(SOURCE / "flow/timed_path.tcl"))
+        self.template = (SOURCE / "decks/path.sp").read_text()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def check(self, text):
+        path = self.folder / "lib" / LIBRARY_FILE
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        # Near the OpenSTA arrivals of this library, so the judged errors stay inside the bound
+        pool = FinishedPool({"rise": 0.73, "fall": 0.83})
+        return timed_path.check_library(path, self.path, self.arguments, self.template, pool)
+
+    def run_folder(self):
+        return self.folder / "run/hd/coupled/tt_025C_1v80"
+
+    def test_a_library_with_lvf_gets_its_path_sigma_checked(self):
+        result = self.check(self.text)
+        self.assertEqual(result.reasons, "")
+        self.assertTrue(result.lvf)
+        self.assertTrue(result.passed)
+        for edge in ("rise", "fall"):
+            self.assertAlmostEqual(result.sigma[edge].sigma, result.sigma[edge].hand, delta=2e-6)
+        self.assertTrue((self.run_folder() / "pocv.log").is_file())
+
+    def test_a_library_without_lvf_gets_no_pocv_run(self):
+        result = self.check(strip_sigma(self.text))
+        self.assertIs(result.lvf, False)
+        self.assertIsNone(result.sigma)
+        self.assertTrue(result.passed)
+        self.assertFalse((self.run_folder() / "pocv.log").exists())
+        self.assertEqual(timed_path.sigma_figures(result, "rise"), ("no LVF", "", "", ""))
+
+    def test_a_sigma_miss_fails_the_row_and_keeps_the_arrivals(self):
+        script = self.folder / "default_calculator.tcl"
+        script.write_text((SOURCE / "flow/timed_path.tcl").read_text().replace(
+            "set_delay_calculator lumped_cap", "set_delay_calculator dmp_ceff_elmore"))
+        self.arguments.script = str(script)
+        result = self.check(self.text)
+        self.assertFalse(result.passed)
+        self.assertTrue(timed_path.judge(list(result.errors.values())))
+        self.assertIn("path sigma: rise path sigma", result.reasons)
 
 
 if __name__ == "__main__":

@@ -296,3 +296,160 @@ TEST_CASE("report: pairs, patterns and the twin table are checked", "[report]") 
     CHECK(twins.front().cell("hdll") == "made_up_nand2_hdll");
     CHECK_THROWS(fsig::read_ci_twins(cases() + "/absent.toml"));
 }
+
+namespace {
+
+std::vector<fsig::ShiftFigure> sigma_against(const std::string& first, const std::string& second) {
+    const fsig::ShiftContext context{"hd", corner, {first, second}, cell_lib(first), cell_lib(second)};
+    return fsig::compare_cells(read_policy(first), read_policy(second), context);
+}
+
+const fsig::ShiftFigure& sigma_figure(const std::vector<fsig::ShiftFigure>& figures, const std::string& related,
+                                      const std::string& quantity, const std::string& sigma_type,
+                                      const std::string& statistic) {
+    for (const auto& figure : figures)
+        if (figure.kind == "sigma" && figure.related_pin == related && figure.quantity == quantity &&
+            figure.sigma_type == sigma_type && figure.statistic == statistic)
+            return figure;
+    throw std::runtime_error("no sigma figure " + related + " " + quantity + " " + sigma_type + " " + statistic);
+}
+
+}  // namespace
+
+TEST_CASE("report: sigma in both policies gives a median and a worst per table and type", "[report]") {
+    std::cout << "report: sigma figures" << std::endl;
+    const auto figures = sigma_against("sigma_coupled", "sigma_plain");
+    REQUIRE(figures.size() == 28);
+    CHECK(std::count_if(figures.begin(), figures.end(), [](const auto& f) { return f.kind == "sigma"; }) == 16);
+    for (const auto& figure : figures)
+        CHECK((figure.kind == "sigma") == (figure.sigma_type == "early" || figure.sigma_type == "late"));
+
+    // Early shifts of 1, 1, 2, 1, 1 and 3 ps, late shifts of 2, 2, 4, 2, 3 and 6 ps
+    const auto& early = sigma_figure(figures, "A", "cell_rise", "early", "median");
+    CHECK(early.shift == Approx(1.0));
+    CHECK_FALSE(early.slew);
+    const auto& early_worst = sigma_figure(figures, "A", "cell_rise", "early", "worst");
+    CHECK(early_worst.shift == Approx(3.0));
+    CHECK(*early_worst.slew == 0.4);
+    CHECK(*early_worst.load == 0.04);
+    CHECK(*early_worst.first_value == Approx(30.0));
+    CHECK(*early_worst.second_value == Approx(27.0));
+    CHECK(early_worst.percent == Approx(100.0 * 3.0 / 27.0));
+    CHECK(sigma_figure(figures, "A", "cell_rise", "late", "median").shift == Approx(2.5));
+    CHECK(sigma_figure(figures, "A", "cell_rise", "late", "worst").shift == Approx(6.0));
+    CHECK(sigma_figure(figures, "A", "cell_rise", "late", "worst").percent == Approx(100.0 * 6.0 / 27.0));
+
+    // B carries the same sigma in both policies
+    CHECK(sigma_figure(figures, "B", "cell_fall", "late", "worst").shift == Approx(0.0));
+    CHECK(sigma_figure(figures, "B", "cell_rise", "early", "median").shift == Approx(0.0));
+}
+
+TEST_CASE("report: the worst sigma point is the same whichever of -5 and +4 ps comes first", "[report]") {
+    std::cout << "report: worst sigma" << std::endl;
+    const auto figures = sigma_against("sigma_coupled", "sigma_plain");
+
+    // Early shifts -5, +2, +1, +4, 0, +3 ps and late shifts +4, +2, +1, +3, 0, -5 ps
+    const auto& early = sigma_figure(figures, "A", "cell_fall", "early", "worst");
+    CHECK(early.shift == Approx(-5.0));
+    CHECK(*early.slew == 0.01);
+    CHECK(*early.load == 0.001);
+    CHECK(early.percent == Approx(-100.0 * 5.0 / 11.0));
+    const auto& late = sigma_figure(figures, "A", "cell_fall", "late", "worst");
+    CHECK(late.shift == Approx(-5.0));
+    CHECK(*late.slew == 0.4);
+    CHECK(*late.load == 0.04);
+    CHECK(*late.first_value == Approx(18.0));
+    CHECK(*late.second_value == Approx(23.0));
+    CHECK(sigma_figure(figures, "A", "cell_fall", "early", "median").shift == Approx(1.5));
+    CHECK(sigma_figure(figures, "A", "cell_fall", "late", "median").shift == Approx(1.5));
+}
+
+TEST_CASE("report: sigma in one policy only fails and names both files", "[report]") {
+    std::cout << "report: sigma in one policy" << std::endl;
+    const std::vector<std::pair<std::string, std::string>> pairs{
+        {"sigma_coupled", "plain"}, {"plain", "sigma_coupled"}, {"sigma_coupled", "sigma_partial"},
+        {"sigma_partial", "sigma_coupled"}};
+    for (const auto& [first, second] : pairs) {
+        const std::string message = failure_of([&] { sigma_against(first, second); });
+        CHECK_THAT(message, ContainsSubstring("sigma of cell_"));
+        CHECK_THAT(message, ContainsSubstring("missing from"));
+        CHECK_THAT(message, ContainsSubstring(cell_lib(first)));
+        CHECK_THAT(message, ContainsSubstring(cell_lib(second)));
+    }
+    CHECK_THAT(failure_of([&] { sigma_against("sigma_coupled", "sigma_partial"); }),
+               ContainsSubstring("late sigma of cell_fall of arc B to Y"));
+}
+
+TEST_CASE("report: cells without sigma in either policy give no sigma figure", "[report]") {
+    std::cout << "report: no sigma" << std::endl;
+    const auto figures = coupled_against_plain();
+    REQUIRE(figures.size() == 12);
+    for (const auto& figure : figures) {
+        CHECK(figure.kind != "sigma");
+        CHECK(figure.sigma_type.empty());
+    }
+}
+
+TEST_CASE("report: the summary has a sigma part, or says that there is no sigma", "[report]") {
+    std::cout << "report: sigma summary" << std::endl;
+    fsig::ReportStamp stamp;
+    stamp.run = "test run on commit 0000000";
+    stamp.command = "fsig report shifts";
+    stamp.date = "2026-01-01 00:00 UTC";
+    stamp.corner = corner;
+    stamp.csv = "shifts.csv";
+    stamp.pairs = {fsig::parse_policy_pair("sigma_coupled:sigma_plain")};
+
+    const std::string with_sigma = fsig::shifts_markdown(sigma_against("sigma_coupled", "sigma_plain"), stamp);
+    CHECK_THAT(with_sigma, ContainsSubstring("\n## Sigma\n"));
+    CHECK_THAT(with_sigma, ContainsSubstring("| Library | Cell | Arc | Table | Sigma | sigma_coupled:sigma_plain "
+                                             "median, ps (%) | worst, ps |\n|---|---|---|---|---|---|---|\n"));
+    CHECK_THAT(with_sigma, ContainsSubstring("| hd | made_up_nand2 | A to Y (negative) | cell_rise | late | "
+                                             "+2.50 (+21.11%) | +6.00 |"));
+    CHECK_THAT(with_sigma, ContainsSubstring("| hd | made_up_nand2 | A to Y (negative) | cell_fall | early | "
+                                             "+1.50 ("));
+    CHECK_THAT(with_sigma, !ContainsSubstring("No sigma"));
+    CHECK_THAT(with_sigma, ContainsSubstring("The compared cells are the twins of the ci sample"));
+
+    // The delay table keeps its own rows
+    CHECK_THAT(with_sigma, ContainsSubstring("| hd | made_up_nand2 | A to Y (negative) | cell_rise | +10.00 ("));
+
+    stamp.pairs = {fsig::parse_policy_pair("coupled:plain")};
+    const std::string without = fsig::shifts_markdown(coupled_against_plain(), stamp);
+    CHECK_THAT(without, ContainsSubstring("\n## Sigma\n\nNo sigma: the compared libraries carry no LVF.\n"));
+    CHECK_THAT(without, !ContainsSubstring("| Sigma |"));
+}
+
+TEST_CASE("report: the CSV gives the sigma type of each sigma figure and of no other", "[report]") {
+    std::cout << "report: sigma CSV" << std::endl;
+    const std::string csv = fsig::shifts_csv(sigma_against("sigma_coupled", "sigma_plain"));
+    CHECK_THAT(csv, StartsWith("library,cell,corner,first,second,kind,pin,related_pin,timing_sense,quantity,"
+                               "sigma_type,statistic,shift,unit,percent,slew_ns,load_pf,first_value,second_value\n"));
+    CHECK_THAT(csv, ContainsSubstring("hd,made_up_nand2,tt_025C_1v80,sigma_coupled,sigma_plain,sigma,Y,A,"
+                                      "negative_unate,cell_fall,late,worst,-5,ps,"));
+    CHECK_THAT(csv, ContainsSubstring("hd,made_up_nand2,tt_025C_1v80,sigma_coupled,sigma_plain,delay,Y,A,"
+                                      "negative_unate,cell_rise,,median,10,ps,"));
+    CHECK_THAT(csv, ContainsSubstring(",capacitance,A,,,rise_capacitance,,value,"));
+}
+
+TEST_CASE("report: the full sample reads [full] twins", "[report]") {
+    std::cout << "report: samples" << std::endl;
+    const std::string cells = cases() + "/cells_sigma.toml";
+    const auto ci = fsig::read_twins(cells, "ci");
+    REQUIRE(ci.size() == 1);
+    CHECK(ci.front().function == "nand2");
+    const auto full = fsig::read_twins(cells, "full");
+    REQUIRE(full.size() == 2);
+    CHECK(full.back().hd == "made_up_unused");
+    CHECK_THAT(failure_of([&] { fsig::read_twins(cells, "nightly"); }), ContainsSubstring("ci or full"));
+    CHECK_THAT(failure_of([&] { fsig::read_twins(cases() + "/cells.toml", "full"); }),
+               ContainsSubstring("[full] twins"));
+
+    // The full sample asks for the files of every one of its twins
+    fsig::ShiftRequest request = request_for({"sigma_coupled:sigma_plain"});
+    request.cells = cells;
+    CHECK_NOTHROW(fsig::collect_shifts(request, fsig::read_twins(cells, "ci")));
+    request.sample = "full";
+    const std::string message = failure_of([&] { fsig::collect_shifts(request, fsig::read_twins(cells, "full")); });
+    CHECK_THAT(message, ContainsSubstring("made_up_unused"));
+}

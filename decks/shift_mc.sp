@@ -1,0 +1,24 @@
+* {{TITLE}}
+* Monte Carlo deck of the sigma point of scripts/check_shift.py, each side state in a transient of its own
+.lib "{{MODELS}}" {{SECTION}}
+{{SEED}}
+.temp {{TEMP}}
+.option noinit klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-13
+
+* device under test, included unchanged so that a seed draws what it draws in the product decks
+.include "{{NETLIST}}"
+xdut {{PORTS}} {{CELL}}
+
+* supplies
+{{SUPPLIES}}
+
+* inputs and load
+{{INPUTS}}
+cload {{OUTPUT}} 0 {{LOAD}}
+
+.control
+set num_threads=1
+{{RUNS}}
+quit
+.endc
+.end

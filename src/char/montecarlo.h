@@ -1,0 +1,58 @@
+// Monte Carlo sigma of a characterised cell
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "char/cellchar.h"
+#include "char/sigma.h"
+#include "liberty/model.h"
+#include "run/pool.h"
+
+namespace fsig {
+
+// Sample count and first seed, from the [montecarlo] table of cells.toml
+struct MonteCarloPlan {
+    long seed = 0;               // sample k draws with seed + k
+    std::size_t samples = 0;
+};
+MonteCarloPlan read_montecarlo_plan(const std::string& cells_path);
+
+// Moments and sigma of one table entry
+struct SigmaEntry {
+    std::string related_pin;
+    std::string timing_sense;
+    std::string when;
+    std::string kind;            // cell_rise, cell_fall, rise_transition, fall_transition
+    double slew = 0.0;           // ns
+    double load = 0.0;           // pF
+    double nominal = 0.0;        // ns, the nominal table value
+    Moments moments;             // ns
+    Sigma sigma;                 // ns
+};
+
+struct MonteCarloResult {
+    Cell cell;                   // the nominal cell with an early and late sigma table beside every table
+    std::vector<SigmaEntry> entries;
+};
+
+// Deck of sample k: every side state at every sigma point, on the mismatch section with seed plan.seed + k
+Deck render_sample_deck(const CharSetup& setup, const DeckSpec& spec, const MonteCarloPlan& plan, std::size_t sample);
+
+// Sigma grid of a cell: the 4 by 4 sub-grid of its axes
+Axes sigma_axes(const Axes& axes);
+
+// Render every sample deck into deck_folder (sample-K.sp), run them on the pool, and add the sigma of every
+// table of the nominal cell. The setup's section must be the mismatch section and its drive measured.
+MonteCarloResult run_montecarlo(const CharSetup& setup, const Axes& axes, const Cell& nominal,
+                                const MonteCarloPlan& plan, const std::string& deck_folder, const DeckPool& pool);
+
+// Write only the sample decks, for a look at them or a check of their seeds
+void render_sample_decks(const CharSetup& setup, const Axes& axes, const MonteCarloPlan& plan,
+                         const std::string& deck_folder);
+
+// Add early and late sigma tables from per-sample timing groups on the sigma grid, one vector of groups per sample
+MonteCarloResult estimate_sigma(const Cell& nominal, const Axes& sigma_grid,
+                                const std::vector<std::vector<TimingGroup>>& samples);
+
+}  // namespace fsig

@@ -45,7 +45,7 @@ SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/s
 
 .PHONY: all full build test policy-tests lvf-tests netlists models check-models grid cell report reports-update \
   check-shift timed-paths mapping signoff signoff-full corner-medians corner-medians-full timed-paths-full \
-  mapping-full direct-mc direct-mc-full mc-seed-probe sigma-report report-full check-shift-full bench clean
+  mapping-full direct-mc direct-mc-full sigma-report report-full check-shift-full bench clean
 
 comma := ,
 
@@ -85,10 +85,11 @@ policy-tests:
 	  cmake --build "$$folder" --target policy_tests -j 2 > /dev/null && \
 	  "$$folder/policy_tests" --colour-mode none
 
-# Build and run the sigma and LVF tests alone in a fresh folder, as the planted faults need
+# Build and run the sigma and LVF tests alone in a fresh folder, as the planted faults need, without
+# optimisation, because these tests are light and the build is most of the time
 lvf-tests:
 	folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && \
-	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=Release > /dev/null && \
+	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=None > /dev/null && \
 	  cmake --build "$$folder" --target lvf_tests -j 2 > /dev/null && \
 	  "$$folder/lvf_tests" --colour-mode none
 
@@ -312,37 +313,19 @@ endef
 $(eval $(call path_rule,timed-paths,$(LIBRARIES),$(POLICIES),CELLS,mapping))
 $(eval $(call path_rule,timed-paths-full,$(FULL_LIBRARIES),$(FULL_POLICIES),FULL_CELLS,mapping-full))
 
-# Hold the written sigma of the fixed entries to a Monte Carlo run of the check's own
+# Hold the written sigma of the fixed entries to a Monte Carlo run of the check's own, on DIRECT_JOBS ngspice runs
+DIRECT_JOBS ?= 2
 define direct_rule
 $(1): $(2) flow/$(3).toml decks/direct_mc.sp cells.toml $(MODELS)
 	mkdir -p $(BUILD)/report
 	python3 scripts/direct_mc.py --cells cells.toml --entries flow/$(3).toml --models $(MODELS) \
 	  --liberty '$(4)/{library}/{policy}/sky130_fd_sc_{library}__{corner}.lib' \
 	  --netlist '$(BUILD)/netlists/{library}/{policy}/{cell}.spice' --decks '$(BUILD)/mc/{library}/{policy}/{cell}.{corner}' \
-	  --run-root $(BUILD)/$(1) --jobs 2 --markdown $(BUILD)/report/$(1).md --csv $(BUILD)/report/$(1).csv --run "$$(RUN)"
+	  --run-root $(BUILD)/$(1) --jobs $$(DIRECT_JOBS) --markdown $(BUILD)/report/$(1).md --csv $(BUILD)/report/$(1).csv \
+	  --run "$$(RUN)"
 endef
 $(eval $(call direct_rule,direct-mc,$(LIBRARIES),direct_mc,$(BUILD)/lib))
 $(eval $(call direct_rule,direct-mc-full,$(FULL_LIBRARIES),direct_mc_full,$(BUILD)/full/lib))
-
-# Render the sample decks of one cell with a fresh build of fsig, and read their seeds back as the direct check
-# does; the planted fault of reused seeds runs this
-# It names no prerequisite, so that a patched source never makes it rebuild the flow; make all writes its inputs
-PROBE_INPUTS := $(call cell_lib,hd,coupled,sky130_fd_sc_hd__xnor2_1,tt_025C_1v80) $(MODELS) \
-  $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) $(call kit_lib,hd,tt_025C_1v80)
-mc-seed-probe:
-	@$(foreach input,$(PROBE_INPUTS),test -f $(input) || { echo "make mc-seed-probe: $(input) is missing;" \
-	  "make all writes it" >&2; exit 1; };)
-	folder=$$(mktemp -d) && trap 'rm -rf "$$folder"' EXIT && \
-	  cmake -S . -B "$$folder" -DCMAKE_BUILD_TYPE=Release > /dev/null && \
-	  cmake --build "$$folder" --target fsig -j 2 > /dev/null && \
-	  "$$folder/fsig" mc --cell sky130_fd_sc_hd__xnor2_1 --cells cells.toml --models $(MODELS) --decks decks \
-	    --cache $(BUILD)/cache --grid grids/hd/sky130_fd_sc_hd__xnor2_1.toml \
-	    --kit-lib $(call kit_lib,hd,tt_025C_1v80) --header-lib $(call kit_lib,hd,tt_025C_1v80) \
-	    --netlist $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) --corner tt_025C_1v80 --policy coupled \
-	    --nominal $(call cell_lib,hd,coupled,sky130_fd_sc_hd__xnor2_1,tt_025C_1v80) --deck-dir "$$folder/decks" \
-	    --run-root "$$folder/run" --render-only && \
-	  python3 scripts/direct_mc.py --cells cells.toml --entries flow/direct_mc.toml --seeds-only \
-	    --decks "$$folder/decks"
 
 # Judge every library and policy of the CI sample, planting the faults in the first hd run only
 signoff: $(LIBRARIES) $(SIGNOFF_CONFIGS)

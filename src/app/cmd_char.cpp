@@ -54,7 +54,6 @@ struct MonteCarloOptions : CharOptions {
     std::string nominal;
     std::string deck_folder;
     std::string moments;
-    bool render_only = false;
 };
 
 struct GridOptions : CommonOptions {
@@ -230,7 +229,7 @@ void run_montecarlo_command(const MonteCarloOptions& options) {
     const SetupPaths paths{options.kit_lib, options.header_lib, options.netlist, options.corner, options.policy};
     std::vector<std::string> inputs = input_files(options, {paths});
     inputs.push_back(options.nominal);
-    if (!options.render_only) check_output_path(options.output, inputs);
+    check_output_path(options.output, inputs);
     if (!options.moments.empty()) check_output_path(options.moments, inputs);
     const MonteCarloPlan plan = read_montecarlo_plan(options.cells);
 
@@ -247,11 +246,6 @@ void run_montecarlo_command(const MonteCarloOptions& options) {
         print_drive(setup);
         setup.section = corner.mismatch;
         const Axes grid = sigma_axes(axes);
-        if (options.render_only) {
-            render_sample_decks(setup, axes, plan, options.deck_folder);
-            std::cout << fmt::format("mc: wrote {} sample decks to {}", plan.samples, options.deck_folder) << std::endl;
-            return;
-        }
         std::cout << fmt::format("mc: {} on the {} section, {} samples from seed {} on a {} x {} sigma grid",
                                  setup.title, setup.section, plan.samples, plan.seed, grid.slew.size(),
                                  grid.load.size()) << std::endl;
@@ -401,14 +395,10 @@ void add_char_commands(CLI::App& app) {
     montecarlo->add_option("--deck-dir", mc_options->deck_folder, "folder that keeps every rendered sample deck")
         ->required();
     montecarlo->add_option("--moments", mc_options->moments, "CSV of every sigma entry's moments");
-    montecarlo->add_flag("--render-only", mc_options->render_only, "write the sample decks and run none of them");
-    montecarlo->add_option("--library-name", mc_options->library_name, "library name of the written file");
-    montecarlo->add_option("-o,--output", mc_options->output, "Liberty file to write");
-    montecarlo->callback([mc_options] {
-        if (!mc_options->render_only && (mc_options->output.empty() || mc_options->library_name.empty()))
-            throw std::runtime_error("fsig mc needs -o and --library-name unless --render-only is given");
-        run_montecarlo_command(*mc_options);
-    });
+    montecarlo->add_option("--library-name", mc_options->library_name, "library name of the written file")
+        ->required();
+    montecarlo->add_option("-o,--output", mc_options->output, "Liberty file to write")->required();
+    montecarlo->callback([mc_options] { run_montecarlo_command(*mc_options); });
 
     // Refine the grid of one cell over corners and policies
     auto grid_options = std::make_shared<GridOptions>();

@@ -106,11 +106,6 @@ std::vector<Deck> write_sample_decks(const CharSetup& setup, const DeckSpec& spe
 
 }  // namespace
 
-void render_sample_decks(const CharSetup& setup, const Axes& axes, const MonteCarloPlan& plan,
-                         const std::string& deck_folder) {
-    write_sample_decks(setup, sample_spec(setup, sigma_axes(axes)), plan, deck_folder);
-}
-
 MonteCarloResult run_montecarlo(const CharSetup& setup, const Axes& axes, const Cell& nominal,
                                 const MonteCarloPlan& plan, const std::string& deck_folder, const DeckPool& pool) {
     const Axes grid = sigma_axes(axes);

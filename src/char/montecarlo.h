@@ -47,10 +47,6 @@ Axes sigma_axes(const Axes& axes);
 MonteCarloResult run_montecarlo(const CharSetup& setup, const Axes& axes, const Cell& nominal,
                                 const MonteCarloPlan& plan, const std::string& deck_folder, const DeckPool& pool);
 
-// Write only the sample decks, for a look at them or a check of their seeds
-void render_sample_decks(const CharSetup& setup, const Axes& axes, const MonteCarloPlan& plan,
-                         const std::string& deck_folder);
-
 // Add early and late sigma tables from per-sample timing groups on the sigma grid, one vector of groups per sample
 MonteCarloResult estimate_sigma(const Cell& nominal, const Axes& sigma_grid,
                                 const std::vector<std::vector<TimingGroup>>& samples);

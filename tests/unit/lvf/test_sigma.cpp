@@ -13,6 +13,7 @@
 #include <unistd.h>
 
 #include "char/montecarlo.h"
+#include "char/deck.h"
 #include "char/sigma.h"
 #include "common/text_file.h"
 #include "liberty/header.h"
@@ -359,4 +360,44 @@ TEST_CASE("lvf: the Monte Carlo plan comes from cells.toml", "[lvf]") {
     CHECK_THAT(error_of([&] { plan_of("[montecarlo]\nseed = 0\nsamples = 100\n"); }), ContainsSubstring("seed 0"));
     CHECK_THAT(error_of([&] { plan_of("[montecarlo]\nseed = 1000\n"); }), ContainsSubstring("needs integer"));
     CHECK_THAT(error_of([&] { plan_of("[ci]\n"); }), ContainsSubstring("no [montecarlo]"));
+}
+
+TEST_CASE("lvf: every sample deck carries its own seed, read back by the direct check", "[lvf]") {
+    std::cout << "lvf: render the sample decks of cells.toml and read their seeds back with scripts/direct_mc.py\n";
+    const fs::path root(FSIG_SOURCE_DIR);
+    const fsig::MonteCarloPlan plan = fsig::read_montecarlo_plan((root / "cells.toml").string());
+
+    // Render every sample of a small two-state cell with the project's deck templates
+    fsig::CharSetup setup;
+    setup.job_name = "fsig_test_inv.tt.coupled";
+    setup.deck_template = fsig::read_text_file(root / "decks/comb.sp");
+    setup.state_template = fsig::read_text_file(root / "decks/comb_state.sp");
+    fsig::DeckSpec spec;
+    spec.title = "fsig_test_inv";
+    spec.cell = "fsig_test_inv";
+    spec.ports = {"A", "Y", "VGND", "VPWR"};
+    spec.inputs = {"A"};
+    spec.output = "Y";
+    spec.supplies = {{"VPWR", 1.8}, {"VGND", 0.0}};
+    spec.section = "tt_mm";
+    spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
+    spec.drive_ohms = 10e3;
+    spec.states = {{{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}, {1.5, 0.07}}}};
+    TempDir directory;
+    for (std::size_t sample = 0; sample < plan.samples; ++sample) {
+        const fsig::Deck deck = fsig::render_sample_deck(setup, spec, plan, sample);
+        CHECK_THAT(deck.text, ContainsSubstring(".lib \"\" tt_mm"));
+        fsig::write_text_file(directory.path / ("sample-" + std::to_string(sample) + ".sp"), deck.text);
+    }
+
+    // Read the seeds back as the direct check does before it simulates
+    const std::string log = directory.file("seeds.log");
+    const std::string command = "python3 '" + (root / "scripts/direct_mc.py").string() + "' --cells '" +
+                                (root / "cells.toml").string() + "' --entries '" + (root / "flow/direct_mc.toml").string() +
+                                "' --seeds-only --decks '" + directory.path.string() + "' > '" + log + "' 2>&1";
+    const int status = std::system(command.c_str());
+    const std::string output = fsig::read_text_file(log);
+    std::cout << output;
+    CHECK(status == 0);
+    CHECK_THAT(output, ContainsSubstring("direct-mc: seeds: PASS"));
 }

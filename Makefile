@@ -238,7 +238,7 @@ $(BUILD)/signoff-config/%.toml: cells.toml signoff/pending flow/cells.py flow/si
 	mkdir -p $(@D)
 	python3 flow/signoff_corners.py --build $(BUILD) --config $* -o $@ $(LEFT_OUT:%=--left-out %) \
 	  $(foreach set,$(CI_SETS),--ci $(set)) $(foreach set,$(FULL_SETS),--full $(set)) \
-	  $(foreach key,$(if $(findstring -full,$*),$(MONTECARLO_full),$(MONTECARLO_CI)),--montecarlo $(key))
+	  $(foreach key,$(MONTECARLO_CI),--montecarlo $(key))
 
 # Refine the axes of a cell of the twin table from the kit's index, over every corner that make cell takes
 # and every policy of the full sample; make grid refines the cells of the full sample

@@ -101,7 +101,7 @@ These cases came from a second reading of the plan. None of the parts that they 
      - LVF sigmas centred on the sample mean are applied by readers to the nominal delay.
      - high
      - Late sigma is (q(0.99865) - nominal)/3 and early sigma is (nominal - q(0.00135))/3, and the direct check compares nominal plus or minus three sigma with its own quantiles.
-     - Not built yet: rule of the pending row ``project:lvf:sigma``.
+     - The ``[sigma]`` and ``[lvf]`` tests of ``lvf_tests`` (a two-level sample with a closed-form answer, the architecture's worked example, a symmetric sample, and a sample of skewness near 2 through the estimator, the writer and the reader), and ``make direct-mc``, which holds each checked early and late sigma to its own Monte Carlo run within 1 ps.
    * - R3
      - A bound that may be widened to twice its figure lets a missed gate turn green.
      - high
@@ -146,12 +146,12 @@ These cases came from reading the changed plan and the next pieces of work after
      - A direct Monte Carlo check against the sample's own extreme quantiles fails a correct build.
      - high
      - The direct run computes its own nominal, mean, sigma and skewness and applies the same definition within 1 ps. ``make proof`` compares tail quantiles at 3,000 samples.
-     - Not built yet: the pending rows ``project:check:direct-monte-carlo`` and ``project:lvf:sigma``.
+     - ``make direct-mc`` in CI on the fixed entries of ``flow/direct_mc.toml``, and its tests in ``scripts: direct Monte Carlo`` (1.01 ps fails and 0.99 ps passes on either side, unequal errors in both orders, a collapsed sigma, all-equal samples and bad decks, seeds and measurements). ``make proof`` is not built yet (``project:flow:full``).
    * - C4
      - The refined grids and the mapping base push CI past its budget once Monte Carlo lands.
      - high
      - The budget is rebased on measured decks, ``make bench`` decides the CI sample, and each fault is planted once per CI run.
-     - Each fault is planted once per CI run: ``signoff/hd.toml`` takes its faults from ``signoff/faults-$faults.toml``, only the first hd run of ``.ci/run`` and ``make signoff`` uses ``faults=all``, and ``scripts/signoff_report.py --faults 2`` fails CI unless both are planted once and caught. ``make bench`` runs the CI flow on two cores, and ``.ci/run`` prints its time per stage.
+     - Each fault is planted once per CI run: ``signoff/hd.toml`` takes its faults from ``signoff/faults-$faults.toml``, only the first hd run of ``.ci/run`` and ``make signoff`` uses ``faults=all``, and ``scripts/signoff_report.py --faults 4`` fails CI unless all four are planted once and caught. ``make bench`` runs the CI flow on two cores, and ``.ci/run`` prints its time per stage.
    * - C5
      - Probes at the centres of the grid are the very points that signoff's check between grid points judges, and plain tables were never probed.
      - medium
@@ -161,7 +161,7 @@ These cases came from reading the changed plan and the next pieces of work after
 Review of the access resistance and the corner judgement
 ---------------------------------------------------------
 
-These cases came from reviewing the change that counts each terminal's access resistance once and judges the kit median cell by cell. T4 concerns the Monte Carlo decks and is recorded with the Monte Carlo work.
+These cases came from reviewing the change that counts each terminal's access resistance once and judges the kit median cell by cell, and T4 from reviewing the Monte Carlo decks.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,13 @@ These cases came from reviewing the change that counts each terminal's access re
    * - T3
      - The CI budget did not close once Monte Carlo and the direct check join it: 27 min 32 s before Monte Carlo, against 45 minutes.
      - high
-     - Extracted policies at ss and ff stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it. The sigma sub-grid, the direct check and the model subset come with the Monte Carlo work.
-     - ``make bench`` on commit d6b2c84: 23 min 42 s on two cores before Monte Carlo (flow 12 min 0 s, signoff 3 min 41 s, policy shifts 2 min 1 s; the stage table is in the budget section of the method chapter), which leaves 21 min 18 s of the 45 minutes for the Monte Carlo stages.
+     - Extracted policies at ss and ff stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it. The sigma sub-grid is 4 by 4, the direct check holds 160 entries of the xnor2_1 twins, and every deck loads the model subset.
+     - ``make bench`` on commit 5499f04: 42 min 25 s on two cores with the Monte Carlo stages (the stage table is in the budget section of the method chapter). The 12,800 sample transients took about 13.5 minutes of the 20 min 17 s flow stage, the direct check 5 min 10 s, and the rest of the flow stage came to about 400 s with the model subset, against 633 s with the kit's full library. The first form of the seed fault built all of ``fsig`` in a fresh folder and took the bench to 47 min 21 s (commit 28027d9), so both Monte Carlo faults now build only the LVF tests, unoptimised.
+   * - T4
+     - A loop deck per cell and side state that steps the seeds would split one sample of xnor2_1 over four decks, so its side states would not share one draw.
+     - high
+     - Each sample is a deck of its own with ``.option seed=S0+k`` that holds every side state and every sigma point of the cell.
+     - The direct Monte Carlo check, which reads the seed back from every rendered sample deck and fails unless the n decks carry the n seeds S0 to S0 + n - 1, one each. The planted fault ``seed_reuse`` (every sample on the first seed) is caught by the same read-back in ``lvf: every sample deck carries its own seed, read back by the direct check``, which renders the sample decks of ``cells.toml`` with the product's templates and runs the direct check's seed reading on them.
    * - T5
      - Plain and coupled differed in two respects: plain kept the models' default access resistance on the uncontacted diffusion inside transistor stacks (hd xnor2_1 ``a_129_47``: 38.8 ohm extracted against 250 ohm of defaults, coupled netlist of ``make netlists`` on commit 90a52ae), so the coupled-against-plain shift mixed that resistance into what it calls wiring.
      - medium

@@ -293,7 +293,7 @@ Each delay arc is derived from the output's ``function`` by Boolean difference. 
 Decks
 -----
 
-One deck holds every measurement of one cell, corner and policy. The deck text contains the DUT netlist in full, the ngspice version and a SHA-256 fingerprint of the kit's combined model folder, so the text alone determines the result. The models are loaded with ``.lib`` from the kit's ``libs.tech/combined/sky130.lib.spice`` in the corner's section. A ``.control`` loop over each side state steps the input ramp and the load with ``alter`` and runs one transient per point.
+One deck holds every measurement of one cell, corner and policy. The deck text contains the DUT netlist in full, the ngspice version and a SHA-256 fingerprint of the model folder, so the text alone determines the result. The models are loaded with ``.lib`` from the model subset (see "Model subset" below) in the corner's section. A ``.control`` loop over each side state steps the input ramp and the load with ``alter`` and runs one transient per point.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +323,13 @@ Every ngspice run of the project, the characterisation decks as well as the dire
 
 The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``, and the largest time step of each transient is one twentieth of the full-swing ramp plus 5 ps. A largest step of half the ramp left about 0.2% of noise on the delays of slow ramps into large loads (hd inv_1 at 0.65 ns and 0.18 pF gave 1746.4 ps in coupled and 1744.3 ps in reduced, where a direct run of each gives 1742.8 ps, in CI on commit a72d259), which the policy-shift check cannot tell from a shift. The smaller step made the hd xnor2_1 coupled deck at tt about a fifth slower (70.5 s against 59.0 s on one core, a probe on commit a72d259). The truncation limit is tighter than ngspice's default because a loose one moves the 50% crossing of slow input edges by several percent. Every option that a deck needs is in its text, and ngspice starts with ``-n``, so a ``.spiceinit`` in your home folder or in the run folder never reaches a run. Note that such a file does move a run started without ``-n``: ``option rshunt=10k`` in your home folder moves the 50% point of the pool test's RC step from 1.6937 ns (through the pool) to 1.7264 ns (plain ``ngspice -b``), as the unit test ``pool: a .spiceinit in HOME or in the run folder changes nothing`` printed on commit 18def49 on 2026-12-20, and the cache, whose key is the deck text, could not have seen it.
 
+Model subset
+------------
+
+Loading the kit's whole combined model library takes 7 to 9 s for each ngspice run, and a Monte Carlo run of 100 samples loads it 100 times. ``fsig models`` therefore writes ``build/models/sky130.lib.spice``, a subset of the kit's library that holds the six sections of the corner table (tt, tt_mm, ss, ss_mm, ff and ff_mm). Each section keeps its own ``.param`` lines, the parameter files and ``models_global.spice`` whole, and from ``models_fet.spice`` only the subcircuits that the netlists of the full sample instance (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in every cell built so far) with that file's lines outside any subcircuit. Every other included file is dropped. A device that no kept file defines, or that one section defines twice, stops the command with its name. The subset is written under a temporary name and swapped into place, its first line names the kit file, the sections and the devices, and make writes it before the first deck. Every deck of ``fsig char``, ``fsig grid`` and ``fsig mc`` and the direct Monte Carlo check load the subset, while signoff, the shift check and the timed paths load the kit's full library, so signoff judges the subset's results independently.
+
+``make check-models`` is the subset's identity check (``scripts/check_models.py``). For each corner it runs one deck of the hd xnor2_1 coupled netlist (two transients of one input edge pair each) four times, on the full kit section and on the subset, each nominal and on the mismatch section with the first Monte Carlo seed, and requires the printed measurements of full and subset to be identical strings and the mismatch run to differ from the nominal one. In ``make bench`` on commit 28027d9 every corner was identical, and the subset loaded in 0.14 to 0.26 s against 7.3 to 9.0 s for the full section.
+
 Drive and hold times
 --------------------
 
@@ -340,6 +347,38 @@ When ``fsig char`` or ``fsig grid`` receives SIGINT or SIGTERM, it passes the si
 A pool takes an exclusive lock on its run root for the length of a run, so a second ``fsig`` on the same run folders stops with a message instead of mixing its decks and logs with the first one's.
 
 Each ``fsig char`` call renders one drive deck and one grid deck, so ``FSIG_WORKERS`` matters only for ``fsig grid``, which refines the corners side by side, each on a pool of ``FSIG_WORKERS`` workers and run folders of its own, and runs one deck for each policy in each pass. To characterise cells side by side, you run make with ``-j``.
+
+Monte Carlo and LVF
+-------------------
+
+``fsig mc`` adds early and late sigma to a characterised cell. It draws on the corner's mismatch section (tt_mm at tt), which sets ``MC_MM_SWITCH=1`` and ``MC_PR_SWITCH=0``, so every sample is the corner plus local mismatch and no process variation. In the FET models that the cells use, the only drawn quantity is each instance's threshold shift, which ngspice draws when it parses the netlist. Sample k of n is one deck of its own with ``.option seed=S0+k``, where S0 and n are the ``[montecarlo]`` seed and samples of ``cells.toml`` (1000 and 100). Each sample deck holds every side state of the cell at every point of its sigma grid, so every measurement of one sample shares one parse and one draw, and each sample's text, seed included, is its cache key. The pool runs the samples on its workers like any other decks, and ``fsig mc`` keeps the text of every sample deck as ``build/mc/LIB/POLICY/CELL.CORNER/sample-K.sp`` for the direct check. The drive that sets the hold times is measured on the nominal section, with the same drive deck as ``fsig char``.
+
+The sigma grid is a 4 by 4 sub-grid of the cell's refined axes that holds both ends of each axis, the points at positions round(k (N - 1) / 3) for k = 0 to 3 (for the hd xnor2_1 at tt, slews 0.01, 0.122, 0.467 and 1.5 ns and loads 0.5, 2.59, 9.66 and 69.6 fF). Every sigma point is a point of the nominal tables, so each entry's nominal value d0 is read from the nominal table that ``fsig char`` wrote, never from the sample mean. In each sample, each timing group takes its slowest side state at each point, as the nominal tables do.
+
+For each table entry the sample gives its mean m, standard deviation s (divided by n - 1) and skewness g (m3 / m2^1.5 of the central moments). A reader applies a sigma to the nominal value, so both sigmas are measured from d0 with the Cornish-Fisher quantiles q(z) = m + s (z + (z^2 - 1) g / 6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma
+     - Definition
+   * - late
+     - (q(+3) - d0) / 3
+   * - early
+     - (d0 - q(-3)) / 3
+
+For a symmetric sample centred on d0 both equal s. With d0 = 100 ps, m = 104 ps, s = 10 ps and g = 0.5, late is 13.56 ps and early 6.44 ps. ``fsig mc`` refuses fewer than 30 samples, a value that is not finite, an entry whose samples are all equal and a nominal that lies beyond either quantile, because the sigma on that side would be negative.
+
+Each timing group then carries ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition``, each twice, with ``sigma_type : "early"`` and ``"late"``, on the 4 by 4 template and with their own index, and OpenSTA interpolates between them. The writer refuses an early table without its late one, a sigma table without its nominal table, a table given twice and a negative sigma, and the model reader and the merge keep the groups. ``fsig mc`` also writes the moments of every entry to a CSV beside the library. CI draws the sigma of the xnor2_1 twins at tt in the coupled policy, and ``make full`` draws every cell of the full sample in all four policies at tt. ss and ff carry no sigma yet.
+
+In ``make full`` on commit 28027d9, the delay sigmas of the hd xnor2_1 coupled cell at tt ranged from 0.83 ps (early, B to Y falling at 0.01 ns and 0.5 fF) to 53.8 ps (late, A to Y falling at 1.5 ns and 69.6 fF), and the skewness of its entries from -0.64 to +0.63. At 0.122 ns and 2.59 fF, the A to Y arc with B low (``when : "!B"``) gave a late sigma of 3.14 ps on its rising output and 4.66 ps on its falling output, against 2.96 ps and 4.20 ps of standard deviation, because the delay is skewed to the slow side (g = 0.15 and 0.13). At large slews the sigma grows with the slew (about 42 ps at 1.5 ns), because a threshold shift moves the input's switching point along a slow ramp.
+
+Direct Monte Carlo check
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make direct-mc`` holds the written sigma to a Monte Carlo run of its own (``scripts/direct_mc.py``), and CI fails when it misses. It reads S0 and n from ``cells.toml`` itself, reads the seed back from every product deck under ``build/mc/`` and fails unless there are exactly n decks whose seeds are S0 to S0 + n - 1, each in its own deck. It then renders, for each seed, one deck of its own from ``decks/direct_mc.sp``, in which every checked point of every side state is a transient written out in full with no ``alter`` loop, runs its own nominal deck on the nominal section, and computes the moments and the Cornish-Fisher sigmas with its own code. Its list of entries is fixed in ``flow/direct_mc.toml``: the four corners and the centre entry (2, 2) of every sigma table of the xnor2_1 twins in the coupled policy at tt. Each written early and late sigma must agree with the direct one within 1 ps. The check also fails when the samples of an entry are all equal, when no entry of a library has a direct sigma above 3 ps (a collapsed sigma must show), and on any missing or garbled deck, measurement, Liberty group or index. The direct decks include the netlist file unchanged and load the same model subset, so seed N draws the same threshold shifts as the product's sample N, and the check compares the same samples. The sample's own extreme quantiles would not serve, because with n = 100 they lie about 2.5 sigma out. ``make direct-mc-full`` checks the full sample's list (``flow/direct_mc_full.toml``: every cell in all four policies at tt).
+
+In ``make bench`` on commit 28027d9, all 160 checked entries of the CI list were within 1 ps, and the worst was the late rise transition sigma of the hd xnor2_1 A to Y arc with B low at 1.5 ns and 69.6 fF, 0.33 ps from the direct run. The delay entries agreed within 0.04 ps, and the larger errors of the transition entries at the slowest ramp come from where the 20% and 80% crossings fall on the step grid. ``make direct-mc-full`` on the same commit passed all 1,120 entries of the full list, with the worst at 0.67 ps (the hdll xnor2_1 grounded rise transition, B to Y with A low, at the same corner of its table) and every delay entry within 0.19 ps. Direct sigmas of up to 68 ps stood beside those errors, so a sigma that collapsed or took the other side's value would fail by far more than 1 ps.
 
 Grid
 ----
@@ -373,53 +412,70 @@ Timed paths
 
 ``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back and reports both arrivals again. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
-In CI on commit 9e81609 (``reports/timed-paths.md``), every written library passes before and after the SDF. The errors lie between -2.91% and +2.16% at tt and ff, and the rising edge at ss is the worst, at +6.57% (hd plain) and +6.99% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
+In CI on commit 5499f04 (``reports/timed-paths.md``), every written library passes before and after the SDF. The errors lie between -2.91% and +2.16% at tt and ff, and the rising edge at ss is the worst, at +6.57% (hd plain) and +6.99% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 
 Before the xnor2_1 groups carried their side state, OpenSTA wrote its two A to Y groups as two ``IOPATH A Y`` entries without a condition, and reading them back put the last one's delays on the arc that the tied input leaves enabled, up to +29.6% on hdll plain at ss (CI on commit fc24ca4). With ``when`` and ``sdf_cond`` on each group, each entry carries its ``COND``, and the arrival after the read-back agrees with the one before it within 0.2 ps on every written library (CI on commit 9e81609). A test times a small library with and without the conditions in OpenSTA and requires the read-back to keep the arrival with them and to move it without them.
+
+Path sigma
+~~~~~~~~~~
+
+On every written library that carries sigma tables, ``scripts/timed_path.py`` runs OpenSTA once more in its POCV mode and prints each path's late sigma beside its nominal arrival (the reports say "no LVF" for a library without sigma). The mode is set with ``sta::set_pocv_mode normal`` before ``read_liberty``, because OpenSTA 3.1.0 crashed with a segmentation fault when the mode was changed after a timing report. The path is reported at quantile 0, which gives the mean arrival, and at the default quantile of 3, and the path sigma is their difference over 3. OpenSTA prints no path sigma of its own. In CI on commit 5499f04, where only the two xnor2_1 stages carry sigma, the hd coupled path at tt has a sigma of 7.37 ps rising and 6.87 ps falling (``reports/timed-paths.md``). With every cell's sigma (``make timed-paths-full``, ``reports/full-sample.md``) it is 11.89 ps and 13.83 ps, against 10.80 ps and 12.47 ps in the plain policy.
+
+The POCV run uses OpenSTA's lumped-capacitance delay calculator (``set_delay_calculator lumped_cap``). With the default calculator and the path's SPEF wires, OpenSTA 3.1.0 adds a copy of a driver arc's sigma to every wire delay, taken from whichever arc it computed last, and the path sigma of the test library came out 51% high on the rising edge and 38% high on the falling edge. With lumped loads, the path sigma is the stage sigmas summed in quadrature. The POCV run's mean arrival therefore differs slightly from the judged arrival (731.8 ps against 729.8 ps on the test library), and the judged arrivals still come from the default calculator.
+
+A hand calculation checks the printed figure on every library with sigma. It reads each stage's late sigma from the library's own table of the timing group that the stage's ties select, interpolated bilinearly at the input slew and load that OpenSTA printed for the stage (with straight-line extrapolation beyond the axes, as OpenSTA does), and sums them in quadrature. Every stage and the path must agree within 1% plus 2 fs, so a doubled stage, early taken for late and swapped rise and fall tables each fail. A stage whose cell has no sigma table counts as zero, as OpenSTA prints it. OpenSTA's normal mode does not carry a slew sigma into the next stage, so this check cannot see a wrong transition sigma table; the direct Monte Carlo check judges those. The path sigma itself is not judged against ngspice until a Monte Carlo run of the whole path exists (``project:check:path-sigma`` in ``signoff/pending``).
 
 Policy-shift report
 -------------------
 
 ``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``build/report/policy-shifts.md``, which ``make reports-update`` copies to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
 
-In the run of ``.ci/run`` on a clean clone of commit 9e81609, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.36 ps to +0.78 ps per table and by 7.73 ps at most, and it lowers the pin capacitance by 0.7% to 4.2% (hd xnor2_1 B most). Reduction moves no delay by more than 0.52 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 4.7 ps to 47.9 ps per table and 18% to 33% of pin capacitance.
+In the run of ``.ci/run`` on a clean clone of commit 5499f04, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.36 ps to +0.78 ps per table and by 7.73 ps at most, and it lowers the pin capacitance by 0.7% to 4.2% (hd xnor2_1 B most). Reduction moves no delay by more than 0.52 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 4.7 ps to 47.9 ps per table and 18% to 33% of pin capacitance.
 
 ``make check-shift`` checks the report with a second simulation. ``scripts/check_shift.py`` renders its own deck from ``decks/direct_arc.sp``, which drives one input edge from the DC operating point with a straight ramp and holds the other inputs at their rails, and runs ngspice once per policy, edge and side state, taking the slowest side state as the characteriser does. For each library and pair it takes one worst delay point of the report, choosing the point that best clears the tolerance for telling a factor of 2 and a swapped edge. The direct shift must agree with the report's within 5% or 2 ps, the specification's arcs bound. A point is undecided when its shift is too small for that tolerance to tell a factor of 2 (below 4 ps), or when the other edge moves by nearly the same amount, so that a swapped edge could not be told. An undecided point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND``, a point that misses never may, and a listed point that passes fails the check until its row is removed.
 
 In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.48 ps (hd) and 0.61 ps (hdll) at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.71 ps and -5.14 ps in the direct runs, too close together for a swapped edge to show.
+
+Where both policies of a pair carry sigma, the report also gives the shift of every early and late sigma table, by its median and its worst point, in ps and in percent of the second policy's sigma, and a group whose sigma is in one policy only stops the report. CI draws sigma in the coupled policy alone, so the CI report says that the compared libraries carry no LVF, and ``make report-full`` reports the full sample from ``build/lvf/`` with the sigma shifts of every pair. ``make check-shift-full`` then also takes one sigma point for the whole report, the worst delay sigma point that best tells a factor of 2, the other edge and early taken for late. At that point it simulates both policies on the corner's mismatch section at every seed of ``[montecarlo]`` and once on the nominal section, computes early and late about its own nominal as the direct Monte Carlo check does, and holds the reported sigma shift to the direct one within 5% or 1 ps, the bound of a sigma entry. An undecided sigma point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND/sigma``.
 
 Samples and budget
 ------------------
 
 ``cells.toml`` fixes two samples. The full sample holds every built cell (the xnor2_1, inv_1 and nand2_1 twins) at the three corners in the four policies, and ``make full``, ``make signoff-full``, ``make corner-medians-full``, ``make mapping-full`` and ``make timed-paths-full`` build and judge it under ``build/full/``. The CI sample holds the same cells in the four policies at tt, and at ss and ff only the plain policy, whose libraries are written there. The coupled, grounded and reduced corners at ss and ff are left out of the written libraries, so CI would characterise them only for the reports, and the full sample carries them.
 
-``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores with room for the Monte Carlo stage. On commit 5db0ff3, with the SDF conditions, the mapping proof and the new checks of bad input, it took 22 min 8 s (23 min 42 s on commit d6b2c84, and 27 min 32 s on commit 0ebe84a before the access resistance was counted once). The mapping stage grew from 5 s to 23 s with the proof. The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 12 minutes; they stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it.
+``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores. On commit 5499f04, with Monte Carlo of the xnor2_1 twins and the direct check, it took 42 min 25 s (22 min 8 s on commit 5db0ff3 before Monte Carlo).
 
-.. list-table:: Stage times of ``make bench`` on commit 5db0ff3 (two cores, with other work on the machine's other cores)
+The 200 sample decks of the two xnor2_1 cells, 12,800 transients, took 1,615 s of one core, about 13.5 minutes on two cores, at 0.126 s per transient rather than the 0.077 s that the plan took from one point. The sigma grid holds the largest load at the smallest slew, where the hold runs for nanoseconds at a largest step of 5.8 ps. Without the sample decks, the flow stage came to about 400 s, against 633 s on commit 5db0ff3 when every deck loaded the kit's full library. The direct check's 202 decks of 20 transients took 5 min 10 s on two jobs. The faults check builds the LVF tests three times (its clean run and the two Monte Carlo faults) and the policy tests three times, and the first signoff run took 5 min 56 s with them. An earlier form of the seed fault, which built the whole of ``fsig`` in a fresh folder, made the first signoff run take 11 min 33 s and the bench 47 min 21 s (commit 28027d9). The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 8 minutes of nominal decks; they stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it.
+
+.. list-table:: Stage times of ``make bench`` on commit 5499f04 (two cores, with other work on the machine's other cores)
    :header-rows: 1
 
    * - Stage
      - Time
    * - building
-     - 3 min 7 s
+     - 4 min 0 s
    * - unit tests
-     - 50 s
-   * - flow (``make -j 2 all``, no cached deck)
-     - 10 min 33 s
-   * - signoff, eight runs, the faults planted in the first
-     - 3 min 53 s
+     - 1 min 36 s
+   * - flow (``make -j 2 all``, no cached deck, with the Monte Carlo of the xnor2_1 twins)
+     - 20 min 17 s
+   * - signoff, eight runs, the four faults planted in the first
+     - 6 min 57 s
    * - signoff figures
      - below 1 s
+   * - model subset (``make check-models``)
+     - 36 s
+   * - direct Monte Carlo (``make direct-mc``)
+     - 5 min 10 s
    * - corner medians (eight reference runs and the cell-by-cell judgement)
-     - 50 s
+     - 49 s
    * - yosys mapping (with the proof)
      - 23 s
-   * - timed paths
-     - 52 s
+   * - timed paths (with the POCV runs)
+     - 53 s
    * - policy shifts (``make check-shift``)
-     - 1 min 40 s
+     - 1 min 44 s
    * - whole run
-     - 22 min 8 s
+     - 42 min 25 s
 
 Limits
 ------

@@ -2,7 +2,7 @@
 
 fringe-sigma measures how far the parasitic capacitance policy moves the timing of sky130 standard cells, and whether each sky130_fd_sc_hdll cell differs from its sky130_fd_sc_hd twin once wiring is in the netlist. Magic extracts each layout from the kit's GDS, the `fsig` command (C++17 with Eigen) writes the SPICE decks, runs ngspice on a small job pool and writes Liberty, and make merges one library per kit, corner and policy. The machine's `signoff` command then judges every library against fresh ngspice runs and against the kit's own tables.
 
-This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, so the written libraries are all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason. `reports/` holds the policy shifts, the corner medians, the timed paths and the sign-off summary. Everything that is not built yet is listed in `signoff/pending`.
+This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, so the written libraries are all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason. The written coupled libraries at tt carry early and late sigma (LVF) for the xnor2_1 twins, drawn by Monte Carlo on the kit's mismatch section, and `make full` draws every cell of the full sample in all four policies at tt. `reports/` holds the policy shifts, the sigma of the xnor2_1 twins, the timed paths and the sign-off summary. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -37,26 +37,32 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 
 | Target | What it does | Time |
 |---|---|---|
-| `make build` | compiles `fsig` and the unit tests | 3 min 7 s |
-| `make test` | builds and runs the unit tests | 50 s |
+| `make build` | compiles `fsig` and the unit tests | 4 min 0 s |
+| `make test` | builds and runs the unit tests | 1 min 36 s |
 | `make netlists` | extracts the coupled and plain netlists of the full sample and writes their grounded and reduced netlists | part of `make -j 2` |
-| `make -j 2` | extracts, characterises and merges the CI sample and writes its written corners | 10 min 33 s |
+| `make -j 2` | extracts, characterises and merges the CI sample, draws its sigma and writes its written corners | 20 min 17 s |
 | `make cell ...` | characterises one cell, corner and policy | not timed in this release |
-| `make signoff` | runs `signoff` for each library and policy, planting the two faults in the first run | 3 min 53 s |
-| `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 50 s |
+| `make signoff` | runs `signoff` for each library and policy, planting the four faults in the first run | 6 min 57 s |
+| `make models` | writes the model subset `build/models/sky130.lib.spice` that every characterisation deck loads | part of `make -j 2` |
+| `make check-models` | runs one deck per corner on the full kit section and on the subset, nominal and with one mismatch seed, and requires identical results | 36 s |
+| `make direct-mc` | holds every checked sigma entry of the written libraries to the check's own Monte Carlo run within 1 ps | 5 min 10 s |
+| `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 49 s |
 | `make mapping` | maps a small design onto every written library with Yosys, proves it equivalent and times it in OpenSTA | 23 s |
-| `make timed-paths` | times a path of five stages in OpenSTA against one ngspice run, on every written library | 52 s |
-| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 40 s |
-| `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 22 min 8 s |
+| `make timed-paths` | times a path of five stages in OpenSTA against one ngspice run, on every written library, with its sigma where the library carries LVF | 53 s |
+| `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 44 s |
+| `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 42 min 25 s |
 | `make -j 8 grid` | refines the axes of every cell of the full sample at each corner and writes `grids/LIB/CELL.toml` | about 35 min on eight cores |
 | `make grid-LIB-CELL` | refines the axes of one cell of the twin table and writes `grids/LIB/CELL.toml` | not timed in this release |
 | `make full`, `make signoff-full` | the same for the full sample, under `build/full/` | not timed on two cores |
-| `make policy-tests` | builds and runs the policy unit tests alone in a fresh folder | not timed in this release |
-| `make reports-update` | copies the policy shifts, the timed paths and the sign-off summary from `build/report/` into `reports/` | not timed in this release |
+| `make policy-tests`, `make lvf-tests` | build and run the policy unit tests, or the sigma and LVF unit tests, alone in a fresh folder | not timed in this release |
+| `make direct-mc-full` | the direct Monte Carlo check of every cell of the full sample in all four policies at tt | not timed in this release |
+| `make report-full`, `make check-shift-full` | write the full sample's policy-shift report with its sigma shifts from `build/lvf/`, and check one delay point of each pair and one sigma point by direct runs | not timed in this release |
+| `make sigma-report` | writes the sigma of the xnor2_1 twins in every policy at tt to `build/report/sigma-xnor2_1.md`, drawing any Monte Carlo that is missing | not timed in this release |
+| `make reports-update` | copies the policy shifts, the timed paths, the sigma of the xnor2_1 twins and the sign-off summary from `build/report/` into `reports/` | not timed in this release |
 
-The times given from `make build` to `make bench` are stage times of `make bench` on commit 5db0ff3 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores.
+The times given from `make build` to `make bench` are stage times of `make bench` on commit 5499f04 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores.
 
-`make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` builds and runs the unit tests of the netlist policies alone in a fresh folder, which is how signoff's faults check plants its two faults.
+`make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md`, `build/report/sigma-xnor2_1.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` and `make lvf-tests` build and run the unit tests of the netlist policies, or of the sigma estimator, the LVF writer and the seeds of the sample decks, alone in a fresh folder, which is how signoff's faults check plants its four faults.
 
 `make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. OpenSTA then writes SDF and reads it back, and both input edges must agree within 10% of ngspice before and after the SDF. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper, times the mapped netlist in OpenSTA, proves in Yosys that each cell used has the kit's function and that the mapped netlist is equivalent to the design, and fails on a counterexample, an undecided proof and any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
 
@@ -65,6 +71,10 @@ A corner is written to `build/lib/` only when `signoff/pending` holds no `presen
 `make netlists` extracts every cell with `extresist all`, then `fsig set-access` writes each netlist's `nrd` and `nrs` and `fsig check-access` checks them: every device of the coupled, grounded and reduced netlists has `nrd=0 nrs=0`, and the plain netlist keeps the models' defaults only on terminals whose diffusion Magic found contacted (read from `CELL.ext`), with zero on the others.
 
 You can run `fsig` from any folder. It reads its deck templates from `decks/` beside the executable, where the build copies them, unless you give another folder with `--decks` (`fsig char --help` shows the default). It reads the corner table from `cells.toml` in the current folder unless you give `--cells`.
+
+### Sigma
+
+`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with Cornish-Fisher quantiles at plus and minus three sigma, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma, so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints each path's sigma beside its arrival and checks the figure against a hand calculation. `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
 
 ### Mapping a design of your own
 
@@ -122,6 +132,6 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 
 | Document | Contents |
 |---|---|
-| `doc/method.rst` | extraction, corners, decks, measurement and grid refinement |
+| `doc/method.rst` | extraction, corners, decks, the model subset, measurement, grid refinement, Monte Carlo and LVF |
 | `doc/design_review.rst` | each finding of the design review and the test that covers it |
 | `reports/` | short reports, each naming the run that made it |

@@ -1,6 +1,22 @@
 # Full sample at every corner and policy
 
-The full sample holds the xnor2_1, inv_1 and nand2_1 twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in the coupled, plain, grounded and reduced policies. The runs below were made on 2026-12-21: `make -j 2 full` on commit 9e81609, which characterised the grounded and reduced netlists again because their first line now names their policy (the kit medians below are those of commit 90a52ae to the hundredth), then `make signoff-full` on commit 9e81609 and `make corner-medians-full`, `make mapping-full` and `make timed-paths-full` on commit ee4ad21, which changes only how the mapping scripts read their environment and a test. CI covers the same cells at tt in every policy and at ss and ff in the plain policy, which is the only policy written there.
+The full sample holds the xnor2_1, inv_1 and nand2_1 twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in the coupled, plain, grounded and reduced policies. The runs below were made on 2026-12-21: `make -j 2 full` on commit 9e81609, which characterised the grounded and reduced netlists again because their first line now names their policy (the kit medians below are those of commit 90a52ae to the hundredth), then `make corner-medians-full` and `make mapping-full` on commit ee4ad21, which changes only how the mapping scripts read their environment and a test. The Monte Carlo runs, `make signoff-full` and `make timed-paths-full` were made again with sigma, as the sections below say. With the model subset, every cell library of the CI sample at tt came out byte for byte equal to its committed sample, and the kit medians above were not measured again. CI covers the same cells at tt in every policy and at ss and ff in the plain policy, which is the only policy written there.
+
+## Sigma at tt
+
+`make full` on commit 28027d9 drew 100 Monte Carlo samples on the tt_mm section (seeds 1000 to 1099) for every cell of the full sample in all four policies at tt_025C_1v80, and the written tt libraries of the full sample carry early and late `ocv_sigma_*` tables for every delay and transition table. `make signoff-full`, run on commit 5499f04 with the following commit's change to `flow/signoff_corners.py` (which keeps the comparison of committed samples to the CI configurations), read every one of them with the verdicts below, and its arcs check notes that it does not simulate the sigma groups.
+
+`make direct-mc-full` on commit 28027d9 held all 1,120 entries of `flow/direct_mc_full.toml` (the corners and the centre of every sigma table of the three cells in both libraries and four policies) within 1 ps of its own Monte Carlo run. The worst was 0.67 ps, on the late rise transition sigma of the hdll xnor2_1 grounded B to Y arc with A low at 1.5 ns and 46.0 fF, every delay entry was within 0.19 ps, and the largest direct sigma was 68.0 ps.
+
+`make check-shift-full` on commit 28027d9 compared the sigma of every arc between policies (`make report-full`). The medians of the delay sigma shifts per arc and table were:
+
+| Pair | Delay sigma shift, median per table | Largest shift at any point |
+|---|---|---|
+| grounded against coupled | -0.14 ps to +0.02 ps (-1.3% to +0.1%) | 0.27 ps |
+| reduced against coupled | 0.00 ps (within 0.04%) | 0.11 ps |
+| coupled against plain | +0.07 ps to +0.86 ps (+0.3% to +11.7%) | 2.57 ps |
+
+Its sigma point, the early cell_rise sigma of the hdll xnor2_1 B to Y arc with A high at 1.5 ns and 46.0 fF, gave +2.57 ps in the report and +2.57 ps in the direct run (52.13 ps against 49.56 ps). `make timed-paths-full` on commit 5499f04 gave a path sigma of 11.89 ps rising and 13.83 ps falling on hd coupled, 10.80 ps and 12.47 ps on hd plain, and 12.36 ps and 14.88 ps on hdll coupled, each checked against the stage sigmas summed in quadrature. The sigma of each arc of the xnor2_1 twins at three points in every policy is in `reports/sigma-xnor2_1.md`, and every shift is in `reports/policy-shifts-full.md`.
 
 ## Signoff
 
@@ -122,28 +138,30 @@ Made by make corner-medians-full on commit ee4ad21 on 2026-12-21 07:29 UTC, with
 
 ## Timed paths
 
-Run: make timed-paths-full on commit ee4ad21
+Run: make timed-paths-full on commit 5499f04
 
-Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --run-root build/timed-paths-full --csv build/report/timed-paths-full.csv --markdown build/report/timed-paths-full.md --run 'make timed-paths-full on commit ee4ad21' build/full/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
+Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --run-root build/timed-paths-full --csv build/report/timed-paths-full.csv --markdown build/report/timed-paths-full.md --run 'make timed-paths-full on commit 5499f04' build/full/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
 
-Date: 2026-12-21 07:30 UTC
+Date: 2026-12-21 10:43 UTC
 
 Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA minus ngspice in percent of ngspice, and a row passes when all four errors are within 10%.
 
-| Library | Policy | Corner | OpenSTA rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hd | coupled | tt_025C_1v80 | 729.8 | 720.7 | +1.26% | 825.1 | 847.8 | -2.68% | 729.6 | +1.23% | 824.9 | -2.70% | pass |
-| hdll | coupled | tt_025C_1v80 | 799.0 | 787.8 | +1.42% | 908.4 | 931.4 | -2.47% | 798.9 | +1.40% | 908.4 | -2.47% | pass |
-| hd | plain | tt_025C_1v80 | 647.7 | 635.0 | +2.00% | 740.8 | 762.7 | -2.87% | 647.6 | +1.98% | 740.8 | -2.87% | pass |
-| hdll | plain | tt_025C_1v80 | 706.9 | 692.0 | +2.15% | 814.1 | 837.5 | -2.79% | 707.0 | +2.16% | 814.2 | -2.78% | pass |
-| hd | grounded | tt_025C_1v80 | 723.9 | 715.7 | +1.14% | 820.1 | 844.6 | -2.90% | 723.8 | +1.13% | 820.0 | -2.91% | pass |
-| hdll | grounded | tt_025C_1v80 | 792.5 | 782.2 | +1.32% | 902.6 | 927.6 | -2.69% | 792.3 | +1.30% | 902.5 | -2.70% | pass |
-| hd | reduced | tt_025C_1v80 | 729.9 | 720.7 | +1.28% | 825.2 | 847.8 | -2.67% | 729.8 | +1.26% | 825.0 | -2.69% | pass |
-| hdll | reduced | tt_025C_1v80 | 799.1 | 787.8 | +1.43% | 908.5 | 931.4 | -2.46% | 798.9 | +1.40% | 908.3 | -2.48% | pass |
-| hd | plain | ss_n40C_1v44 | 1762.4 | 1653.7 | +6.57% | 1966.4 | 2021.2 | -2.71% | 1762.4 | +6.57% | 1966.4 | -2.71% | pass |
-| hdll | plain | ss_n40C_1v44 | 2015.1 | 1883.5 | +6.99% | 2237.9 | 2288.8 | -2.22% | 2015.0 | +6.98% | 2237.8 | -2.23% | pass |
-| hd | plain | ff_100C_1v95 | 516.8 | 513.6 | +0.61% | 574.4 | 586.8 | -2.11% | 516.8 | +0.61% | 574.5 | -2.10% | pass |
-| hdll | plain | ff_100C_1v95 | 528.1 | 524.4 | +0.71% | 621.0 | 636.7 | -2.47% | 528.1 | +0.71% | 620.9 | -2.49% | pass |
+Where the library carries LVF tables, a second OpenSTA run in POCV mode gives the late sigma of each path (the sigma columns), with lumped loads in place of the SPEF wires. The sigma is not judged against ngspice. Each stage's sigma and the path sigma must agree with a hand calculation from the library's own tables within 1%, or the row fails. A library without LVF tables shows no LVF.
+
+| Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| hd | coupled | tt_025C_1v80 | 729.8 | 11.89 | 720.7 | +1.26% | 825.1 | 13.83 | 847.8 | -2.68% | 729.6 | +1.23% | 824.9 | -2.70% | pass |
+| hdll | coupled | tt_025C_1v80 | 799.0 | 12.36 | 787.8 | +1.42% | 908.4 | 14.88 | 931.4 | -2.47% | 798.9 | +1.40% | 908.4 | -2.47% | pass |
+| hd | plain | tt_025C_1v80 | 647.7 | 10.80 | 635.0 | +2.00% | 740.8 | 12.47 | 762.7 | -2.87% | 647.6 | +1.98% | 740.8 | -2.87% | pass |
+| hdll | plain | tt_025C_1v80 | 706.9 | 11.15 | 692.0 | +2.15% | 814.1 | 13.37 | 837.5 | -2.79% | 707.0 | +2.16% | 814.2 | -2.78% | pass |
+| hd | grounded | tt_025C_1v80 | 723.9 | 11.84 | 715.7 | +1.14% | 820.1 | 13.78 | 844.6 | -2.90% | 723.8 | +1.13% | 820.0 | -2.91% | pass |
+| hdll | grounded | tt_025C_1v80 | 792.5 | 12.31 | 782.2 | +1.32% | 902.6 | 14.83 | 927.6 | -2.69% | 792.3 | +1.30% | 902.5 | -2.70% | pass |
+| hd | reduced | tt_025C_1v80 | 729.9 | 11.89 | 720.7 | +1.28% | 825.2 | 13.83 | 847.8 | -2.67% | 729.8 | +1.26% | 825.0 | -2.69% | pass |
+| hdll | reduced | tt_025C_1v80 | 799.1 | 12.36 | 787.8 | +1.43% | 908.5 | 14.88 | 931.4 | -2.46% | 798.9 | +1.40% | 908.3 | -2.48% | pass |
+| hd | plain | ss_n40C_1v44 | 1762.4 | no LVF | 1653.7 | +6.57% | 1966.4 | no LVF | 2021.2 | -2.71% | 1762.4 | +6.57% | 1966.4 | -2.71% | pass |
+| hdll | plain | ss_n40C_1v44 | 2015.1 | no LVF | 1883.5 | +6.99% | 2237.9 | no LVF | 2288.8 | -2.22% | 2015.0 | +6.98% | 2237.8 | -2.23% | pass |
+| hd | plain | ff_100C_1v95 | 516.8 | no LVF | 513.6 | +0.61% | 574.4 | no LVF | 586.8 | -2.11% | 516.8 | +0.61% | 574.5 | -2.10% | pass |
+| hdll | plain | ff_100C_1v95 | 528.1 | no LVF | 524.4 | +0.71% | 621.0 | no LVF | 636.7 | -2.47% | 528.1 | +0.71% | 620.9 | -2.49% | pass |
 
 Worst error: +6.99%
 

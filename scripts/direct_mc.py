@@ -18,7 +18,8 @@ from pathlib import Path
 SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
 from check_shift import (ERROR_MARKERS, CellLiberty, CheckError, header_number, number_list,  # noqa: E402
-                         parse_function, parse_liberty, ramp_time, read_toml, spice, subckt_ports)
+                         parse_function, parse_liberty, ramp_time, read_toml, spice, subckt_ports,
+                         sample_moments, cornish_fisher)
 
 # Every checked early and late sigma must lie within 1 ps of the direct run. Each library also needs one
 # direct sigma above 3 ps, because a written sigma that collapsed to zero passes wherever the direct one is small.
@@ -777,23 +778,9 @@ def run_decks(decks, runner, jobs):
 
 # Statistics
 
-def moments(values):
-    """Mean, standard deviation (n - 1) and skewness (population form) of a sample"""
-    count = len(values)
-    if count < 3:
-        raise CheckError(f"{count} samples are too few for a skewness")
-    if len(set(values)) == 1:
-        raise CheckError(f"all {count} samples are equal ({values[0]:.6g})")
-    mean = math.fsum(values) / count
-    deviations = [value - mean for value in values]
-    second = math.fsum(deviation ** 2 for deviation in deviations) / count
-    third = math.fsum(deviation ** 3 for deviation in deviations) / count
-    return mean, math.sqrt(second * count / (count - 1)), third / second ** 1.5
-
-
-def quantile(mean, std, skewness, z):
-    """Cornish-Fisher quantile at z standard normal deviates"""
-    return mean + std * (z + (z * z - 1) * skewness / 6)
+# The shift check's sigma point uses the same moments and quantiles
+moments = sample_moments
+quantile = cornish_fisher
 
 
 def sigma_pair(mean, std, skewness, nominal):

@@ -7,11 +7,13 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(SOURCE / "scripts"))
+from check_shift import CheckError, read_toml  # noqa: E402
+from timed_path import read_netlist  # noqa: E402
 
 # Two transients of one input edge pair: ramps in seconds and loads in farads
 RAMPS = (20e-12, 200e-12)
@@ -28,20 +30,9 @@ LOAD_LINE = re.compile(r"^Total elapsed time \(seconds\) = (\S+)")
 SUBSET_HEADER = re.compile(r"^\* Subset of (.+) written by fsig models: sections (.+), devices (.+)$")
 
 
-class CheckError(Exception):
-    pass
-
-
 # Inputs
 
-def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} does not exist")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
+read_table = read_toml
 
 
 def read_corners(table, path):
@@ -91,20 +82,6 @@ def read_subset_header(subset, full):
     if not source.is_file() or source.resolve() != full.resolve():
         raise CheckError(f"{subset} is a subset of {source}, not of the full library {full}")
     return {name.lower() for name in match.group(2).split()}
-
-
-def read_netlist(path, cell):
-    """Subcircuit text and ports of the cell netlist"""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"the netlist {path} does not exist")
-    text = path.read_text()
-    subckts = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
-    if len(subckts) != 1 or len(subckts[0]) < 2 or subckts[0][1] != cell:
-        raise CheckError(f"{path} must hold exactly the subcircuit {cell}")
-    if not any(line.strip().lower().startswith(".ends") for line in text.splitlines()):
-        raise CheckError(f"{path} has no .ends line")
-    return text.rstrip() + "\n", subckts[0][2:]
 
 
 # Deck

@@ -112,19 +112,26 @@ class Verdict:
         return self.status == "pass"
 
 
-def judge(reported, direct, other_edge):
-    """Compare the report's shift with the direct one, at a point that can tell a factor of 2 and a swapped edge"""
-    limit = tolerance(direct)
+def judge_point(reported, direct, limit, what, mix_ups):
+    """Compare a reported shift with the direct one within the limit. Each mix-up is (the shift that it would
+    report, what it is called, what it could not tell), and one too close to the direct shift leaves the point
+    undecided."""
     if abs(reported - direct) > limit:
-        return Verdict("miss", f"the report misses the direct shift by {reported - direct:+.2f} ps, "
+        return Verdict("miss", f"the report misses the direct {what} by {reported - direct:+.2f} ps, "
                                f"more than {limit:.2f} ps")
     if not abs(direct) / 2 > limit:
-        return Verdict("undecided", f"the direct shift {direct:+.2f} ps is too small for a tolerance of "
+        return Verdict("undecided", f"the direct {what} {direct:+.2f} ps is too small for a tolerance of "
                                     f"{limit:.2f} ps to tell a factor of 2")
-    if not abs(other_edge - direct) > limit:
-        return Verdict("undecided", f"the other edge's shift {other_edge:+.2f} ps lies within {limit:.2f} ps of "
-                                    f"this edge's, so a swapped edge could not be told")
+    for shift, name, untold in mix_ups:
+        if not abs(shift - direct) > limit:
+            return Verdict("undecided", f"{name} {shift:+.2f} ps lies within {limit:.2f} ps of {untold}")
     return Verdict("pass", f"within {limit:.2f} ps")
+
+
+def judge(reported, direct, other_edge):
+    """Compare the report's shift with the direct one, at a point that can tell a factor of 2 and a swapped edge"""
+    return judge_point(reported, direct, tolerance(direct), "shift",
+                       [(other_edge, "the other edge's shift", "this edge's, so a swapped edge could not be told")])
 
 
 def margin(shift, other_edge):
@@ -739,20 +746,11 @@ def sigma_tolerance(direct):
 def judge_sigma(reported, direct, other_edge, other_type):
     """Compare the report's sigma shift with the direct one, at a point that can tell a factor of 2, a swapped
     edge and early taken for late"""
-    limit = sigma_tolerance(direct)
-    if abs(reported - direct) > limit:
-        return Verdict("miss", f"the report misses the direct sigma shift by {reported - direct:+.2f} ps, "
-                               f"more than {limit:.2f} ps")
-    if not abs(direct) / 2 > limit:
-        return Verdict("undecided", f"the direct sigma shift {direct:+.2f} ps is too small for a tolerance of "
-                                    f"{limit:.2f} ps to tell a factor of 2")
-    if not abs(other_edge - direct) > limit:
-        return Verdict("undecided", f"the other edge's sigma shift {other_edge:+.2f} ps lies within {limit:.2f} ps "
-                                    f"of this edge's, so a swapped edge could not be told")
-    if not abs(other_type - direct) > limit:
-        return Verdict("undecided", f"the other sigma type's shift {other_type:+.2f} ps lies within {limit:.2f} ps "
-                                    f"of this one's, so early taken for late could not be told")
-    return Verdict("pass", f"within {limit:.2f} ps")
+    return judge_point(reported, direct, sigma_tolerance(direct), "sigma shift",
+                       [(other_edge, "the other edge's sigma shift",
+                         "this edge's, so a swapped edge could not be told"),
+                        (other_type, "the other sigma type's shift",
+                         "this one's, so early taken for late could not be told")])
 
 
 def sigma_margin(shift, other_edge, other_type):

@@ -186,7 +186,7 @@ class CheckModelsTest(unittest.TestCase):
             ("other kit", f"* Subset of {other} {header}", [], f"is a subset of {other}, not of the full library"),
             ("no section", f"* Subset of {self.full} written by fsig models: sections tt tt_mm, devices x\n", [],
              "holds no section ss (corner ss_n40C_1v44)"),
-            ("missing netlist", None, ["--netlist", "absent.spice"], "the netlist absent.spice does not exist"),
+            ("missing netlist", None, ["--netlist", "absent.spice"], "absent.spice does not exist"),
             ("wrong cell", None, ["--cell", "sky130_fd_sc_hd__nokit_1"],
              "must hold exactly the subcircuit sky130_fd_sc_hd__nokit_1"),
             ("no pin", None, ["--input", "C"], "C is not a port of sky130_fd_sc_hd__xnor2_1"),

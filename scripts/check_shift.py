@@ -872,6 +872,19 @@ def read_sigma_corner(cells_path, name, models=None, need_mismatch=True):
         raise CheckError(f"{path}: corner {name} needs section, vdd and temp") from None
 
 
+def fill_deck(template, fields, body_name, body, what):
+    """Fill every field of a deck template, and its body of lines last, so that no field is left or missing"""
+    for name in list(fields) + [body_name]:
+        if "{{" + name + "}}" not in template:
+            raise CheckError(f"{what} has no {{{{{name}}}}}")
+    text = template
+    for name, value in fields.items():
+        text = text.replace("{{" + name + "}}", value)
+    if "{{" in text.replace("{{" + body_name + "}}", ""):
+        raise CheckError(f"{what} leaves {text[text.index('{{'):].split()[0]} unfilled")
+    return text.replace("{{" + body_name + "}}", "\n".join(body).rstrip("\n"))
+
+
 def sample_moments(values):
     """Mean, standard deviation (n - 1) and skewness (m3 / m2^1.5) of a sample"""
     count = len(values)
@@ -968,15 +981,7 @@ def sigma_deck(template, cell, liberty, lib_path, netlist, corner, states, row, 
         "OUTPUT": liberty.output.lower(),
         "LOAD": spice(row["load_pf"] * 1e-12),
     }
-    for name in list(fields) + ["RUNS"]:
-        if "{{" + name + "}}" not in template:
-            raise CheckError(f"the sigma deck template has no {{{{{name}}}}}")
-    deck = template
-    for name, value in fields.items():
-        deck = deck.replace("{{" + name + "}}", value)
-    if "{{" in deck.replace("{{RUNS}}", ""):
-        raise CheckError(f"the sigma deck template leaves {deck[deck.index('{{'):].split()[0]} unfilled")
-    deck = deck.replace("{{RUNS}}", "\n".join(runs).rstrip("\n"))
+    deck = fill_deck(template, fields, "RUNS", runs, "the sigma deck template")
 
     # Hold each sample deck to exactly one seed line, since a second one would override the first
     seeds = SEED_OPTION_LINE.findall(deck)

@@ -19,7 +19,7 @@ SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
 from check_shift import (ERROR_MARKERS, CellLiberty, CheckError, header_number, number_list,  # noqa: E402
                          parse_function, parse_liberty, ramp_time, read_toml, spice, subckt_ports,
-                         sample_moments, cornish_fisher)
+                         sample_moments, cornish_fisher, fill_deck)
 
 # Every checked early and late sigma must lie within 1 ps of the direct run. Each library also needs one
 # direct sigma above 3 ps, because a written sigma that collapsed to zero passes wherever the direct one is small.
@@ -630,15 +630,7 @@ def render_deck(template, plan, seed, simulator, models_fingerprint):
         "INPUTS": "\n".join(inputs),
         "OUTPUT": plan.output.lower(),
     }
-    for name in list(fields) + ["POINTS"]:
-        if "{{" + name + "}}" not in template:
-            raise CheckError(f"the deck template has no {{{{{name}}}}}")
-    text = template
-    for name, value in fields.items():
-        text = text.replace("{{" + name + "}}", value)
-    if "{{" in text.replace("{{POINTS}}", ""):
-        raise CheckError(f"the deck template leaves {text[text.index('{{'):].split()[0]} unfilled")
-    text = text.replace("{{POINTS}}", "\n".join(body).rstrip("\n"))
+    text = fill_deck(template, fields, "POINTS", body, "the deck template")
     name = f"{cell_set.library}-{cell_set.policy}-{cell_set.corner}-{cell_set.cell}-" + \
         ("nominal" if seed is None else f"seed{seed}")
     return Deck(name, plan, seed, text)

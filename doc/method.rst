@@ -326,7 +326,7 @@ The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``, and
 Model subset
 ------------
 
-Loading the kit's whole combined model library takes 7 to 9 s for each ngspice run, and a Monte Carlo run of 100 samples loads it 100 times. ``fsig models`` therefore writes ``build/models/sky130.lib.spice``, a subset of the kit's library that holds the six sections of the corner table (tt, tt_mm, ss, ss_mm, ff and ff_mm). Each section keeps its own ``.param`` lines, the parameter files and ``models_global.spice`` whole, and from ``models_fet.spice`` only the subcircuits that the netlists of the full sample instance (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in every cell built so far) with that file's lines outside any subcircuit. Every other included file is dropped. A device that no kept file defines, or that one section defines twice, stops the command with its name. The subset is written under a temporary name and swapped into place, its first line names the kit file, the sections and the devices, and make writes it before the first deck. Every deck of ``fsig char``, ``fsig grid`` and ``fsig mc`` and the direct Monte Carlo check load the subset, while signoff, the shift check and the timed paths load the kit's full library, so signoff judges the subset's results independently.
+Loading the kit's whole combined model library takes 7 to 9 s for each ngspice run, and a Monte Carlo run of 100 samples loads it 100 times. ``fsig models`` therefore writes ``build/models/sky130.lib.spice``, a subset of the kit's library that holds the six sections of the corner table (tt, tt_mm, ss, ss_mm, ff and ff_mm). Each section keeps its own ``.param`` lines, the parameter files and ``models_global.spice`` whole, and from ``models_fet.spice`` only the subcircuits that the netlists of the full sample instance (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in every cell built so far) with that file's lines outside any subcircuit. Every other included file is dropped. A device that no kept file defines, or that one section defines twice, stops the command with its name. The subset is written under a temporary name and swapped into place, its first line names the kit file, the sections and the devices, and make writes it before the first deck. Every deck of ``fsig char``, ``fsig grid`` and ``fsig mc``, the direct Monte Carlo check and ``make check-shift-full`` load the subset, while signoff, the timed paths and ``make check-shift`` load the kit's full library, so signoff judges the subset's results independently.
 
 ``make check-models`` is the subset's identity check (``scripts/check_models.py``). For each corner it runs one deck of the hd xnor2_1 coupled netlist (two transients of one input edge pair each) four times, on the full kit section and on the subset, each nominal and on the mismatch section with the first Monte Carlo seed, and requires the printed measurements of full and subset to be identical strings and the mismatch run to differ from the nominal one. In ``make bench`` on commit 28027d9 every corner was identical, and the subset loaded in 0.14 to 0.26 s against 7.3 to 9.0 s for the full section.
 
@@ -378,7 +378,7 @@ Direct Monte Carlo check
 
 ``make direct-mc`` holds the written sigma to a Monte Carlo run of its own (``scripts/direct_mc.py``), and CI fails when it misses. It reads S0 and n from ``cells.toml`` itself, reads the seed back from every product deck under ``build/mc/`` and fails unless there are exactly n decks whose seeds are S0 to S0 + n - 1, each in its own deck. It then renders, for each seed, one deck of its own from ``decks/direct_mc.sp``, in which every checked point of every side state is a transient written out in full with no ``alter`` loop, runs its own nominal deck on the nominal section, and computes the moments and the Cornish-Fisher sigmas with its own code. Its list of entries is fixed in ``flow/direct_mc.toml``: the four corners and the centre entry (2, 2) of every sigma table of the xnor2_1 twins in the coupled policy at tt. Each written early and late sigma must agree with the direct one within 1 ps. The check also fails when the samples of an entry are all equal, when no entry of a library has a direct sigma above 3 ps (a collapsed sigma must show), and on any missing or garbled deck, measurement, Liberty group or index. The direct decks include the netlist file unchanged and load the same model subset, so seed N draws the same threshold shifts as the product's sample N, and the check compares the same samples. The sample's own extreme quantiles would not serve, because with n = 100 they lie about 2.5 sigma out. ``make direct-mc-full`` checks the full sample's list (``flow/direct_mc_full.toml``: every cell in all four policies at tt).
 
-In ``make bench`` on commit 28027d9, all 160 checked entries of the CI list were within 1 ps, and the worst was the late rise transition sigma of the hd xnor2_1 A to Y arc with B low at 1.5 ns and 69.6 fF, 0.33 ps from the direct run. The delay entries agreed within 0.04 ps, and the larger errors of the transition entries at the slowest ramp come from where the 20% and 80% crossings fall on the step grid. ``make direct-mc-full`` on the same commit passed all 1,120 entries of the full list, with the worst at 0.67 ps (the hdll xnor2_1 grounded rise transition, B to Y with A low, at the same corner of its table) and every delay entry within 0.19 ps. Direct sigmas of up to 68 ps stood beside those errors, so a sigma that collapsed or took the other side's value would fail by far more than 1 ps.
+In ``make bench`` on commit 28027d9, all 160 checked entries of the CI list were within 1 ps, and the worst was the early rise transition sigma of the hd xnor2_1 A to Y arc with B low at 1.5 ns and 69.6 fF, 0.33 ps from the direct run. The delay entries agreed within 0.04 ps, and the transition entries at the slowest ramp and largest load gave the largest errors. ``make direct-mc-full`` on the same commit passed all 1,120 entries of the full list, with the worst at 0.67 ps (the late rise transition sigma of the hdll xnor2_1 grounded B to Y arc with A low, at the same corner of its table) and every delay entry within 0.19 ps. Direct sigmas of up to 68 ps stood beside those errors, so a sigma that collapsed or took the other side's value would fail by far more than 1 ps.
 
 Grid
 ----

@@ -421,7 +421,7 @@ Path sigma
 
 On every written library that carries sigma tables, ``scripts/timed_path.py`` runs OpenSTA once more in its POCV mode and prints each path's late sigma beside its nominal arrival (the reports say "no LVF" for a library without sigma). The mode is set with ``sta::set_pocv_mode normal`` before ``read_liberty``, because OpenSTA 3.1.0 crashed with a segmentation fault when the mode was changed after a timing report. The path is reported at quantile 0, which gives the mean arrival, and at the default quantile of 3, and the path sigma is their difference over 3. OpenSTA prints no path sigma of its own. In CI on commit 5499f04, where only the two xnor2_1 stages carry sigma, the hd coupled path at tt has a sigma of 7.37 ps rising and 6.87 ps falling (``reports/timed-paths.md``). With every cell's sigma (``make timed-paths-full``, ``reports/full-sample.md``) it is 11.89 ps and 13.83 ps, against 10.80 ps and 12.47 ps in the plain policy.
 
-The POCV run uses OpenSTA's lumped-capacitance delay calculator (``set_delay_calculator lumped_cap``). With the default calculator and the path's SPEF wires, OpenSTA 3.1.0 adds a copy of a driver arc's sigma to every wire delay, taken from whichever arc it computed last, and the path sigma of the test library came out 51% high on the rising edge and 38% high on the falling edge. With lumped loads, the path sigma is the stage sigmas summed in quadrature. The POCV run's mean arrival therefore differs slightly from the judged arrival (731.8 ps against 729.8 ps on the test library), and the judged arrivals still come from the default calculator.
+The POCV run uses OpenSTA's lumped-capacitance delay calculator (``set_delay_calculator lumped_cap``). With the default calculator and the path's SPEF wires, OpenSTA 3.1.0 adds a copy of a driver arc's sigma to every wire delay, taken from whichever arc it computed last. On the hd coupled tt library of ``make full`` on commit 28027d9, the path sigma then came out at 16.61 ps rising and 19.29 ps falling, 42% above the stage sigmas summed in quadrature (11.67 ps and 13.58 ps), while with lumped loads OpenSTA printed 11.89 ps and 13.83 ps and the hand calculation agreed to 0.001 ps (a probe through ``timed_path.run_pocv`` on commit f35ded3). A test of ``scripts: timed path`` requires the default calculator to overstate the path sigma by more than 20% on both edges, so that it fails once an OpenSTA release stops doing so. The POCV run's mean arrival therefore differs slightly from the judged arrival, and the judged arrivals still come from the default calculator.
 
 A hand calculation checks the printed figure on every library with sigma. It reads each stage's late sigma from the library's own table of the timing group that the stage's ties select, interpolated bilinearly at the input slew and load that OpenSTA printed for the stage (with straight-line extrapolation beyond the axes, as OpenSTA does), and sums them in quadrature. Every stage and the path must agree within 1% plus 2 fs, so a doubled stage, early taken for late and swapped rise and fall tables each fail. A stage whose cell has no sigma table counts as zero, as OpenSTA prints it. OpenSTA's normal mode does not carry a slew sigma into the next stage, so this check cannot see a wrong transition sigma table; the direct Monte Carlo check judges those. The path sigma itself is not judged against ngspice until a Monte Carlo run of the whole path exists (``project:check:path-sigma`` in ``signoff/pending``).
 

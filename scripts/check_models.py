@@ -12,7 +12,7 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
-from check_shift import CheckError, read_toml  # noqa: E402
+from check_shift import CheckError, fill_template, read_toml  # noqa: E402
 from timed_path import read_netlist  # noqa: E402
 
 # Two transients of one input edge pair: ramps in seconds and loads in farads
@@ -124,12 +124,7 @@ def render_deck(template, netlist, ports, arguments, corner, models, section, se
         "MID": spice(0.5 * vdd),
         "HIGH": spice(0.8 * vdd),
     }
-    deck = template
-    for name, value in fields.items():
-        deck = deck.replace("{{" + name + "}}", value)
-    if "{{" in deck:
-        raise CheckError(f"the deck template leaves {deck[deck.index('{{'):].split()[0]} unfilled")
-    return deck
+    return fill_template(template, fields)
 
 
 # Runs

@@ -348,6 +348,14 @@ def ramp_time(liberty, slew, rising, path):
     return ramp
 
 
+def grid_position(axis, value, name, path, grid):
+    """Index of a point on a table axis, which must hold it"""
+    for index, entry in enumerate(axis):
+        if abs(entry - value) <= 1e-6 * max(abs(value), 1e-9):
+            return index
+    raise CheckError(f"{path}: {name} {value:g} is not on the {grid} grid")
+
+
 def table_value(path, cell_name, row, quantity):
     """Value (ps) of one delay table of the row's arc at the row's grid point"""
     library = parse_liberty(Path(path).read_text(), path)
@@ -367,13 +375,8 @@ def table_value(path, cell_name, row, quantity):
     values = [number_list(line, path) for line in attributes["values"]]
 
     # Find the grid point, which the worst of a table always is
-    def position(axis, value, name):
-        for index, entry in enumerate(axis):
-            if abs(entry - value) <= 1e-6 * max(abs(value), 1e-9):
-                return index
-        raise CheckError(f"{path}: {name} {value:g} is not on the {quantity} grid")
-
-    return values[position(slews, row["slew_ns"], "slew")][position(loads, row["load_pf"], "load")] * 1e3
+    return values[grid_position(slews, row["slew_ns"], "slew", path, quantity)][
+        grid_position(loads, row["load_pf"], "load", path, quantity)] * 1e3
 
 
 def other_edge_shift(row, arguments):
@@ -811,13 +814,9 @@ def sigma_table_value(path, cell_name, row, quantity, sigma_type):
         raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {row['related_pin']} to "
                          f"{row['pin']} does not match its axes")
 
-    def position(axis, value, name):
-        for index, entry in enumerate(axis):
-            if abs(entry - value) <= 1e-6 * max(abs(value), 1e-9):
-                return index
-        raise CheckError(f"{path}: {name} {value:g} is not on the {sigma_type} ocv_sigma_{quantity} grid")
-
-    return values[position(slews, row["slew_ns"], "slew")][position(loads, row["load_pf"], "load")] * 1e3
+    grid = f"{sigma_type} ocv_sigma_{quantity}"
+    return values[grid_position(slews, row["slew_ns"], "slew", path, grid)][
+        grid_position(loads, row["load_pf"], "load", path, grid)] * 1e3
 
 
 def sigma_alternatives(row, arguments):
@@ -872,16 +871,25 @@ def read_sigma_corner(cells_path, name, models=None, need_mismatch=True):
         raise CheckError(f"{path}: corner {name} needs section, vdd and temp") from None
 
 
+def fill_template(template, fields, what="the deck template", keep=()):
+    """Fill the fields of a deck template; a field left unfilled, other than those kept, fails"""
+    text = template
+    for name, value in fields.items():
+        text = text.replace("{{" + name + "}}", value)
+    rest = text
+    for name in keep:
+        rest = rest.replace("{{" + name + "}}", "")
+    if "{{" in rest:
+        raise CheckError(f"{what} leaves {rest[rest.index('{{'):].split()[0]} unfilled")
+    return text
+
+
 def fill_deck(template, fields, body_name, body, what):
     """Fill every field of a deck template, and its body of lines last, so that no field is left or missing"""
     for name in list(fields) + [body_name]:
         if "{{" + name + "}}" not in template:
             raise CheckError(f"{what} has no {{{{{name}}}}}")
-    text = template
-    for name, value in fields.items():
-        text = text.replace("{{" + name + "}}", value)
-    if "{{" in text.replace("{{" + body_name + "}}", ""):
-        raise CheckError(f"{what} leaves {text[text.index('{{'):].split()[0]} unfilled")
+    text = fill_template(template, fields, what, keep=(body_name,))
     return text.replace("{{" + body_name + "}}", "\n".join(body).rstrip("\n"))
 
 

@@ -17,7 +17,7 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
-from check_shift import (CheckError, header_number, number_list, parse_function,  # noqa: E402
+from check_shift import (CheckError, fill_template, header_number, number_list, parse_function,  # noqa: E402
                          ramp_time, read_corner, read_liberty_file, read_measurements, read_toml, spice)
 
 # Bound on OpenSTA's arrival against ngspice, in percent of ngspice
@@ -457,12 +457,7 @@ def render_deck(template, path_definition, library, netlists, corner, senses):
         "FALL_START": spice(fall_start),
         "END": spice(stop - 10e-12),
     }
-    deck = template
-    for name, value in fields.items():
-        deck = deck.replace("{{" + name + "}}", value)
-    if "{{" in deck:
-        raise CheckError(f"the deck template leaves {deck[deck.index('{{'):].split()[0]} unfilled")
-    return deck
+    return fill_template(template, fields)
 
 
 def parse_spice_log(log, vdd, output_follows, where):

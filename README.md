@@ -74,7 +74,7 @@ You can run `fsig` from any folder. It reads its deck templates from `decks/` be
 
 ### Sigma
 
-`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with Cornish-Fisher quantiles at plus and minus three sigma, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma, so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints each path's sigma beside its arrival and checks the figure against a hand calculation. `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
+`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with Cornish-Fisher quantiles at plus and minus three sigma, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma (by 42% on the hd coupled tt library of `make full`), so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints each path's sigma beside its arrival and checks the figure against a hand calculation. `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
 
 ### Mapping a design of your own
 

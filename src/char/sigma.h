@@ -20,14 +20,19 @@ struct Moments {
 // Throws on fewer than least_sigma_samples values, a value that is not finite, or a sample whose values are all equal
 Moments sample_moments(const std::vector<double>& values);
 
-// Early and late sigma about the nominal value, from the Cornish-Fisher quantiles at plus and minus three sigma
+// Early and late sigma about the nominal value, from the sample's quantiles at plus and minus three sigma
 struct Sigma {
     double early = 0.0;
     double late = 0.0;
 };
 
-// Cornish-Fisher quantile of a sample at z standard normal units
-double cornish_fisher(const Moments& moments, double z);
+// Below this absolute skewness the quantile is the normal one, mean + deviation z
+constexpr double least_lognormal_skewness = 0.001;
+
+// Quantile at z standard normal units of the three-parameter lognormal with the sample's mean, deviation and
+// skewness, mirrored about the mean for a negative skewness. Unlike the Cornish-Fisher expansion it rises
+// with z at every skewness. Throws on moments that are not finite or a deviation that is not positive.
+double lognormal_quantile(const Moments& moments, double z);
 
 // late = (q(+3) - nominal) / 3 and early = (nominal - q(-3)) / 3; throws when either comes out negative
 Sigma sigma_about(const Moments& moments, double nominal);

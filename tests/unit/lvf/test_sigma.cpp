@@ -3,13 +3,16 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
 #include <iostream>
 #include <limits>
+#include <optional>
 #include <string>
+#include <vector>
 #include <unistd.h>
 
 #include "char/montecarlo.h"
@@ -120,6 +123,49 @@ fsig::LibraryHeader hd_header() {
                                   "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
 }
 
+fsig::Moments moments_of(double mean, double deviation, double skewness) {
+    fsig::Moments moments;
+    moments.count = 100;
+    moments.mean = mean;
+    moments.deviation = deviation;
+    moments.skewness = skewness;
+    return moments;
+}
+
+double quantile(double mean, double deviation, double skewness, double z) {
+    return fsig::lognormal_quantile(moments_of(mean, deviation, skewness), z);
+}
+
+double cornish_fisher(double mean, double deviation, double skewness, double z) {
+    return mean + deviation * (z + (z * z - 1.0) * skewness / 6.0);
+}
+
+double normal_probability(double z) { return 0.5 * std::erfc(-z / std::sqrt(2.0)); }
+
+// Standard normal quantile by bisection of erfc
+double normal_quantile(double probability) {
+    double low = -10.0, high = 10.0;
+    for (int step = 0; step < 200; ++step) {
+        const double middle = 0.5 * (low + high);
+        if (normal_probability(middle) < probability)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// Textbook tau + beta exp(shape z) in long double, mirrored for a negative skewness
+long double textbook_quantile(long double mean, long double deviation, long double skewness, long double z) {
+    if (skewness < 0) return 2 * mean - textbook_quantile(mean, deviation, -skewness, -z);
+    const long double a = std::cbrt(1 + skewness * skewness / 2 + skewness * std::sqrt(1 + skewness * skewness / 4));
+    const long double w = a + 1 / a - 1;
+    const long double shape = std::sqrt(std::log(w));
+    const long double beta = deviation / std::sqrt(w * (w - 1));
+    const long double tau = mean - beta * std::sqrt(w);
+    return tau + beta * std::exp(shape * z);
+}
+
 }  // namespace
 
 TEST_CASE("sigma: moments of a two-level sample have their closed form", "[sigma]") {
@@ -139,24 +185,199 @@ TEST_CASE("sigma: moments of a two-level sample have their closed form", "[sigma
     CHECK(other.skewness == Approx(-moments.skewness));
 }
 
-TEST_CASE("sigma: a known skewed sample gives the expected early and late", "[sigma]") {
-    std::cout << "sigma: early and late of a skewed sample about a nominal below its mean\n";
+TEST_CASE("sigma: a two-level sample gives the lognormal quantiles of its closed form", "[sigma]") {
+    std::cout << "sigma: early and late of 30 zeros and 10 ones about a nominal below their mean\n";
     const fsig::Sigma sigma = fsig::sigma_about(fsig::sample_moments(two_level_sample()), 0.2);
-    const double deviation = std::sqrt(7.5 / 39.0), skewness = 2.0 / std::sqrt(3.0);
-    CHECK(sigma.late == Approx(0.05 / 3.0 + deviation * (1.0 + 4.0 * skewness / 9.0)));
-    CHECK(sigma.early == Approx(-0.05 / 3.0 + deviation * (1.0 - 4.0 * skewness / 9.0)));
-    CHECK(sigma.late > sigma.early);
 
-    // The architecture's example: nominal 100, mean 104, deviation 10, skewness 0.5 gives late 13.56
-    fsig::Moments example;
-    example.count = 100;
-    example.mean = 104.0;
-    example.deviation = 10.0;
-    example.skewness = 0.5;
-    const fsig::Sigma worked = fsig::sigma_about(example, 100.0);
-    CHECK(worked.late == Approx(4.0 / 3.0 + 10.0 * (1.0 + 2.0 / 9.0)));
-    CHECK(worked.late == Approx(13.5556).epsilon(1e-4));
-    CHECK(worked.early == Approx(-4.0 / 3.0 + 10.0 * (1.0 - 2.0 / 9.0)));
+    // Skewness 2 / sqrt(3) gives a = 3^(1/3) exactly
+    const double mean = 0.25, deviation = std::sqrt(7.5 / 39.0);
+    const double a = std::cbrt(3.0), w = a + 1.0 / a - 1.0;
+    const double shape = std::sqrt(std::log(w)), beta = deviation / std::sqrt(w * (w - 1.0));
+    const double tau = mean - beta * std::sqrt(w);
+    CHECK(sigma.late == Approx((tau + beta * std::exp(3.0 * shape) - 0.2) / 3.0).epsilon(1e-12));
+    CHECK(sigma.early == Approx((0.2 - tau - beta * std::exp(-3.0 * shape)) / 3.0).epsilon(1e-12));
+    CHECK(sigma.late == Approx(0.705488426).epsilon(1e-8));
+    CHECK(sigma.early == Approx(0.252488797).epsilon(1e-8));
+
+    // The low quantile stays above the lower bound tau of the distribution
+    CHECK(0.2 - 3.0 * sigma.early > tau);
+}
+
+TEST_CASE("sigma: an exponential sample gives an early no lower than its true one and a late within 5% of it",
+          "[sigma]") {
+    std::cout << "sigma: 100 exponential quantiles of scale 4 ps shifted by 96 ps, about a nominal of 100 ps\n";
+    std::vector<double> values;
+    for (int k = 1; k <= 100; ++k) values.push_back(96.0 + 4.0 * -std::log(1.0 - (k - 0.5) / 100.0));
+    const fsig::Moments moments = fsig::sample_moments(values);
+    CHECK(moments.skewness == Approx(1.7593390).epsilon(1e-6));
+    const fsig::Sigma sigma = fsig::sigma_about(moments, 100.0);
+
+    // Take the true sigma from the exponential's own quantiles at plus and minus three
+    const double true_late = (96.0 + 4.0 * -std::log(normal_probability(-3.0)) - 100.0) / 3.0;
+    const double true_early = (100.0 - 96.0 - 4.0 * -std::log(normal_probability(3.0))) / 3.0;
+    CHECK(true_late == Approx(7.476968).epsilon(1e-6));
+    CHECK(true_early == Approx(1.331532).epsilon(1e-6));
+    std::cout << "sigma: early " << sigma.early << " ps against " << true_early << ", late " << sigma.late
+              << " ps against " << true_late << "\n";
+    CHECK(sigma.early >= true_early);
+    CHECK(std::fabs(sigma.late - true_late) <= 0.05 * true_late);
+    CHECK(sigma.early == Approx(1.977531619).epsilon(1e-8));
+    CHECK(sigma.late == Approx(7.290633913).epsilon(1e-8));
+}
+
+TEST_CASE("sigma: 99 normal values and one outlier give a positive early and the late of the definition", "[sigma]") {
+    std::cout << "sigma: quantiles of N(100 ps, 5 ps) at (k - 0.5) / 99 for k = 1 to 99, and one value at 140 ps\n";
+    std::vector<double> values;
+    for (int k = 1; k <= 99; ++k) values.push_back(100.0 + 5.0 * normal_quantile((k - 0.5) / 99.0));
+    values.push_back(140.0);
+    const fsig::Moments moments = fsig::sample_moments(values);
+    CHECK(moments.mean == Approx(100.4).epsilon(1e-9));
+    CHECK(moments.skewness == Approx(2.314818663).epsilon(1e-8));
+    CHECK(moments.skewness > 2.25);
+
+    // The Cornish-Fisher quantile at -3 lies above the mean at this skewness
+    CHECK(cornish_fisher(moments.mean, moments.deviation, moments.skewness, -3.0) > moments.mean);
+
+    const fsig::Sigma sigma = fsig::sigma_about(moments, 100.0);
+    std::cout << "sigma: skewness " << moments.skewness << ", early " << sigma.early << " ps, late " << sigma.late
+              << " ps\n";
+    CHECK(sigma.early > 0.0);
+    CHECK(sigma.early == Approx(2.612860944).epsilon(1e-8));
+    CHECK(sigma.late == Approx(13.350785163).epsilon(1e-8));
+}
+
+TEST_CASE("sigma: the lognormal quantile rises strictly with z at every skewness from -9 to 9", "[sigma]") {
+    std::cout << "sigma: skewness from -9 to 9 in steps of 0.001, z from -4 to 4 in steps of 0.05\n";
+    long falls = 0, checked = 0;
+    std::string first_fall;
+    for (int step = -9000; step <= 9000; ++step) {
+        const double skewness = step / 1000.0;
+        double previous = quantile(100.0, 5.0, skewness, -4.0);
+        for (int point = 1; point <= 160; ++point) {
+            const double z = -4.0 + point * 0.05;
+            const double next = quantile(100.0, 5.0, skewness, z);
+            ++checked;
+            if (!(next > previous) && falls++ == 0)
+                first_fall = "skewness " + std::to_string(skewness) + " at z " + std::to_string(z);
+            previous = next;
+        }
+    }
+    std::cout << "sigma: " << checked << " steps, " << falls << " not rising " << first_fall << "\n";
+    CHECK(checked == 18001L * 160L);
+    CHECK(falls == 0);
+}
+
+TEST_CASE("sigma: at skewness 0.3 the early and late agree with Cornish-Fisher within 1% of the deviation",
+          "[sigma]") {
+    std::cout << "sigma: lognormal against Cornish-Fisher at skewness 0.3, about the mean\n";
+    const fsig::Moments moments = moments_of(0.0, 1.0, 0.3);
+    const fsig::Sigma lognormal = fsig::sigma_about(moments, 0.0);
+    const double late = cornish_fisher(0.0, 1.0, 0.3, 3.0) / 3.0, early = -cornish_fisher(0.0, 1.0, 0.3, -3.0) / 3.0;
+    std::cout << "sigma: late " << lognormal.late << " against " << late << ", early " << lognormal.early
+              << " against " << early << "\n";
+    CHECK(std::fabs(lognormal.late - late) <= 0.01);
+    CHECK(std::fabs(lognormal.early - early) <= 0.01);
+
+    // The quantiles themselves part by three times as much, through the lognormal's kurtosis
+    const double high = fsig::lognormal_quantile(moments, 3.0), low = fsig::lognormal_quantile(moments, -3.0);
+    CHECK(high - cornish_fisher(0.0, 1.0, 0.3, 3.0) == Approx(0.0201226).epsilon(1e-5));
+    CHECK(cornish_fisher(0.0, 1.0, 0.3, -3.0) - low == Approx(0.0242490).epsilon(1e-5));
+}
+
+TEST_CASE("sigma: the architecture's example gives a late of 13.72 ps about its nominal", "[sigma]") {
+    std::cout << "sigma: nominal 100 ps, mean 104 ps, deviation 10 ps, skewness 0.5\n";
+    const fsig::Moments example = moments_of(104.0, 10.0, 0.5);
+    const fsig::Sigma sigma = fsig::sigma_about(example, 100.0);
+    CHECK(sigma.late == Approx(13.7247263).epsilon(1e-8));
+    CHECK(sigma.early == Approx(6.6762267).epsilon(1e-8));
+
+    // About the mean the late is smaller by the 4 ps offset over three
+    CHECK(fsig::sigma_about(example, 104.0).late == Approx(12.3913929).epsilon(1e-8));
+    CHECK(fsig::sigma_about(example, 104.0).late == Approx(sigma.late - 4.0 / 3.0));
+}
+
+TEST_CASE("sigma: the quantile is normal just below skewness 0.001 and lognormal from it, on both signs", "[sigma]") {
+    std::cout << "sigma: normal branch at the skewness limit\n";
+    const double below = std::nextafter(fsig::least_lognormal_skewness, 0.0);
+    for (double side : {1.0, -1.0})
+        for (double z : {-3.0, -1.0, 0.5, 3.0}) {
+            CHECK(quantile(100.0, 5.0, side * below, z) == 100.0 + 5.0 * z);
+            CHECK(quantile(100.0, 5.0, side * 0.000999, z) == 100.0 + 5.0 * z);
+        }
+    CHECK(quantile(100.0, 5.0, 0.0, 3.0) == 115.0);
+
+    // Take the jump at the limit, which is s (z^2 - 1) g / 6 to first order
+    for (double side : {1.0, -1.0})
+        for (double z : {3.0, -3.0}) {
+            const double jump = quantile(100.0, 5.0, side * fsig::least_lognormal_skewness, z) - (100.0 + 5.0 * z);
+            std::cout << "sigma: jump at skewness " << side * fsig::least_lognormal_skewness << " and z " << z << ": "
+                      << jump << " ps\n";
+            CHECK(jump == Approx(side * 5.0 * 8.0 * 0.001 / 6.0).epsilon(1e-3));
+            CHECK(std::fabs(jump) < 0.007);
+            const double above = quantile(100.0, 5.0, side * 0.001001, z) - (100.0 + 5.0 * z);
+            CHECK(above == Approx(side * 5.0 * 8.0 * 0.001001 / 6.0).epsilon(1e-3));
+        }
+}
+
+TEST_CASE("sigma: a negative skewness mirrors the quantile about the mean", "[sigma]") {
+    std::cout << "sigma: q(z; m, s, -g) = 2m - q(-z; m, s, g)\n";
+    for (double skewness : {0.001, 0.0011, 0.05, 0.3, 1.0, 1.76, 2.25, 4.0, 9.0})
+        for (double z = -4.0; z <= 4.0; z += 0.5) {
+            const double mirrored = quantile(104.0, 10.0, -skewness, z);
+            CHECK(std::fabs(mirrored - (2.0 * 104.0 - quantile(104.0, 10.0, skewness, -z))) < 1e-12);
+        }
+
+    // A left-skewed sample has its long tail on the early side
+    const fsig::Sigma left = fsig::sigma_about(moments_of(100.0, 10.0, -0.5), 100.0);
+    const fsig::Sigma right = fsig::sigma_about(moments_of(100.0, 10.0, 0.5), 100.0);
+    CHECK(left.early == Approx(right.late));
+    CHECK(left.late == Approx(right.early));
+    CHECK(left.early > left.late);
+}
+
+TEST_CASE("sigma: the lognormal quantile has the sample's mean, deviation and skewness", "[sigma]") {
+    std::cout << "sigma: moments of the quantile integrated over the standard normal\n";
+    for (double skewness : {-9.0, -2.0, -0.3, 0.001, 0.3, 0.5, 1.76, 2.5, 9.0}) {
+        double mean = 0.0, second = 0.0, third = 0.0;
+        const double step = 1e-3, pi = std::acos(-1.0);
+        for (int point = -16000; point <= 16000; ++point) {
+            const double z = point * step;
+            const double weight = step * std::exp(-z * z / 2.0) / std::sqrt(2.0 * pi);
+            const double away = quantile(104.0, 10.0, skewness, z) - 104.0;
+            mean += weight * away;
+            second += weight * away * away;
+            third += weight * away * away * away;
+        }
+        std::cout << "sigma: skewness " << skewness << ": mean offset " << mean << ", deviation "
+                  << std::sqrt(second) << ", skewness " << third / std::pow(second, 1.5) << "\n";
+        CHECK(std::fabs(mean) < 1e-9);
+        CHECK(std::sqrt(second) == Approx(10.0).epsilon(1e-9));
+        CHECK(third / std::pow(second, 1.5) == Approx(skewness).epsilon(1e-7));
+    }
+}
+
+TEST_CASE("sigma: the lognormal quantile keeps its digits at small skewness", "[sigma]") {
+    std::cout << "sigma: against tau + beta exp(shape z) in long double\n";
+    for (double skewness : {0.001, 0.002, 0.01, 0.3, 1.76, 9.0, -0.001, -0.5})
+        for (double z : {-4.0, -3.0, -1.0, 0.0, 2.0, 3.0, 4.0}) {
+            const long double expected = textbook_quantile(100.0L, 5.0L, skewness, z);
+            CHECK(std::fabs(quantile(100.0, 5.0, skewness, z) - static_cast<double>(expected)) < 1e-9);
+        }
+}
+
+TEST_CASE("sigma: the quantile refuses moments that are not finite or have no spread", "[sigma]") {
+    std::cout << "sigma: garbled moments\n";
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const double infinity = std::numeric_limits<double>::infinity();
+    CHECK_NOTHROW(quantile(100.0, 1e-12, 0.5, 3.0));
+    CHECK_THAT(error_of([] { quantile(100.0, 0.0, 0.5, 3.0); }), ContainsSubstring("no quantile"));
+    CHECK_THAT(error_of([] { quantile(100.0, -5.0, 0.5, 3.0); }), ContainsSubstring("no quantile"));
+    CHECK_THAT(error_of([&] { quantile(nan, 5.0, 0.5, 3.0); }), ContainsSubstring("no quantile"));
+    CHECK_THAT(error_of([&] { quantile(100.0, infinity, 0.5, 3.0); }), ContainsSubstring("no quantile"));
+    CHECK_THAT(error_of([&] { quantile(100.0, 5.0, nan, 3.0); }), ContainsSubstring("no quantile"));
+    CHECK_THAT(error_of([&] { quantile(100.0, 5.0, 0.5, nan); }), ContainsSubstring("no quantile"));
+    CHECK_THAT(error_of([&] { fsig::sigma_about(moments_of(100.0, 5.0, nan), 100.0); }),
+               ContainsSubstring("no quantile"));
 }
 
 TEST_CASE("sigma: a symmetric sample centred on nominal gives both equal to its deviation", "[sigma]") {
@@ -184,12 +405,17 @@ TEST_CASE("sigma: too few, non-finite and all-equal samples fail", "[sigma]") {
     CHECK_THAT(error_of([&] { fsig::sample_moments(values); }), ContainsSubstring("not a finite number"));
 
     CHECK_THAT(error_of([&] { fsig::sample_moments(std::vector<double>(100, 0.25)); }), ContainsSubstring("all equal"));
+
+    // One value a little above 99 equal ones is a sample that varied
+    std::vector<double> nearly(100, 0.25);
+    nearly.back() = 0.25 + 1e-12;
+    CHECK_NOTHROW(fsig::sample_moments(nearly));
 }
 
 TEST_CASE("sigma: a nominal outside the quantiles at three sigma fails", "[sigma]") {
     std::cout << "sigma: nominal beyond the sample\n";
     const fsig::Moments moments = fsig::sample_moments(two_level_sample());
-    const double low = fsig::cornish_fisher(moments, -3.0), high = fsig::cornish_fisher(moments, 3.0);
+    const double low = fsig::lognormal_quantile(moments, -3.0), high = fsig::lognormal_quantile(moments, 3.0);
     CHECK_NOTHROW(fsig::sigma_about(moments, low + 1e-9));
     CHECK_THAT(error_of([&] { fsig::sigma_about(moments, low - 1e-6); }), ContainsSubstring("outside"));
     CHECK_NOTHROW(fsig::sigma_about(moments, high - 1e-9));
@@ -215,7 +441,9 @@ TEST_CASE("lvf: early and late reach the right groups through the writer and bac
     const fsig::Moments moments = fsig::sample_moments(values);
     CHECK(moments.skewness > 1.5);
     const fsig::Sigma expected = fsig::sigma_about(moments, nominal);
-    CHECK(expected.late > 5.0 * expected.early);
+
+    // Keep early and late far apart, so that a swap of the two shows
+    REQUIRE(expected.late > 2.0 * expected.early);
 
     const fsig::Cell cell = nominal_cell(nominal);
     const fsig::MonteCarloResult result = fsig::estimate_sigma(cell, sigma_grid(), sample_groups(cell, values));
@@ -240,6 +468,123 @@ TEST_CASE("lvf: early and late reach the right groups through the writer and bac
     const std::string text = fsig::read_text_file(path);
     CHECK_THAT(text, ContainsSubstring("ocv_sigma_cell_rise (\"fsig_delay_4x4\") {"));
     CHECK_THAT(text, ContainsSubstring("sigma_type : \"late\";"));
+}
+
+namespace {
+
+const char* const sigma_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+std::optional<fsig::Table>& kind_table(fsig::TimingGroup& group, std::size_t kind) {
+    std::optional<fsig::Table>* tables[] = {&group.cell_rise, &group.cell_fall, &group.rise_transition,
+                                           &group.fall_transition};
+    return *tables[kind];
+}
+
+// Three slews by four loads, so that a transposed read runs off the table
+fsig::Axes oblong_grid() { return {{0.01, 0.5, 1.5}, {0.001, 0.004, 0.02, 0.07}}; }
+
+// Nominal delay, and mean and spread of the samples, that differ at every point and for every kind
+double varying_nominal(std::size_t kind, std::size_t slew, std::size_t load) {
+    return 0.05 + 0.01 * kind + 0.03 * slew + 0.007 * load;
+}
+double varying_spread(std::size_t kind, std::size_t slew, std::size_t load) {
+    return 0.0001 * (1.0 + 3.0 * slew + 5.0 * load) * (1.0 + 0.25 * kind);
+}
+double varying_mean_offset(std::size_t kind, std::size_t slew, std::size_t load) {
+    return varying_spread(kind, slew, load) * (0.1 + 0.15 * slew + 0.05 * load);
+}
+
+// Skewed unit draws: exponential quantiles at (k + 0.5) / 40 less their mean of about 1
+std::vector<double> unit_draws() { return exponential_sample(40, 1.0, -1.0); }
+
+// Sample k at a sigma point: the nominal plus the point's offset plus its spread times draw k
+double varying_sample(std::size_t kind, std::size_t nominal_slew, std::size_t slew, std::size_t load, double draw) {
+    return varying_nominal(kind, nominal_slew, load) + varying_mean_offset(kind, slew, load) +
+           varying_spread(kind, slew, load) * draw;
+}
+
+}  // namespace
+
+TEST_CASE("lvf: sigma tables keep their slew rows and load columns through the writer and back", "[lvf]") {
+    std::cout << "lvf: samples that differ at every point of a 3 by 4 sigma grid, written and read back\n";
+    const fsig::Axes nominal_grid = sigma_grid();
+    const fsig::Axes grid = oblong_grid();
+    const std::size_t nominal_rows[] = {0, 2, 3};
+
+    // Give every nominal entry its own value
+    fsig::Cell cell = nominal_cell(0.1);
+    for (std::size_t kind = 0; kind < 4; ++kind) {
+        fsig::Table& table = *kind_table(cell.pins[1].timing[0], kind);
+        for (std::size_t i = 0; i < nominal_grid.slew.size(); ++i)
+            for (std::size_t j = 0; j < nominal_grid.load.size(); ++j) table.values[i][j] = varying_nominal(kind, i, j);
+    }
+
+    // Draw every sample on the sigma grid, its rows the slews and its columns the loads
+    const std::vector<double> draws = unit_draws();
+    std::vector<std::vector<fsig::TimingGroup>> samples;
+    for (double draw : draws) {
+        fsig::TimingGroup group = cell.pins[1].timing[0];
+        for (std::size_t kind = 0; kind < 4; ++kind) {
+            fsig::Table table{grid.slew, grid.load, {}};
+            for (std::size_t i = 0; i < grid.slew.size(); ++i) {
+                table.values.emplace_back();
+                for (std::size_t j = 0; j < grid.load.size(); ++j)
+                    table.values.back().push_back(varying_sample(kind, nominal_rows[i], i, j, draw));
+            }
+            kind_table(group, kind) = table;
+        }
+        samples.push_back({group});
+    }
+
+    // Work out each point's sigma on its own, and check that no two points share one
+    std::vector<std::vector<std::vector<fsig::Sigma>>> expected(4);
+    std::vector<double> every;
+    for (std::size_t kind = 0; kind < 4; ++kind)
+        for (std::size_t i = 0; i < grid.slew.size(); ++i) {
+            expected[kind].emplace_back();
+            for (std::size_t j = 0; j < grid.load.size(); ++j) {
+                std::vector<double> values;
+                for (double draw : draws) values.push_back(varying_sample(kind, nominal_rows[i], i, j, draw));
+                const fsig::Sigma sigma =
+                    fsig::sigma_about(fsig::sample_moments(values), varying_nominal(kind, nominal_rows[i], j));
+                expected[kind].back().push_back(sigma);
+                every.push_back(sigma.early);
+                every.push_back(sigma.late);
+            }
+        }
+    std::sort(every.begin(), every.end());
+    for (std::size_t k = 1; k < every.size(); ++k) CHECK(every[k] > every[k - 1] * (1.0 + 1e-6));
+
+    // Estimate, write and read back
+    const fsig::MonteCarloResult result = fsig::estimate_sigma(cell, grid, samples);
+    CHECK(result.entries.size() == 4 * 12);
+    TempDir directory;
+    const std::string path = directory.file("oblong.lib");
+    fsig::write_library(path, "fsig_lvf", hd_header(), {result.cell});
+    const std::vector<fsig::Cell> read = fsig::read_cells(fsig::read_liberty(path));
+    REQUIRE(read.size() == 1);
+    const fsig::TimingGroup& group = read[0].pins[1].timing.at(0);
+    REQUIRE(group.sigma.size() == 8);
+
+    // Entry (i, j) of every table must belong to slew i and load j
+    for (std::size_t kind = 0; kind < 4; ++kind)
+        for (const char* type : {"early", "late"}) {
+            const fsig::Table& table = sigma_table(group, sigma_kinds[kind], type).table;
+            CHECK(table.index_1 == grid.slew);
+            CHECK(table.index_2 == grid.load);
+            REQUIRE(table.values.size() == grid.slew.size());
+            for (std::size_t i = 0; i < grid.slew.size(); ++i) {
+                REQUIRE(table.values[i].size() == grid.load.size());
+                for (std::size_t j = 0; j < grid.load.size(); ++j) {
+                    const fsig::Sigma& sigma = expected[kind][i][j];
+                    const double want = std::string(type) == "early" ? sigma.early : sigma.late;
+                    INFO(sigma_kinds[kind] << " " << type << " at slew " << grid.slew[i] << " and load "
+                                           << grid.load[j]);
+                    CHECK(table.values[i][j] == Approx(want).epsilon(1e-8));
+                }
+            }
+        }
+    CHECK_THAT(fsig::read_text_file(path), ContainsSubstring("ocv_sigma_cell_rise (\"fsig_delay_3x4\") {"));
 }
 
 TEST_CASE("lvf: OpenSTA and Yosys read a library with sigma tables with no warning", "[lvf]") {
@@ -380,13 +725,15 @@ TEST_CASE("lvf: every sample deck carries its own seed, read back by the direct 
     spec.output = "Y";
     spec.supplies = {{"VPWR", 1.8}, {"VGND", 0.0}};
     spec.section = "tt_mm";
+    spec.models = "/made/up/models/sky130.lib.spice";
+    spec.model_fingerprint = "made-up fingerprint";
     spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
     spec.drive_ohms = 10e3;
     spec.states = {{{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}, {1.5, 0.07}}}};
     TempDir directory;
     for (std::size_t sample = 0; sample < plan.samples; ++sample) {
         const fsig::Deck deck = fsig::render_sample_deck(setup, spec, plan, sample);
-        CHECK_THAT(deck.text, ContainsSubstring(".lib \"\" tt_mm"));
+        CHECK_THAT(deck.text, ContainsSubstring(".lib \"models/sky130.lib.spice\" tt_mm"));
         fsig::write_text_file(directory.path / ("sample-" + std::to_string(sample) + ".sp"), deck.text);
     }
 

@@ -26,11 +26,24 @@ TOLERANCE_SHARE = 0.05
 SIGMA_TOLERANCE_PS = 1.0
 SIGMA_TOLERANCE_SHARE = 0.05
 SIGMA_QUANTITIES = ("cell_rise", "cell_fall")
+
+# Hold the direct nominal of the sigma point to the written nominal within 5% or 2 ps, the bound of every
+# direct run. The sigmas are measured from the written value, where a reader applies them, so a nominal that
+# disagrees fails on its own and does not move each direct sigma by a third of the disagreement.
+NOMINAL_BOUND_PS = 2.0
+NOMINAL_BOUND_SHARE = 0.05
 SIGMA_TYPES = ("early", "late")
 SIGMA_START = 50e-12
 SEED_OPTION_LINE = re.compile(r"^\s*\.options?\b.*\bseed\b", re.I | re.M)
 
-COLUMNS = ["library", "cell", "corner", "first", "second", "kind", "pin", "related_pin", "timing_sense",
+# Refuse the [montecarlo] seed and sample count that fsig mc refuses
+SEED_RANGE = (1, 10 ** 9)
+SAMPLE_RANGE = (30, 100000)
+
+# A sample of smaller skewness is taken as normal, where the lognormal's shape parameter vanishes
+NORMAL_SKEWNESS = 0.001
+
+COLUMNS = ["library", "cell", "corner", "first", "second", "kind", "pin", "related_pin", "timing_sense", "when",
            "quantity", "sigma_type", "statistic", "shift", "unit", "percent", "slew_ns", "load_pf", "first_value",
            "second_value"]
 KINDS = {"delay", "transition", "sigma", "capacitance"}
@@ -77,6 +90,11 @@ def read_shift_csv(path):
                     raise CheckError(f"{path}:{number}: {name} is not finite")
             if not all(row[name] for name in ("library", "cell", "corner", "first", "second", "pin", "quantity")):
                 raise CheckError(f"{path}:{number}: a name field is empty")
+            if row["when"]:
+                try:
+                    parse_function(row["when"])
+                except CheckError as error:
+                    raise CheckError(f"{path}:{number}: when: {error}") from None
             row["line"] = number
             rows.append(row)
     if not rows:
@@ -356,19 +374,33 @@ def grid_position(axis, value, name, path, grid):
     raise CheckError(f"{path}: {name} {value:g} is not on the {grid} grid")
 
 
-def table_value(path, cell_name, row, quantity):
-    """Value (ps) of one delay table of the row's arc at the row's grid point"""
+def arc_text(row):
+    """The row's arc as a reader names it"""
+    return f"{row['related_pin']} to {row['pin']} ({row['timing_sense']})" + \
+        (f" when {row['when']}" if row["when"] else "")
+
+
+def arc_timing(path, cell_name, row):
+    """The one timing group of the row's pin, related pin, sense and when; no when matches only a group without one"""
     library = parse_liberty(Path(path).read_text(), path)
     cells = [group for group in library["groups"] if group["type"] == "cell" and group["args"] == [cell_name]]
     pins = [group for cell in cells for group in cell["groups"] if group["type"] == "pin" and
             group["args"] == [row["pin"]]]
     timings = [group for pin in pins for group in pin["groups"] if group["type"] == "timing" and
                group["attributes"].get("related_pin") == row["related_pin"] and
-               group["attributes"].get("timing_sense") == row["timing_sense"]]
-    tables = [group for timing in timings for group in timing["groups"] if group["type"] == quantity]
+               group["attributes"].get("timing_sense") == row["timing_sense"] and
+               group["attributes"].get("when", "").strip() == row["when"].strip()]
+    if len(timings) != 1:
+        raise CheckError(f"{path}: {len(timings)} timing groups of {arc_text(row)}, not one")
+    return timings[0]
+
+
+def table_value(path, cell_name, row, quantity):
+    """Value (ps) of one delay table of the row's arc at the row's grid point"""
+    timing = arc_timing(path, cell_name, row)
+    tables = [group for group in timing["groups"] if group["type"] == quantity]
     if len(tables) != 1:
-        raise CheckError(f"{path}: {len(tables)} {quantity} tables of {row['related_pin']} to {row['pin']} "
-                         f"({row['timing_sense']})")
+        raise CheckError(f"{path}: {len(tables)} {quantity} tables of {arc_text(row)}")
     attributes = tables[0]["attributes"]
     slews = number_list(attributes["index_1"][0], path)
     loads = number_list(attributes["index_2"][0], path)
@@ -478,8 +510,9 @@ def parse_function(text):
     return root
 
 
-def side_states(function, inputs, related, sense):
-    """Every assignment of the other inputs in which the output follows the related pin with the sense"""
+def side_states(function, inputs, related, sense, when=""):
+    """Every assignment of the other inputs in which the output follows the related pin with the sense and which
+    the group's when allows"""
     if sense not in ("positive_unate", "negative_unate"):
         raise CheckError(f"timing_sense {sense!r} has no single direction to simulate")
     if related not in inputs:
@@ -497,6 +530,16 @@ def side_states(function, inputs, related, sense):
             states.append(side)
     if not states:
         raise CheckError(f"no side state makes the output follow {related} as {sense}")
+
+    # Keep the states that the when allows
+    if when:
+        condition = parse_function(when)
+        try:
+            states = [side for side in states if condition(side)]
+        except KeyError as error:
+            raise CheckError(f"when {when!r} uses {error.args[0]}, which is no side input of {related}") from None
+        if not states:
+            raise CheckError(f"no side state in which the output follows {related} as {sense} meets when {when!r}")
     return states
 
 
@@ -705,7 +748,7 @@ def direct_shifts(point, arguments, template):
         liberty = read_cell_liberty(lib_path, row["cell"])
         if liberty.output != row["pin"]:
             raise CheckError(f"{lib_path}: the output is {liberty.output}, the report names {row['pin']}")
-        states = side_states(liberty.function, liberty.inputs, row["related_pin"], row["timing_sense"])
+        states = side_states(liberty.function, liberty.inputs, row["related_pin"], row["timing_sense"], row["when"])
         for rising in (chosen_input_rises, not chosen_input_rises):
             for state in states:
                 label = "".join(f"{pin}{int(level)}" for pin, level in sorted(state.items())) or "alone"
@@ -787,32 +830,23 @@ def other_type(sigma_type):
 
 def sigma_table_value(path, cell_name, row, quantity, sigma_type):
     """Value (ps) of one sigma table of the row's arc at the row's point, which must lie on the table's own axes"""
-    library = parse_liberty(Path(path).read_text(), path)
-    cells = [group for group in library["groups"] if group["type"] == "cell" and group["args"] == [cell_name]]
-    pins = [group for cell in cells for group in cell["groups"] if group["type"] == "pin" and
-            group["args"] == [row["pin"]]]
-    timings = [group for pin in pins for group in pin["groups"] if group["type"] == "timing" and
-               group["attributes"].get("related_pin") == row["related_pin"] and
-               group["attributes"].get("timing_sense") == row["timing_sense"]]
-    if len(timings) != 1:
-        raise CheckError(f"{path}: {len(timings)} timing groups of {row['related_pin']} to {row['pin']} "
-                         f"({row['timing_sense']}), not one")
-    tables = [group for group in timings[0]["groups"] if group["type"] == f"ocv_sigma_{quantity}" and
+    timing = arc_timing(path, cell_name, row)
+    tables = [group for group in timing["groups"] if group["type"] == f"ocv_sigma_{quantity}" and
               group["attributes"].get("sigma_type") == sigma_type]
     if len(tables) != 1:
-        raise CheckError(f"{path}: {len(tables)} {sigma_type} ocv_sigma_{quantity} tables of {row['related_pin']} "
-                         f"to {row['pin']} ({row['timing_sense']}), not one")
+        raise CheckError(f"{path}: {len(tables)} {sigma_type} ocv_sigma_{quantity} tables of {arc_text(row)}, "
+                         f"not one")
     attributes = tables[0]["attributes"]
     try:
         slews = number_list(attributes["index_1"][0], path)
         loads = number_list(attributes["index_2"][0], path)
         values = [number_list(line, path) for line in attributes["values"]]
     except (KeyError, IndexError):
-        raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {row['related_pin']} to "
-                         f"{row['pin']} lacks its index_1, index_2 or values") from None
+        raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {arc_text(row)} lacks its "
+                         f"index_1, index_2 or values") from None
     if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
-        raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {row['related_pin']} to "
-                         f"{row['pin']} does not match its axes")
+        raise CheckError(f"{path}: the {sigma_type} ocv_sigma_{quantity} table of {arc_text(row)} does not match "
+                         f"its axes")
 
     grid = f"{sigma_type} ocv_sigma_{quantity}"
     return values[grid_position(slews, row["slew_ns"], "slew", path, grid)][
@@ -841,12 +875,19 @@ def montecarlo_seeds(cells_path):
     section = table.get("montecarlo")
     if not isinstance(section, dict):
         raise CheckError(f"{cells_path} has no [montecarlo] table")
-    seed, samples = section.get("seed"), section.get("samples")
-    for name, value, least in (("seed", seed, 0), ("samples", samples, 3)):
-        if not isinstance(value, int) or isinstance(value, bool) or value < least:
-            raise CheckError(f"{cells_path}: [montecarlo] {name} must be a whole number of at least {least}, "
+    return montecarlo_values(section, cells_path)
+
+
+def montecarlo_values(section, path):
+    """Seed and sample count of a [montecarlo] table, each a whole number within the range of fsig mc"""
+    values = []
+    for name, (least, most) in (("seed", SEED_RANGE), ("samples", SAMPLE_RANGE)):
+        value = section.get(name)
+        if type(value) is not int or not least <= value <= most:
+            raise CheckError(f"{path}: [montecarlo] {name} must be a whole number from {least} to {most}, "
                              f"not {value!r}")
-    return seed, samples
+        values.append(value)
+    return tuple(values)
 
 
 def read_sigma_corner(cells_path, name, models=None, need_mismatch=True):
@@ -907,15 +948,32 @@ def sample_moments(values):
     return mean, math.sqrt(second * count / (count - 1)), third / second ** 1.5
 
 
-def cornish_fisher(mean, std, skewness, z):
-    return mean + std * (z + (z * z - 1) * skewness / 6)
+def lognormal_quantile(mean, std, skewness, z):
+    """Quantile at z of the three-parameter lognormal of the given moments, mirrored for a negative skewness"""
+    if abs(skewness) < NORMAL_SKEWNESS:
+        return mean + std * z
+    if skewness < 0:
+        return 2 * mean - lognormal_quantile(mean, std, -skewness, -z)
+
+    # Form w - 1 as (a - 1)^2 / a, with a - 1 = (a^3 - 1) / (a^2 + a + 1), because a + 1/a - 2 loses its digits
+    # for a small skewness. For the same reason tau + beta exp(sigma z) is taken about the mean, as
+    # mean + std expm1(sigma z - sigma^2 / 2) / sqrt(w - 1).
+    cube = skewness * skewness / 2 + skewness * math.sqrt(1 + skewness * skewness / 4)
+    a = (1 + cube) ** (1 / 3)
+    excess = (cube / (a * a + a + 1)) ** 2 / a
+    shape = math.log1p(excess)
+    return mean + std * math.expm1(math.sqrt(shape) * z - shape / 2) / math.sqrt(excess)
+
+
+def sigma_about(mean, std, skewness, nominal):
+    """Early and late sigma of the moments, measured from the nominal value at three sigma"""
+    return (nominal - lognormal_quantile(mean, std, skewness, -3.0)) / 3, \
+        (lognormal_quantile(mean, std, skewness, 3.0) - nominal) / 3
 
 
 def early_late(values, nominal):
     """Early and late sigma of a sample, measured from the nominal value"""
-    mean, std, skewness = sample_moments(values)
-    return (nominal - cornish_fisher(mean, std, skewness, -3.0)) / 3, \
-        (cornish_fisher(mean, std, skewness, 3.0) - nominal) / 3
+    return sigma_about(*sample_moments(values), nominal)
 
 
 def sigma_lines(label, state, related, output, sense, liberty, lib_path, corner, slew, load):
@@ -975,8 +1033,7 @@ def sigma_deck(template, cell, liberty, lib_path, netlist, corner, states, row, 
                             lib_path, corner, row["slew_ns"], row["load_pf"]) + [""]
     run = "nominal section" if seed is None else f"{corner['mismatch']} seed {seed}"
     fields = {
-        "TITLE": f"{cell}, {row['related_pin']} to {row['pin']} ({row['timing_sense']}) at slew {row['slew_ns']:g} "
-                 f"ns and load {row['load_pf']:g} pF, {run}",
+        "TITLE": f"{cell}, {arc_text(row)} at slew {row['slew_ns']:g} ns and load {row['load_pf']:g} pF, {run}",
         "MODELS": corner["models"],
         "SECTION": corner["section"] if seed is None else corner["mismatch"],
         "SEED": "* nominal section, no seed" if seed is None else f".option seed={seed}",
@@ -1035,14 +1092,20 @@ def run_sigma_deck(deck, folder, name, labels, vdd, positive):
     return delays
 
 
+def nominal_bound(direct):
+    return max(NOMINAL_BOUND_PS, NOMINAL_BOUND_SHARE * abs(direct))
+
+
 def sigma_direct(row, arguments, template):
-    """Direct early and late sigma of both delay tables of the row's arc at its point, in both policies"""
+    """Direct early and late sigma of both delay tables of the row's arc at its point in both policies, measured
+    from each policy's written nominal value, which the direct nominal must match within its bound"""
     corner = read_sigma_corner(arguments.cells, row["corner"], arguments.models)
     first_seed, count = montecarlo_seeds(arguments.cells)
     positive = row["timing_sense"] == "positive_unate"
 
-    # Render the nominal deck and one deck per seed of each policy
+    # Read the written nominals, then render the nominal deck and one deck per seed of each policy
     jobs = []
+    written, lib_paths = {}, {}
     for policy in (row["first"], row["second"]):
         fields = {"lib": row["library"], "policy": policy, "cell": row["cell"], "corner": row["corner"]}
         lib_path = expand(arguments.cell_lib, fields)
@@ -1050,7 +1113,10 @@ def sigma_direct(row, arguments, template):
         liberty = read_cell_liberty(lib_path, row["cell"])
         if liberty.output != row["pin"]:
             raise CheckError(f"{lib_path}: the output is {liberty.output}, the report names {row['pin']}")
-        states = side_states(liberty.function, liberty.inputs, row["related_pin"], row["timing_sense"])
+        lib_paths[policy] = lib_path
+        for quantity in SIGMA_QUANTITIES:
+            written[(policy, quantity)] = table_value(lib_path, row["cell"], row, quantity)
+        states = side_states(liberty.function, liberty.inputs, row["related_pin"], row["timing_sense"], row["when"])
         labels = [f"s{index}" for index in range(len(states))]
         for seed in [None] + list(range(first_seed, first_seed + count)):
             deck = sigma_deck(template, row["cell"], liberty, lib_path, netlist, corner, states, row, seed)
@@ -1083,21 +1149,30 @@ def sigma_direct(row, arguments, template):
                 future.cancel()
             raise
 
-    # Take the slowest side state of each run and each table, then the sigma about each policy's own nominal
+    # Take the slowest side state of each run and each table
     def table_value_of(run, quantity):
         edge = "rise" if (quantity == "cell_rise") == positive else "fall"
         return max(value for (label, input_edge), value in run.items() if input_edge == edge)
 
-    sigma = {}
+    # Hold each direct nominal to the written one, then take the sigmas about the written one
+    sigma, direct_nominal = {}, {}
     for policy in (row["first"], row["second"]):
         for quantity in SIGMA_QUANTITIES:
-            nominal = table_value_of(delays[(policy, None)], quantity)
+            where = f"{row['library']} {policy} {row['cell']} {quantity}"
+            nominal = written[(policy, quantity)]
+            direct = table_value_of(delays[(policy, None)], quantity)
+            difference, bound = nominal - direct, nominal_bound(direct)
+            if not abs(difference) <= bound:
+                raise CheckError(f"{where}: nominal error {difference:+.3f} ps (written {nominal:.3f} ps in "
+                                 f"{lib_paths[policy]}, direct {direct:.3f} ps), more than {bound:.3f} ps")
+            direct_nominal[(policy, quantity)] = direct
+
             samples = [table_value_of(delays[(policy, seed)], quantity)
                        for seed in range(first_seed, first_seed + count)]
             try:
                 early, late = early_late(samples, nominal)
             except CheckError as error:
-                raise CheckError(f"{row['library']} {policy} {row['cell']} {quantity}: {error}") from None
+                raise CheckError(f"{where}: {error}") from None
             sigma[(policy, quantity, "early")], sigma[(policy, quantity, "late")] = early, late
 
     def shift(quantity, sigma_type):
@@ -1109,15 +1184,16 @@ def sigma_direct(row, arguments, template):
             "other_type": shift(quantity, other_type(sigma_type)),
             "first": sigma[(row["first"], quantity, sigma_type)],
             "second": sigma[(row["second"], quantity, sigma_type)],
+            "written_nominals": (written[(row["first"], quantity)], written[(row["second"], quantity)]),
+            "direct_nominals": (direct_nominal[(row["first"], quantity)], direct_nominal[(row["second"], quantity)]),
             "seeds": (first_seed, count)}
 
 
 def settle_sigma_point(candidate, arguments, template, listed):
     """Simulate the sigma point, print its line and return its outcome (pass, listed or fail)"""
     row, table_edge, table_type = candidate
-    where = (f"{row['library']} {row['first']}:{row['second']} {row['cell']} {row['related_pin']} to {row['pin']} "
-             f"({row['timing_sense']}) {row['sigma_type']} sigma of {row['quantity']} at {row['slew_ns']:g} ns, "
-             f"{row['load_pf']:g} pF")
+    where = (f"{row['library']} {row['first']}:{row['second']} {row['cell']} {arc_text(row)} {row['sigma_type']} "
+             f"sigma of {row['quantity']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF")
     print(f"check-shift: {where}: simulating the sigma point (tables: other edge {table_edge:+.2f} ps, other type "
           f"{table_type:+.2f} ps)", flush=True)
     key = sigma_pending_key(row["library"], row["first"], row["second"])
@@ -1185,8 +1261,8 @@ def main(argv=None):
     # Simulate each point and settle it against its pending row
     outcomes = {"pass": 0, "listed": 0, "fail": 0}
     for (library, corner, first, second), row in sorted(points.items()):
-        where = (f"{library} {first}:{second} {row['cell']} {row['related_pin']} to {row['pin']} "
-                 f"({row['timing_sense']}) {row['quantity']} at {row['slew_ns']:g} ns, {row['load_pf']:g} pF")
+        where = (f"{library} {first}:{second} {row['cell']} {arc_text(row)} {row['quantity']} at "
+                 f"{row['slew_ns']:g} ns, {row['load_pf']:g} pF")
         print(f"check-shift: {where}: simulating", flush=True)
         key = pending_key(library, first, second)
         try:

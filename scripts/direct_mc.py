@@ -19,12 +19,18 @@ SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
 from check_shift import (ERROR_MARKERS, CellLiberty, CheckError, header_number, number_list,  # noqa: E402
                          parse_function, parse_liberty, ramp_time, read_toml, spice, subckt_ports,
-                         sample_moments, cornish_fisher, fill_deck)
+                         sample_moments, sigma_about, montecarlo_values, fill_deck)
 
 # Every checked early and late sigma must lie within 1 ps of the direct run. Each library also needs one
 # direct sigma above 3 ps, because a written sigma that collapsed to zero passes wherever the direct one is small.
 BOUND_PS = 1.0
 VISIBLE_PS = 3.0
+
+# Hold the direct nominal run to the written nominal value within 5% or 2 ps, the bound of every direct run.
+# The sigmas are measured from the written value, which is where a reader applies them, so a nominal that
+# disagrees must fail on its own and not shift both sigma errors by a third of the disagreement.
+NOMINAL_BOUND_PS = 2.0
+NOMINAL_BOUND_SHARE = 0.05
 
 SETTLE_SHARE = 0.01
 START = 50e-12
@@ -40,8 +46,8 @@ SEED_OPTION = re.compile(r"^\s*\.options?\b.*\bseed\b", re.I)
 SEED_LINE = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)\s*$", re.I)
 COLUMNS = ["run", "library", "policy", "corner", "cell", "related_pin", "timing_sense", "when", "table", "point",
            "slew_ns", "load_pf", "written_early_ps", "direct_early_ps", "written_late_ps", "direct_late_ps",
-           "error_ps", "result", "samples", "mean_ps", "std_ps", "skewness", "direct_nominal_ps",
-           "written_nominal_ps", "note"]
+           "sigma_error_ps", "sigma_result", "written_nominal_ps", "direct_nominal_ps", "nominal_error_ps",
+           "nominal_bound_ps", "nominal_result", "result", "samples", "mean_ps", "std_ps", "skewness", "note"]
 SAMPLE_COLUMNS = ["library", "policy", "corner", "cell", "related_pin", "timing_sense", "when", "table", "point",
                   "seed", "value_ps"]
 
@@ -63,16 +69,7 @@ def read_montecarlo(table, path):
     section = table.get("montecarlo")
     if not isinstance(section, dict):
         raise CheckError(f"{path} has no [montecarlo] table")
-    values = {}
-    for name, least in (("seed", 1), ("samples", 3)):
-        value = section.get(name)
-        if type(value) is not int or value < least:
-            raise CheckError(f"{path}: [montecarlo] {name} must be a whole number of at least {least}, "
-                             f"not {value!r}")
-        values[name] = value
-    if values["seed"] + values["samples"] > 2 ** 31:
-        raise CheckError(f"{path}: [montecarlo] seeds run past 2^31")
-    return values["seed"], values["samples"]
+    return montecarlo_values(section, path)
 
 
 def read_corner(table, path, name, models=None):
@@ -377,6 +374,10 @@ class Entry:
     direct_early: float = math.nan
     direct_late: float = math.nan
     error: float = math.nan
+    sigma_result: str = ""
+    nominal_error: float = math.nan
+    nominal_bound: float = math.nan
+    nominal_result: str = ""
     result: str = ""
     note: str = ""
 
@@ -770,16 +771,9 @@ def run_decks(decks, runner, jobs):
 
 # Statistics
 
-# The shift check's sigma point uses the same moments and quantiles
+# The shift check's sigma point uses the same moments and lognormal quantiles
 moments = sample_moments
-quantile = cornish_fisher
-
-
-def sigma_pair(mean, std, skewness, nominal):
-    """Early and late sigma, measured from the nominal value"""
-    early = (nominal - quantile(mean, std, skewness, -3.0)) / 3
-    late = (quantile(mean, std, skewness, 3.0) - nominal) / 3
-    return early, late
+sigma_pair = sigma_about
 
 
 def quantity_value(values, label, sense, quantity, derate):
@@ -797,31 +791,52 @@ def slowest(values, entry, derate):
     return max(quantity_value(values, label, entry.sense, entry.quantity, derate) for label in entry.labels)
 
 
+def nominal_bound(direct):
+    return max(NOMINAL_BOUND_PS, NOMINAL_BOUND_SHARE * abs(direct))
+
+
 def judge(entry):
-    """Set the entry's error, the larger of early and late by size, and its result"""
+    """Set the sigma error (the larger of early and late by size), the nominal error and their results. A figure
+    that is not a number fails."""
     early_error = entry.written_early - entry.direct_early
     late_error = entry.written_late - entry.direct_late
     entry.error = early_error if abs(early_error) >= abs(late_error) else late_error
-    entry.result = "pass" if abs(early_error) <= BOUND_PS and abs(late_error) <= BOUND_PS else "FAIL"
+    entry.sigma_result = "pass" if abs(early_error) <= BOUND_PS and abs(late_error) <= BOUND_PS else "FAIL"
+    entry.nominal_error = entry.written_nominal - entry.nominal
+    entry.nominal_bound = nominal_bound(entry.nominal)
+    entry.nominal_result = "pass" if abs(entry.nominal_error) <= entry.nominal_bound else "FAIL"
+    entry.result = "pass" if entry.sigma_result == entry.nominal_result == "pass" else "FAIL"
     return entry.result == "pass"
 
 
 def evaluate(entry, samples, nominal):
+    """Judge an entry from its samples and its direct nominal, with both sigmas measured from the written
+    nominal value"""
     entry.samples, entry.nominal = samples, nominal
     try:
         entry.mean, entry.std, entry.skewness = moments(samples)
+        entry.direct_early, entry.direct_late = sigma_pair(entry.mean, entry.std, entry.skewness,
+                                                           entry.written_nominal)
     except CheckError as error:
-        entry.result, entry.note = "FAIL", str(error)
-        return False
-    entry.direct_early, entry.direct_late = sigma_pair(entry.mean, entry.std, entry.skewness, nominal)
+        entry.note = str(error)
     return judge(entry)
 
 
 def worst_entry(entries):
-    """The judged entry of largest error by size, the first on a tie"""
+    """The judged entry of largest sigma error by size, the first on a tie"""
     worst = None
     for entry in entries:
         if math.isfinite(entry.error) and (worst is None or abs(entry.error) > abs(worst.error)):
+            worst = entry
+    return worst
+
+
+def worst_nominal(entries):
+    """The judged entry whose nominal error takes the largest share of its bound, the first on a tie"""
+    worst = None
+    for entry in entries:
+        share = abs(entry.nominal_error) / entry.nominal_bound
+        if math.isfinite(share) and (worst is None or share > abs(worst.nominal_error) / worst.nominal_bound):
             worst = entry
     return worst
 
@@ -860,9 +875,10 @@ def csv_text(entries, label):
                          entry.group.sense, entry.group.when or "", entry.table, f"{entry.point[0]} {entry.point[1]}",
                          f"{entry.slew:g}", f"{entry.load:g}", number(entry.written_early),
                          number(entry.direct_early), number(entry.written_late), number(entry.direct_late),
-                         number(entry.error), entry.result, len(entry.samples), number(entry.mean),
-                         number(entry.std), number(entry.skewness, 4), number(entry.nominal),
-                         number(entry.written_nominal), entry.note])
+                         number(entry.error), entry.sigma_result, number(entry.written_nominal),
+                         number(entry.nominal), number(entry.nominal_error), number(entry.nominal_bound),
+                         entry.nominal_result, entry.result, len(entry.samples), number(entry.mean),
+                         number(entry.std), number(entry.skewness, 4), entry.note])
     return stream.getvalue()
 
 
@@ -883,28 +899,40 @@ def samples_text(entries, seeds):
 def markdown_text(entries, problems, label, first, count, passed):
     lines = ["# Direct Monte Carlo check of sigma entries", "",
              f"Run {label}. Each entry is simulated at seeds {first} to {first + count - 1} ({count} samples, from "
-             f"cells.toml) and on the nominal section, and its written early and late sigma must lie within "
-             f"{BOUND_PS:g} ps of the direct ones. Every library needs one direct sigma above {VISIBLE_PS:g} ps.", ""]
+             f"cells.toml) and on the nominal section. Its written early and late sigma must lie within "
+             f"{BOUND_PS:g} ps of the direct ones, which are measured from the written nominal value, and the "
+             f"direct nominal run must lie within {NOMINAL_BOUND_SHARE:.0%} or {NOMINAL_BOUND_PS:g} ps of the written "
+             f"value, whichever is larger. Every library needs one direct sigma above {VISIBLE_PS:g} ps.", ""]
     judged = [entry for entry in entries if entry.result]
     good = sum(entry.result == "pass" for entry in judged)
-    lines.append(f"Result: {'PASS' if passed else 'FAIL'}, {good} of {len(entries)} entries within {BOUND_PS:g} ps.")
+    sigma_good = sum(entry.sigma_result == "pass" for entry in judged)
+    nominal_good = sum(entry.nominal_result == "pass" for entry in judged)
+    lines.append(f"Result: {'PASS' if passed else 'FAIL'}, {good} of {len(entries)} entries pass, {sigma_good} with "
+                 f"both sigmas within {BOUND_PS:g} ps and {nominal_good} with the nominal within its bound.")
     worst = worst_entry(judged)
     if worst is not None:
         lines += ["", f"Worst entry: {worst.name}, error {worst.error:+.3f} ps."]
+    worst = worst_nominal(judged)
+    if worst is not None:
+        lines += ["", f"Worst nominal: {worst.name}, written {worst.written_nominal:.3f} ps, direct "
+                      f"{worst.nominal:.3f} ps, error {worst.nominal_error:+.3f} ps of {worst.nominal_bound:.3f} ps."]
     if problems:
         lines += ["", "## Failures", ""] + [f"- {problem}" for problem in problems]
     if entries:
         lines += ["", "## Entries", "",
                   "| Library | Cell | Group | Table | Point | Slew (ns) | Load (pF) | Early written (ps) | "
-                  "Early direct (ps) | Late written (ps) | Late direct (ps) | Error (ps) | Result |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "Early direct (ps) | Late written (ps) | Late direct (ps) | Sigma error (ps) | Sigma | "
+                  "Nominal written (ps) | Nominal direct (ps) | Nominal error (ps) | Nominal | Result |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for entry in entries:
             cell_set = entry.cell_set
             lines.append(f"| {cell_set.library} {cell_set.policy} {cell_set.corner} | {cell_set.cell} | "
                          f"{entry.group.label} | {entry.table} | [{entry.point[0]},{entry.point[1]}] | "
                          f"{entry.slew:g} | {entry.load:g} | {number(entry.written_early)} | "
                          f"{number(entry.direct_early)} | {number(entry.written_late)} | "
-                         f"{number(entry.direct_late)} | {number(entry.error)} | "
+                         f"{number(entry.direct_late)} | {number(entry.error)} | {entry.sigma_result or 'not run'} | "
+                         f"{number(entry.written_nominal)} | {number(entry.nominal)} | {number(entry.nominal_error)} | "
+                         f"{entry.nominal_result or 'not run'} | "
                          f"{entry.result or 'not run'}{' (' + entry.note + ')' if entry.note else ''} |")
     return "\n".join(lines) + "\n"
 
@@ -1022,11 +1050,16 @@ def main():
         problems.append(str(error))
         passed = False
 
-    # Refuse an off entry, a sample set that is all equal and a library without a visible sigma
+    # Refuse an off sigma, an off nominal, a sample set that is all equal and a library without a visible sigma
     for entry in entries:
-        if entry.result != "pass":
-            problems.append(f"{entry.name}: " + (entry.note or f"error {entry.error:+.3f} ps, more than "
-                                                               f"{BOUND_PS:g} ps"))
+        if entry.note:
+            problems.append(f"{entry.name}: {entry.note}")
+        elif entry.sigma_result != "pass":
+            problems.append(f"{entry.name}: sigma error {entry.error:+.3f} ps, more than {BOUND_PS:g} ps")
+        if entry.nominal_result != "pass":
+            problems.append(f"{entry.name}: nominal error {entry.nominal_error:+.3f} ps (written "
+                            f"{entry.written_nominal:.3f} ps, direct {entry.nominal:.3f} ps), more than "
+                            f"{entry.nominal_bound:.3f} ps")
     for library, policy, corner in hidden_libraries(entries):
         problems.append(f"{library} {policy} {corner}: no entry has a direct sigma above {VISIBLE_PS:g} ps, so a "
                         f"collapsed sigma would not show")
@@ -1034,7 +1067,9 @@ def main():
     for entry in entries:
         print(f"direct-mc: {entry.name}: early {number(entry.written_early)} written, "
               f"{number(entry.direct_early)} direct; late {number(entry.written_late)} written, "
-              f"{number(entry.direct_late)} direct: {entry.result}", flush=True)
+              f"{number(entry.direct_late)} direct: sigma {entry.sigma_result}; nominal "
+              f"{number(entry.written_nominal)} written, {number(entry.nominal)} direct: nominal "
+              f"{entry.nominal_result}", flush=True)
 
     # Write the reports
     try:
@@ -1049,8 +1084,8 @@ def main():
     for problem in problems:
         print(f"direct-mc: FAIL: {problem}", file=sys.stderr)
     worst = worst_entry(entries)
-    print(f"direct-mc: {sum(entry.result == 'pass' for entry in entries)} of {len(entries)} entries within "
-          f"{BOUND_PS:g} ps" + (f", worst {worst.name} at {worst.error:+.3f} ps" if worst else "") +
+    print(f"direct-mc: {sum(entry.result == 'pass' for entry in entries)} of {len(entries)} entries pass" +
+          (f", worst sigma {worst.name} at {worst.error:+.3f} ps" if worst else "") +
           f": {'PASS' if passed else 'FAIL'}", flush=True)
     return 0 if passed else 1
 

@@ -51,6 +51,11 @@ std::string signed_figure(double value) {
     return fmt::format("{:+.2f}", value);
 }
 
+// Escape the bar of a Liberty or, which would otherwise split a table cell
+std::string markdown_cell(const std::string& text) {
+    return replace_field(text, "|", "\\|");
+}
+
 std::string short_sense(const std::string& sense) {
     if (sense == "positive_unate") return "positive";
     if (sense == "negative_unate") return "negative";
@@ -191,13 +196,13 @@ std::vector<ShiftFigure> collect_shifts(const ShiftRequest& request, const std::
 
 std::string shifts_csv(const std::vector<ShiftFigure>& figures) {
     std::string text =
-        "library,cell,corner,first,second,kind,pin,related_pin,timing_sense,quantity,sigma_type,statistic,shift,unit,"
-        "percent,slew_ns,load_pf,first_value,second_value\n";
+        "library,cell,corner,first,second,kind,pin,related_pin,timing_sense,when,quantity,sigma_type,statistic,shift,"
+        "unit,percent,slew_ns,load_pf,first_value,second_value\n";
     for (const ShiftFigure& figure : figures) {
         const std::string unit = figure.kind == "capacitance" ? "fF" : "ps";
         const std::vector<std::string> fields{
             figure.library, figure.cell, figure.corner, figure.first, figure.second, figure.kind, figure.pin,
-            figure.related_pin, figure.timing_sense, figure.quantity, figure.sigma_type, figure.statistic,
+            figure.related_pin, figure.timing_sense, figure.when, figure.quantity, figure.sigma_type, figure.statistic,
             fmt::format("{:.6g}", figure.shift), unit, fmt::format("{:.6g}", figure.percent),
             optional_number(figure.slew), optional_number(figure.load), optional_number(figure.first_value),
             optional_number(figure.second_value)};
@@ -252,8 +257,9 @@ std::string shifts_markdown(const std::vector<ShiftFigure>& figures, const Repor
             if (k + 1 >= figures.size() || figures[k + 1].statistic != "worst")
                 throw std::logic_error("a median figure must be followed by its worst figure");
             const ShiftFigure& worst = figures[k + 1];
-            std::string label = fmt::format("{} | {} | {} to {} ({}) | {}", figure.library, figure.cell,
+            std::string label = fmt::format("{} | {} | {} to {} ({}{}) | {}", figure.library, figure.cell,
                                             figure.related_pin, figure.pin, short_sense(figure.timing_sense),
+                                            figure.when.empty() ? "" : ", when " + markdown_cell(figure.when),
                                             figure.quantity);
             if (figure.kind == "sigma") label += " | " + figure.sigma_type;
             row_for(figure.kind == "sigma" ? sigma_rows : delay_rows, label).cells[pair] =

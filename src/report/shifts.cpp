@@ -53,6 +53,7 @@ std::string arc_name(const std::string& output, const TimingGroup& group) {
     std::string name = fmt::format("{} to {} ({}", group.related_pin, output,
                                    group.timing_sense.empty() ? "no timing_sense" : group.timing_sense);
     if (!group.timing_type.empty()) name += ", " + group.timing_type;
+    if (!group.when.empty()) name += ", when " + group.when;
     return name + ")";
 }
 
@@ -79,15 +80,18 @@ const Pin* find_pin(const Cell& cell, const std::string& name) {
     return nullptr;
 }
 
-// Timing groups of a cell by output, related pin, sense and type
-using ArcKey = std::tuple<std::string, std::string, std::string, std::string>;
+// Timing groups of a cell by output, related pin, sense, type and condition
+using ArcKey = std::tuple<std::string, std::string, std::string, std::string, std::string>;
+
+ArcKey arc_key(const std::string& output, const TimingGroup& group) {
+    return {output, group.related_pin, group.timing_sense, group.timing_type, group.when};
+}
 
 std::map<ArcKey, const TimingGroup*> arcs_of(const Cell& cell, const std::string& path) {
     std::map<ArcKey, const TimingGroup*> arcs;
     for (const Pin& pin : cell.pins)
         for (const TimingGroup& group : pin.timing) {
-            const ArcKey key{pin.name, group.related_pin, group.timing_sense, group.timing_type};
-            if (!arcs.emplace(key, &group).second)
+            if (!arcs.emplace(arc_key(pin.name, group), &group).second)
                 throw std::runtime_error(fmt::format("{}: {} of {} is given twice", path, arc_name(pin.name, group),
                                                      cell.name));
         }
@@ -214,7 +218,7 @@ std::vector<ShiftFigure> compare_cells(const Cell& first, const Cell& second, co
 
     for (const Pin& pin : first.pins)
         for (const TimingGroup& group : pin.timing) {
-            const ArcKey key{pin.name, group.related_pin, group.timing_sense, group.timing_type};
+            const ArcKey key = arc_key(pin.name, group);
             const auto match = second_arcs.find(key);
             if (match == second_arcs.end()) throw missing_arc(key, group, first_path, second_path);
             const TimingGroup& other = *match->second;
@@ -233,6 +237,7 @@ std::vector<ShiftFigure> compare_cells(const Cell& first, const Cell& second, co
                 figure.pin = pin.name;
                 figure.related_pin = group.related_pin;
                 figure.timing_sense = group.timing_sense;
+                figure.when = group.when;
                 figure.quantity = kind.name;
                 add_table_figures(figures, figure, *first_table, *second_table, context,
                                   fmt::format("{} of arc {}", kind.name, arc_name(pin.name, group)));
@@ -254,6 +259,7 @@ std::vector<ShiftFigure> compare_cells(const Cell& first, const Cell& second, co
                     figure.pin = pin.name;
                     figure.related_pin = group.related_pin;
                     figure.timing_sense = group.timing_sense;
+                    figure.when = group.when;
                     figure.quantity = kind.name;
                     figure.sigma_type = sigma_type;
                     add_table_figures(figures, figure, first_sigma->table, second_sigma->table, context,

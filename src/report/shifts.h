@@ -54,6 +54,7 @@ struct ShiftFigure {
     std::string pin;           // the output of a table, the input of a capacitance
     std::string related_pin;
     std::string timing_sense;
+    std::string when;          // condition of a conditioned timing group, else empty
     std::string quantity;      // cell_rise, ..., rise_capacitance, fall_capacitance
     std::string sigma_type;    // early or late for a sigma figure, else empty
     std::string statistic;     // median, worst or value

@@ -423,13 +423,13 @@ TEST_CASE("report: the summary has a sigma part, or says that there is no sigma"
 TEST_CASE("report: the CSV gives the sigma type of each sigma figure and of no other", "[report]") {
     std::cout << "report: sigma CSV" << std::endl;
     const std::string csv = fsig::shifts_csv(sigma_against("sigma_coupled", "sigma_plain"));
-    CHECK_THAT(csv, StartsWith("library,cell,corner,first,second,kind,pin,related_pin,timing_sense,quantity,"
+    CHECK_THAT(csv, StartsWith("library,cell,corner,first,second,kind,pin,related_pin,timing_sense,when,quantity,"
                                "sigma_type,statistic,shift,unit,percent,slew_ns,load_pf,first_value,second_value\n"));
     CHECK_THAT(csv, ContainsSubstring("hd,made_up_nand2,tt_025C_1v80,sigma_coupled,sigma_plain,sigma,Y,A,"
-                                      "negative_unate,cell_fall,late,worst,-5,ps,"));
+                                      "negative_unate,,cell_fall,late,worst,-5,ps,"));
     CHECK_THAT(csv, ContainsSubstring("hd,made_up_nand2,tt_025C_1v80,sigma_coupled,sigma_plain,delay,Y,A,"
-                                      "negative_unate,cell_rise,,median,10,ps,"));
-    CHECK_THAT(csv, ContainsSubstring(",capacitance,A,,,rise_capacitance,,value,"));
+                                      "negative_unate,,cell_rise,,median,10,ps,"));
+    CHECK_THAT(csv, ContainsSubstring(",capacitance,A,,,,rise_capacitance,,value,"));
 }
 
 TEST_CASE("report: the full sample reads [full] twins", "[report]") {
@@ -452,4 +452,115 @@ TEST_CASE("report: the full sample reads [full] twins", "[report]") {
     request.sample = "full";
     const std::string message = failure_of([&] { fsig::collect_shifts(request, fsig::read_twins(cells, "full")); });
     CHECK_THAT(message, ContainsSubstring("made_up_unused"));
+}
+
+namespace {
+
+const std::string when_cell = "made_up_when2";
+
+std::string when_lib(const std::string& policy) {
+    return cases() + "/hd/" + policy + "/" + when_cell + "." + corner + ".lib";
+}
+
+std::vector<fsig::ShiftFigure> when_against(const fsig::Cell& first, const fsig::Cell& second) {
+    const fsig::ShiftContext context{"hd", corner, {"when_coupled", "when_plain"}, when_lib("when_coupled"),
+                                     when_lib("when_plain")};
+    return fsig::compare_cells(first, second, context);
+}
+
+fsig::Cell read_when(const std::string& policy) {
+    return fsig::read_policy_cell(when_lib(policy), when_cell, corner);
+}
+
+const fsig::ShiftFigure& when_figure(const std::vector<fsig::ShiftFigure>& figures, const std::string& when,
+                                     const std::string& quantity, const std::string& statistic) {
+    const fsig::ShiftFigure* found = nullptr;
+    for (const auto& figure : figures)
+        if (figure.when == when && figure.quantity == quantity && figure.statistic == statistic) {
+            if (found) throw std::runtime_error("two figures when " + when + " " + quantity + " " + statistic);
+            found = &figure;
+        }
+    if (!found) throw std::runtime_error("no figure when " + when + " " + quantity + " " + statistic);
+    return *found;
+}
+
+fsig::TimingGroup& group_when(fsig::Cell& cell_model, const std::string& when) {
+    for (auto& pin : cell_model.pins)
+        for (auto& group : pin.timing)
+            if (group.when == when) return group;
+    throw std::runtime_error("no group when " + when);
+}
+
+}  // namespace
+
+TEST_CASE("report: two groups of one pin and sense that differ only in when each get their own rows", "[report]") {
+    std::cout << "report: conditioned groups" << std::endl;
+    const fsig::Cell first = read_when("when_coupled");
+    const fsig::Cell second = read_when("when_plain");
+    const auto figures = when_against(first, second);
+
+    // Two groups of two tables, a median and a worst each, and six capacitances
+    REQUIRE(figures.size() == 14);
+
+    // Coupled minus plain is +6 and +2 ps when B&C, -3 and -1 ps when B&!C|!B&C, and the plain file lists them
+    // in the other order
+    for (const char* statistic : {"median", "worst"}) {
+        CHECK(when_figure(figures, "B&C", "cell_rise", statistic).shift == Approx(6.0));
+        CHECK(when_figure(figures, "B&C", "cell_fall", statistic).shift == Approx(2.0));
+        CHECK(when_figure(figures, "B&!C|!B&C", "cell_rise", statistic).shift == Approx(-3.0));
+        CHECK(when_figure(figures, "B&!C|!B&C", "cell_fall", statistic).shift == Approx(-1.0));
+    }
+    for (const auto& figure : figures) {
+        if (figure.kind == "capacitance") CHECK(figure.when.empty());
+        else CHECK((figure.when == "B&C" || figure.when == "B&!C|!B&C"));
+    }
+
+    // Check the when column of the CSV and the arc names of the summary
+    const std::string csv = fsig::shifts_csv(figures);
+    CHECK_THAT(csv, StartsWith("library,cell,corner,first,second,kind,pin,related_pin,timing_sense,when,quantity,"));
+    CHECK_THAT(csv, ContainsSubstring(",delay,Y,A,negative_unate,B&C,cell_rise,,median,6,ps,"));
+    CHECK_THAT(csv, ContainsSubstring(",delay,Y,A,negative_unate,B&!C|!B&C,cell_rise,,median,-3,ps,"));
+    CHECK_THAT(csv, ContainsSubstring(",delay,Y,A,negative_unate,B&!C|!B&C,cell_fall,,worst,-1,ps,"));
+    CHECK_THAT(csv, ContainsSubstring(",capacitance,C,,,,rise_capacitance,,value,"));
+
+    fsig::ReportStamp stamp;
+    stamp.run = "test run on commit 0000000";
+    stamp.corner = corner;
+    stamp.csv = "shifts.csv";
+    stamp.pairs = {fsig::parse_policy_pair("when_coupled:when_plain")};
+    const std::string markdown = fsig::shifts_markdown(figures, stamp);
+    CHECK_THAT(markdown, ContainsSubstring("| hd | made_up_when2 | A to Y (negative, when B&C) | cell_rise | +6.00 ("));
+    CHECK_THAT(markdown, ContainsSubstring("| hd | made_up_when2 | A to Y (negative, when B&!C\\|!B&C) | cell_fall | "
+                                           "-1.00 ("));
+}
+
+TEST_CASE("report: two groups of one pin, sense and when are refused, and a when in one policy only", "[report]") {
+    std::cout << "report: doubled and unmatched conditioned groups" << std::endl;
+    const fsig::Cell first = read_when("when_coupled");
+    const fsig::Cell second = read_when("when_plain");
+    CHECK_NOTHROW(when_against(first, second));
+
+    // The same when twice, in either policy
+    for (const bool in_first : {true, false}) {
+        fsig::Cell doubled = in_first ? first : second;
+        group_when(doubled, "B&!C|!B&C").when = "B&C";
+        const std::string message = failure_of([&] {
+            if (in_first) when_against(doubled, second);
+            else when_against(first, doubled);
+        });
+        CHECK_THAT(message, ContainsSubstring("A to Y (negative_unate, when B&C) of made_up_when2 is given twice"));
+        CHECK_THAT(message, ContainsSubstring(when_lib(in_first ? "when_coupled" : "when_plain")));
+    }
+
+    // A when that the other policy lacks, in either policy
+    for (const bool in_first : {true, false}) {
+        fsig::Cell changed = in_first ? first : second;
+        group_when(changed, "B&!C|!B&C").when = "B^C";
+        const std::string message = failure_of([&] {
+            if (in_first) when_against(changed, second);
+            else when_against(first, changed);
+        });
+        CHECK_THAT(message, ContainsSubstring("missing from"));
+        CHECK_THAT(message, ContainsSubstring("when B"));
+    }
 }

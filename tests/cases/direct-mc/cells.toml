@@ -12,4 +12,4 @@ temp = 25
 
 [montecarlo]
 seed = 1000
-samples = 3
+samples = 30

@@ -1,0 +1,245 @@
+/* Made-up cell for the policy shift tests, plain, with sigma on three conditioned groups of B1 to
+   Y. Y does not follow B1 with A1 and A2 low, so the third group's when admits no side state. */
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    define (driver_model, library, string);
+    technology (cmos);
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : 1.8;
+    operating_conditions ("tt_025C_1v80") {
+        process : 1;
+        temperature : 25;
+        voltage : 1.8;
+        tree_type : "balanced_tree";
+    }
+    default_operating_conditions : "tt_025C_1v80";
+    voltage_map ("VSS", 0);
+    voltage_map ("KAPWR", 1.8);
+    voltage_map ("LOWLVPWR", 1.8);
+    voltage_map ("VGND", 0);
+    voltage_map ("VNB", 0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VPWRIN", 1.8);
+    driver_model : "ramp";
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2 ("1, 2, 3");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        driver_waveform_name : "ramp";
+        index_1 ("0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5");
+        index_2 ("0, 0.5, 1");
+        values ("0, 0.0083333333, 0.016666667", \
+            "0, 0.019208818, 0.038417635", \
+            "0, 0.04427744, 0.088554881", \
+            "0, 0.10206207, 0.20412415", \
+            "0, 0.23525901, 0.47051801", \
+            "0, 0.41666667, 0.83333333", \
+            "0, 0.54228568, 1.0845714", \
+            "0, 1.25, 2.5");
+    }
+    lu_table_template ("fsig_delay_2x3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2");
+        index_2 ("1, 2, 3");
+    }
+    cell ("made_up_o21ai") {
+        area : 5.0;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("A1") {
+            direction : "input";
+            capacitance : 0.0024;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("A2") {
+            direction : "input";
+            capacitance : 0.0024;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("B1") {
+            direction : "input";
+            capacitance : 0.0022;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!((A1|A2)&B1)";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_capacitance : 0.04;
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                when : "A1&!A2";
+                cell_rise ("fsig_delay_2x3") {
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.095, 0.145, 0.295", \
+                        "0.195, 0.255, 0.795");
+                }
+                cell_fall ("fsig_delay_2x3") {
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.045, 0.075, 0.195", \
+                        "0.085, 0.115, 0.235");
+                }
+                ocv_sigma_cell_rise ("fsig_delay_2x3") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.009, 0.011, 0.018", \
+                        "0.013, 0.015, 0.027");
+                }
+                ocv_sigma_cell_rise ("fsig_delay_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.009, 0.011, 0.018", \
+                        "0.013, 0.015, 0.027");
+                }
+                ocv_sigma_cell_fall ("fsig_delay_2x3") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.011, 0.006, 0.011", \
+                        "0.005, 0.01, 0.012");
+                }
+                ocv_sigma_cell_fall ("fsig_delay_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.003, 0.007, 0.013", \
+                        "0.007, 0.012, 0.023");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                when : "!A1&A2";
+                cell_rise ("fsig_delay_2x3") {
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.115, 0.165, 0.315", \
+                        "0.215, 0.275, 0.815");
+                }
+                cell_fall ("fsig_delay_2x3") {
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.065, 0.095, 0.215", \
+                        "0.105, 0.135, 0.255");
+                }
+                ocv_sigma_cell_rise ("fsig_delay_2x3") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.014, 0.016, 0.023", \
+                        "0.018, 0.02, 0.032");
+                }
+                ocv_sigma_cell_rise ("fsig_delay_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.014, 0.016, 0.023", \
+                        "0.018, 0.02, 0.032");
+                }
+                ocv_sigma_cell_fall ("fsig_delay_2x3") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.016, 0.011, 0.016", \
+                        "0.01, 0.015, 0.017");
+                }
+                ocv_sigma_cell_fall ("fsig_delay_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.008, 0.012, 0.018", \
+                        "0.012, 0.017, 0.028");
+                }
+            }
+            timing () {
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                when : "!A1&!A2";
+                cell_rise ("fsig_delay_2x3") {
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.135, 0.185, 0.335", \
+                        "0.235, 0.295, 0.835");
+                }
+                cell_fall ("fsig_delay_2x3") {
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.085, 0.115, 0.235", \
+                        "0.125, 0.155, 0.275");
+                }
+                ocv_sigma_cell_rise ("fsig_delay_2x3") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.019, 0.021, 0.028", \
+                        "0.023, 0.025, 0.037");
+                }
+                ocv_sigma_cell_rise ("fsig_delay_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.019, 0.021, 0.028", \
+                        "0.023, 0.025, 0.037");
+                }
+                ocv_sigma_cell_fall ("fsig_delay_2x3") {
+                    sigma_type : "early";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.021, 0.016, 0.021", \
+                        "0.015, 0.02, 0.022");
+                }
+                ocv_sigma_cell_fall ("fsig_delay_2x3") {
+                    sigma_type : "late";
+                    index_1 ("0.01, 0.4");
+                    index_2 ("0.001, 0.01, 0.04");
+                    values ("0.013, 0.017, 0.023", \
+                        "0.017, 0.022, 0.033");
+                }
+            }
+        }
+    }
+}

@@ -57,6 +57,13 @@ proc time_nominal {input output} {
     # Write the SDF and annotate the same design with it
     write_sdf -digits 4 $sdf
     read_sdf $sdf
+
+    # List every arc as annotated or not. An arc that the SDF leaves out keeps its Liberty delay, so the
+    # arrivals after the read-back cannot show it.
+    puts "timed-path: begin annotation"
+    report_annotated_delay -report_annotated -report_unannotated
+    puts "timed-path: end annotation"
+
     report_edge sdf-rise rise $input $output
     report_edge sdf-fall fall $input $output
 }

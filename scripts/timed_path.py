@@ -32,14 +32,25 @@ LIBRARY_NAME = re.compile(r"^sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$")
 COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "sigma_rise_ns", "sigma_fall_ns",
            "spice_rise_ns", "spice_fall_ns", "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns",
            "error_sdf_rise_percent", "error_sdf_fall_percent", "pocv_mean_rise_ns", "pocv_mean_fall_ns",
-           "quantile_rise_ns", "quantile_fall_ns", "hand_sigma_rise_ns", "hand_sigma_fall_ns", "verdict", "reason"]
+           "quantile_rise_ns", "quantile_fall_ns", "hand_sigma_rise_ns", "hand_sigma_fall_ns",
+           "pocv_minus_sta_rise_ns", "pocv_minus_sta_fall_ns", "pocv_minus_sta_rise_percent",
+           "pocv_minus_sta_fall_percent", "verdict", "reason"]
 NO_LVF = "no LVF"
+PARTIAL_LVF = "partial LVF"
 # Judged arrivals: OpenSTA with the Liberty delays, then after it reads back the SDF that it wrote
 JUDGED = ("rise", "fall", "sdf-rise", "sdf-fall")
 MEASUREMENTS = ("delay_rise", "delay_fall", "level_start", "level_between", "level_end")
 SECTIONS = ("rise", "fall", "sdf-rise", "sdf-fall")
 PIN_LINE = re.compile(r"^\s*(?:-?\d+\.\d+\s+)*(-?\d+\.\d+)\s+([\^v])\s+(\S+)\s+\((\S+)\)\s*$")
 ARRIVAL_LINE = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+# Lines of OpenSTA's report_annotated_delay, each kind of count with the name that its arcs are listed under
+ARC_KINDS = {"cell arcs": "delay", "internal net arcs": "internal net",
+             "net arcs from primary inputs": "primary input net", "net arcs to primary outputs": "primary output net"}
+COUNT_LINE = re.compile(r"^(" + "|".join(ARC_KINDS) + r")\s+(\d+)\s+(\d+)\s+(\d+)$")
+TOTAL_LINE = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)$")
+ARC_LINE = re.compile(r"^ (" + "|".join(ARC_KINDS.values()) + r")\s+(\S+) -> (\S+)(?: (.*))?$")
+ANNOTATION_HEADER = (re.compile(r"^\s+Not$"), re.compile(r"^Delay type\s+Total\s+Annotated\s+Annotated$"),
+                     re.compile(r"^-+$"))
 ISSUE = re.compile(r"warning|error", re.I)
 
 
@@ -559,8 +570,99 @@ def parse_path_report(lines, path_definition, senses, rising, where):
     return arrivals[0]
 
 
+def path_arcs(path_definition):
+    """Kind, from pin and to pin of every wire and cell arc along the path, as report_annotated_delay names them"""
+    stages = path_definition.stages
+    arcs = [("primary input net", path_definition.input_port, f"stage1/{stages[0].input}")]
+    for index, stage in enumerate(stages):
+        output = f"stage{index + 1}/{stage.output}"
+        arcs.append(("delay", f"stage{index + 1}/{stage.input}", output))
+        if index + 1 < len(stages):
+            arcs.append(("internal net", output, f"stage{index + 2}/{stages[index + 1].input}"))
+        else:
+            arcs.append(("primary output net", output, path_definition.output_port))
+    return arcs
+
+
+def parse_annotation(lines, path_definition, where):
+    """Check OpenSTA's counts of annotated arcs against its two lists, then that the SDF annotates every arc
+    of the path"""
+    counts, total, listed, headers = {}, None, {}, set()
+    current = None
+    for line in lines:
+        text = line.rstrip()
+        if not text:
+            continue
+
+        # Take the arc lists, each after its title
+        if text in ("Annotated Arcs", "Unannotated Arcs"):
+            if text in listed or total is None:
+                raise CheckError(f"{where}: the list {text} stands twice or ahead of the counts")
+            current = text
+            listed[current] = []
+            continue
+        if current is not None:
+            match = ARC_LINE.match(text)
+            if not match:
+                raise CheckError(f"{where}: the arc line {text.strip()!r} cannot be read")
+            listed[current].append((match.group(1), match.group(2), match.group(3), (match.group(4) or "").strip()))
+            continue
+
+        # Take the counts and the total below them
+        match = COUNT_LINE.match(text)
+        if match:
+            if match.group(1) in counts or total is not None:
+                raise CheckError(f"{where}: the count of {match.group(1)} stands twice or below the total")
+            counts[match.group(1)] = tuple(int(value) for value in match.group(2, 3, 4))
+            continue
+        match = TOTAL_LINE.match(text)
+        if match:
+            if total is not None:
+                raise CheckError(f"{where}: the annotation report gives two totals")
+            total = tuple(int(value) for value in match.groups())
+            continue
+        header = next((index for index, pattern in enumerate(ANNOTATION_HEADER) if pattern.match(text)), None)
+        if header is None:
+            raise CheckError(f"{where}: the annotation line {text.strip()!r} cannot be read")
+        headers.add(header)
+
+    # Check that the lists hold exactly what the counts give
+    if headers != set(range(len(ANNOTATION_HEADER))) or total is None:
+        raise CheckError(f"{where}: the annotation report has no header or no total")
+    for kind in ARC_KINDS:
+        if kind not in counts:
+            raise CheckError(f"{where}: the annotation report gives no count of {kind}")
+    for name in ("Annotated Arcs", "Unannotated Arcs"):
+        if name not in listed:
+            raise CheckError(f"{where}: the annotation report has no list {name}")
+    for kind, (count, annotated, unannotated) in counts.items():
+        if annotated + unannotated != count:
+            raise CheckError(f"{where}: {annotated} annotated and {unannotated} unannotated {kind} do not make "
+                             f"{count}")
+        for name, expected in (("Annotated Arcs", annotated), ("Unannotated Arcs", unannotated)):
+            found = sum(arc[0] == ARC_KINDS[kind] for arc in listed[name])
+            if found != expected:
+                raise CheckError(f"{where}: {name} lists {found} {kind}, not the {expected} of the counts")
+    if total != tuple(sum(values[index] for values in counts.values()) for index in range(3)):
+        raise CheckError(f"{where}: the annotation total {total} is not the sum of the counts")
+
+    # Require every arc of the path in the annotated list and none in the other
+    unannotated = []
+    for kind, source, sink in path_arcs(path_definition):
+        label = f"{'cell' if kind == 'delay' else 'wire'} arc {source} -> {sink}"
+        annotated = [arc for arc in listed["Annotated Arcs"] if arc[:3] == (kind, source, sink)]
+        left = [arc for arc in listed["Unannotated Arcs"] if arc[:3] == (kind, source, sink)]
+        if not annotated and not left:
+            raise CheckError(f"{where}: the annotation report lists no {label}")
+        unannotated += [label + (f" under {arc[3]}" if arc[3] else "") for arc in left]
+    if unannotated:
+        raise CheckError(f"{where}: the SDF read back leaves {len(unannotated)} arc"
+                         f"{'s' if len(unannotated) > 1 else ''} of the path unannotated: {', '.join(unannotated)}")
+
+
 def parse_sta_log(log, path_definition, senses, where):
-    """Arrivals of both input edges in ns, from the parasitics and from the written SDF"""
+    """Arrivals of both input edges in ns, from the parasitics and from the written SDF, once the SDF is found
+    to annotate the whole path"""
     for line_number, line in enumerate(log.splitlines(), start=1):
         if ISSUE.search(line):
             raise CheckError(f"{where}: OpenSTA line {line_number}: {line.strip()}")
@@ -571,6 +673,9 @@ def parse_sta_log(log, path_definition, senses, where):
             raise CheckError(f"{where}: the report section {name} is missing")
         arrivals[name] = parse_path_report(found[name], path_definition, senses, name.endswith("rise"),
                                            f"{where}, section {name}")
+    if "annotation" not in found:
+        raise CheckError(f"{where}: the report section annotation is missing")
+    parse_annotation(found["annotation"], path_definition, f"{where}, section annotation")
     if "timed-path: done" not in (line.strip() for line in log.splitlines()):
         raise CheckError(f"{where}: OpenSTA did not reach the end of the script")
     return arrivals
@@ -641,6 +746,7 @@ class PathSigma:
     hand: float
     stages: list
     hand_stages: list
+    uncovered: list = field(default_factory=list)
 
 
 def axis_interval(axis, value):
@@ -696,12 +802,33 @@ def stage_timing(library, stage, sense, number):
     return groups[0]
 
 
-def stage_sigma(timing, rising_output, slew, load):
-    """Delay sigma of a max path in OpenSTA's normal POCV mode, which takes ocv_std_dev ahead of the late
-    ocv_sigma, and zero where the group has neither"""
+def sigma_table(timing, rising_output):
+    """Delay sigma table of a max path in OpenSTA's normal POCV mode, which takes ocv_std_dev ahead of the late
+    ocv_sigma, or None where the group has neither"""
     kind = "cell_rise" if rising_output else "cell_fall"
-    table = timing.sigma.get((kind, "std_dev")) or timing.sigma.get((kind, "late"))
+    return timing.sigma.get((kind, "std_dev")) or timing.sigma.get((kind, "late"))
+
+
+def stage_sigma(timing, rising_output, slew, load):
+    """Delay sigma of a max path, zero where the group has no table as in OpenSTA"""
+    table = sigma_table(timing, rising_output)
     return 0.0 if table is None else interpolate(table, slew, load)
+
+
+def uncovered_stages(library, path_definition, senses, rising):
+    """Number and cell of every stage whose arc has no delay sigma table for its output edge"""
+    edges = expected_edges(senses, rising)
+    return [(number, stage.cell) for number, (stage, sense, edge)
+            in enumerate(zip(path_definition.stages, senses, edges), start=1)
+            if sigma_table(stage_timing(library, stage, sense, number), edge) is None]
+
+
+def stage_list(stages):
+    """Stages without LVF in words, for example stages 2 (inv_1) and 3 (nand2_1) carry no LVF"""
+    names = [f"{number} ({cell})" for number, cell in stages]
+    if len(names) == 1:
+        return f"stage {names[0]} carries no LVF"
+    return f"stages {', '.join(names[:-1])} and {names[-1]} carry no LVF"
 
 
 def hand_sigmas(library, path_definition, senses, rising, points):
@@ -806,20 +933,29 @@ def within(hand, reported):
 
 
 def check_sigma(library, path_definition, senses, pocv):
-    """OpenSTA's path sigma of each edge beside the hand figure, and every miss between the two"""
+    """OpenSTA's sigma of each stage and edge beside the hand calculation, and every miss between the two.
+    The path sigma is kept and checked only where every stage has a sigma table for its edge."""
     figures, misses = {}, []
     for edge in ("rise", "fall"):
         mean, high = pocv[edge]
-        sigma = (high.arrival - mean.arrival) / pocv["quantile"]
+        uncovered = uncovered_stages(library, path_definition, senses, edge == "rise")
         hand_stages = hand_sigmas(library, path_definition, senses, edge == "rise", mean.stages)
+        for number, (point, expected) in enumerate(zip(mean.stages, hand_stages), start=1):
+            if not within(expected, point.sigma):
+                misses.append(f"{edge} stage {number} sigma {point.sigma:.6f} ns against {expected:.6f} ns "
+                              "from the hand calculation")
+
+        # Leave out the path sigma where OpenSTA counts a stage without tables as zero
+        if uncovered:
+            figures[edge] = PathSigma(None, mean.arrival, None, None, [point.sigma for point in mean.stages],
+                                      hand_stages, uncovered)
+            continue
+        sigma = (high.arrival - mean.arrival) / pocv["quantile"]
         hand = quadrature(hand_stages)
         figures[edge] = PathSigma(sigma, mean.arrival, high.arrival, hand, [point.sigma for point in mean.stages],
                                   hand_stages)
-        for number, (point, expected) in enumerate(zip(mean.stages, hand_stages), start=1):
-            if not within(expected, point.sigma):
-                misses.append(f"{edge} stage {number} sigma {point.sigma:.6f} ns, by hand {expected:.6f} ns")
         if not within(hand, sigma):
-            misses.append(f"{edge} path sigma {sigma:.6f} ns, by hand {hand:.6f} ns")
+            misses.append(f"{edge} path sigma {sigma:.6f} ns against {hand:.6f} ns from the hand calculation")
     return figures, misses
 
 
@@ -873,6 +1009,7 @@ class Result:
     errors: dict = None
     reason: str = ""
     lvf: bool = None
+    uncovered: dict = None
     sigma: dict = None
     sigma_reason: str = ""
 
@@ -891,6 +1028,15 @@ class Result:
     def reasons(self):
         return "; ".join(reason for reason in (self.reason, self.sigma_reason and f"path sigma: {self.sigma_reason}")
                          if reason)
+
+    @property
+    def sigma_note(self):
+        """Which stages carry no LVF, on a row that prints no path sigma for them"""
+        uncovered = self.uncovered or {}
+        if uncovered.get("rise") == uncovered.get("fall"):
+            return f"no path sigma: {stage_list(uncovered['rise'])}" if uncovered.get("rise") else ""
+        return "; ".join(f"no {edge} path sigma: {stage_list(uncovered[edge])}" for edge in ("rise", "fall")
+                         if uncovered.get(edge))
 
 
 def prepare(library_path, path_definition, arguments, template):
@@ -931,10 +1077,13 @@ def check_library(library_path, path_definition, arguments, template, pool):
         result.sta = {edge: arrivals[edge] for edge in ("rise", "fall")}
         result.sdf = {edge: arrivals[f"sdf-{edge}"] for edge in ("rise", "fall")}
 
-        # Take the path sigma from a POCV run where the library carries LVF tables
+        # Take the path sigma from a POCV run where the library carries LVF tables. The run is made even where
+        # some stages carry none, to check the sigma of every stage.
         (folder / "pocv.log").unlink(missing_ok=True)
         if library.lvf:
             try:
+                result.uncovered = {edge: uncovered_stages(library, path_definition, senses, edge == "rise")
+                                    for edge in ("rise", "fall")}
                 pocv = run_pocv(folder, library, path_definition, senses, arguments.script)
                 result.sigma, misses = check_sigma(library, path_definition, senses, pocv)
                 result.sigma_reason = "; ".join(misses)
@@ -952,7 +1101,8 @@ def figure(value, digits=4):
 
 
 def sigma_figures(result, edge):
-    """Path sigma, mean and quantile arrival of the POCV run and hand sigma of one edge as printed, or no LVF"""
+    """Path sigma, mean and quantile arrival of the POCV run and hand sigma of one edge as printed, or no LVF.
+    A path with stages that carry no LVF keeps only its mean arrival."""
     if result.lvf is False:
         return NO_LVF, "", "", ""
     sigma = (result.sigma or {}).get(edge)
@@ -966,8 +1116,32 @@ def sigma_cell(result, edge):
     """Path sigma of one edge in ps for the Markdown table"""
     if result.lvf is False:
         return NO_LVF
+    if (result.uncovered or {}).get(edge):
+        return PARTIAL_LVF
     sigma = (result.sigma or {}).get(edge)
-    return "" if sigma is None else f"{sigma.sigma * 1e3:.2f}"
+    return "" if sigma is None or sigma.sigma is None else f"{sigma.sigma * 1e3:.2f}"
+
+
+def sigma_words(result, edge):
+    """Path sigma of one edge with its unit, or the reason that there is none, for the progress lines"""
+    cell = sigma_cell(result, edge)
+    return f"{cell} ps" if re.fullmatch(r"-?\d+\.\d+", cell) else cell or "none"
+
+
+def mean_difference(result, edge):
+    """POCV mean arrival minus the judged OpenSTA arrival of one edge, in ns and in percent of the latter,
+    or None without both"""
+    sigma = (result.sigma or {}).get(edge)
+    arrival = (result.sta or {}).get(edge)
+    if sigma is None or arrival is None:
+        return None
+    difference = sigma.mean_arrival - arrival
+    return difference, 100.0 * difference / arrival
+
+
+def row_text(result):
+    """Failure reasons and the note on stages without LVF, as the CSV and the verdict cell give them"""
+    return "; ".join(text for text in (result.reasons, result.sigma_note) if text)
 
 
 def replace_text(path, text, newline=None):
@@ -987,13 +1161,24 @@ def write_csv(path, results):
     for result in results:
         sta, spice_delays, errors, sdf = result.sta or {}, result.spice or {}, result.errors or {}, result.sdf or {}
         rise, fall = sigma_figures(result, "rise"), sigma_figures(result, "fall")
+        differences = [mean_difference(result, edge) or (None, None) for edge in ("rise", "fall")]
         writer.writerow([result.library, result.policy, result.corner, figure(sta.get("rise")),
                          figure(sta.get("fall")), rise[0], fall[0], figure(spice_delays.get("rise")),
                          figure(spice_delays.get("fall")), figure(errors.get("rise"), 2),
                          figure(errors.get("fall"), 2), figure(sdf.get("rise")), figure(sdf.get("fall")),
                          figure(errors.get("sdf-rise"), 2), figure(errors.get("sdf-fall"), 2), rise[1], fall[1],
-                         rise[2], fall[2], rise[3], fall[3], "pass" if result.passed else "fail", result.reasons])
+                         rise[2], fall[2], rise[3], fall[3], figure(differences[0][0], 6),
+                         figure(differences[1][0], 6), figure(differences[0][1], 2), figure(differences[1][1], 2),
+                         "pass" if result.passed else "fail", row_text(result)])
     replace_text(path, stream.getvalue(), newline="")
+
+
+def difference_cells(result, edge):
+    """POCV mean arrival and its difference from the judged arrival of one edge as Markdown cells"""
+    difference = mean_difference(result, edge)
+    if difference is None:
+        return ["", "", ""]
+    return [f"{result.sigma[edge].mean_arrival * 1e3:.1f}", f"{difference[0] * 1e3:+.1f}", f"{difference[1]:+.2f}%"]
 
 
 def write_markdown(path, results, label, command, worst_error):
@@ -1003,12 +1188,16 @@ def write_markdown(path, results, label, command, worst_error):
              "for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty "
              "and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA "
              f"minus ngspice in percent of ngspice, and a row passes when all four errors are within "
-             f"{BOUND_PERCENT:g}%.", "",
+             f"{BOUND_PERCENT:g}%. The read-back must also annotate every cell arc and every wire of the path, "
+             "because an arc that the SDF leaves out keeps its Liberty delay and would pass unseen.", "",
              "Where the library carries LVF tables, a second OpenSTA run in POCV mode gives the late sigma of each "
-             "path (the sigma columns), with lumped loads in place of the SPEF wires. The sigma is not judged "
-             "against ngspice. Each stage's sigma and the path sigma must agree with a hand calculation from the "
-             f"library's own tables within {SIGMA_SHARE * 100:g}%, or the row fails. A library without LVF tables "
-             f"shows {NO_LVF}.", "",
+             "path (the sigma columns). The sigma is not judged against ngspice. Each stage's sigma and the path "
+             "sigma must agree with a hand calculation from the library's own tables within "
+             f"{SIGMA_SHARE * 100:g}%, or the row fails. OpenSTA counts a stage whose arc has no sigma table "
+             "(ocv_sigma or ocv_std_dev) for its edge as zero, so a path sigma is given only where every stage "
+             f"has one. Elsewhere the sigma column shows {PARTIAL_LVF}, the verdict names the stages without "
+             f"tables, and the sigma of every stage is still checked. A library without LVF tables shows "
+             f"{NO_LVF}.", "",
              "| Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise "
              "| OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise "
              "| SDF fall, ps | SDF error fall | Verdict |",
@@ -1016,11 +1205,13 @@ def write_markdown(path, results, label, command, worst_error):
     for result in results:
         if result.errors is None:
             lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | | | | | "
-                         f"fail: {result.reasons.replace('|', '/')} |")
+                         f"fail: {row_text(result).replace('|', '/')} |")
             continue
         verdict = "pass" if result.passed else "fail"
         if not result.passed and result.reasons:
             verdict += f": {result.reasons.replace('|', '/')}"
+        if result.sigma_note:
+            verdict += f"; {result.sigma_note}"
         lines.append(f"| {result.library} | {result.policy} | {result.corner} | {result.sta['rise'] * 1e3:.1f} | "
                      f"{sigma_cell(result, 'rise')} | {result.spice['rise'] * 1e3:.1f} | "
                      f"{result.errors['rise']:+.2f}% | {result.sta['fall'] * 1e3:.1f} | {sigma_cell(result, 'fall')} | "
@@ -1028,6 +1219,25 @@ def write_markdown(path, results, label, command, worst_error):
                      f"{result.sdf['rise'] * 1e3:.1f} | {result.errors['sdf-rise']:+.2f}% | "
                      f"{result.sdf['fall'] * 1e3:.1f} | {result.errors['sdf-fall']:+.2f}% | {verdict} |")
     lines += ["", f"Worst error: {'none judged' if worst_error is None else f'{worst_error:+.2f}%'}", ""]
+
+    # Give the load difference of every POCV run
+    pocv = [result for result in results if result.lvf]
+    lines += ["## Loads of the POCV run", "",
+              "The POCV run uses lumped loads (`set_delay_calculator lumped_cap`) in place of the SPEF wires and "
+              "the default delay calculator of the judged arrivals, so each path sigma above belongs to other stage "
+              "loads than the arrival beside it. The table gives the POCV mean arrival (at quantile 0) and its "
+              "difference from the judged OpenSTA arrival, in ps and in percent of the judged arrival.", ""]
+    if pocv:
+        lines += ["| Library | Policy | Corner | POCV mean rise, ps | Difference rise, ps | Difference rise "
+                  "| POCV mean fall, ps | Difference fall, ps | Difference fall |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for result in pocv:
+            cells = [result.library, result.policy, result.corner, *difference_cells(result, "rise"),
+                     *difference_cells(result, "fall")]
+            lines.append(f"| {' | '.join(cells)} |")
+    else:
+        lines.append("No library of this run carries LVF tables, so no POCV run was made.")
+    lines.append("")
     replace_text(path, "\n".join(lines))
 
 
@@ -1081,9 +1291,9 @@ def main():
                       f"{result.sta['fall'] * 1e3:.1f} ps, ngspice {result.spice['fall'] * 1e3:.1f} ps, error "
                       f"{result.errors['fall']:+.2f}%; after the SDF rise {result.sdf['rise'] * 1e3:.1f} ps, "
                       f"error {result.errors['sdf-rise']:+.2f}%, fall {result.sdf['fall'] * 1e3:.1f} ps, error "
-                      f"{result.errors['sdf-fall']:+.2f}%; path sigma rise {sigma_cell(result, 'rise')}, fall "
-                      f"{sigma_cell(result, 'fall')}{'' if result.lvf is False else ' ps'}: "
-                      f"{'PASS' if result.passed else 'FAIL: ' + result.reasons}", flush=True)
+                      f"{result.errors['sdf-fall']:+.2f}%; path sigma rise {sigma_words(result, 'rise')}, fall "
+                      f"{sigma_words(result, 'fall')}: {'PASS' if result.passed else 'FAIL: ' + result.reasons}"
+                      f"{f' ({result.sigma_note})' if result.sigma_note else ''}", flush=True)
 
     # Write the reports and the worst error over every judged edge
     judged = [error for result in results if result.errors for error in result.errors.values()]

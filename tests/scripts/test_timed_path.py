@@ -2,7 +2,6 @@
 """Timed path check tests"""
 import concurrent.futures
 import csv
-import math
 import os
 import re
 import shutil
@@ -120,16 +119,26 @@ def tiny_liberty(conditions=False):
 """
 
 
-def strip_sigma(text, keep=()):
-    """The library text without the LVF groups of every cell but those kept"""
+def strip_sigma(text, keep=(), arc=None, group=r"ocv_sigma_\w+"):
+    """The library text without the LVF groups of every cell but those kept, or without those of one arc only,
+    given as (cell, related pin, when), and of the groups named"""
     lines = []
-    cell = None
+    cell = related = when = None
     skipping = None
     for line in text.splitlines():
         match = re.match(r'^\s*cell \("sky130_fd_sc_hd__(\w+)"\) \{', line)
         if match:
             cell = match.group(1)
-        if skipping is None and re.match(r"^\s*ocv_sigma_\w+ \(", line) and cell not in keep:
+        if re.match(r"^\s*timing \(\) \{", line):
+            related = when = None
+        match = re.match(r'^\s*(related_pin|when) : "([^"]*)";', line)
+        if match:
+            if match.group(1) == "related_pin":
+                related = match.group(2)
+            else:
+                when = match.group(2)
+        chosen = cell not in keep if arc is None else (cell, related, when) == arc
+        if skipping is None and re.match(rf"^\s*{group} \(", line) and chosen:
             skipping = line[:len(line) - len(line.lstrip())]
             continue
         if skipping is not None:
@@ -138,6 +147,23 @@ def strip_sigma(text, keep=()):
             continue
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def recount(log, kind, change):
+    """The log with the annotated count of one kind of arc and of the total moved by change, the other opposite"""
+    def shift(match):
+        count, annotated, unannotated = (int(value) for value in match.group(2, 3, 4))
+        return f"{match.group(1):<28} {count:>10}  {annotated + change:>10}  {unannotated - change:>10}"
+    log = re.sub(rf"^({re.escape(kind)})\s+(\d+)\s+(\d+)\s+(\d+)$", shift, log, count=1, flags=re.M)
+    return re.sub(r"^( )\s+(\d+)\s+(\d+)\s+(\d+)$", shift, log, count=1, flags=re.M)
+
+
+def unannotate(log, line, kind):
+    """The log with one arc moved from the annotated list to the unannotated one, and the counts to match"""
+    lines = log.split("\n")
+    lines.pop(lines.index(line, lines.index("Annotated Arcs"), lines.index("Unannotated Arcs")))
+    lines.insert(lines.index("Unannotated Arcs") + 1, line)
+    return recount("\n".join(lines), kind, -1)
 
 
 def swap_words(text, first, second):
@@ -249,8 +275,8 @@ class StaReportTest(unittest.TestCase):
 
     def test_the_report_gives_both_arrivals(self):
         arrivals = self.parse(self.log)
-        self.assertEqual((arrivals["rise"], arrivals["fall"]), (0.7647, 0.8735))
-        self.assertEqual((arrivals["sdf-rise"], arrivals["sdf-fall"]), (0.8432, 0.8022))
+        self.assertEqual((arrivals["rise"], arrivals["fall"]), (0.7298, 0.8251))
+        self.assertEqual((arrivals["sdf-rise"], arrivals["sdf-fall"]), (0.7296, 0.8249))
 
     def test_a_missing_report_fails(self):
         with self.assertRaises(CheckError):
@@ -266,10 +292,10 @@ class StaReportTest(unittest.TestCase):
 
     def test_a_garbled_arrival_fails(self):
         with self.assertRaises(CheckError):
-            self.parse(self.log.replace("0.7647   data arrival time", "0.76x7   data arrival time", 1))
+            self.parse(self.log.replace("0.7298   data arrival time", "0.72x8   data arrival time", 1))
         with self.assertRaises(CheckError):
-            self.parse(self.log.replace("0.7647   data arrival time", "0.7647   data arrival time\n"
-                                        "                                 0.7647   data arrival time", 1))
+            self.parse(self.log.replace("0.7298   data arrival time", "0.7298   data arrival time\n"
+                                        "                                 0.7298   data arrival time", 1))
 
     def test_a_report_without_one_edge_fails(self):
         start = self.log.index("timed-path: begin fall") + len("timed-path: begin fall\n")
@@ -278,7 +304,7 @@ class StaReportTest(unittest.TestCase):
             self.parse(self.log[:start] + "No paths found.\n" + self.log[end:])
 
     def test_a_path_through_a_forbidden_sense_fails(self):
-        flipped = self.log.replace("0.1834    0.1834 ^ stage1/Y", "0.1834    0.1834 v stage1/Y", 1)
+        flipped = self.log.replace("0.1759    0.1759 ^ stage1/Y", "0.1759    0.1759 v stage1/Y", 1)
         self.assertNotEqual(flipped, self.log)
         with self.assertRaises(CheckError) as caught:
             self.parse(flipped)
@@ -289,6 +315,81 @@ class StaReportTest(unittest.TestCase):
                      "Error: timed_path.tcl: TIMED_PATH_SPEF is not set"):
             with self.assertRaises(CheckError):
                 self.parse(line + "\n" + self.log)
+
+    def test_the_sdf_annotates_every_arc_of_the_path(self):
+        self.parse(self.log)
+        arcs = timed_path.path_arcs(self.path)
+        self.assertEqual(len(arcs), 11)
+        self.assertEqual(arcs[0], ("primary input net", "in", "stage1/A"))
+        self.assertEqual(arcs[-2:], [("delay", "stage5/B", "stage5/Y"), ("primary output net", "stage5/Y", "out")])
+
+    def test_an_unannotated_arc_of_the_path_fails_and_is_named(self):
+        # The first and last wires, a cell arc inside and the last one, a wire inside and a conditioned arc
+        for line, kind, name in (
+                (" primary input net  in -> stage1/A ", "net arcs from primary inputs", "wire arc in -> stage1/A"),
+                (" delay              stage2/A -> stage2/Y ", "cell arcs", "cell arc stage2/A -> stage2/Y"),
+                (" internal net       stage2/Y -> stage3/A ", "internal net arcs", "wire arc stage2/Y -> stage3/A"),
+                (" delay              stage5/B -> stage5/Y ", "cell arcs", "cell arc stage5/B -> stage5/Y"),
+                (" primary output net stage5/Y -> out ", "net arcs to primary outputs", "wire arc stage5/Y -> out"),
+                (" delay              stage1/A -> stage1/Y B == 1'b0", "cell arcs",
+                 "cell arc stage1/A -> stage1/Y under B == 1'b0")):
+            with self.assertRaises(CheckError, msg=name) as caught:
+                self.parse(unannotate(self.log, line, kind))
+            self.assertIn(f"leaves 1 arc of the path unannotated: {name}", str(caught.exception))
+
+    def test_two_unannotated_arcs_are_both_named(self):
+        log = unannotate(self.log, " delay              stage2/A -> stage2/Y ", "cell arcs")
+        log = unannotate(log, " internal net       stage4/Y -> stage5/B ", "internal net arcs")
+        with self.assertRaises(CheckError) as caught:
+            self.parse(log)
+        self.assertIn("leaves 2 arcs of the path unannotated: cell arc stage2/A -> stage2/Y, wire arc "
+                      "stage4/Y -> stage5/B", str(caught.exception))
+
+    def test_an_unannotated_arc_off_the_path_passes(self):
+        # Stage 1's B input is tied, so its arcs carry no part of the path
+        log = unannotate(self.log, " delay              stage1/B -> stage1/Y A == 1'b1", "cell arcs")
+        self.assertIn("cell arcs                            13          12           1", log)
+        self.assertEqual(self.parse(log)["sdf-rise"], 0.7296)
+
+    def test_a_missing_annotation_report_fails(self):
+        start = self.log.index("timed-path: begin annotation")
+        end = self.log.index("timed-path: end annotation") + len("timed-path: end annotation\n")
+        table = "cell arcs                            13          13           0\n"
+        for broken in (self.log[:start] + self.log[end:], self.log.replace("Unannotated Arcs\n", ""),
+                       self.log.replace("\nAnnotated Arcs\n", "\n"), self.log.replace(table, ""),
+                       re.sub(r"^\s+19\s+19\s+0\n", "", self.log, flags=re.M),
+                       re.sub(r"^Delay type.*\n", "", self.log, flags=re.M),
+                       self.log[:start + len("timed-path: begin annotation\n")]
+                       + self.log[self.log.index("timed-path: end annotation"):]):
+            self.assertNotEqual(broken, self.log)
+            with self.assertRaises(CheckError):
+                self.parse(broken)
+
+    def test_a_garbled_annotation_report_fails(self):
+        arc = " delay              stage2/A -> stage2/Y \n"
+        counts = "cell arcs                            13          13           0"
+        for garbled in (self.log.replace("stage2/A -> stage2/Y", "stage2/A => stage2/Y", 1),
+                        self.log.replace(arc, ""),
+                        self.log.replace(arc, arc + arc),
+                        self.log.replace(counts, "cell arcs                            13          12           0"),
+                        self.log.replace(counts, "cell arcs                            13          1x           0"),
+                        self.log.replace(counts, counts + "\n" + counts),
+                        re.sub(r"^(\s+)19(\s+)19(\s+)0$", r"\g<1>20\g<2>19\g<3>0", self.log, flags=re.M),
+                        self.log.replace(" primary input net  in", " primary inlet net  in"),
+                        self.log.replace("Unannotated Arcs\n", "Unannotated Arcs\nNo arcs.\n"),
+                        self.log.replace("Annotated Arcs\n", "Annotated Arcs\n (truncated)\n", 1)):
+            self.assertNotEqual(garbled, self.log)
+            with self.assertRaises(CheckError):
+                self.parse(garbled)
+
+    def test_a_path_arc_in_neither_list_fails(self):
+        log = self.log.replace(" delay              stage2/A -> stage2/Y \n", "")
+        log = log.replace("cell arcs                            13          13           0",
+                          "cell arcs                            12          12           0")
+        log = re.sub(r"^(\s+)19(\s+)19(\s+)0$", r"\g<1>18\g<2>18\g<3>0", log, flags=re.M)
+        with self.assertRaises(CheckError) as caught:
+            self.parse(log)
+        self.assertIn("lists no cell arc stage2/A -> stage2/Y", str(caught.exception))
 
 
 class SpiceLogTest(unittest.TestCase):
@@ -442,20 +543,25 @@ class WriterTest(unittest.TestCase):
         delays = {"rise": 0.7, "fall": 0.8}
         inside = {"rise": 1.0, "fall": -1.0, "sdf-rise": 1.0, "sdf-fall": -1.0}
         figures = {edge: timed_path.PathSigma(0.0261, 0.7318, 0.8101, 0.02609, [], []) for edge in ("rise", "fall")}
+        partial = {edge: timed_path.PathSigma(None, 0.7318, None, None, [], [], [(2, "inv_1")])
+                   for edge in ("rise", "fall")}
 
         def result(**fields):
             return timed_path.Result("hd", "coupled", "tt_025C_1v80", sta=dict(delays), sdf=dict(delays),
                                      spice=dict(delays), errors=dict(inside), **fields)
 
-        results = [result(lvf=False), result(lvf=True, sigma=figures),
-                   result(lvf=True, sigma=figures, sigma_reason="rise path sigma 0.026100 ns, by hand 0.013050 ns"),
-                   result(lvf=True, sigma_reason="OpenSTA exited with status 1")]
-        self.assertEqual([item.passed for item in results], [True, True, False, False])
+        results = [result(lvf=False), result(lvf=True, sigma=figures, uncovered={"rise": [], "fall": []}),
+                   result(lvf=True, sigma=figures, sigma_reason="rise path sigma 0.026100 ns against 0.013050 ns "
+                          "from the hand calculation"),
+                   result(lvf=True, sigma_reason="OpenSTA exited with status 1"),
+                   result(lvf=True, sigma=partial, uncovered={"rise": [(2, "inv_1")], "fall": [(2, "inv_1")]})]
+        self.assertEqual([item.passed for item in results], [True, True, False, False, True])
         folder = Path(tempfile.mkdtemp())
         try:
             timed_path.write_csv(folder / "paths.csv", results)
             timed_path.write_markdown(folder / "paths.md", results, "test", "scripts/timed_path.py", 1.0)
-            rows = list(csv.DictReader((folder / "paths.csv").open()))
+            with (folder / "paths.csv").open() as stream:
+                rows = list(csv.DictReader(stream))
             markdown = (folder / "paths.md").read_text()
             self.assertEqual(sorted(path.name for path in folder.iterdir()), ["paths.csv", "paths.md"])
         finally:
@@ -464,15 +570,77 @@ class WriterTest(unittest.TestCase):
         self.assertEqual((rows[0]["sigma_rise_ns"], rows[0]["sigma_fall_ns"]), ("no LVF", "no LVF"))
         self.assertEqual((rows[0]["hand_sigma_rise_ns"], rows[0]["quantile_rise_ns"], rows[0]["pocv_mean_fall_ns"]),
                          ("", "", ""))
+        self.assertEqual((rows[0]["pocv_minus_sta_rise_ns"], rows[0]["pocv_minus_sta_fall_percent"]), ("", ""))
         self.assertEqual((rows[1]["sigma_rise_ns"], rows[1]["hand_sigma_fall_ns"]), ("0.026100", "0.026090"))
         self.assertEqual((rows[1]["pocv_mean_rise_ns"], rows[1]["quantile_fall_ns"], rows[1]["verdict"]),
                          ("0.731800", "0.810100", "pass"))
+        self.assertEqual((rows[1]["pocv_minus_sta_rise_ns"], rows[1]["pocv_minus_sta_rise_percent"]),
+                         ("0.031800", "4.54"))
+        self.assertEqual(rows[1]["reason"], "")
         self.assertEqual(rows[2]["verdict"], "fail")
         self.assertIn("path sigma: rise path sigma", rows[2]["reason"])
         self.assertEqual((rows[3]["sigma_rise_ns"], rows[3]["verdict"]), ("", "fail"))
+
+        # Give no sigma where a stage carries no LVF, but the mean arrival and the reason
+        for column in ("sigma_rise_ns", "sigma_fall_ns", "quantile_rise_ns", "quantile_fall_ns",
+                       "hand_sigma_rise_ns", "hand_sigma_fall_ns"):
+            self.assertEqual(rows[4][column], "", column)
+        self.assertEqual((rows[4]["pocv_mean_fall_ns"], rows[4]["pocv_minus_sta_fall_ns"]),
+                         ("0.731800", "-0.068200"))
+        self.assertEqual((rows[4]["verdict"], rows[4]["reason"]),
+                         ("pass", "no path sigma: stage 2 (inv_1) carries no LVF"))
         self.assertIn("| 700.0 | no LVF | 700.0 |", markdown)
         self.assertIn("| 700.0 | 26.10 | 700.0 |", markdown)
+        self.assertIn("| 700.0 | partial LVF | 700.0 |", markdown)
+        self.assertIn("| pass; no path sigma: stage 2 (inv_1) carries no LVF |", markdown)
         self.assertIn("fail: path sigma: OpenSTA exited", markdown)
+        self.assertIn("| 731.8 | +31.8 | +4.54% | 731.8 | -68.2 | -8.53% |", markdown)
+        self.assertIn("| hd | coupled | tt_025C_1v80 |  |  |  |  |  |  |", markdown)
+        self.assertNotIn("No library of this run carries LVF", markdown)
+
+    def test_the_load_difference_keeps_its_sign(self):
+        sigma = {edge: timed_path.PathSigma(0.01, 0.75, 0.78, 0.01, [], []) for edge in ("rise", "fall")}
+        result = timed_path.Result("hd", "coupled", "tt_025C_1v80", sta={"rise": 0.70, "fall": 0.80}, lvf=True,
+                                   sigma=sigma)
+        rise, fall = timed_path.mean_difference(result, "rise"), timed_path.mean_difference(result, "fall")
+        self.assertAlmostEqual(rise[0], 0.05)
+        self.assertAlmostEqual(rise[1], 100 * 0.05 / 0.70)
+        self.assertAlmostEqual(fall[0], -0.05)
+        self.assertAlmostEqual(fall[1], -100 * 0.05 / 0.80)
+        self.assertIsNone(timed_path.mean_difference(timed_path.Result("hd", "coupled", "tt_025C_1v80",
+                                                                       lvf=True, sigma=sigma), "rise"))
+
+    def test_a_run_without_lvf_says_that_no_pocv_run_was_made(self):
+        delays = {"rise": 0.7, "fall": 0.8}
+        result = timed_path.Result("hd", "plain", "tt_025C_1v80", sta=dict(delays), sdf=dict(delays),
+                                   spice=dict(delays), errors={"rise": 0.0, "fall": 0.0, "sdf-rise": 0.0,
+                                                               "sdf-fall": 0.0}, lvf=False)
+        folder = Path(tempfile.mkdtemp())
+        try:
+            timed_path.write_markdown(folder / "paths.md", [result], "test", "scripts/timed_path.py", 0.0)
+            markdown = (folder / "paths.md").read_text()
+        finally:
+            shutil.rmtree(folder)
+        self.assertIn("No library of this run carries LVF tables, so no POCV run was made.", markdown)
+        self.assertNotIn("| POCV mean rise, ps |", markdown)
+
+    def test_stages_without_lvf_are_named_once_or_per_edge(self):
+        result = timed_path.Result("hd", "coupled", "tt_025C_1v80", lvf=True)
+        result.uncovered = {"rise": [(1, "xnor2_1")], "fall": [(1, "xnor2_1")]}
+        self.assertEqual(result.sigma_note, "no path sigma: stage 1 (xnor2_1) carries no LVF")
+        result.uncovered = {"rise": [(2, "inv_1"), (3, "nand2_1")], "fall": [(2, "inv_1"), (3, "nand2_1")]}
+        self.assertEqual(result.sigma_note, "no path sigma: stages 2 (inv_1) and 3 (nand2_1) carry no LVF")
+        result.uncovered = {"rise": [(2, "inv_1"), (3, "nand2_1"), (5, "nand2_1")],
+                            "fall": [(2, "inv_1"), (3, "nand2_1"), (5, "nand2_1")]}
+        self.assertEqual(result.sigma_note,
+                         "no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF")
+        result.uncovered = {"rise": [], "fall": [(5, "nand2_1")]}
+        self.assertEqual(result.sigma_note, "no fall path sigma: stage 5 (nand2_1) carries no LVF")
+        result.uncovered = {"rise": [(1, "xnor2_1")], "fall": [(5, "nand2_1")]}
+        self.assertEqual(result.sigma_note, "no rise path sigma: stage 1 (xnor2_1) carries no LVF; "
+                                            "no fall path sigma: stage 5 (nand2_1) carries no LVF")
+        result.uncovered = {"rise": [], "fall": []}
+        self.assertEqual(result.sigma_note, "")
 
     def test_library_names_follow_the_build_layout(self):
         self.assertEqual(timed_path.library_key("build/lib/hdll/grounded/sky130_fd_sc_hdll__ss_n40C_1v44.lib"),
@@ -535,6 +703,58 @@ class OpenStaTest(unittest.TestCase):
         spef.unlink()
         with self.assertRaises(CheckError):
             self.run_sta()
+
+
+class SdfAnnotationTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        self.path = timed_path.read_path(PATH_FILE)
+        self.library = write_library(self.folder, SIGMA_LIBRARY.read_text())
+        self.senses = timed_path.stage_senses(self.path, self.library)
+        (self.folder / "path.v").write_text(timed_path.verilog_text(self.path, self.library))
+        (self.folder / "path.spef").write_text(timed_path.spef_text(self.path, self.library))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_sta(self, sdf=None):
+        """Arrivals of the script as it stands, or of one that reads back the SDF given in place of its own"""
+        script = SOURCE / "flow/timed_path.tcl"
+        if sdf:
+            text = script.read_text()
+            self.assertIn("    read_sdf $sdf\n", text)
+            script = self.folder / "given_sdf.tcl"
+            script.write_text(text.replace("    read_sdf $sdf\n", f"    read_sdf {{{sdf}}}\n"))
+        return timed_path.run_sta(self.folder, self.library, self.path, self.senses, script)
+
+    def test_the_written_sdf_annotates_the_whole_path(self):
+        arrivals = self.run_sta()
+        self.assertAlmostEqual(arrivals["sdf-rise"], arrivals["rise"], delta=0.0005)
+        log = (self.folder / "sta.log").read_text()
+        self.assertIn("cell arcs                            13          13           0", log)
+
+    def test_an_sdf_without_one_iopath_fails_and_names_the_arc(self):
+        with self.assertRaises(CheckError) as caught:
+            self.run_sta(CASES / "path-without-stage2-iopath.sdf")
+        self.assertIn("leaves 1 arc of the path unannotated: cell arc stage2/A -> stage2/Y", str(caught.exception))
+
+        # Show that the arrivals alone pass, because the arc keeps its Liberty delay
+        found = timed_path.sections((self.folder / "sta.log").read_text(), "test")
+        for edge in ("rise", "fall"):
+            before, after = (timed_path.parse_path_report(found[name], self.path, self.senses, edge == "rise", name)
+                             for name in (edge, f"sdf-{edge}"))
+            self.assertAlmostEqual(after, before, delta=0.0005, msg=edge)
+
+    def test_an_sdf_without_one_wire_fails_and_names_it(self):
+        self.run_sta()
+        line = "    (INTERCONNECT stage4/Y stage5/B (0.0008::0.0008) (0.0008::0.0008))\n"
+        text = (self.folder / "path.sdf").read_text()
+        self.assertIn(line, text)
+        (self.folder / "without_wire.sdf").write_text(text.replace(line, ""))
+        with self.assertRaises(CheckError) as caught:
+            self.run_sta(self.folder / "without_wire.sdf")
+        self.assertIn("leaves 1 arc of the path unannotated: wire arc stage4/Y -> stage5/B", str(caught.exception))
 
 
 class InterpolationTest(unittest.TestCase):
@@ -645,6 +865,28 @@ class SigmaLibraryTest(unittest.TestCase):
         timing.sigma.clear()
         self.assertEqual(timed_path.stage_sigma(timing, True, 0.1, 0.01), 0.0)
 
+    def test_a_stage_needs_the_late_or_standard_deviation_table_of_its_edge(self):
+        library = write_library(self.folder, self.text)
+        senses = timed_path.stage_senses(self.path, library)
+        for rising in (True, False):
+            self.assertEqual(timed_path.uncovered_stages(library, self.path, senses, rising), [])
+
+        # Stage 1 follows its input, so only a rising input needs its cell_rise tables
+        timing = timed_path.stage_timing(library, self.path.stages[0], senses[0], 1)
+        del timing.sigma[("cell_rise", "late")]
+        self.assertEqual(timed_path.uncovered_stages(library, self.path, senses, True), [(1, "xnor2_1")])
+        self.assertEqual(timed_path.uncovered_stages(library, self.path, senses, False), [])
+        timing.sigma[("cell_rise", "std_dev")] = timed_path.SigmaTable([0.01, 1.5], [0.0005, 0.2],
+                                                                       [[0.05, 0.05], [0.05, 0.05]])
+        self.assertEqual(timed_path.uncovered_stages(library, self.path, senses, True), [])
+
+        # Stage 5 inverts, so a rising input needs its cell_fall tables, and an early table is not enough
+        timing = timed_path.stage_timing(library, self.path.stages[4], senses[4], 5)
+        del timing.sigma[("cell_fall", "late")]
+        self.assertIn(("cell_fall", "early"), timing.sigma)
+        self.assertEqual(timed_path.uncovered_stages(library, self.path, senses, True), [])
+        self.assertEqual(timed_path.uncovered_stages(library, self.path, senses, False), [(5, "nand2_1")])
+
 
 class PocvReportTest(unittest.TestCase):
     def setUp(self):
@@ -693,6 +935,20 @@ class PocvReportTest(unittest.TestCase):
         self.assertTrue(any(miss.startswith("rise stage 2 ") for miss in misses), misses)
         self.assertTrue(any(miss.startswith("fall stage 2 ") for miss in misses), misses)
         self.assertTrue(any(miss.startswith("rise path ") for miss in misses), misses)
+        for miss in misses:
+            self.assertTrue(miss.endswith(" ns from the hand calculation"), miss)
+            self.assertNotIn("by hand", miss)
+
+    def test_a_path_with_a_stage_without_lvf_still_checks_every_stage(self):
+        # The report was made with stage 1's tables, which the library now lacks
+        library = write_library(self.folder, strip_sigma(self.text, arc=("xnor2_1", "A", "B")))
+        figures, misses = self.check(library=library)
+        for edge in ("rise", "fall"):
+            self.assertEqual(figures[edge].uncovered, [(1, "xnor2_1")])
+            self.assertIsNone(figures[edge].sigma)
+            self.assertEqual(figures[edge].mean_arrival, self.parse(self.log)[edge][0].arrival)
+            self.assertTrue(any(miss.startswith(f"{edge} stage 1 sigma") for miss in misses), misses)
+            self.assertFalse(any(miss.startswith(f"{edge} path") for miss in misses), misses)
 
     def test_a_doubled_stage_sigma_in_the_report_fails(self):
         doubled = self.log.replace("0.005304               sigma", "0.010608               sigma")
@@ -774,14 +1030,17 @@ class OpenStaPocvTest(unittest.TestCase):
         self.assertIn("timed-path: pocv mode normal quantile 3", (self.folder / "pocv.log").read_text())
 
     def test_stages_without_tables_count_zero_as_in_opensta(self):
-        # OpenSTA prints a zero sigma for the inverter and the nand2 and leaves them out of the path sigma
+        # OpenSTA prints a zero sigma for the inverter and the nand2, and the check gives no path sigma
         self.use(strip_sigma(self.text, keep=("xnor2_1",)))
         figures, misses = self.pocv()
         self.assertEqual(misses, [])
         for edge in ("rise", "fall"):
             self.assertEqual([figures[edge].stages[index] for index in (1, 2, 4)], [0.0, 0.0, 0.0], edge)
-            self.assertAlmostEqual(figures[edge].sigma, math.hypot(figures[edge].stages[0], figures[edge].stages[3]),
-                                   delta=2e-6)
+            self.assertEqual(figures[edge].hand_stages[1:3] + figures[edge].hand_stages[4:], [0.0, 0.0, 0.0])
+            self.assertGreater(min(figures[edge].stages[0], figures[edge].stages[3]), 0.005, edge)
+            self.assertEqual(figures[edge].uncovered, [(2, "inv_1"), (3, "nand2_1"), (5, "nand2_1")])
+            self.assertEqual((figures[edge].sigma, figures[edge].quantile_arrival, figures[edge].hand),
+                             (None, None, None))
 
     def test_points_outside_the_tables_extrapolate_as_in_opensta(self):
         # A 4 ps input slew lies below every slew axis and a 200 fF load beyond the nand2 load axis
@@ -886,14 +1145,72 @@ class CheckLibraryTest(unittest.TestCase):
     def run_folder(self):
         return self.folder / "run/hd/coupled/tt_025C_1v80"
 
+    def report(self, result):
+        """CSV row and Markdown text of one result"""
+        timed_path.write_csv(self.folder / "paths.csv", [result])
+        timed_path.write_markdown(self.folder / "paths.md", [result], "test", "scripts/timed_path.py", 1.0)
+        with (self.folder / "paths.csv").open() as stream:
+            rows = list(csv.DictReader(stream))
+        self.assertEqual(len(rows), 1)
+        return rows[0], (self.folder / "paths.md").read_text()
+
+    def assert_no_path_sigma(self, result, note, edges=("rise", "fall")):
+        self.assertTrue(result.passed, result.reasons)
+        self.assertEqual(result.sigma_note, note)
+        row, markdown = self.report(result)
+        self.assertEqual((row["verdict"], row["reason"]), ("pass", note))
+        self.assertIn(f"| pass; {note} |", markdown)
+        for edge in edges:
+            self.assertIsNone(result.sigma[edge].sigma, edge)
+            for column in ("sigma", "quantile", "hand_sigma"):
+                self.assertEqual(row[f"{column}_{edge}_ns"], "", column)
+            self.assertNotEqual(row[f"pocv_mean_{edge}_ns"], "")
+            self.assertNotEqual(row[f"pocv_minus_sta_{edge}_percent"], "")
+        self.assertEqual(markdown.count("| partial LVF |"), len(edges))
+        return row, markdown
+
     def test_a_library_with_lvf_gets_its_path_sigma_checked(self):
         result = self.check(self.text)
         self.assertEqual(result.reasons, "")
+        self.assertEqual(result.sigma_note, "")
         self.assertTrue(result.lvf)
         self.assertTrue(result.passed)
+        row, markdown = self.report(result)
         for edge in ("rise", "fall"):
             self.assertAlmostEqual(result.sigma[edge].sigma, result.sigma[edge].hand, delta=2e-6)
+            self.assertEqual(row[f"sigma_{edge}_ns"], f"{result.sigma[edge].sigma:.6f}")
+            self.assertIn(f"| {result.sigma[edge].sigma * 1e3:.2f} |", markdown)
+            difference = result.sigma[edge].mean_arrival - result.sta[edge]
+            self.assertEqual(row[f"pocv_minus_sta_{edge}_ns"], f"{difference:.6f}")
+            self.assertEqual(row[f"pocv_minus_sta_{edge}_percent"], f"{100 * difference / result.sta[edge]:.2f}")
+        self.assertEqual(row["reason"], "")
+        self.assertNotIn("| partial LVF |", markdown)
         self.assertTrue((self.run_folder() / "pocv.log").is_file())
+
+    def test_a_first_or_last_stage_without_lvf_gives_no_path_sigma(self):
+        # Stage 4 takes the other A arc of the xnor2 and stage 3 the A arc of the nand2, so each strip hits one stage
+        for arc, note in ((("xnor2_1", "A", "B"), "no path sigma: stage 1 (xnor2_1) carries no LVF"),
+                          (("nand2_1", "B", None), "no path sigma: stage 5 (nand2_1) carries no LVF")):
+            result = self.check(strip_sigma(self.text, arc=arc))
+            self.assert_no_path_sigma(result, note)
+            number = 1 if arc[0] == "xnor2_1" else 5
+            for edge in ("rise", "fall"):
+                self.assertEqual(result.sigma[edge].stages[number - 1], 0.0)
+                self.assertTrue(all(sigma > 0 for index, sigma in enumerate(result.sigma[edge].stages)
+                                    if index != number - 1), result.sigma[edge].stages)
+
+    def test_a_library_with_lvf_on_the_xnor2_only_names_the_other_stages(self):
+        result = self.check(strip_sigma(self.text, keep=("xnor2_1",)))
+        self.assert_no_path_sigma(result,
+                                  "no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF")
+
+    def test_a_stage_without_the_table_of_one_edge_gives_the_other_edge_only(self):
+        # Stage 1 follows its input, so without its cell_fall tables only the falling input edge lacks a sigma
+        result = self.check(strip_sigma(self.text, arc=("xnor2_1", "A", "B"), group="ocv_sigma_cell_fall"))
+        row, markdown = self.assert_no_path_sigma(result, "no fall path sigma: stage 1 (xnor2_1) carries no LVF",
+                                                  edges=("fall",))
+        self.assertAlmostEqual(result.sigma["rise"].sigma, result.sigma["rise"].hand, delta=2e-6)
+        self.assertEqual(row["sigma_rise_ns"], f"{result.sigma['rise'].sigma:.6f}")
 
     def test_a_library_without_lvf_gets_no_pocv_run(self):
         result = self.check(strip_sigma(self.text))

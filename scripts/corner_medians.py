@@ -20,6 +20,10 @@ FOLDER = re.compile(r"^(hd|hdll)-(coupled|plain|grounded|reduced)(-full)?-corner
 FIGURE = re.compile(r"^kit_median_error_(.+)_(extracted|plain)_pct$")
 FULL_RUN = re.compile(r"\((make corner-medians-full on commit [0-9a-f]+)\)")
 
+# Check statuses of a signoff report: an error is a check that could not run, and open is a failure on the
+# pending list
+CHECK_STATUSES = ("pass", "fail", "error", "open", "n/a")
+
 # Signoff's library median and the median recomputed from its reference table differ only by the
 # table's rounding of each delay to 0.1 fs
 AGREEMENT_PCT = 0.01
@@ -100,11 +104,24 @@ def check_verdict(folder):
         raise MedianError(f"{path} is not a signoff report with a verdict, checks and figures")
     if verdict not in ("PASS", "OPEN", "PARTIAL", "FAIL"):
         raise MedianError(f"{path}: verdict {verdict!r}")
-    if not isinstance(checks, dict) or checks.get("reference", {}).get("status") not in ("pass", "fail", "open"):
+    if not isinstance(checks, dict):
+        raise MedianError(f"{path}: checks is not a table of checks")
+
+    # Refuse a check whose status is missing or not one that signoff writes
+    for name, check in checks.items():
+        if not isinstance(check, dict):
+            raise MedianError(f"{path}: check {name} is {check!r}, not a check entry")
+        if "status" not in check:
+            raise MedianError(f"{path}: check {name} has no status")
+        if check["status"] not in CHECK_STATUSES:
+            raise MedianError(f"{path}: check {name} has status {check['status']!r}, which is none of "
+                              f"{', '.join(CHECK_STATUSES)}")
+    if checks.get("reference", {}).get("status") not in ("pass", "fail", "open"):
         raise MedianError(f"{path}: the reference check did not run")
-    others = [name for name, check in checks.items() if name != "reference" and check.get("status") == "fail"]
+    others = [f"{name} ({check['status']})" for name, check in checks.items()
+              if name != "reference" and check["status"] in ("fail", "error")]
     if others:
-        raise MedianError(f"{path}: checks other than reference failed: {', '.join(others)}")
+        raise MedianError(f"{path}: checks other than reference failed or could not run: {', '.join(others)}")
     if verdict == "FAIL" and checks["reference"]["status"] != "fail":
         raise MedianError(f"{path}: the verdict is FAIL, but the reference check passed")
     return figures

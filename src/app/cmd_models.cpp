@@ -27,17 +27,19 @@ std::string listed(const std::vector<std::string>& names) {
 }
 
 void run_models(const ModelsOptions& options) {
-    // Collect the devices of every netlist
+    // Refuse a model that the subset would not hold, then collect the devices of every netlist
     std::vector<Netlist> netlists;
-    for (const std::string& path : options.netlists)
+    for (const std::string& path : options.netlists) {
+        check_model_cards(path);
         netlists.push_back(read_netlist(path, options.read));
+    }
     const std::vector<std::string> devices = used_subcircuits(netlists);
     const char* verb = netlists.size() == 1 ? "netlist uses" : "netlists use";
     std::cout << fmt::format("models: {} {} {}\n", netlists.size(), verb, listed(devices));
 
     // Write the subset and account for every include of each section
     const SubsetSummary summary =
-        write_model_subset(options.models, options.sections, devices, options.output, options.netlists);
+        write_model_subset(options.models, options.sections, devices, options.output, options.netlists, netlists);
     for (const SubsetSection& section : summary.sections) {
         std::cout << fmt::format("models: {}: copied {}\n", section.name, listed(section.copied));
         std::cout << fmt::format("models: {}: pruned {}\n", section.name, listed(section.pruned));

@@ -5,6 +5,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cstdio>
 #include <cstring>
@@ -21,6 +22,7 @@
 
 #include "common/text.h"
 #include "common/text_file.h"
+#include "netlist/spice_value.h"
 
 namespace fsig {
 
@@ -313,11 +315,105 @@ std::string join(const std::vector<std::string>& words, const char* separator) {
     return text;
 }
 
+// First X card of the netlists that calls the subcircuit, as netlist, line and device, or nothing
+std::string first_call(const std::vector<Netlist>& netlists, const std::string& name) {
+    for (const Netlist& netlist : netlists)
+        for (const Device& device : netlist.devices)
+            if (device.letter() == 'X' && lower_case(device.model) == name)
+                return fmt::format("{}:{}: {} calls {}", netlist.source, device.line, device.name, device.model);
+    return "";
+}
+
+struct Card {
+    int line = 0;
+    std::vector<std::string> words;
+};
+
+// Element cards of a netlist with their continuations, and "key = value" closed up to one word
+std::vector<Card> element_cards(const fs::path& netlist, const std::string& text) {
+    std::vector<Card> cards;
+    bool card = false;
+    bool element = false;
+    const std::vector<std::string> lines = split_lines(text);
+    for (std::size_t index = 0; index < lines.size(); ++index) {
+        const std::string line = trim(lines[index]);
+        if (line.empty() || line.front() == '*') {
+            card = false;
+            continue;
+        }
+        const std::vector<std::string> words =
+            split_words(strip_inline_comment(" " + (line.front() == '+' ? line.substr(1) : line)));
+        if (line.front() == '+') {
+            if (!card) throw std::runtime_error(where(netlist, index) + ": continuation line follows no card");
+        } else {
+            card = !words.empty();
+            element = card && line.front() != '.';
+            if (element) cards.push_back(Card{static_cast<int>(index + 1), {}});
+        }
+        if (!element) continue;
+        for (const std::string& word : words) {
+            std::vector<std::string>& joined = cards.back().words;
+            if (!joined.empty() && (word.front() == '=' || joined.back().back() == '='))
+                joined.back() += word;
+            else
+                joined.push_back(word);
+        }
+    }
+    return cards;
+}
+
+// Positional words of a card after its name, up to the first parameter
+std::vector<std::string> positional(const std::vector<std::string>& words) {
+    std::vector<std::string> found;
+    for (std::size_t index = 1; index < words.size(); ++index) {
+        if (words[index].find('=') != std::string::npos || lower_case(words[index]) == "params:") break;
+        found.push_back(words[index]);
+    }
+    return found;
+}
+
+// Model name of a card, or nothing when it names none
+std::string card_model(const Card& card, const fs::path& netlist) {
+    const std::string& name = card.words.front();
+    const char letter = static_cast<char>(std::toupper(static_cast<unsigned char>(name.front())));
+    const std::vector<std::string> words = positional(card.words);
+    const auto starts_with_letter = [](const std::string& word) {
+        return std::isalpha(static_cast<unsigned char>(word.front())) != 0 || word.front() == '_';
+    };
+
+    // Take a word after the two nodes of an R or C card that is no number and no expression as its model
+    if (letter == 'R' || letter == 'C') {
+        const ValueUnit unit = letter == 'R' ? ValueUnit::ohm : ValueUnit::farad;
+        for (std::size_t index = 2; index < words.size(); ++index) {
+            try {
+                parse_spice_value(words[index], unit);
+            } catch (const std::runtime_error&) {
+                if (starts_with_letter(words[index])) return words[index];
+            }
+        }
+        return "";
+    }
+
+    // Take the last word after the least node count of a D, Q, J or M card, because an area factor or an off
+    // flag may follow the model
+    const std::map<char, std::size_t> least_nodes{{'D', 2}, {'Q', 3}, {'J', 3}, {'M', 4}};
+    const auto nodes = least_nodes.find(letter);
+    if (nodes == least_nodes.end()) return "";
+    std::string model;
+    for (std::size_t index = nodes->second; index < words.size(); ++index)
+        if (starts_with_letter(words[index]) && lower_case(words[index]) != "off") model = words[index];
+    if (model.empty())
+        throw std::runtime_error(fmt::format("{}:{}: {} is a {} card that names no model", netlist.string(),
+                                             card.line, name, letter));
+    return model;
+}
+
 }  // namespace
 
 SubsetSummary write_model_subset(const fs::path& kit, const std::vector<std::string>& sections,
                                  const std::vector<std::string>& devices, const fs::path& output,
-                                 const std::vector<std::string>& protected_inputs) {
+                                 const std::vector<std::string>& protected_inputs,
+                                 const std::vector<Netlist>& netlists) {
     if (sections.empty()) throw std::runtime_error("no model section was requested");
     if (devices.empty()) throw std::runtime_error("no device subcircuit was named, so the subset would be empty");
     if (output.empty()) throw std::runtime_error("no output folder was given");
@@ -400,9 +496,15 @@ SubsetSummary write_model_subset(const fs::path& kit, const std::vector<std::str
             const std::string what = instanced_by.count(name) != 0
                                          ? fmt::format("subcircuit {}, instanced by {},", name, instanced_by[name])
                                          : "device " + device_names.at(name);
-            if (match == definitions.end())
+            if (match == definitions.end()) {
+                const std::string call = instanced_by.count(name) == 0 ? first_call(netlists, name) : "";
+                if (!call.empty())
+                    throw std::runtime_error(fmt::format("{}, which no subcircuit of section {} in {} defines, so "
+                                                         "the subset would not hold it",
+                                                         call, section, kit.string()));
                 throw std::runtime_error(
                     fmt::format("{} is defined by no subcircuit of section {} in {}", what, section, kit.string()));
+            }
             if (match->second.size() > 1) {
                 std::vector<std::string> places;
                 for (const auto& [file, subcircuit] : match->second)
@@ -522,6 +624,22 @@ std::vector<std::string> used_subcircuits(const std::vector<Netlist>& netlists) 
         }
     if (used.empty()) throw std::runtime_error("the netlists instance no device subcircuit");
     return used;
+}
+
+void check_model_cards(const fs::path& netlist) {
+    std::string text;
+    try {
+        text = read_text_file(netlist);
+    } catch (const std::runtime_error&) {
+        throw std::runtime_error("cannot read netlist " + netlist.string());
+    }
+    for (const Card& card : element_cards(netlist, text)) {
+        const std::string model = card_model(card, netlist);
+        if (!model.empty())
+            throw std::runtime_error(fmt::format("{}:{}: {} names model {}, which the subset would not hold, because "
+                                                 "fsig models keeps device subcircuits only",
+                                                 netlist.string(), card.line, card.words.front(), model));
+    }
 }
 
 }  // namespace fsig

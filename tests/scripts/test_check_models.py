@@ -10,12 +10,21 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[2]
 SCRIPT = SOURCE / "scripts/check_models.py"
+sys.path.insert(0, str(SOURCE / "scripts"))
+import check_models  # noqa: E402
 NETLIST = SOURCE / "tests/cases/netlist/sky130_fd_sc_hd__xnor2_1.coupled.spice"
 CELL = "sky130_fd_sc_hd__xnor2_1"
+CASES = SOURCE / "tests/cases"
+# Netlists of several runs, laid out as build/netlists, with their run folder labels
+LAYOUT = {"hd/coupled/sky130_fd_sc_hd__xnor2_1": CASES / "netlist/sky130_fd_sc_hd__xnor2_1.coupled.spice",
+          "hd/plain/sky130_fd_sc_hd__xnor2_1": CASES / "netlist/sky130_fd_sc_hd__xnor2_1.plain.spice",
+          "hd/coupled/sky130_fd_sc_hd__nand2_1": CASES / "models/identity/sky130_fd_sc_hd__nand2_1.spice",
+          "hdll/coupled/sky130_fd_sc_hdll__xnor2_1": CASES / "netlist/sky130_fd_sc_hdll__xnor2_1.coupled.spice"}
 SECTIONS = "tt tt_mm ss ss_mm ff ff_mm"
 
 # Stand-in ngspice, first on PATH. It prints the measurement lines of every transient that the deck asks for,
-# with values set by the corner and the seed, and the fault named in CHECK_MODELS_FAULT.
+# with values set by the corner and the seed, and the fault named in CHECK_MODELS_FAULT, in the run folders whose
+# path holds one of the comma-separated texts of CHECK_MODELS_FAULT_IN.
 STAND_IN = r'''#!/usr/bin/env python3
 # Stand-in ngspice, written by tests/scripts/test_check_models.py
 import os
@@ -28,6 +37,8 @@ seed = re.search(r"^\.option seed=(\d+)$", deck, re.M)
 count = int(re.search(r"^while k < (\d+)$", deck, re.M).group(1))
 names = re.findall(r"^\s*echo fsig \$&k (\w+) ", deck, re.M)
 fault = os.environ.get("CHECK_MODELS_FAULT", "")
+if not any(place in os.getcwd() + "/" for place in os.environ.get("CHECK_MODELS_FAULT_IN", "/").split(",")):
+    fault = ""
 kind = "subset" if "/subset/" in library else "full"
 with open(os.environ["CHECK_MODELS_CALLS"], "a") as calls:
     threads = os.environ.get("OMP_NUM_THREADS")
@@ -98,11 +109,14 @@ class CheckModelsTest(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def check(self, *extra, fault=None):
+    def check(self, *extra, fault=None, fault_in=None, netlists=(NETLIST,), cells=(CELL,)):
         env = dict(self.env, CHECK_MODELS_FAULT=fault) if fault else self.env
+        if fault_in:
+            env = dict(env, CHECK_MODELS_FAULT_IN=fault_in)
         arguments = [sys.executable, str(SCRIPT), "--cells", "cells.toml", "--subset", str(self.subset),
-                     "--netlist", str(NETLIST), "--cell", CELL, "--run-root", "run", "--markdown", "report.md",
-                     *extra]
+                     "--run-root", "run", "--markdown", "report.md", *extra]
+        arguments += [part for netlist in netlists for part in ("--netlist", str(netlist))]
+        arguments += [part for cell in cells for part in ("--cell", cell)]
         result = subprocess.run(arguments, cwd=self.folder, env=env, capture_output=True, text=True)
         print(result.stdout + result.stderr, end="", flush=True)
         return result
@@ -182,21 +196,22 @@ class CheckModelsTest(unittest.TestCase):
         other.write_text("* other kit\n")
         header = f"written by fsig models: sections {SECTIONS}, devices x\n"
         cases = [
-            ("not by fsig", "* some library\n", [], "not the header line of a subset written by fsig models"),
-            ("other kit", f"* Subset of {other} {header}", [], f"is a subset of {other}, not of the full library"),
-            ("no section", f"* Subset of {self.full} written by fsig models: sections tt tt_mm, devices x\n", [],
+            ("not by fsig", "* some library\n", {}, "not the header line of a subset written by fsig models"),
+            ("other kit", f"* Subset of {other} {header}", {}, f"is a subset of {other}, not of the full library"),
+            ("no section", f"* Subset of {self.full} written by fsig models: sections tt tt_mm, devices x\n", {},
              "holds no section ss (corner ss_n40C_1v44)"),
-            ("missing netlist", None, ["--netlist", "absent.spice"], "absent.spice does not exist"),
-            ("wrong cell", None, ["--cell", "sky130_fd_sc_hd__nokit_1"],
+            ("missing netlist", None, {"netlists": ["absent.spice"]}, "absent.spice does not exist"),
+            ("wrong cell", None, {"cells": ["sky130_fd_sc_hd__nokit_1"]},
              "must hold exactly the subcircuit sky130_fd_sc_hd__nokit_1"),
-            ("no pin", None, ["--input", "C"], "C is not a port of sky130_fd_sc_hd__xnor2_1"),
-            ("full as subset", None, ["--full", str(self.subset)], "is the full library"),
+            ("no pin", None, {"extra": ["--input", "C"]}, "C is not a port of sky130_fd_sc_hd__xnor2_1"),
+            ("full as subset", None, {"extra": ["--full", str(self.subset)]}, "is the full library"),
         ]
         original = self.subset.read_text()
-        for name, text, extra, message in cases:
+        for name, text, options, message in cases:
             with self.subTest(case=name):
                 self.subset.write_text(text or original)
-                result = self.check(*extra)
+                options = dict(options)
+                result = self.check(*options.pop("extra", []), **options)
                 self.assertEqual(result.returncode, 1)
                 self.assertIn(message, result.stderr)
                 self.assertFalse(self.calls.exists())
@@ -216,14 +231,127 @@ class CheckModelsTest(unittest.TestCase):
                 self.assertIn(message, result.stderr)
                 self.assertFalse(self.calls.exists())
 
+    def several(self, labels=tuple(LAYOUT)):
+        """Copies of the layout's netlists below netlists/, in the given order"""
+        paths = []
+        for label in labels:
+            path = self.folder / "netlists" / f"{label}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(LAYOUT[label], path)
+            paths.append(path)
+        return paths
+
+    def test_several_netlists_run_each_in_its_own_folder(self):
+        result = self.check("--high", "*__nand2_1:B", netlists=self.several(), cells=())
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("check-models: 4 netlists at 3 corners, 48 ngspice runs", result.stdout)
+        self.assertIn("check-models: 4 of 4 netlists identical at 3 corners: PASS", result.stdout)
+        self.assertIn("check-models: hd/plain/sky130_fd_sc_hd__xnor2_1 ss_n40C_1v44: full and subset identical",
+                      result.stdout)
+
+        # Run every netlist at every corner four times, in a folder named by its path below netlists/
+        self.assertEqual(len(self.calls.read_text().splitlines()), 48)
+        for label in LAYOUT:
+            for corner in ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"):
+                for run in ("full-nominal", "subset-nominal", "full-mismatch", "subset-mismatch"):
+                    self.assertTrue((self.folder / "run" / label / corner / run / "ngspice.log").is_file())
+
+        # Hold B of the NAND at the supply and of the XNOR at 0
+        nand = (self.folder / "run/hd/coupled/sky130_fd_sc_hd__nand2_1/ss_n40C_1v44/full-nominal/deck.sp").read_text()
+        self.assertIn("vB B 0 1.44\n", nand)
+        self.assertIn("xdut A B VGND VNB VPB VPWR Y sky130_fd_sc_hd__nand2_1\n", nand)
+        xnor = (self.folder / "run/hdll/coupled/sky130_fd_sc_hdll__xnor2_1/tt_025C_1v80/subset-mismatch/deck.sp")
+        self.assertIn("vB B 0 0\n", xnor.read_text())
+
+        report = self.report()
+        self.assertIn("| hd/plain/sky130_fd_sc_hd__xnor2_1 | ss_n40C_1v44 | mismatch | ss_mm | 7.10 | 0.20 | yes | "
+                      "yes |", report)
+        self.assertIn("Verdict: PASS, 4 of 4 netlists identical at 3 corners", report)
+
+    def test_a_netlist_that_differs_is_named(self):
+        # Plant the difference in the first, a middle or the last netlist, or in two given in the other order
+        labels = list(LAYOUT)
+        for planted in ([labels[0]], [labels[2]], [labels[-1]], [labels[3], labels[1]]):
+            with self.subTest(planted=planted):
+                shutil.rmtree(self.folder / "run", ignore_errors=True)
+                result = self.check("--high", "*__nand2_1:B", netlists=self.several(), cells=(),
+                                    fault="differ-subset", fault_in=",".join(f"/run/{label}/" for label in planted))
+                self.assertEqual(result.returncode, 1)
+                for label in planted:
+                    self.assertIn(f"check-models: FAIL: {label} tt_025C_1v80 nominal: the subset differs from the "
+                                  "full library, line 20 differs", result.stderr)
+                named = [label for label in labels if label in planted]
+                count = f"{len(named)} netlist{'s' if len(named) > 1 else ''}"
+                self.assertIn(f"check-models: FAIL: {count} failed: {', '.join(named)}\n", result.stderr)
+                passed = len(labels) - len(named)
+                self.assertIn(f"check-models: {passed} of 4 netlists identical at 3 corners: FAIL", result.stdout)
+                self.assertIn(f"Verdict: FAIL, {passed} of 4 netlists identical at 3 corners", self.report())
+                for other in labels:
+                    if other not in planted:
+                        self.assertNotIn(f"FAIL: {other} ", result.stderr)
+
+    def test_bad_netlist_lists_fail_before_any_run(self):
+        netlists = self.several()
+        twin = self.folder / "netlists/hd/coupled/sky130_fd_sc_hd__xnor2_1.sp"
+        shutil.copy(netlists[0], twin)
+        inverter = self.folder / "netlists/hd/coupled/sky130_fd_sc_hd__inv_1.spice"
+        shutil.copy(CASES / "models/identity/sky130_fd_sc_hd__inv_1.spice", inverter)
+        renamed = self.folder / "netlists/hd/coupled/sky130_fd_sc_hd__nor2_1.spice"
+        shutil.copy(netlists[0], renamed)
+        nand_b = ["--high", "*__nand2_1:B"]
+        cases = [
+            ("given twice", nand_b, netlists + [netlists[1]], (), f"the netlist {netlists[1]} is given twice"),
+            ("one folder", nand_b, netlists + [twin], (), "share the run folder hd/coupled/sky130_fd_sc_hd__xnor2_1"),
+            ("cell count", nand_b, netlists, (CELL, CELL), "--cell is given 2 times for 4 netlists"),
+            ("held everywhere", ["--high", "B"], netlists[:2] + [inverter], (),
+             f"{inverter}: B is not a port of sky130_fd_sc_hd__inv_1"),
+            ("held nowhere", nand_b + ["--high", "*__nor3_1:B"], netlists, (),
+             "--high *__nor3_1:B matches the cell of no netlist"),
+            ("held input", ["--high", "*__nand2_1:A"], netlists, (),
+             "the input A or output Y of sky130_fd_sc_hd__nand2_1 is also held"),
+            ("garbled hold", ["--high", ":B"], netlists, (), "--high ':B' is neither PIN nor CELL:PIN"),
+            ("empty hold", ["--high", "*__nand2_1:"], netlists, (), "is neither PIN nor CELL:PIN"),
+            ("file not its cell", nand_b, netlists + [renamed], (),
+             "must hold exactly the subcircuit sky130_fd_sc_hd__nor2_1"),
+        ]
+        for name, extra, paths, cells, message in cases:
+            with self.subTest(case=name):
+                result = self.check(*extra, netlists=paths, cells=cells)
+                self.assertEqual(result.returncode, 1)
+                self.assertIn(message, result.stderr)
+                self.assertFalse(self.calls.exists())
+                self.assertFalse((self.folder / "report.md").exists())
+
     def test_no_ngspice_fails(self):
         env = dict(self.env, PATH=str(self.folder / "empty"))
         result = subprocess.run([sys.executable, str(SCRIPT), "--cells", "cells.toml", "--subset", str(self.subset),
-                                 "--netlist", str(NETLIST), "--run-root", "run", "--jobs", "1"], cwd=self.folder,
+                                 "--netlist", str(NETLIST), "--cell", CELL, "--run-root", "run", "--jobs", "1"],
+                                cwd=self.folder,
                                 env=env, capture_output=True, text=True)
         print(result.stdout + result.stderr, end="", flush=True)
         self.assertEqual(result.returncode, 1)
         self.assertIn("ngspice is not installed", result.stderr)
+
+
+class LabelTest(unittest.TestCase):
+    def setUp(self):
+        print(f"check-models: {self._testMethodName}", flush=True)
+
+    def test_labels_are_paths_below_the_common_folder(self):
+        root = Path("/netlists")
+        self.assertEqual(check_models.netlist_labels([root / "hd/coupled/x.spice"]), [""])
+        self.assertEqual(check_models.netlist_labels([root / "hd/coupled/x.spice", root / "hdll/plain/y.spice"]),
+                         ["hd/coupled/x", "hdll/plain/y"])
+        self.assertEqual(check_models.netlist_labels([root / "hd/x.spice", root / "hd/y.spice"]), ["x", "y"])
+        with self.assertRaisesRegex(check_models.CheckError, "share the run folder x"):
+            check_models.netlist_labels([root / "hd/x.spice", root / "hd/x.sp"])
+
+    def test_holds_are_a_pin_or_a_cell_pattern_and_a_pin(self):
+        self.assertEqual(check_models.read_holds(["B", "*__nand2_1:B", "sky130_fd_sc_hd__a21o_1:A2"]),
+                         [(None, "B"), ("*__nand2_1", "B"), ("sky130_fd_sc_hd__a21o_1", "A2")])
+        for spec in ("", ":B", "x:", ":"):
+            with self.subTest(spec=spec), self.assertRaises(check_models.CheckError):
+                check_models.read_holds([spec])
 
 
 if __name__ == "__main__":

@@ -197,6 +197,60 @@ class RunTest(unittest.TestCase):
         with self.assertRaises(corner_medians.MedianError):
             self.read()
 
+    def write_signoff_report(self, statuses, verdict="FAIL"):
+        """Signoff's own report layout with the given check statuses, where None drops the status"""
+        report = json.loads((SOURCE / "tests/cases/corner/signoff_report.json").read_text())
+        report["verdict"] = verdict
+        for name, status in statuses.items():
+            if status is None:
+                del report["checks"][name]["status"]
+            else:
+                report["checks"][name]["status"] = status
+        (self.folder / "report.json").write_text(json.dumps(report))
+
+    def test_each_check_status_that_signoff_writes_is_read(self):
+        self.write_signoff_report({})
+        self.assertEqual(len(self.read()), 1)
+        for status in ("pass", "open", "n/a"):
+            with self.subTest(status=status):
+                self.write_signoff_report({"logic": status})
+                self.assertEqual(len(self.read()), 1)
+        for status in ("fail", "error"):
+            with self.subTest(status=status):
+                self.write_signoff_report({"logic": status})
+                message = rf"failed or could not run: logic \({status}\)"
+                with self.assertRaisesRegex(corner_medians.MedianError, message):
+                    self.read()
+        for status, verdict in (("pass", "PASS"), ("open", "OPEN")):
+            with self.subTest(reference=status):
+                self.write_signoff_report({"reference": status}, verdict)
+                self.assertEqual(len(self.read()), 1)
+        for status in ("error", "n/a"):
+            with self.subTest(reference=status):
+                self.write_signoff_report({"reference": status})
+                with self.assertRaisesRegex(corner_medians.MedianError, "the reference check did not run"):
+                    self.read()
+
+    def test_a_check_with_no_status_or_an_unknown_one_fails(self):
+        cases = [({"spec": None}, "check spec has no status"),
+                 ({"reference": None}, "check reference has no status"),
+                 ({"logic": "skipped"}, "check logic has status 'skipped', which is none of"),
+                 ({"logic": "PASS"}, "check logic has status 'PASS'"),
+                 ({"lock": ""}, "check lock has status ''"),
+                 ({"spec": 1}, "check spec has status 1")]
+        for statuses, message in cases:
+            with self.subTest(statuses=statuses):
+                self.write_signoff_report(statuses)
+                with self.assertRaisesRegex(corner_medians.MedianError, message):
+                    self.read()
+        self.write_report({f"kit_median_error_{TT}_extracted_pct": 20.0},
+                          checks={"reference": {"status": "fail"}, "logic": "pass"})
+        with self.assertRaisesRegex(corner_medians.MedianError, "check logic is 'pass', not a check entry"):
+            self.read()
+        self.write_report({f"kit_median_error_{TT}_extracted_pct": 20.0}, checks=["reference"])
+        with self.assertRaisesRegex(corner_medians.MedianError, "checks is not a table of checks"):
+            self.read()
+
     def test_a_missing_or_garbled_reference_table_fails(self):
         self.write_csv(TT, [(XNOR, "x")])
         with self.assertRaises(corner_medians.MedianError):

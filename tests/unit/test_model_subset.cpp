@@ -224,3 +224,59 @@ TEST_CASE("model subset: used devices are the X instances no netlist defines", "
     CHECK_THROWS_WITH(fsig::used_subcircuits({top, mosfet}), ContainsSubstring("M0 is an M card of model"));
     CHECK_THROWS_WITH(fsig::used_subcircuits({}), ContainsSubstring("no device subcircuit"));
 }
+
+TEST_CASE("model subset: a card naming a model that the subset would not hold is refused", "[models]") {
+    std::cout << "models: model cards" << std::endl;
+    const std::string reason = ", which the subset would not hold, because fsig models keeps device subcircuits only";
+    const std::vector<std::pair<std::string, std::string>> refused{
+        {"cell_diode.spice", ":4: D0 names model demo_diode"},
+        {"cell_resistor.spice", ":4: R0 names model demo_res_po"},
+        {"cell_resistor_value.spice", ":4: R0 names model demo_res_po"},
+        {"cell_capacitor.spice", ":4: C0 names model demo_cap_mim"},
+        {"cell_bipolar.spice", ":4: Q0 names model demo_pnp"},
+        {"cell_jfet.spice", ":4: J0 names model demo_jfet"},
+        {"cell_mosfet.spice", ":3: M0 names model demo_nfet__model"},
+    };
+    for (const auto& [name, message] : refused) {
+        INFO(name);
+        const fs::path path = cases / name;
+        CHECK_THROWS_WITH(fsig::check_model_cards(path), path.string() + message + reason);
+    }
+
+    // Refuse a garbled card, a stray continuation and a missing file
+    CHECK_THROWS_WITH(fsig::check_model_cards(cases / "cell_no_model.spice"),
+                      ContainsSubstring("cell_no_model.spice:4: D0 is a D card that names no model"));
+    CHECK_THROWS_WITH(fsig::check_model_cards(cases / "cell_stray.spice"),
+                      ContainsSubstring("cell_stray.spice:5: continuation line follows no card"));
+    CHECK_THROWS_WITH(fsig::check_model_cards(cases / "nokit.spice"), ContainsSubstring("cannot read netlist"));
+}
+
+TEST_CASE("model subset: plain R and C cards, X calls and the extracted netlists are accepted", "[models]") {
+    std::cout << "models: accepted model cards" << std::endl;
+    for (const fs::path& path :
+         {cases / "cell_plain_rc.spice", cases / "cell_top.spice", cases / "cell_inner.spice",
+          fs::path(FSIG_SOURCE_DIR) / "tests/cases/netlist/sky130_fd_sc_hd__xnor2_1.coupled.spice",
+          fs::path(FSIG_SOURCE_DIR) / "tests/cases/netlist/sky130_fd_sc_hd__xnor2_1.plain.spice",
+          fs::path(FSIG_SOURCE_DIR) / "tests/cases/netlist/sky130_fd_sc_hdll__xnor2_1.coupled.spice"}) {
+        INFO(path.string());
+        CHECK_NOTHROW(fsig::check_model_cards(path));
+    }
+}
+
+TEST_CASE("model subset: an X call of a subcircuit that no section defines names its card", "[models]") {
+    std::cout << "models: unknown subcircuit" << std::endl;
+    const fs::path output = fresh_folder("models-unknown") / "models";
+    const fsig::Netlist inner = fsig::read_netlist((cases / "cell_inner.spice").string());
+    const fsig::Netlist unknown = fsig::read_netlist((cases / "cell_unknown.spice").string());
+    const std::string message = (cases / "cell_unknown.spice").string() +
+                                ":4: X1 calls demo_nfet_hvt, which no subcircuit of section tt in " + kit.string() +
+                                " defines, so the subset would not hold it";
+
+    // Name the card whichever netlist comes first
+    for (const std::vector<fsig::Netlist>& netlists : {std::vector<fsig::Netlist>{inner, unknown},
+                                                       std::vector<fsig::Netlist>{unknown, inner}}) {
+        const std::vector<std::string> devices = fsig::used_subcircuits(netlists);
+        CHECK_THROWS_WITH(fsig::write_model_subset(kit, {"tt"}, devices, output, {}, netlists), message);
+    }
+    CHECK_FALSE(fs::exists(output));
+}

@@ -2,12 +2,15 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
-.SECONDARY:
+# Keep every file that make builds, and remake any that is missing. A bare .SECONDARY would also make each
+# file intermediate, so a deleted cell library was never rebuilt under a merged one that was up to date.
+.NOTINTERMEDIATE:
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
 FSIG := $(BUILD)/cmake/fsig
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 LIBS := hd hdll
 
 # Read the samples, the kit paths and the corners that signoff/pending leaves out
@@ -43,17 +46,19 @@ SIGNOFF_CONFIGS := $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES),$(BUILD)/s
   $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(BUILD)/signoff-config/$(lib)-$(policy)-full.toml \
   $(BUILD)/signoff-config/$(lib)-$(policy)-full-corners.toml))
 
-.PHONY: all full build test policy-tests lvf-tests netlists models check-models grid cell report reports-update \
-  check-shift timed-paths mapping signoff signoff-full corner-medians corner-medians-full timed-paths-full \
-  mapping-full direct-mc direct-mc-full sigma-report report-full check-shift-full bench clean
+.PHONY: all full build test policy-tests lvf-tests netlists models check-models check-models-full grid cell report \
+  reports-update check-shift timed-paths mapping signoff signoff-full corner-medians corner-medians-full \
+  timed-paths-full mapping-full direct-mc direct-mc-full sigma-report report-full check-shift-full bench clean
 
 comma := ,
 
-# Print the written libraries of a sample, and every corner and cell that pending leaves out of it
+# Print the written libraries of a sample, every corner and cell that pending leaves out of it, the corners
+# of its libraries and policies that it does not build, and any pending row outside it
 left_out_text = $(if $(call part,4,$(2)),$(call part,4,$(2)) in )$(call set_file,$(1),$(call part,1,$(2))/$(call \
   part,2,$(2))/$(call part,3,$(2))) ($(PENDING_ROW/$(2)))
 count_of = $(1) $(if $(filter 1,$(1)),$(2),$(patsubst %y,%ie,$(2))s)
 left_out_cells = $(foreach entry,$(LEFT_OUT_IN_$(1)),$(if $(call part,4,$(entry)),$(entry)))
+unbuilt_text = $(subst /, ,$(2))$(if $(UNBUILT_ROWS_$(1)/$(2)), ($(UNBUILT_ROWS_$(1)/$(2))))
 left_out_count = $(call count_of,$(words $(filter-out $(call left_out_cells,$(1)),$(LEFT_OUT_IN_$(1)))),corner) \
   and $(call count_of,$(words $(call left_out_cells,$(1))),cell)
 define summary
@@ -62,6 +67,13 @@ define summary
 	@echo "fsig: signoff/pending leaves $(call left_out_count,$(1)) of the $(1) sample out$(if \
 	  $(LEFT_OUT_IN_$(1)),$(comma) merged only in:)"
 	$(if $(LEFT_OUT_IN_$(1)),@printf '  %s\n' $(foreach entry,$(LEFT_OUT_IN_$(1)),'$(call left_out_text,$(3),$(entry))'))
+	@echo "fsig: the $(1) sample $(if $(UNBUILT_IN_$(1)),does not build $(call count_of,$(words \
+	  $(UNBUILT_IN_$(1))),corner) of its libraries and policies$(UNBUILT_NOTE_$(1)):,builds every corner of its \
+	  libraries and policies)"
+	$(if $(UNBUILT_IN_$(1)),@printf '  %s\n' $(foreach entry,$(UNBUILT_IN_$(1)),'$(call unbuilt_text,$(1),$(entry))'))
+	$(if $(OUTSIDE_$(1)),@echo "fsig: signoff/pending has $(call count_of,$(words $(OUTSIDE_$(1))),row) outside the \
+	  $(1) sample:")
+	$(if $(OUTSIDE_$(1)),@printf '  %s\n' $(foreach entry,$(OUTSIDE_$(1)),'$(PENDING_ROW/$(entry))'))
 endef
 all: $(MERGED) $(LIBRARIES) $(SIGNOFF_CONFIGS)
 	$(call summary,CI,$(LIBRARIES),$(BUILD)/merged)
@@ -155,6 +167,14 @@ check-models: $(MODELS) $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) cell
 	  --netlist $(call netlist,hd,coupled,sky130_fd_sc_hd__xnor2_1) --cell sky130_fd_sc_hd__xnor2_1 \
 	  --run-root $(BUILD)/check-models --jobs 2 --markdown $(BUILD)/report/model-subset.md
 
+# Run the same decks on every netlist of the full sample, with B of each NAND held at the supply so that A switches it
+CHECK_MODELS_NETLISTS := $(foreach lib,$(LIBS),$(foreach policy,$(FULL_POLICIES),$(foreach cell,$(FULL_CELLS_$(lib)),\
+  $(call netlist,$(lib),$(policy),$(cell)))))
+check-models-full: $(MODELS) $(CHECK_MODELS_NETLISTS) cells.toml decks/model_identity.sp
+	python3 scripts/check_models.py --cells cells.toml --full $(KIT_models) --subset $(MODELS) \
+	  $(CHECK_MODELS_NETLISTS:%=--netlist %) --high '*__nand2_1:B' --run-root $(BUILD)/check-models-full --jobs 2 \
+	  --markdown $(BUILD)/check-models-full/model-subset.md
+
 # Number each characterisation within the goal's sample, the full sample for its own goals and else the CI one
 FULL_GOALS := full signoff-full corner-medians-full timed-paths-full mapping-full
 PROGRESS_SAMPLE ?= $(if $(filter $(FULL_GOALS),$(MAKECMDGOALS)),full,CI)
@@ -214,14 +234,15 @@ cell:
 
 # Merge each library, policy and corner of a sample under the hd header: every characterised cell
 # for the corner medians, and for the written library every cell that pending does not leave out,
-# merged again whenever pending changes
+# merged again whenever pending changes. The header comment names the commit of the merge, and the
+# Monte Carlo seed and sample count that cells.toml gives, which every cell with LVF must match.
 written_cells = $(foreach cell,$(4),$(if $(filter $(1)/$(2)/$(3)/$(cell),$(LEFT_OUT_CELLS)),,$(cell)))
 define merge_one
 $(1): $(foreach cell,$(5),$(call sample_lib,$(2),$(3),$(cell),$(4),$(7))) $(call kit_lib,hd,$(4)) \
-    $(call kit_lib,hdll,$(4)) $(6)
+    $(call kit_lib,hdll,$(4)) cells.toml $(6)
 	mkdir -p $$(@D)
-	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) -o $$@.tmp \
-	  $$(filter $(BUILD)/cells/% $(BUILD)/lvf/%,$$^)
+	$(FSIG) merge --header-from $(call kit_lib,hd,$(4)) --name sky130_fd_sc_$(2)__$(4) --commit $(COMMIT) \
+	  --cells cells.toml -o $$@.tmp $$(filter $(BUILD)/cells/% $(BUILD)/lvf/%,$$^)
 	$(FSIG) header-check --hd $(call kit_lib,hd,$(4)) --hdll $(call kit_lib,hdll,$(4)) --written $$@.tmp
 	mv $$@.tmp $$@
 endef
@@ -257,7 +278,7 @@ grid: $(foreach lib,$(LIBS),$(foreach cell,$(FULL_CELLS_$(lib)),grid-$(lib)-$(ce
 
 # Report the shift of every arc between policies at tt, and check one point per pair by direct runs
 REPORT_CORNER := tt_025C_1v80
-RUN ?= make $(firstword $(MAKECMDGOALS)) on commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+RUN ?= make $(firstword $(MAKECMDGOALS)) on commit $(COMMIT)
 report: $(foreach lib,$(LIBS),$(foreach policy,$(POLICIES_AT_$(REPORT_CORNER)),$(foreach cell,$(CELLS_$(lib)),\
     $(call cell_lib,$(lib),$(policy),$(cell),$(REPORT_CORNER))))) cells.toml $(FSIG)
 	mkdir -p $(BUILD)/report

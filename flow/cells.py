@@ -94,16 +94,31 @@ for sample, (at, sample_twins) in samples.items():
             for policy in policies for library in LIBRARIES for name in sample_twins]
     numbers[sample] = {key: number for number, key in enumerate(keys, start=1)}
 
-# Name the pending row behind each corner and cell that a sample leaves out
+# List the corners of each sample's libraries and policies that the sample does not build
+unbuilt = {sample: [f"{library}/{policy}/{corner}" for corner in table[sample.lower()]["corners"]
+                    for policy in table[sample.lower()]["policies"] if policy not in at[corner]
+                    for library in LIBRARIES]
+           for sample, (at, sample_twins) in samples.items()}
+full_sets = {f"{library}/{policy}/{corner}" for corner, policies in full_at.items() for policy in policies
+             for library in LIBRARIES}
+
+# Name the pending row behind each corner and cell that a sample leaves out, does not build or lacks
 pending_lines = pending_path.read_text().splitlines()
 row_of, left_out_of = {}, {sample: [] for sample in samples}
+unbuilt_rows = {sample: {key: [] for key in keys} for sample, keys in unbuilt.items()}
+outside = {sample: [] for sample in samples}
 for row in rows:
     key = f"{row['library']}/{row['policy']}/{row['corner']}" + (f"/{row['cell']}" if row["cell"] else "")
     row_of[key] = f"{pending_path}:{row['line']} {pending_lines[row['line'] - 1].split()[0]}"
     for sample, (at, sample_twins) in samples.items():
         sample_cells = {twins[name][row["library"]] for name in sample_twins}
+        corner_key = f"{row['library']}/{row['policy']}/{row['corner']}"
         if row["policy"] in at.get(row["corner"], []) and (row["cell"] is None or row["cell"] in sample_cells):
             left_out_of[sample].append(key)
+        elif corner_key in unbuilt_rows[sample]:
+            unbuilt_rows[sample][corner_key].append(row_of[key])
+        else:
+            outside[sample].append(key)
 
 # Write one variable per list
 print("# Generated from cells.toml and signoff/pending by flow/cells.py")
@@ -129,6 +144,12 @@ for sample in samples:
     for key, number in numbers[sample].items():
         print(f"NUMBER_{sample}/{key} := {number}")
     print(f"LEFT_OUT_IN_{sample} := {' '.join(left_out_of[sample])}")
+    print(f"UNBUILT_IN_{sample} := {' '.join(unbuilt[sample])}")
+    for key, found in unbuilt_rows[sample].items():
+        print(f"UNBUILT_ROWS_{sample}/{key} := {', '.join(found)}")
+    built_by_full = sample != "full" and unbuilt[sample] and set(unbuilt[sample]) <= full_sets
+    print(f"UNBUILT_NOTE_{sample} := {', which make full builds' if built_by_full else ''}")
+    print(f"OUTSIDE_{sample} := {' '.join(outside[sample])}")
 for key, text in row_of.items():
     print(f"PENDING_ROW/{key} := {text}")
 for key, value in table["kit"].items():

@@ -158,7 +158,26 @@ std::vector<std::string> input_files(const CommonOptions& options, const std::ve
         inputs.push_back(paths.header_lib);
         inputs.push_back(paths.netlist);
     }
+    inputs.push_back(options.models);
     return inputs;
+}
+
+// Every path that fsig mc reads or writes, which its deck folder must keep apart from. The folder of the
+// model library is among them, because its whole content is hashed into every cache key.
+std::vector<RolePath> montecarlo_paths(const MonteCarloOptions& options) {
+    return {{"the netlist", options.netlist},
+            {"the nominal library", options.nominal},
+            {"the kit Liberty", options.kit_lib},
+            {"the header Liberty", options.header_lib},
+            {"the twin table", options.cells},
+            {"the grid file", options.grid},
+            {"the model library", options.models},
+            {"the folder of the model library", fs::absolute(options.models).parent_path().string()},
+            {"the deck template folder", options.decks},
+            {"the cache", options.cache},
+            {"the run root", options.run_root},
+            {"the output", options.output},
+            {"the moments file", options.moments}};
 }
 
 void print_drive(const CharSetup& setup) {
@@ -171,6 +190,7 @@ void run_char(const CharOptions& options) {
     check_policy_name(options.policy);
     const SetupPaths paths{options.kit_lib, options.header_lib, options.netlist, options.corner, options.policy};
     check_output_path(options.output, input_files(options, {paths}));
+    check_output_writable(options.output);
 
     // Name what a stop leaves undone at each step, and write the library only once every deck has finished
     std::string undone = "no deck was started";
@@ -181,7 +201,8 @@ void run_char(const CharOptions& options) {
                   << std::endl;
 
         // Measure the drive that sets every hold time
-        const DeckPool pool(fs::path(options.run_root) / setup.job_name, options.cache, default_workers());
+        const DeckPool pool(fs::path(options.run_root) / setup.job_name, options.cache, default_workers(),
+                            fs::path(setup.models).parent_path());
         undone = "not started: " + setup.job_name + ", the grid deck that follows the drive";
         measure_drives({&setup}, axes, pool);
         undone.clear();
@@ -229,8 +250,14 @@ void run_montecarlo_command(const MonteCarloOptions& options) {
     const SetupPaths paths{options.kit_lib, options.header_lib, options.netlist, options.corner, options.policy};
     std::vector<std::string> inputs = input_files(options, {paths});
     inputs.push_back(options.nominal);
-    check_output_path(options.output, inputs);
-    if (!options.moments.empty()) check_output_path(options.moments, inputs);
+
+    // Check every output before the first deck runs
+    std::vector<std::string> outputs{options.output};
+    if (!options.moments.empty()) outputs.push_back(options.moments);
+    for (const auto& output : outputs) check_output_path(output, inputs);
+    check_outputs_differ(outputs);
+    for (const auto& output : outputs) check_output_writable(output);
+    check_deck_folder(options.deck_folder, montecarlo_paths(options));
     const MonteCarloPlan plan = read_montecarlo_plan(options.cells);
 
     std::string undone = "no deck was started";
@@ -240,7 +267,8 @@ void run_montecarlo_command(const MonteCarloOptions& options) {
         const Axes axes = start_axes(options, setup.interface, options.corner);
         const Corner corner = read_corner(options.cells, options.corner);
         const Cell nominal = read_nominal_cell(options.nominal, setup);
-        const DeckPool pool(fs::path(options.run_root) / (setup.job_name + ".mc"), options.cache, default_workers());
+        const DeckPool pool(fs::path(options.run_root) / (setup.job_name + ".mc"), options.cache, default_workers(),
+                            fs::path(setup.models).parent_path());
         undone = "not started: the " + std::to_string(plan.samples) + " sample decks that follow the drive";
         measure_drives({&setup}, axes, pool);
         print_drive(setup);
@@ -316,7 +344,7 @@ void run_grid(const GridOptions& options) {
     for (const CornerRun& run : runs)
         outcomes.push_back(std::async(std::launch::async, [&options, &run] {
             const DeckPool pool(fs::path(options.run_root) / (options.cell + ".grid") / run.corner, options.cache,
-                                default_workers());
+                                default_workers(), fs::path(run.setups.front()->models).parent_path());
 
             // Measure each drive at the largest load, which refinement never moves
             measure_drives(run.setups, run.start, pool);

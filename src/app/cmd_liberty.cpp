@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 
 #include "app/commands.h"
+#include "char/montecarlo.h"
 #include "liberty/header.h"
 #include "liberty/merge.h"
 
@@ -19,6 +20,8 @@ struct MergeOptions {
     std::string header_from;
     std::string name;
     std::string output;
+    std::string commit = "unknown";
+    std::string cells;
     std::vector<std::string> inputs;
 };
 
@@ -29,7 +32,14 @@ struct HeaderCheckOptions {
 };
 
 void run_merge(const MergeOptions& options) {
-    merge_libraries(options.header_from, options.name, options.output, options.inputs);
+    MergeRecord record;
+    record.commit = options.commit;
+    if (!options.cells.empty()) {
+        const MonteCarloPlan plan = read_montecarlo_plan(options.cells);
+        record.seed = plan.seed;
+        record.samples = plan.samples;
+    }
+    merge_libraries(options.header_from, options.name, options.output, options.inputs, record);
     std::cout << fmt::format("merged {} libraries into {}\n", options.inputs.size(), options.output);
 }
 
@@ -60,7 +70,11 @@ void add_liberty_commands(CLI::App& app) {
         ->required();
     merge_command->add_option("--name", merge->name, "name of the merged library")->required();
     merge_command->add_option("-o,--output", merge->output, "merged Liberty file")->required();
-    merge_command->add_option("cells", merge->inputs, "per-cell Liberty files")->required();
+    merge_command->add_option("--commit", merge->commit, "commit that the header comment names, unknown outside git")
+        ->capture_default_str();
+    merge_command->add_option("--cells", merge->cells,
+                              "twin table whose [montecarlo] seed and sample count every cell with LVF must match");
+    merge_command->add_option("cell-files", merge->inputs, "per-cell Liberty files")->required();
     merge_command->callback([merge] { run_merge(*merge); });
 
     auto check = std::make_shared<HeaderCheckOptions>();

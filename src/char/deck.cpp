@@ -2,11 +2,13 @@
 #include "char/deck.h"
 
 #include "common/text.h"
+#include "run/cache.h"
 
 #include <fmt/format.h>
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <stdexcept>
 
 namespace fsig {
@@ -73,6 +75,9 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
                 const std::string& job_name, const Quantities& quantities) {
     if (spec.states.empty()) throw std::runtime_error("deck " + job_name + " has no state to measure");
     if (!(spec.drive_ohms > 0.0)) throw std::runtime_error("deck " + job_name + " has no drive resistance");
+    const std::string model_file = std::filesystem::path(spec.models).filename().string();
+    if (model_file.empty() || spec.model_fingerprint.empty())
+        throw std::runtime_error("deck " + job_name + " needs a model file and its fingerprint");
     const double vdd = spec.vdd;
     const Thresholds& levels = spec.thresholds;
     Deck deck;
@@ -169,7 +174,7 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
         {"TITLE", spec.title},
         {"NGSPICE_VERSION", spec.ngspice_version},
         {"MODEL_FINGERPRINT", spec.model_fingerprint},
-        {"MODELS", spec.models},
+        {"MODELS", std::string(model_link) + "/" + model_file},
         {"SECTION", spec.section},
         {"TEMP", spice_number(spec.temp)},
         {"DUT", spec.netlist_text},

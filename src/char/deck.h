@@ -27,7 +27,7 @@ struct DeckSpec {
     std::string cell;
     std::vector<std::string> ports;        // subcircuit order
     std::string netlist_text;              // the subcircuit, written into the deck
-    std::string models;
+    std::string models;                    // loaded through the run folder's model link, by file name
     std::string section;
     double vdd = 1.8;
     double temp = 25.0;

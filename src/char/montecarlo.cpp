@@ -6,9 +6,11 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <iostream>
 #include <stdexcept>
 
 #include "char/toml_file.h"
+#include "common/output_path.h"
 #include "common/text_file.h"
 
 namespace fsig {
@@ -91,27 +93,109 @@ DeckSpec sample_spec(const CharSetup& setup, const Axes& grid) {
     return make_spec(setup, points);
 }
 
-// Write every sample deck into a fresh folder
+// Write every sample deck into a folder that fsig mc made or makes now
 std::vector<Deck> write_sample_decks(const CharSetup& setup, const DeckSpec& spec, const MonteCarloPlan& plan,
                                      const std::string& deck_folder) {
     std::vector<Deck> decks;
     for (std::size_t sample = 0; sample < plan.samples; ++sample)
         decks.push_back(render_sample_deck(setup, spec, plan, sample));
-    fs::remove_all(deck_folder);
-    fs::create_directories(deck_folder);
+    prepare_deck_folder(deck_folder);
     for (std::size_t sample = 0; sample < decks.size(); ++sample)
         write_text_file(fs::path(deck_folder) / fmt::format("sample-{}.sp", sample), decks[sample].text);
     return decks;
 }
 
+bool is_sample_name(const std::string& name) {
+    const std::string head = "sample-", tail = ".sp";
+    if (name.size() <= head.size() + tail.size() || name.compare(0, head.size(), head) != 0 ||
+        name.compare(name.size() - tail.size(), tail.size(), tail) != 0)
+        return false;
+    const std::string digits = name.substr(head.size(), name.size() - head.size() - tail.size());
+    return digits.find_first_not_of("0123456789") == std::string::npos;
+}
+
+bool is_marked_folder(const fs::path& folder) {
+    return fs::is_directory(folder) && fs::is_regular_file(fs::symlink_status(folder / deck_folder_marker));
+}
+
 }  // namespace
+
+void check_deck_folder(const std::string& deck_folder, const std::vector<RolePath>& paths) {
+    if (deck_folder.empty()) throw std::runtime_error("the deck folder is an empty path");
+
+    // Keep the folder apart from every input and output, because fsig mc clears it
+    for (const RolePath& other : paths) {
+        if (other.path.empty()) continue;
+        const Placement placement = placement_of(deck_folder, other.path);
+        if (placement == Placement::apart) continue;
+        const char* relation = placement == Placement::same    ? "is"
+                               : placement == Placement::holds ? "holds"
+                                                               : "lies inside";
+        throw std::runtime_error(fmt::format("the deck folder {} {} {} {}; give a folder of its own to --deck-dir",
+                                             deck_folder, relation, other.role, other.path));
+    }
+
+    // Take an existing path only when fsig mc made it
+    const fs::path folder(deck_folder);
+    if (fs::exists(fs::symlink_status(folder))) {
+        if (!fs::is_directory(folder))
+            throw std::runtime_error("the deck folder " + deck_folder + " exists and is not a folder");
+        if (!is_marked_folder(folder))
+            throw std::runtime_error(fmt::format("the deck folder {} exists and was not made by fsig mc (it holds no "
+                                                 "{} file), so fsig mc will not clear it; give a new path",
+                                                 deck_folder, deck_folder_marker));
+        const std::string failure = creation_failure(deck_folder);
+        if (!failure.empty())
+            throw std::runtime_error("the deck folder " + deck_folder + " cannot be written, because " + failure);
+        return;
+    }
+
+    // Probe the nearest folder that exists, where the new one will be made
+    fs::path existing = fs::absolute(folder).parent_path();
+    while (!fs::exists(existing) && existing.has_relative_path()) existing = existing.parent_path();
+    const std::string failure = creation_failure(existing.string());
+    if (!failure.empty())
+        throw std::runtime_error(fmt::format("the deck folder {} cannot be made in {}, because {}", deck_folder,
+                                             existing.string(), failure));
+}
+
+void prepare_deck_folder(const std::string& deck_folder) {
+    const fs::path folder(deck_folder);
+    if (!fs::exists(fs::symlink_status(folder))) {
+        fs::create_directories(folder);
+    } else {
+        if (!is_marked_folder(folder))
+            throw std::runtime_error(fmt::format("the deck folder {} was not made by fsig mc (it holds no {} file), "
+                                                 "so it is left as it is", deck_folder, deck_folder_marker));
+
+        // Remove the marker and the sample decks of the last run, and keep anything else
+        std::vector<fs::path> written;
+        for (const auto& entry : fs::directory_iterator(folder)) {
+            const std::string name = entry.path().filename().string();
+            if (name != deck_folder_marker && !is_sample_name(name)) continue;
+            if (entry.is_directory())
+                throw std::runtime_error(entry.path().string() + " is a folder, and fsig mc writes only files there");
+            written.push_back(entry.path());
+        }
+        for (const fs::path& path : written) fs::remove(path);
+    }
+    write_text_file(folder / deck_folder_marker,
+                    "fsig mc made this folder for its sample decks, and clears them before each run.\n");
+}
 
 MonteCarloResult run_montecarlo(const CharSetup& setup, const Axes& axes, const Cell& nominal,
                                 const MonteCarloPlan& plan, const std::string& deck_folder, const DeckPool& pool) {
     const Axes grid = sigma_axes(axes);
     const DeckSpec spec = sample_spec(setup, grid);
     const std::vector<Deck> decks = write_sample_decks(setup, spec, plan, deck_folder);
-    const auto measured = run_decks(pool, decks);
+
+    // Count the samples as they finish
+    DeckPool counted = pool;
+    counted.report_progress([](std::size_t ended, std::size_t total) {
+        if (ended % 10 == 0 || ended == total)
+            std::cout << fmt::format("mc: {} of {} samples done", ended, total) << std::endl;
+    });
+    const auto measured = run_decks(counted, decks);
 
     // Keep the slowest side state of each group in every sample
     std::vector<std::vector<TimingGroup>> samples;

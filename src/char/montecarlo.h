@@ -42,8 +42,26 @@ Deck render_sample_deck(const CharSetup& setup, const DeckSpec& spec, const Mont
 // Sigma grid of a cell: the 4 by 4 sub-grid of its axes
 Axes sigma_axes(const Axes& axes);
 
+// A path that a command reads or writes, with its role for messages (the netlist, the output)
+struct RolePath {
+    std::string role;
+    std::string path;
+};
+
+// File that fsig mc writes into every deck folder it makes. A folder without it is never cleared.
+constexpr const char* deck_folder_marker = ".fsig-mc-decks";
+
+// Refuse a deck folder that is, holds or lies inside one of the paths, that exists but was not made by
+// fsig mc, or in which no file can be made
+void check_deck_folder(const std::string& deck_folder, const std::vector<RolePath>& paths);
+
+// Make the deck folder, or clear one that fsig mc made of its marker and sample-K.sp files only, and
+// mark it again
+void prepare_deck_folder(const std::string& deck_folder);
+
 // Render every sample deck into deck_folder (sample-K.sp), run them on the pool, and add the sigma of every
 // table of the nominal cell. The setup's section must be the mismatch section and its drive measured.
+// A count of finished samples is printed at every tenth.
 MonteCarloResult run_montecarlo(const CharSetup& setup, const Axes& axes, const Cell& nominal,
                                 const MonteCarloPlan& plan, const std::string& deck_folder, const DeckPool& pool);
 

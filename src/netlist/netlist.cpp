@@ -72,6 +72,13 @@ std::vector<LogicalLine> read_logical_lines(std::istream& input, const std::stri
         ++number;
         if (!physical.empty() && physical.back() == '\r')
             physical.pop_back();
+
+        // Refuse binary data before any card is read, and show it escaped
+        if (const std::size_t bad = first_non_text(physical); bad != std::string::npos)
+            throw NetlistError(source, number,
+                               fmt::format("line {} is not text (byte 0x{:02x} at column {}), it begins \"{}\"",
+                                           number, static_cast<unsigned char>(physical[bad]), bad + 1,
+                                           escape_bytes(physical, 12)));
         std::string text = trim_left(physical);
 
         if (!text.empty() && text.front() == '+') {

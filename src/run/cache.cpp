@@ -76,6 +76,28 @@ std::string folder_fingerprint(const fs::path& folder) {
     return hasher.hex();
 }
 
+void place_model_link(const fs::path& run_folder, const fs::path& model_folder) {
+    const fs::path target = fs::absolute(model_folder);
+    if (!fs::is_directory(target))
+        throw std::runtime_error("model folder " + target.string() + " does not exist");
+    const fs::path link = run_folder / model_link;
+    if (fs::exists(fs::symlink_status(link)) && !fs::is_symlink(fs::symlink_status(link)))
+        throw std::runtime_error(link.string() + " exists and is not a link, so the models cannot be linked there");
+
+    // Make the new link under a private name and rename it over the old one
+    fs::create_directories(run_folder);
+    const fs::path temporary = run_folder / (std::string(model_link) + ".tmp." + std::to_string(::getpid()));
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    try {
+        fs::create_directory_symlink(target, temporary);
+        fs::rename(temporary, link);
+    } catch (...) {
+        fs::remove(temporary, ignored);
+        throw;
+    }
+}
+
 DeckCache::DeckCache(fs::path root) : root_(std::move(root)) {}
 
 std::string DeckCache::key_of(const std::string& deck_text) { return sha256_hex(deck_text); }

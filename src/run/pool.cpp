@@ -45,6 +45,14 @@ std::optional<int> run_ngspice(const fs::path& folder, const std::string& deck, 
         if (input >= 0) ::dup2(input, 0);
         ::setenv("OMP_NUM_THREADS", "1", 1);
         ::execlp("ngspice", "ngspice", "-n", "-D", behaviour.c_str(), "-b", deck.c_str(), static_cast<char*>(nullptr));
+
+        // Leave the cause in the log for the failure message. Only fixed text is written, because the
+        // child of a threaded process must not allocate.
+        static const char missing[] = "Error: cannot start ngspice: no ngspice on PATH\n";
+        static const char refused[] = "Error: cannot start ngspice: exec failed\n";
+        const bool absent = errno == ENOENT;
+        [[maybe_unused]] const ssize_t written =
+            absent ? ::write(2, missing, sizeof missing - 1) : ::write(2, refused, sizeof refused - 1);
         ::_exit(127);
     }
     const int status = wait_stoppable(child);
@@ -52,12 +60,20 @@ std::optional<int> run_ngspice(const fs::path& folder, const std::string& deck, 
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 }
 
+// Note that ngspice 45 drops a top-level device line with too few nodes with only a warning
+// ("'r1 in' is not a valid resistor instance line, ignored!") and exits 0, so that warning counts as an error.
 bool is_error_line(const std::string& line) {
     static const char* const markers[] = {"Error", "ERROR", "error:", "failed", "aborted",
-                                          "Timestep too small", "singular matrix"};
+                                          "Timestep too small", "singular matrix", "instance line, ignored"};
     for (const char* marker : markers)
         if (line.find(marker) != std::string::npos) return true;
     return false;
+}
+
+std::string trimmed(const std::string& line) {
+    const auto first = line.find_first_not_of(" \t\r");
+    if (first == std::string::npos) return "";
+    return line.substr(first, line.find_last_not_of(" \t\r") - first + 1);
 }
 
 }  // namespace
@@ -79,6 +95,24 @@ void check_simulator_log(const std::string& log) {
         ++line_number;
         if (is_error_line(line)) throw std::runtime_error("ngspice line " + std::to_string(line_number) + ": " + line);
     }
+}
+
+std::string first_simulator_error(const std::string& log) {
+    std::istringstream in(log);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (!is_error_line(line)) continue;
+
+        // Take up to two more lines, which name the card and the reason, until a blank line or the next error
+        std::string excerpt = trimmed(line);
+        for (int extra = 0; extra < 2 && std::getline(in, line); ++extra) {
+            const std::string text = trimmed(line);
+            if (text.empty() || is_error_line(text) || text.rfind("Simulation interrupted", 0) == 0) break;
+            excerpt += " | " + text;
+        }
+        return excerpt;
+    }
+    return "";
 }
 
 int default_workers() {
@@ -141,8 +175,9 @@ std::string ngspice_version() {
     throw std::runtime_error("ngspice --version gave no version (status " + std::to_string(status) + ")");
 }
 
-DeckPool::DeckPool(fs::path run_root, fs::path cache_root, int workers)
-    : run_root_(std::move(run_root)), cache_(std::move(cache_root)), workers_(workers) {
+DeckPool::DeckPool(fs::path run_root, fs::path cache_root, int workers, fs::path model_folder)
+    : run_root_(std::move(run_root)), cache_(std::move(cache_root)), workers_(workers),
+      model_folder_(std::move(model_folder)) {
     if (workers_ < 1) throw std::runtime_error("the pool needs at least one worker");
 }
 
@@ -181,6 +216,7 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
     std::vector<Progress> progress(jobs.size(), Progress::waiting);
     std::atomic<std::size_t> next{0};
     std::mutex print_lock;
+    std::size_t ended = 0;
 
     auto worker = [&](int index) {
         const fs::path folder = run_root_ / ("w" + std::to_string(index));
@@ -197,6 +233,11 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
                     results[k] = *cached;
                 } else {
                     how = "ran";
+
+                    // Clear the last deck's files, so that a failure never reports them as this deck's
+                    std::error_code ignored;
+                    fs::remove(folder / "deck.sp", ignored);
+                    fs::remove(folder / "deck.log", ignored);
                     write_text_file(folder / "deck.sp", job.text);
                     const std::optional<int> status = run_ngspice(folder, "deck.sp", "deck.log");
                     if (!status) break;
@@ -210,8 +251,11 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
                         break;
                     }
                     const std::string log = read_text_file(folder / "deck.log");
-                    if (*status != 0)
-                        throw std::runtime_error("ngspice exited with status " + std::to_string(*status));
+                    if (*status != 0) {
+                        const std::string cause = first_simulator_error(log);
+                        throw std::runtime_error("ngspice exited with status " + std::to_string(*status) +
+                                                 (cause.empty() ? " and printed no error line" : ": " + cause));
+                    }
                     check_simulator_log(log);
                     const std::string lines = measurement_lines(log);
                     if (job.check) job.check(lines);
@@ -219,15 +263,27 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
                     results[k] = lines;
                 }
             } catch (const std::exception& error) {
-                // Keep the deck and its log beside the run folders
-                const fs::path kept = run_root_ / "failed";
-                fs::create_directories(kept);
-                std::error_code ignored;
-                fs::copy_file(folder / "deck.sp", kept / (job.name + ".sp"),
-                              fs::copy_options::overwrite_existing, ignored);
-                fs::copy_file(folder / "deck.log", kept / (job.name + ".log"),
-                              fs::copy_options::overwrite_existing, ignored);
-                failures[k] = job.name + ": " + error.what() + " (deck and log in " + kept.string() + ")";
+                // Keep the deck and its log beside the run folders, and name both. A cached result that
+                // fails has no run of its own, so its cache entry is named instead.
+                if (how == "ran") {
+                    const fs::path kept = run_root_ / "failed";
+                    fs::create_directories(kept);
+                    std::string kept_files;
+                    for (const char* kind : {"deck", "log"}) {
+                        const std::string suffix = kind == std::string("deck") ? ".sp" : ".log";
+                        const fs::path copy = kept / (job.name + suffix);
+                        std::error_code error_code;
+                        fs::copy_file(folder / ("deck" + suffix), copy, fs::copy_options::overwrite_existing,
+                                      error_code);
+                        if (!error_code) kept_files += (kept_files.empty() ? "" : ", ") + std::string(kind) + " " +
+                                                       copy.string();
+                    }
+                    failures[k] = job.name + ": " + error.what() +
+                                  (kept_files.empty() ? " (no deck or log was kept)" : " (" + kept_files + ")");
+                } else {
+                    failures[k] = job.name + ": " + error.what() + " (cached result " + cache_.path_of(key).string() +
+                                  ")";
+                }
                 how = "FAILED";
             }
             progress[k] = Progress::ended;
@@ -236,11 +292,16 @@ std::vector<std::string> DeckPool::run(const std::vector<DeckJob>& jobs) const {
             std::lock_guard<std::mutex> hold(print_lock);
             std::cout << "pool: " << job.name << " " << how << " on worker " << index << " in "
                       << static_cast<int>(seconds * 10) / 10.0 << " s" << std::endl;
+            if (progress_) progress_(++ended, jobs.size());
         }
     };
 
+    // Link the models into every worker's folder before the first deck starts
     std::vector<std::thread> threads;
     const int count = std::min<int>(workers_, static_cast<int>(std::max<std::size_t>(jobs.size(), 1)));
+    if (!model_folder_.empty())
+        for (int index = 0; index < count; ++index)
+            place_model_link(run_root_ / ("w" + std::to_string(index)), model_folder_);
     for (int index = 0; index < count; ++index) threads.emplace_back(worker, index);
     for (auto& thread : threads) thread.join();
 

@@ -37,19 +37,32 @@ std::string measurement_lines(const std::string& log);
 // Throw on the first ngspice error line of a log, naming its line number
 void check_simulator_log(const std::string& log);
 
+// The first ngspice error line of a log with the lines that explain it, joined by " | ", or empty when
+// the log has no error line
+std::string first_simulator_error(const std::string& log);
+
 class DeckPool {
 public:
-    DeckPool(std::filesystem::path run_root, std::filesystem::path cache_root, int workers);
+    // Each worker's run folder links the model folder under the name that the decks load it by
+    DeckPool(std::filesystem::path run_root, std::filesystem::path cache_root, int workers,
+             std::filesystem::path model_folder = {});
 
     // Run every deck and hand back its measurement lines; throws after all have ended when any
     // failed, naming each with its log. A stop ends the running decks, starts no more and caches none
     // of them, and throws Interrupted naming both.
     std::vector<std::string> run(const std::vector<DeckJob>& jobs) const;
 
+    // Called with the count of ended decks and the total after each deck ends, under the lock of the
+    // progress lines
+    using ProgressReport = std::function<void(std::size_t ended, std::size_t total)>;
+    void report_progress(ProgressReport report) { progress_ = std::move(report); }
+
 private:
     std::filesystem::path run_root_;
     DeckCache cache_;
     int workers_;
+    std::filesystem::path model_folder_;
+    ProgressReport progress_;
 };
 
 }  // namespace fsig

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import time
 import tomllib
 import unittest
 from pathlib import Path
@@ -151,6 +152,19 @@ class MakefileTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("core cell", result.stderr)
 
+    def test_every_merge_names_the_commit_and_the_montecarlo_table(self):
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=SOURCE, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        for environment, commit in (({}, "unknown"), ({"GIT_DIR": str(SOURCE / ".git")}, head)):
+            result = subprocess.run(["make", "-n", "-o", "build/cmake/fsig", "full"], cwd=self.folder,
+                                    capture_output=True, text=True, env={**os.environ, **environment})
+            self.assertEqual(result.returncode, 0, result.stderr)
+            merges = [line for line in result.stdout.replace("\\\n", " ").splitlines() if " merge " in line]
+            # Merge 24 corner medians and every written library of the full sample
+            self.assertEqual(len(merges), 24 + 24 - len(left_out(self.folder)), result.stdout)
+            for line in merges:
+                self.assertIn(f" --commit {commit} --cells cells.toml ", line)
+
     def test_a_written_library_follows_the_pending_list(self):
         result = subprocess.run(["make", "-p", "-n", "-o", "build/cmake/fsig", "all"], cwd=self.folder,
                                 capture_output=True, text=True)
@@ -161,6 +175,44 @@ class MakefileTest(unittest.TestCase):
         merged = rules["build/merged/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib"]
         self.assertIn("signoff/pending", written.split())
         self.assertNotIn("signoff/pending", merged.split())
+
+    def test_a_deleted_cell_library_is_built_again(self):
+        # Stand in for fsig with a script that writes each -o file, and take the netlists, kit and models as built
+        fake = self.folder / "fake-fsig"
+        fake.write_text('#!/bin/sh\nwhile [ $# -gt 0 ]; do\n  if [ "$1" = -o ]; then echo test > "$2"; fi\n  shift\n'
+                        'done\n')
+        fake.chmod(0o755)
+        corner, cells = "tt_025C_1v80", ("xnor2_1", "inv_1", "nand2_1")
+        merged = f"build/merged/hd/plain/sky130_fd_sc_hd__{corner}.lib"
+        libraries = [f"build/cells/hd/plain/sky130_fd_sc_hd__{cell}.{corner}.lib" for cell in cells]
+        inputs = ([f"build/netlists/hd/plain/sky130_fd_sc_hd__{cell}.spice" for cell in cells] +
+                  [f"build/kit/{lib}/{corner}.lib" for lib in ("hd", "hdll")] + ["build/models/sky130.lib.spice"])
+        now = time.time()
+        for path in self.folder.rglob("*"):
+            if path.is_file():
+                os.utime(path, (now - 1000, now - 1000))
+        for age, paths in ((50, inputs), (20, libraries), (10, [merged])):
+            for name in paths:
+                (self.folder / name).parent.mkdir(parents=True, exist_ok=True)
+                (self.folder / name).write_text("test\n")
+                os.utime(self.folder / name, (now - age, now - age))
+        goal = ["make", f"FSIG={fake}", "-o", str(fake), *(word for name in inputs for word in ("-o", name)), merged]
+
+        # Leave an up-to-date library alone
+        result = subprocess.run(goal, cwd=self.folder, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("is up to date", result.stdout)
+
+        # Characterise a deleted cell again, merge again, and delete no other file
+        (self.folder / libraries[1]).unlink()
+        result = subprocess.run(goal, cwd=self.folder, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        characterised = [line for line in result.stdout.splitlines() if f"{fake} char " in line]
+        self.assertEqual(len(characterised), 1, result.stdout)
+        self.assertIn(f"-o {libraries[1]}", characterised[0])
+        self.assertIn(f"{fake} merge ", result.stdout)
+        for name in libraries + inputs + [merged]:
+            self.assertTrue((self.folder / name).is_file(), name)
 
     def test_a_changed_kit_liberty_is_copied_again(self):
         kit = self.folder / "kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -328,6 +380,18 @@ class MakefileTest(unittest.TestCase):
         self.assertIn('echo "fsig: cell outside the CI sample: hd coupled sky130_fd_sc_hd__buf_8 tt_025C_1v80"',
                       result.stdout)
 
+    def summary(self, goal):
+        """Lines that make prints for the goal when every prerequisite is taken as built"""
+        database = subprocess.run(["make", "-p", "-n", "-o", "build/cmake/fsig", goal], cwd=self.folder,
+                                  capture_output=True, text=True)
+        self.assertEqual(database.returncode, 0, database.stderr)
+        rule = next(line for line in database.stdout.splitlines() if line.startswith(f"{goal}: "))
+        built = [word for path in rule.split(":", 1)[1].split() for word in ("-o", path)]
+        result = subprocess.run(["make", *built, goal], cwd=self.folder, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertNotIn("fsig: cell", result.stdout)
+        return result.stdout.splitlines()
+
     def test_the_flow_ends_with_the_written_and_left_out_libraries(self):
         # Add buf_8 to both samples of the copy, and leave out two corners and buf_8 at tt
         add_buf_8(self.folder)
@@ -337,19 +401,8 @@ class MakefileTest(unittest.TestCase):
         with open(self.folder / "cells.toml", "rb") as stream:
             table = tomllib.load(stream)
 
-        # Take every prerequisite of the goal as built, so that make runs the summary alone
-        def summary(goal):
-            database = subprocess.run(["make", "-p", "-n", "-o", "build/cmake/fsig", goal], cwd=self.folder,
-                                      capture_output=True, text=True)
-            self.assertEqual(database.returncode, 0, database.stderr)
-            rule = next(line for line in database.stdout.splitlines() if line.startswith(f"{goal}: "))
-            built = [word for path in rule.split(":", 1)[1].split() for word in ("-o", path)]
-            result = subprocess.run(["make", *built, goal], cwd=self.folder, capture_output=True, text=True)
-            self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertNotIn("fsig: cell", result.stdout)
-            return result.stdout.splitlines()
-
-        # Expect every written library, then each left-out corner and cell with its merged library and row
+        # Expect every written library, each left-out corner and cell with its merged library and row, and then
+        # every corner that the sample does not build, with the row that leaves it out
         rows_of = {"hd/coupled/sky130_fd_sc_hd__ss_n40C_1v44.lib": 1,
                    "hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib": 2}
         for goal, sample, name, folder, left in (("all", "ci", "CI", "build", 1),
@@ -361,12 +414,49 @@ class MakefileTest(unittest.TestCase):
             corners = [f"  {folder}/merged/{path} (signoff/pending:{number} {rows[number - 1]})"
                        for path, number in rows_of.items() if path in sets]
             self.assertEqual(len(corners), left)
+            unbuilt = [f"  {lib} {policy} {corner}" + (f" (signoff/pending:1 {rows[0]})"
+                                                       if (lib, policy, corner) == ("hd", "coupled", "ss_n40C_1v44")
+                                                       else "")
+                       for corner in table[sample]["corners"] for policy in table[sample]["policies"]
+                       if policy not in at.get(corner, table[sample]["policies"]) for lib in ("hd", "hdll")]
+            ending = ([f"fsig: the {name} sample does not build {len(unbuilt)} corners of its libraries and policies, "
+                       "which make full builds:", *unbuilt] if unbuilt else
+                      [f"fsig: the {name} sample builds every corner of its libraries and policies"])
             expected = [f"fsig: {len(written)} libraries written for the {name} sample:", *written,
                         f"fsig: signoff/pending leaves {left} corner{'s' if left > 1 else ''} and 1 cell of the {name} "
                         "sample out, merged only in:", *corners,
                         f"  sky130_fd_sc_hd__buf_8 in {folder}/merged/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib "
-                        f"(signoff/pending:3 {rows[2]})"]
-            self.assertEqual(summary(goal), expected, goal)
+                        f"(signoff/pending:3 {rows[2]})", *ending]
+            self.assertEqual(self.summary(goal), expected, goal)
+        self.assertIn("  hd coupled ss_n40C_1v44 (signoff/pending:1 hd-coupled*:liberty:ss_n40C_1v44/present)",
+                      self.summary("all"))
+
+    def test_the_flow_names_every_pending_row_of_the_sample(self):
+        # Leave out two corners and a cell where CI does not build, as the committed list does, and a cell that
+        # neither sample holds
+        rows = ["hd-coupled*:liberty:ss_n40C_1v44/present", "hdll-reduced*:liberty:ff_100C_1v95/present",
+                "hd-grounded*:liberty:sky130_fd_sc_hd__buf_8/ss_n40C_1v44/present",
+                "hd-plain*:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present"]
+        (self.folder / "signoff/pending").write_text("".join(f"{row}  left out by this test\n" for row in rows))
+        lines = self.summary("all")
+        heading = "fsig: signoff/pending leaves 0 corners and 0 cells of the CI sample out"
+        self.assertIn(heading, lines)
+        ending = lines[lines.index(heading) + 1:]
+        self.assertEqual(ending[0], "fsig: the CI sample does not build 12 corners of its libraries and policies, "
+                                    "which make full builds:")
+        self.assertEqual(len(ending), 1 + 12 + 2, lines)
+        self.assertIn(f"  hd coupled ss_n40C_1v44 (signoff/pending:1 {rows[0]})", ending)
+        self.assertIn(f"  hdll reduced ff_100C_1v95 (signoff/pending:2 {rows[1]})", ending)
+        self.assertIn(f"  hd grounded ss_n40C_1v44 (signoff/pending:3 {rows[2]})", ending)
+        self.assertIn("  hdll coupled ss_n40C_1v44", ending)
+        self.assertEqual(ending[-2:], ["fsig: signoff/pending has 1 row outside the CI sample:",
+                                       f"  signoff/pending:4 {rows[3]}"])
+
+        # Build every corner in the full sample, and name both rows of the cell outside it
+        lines = self.summary("full")
+        self.assertIn("fsig: the full sample builds every corner of its libraries and policies", lines)
+        self.assertEqual(lines[-3:], ["fsig: signoff/pending has 2 rows outside the full sample:",
+                                      f"  signoff/pending:3 {rows[2]}", f"  signoff/pending:4 {rows[3]}"])
 
     def test_make_report_writes_under_build_only(self):
         result = dry_run(self.folder, "report", "RUN=test")

@@ -1,6 +1,7 @@
 // Deck cache tests
 #include <catch2/catch_test_macros.hpp>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -38,6 +39,8 @@ TEST_CASE("cache: the key changes when the netlist changes under the same path",
     fsig::DeckSpec spec;
     spec.title = "test";
     spec.cell = "cell";
+    spec.models = (folder / "models/sky130.lib.spice").string();
+    spec.model_fingerprint = "made-up fingerprint";
     spec.inputs = {"A"};
     spec.output = "Y";
     spec.supplies = {{"VGND", 0.0}, {"VPWR", 1.8}};
@@ -64,6 +67,91 @@ TEST_CASE("cache: the key changes when the netlist changes under the same path",
     // The model fingerprint is part of the key too
     spec.model_fingerprint = "other";
     CHECK(render("1f") != first);
+}
+
+TEST_CASE("cache: a deck and its key are the same wherever the tree lies", "[cache]") {
+    std::cout << "cache: deck text and key of two tree locations" << std::endl;
+    const fs::path root = fresh_folder("cache-tree");
+    const std::string source = FSIG_SOURCE_DIR;
+
+    // Lay out the same netlist and models in two trees, one deeper than the other
+    auto render = [&](const fs::path& tree, const std::string& model_text) {
+        fs::create_directories(tree / "models/continuous");
+        fsig::write_text_file(tree / "models/sky130.lib.spice", ".lib tt\n.include continuous/fet.spice\n.endl tt\n");
+        fsig::write_text_file(tree / "models/continuous/fet.spice", model_text);
+        fsig::write_text_file(tree / "cell.spice", "* cell coupled, written by the cache test\n"
+                                                   ".subckt cell A VGND VPWR Y\nC1 A Y 1f\n.ends\n");
+        fsig::CharSetup setup;
+        setup.interface.name = "cell";
+        fsig::load_netlist(setup, (tree / "cell.spice").string());
+
+        fsig::DeckSpec spec;
+        spec.title = "cell at tt_025C_1v80 in the coupled policy";
+        spec.cell = "cell";
+        spec.ports = setup.ports;
+        spec.netlist_text = setup.netlist_text;
+        spec.models = fs::absolute(tree / "models/sky130.lib.spice").string();
+        spec.model_fingerprint = fsig::folder_fingerprint(tree / "models");
+        spec.section = "tt";
+        spec.ngspice_version = "ngspice-45 with ngbehavior=hsa";
+        spec.inputs = {"A"};
+        spec.output = "Y";
+        spec.supplies = {{"VGND", 0.0}, {"VPWR", 1.8}};
+        spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
+        spec.drive_ohms = 10e3;
+        spec.states = {{{"A", "Y", "negative_unate", {}}, {{0.01, 0.0005}, {0.1, 0.002}}}};
+        return fsig::render_deck(spec, fsig::read_text_file(source + "/decks/comb.sp"),
+                                 fsig::read_text_file(source + "/decks/comb_state.sp"), "cell").text;
+    };
+    const std::string near = render(root / "a", "* fet models\n");
+    const std::string far = render(root / "b/copy/of/the/tree", "* fet models\n");
+
+    // Name the models through the run folder's link, never by the place of the tree
+    CHECK(near == far);
+    CHECK(fsig::DeckCache::key_of(near) == fsig::DeckCache::key_of(far));
+    CHECK(near.find(".lib \"models/sky130.lib.spice\" tt\n") != std::string::npos);
+    CHECK(near.find(root.string()) == std::string::npos);
+
+    // Change the key with any model file, through the fingerprint
+    const std::string changed = render(root / "b/copy/of/the/tree", "* fet models, changed\n");
+    CHECK(fsig::DeckCache::key_of(changed) != fsig::DeckCache::key_of(near));
+}
+
+TEST_CASE("cache: the model link of a run folder follows the model folder", "[cache]") {
+    std::cout << "cache: model link" << std::endl;
+    const fs::path root = fresh_folder("cache-link");
+    for (const char* tree : {"a", "b"}) {
+        fs::create_directories(root / tree / "models/continuous");
+        fsig::write_text_file(root / tree / "models/sky130.lib.spice",
+                              ".lib tt\n.include continuous/value.spice\n.endl tt\n");
+        fsig::write_text_file(root / tree / "models/continuous/value.spice",
+                              std::string(".param value=") + (tree[0] == 'a' ? "1" : "2") + "\n");
+    }
+
+    // Link the first tree, then point the link at the second
+    const fs::path run = root / "run/w0";
+    fsig::place_model_link(run, root / "a/models");
+    CHECK(fs::read_symlink(run / fsig::model_link) == fs::absolute(root / "a/models"));
+    fsig::place_model_link(run, root / "b/models");
+    CHECK(fs::read_symlink(run / fsig::model_link) == fs::absolute(root / "b/models"));
+    std::size_t entries = 0;
+    for (const auto& entry : fs::directory_iterator(run)) entries += entry.path().filename() != "deck.log";
+    CHECK(entries == 1);
+
+    // Let ngspice load the models and their includes through the link, from the run folder
+    fsig::write_text_file(run / "deck.sp", "* link test\n.lib \"models/sky130.lib.spice\" tt\nr1 a 0 {value*1k}\n"
+                                           "v1 a 0 1\n.control\nop\nlet current = -v1#branch\n"
+                                           "echo fsig current $&current\nquit\n.endc\n.end\n");
+    const std::string command = "cd '" + run.string() + "' && ngspice -n -b deck.sp > deck.log 2>&1";
+    REQUIRE(std::system(command.c_str()) == 0);
+    CHECK(fsig::read_text_file(run / "deck.log").find("fsig current 0.0005\n") != std::string::npos);
+
+    // Refuse a missing model folder, and a folder that stands where the link goes
+    CHECK_THROWS_AS(fsig::place_model_link(run, root / "nokit/models"), std::runtime_error);
+    const fs::path other = root / "run/w1";
+    fs::create_directories(other / fsig::model_link);
+    CHECK_THROWS_AS(fsig::place_model_link(other, root / "a/models"), std::runtime_error);
+    CHECK(fs::is_directory(fs::symlink_status(other / fsig::model_link)));
 }
 
 TEST_CASE("cache: entries round trip and a torn entry is never read", "[cache]") {

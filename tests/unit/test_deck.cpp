@@ -16,6 +16,8 @@ namespace {
 fsig::DeckSpec two_state_spec() {
     fsig::DeckSpec spec;
     spec.title = "test";
+    spec.models = "/made/up/models/sky130.lib.spice";
+    spec.model_fingerprint = "made-up fingerprint";
     spec.vdd = 1.8;
     spec.thresholds = {0.5, 0.5, 0.5, 0.5, 0.2, 0.2, 0.8, 0.8};
     spec.derate = 1.0;
@@ -149,6 +151,18 @@ TEST_CASE("deck: templates render fully or fail", "[deck]") {
     CHECK(job.text.find("1 fall 0.9") != std::string::npos);
     CHECK(job.expected.size() == 16);
     CHECK_THROWS_AS(fsig::render_deck(spec, deck + "{{UNKNOWN}}", "{{STATE}}\n", "t"), std::runtime_error);
+
+    // Load the models through the run folder's link, and refuse a deck without a model file or fingerprint
+    const auto models = fsig::render_deck(spec, ".lib \"{{MODELS}}\" tt\n* models {{MODEL_FINGERPRINT}}\n{{BODY}}",
+                                          "{{STATE}}\n", "t");
+    CHECK(models.text.rfind(".lib \"models/sky130.lib.spice\" tt\n* models made-up fingerprint\n", 0) == 0);
+    for (const auto& [file, fingerprint] : {std::pair{"", "made-up fingerprint"}, std::pair{"/made/up/models/", ""},
+                                            std::pair{"/made/up/models/sky130.lib.spice", ""}}) {
+        auto unloaded = spec;
+        unloaded.models = file;
+        unloaded.model_fingerprint = fingerprint;
+        CHECK_THROWS_AS(fsig::render_deck(unloaded, deck, "{{STATE}}\n", "t"), std::runtime_error);
+    }
     spec.states.clear();
     CHECK_THROWS_AS(fsig::render_deck(spec, deck, "{{STATE}}\n", "t"), std::runtime_error);
 }

@@ -3,12 +3,15 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <iterator>
+#include <random>
 #include <sstream>
 #include <string>
 
+#include "common/text.h"
 #include "netlist/checks.h"
 #include "netlist/netlist.h"
 #include "netlist/spice_value.h"
@@ -370,4 +373,66 @@ TEST_CASE("netlist: plain netlist has the coupled devices", "[netlist]") {
         if (parameter.key == "w")
             parameter.value = "{wide}";
     CHECK_THROWS_WITH(fsig::check_plain(coupled, garbled), ContainsSubstring("symbolic"));
+}
+
+TEST_CASE("netlist: a line that is not text is named and shown escaped", "[netlist]") {
+    std::cout << "netlist: binary lines\n";
+    using fsig::first_non_text;
+    const auto npos = std::string_view::npos;
+
+    // Accept printable ASCII, the tab and well-formed UTF-8, and refuse the bytes just past each bound
+    CHECK(first_non_text("* plain \t text ~") == npos);
+    CHECK(first_non_text(std::string("a\x1f", 2)) == 1);
+    CHECK(first_non_text(std::string("a\x20", 2)) == npos);
+    CHECK(first_non_text(std::string("a\x7e", 2)) == npos);
+    CHECK(first_non_text(std::string("a\x7f", 2)) == 1);
+    CHECK(first_non_text(std::string("a\0b", 3)) == 1);
+    CHECK(first_non_text("* 0.5 \xc2\xb5m") == npos);
+    CHECK(first_non_text("* \xf4\x8f\xbf\xbf") == npos);
+    CHECK(first_non_text("* \xf4\x90\x80\x80") == 2);
+    CHECK(first_non_text("* \xc0\x80") == 2);
+    CHECK(first_non_text("* \xc1\xbf") == 2);
+    CHECK(first_non_text("* \xed\xa0\x80") == 2);
+    CHECK(first_non_text("* \xe2\x82") == 2);
+    CHECK(first_non_text("* \x80") == 2);
+
+    // Show at most the limit, escaping every byte outside printable ASCII
+    CHECK(fsig::escape_bytes("ab\x01\xff\\", 5) == "ab\\x01\\xff\\x5c");
+    CHECK(fsig::escape_bytes("abcdef", 6) == "abcdef");
+    CHECK(fsig::escape_bytes("abcdefg", 6) == "abcdef...");
+
+    // Name the first line that is not text, after good lines and before bad ones
+    for (const auto& [text, line] : std::vector<std::pair<std::string, int>>{
+             {"* title\n.subckt demo A\nC1 A 0 1f\x01\n.ends\n", 3},
+             {"* title\x02\n.subckt demo A\nC1 A 0 1f\x01\n.ends\n", 1},
+             {"* title\n.subckt demo A\nC1 A 0 1f\n.ends\n\xfe\n", 5}}) {
+        CHECK(error_line(text) == line);
+        CHECK_THROWS_WITH(parse_text(text), ContainsSubstring("line " + std::to_string(line) + " is not text"));
+    }
+    CHECK(error_line("* title \xc2\xb5\n.subckt demo A\nC1 A 0 1f\n.ends\n") == 0);
+
+    // Write bytes from a fixed seed, and refuse them without echoing a raw byte
+    const std::filesystem::path folder = std::filesystem::path(FSIG_BINARY_DIR) / "test-output" / "netlist-bytes";
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    const std::string path = (folder / "random.spice").string();
+    std::mt19937 generator(20250);
+    std::uniform_int_distribution<int> byte(0, 255);
+    {
+        std::ofstream out(path, std::ios::binary);
+        for (int k = 0; k < 4096; ++k) out.put(static_cast<char>(byte(generator)));
+    }
+    try {
+        fsig::read_netlist(path);
+        FAIL("random bytes were read as a netlist");
+    } catch (const fsig::NetlistError& error) {
+        const std::string message = error.what();
+        std::cout << "netlist:   rejected with \"" << message << "\"\n";
+        CHECK_THAT(message, ContainsSubstring(path + ":" + std::to_string(error.line()) + ": line " +
+                                              std::to_string(error.line()) + " is not text (byte 0x"));
+        CHECK(message.size() < path.size() + 120);
+        CHECK(std::all_of(message.begin(), message.end(), [](char character) {
+            return character >= 0x20 && character < 0x7f;
+        }));
+    }
 }

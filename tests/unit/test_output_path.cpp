@@ -6,6 +6,7 @@
 #include <iostream>
 #include <stdexcept>
 
+#include "char/montecarlo.h"
 #include "common/output_path.h"
 #include "common/text_file.h"
 
@@ -115,4 +116,147 @@ TEST_CASE("output path: a replaced file is written whole or not at all", "[outpu
         ++files;
     }
     CHECK(files == 2);
+}
+
+TEST_CASE("output path: two outputs of one command must differ", "[output]") {
+    std::cout << "output: outputs differ" << std::endl;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "outputs-differ";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "sub");
+    fsig::write_text_file(folder / "old.lib", "old\n");
+    fs::create_hard_link(folder / "old.lib", folder / "hard.lib");
+    fs::create_symlink(folder / "old.lib", folder / "symbolic.lib");
+    fs::create_directory_symlink(folder / "sub", folder / "linked");
+    const std::string path = folder.string();
+
+    // Refuse one file under two names in both orders, whether it exists or not
+    const std::vector<std::pair<std::string, std::string>> same{
+        {path + "/new.lib", path + "/new.lib"}, {path + "/new.lib", path + "/./sub/../new.lib"},
+        {path + "/old.lib", path + "/hard.lib"}, {path + "/old.lib", path + "/symbolic.lib"},
+        {path + "/sub/new.csv", path + "/linked/new.csv"}};
+    for (const auto& [first, second] : same) {
+        INFO(first << " and " << second);
+        CHECK_THROWS_WITH(fsig::check_outputs_differ({first, second}), ContainsSubstring("are one file"));
+        CHECK_THROWS_WITH(fsig::check_outputs_differ({second, first}), ContainsSubstring("are one file"));
+        CHECK_THROWS_WITH(fsig::check_outputs_differ({path + "/third.lib", first, second}),
+                          ContainsSubstring("are one file"));
+    }
+
+    // Accept different files, and an equal copy
+    fsig::write_text_file(folder / "copy.lib", "old\n");
+    CHECK_NOTHROW(fsig::check_outputs_differ({path + "/old.lib", path + "/copy.lib"}));
+    CHECK_NOTHROW(fsig::check_outputs_differ({path + "/new.lib", path + "/new.csv"}));
+    CHECK_NOTHROW(fsig::check_outputs_differ({path + "/new.lib"}));
+    CHECK_THROWS(fsig::check_outputs_differ({path + "/new.lib", ""}));
+}
+
+TEST_CASE("output path: an output that cannot be written is refused before any work", "[output]") {
+    std::cout << "output: writable" << std::endl;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "output-writable";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "taken");
+    fsig::write_text_file(folder / "file.lib", "file\n");
+
+    // Accept a new file and an existing one in a folder that takes files, and leave no probe behind
+    CHECK_NOTHROW(fsig::check_output_writable((folder / "new.lib").string()));
+    CHECK_NOTHROW(fsig::check_output_writable((folder / "file.lib").string()));
+    std::size_t entries = 0;
+    for (const auto& entry : fs::directory_iterator(folder)) {
+        INFO(entry.path().string());
+        ++entries;
+    }
+    CHECK(entries == 2);
+
+    // Refuse a missing folder, a folder, a path below a file and a folder that takes no file
+    CHECK_THROWS_WITH(fsig::check_output_writable((folder / "absent" / "out.lib").string()),
+                      ContainsSubstring("absent of the output " + (folder / "absent" / "out.lib").string() +
+                                        " does not exist"));
+    CHECK_THROWS_WITH(fsig::check_output_writable((folder / "taken").string()), ContainsSubstring("names a directory"));
+    CHECK_THROWS_WITH(fsig::check_output_writable((folder / "taken").string() + "/"),
+                      ContainsSubstring("names a directory"));
+    CHECK_THROWS(fsig::check_output_writable((folder / "file.lib" / "out.lib").string()));
+    CHECK_THROWS_WITH(fsig::check_output_writable("/proc/fsig-out.lib"), ContainsSubstring("cannot be written in /proc"));
+    CHECK_THROWS(fsig::check_output_writable(""));
+    CHECK(fsig::creation_failure((folder / "file.lib").string()) == "it is not a folder");
+    CHECK(fsig::creation_failure(folder.string()).empty());
+}
+
+TEST_CASE("output path: placement of one path against another", "[output]") {
+    std::cout << "output: placement" << std::endl;
+    using fsig::Placement;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "placement";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "inputs" / "deep");
+    fsig::write_text_file(folder / "inputs" / "deep" / "netlist.spice", "netlist\n");
+    fs::create_directory_symlink(folder / "inputs", folder / "linked");
+    const std::string path = folder.string();
+
+    // Swap each pair to check both directions
+    CHECK(fsig::placement_of(path + "/inputs", path + "/inputs/deep/netlist.spice") == Placement::holds);
+    CHECK(fsig::placement_of(path + "/inputs/deep/netlist.spice", path + "/inputs") == Placement::inside);
+    CHECK(fsig::placement_of(path + "/linked", path + "/inputs/deep/netlist.spice") == Placement::holds);
+    CHECK(fsig::placement_of(path + "/inputs/deep/netlist.spice", path + "/linked") == Placement::inside);
+    CHECK(fsig::placement_of(path + "/linked/deep", path + "/inputs/deep") == Placement::same);
+    CHECK(fsig::placement_of(path + "/absent/decks", path + "/absent") == Placement::inside);
+    CHECK(fsig::placement_of(path + "/absent", path + "/absent/decks") == Placement::holds);
+    CHECK(fsig::placement_of(path + "/linked/new", path + "/inputs/new/more") == Placement::holds);
+
+    // A shared prefix of the name is no folder
+    CHECK(fsig::placement_of(path + "/input", path + "/inputs/deep/netlist.spice") == Placement::apart);
+    CHECK(fsig::placement_of(path + "/inputs/deep/netlist.spice", path + "/input") == Placement::apart);
+    CHECK(fsig::placement_of(path + "/decks", path + "/inputs") == Placement::apart);
+}
+
+TEST_CASE("output path: fsig mc clears only a deck folder it made, and only its own files", "[output]") {
+    std::cout << "output: deck folder" << std::endl;
+    using Catch::Matchers::ContainsSubstring;
+    const fs::path folder = fs::path(FSIG_BINARY_DIR) / "test-output" / "deck-folder";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "unmarked");
+    fsig::write_text_file(folder / "unmarked" / "sample-0.sp", "deck\n");
+    fsig::write_text_file(folder / "outside.sp", "outside\n");
+
+    // Make a new folder, then clear it of the marker and sample decks, keeping other names and link targets
+    const fs::path decks = folder / "made" / "decks";
+    fsig::check_deck_folder(decks.string(), {});
+    fsig::prepare_deck_folder(decks.string());
+    CHECK(fs::is_regular_file(decks / fsig::deck_folder_marker));
+    for (const char* name : {"sample-1.sp", "sample-.sp", "sample-1.spice", "sample-x.sp", "notes.txt"})
+        fsig::write_text_file(decks / name, "kept\n");
+    fs::create_symlink(folder / "outside.sp", decks / "sample-2.sp");
+    fsig::check_deck_folder(decks.string(), {{"the netlist", (folder / "outside.sp").string()}});
+    fsig::prepare_deck_folder(decks.string());
+    std::vector<std::string> names;
+    for (const auto& entry : fs::directory_iterator(decks)) names.push_back(entry.path().filename().string());
+    std::sort(names.begin(), names.end());
+    CHECK(names == std::vector<std::string>{fsig::deck_folder_marker, "notes.txt", "sample-.sp", "sample-1.spice",
+                                            "sample-x.sp"});
+    CHECK(fsig::read_text_file(folder / "outside.sp") == "outside\n");
+
+    // Refuse a sample name that is a folder, leaving it
+    fs::create_directories(decks / "sample-3.sp");
+    CHECK_THROWS_WITH(fsig::prepare_deck_folder(decks.string()), ContainsSubstring("is a folder"));
+    CHECK(fs::is_directory(decks / "sample-3.sp"));
+
+    // Refuse an unmarked folder, a dangling link and a file, and change none
+    CHECK_THROWS_WITH(fsig::check_deck_folder((folder / "unmarked").string(), {}),
+                      ContainsSubstring("was not made by fsig mc"));
+    CHECK_THROWS_WITH(fsig::prepare_deck_folder((folder / "unmarked").string()),
+                      ContainsSubstring("was not made by fsig mc"));
+    CHECK(fsig::read_text_file(folder / "unmarked" / "sample-0.sp") == "deck\n");
+    fs::create_symlink(folder / "absent", folder / "dangling");
+    CHECK_THROWS_WITH(fsig::check_deck_folder((folder / "dangling").string(), {}),
+                      ContainsSubstring("exists and is not a folder"));
+    CHECK_THROWS_WITH(fsig::check_deck_folder((folder / "outside.sp").string(), {}),
+                      ContainsSubstring("exists and is not a folder"));
+    CHECK_THROWS_WITH(fsig::check_deck_folder("", {}), ContainsSubstring("empty path"));
+
+    // Name the role of the path that the folder is, holds or lies inside
+    CHECK_THROWS_WITH(fsig::check_deck_folder(folder.string(), {{"the netlist", (folder / "outside.sp").string()}}),
+                      ContainsSubstring("holds the netlist"));
+    CHECK_THROWS_WITH(fsig::check_deck_folder((folder / "run" / "decks").string(),
+                                              {{"the output", ""}, {"the run root", (folder / "run").string()}}),
+                      ContainsSubstring("lies inside the run root"));
+    CHECK_THROWS_WITH(fsig::check_deck_folder(decks.string(), {{"the cache", decks.string()}}),
+                      ContainsSubstring("is the cache"));
 }

@@ -43,7 +43,7 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     const auto spec = fsig::make_spec(setup, {{0.1224745, load}});
     const fs::path work = fs::path(FSIG_BINARY_DIR) / "test-output" / "pincap";
     fs::remove_all(work);
-    const fsig::DeckPool pool(work / "run", work / "cache", 1);
+    const fsig::DeckPool pool(work / "run", work / "cache", 1, fs::path(setup.models).parent_path());
     const auto results = fsig::simulate(spec, setup, pool);
     REQUIRE(spec.states[0].state.input == "A");
     REQUIRE(spec.states[0].state.side.at("B") == false);

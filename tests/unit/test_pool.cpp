@@ -166,6 +166,107 @@ TEST_CASE("pool: an ngspice error line fails the log", "[pool]") {
     CHECK_THROWS_AS(fsig::check_simulator_log("doAnalyses: TRAN:  Timestep too small\n" + good), std::runtime_error);
     CHECK_THROWS_AS(fsig::check_simulator_log(good + " meas tran t50 when v(out)=2 rise=1 failed!\n"),
                     std::runtime_error);
+    CHECK_THROWS_AS(fsig::check_simulator_log(good + "Warning: 'r1 in' is not a valid resistor instance line, "
+                                                     "ignored!\n"),
+                    std::runtime_error);
+    CHECK_NOTHROW(fsig::check_simulator_log(good + "Warning: Eta0 = -0.0328129 is negative.\n"));
+}
+
+TEST_CASE("pool: the first ngspice error is taken with the lines that explain it", "[pool]") {
+    std::cout << "pool: first error of a log" << std::endl;
+
+    // Logs of ngspice 45 for an unknown subcircuit and for an M card without its model
+    const std::string unknown = "Error: unknown subckt: x0.x1 in out nosuchcell\n"
+                                "    in line no. 3 from file deck.sp\n"
+                                "    Simulation interrupted due to error!\n\n"
+                                "Error: incomplete or empty netlist\n";
+    const std::string short_card = "\nNote: Compatibility modes selected: hs a\n\n"
+                                   "Circuit: * short card\n\n"
+                                   "Error on line 3 or its substitute:\n"
+                                   "  m.x0.m1 in 0\n"
+                                   "could not find a valid modelname\n"
+                                   "    Simulation interrupted due to error!\n";
+    CHECK(fsig::first_simulator_error(unknown) ==
+          "Error: unknown subckt: x0.x1 in out nosuchcell | in line no. 3 from file deck.sp");
+    CHECK(fsig::first_simulator_error(short_card) ==
+          "Error on line 3 or its substitute: | m.x0.m1 in 0 | could not find a valid modelname");
+
+    // Take whichever error comes first, in both orders
+    CHECK(fsig::first_simulator_error("Error: first\n\nError: second\n") == "Error: first");
+    CHECK(fsig::first_simulator_error("Error: second\n\nError: first\n") == "Error: second");
+    CHECK(fsig::first_simulator_error("Error: first\nError: second\n") == "Error: first");
+
+    // Take at most two explaining lines, and nothing from a log without an error
+    CHECK(fsig::first_simulator_error("Error: a\none\ntwo\nthree\n") == "Error: a | one | two");
+    CHECK(fsig::first_simulator_error("Circuit: test\nfsig 0 t50 1e-9\n").empty());
+    CHECK(fsig::first_simulator_error("").empty());
+}
+
+TEST_CASE("pool: a failed run names ngspice's first error and the kept deck", "[pool][sim]") {
+    std::cout << "pool: broken decks" << std::endl;
+    using Catch::Matchers::ContainsSubstring;
+    const fs::path folder = fresh_folder("pool-broken");
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    const std::string control = ".control\ntran 10p 1n\necho fsig 0 t50 1\nquit\n.endc\n.end\n";
+
+    // An unknown subcircuit and a short M card end ngspice with status 1
+    const fsig::DeckJob unknown{"unknown", "* unknown subcircuit\nv1 in 0 1\nx1 in out nosuchcell\nr1 out 0 1k\n" +
+                                               control, nullptr};
+    CHECK_THROWS_WITH(pool.run({unknown}),
+                      ContainsSubstring("unknown: ngspice exited with status 1: Error: unknown subckt: x1 in out "
+                                        "nosuchcell | in line no. 3 from file deck.sp (deck " +
+                                        (folder / "run" / "failed" / "unknown.sp").string() + ", log "));
+    CHECK(fsig::read_text_file(folder / "run" / "failed" / "unknown.sp") == unknown.text);
+    const fsig::DeckJob short_card{"short", "* short card\nv1 in 0 1\nm1 in 0\nr1 in 0 1k\n" + control, nullptr};
+    CHECK_THROWS_WITH(pool.run({short_card}),
+                      ContainsSubstring("short: ngspice exited with status 1: Error on line 3 or its substitute: | "
+                                        "m1 in 0 | could not find a valid modelname"));
+
+    // A resistor line with one node is dropped with a warning and status 0, which must fail too
+    const fsig::DeckJob dropped{"dropped", "* dropped card\nv1 in 0 1\nr1 in\nc1 in 0 1p\n" + control, nullptr};
+    CHECK_THROWS_WITH(pool.run({dropped}), ContainsSubstring("is not a valid resistor instance line, ignored!"));
+    CHECK(cache_entries(folder / "cache") == 0);
+}
+
+TEST_CASE("pool: a missing ngspice is named as the cause", "[pool]") {
+    std::cout << "pool: no ngspice on PATH" << std::endl;
+    using Catch::Matchers::ContainsSubstring;
+    const fs::path folder = fresh_folder("pool-no-ngspice");
+    fs::create_directories(folder / "empty");
+    const char* path = std::getenv("PATH");
+    const std::string saved = path ? path : "";
+    ::setenv("PATH", (folder / "empty").c_str(), 1);
+    const fsig::DeckPool pool(folder / "run", folder / "cache", 1);
+    CHECK_THROWS_WITH(pool.run({rc_job("missing", "0.5")}),
+                      ContainsSubstring("ngspice exited with status 127: Error: cannot start ngspice: no ngspice on PATH"));
+    ::setenv("PATH", saved.c_str(), 1);
+}
+
+TEST_CASE("pool: progress counts every ended deck, and a failed cached result names its entry", "[pool]") {
+    std::cout << "pool: progress and cached failures" << std::endl;
+    using Catch::Matchers::ContainsSubstring;
+    const fs::path folder = fresh_folder("pool-progress");
+    const fsig::DeckCache cache(folder / "cache");
+    std::vector<fsig::DeckJob> jobs;
+    for (const char* target : {"0.5", "0.6", "0.7"}) {
+        jobs.push_back(rc_job(std::string("planted-") + target, target));
+        cache.put(fsig::DeckCache::key_of(jobs.back().text), "fsig 0 t50 4.25e-07\n");
+    }
+
+    // Count three cached decks on two workers, in order
+    fsig::DeckPool pool(folder / "run", folder / "cache", 2);
+    std::vector<std::pair<std::size_t, std::size_t>> reports;
+    pool.report_progress([&reports](std::size_t ended, std::size_t total) { reports.push_back({ended, total}); });
+    pool.run(jobs);
+    CHECK(reports == std::vector<std::pair<std::size_t, std::size_t>>{{1, 3}, {2, 3}, {3, 3}});
+
+    // Name the cache entry of a cached result that the check refuses, which has no deck of its own
+    fsig::DeckJob refused = jobs[0];
+    refused.check = [](const std::string&) { throw std::runtime_error("refused"); };
+    CHECK_THROWS_WITH(pool.run({refused}),
+                      ContainsSubstring("refused (cached result " +
+                                        cache.path_of(fsig::DeckCache::key_of(refused.text)).string() + ")"));
+    CHECK(reports.size() == 4);
 }
 
 TEST_CASE("pool: the cache keeps only measurement lines", "[pool]") {

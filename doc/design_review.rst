@@ -267,3 +267,48 @@ These cases came from timing the written libraries after OpenSTA reads back the 
      - low
      - Each characterisation prints ``cell n of N`` and the run ends with the written and left-out libraries. Reports are written under ``build/report/`` and copied by ``make reports-update`` alone, and the sign-off summary of every run replaces the xnor2_1 report.
      - ``scripts: makefile`` (numbers 1 to N once each, a cell that is up to date skipped, the summary text) and ``scripts: signoff report``.
+
+Review of the sequential cells, estimator, budgets and reports
+--------------------------------------------------------------
+
+These cases came from reading the plan's changes for the sdfrtp_1 twins, the lognormal estimator, the budgets and the reports, with short probes on the kit's files and in OpenSTA. Only U3 is built today, and each of the others is recorded here with the pending row of its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A constraint bracket of -2 ns to +3 ns has both ends passing at the ss points of sdfrtp_1, whose hd kit values reach -3.5 ns (setup and hold) and +5.5 ns (recovery), and twelve steps left 2.3 to 4.9 ps.
+     - high
+     - The bracket is plus and minus (2 ns + 3 times the larger slew), 0 to 3 ns + 3 slews for pulse width, with a step count that leaves 0.5 ps or less.
+     - Not built yet: the constraints of sdfrtp_1 (pending rows ``project:cell:sdfrtp_1`` and ``project:arc:constraint-check``).
+   * - U2
+     - With ``create_clock`` alone OpenSTA 3.1.0 times clock-to-Q at zero clock slew (kit hd sdfrtp_1 at tt with 10 fF: 0.3416 ns against 0.3771 ns at 0.1 ns).
+     - high
+     - The flip-flop path uses ``set_propagated_clock`` or ``set_clock_transition`` equal to the deck's ramp, with a test on the CLK pin's reported slew.
+     - Not built yet: the flip-flop path (pending row ``project:cell:sdfrtp_1``).
+   * - U3
+     - With every timed-path cell in the core, one of o2bb2ai_1, mux2i_1, buf_8 or sdfrtp_1 missing its median would leave the whole library out, with the xnor2_1 LVF and the first path.
+     - high
+     - The core is the mapping base and the first path's cells (xnor2_1, inv_1 and nand2_1), and a left-out cell's own row stands for its path.
+     - ``scripts: corner medians``: a core cell just past the bound leaves its corner out whole, a cell outside the core just past it is left out alone, and ``flow/cells.py`` refuses a row that leaves a core cell out alone.
+   * - U4
+     - 1.5 million transients at 0.08 s on eight cores, with sdfrtp_1's Monte Carlo and constraints, take 5.5 to 6 hours against a 2-hour run.
+     - medium
+     - The full run is split by corner into parts of at most 3 hours on eight cores, and sigma at ss and ff is drawn that way.
+     - Not built yet: sigma at ss and ff (pending row ``project:lvf:ss-ff``).
+   * - U5
+     - Magic extracts nfets narrower than 0.42 um as special_nfet_01v8, whose model comes only through the corner files that the model subset drops.
+     - medium
+     - The subset keeps those files, and a model check runs an sdfrtp_1 deck nominal and with one seed.
+     - Not built yet: sdfrtp_1 is not extracted (pending row ``project:cell:sdfrtp_1``). ``fsig models`` refuses a netlist whose devices the subset would not hold (case V6).
+   * - U6
+     - At n = 100 the bootstrap interval of a sigma ratio between equal twins is about plus and minus 33% wide and excludes 1 for 5 to 10% of entries.
+     - medium
+     - Each kept sample is interpolated to the common points before resampling, and a table counts as different only where its share of excluding entries clearly exceeds that rate.
+     - Not built yet: the hd versus hdll report (pending row ``project:report:hd-vs-hdll``).

@@ -355,7 +355,7 @@ Monte Carlo and LVF
 
 The sigma grid is a 4 by 4 sub-grid of the cell's refined axes that holds both ends of each axis, the points at positions round(k (N - 1) / 3) for k = 0 to 3 (for the hd xnor2_1 at tt, slews 0.01, 0.122, 0.467 and 1.5 ns and loads 0.5, 2.59, 9.66 and 69.6 fF). Every sigma point is a point of the nominal tables, so each entry's nominal value d0 is read from the nominal table that ``fsig char`` wrote, never from the sample mean. In each sample, each timing group takes its slowest side state at each point, as the nominal tables do.
 
-For each table entry the sample gives its mean m, standard deviation s (divided by n - 1) and skewness g (m3 / m2^1.5 of the central moments). A reader applies a sigma to the nominal value, so both sigmas are measured from d0 with the Cornish-Fisher quantiles q(z) = m + s (z + (z^2 - 1) g / 6):
+For each table entry the sample gives its mean m, standard deviation s (divided by n - 1) and skewness g (m3 / m2^1.5 of the central moments). A reader applies a sigma to the nominal value, so both sigmas are measured from d0:
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,29 @@ For each table entry the sample gives its mean m, standard deviation s (divided 
    * - early
      - (d0 - q(-3)) / 3
 
-For a symmetric sample centred on d0 both equal s. With d0 = 100 ps, m = 104 ps, s = 10 ps and g = 0.5, late is 13.56 ps and early 6.44 ps. ``fsig mc`` refuses fewer than 30 samples, a value that is not finite, an entry whose samples are all equal and a nominal that lies beyond either quantile, because the sigma on that side would be negative.
+Here q(z) is the quantile, at the normal score z, of the three-parameter lognormal distribution that has the sample's m, s and g. For g > 0 it is q(z) = tau + beta exp(sigma z), with
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - a
+     - (1 + g^2 / 2 + g sqrt(1 + g^2 / 4))^(1/3)
+   * - w
+     - a + 1/a - 1
+   * - sigma
+     - sqrt(ln w)
+   * - beta
+     - s / sqrt(w (w - 1))
+   * - tau
+     - m - beta sqrt(w)
+
+For g < 0 the distribution is mirrored about m, q(z; m, s, g) = 2m - q(-z; m, s, -g), and for |g| below 0.001 it is the normal m + s z. This quantile rises with z at every skewness. The Cornish-Fisher expansion q(z) = m + s (z + (z^2 - 1) g / 6), which the first release used, does not: its slope 1 + z g / 3 is zero at z = -3 when g = 1, so past g = 1 its q(-3) lies on the wrong branch and the early sigma comes out optimistic, and past g = 2.25 the early sigma is negative and ``fsig mc`` stopped for the whole cell. On 100 exponential quantiles (scale 4 ps, shift 96 ps, g = 1.76) with d0 = 100 ps, the expansion gave early 0.86 ps and late 7.01 ps, the true quantiles give 1.33 ps and 7.48 ps, and the lognormal gives 1.98 ps and 7.29 ps. At g = 0.3 the two agree within 0.81% of s. With d0 = 100 ps, m = 104 ps, s = 10 ps and g = 0.5, late is 13.72 ps and early 6.68 ps (the expansion gave 13.56 ps and 6.44 ps). These figures are the unit tests' own cases in ``tests/unit/lvf/test_sigma.cpp``.
+
+For a symmetric sample centred on d0 both sigmas equal s. Taking the slowest side state in each sample and a skewed delay both move m away from d0, which is why neither sigma is taken about m. ``fsig mc`` refuses fewer than 30 samples, a value that is not finite, an entry whose samples are all equal and a nominal that lies beyond either quantile, because the sigma on that side would be negative.
+
+At n = 100 the sigma of one entry carries a sampling error that no estimator removes. The third review ran 500 samples (seeds 70001 to 70500) of ten xnor2_1 entries per kit in the coupled tt library of commit b5b2583, with the product's netlists and decks of its own. Every nominal agreed with the written table within 0.31%, and replaying the product's seeds 1000 to 1099 reproduced the written early and late sigmas within 0.33 ps, so the method itself is sound. Against the 500-sample figures, the 100-sample early and late sigmas scatter by about 12% (root mean square), mostly through the sample's skewness. For example the hd rise transition of A (B low) at the centre point was written as 3.29 ps early and 5.11 ps late, where 500 samples give 3.71 ps and 3.75 ps. Those figures were taken with the Cornish-Fisher quantiles, whose sigmas differ from the lognormal ones by 0.2% of s at |g| = 0.15, 0.8% at 0.3 and 3.9% at 0.64, the largest skewness of the hd xnor2_1 coupled entries. They set what a sigma ratio between twins can show at n = 100, so the hd versus hdll report must give each ratio with its bootstrap interval (pending row ``project:report:hd-vs-hdll``).
 
 Each timing group then carries ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition``, each twice, with ``sigma_type : "early"`` and ``"late"``, on the 4 by 4 template and with their own index, and OpenSTA interpolates between them. The writer refuses an early table without its late one, a sigma table without its nominal table, a table given twice and a negative sigma, and the model reader and the merge keep the groups. ``fsig mc`` also writes the moments of every entry to a CSV beside the library. CI draws the sigma of the xnor2_1 twins at tt in the coupled policy, and ``make full`` draws every cell of the full sample in all four policies at tt. ss and ff carry no sigma yet.
 
@@ -376,7 +398,7 @@ In ``make full`` on commit 28027d9, the delay sigmas of the hd xnor2_1 coupled c
 Direct Monte Carlo check
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make direct-mc`` holds the written sigma to a Monte Carlo run of its own (``scripts/direct_mc.py``), and CI fails when it misses. It reads S0 and n from ``cells.toml`` itself, reads the seed back from every product deck under ``build/mc/`` and fails unless there are exactly n decks whose seeds are S0 to S0 + n - 1, each in its own deck. It then renders, for each seed, one deck of its own from ``decks/direct_mc.sp``, in which every checked point of every side state is a transient written out in full with no ``alter`` loop, runs its own nominal deck on the nominal section, and computes the moments and the Cornish-Fisher sigmas with its own code. Its list of entries is fixed in ``flow/direct_mc.toml``: the four corners and the centre entry (2, 2) of every sigma table of the xnor2_1 twins in the coupled policy at tt. Each written early and late sigma must agree with the direct one within 1 ps. The check also fails when the samples of an entry are all equal, when no entry of a library has a direct sigma above 3 ps (a collapsed sigma must show), and on any missing or garbled deck, measurement, Liberty group or index. The direct decks include the netlist file unchanged and load the same model subset, so seed N draws the same threshold shifts as the product's sample N, and the check compares the same samples. The sample's own extreme quantiles would not serve, because with n = 100 they lie about 2.5 sigma out. ``make direct-mc-full`` checks the full sample's list (``flow/direct_mc_full.toml``: every cell in all four policies at tt).
+``make direct-mc`` holds the written sigma to a Monte Carlo run of its own (``scripts/direct_mc.py``), and CI fails when it misses. It reads S0 and n from ``cells.toml`` itself, reads the seed back from every product deck under ``build/mc/`` and fails unless there are exactly n decks whose seeds are S0 to S0 + n - 1, each in its own deck. It then renders, for each seed, one deck of its own from ``decks/direct_mc.sp``, in which every checked point of every side state is a transient written out in full with no ``alter`` loop, runs its own nominal deck on the nominal section, and computes the moments and the lognormal sigmas with its own code. It measures both sigmas from the written nominal d0, as a library user applies them, and holds its own nominal to d0 separately at the standard bound of direct runs (5% of its own nominal or 2 ps, whichever is larger), so that a nominal disagreement is reported as a nominal miss and never moves a sigma error. Measured from its own nominal instead, a written nominal 2.9 ps from the direct one moved both sigma errors by 0.97 ps and passed. The CSV gives each entry's sigma error, both nominals, the nominal error and its bound, and a result for each. Its list of entries is fixed in ``flow/direct_mc.toml``: the four corners and the centre entry (2, 2) of every sigma table of the xnor2_1 twins in the coupled policy at tt. Each written early and late sigma must agree with the direct one within 1 ps, and the check refuses a ``[montecarlo]`` table that ``fsig mc`` would refuse (a seed outside 1 to 10^9, or fewer than 30 or more than 100,000 samples). The check also fails when the samples of an entry are all equal, when no entry of a library has a direct sigma above 3 ps (a collapsed sigma must show), and on any missing or garbled deck, measurement, Liberty group or index. The direct decks include the netlist file unchanged and load the same model subset, so seed N draws the same threshold shifts as the product's sample N, and the check compares the same samples. The sample's own extreme quantiles would not serve, because with n = 100 they lie about 2.5 sigma out. ``make direct-mc-full`` checks the full sample's list (``flow/direct_mc_full.toml``: every cell in all four policies at tt).
 
 In ``make bench`` on commit 28027d9, all 160 checked entries of the CI list were within 1 ps, and the worst was the early rise transition sigma of the hd xnor2_1 A to Y arc with B low at 1.5 ns and 69.6 fF, 0.33 ps from the direct run. The delay entries agreed within 0.04 ps, and the transition entries at the slowest ramp and largest load gave the largest errors. ``make direct-mc-full`` on the same commit passed all 1,120 entries of the full list, with the worst at 0.67 ps (the late rise transition sigma of the hdll xnor2_1 grounded B to Y arc with A low, at the same corner of its table) and every delay entry within 0.19 ps. Direct sigmas of up to 68 ps stood beside those errors, so a sigma that collapsed or took the other side's value would fail by far more than 1 ps.
 

@@ -2,15 +2,26 @@
 
 fringe-sigma measures how far the parasitic capacitance policy moves the timing of sky130 standard cells, and whether each sky130_fd_sc_hdll cell differs from its sky130_fd_sc_hd twin once wiring is in the netlist. Magic extracts each layout from the kit's GDS, the `fsig` command (C++17 with Eigen) writes the SPICE decks, runs ngspice on a small job pool and writes Liberty, and make merges one library per kit, corner and policy. The machine's `signoff` command then judges every library against fresh ngspice runs and against the kit's own tables.
 
-This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, so the written libraries are all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason. The written coupled libraries at tt carry early and late sigma (LVF) for the xnor2_1 twins, drawn by Monte Carlo on the kit's mismatch section, and `make full` draws every cell of the full sample in all four policies at tt. `reports/` holds the policy shifts, the sigma of the xnor2_1 twins, the timed paths and the sign-off summary. Everything that is not built yet is listed in `signoff/pending`.
+This release characterises the xnor2_1 twins and the inv_1 and nand2_1 twins (the mapping base, which Yosys needs) at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in four policies: plain (devices only), coupled (Magic's RC extraction), grounded (coupled, with floating conductors eliminated and inter-net coupling grounded at both ends) and reduced (coupled, with fast internal RC nodes eliminated). Magic extracts every net's resistance, and each transistor terminal carries its contact and diffusion resistance once: from Magic's network in the extracted policies, and from the device models' defaults in plain, on contacted terminals only. A library is written for a corner only where the kit median of each of its core cells meets the specification's bound, which is 25% for the plain policy and 10% for the extracted policies (coupled, grounded and reduced). The written libraries are therefore all four policies at tt and plain at ss and ff, and every other corner stands in `signoff/pending` with its measured medians and reason.
+
+Early and late sigma (LVF) are drawn by Monte Carlo on the kit's mismatch section at tt only. A library in which only some cells carry LVF says so in its header comment, and timing tools see no sigma on the other cells, so a path through them has no full path sigma:
+
+| Libraries | Cells with LVF | Cells without LVF |
+|---|---|---|
+| `build/lib/LIB/coupled/` at tt (CI, `make -j 2`) | xnor2_1 | inv_1, nand2_1 |
+| `build/lib/LIB/{plain,grounded,reduced}/` at tt and every library at ss and ff (CI) | none | all |
+| `build/full/lib/LIB/POLICY/` at tt, every policy (`make full`) | xnor2_1, inv_1, nand2_1 | none |
+| `build/full/lib/LIB/POLICY/` at ss and ff (`make full`) | none | all |
+
+`reports/` holds the policy shifts, the sigma of the xnor2_1 twins, the timed paths and the sign-off summary. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Setting up
 
-You need the sky130A kit and the hdll library under `$PDK_ROOT` (default `/opt/pdk`), Magic, ngspice, OpenSTA, Yosys and `signoff` on your PATH, and Debian's build packages. One command installs the packages and builds the tools:
+You need the sky130A kit and the hdll library under `$PDK_ROOT` (default `/opt/pdk`), Magic, ngspice, OpenSTA, Yosys and `signoff` on your PATH, and Debian's build packages. One command installs the packages and builds the tools. It must run as root (prefix it with `sudo` where you are not root and `sudo` is installed):
 
 ```
-sudo apt-get install -y build-essential cmake tcl git libeigen3-dev catch2 libcli11-dev libtomlplusplus-dev \
-  nlohmann-json3-dev libfmt-dev libssl-dev && make build
+apt-get update && apt-get install -y build-essential cmake tcl git libeigen3-dev catch2 libcli11-dev \
+  libtomlplusplus-dev nlohmann-json3-dev libfmt-dev libssl-dev && make build
 ```
 
 `make build` compiles with every core of the machine. `build/cmake/fsig --version` prints the version of the tool that you built.
@@ -21,7 +32,7 @@ sudo apt-get install -y build-essential cmake tcl git libeigen3-dev catch2 libcl
 make -j 2
 ```
 
-This extracts the cells of the CI sample, writes their grounded and reduced netlists with `fsig ground` and `fsig reduce` (checking every reduced netlist with `fsig check-reduction`), characterises them, merges every corner under `build/merged/LIB/POLICY/` and copies the written corners to `build/lib/LIB/POLICY/`. `make full` does the same for the full sample under `build/full/`. Each `fsig char` call renders one deck and runs it on one ngspice process, so `-j` is what runs cells side by side, and you should not give more jobs than you have cores. `FSIG_WORKERS` (two by default) sets how many decks one `fsig` call runs at once, which matters for `make grid`. Each ngspice run is single-threaded. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
+This extracts the cells of the CI sample, writes their grounded and reduced netlists with `fsig ground` and `fsig reduce` (checking every reduced netlist with `fsig check-reduction`), characterises them, merges every corner under `build/merged/LIB/POLICY/` and copies the written corners to `build/lib/LIB/POLICY/`. `make full` does the same for the full sample under `build/full/`. Each ngspice run is single-threaded. Each `fsig char` call runs its decks one after another on one ngspice process, so `-j` is what runs cells side by side. `FSIG_WORKERS` (two by default) sets how many decks one `fsig mc` or `fsig grid` call runs at once. The two multiply: `make -j 2` runs up to four ngspice processes while two Monte Carlo runs overlap, and `make -j 1` still runs two during `fsig mc`. To keep to one core, you run `FSIG_WORKERS=1 make -j 1`, and in general you keep `-j` times `FSIG_WORKERS` at or below your core count. Results are cached under `build/cache/` by the SHA-256 of the deck text, so a second `make` after `make clean` simulates nothing that it has simulated before.
 
 Each characterisation prints `fsig: cell n of N: LIB POLICY CELL CORNER` as it starts, where N counts the characterisations of the goal's sample (36 for the CI sample) and a cell that is up to date is skipped with its number. The run ends with the libraries that it wrote and the corners and cells that `signoff/pending` leaves out, each with its merged path and its row. If you stop `fsig char` with Ctrl-C, it stops its ngspice runs, prints the decks that were left, writes nothing and exits with status 130 (143 for SIGTERM), and the next `make` picks up from the cache.
 
@@ -64,7 +75,7 @@ The times given from `make build` to `make bench` are stage times of `make bench
 
 `make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md`, `build/report/sigma-xnor2_1.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` and `make lvf-tests` build and run the unit tests of the netlist policies, or of the sigma estimator, the LVF writer and the seeds of the sample decks, alone in a fresh folder, which is how signoff's faults check plants its four faults.
 
-`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. OpenSTA then writes SDF and reads it back, and both input edges must agree within 10% of ngspice before and after the SDF. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper, times the mapped netlist in OpenSTA, proves in Yosys that each cell used has the kit's function and that the mapped netlist is equivalent to the design, and fails on a counterexample, an undecided proof and any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
+`make timed-paths` times one path of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output) in OpenSTA with its SPEF, and simulates the same path in one ngspice run, for every written library. OpenSTA then writes SDF and reads it back, every cell and wire arc of the path must be annotated by it (`report_annotated_delay`), and both input edges must agree within 10% of ngspice before and after the SDF. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper, times the mapped netlist in OpenSTA, proves in Yosys that each cell used has the kit's function and that the mapped netlist is equivalent to the design, and fails on a counterexample, an undecided proof and any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
 
 A corner is written to `build/lib/` only when `signoff/pending` holds no `present` row for it, and a cell is left out of one corner's library when its own `LIB-POLICY:liberty:CELL/CORNER/present` row stands there. The mapping base and the cells of the timed paths are each library's core and can only leave their corner out whole. `make corner-medians` runs signoff's reference check on every characterised corner, takes each cell's kit median from its reference table, and fails when the pending list and the measured medians disagree, so that you remove a `present` row when its cell or corner meets its bound. For each row that CI does not measure (the extracted policies at ss and ff), it prints the `make corner-medians-full` run that last did, and `make corner-medians-full` fails on any row that it does not measure.
 
@@ -74,7 +85,7 @@ You can run `fsig` from any folder. It reads its deck templates from `decks/` be
 
 ### Sigma
 
-`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with Cornish-Fisher quantiles at plus and minus three sigma, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma (by 42% on the hd coupled tt library of `make full`), so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints each path's sigma beside its arrival and checks the figure against a hand calculation. `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
+`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with the quantiles at plus and minus three sigma of a three-parameter lognormal fitted to the sample's mean, deviation and skewness, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma (by 42% on the hd coupled tt library of `make full`), so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints a path's sigma beside its arrival only where every stage's cell carries LVF, and otherwise names the stages that carry none, and it checks each stage's sigma against a hand calculation. The POCV run uses lumped loads while the judged arrival uses the SPEF wires, so the report also gives the difference of the two mean arrivals (`reports/timed-paths.md` gives them with the run that made them). `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
 
 ### Mapping a design of your own
 

@@ -602,25 +602,30 @@ class SigmaInputTest(unittest.TestCase):
                                    liberty, lib, netlist, corner, states, sigma_row(6.0), 1003)
 
 
+def install_stand_in(test, cell, netlist_text, policies):
+    """Put the stand-in ngspice first on PATH in a fresh folder, with one netlist of the cell per policy"""
+    print(f"check-shift: {test._testMethodName}", flush=True)
+    test.folder = Path(tempfile.mkdtemp())
+    bin_folder = test.folder / "bin"
+    bin_folder.mkdir()
+    stand_in = bin_folder / "ngspice"
+    stand_in.write_text(STAND_IN)
+    stand_in.chmod(stand_in.stat().st_mode | stat.S_IEXEC)
+    test.path = os.environ["PATH"]
+    os.environ["PATH"] = f"{bin_folder}{os.pathsep}{test.path}"
+    os.environ["STAND_IN_NGSPICE"] = str(test.folder / "stand_in.json")
+    for policy in policies:
+        netlist = test.folder / "netlists/hd" / policy / f"{cell}.spice"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text(netlist_text)
+    (test.folder / "models.spice").write_text("* made-up models\n")
+
+
 class SigmaPointTest(unittest.TestCase):
     """The whole check on a report with sigma, with ngspice replaced by a stand-in"""
 
     def setUp(self):
-        print(f"check-shift: {self._testMethodName}", flush=True)
-        self.folder = Path(tempfile.mkdtemp())
-        bin_folder = self.folder / "bin"
-        bin_folder.mkdir()
-        stand_in = bin_folder / "ngspice"
-        stand_in.write_text(STAND_IN)
-        stand_in.chmod(stand_in.stat().st_mode | stat.S_IEXEC)
-        self.path = os.environ["PATH"]
-        os.environ["PATH"] = f"{bin_folder}{os.pathsep}{self.path}"
-        os.environ["STAND_IN_NGSPICE"] = str(self.folder / "stand_in.json")
-        for policy in ("sigma_coupled", "sigma_plain"):
-            netlist = self.folder / "netlists/hd" / policy / "made_up_nand2.spice"
-            netlist.parent.mkdir(parents=True)
-            netlist.write_text(NETLIST)
-        (self.folder / "models.spice").write_text("* made-up models\n")
+        install_stand_in(self, "made_up_nand2", NETLIST, ("sigma_coupled", "sigma_plain"))
         self.pending = self.folder / "pending"
 
         # Negative unate: the input fall gives cell_rise, the input rise cell_fall, each at its written nominal
@@ -835,21 +840,7 @@ class WhenPointTest(unittest.TestCase):
     """The whole check on conditioned groups of one related pin and sense, with ngspice replaced by a stand-in"""
 
     def setUp(self):
-        print(f"check-shift: {self._testMethodName}", flush=True)
-        self.folder = Path(tempfile.mkdtemp())
-        bin_folder = self.folder / "bin"
-        bin_folder.mkdir()
-        stand_in = bin_folder / "ngspice"
-        stand_in.write_text(STAND_IN)
-        stand_in.chmod(stand_in.stat().st_mode | stat.S_IEXEC)
-        self.path = os.environ["PATH"]
-        os.environ["PATH"] = f"{bin_folder}{os.pathsep}{self.path}"
-        os.environ["STAND_IN_NGSPICE"] = str(self.folder / "stand_in.json")
-        for policy in ("when_coupled", "when_plain"):
-            netlist = self.folder / "netlists/hd" / policy / "made_up_o21ai.spice"
-            netlist.parent.mkdir(parents=True)
-            netlist.write_text(O21AI_NETLIST)
-        (self.folder / "models.spice").write_text("* made-up models\n")
+        install_stand_in(self, "made_up_o21ai", O21AI_NETLIST, ("when_coupled", "when_plain"))
 
         # Give the side states that A1&!A2 excludes a slower and wider delay, which shows if they are simulated
         self.config = {"first": 1000, "u": U, "delay": 100.0,

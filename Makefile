@@ -270,7 +270,7 @@ grid-$(1)-$(2): $(foreach policy,$(FULL_POLICIES),$(call netlist,$(1),$(policy),
 	$(FSIG) grid $(call common_args,$(1),$(2)) --kit-axes --kit-lib $(BUILD)/kit/$(1)/{corner}.lib \
 	  --header-lib $(BUILD)/kit/hd/{corner}.lib --netlist $(BUILD)/netlists/$(1)/{policy}/$(2).spice \
 	  $(foreach corner,$(ALL_CORNERS),--corner $(corner)) $(foreach policy,$(FULL_POLICIES),--policy $(policy)) \
-	  --command "make $(if $(filter $(2),$(FULL_CELLS_$(1))),grid,grid-$(1)-$(2))" -o grids/$(1)/$(2).toml
+	  --command "make $(if $(filter $(2),$(FULL_CELLS_$(1))),grid,grid-$(1)-$(2)) on commit $(COMMIT)" -o grids/$(1)/$(2).toml
 endef
 $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),$(eval $(call grid_rule,$(lib),$(cell)))))
 .PHONY: $(foreach lib,$(LIBS),$(foreach cell,$(ALL_CELLS_$(lib)),grid-$(lib)-$(cell)))

@@ -145,7 +145,7 @@ These cases came from reading the changed plan and the next pieces of work after
    * - C3
      - A direct Monte Carlo check against the sample's own extreme quantiles fails a correct build.
      - high
-     - The direct run computes its own nominal, mean, sigma and skewness and applies the same definition within 1 ps. ``make proof`` compares tail quantiles at 3,000 samples.
+     - The direct run computes its own mean, sigma and skewness, applies the same definition about the written nominal within 1 ps, and holds its own nominal to the written one apart (case V2). ``make proof`` compares tail quantiles at 3,000 samples.
      - ``make direct-mc`` in CI on the fixed entries of ``flow/direct_mc.toml``, and its tests in ``scripts: direct Monte Carlo`` (1.01 ps fails and 0.99 ps passes on either side, unequal errors in both orders, a collapsed sigma, all-equal samples and bad decks, seeds and measurements). ``make proof`` is not built yet (``project:flow:full``).
    * - C4
      - The refined grids and the mapping base push CI past its budget once Monte Carlo lands.
@@ -312,3 +312,128 @@ These cases came from reading the plan's changes for the sdfrtp_1 twins, the log
      - medium
      - Each kept sample is interpolated to the common points before resampling, and a table counts as different only where its share of excluding entries clearly exceeds that rate.
      - Not built yet: the hd versus hdll report (pending row ``project:report:hd-vs-hdll``).
+
+Third review of the code
+------------------------
+
+These cases came from a review of the code of the access-resistance repair, the SDF conditions and the Monte Carlo work on commit b5b2583. The review reran CI on a clean clone, probed random points off the grid, ran a Monte Carlo of its own of the written sigma entries and of the whole timed path, and tried the project as a new user would. The first twelve cases are repairs of the method and the checks, and the rest came from the new user's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The Cornish-Fisher quantile turns back past a skewness of 1. On 100 exponential quantiles (g = 1.76) the early sigma was 35% optimistic, and 99 normal draws with one at 140 ps (g = 2.47) gave a negative early sigma, which stopped ``fsig mc``.
+     - high
+     - The quantile is that of the three-parameter lognormal with the sample's mean, deviation and skewness, mirrored for g < 0 and normal below |g| = 0.001, in the product and in each check's own code.
+     - ``lvf_tests`` (the exponential sample, 99 normal values with one outlier, a rising quantile for g from -9 to 9, agreement of the sigmas with the expansion within 1% of s at g = 0.3, the architecture's example, both sides of |g| = 0.001, mirroring and the moments of the fitted distribution), and the ``QuantileTest`` cases of ``scripts: check shift``.
+   * - V2
+     - The direct check measured sigma about its own nominal, so a written nominal 2.9 ps from the direct one moved both sigma errors by 0.97 ps and passed.
+     - high
+     - The direct check and the shift check's sigma point measure sigma about the written nominal and hold their own nominal to it apart at 5% or 2 ps, each with its own message.
+     - ``scripts: direct Monte Carlo`` (2.01 ps and 5.01% fail alone, 1.99 ps and 4.99% pass, a moved written nominal keeps the sigma error, the worst nominal in both orders) and the sigma-point tests of ``scripts: check shift`` (the same bounds in either policy, and a missing or garbled written nominal).
+   * - V3
+     - The CI libraries carry LVF for xnor2_1 alone, and the timed path printed a path sigma of 7.37 ps (rising, hd coupled tt) with zero sigma on its inv_1 and nand2_1 stages, against 11.22 ps from a Monte Carlo of the whole path.
+     - high
+     - A path sigma is printed only where every stage's cell carries LVF, and the row names the stages that carry none. The merged header and the README say which cells carry LVF.
+     - ``scripts: timed path`` (a first or last stage without LVF, one edge without its table, every stage covered) and ``scripts: makefile`` (the merged header comment). The statistical timing of whole paths stays open (``project:check:path-sigma``).
+   * - V4
+     - The POCV run uses lumped loads while the judged arrival uses SPEF wires, so the printed sigma belongs to other stage loads.
+     - medium
+     - The report gives the difference of the two mean arrivals beside the sigma, per library and edge.
+     - ``scripts: timed path`` (``test_the_load_difference_keeps_its_sign``) and ``reports/timed-paths.md``.
+   * - V5
+     - The LVF tests used tables that were constant over the grid, so a transposed read of the samples passed.
+     - medium
+     - The samples differ at every point on a 3 by 4 sigma grid, and the written table is read back and checked entry by entry.
+     - ``lvf: sigma tables keep their slew rows and load columns through the writer and back``, which fails with the transposed read.
+   * - V6
+     - The model subset dropped files with top-level ``.model`` cards and ignored D, Q and R cards, so a netlist with a diode failed in ngspice far from its cause. ``make check-models`` proved one netlist.
+     - medium
+     - ``fsig models`` refuses a card that names a model the subset would not hold, with its file and line, and ``make check-models-full`` runs the identity decks on every netlist of the full sample.
+     - The ``[models]`` unit tests (diode, modelled R and C, Q, J and M cards, an unknown subcircuit in either netlist order, and the extracted netlists accepted) and ``scripts: check models`` (several netlists, a differing one named at any place in the list).
+   * - V7
+     - The direct check accepted 3 samples and the shift check a seed of 0, which ``fsig mc`` refuses.
+     - low
+     - Both checks refuse a seed outside 1 to 10^9 and a sample count outside 30 to 100,000.
+     - ``scripts: direct Monte Carlo`` and ``scripts: check shift`` (29 and 30 samples, 100,001 samples, seeds 0, 1 and 10^9 + 1).
+   * - V8
+     - The SDF read-back gate could not see an arc that the SDF left unannotated, because that arc kept its Liberty delay.
+     - medium
+     - After ``read_sdf`` OpenSTA reports the annotated and unannotated arcs, and the check fails unless every cell and wire arc of the path is annotated.
+     - ``scripts: timed path`` (an SDF without one IOPATH and one without one wire, each named, a missing or garbled report, and an unannotated arc off the path).
+   * - V9
+     - The corner medians counted only a status of ``fail``, so a check with no status or an unknown one passed.
+     - medium
+     - Any status other than the ones that signoff writes fails, naming the check.
+     - ``scripts: corner medians`` (no status, an unknown status, and each known one).
+   * - V10
+     - The shift report and its check matched timing groups on related pin and sense only, so a cell with two conditioned groups of one sense would be refused.
+     - medium
+     - Both key the groups by ``when`` too, the CSV carries a ``when`` column, and the check simulates only the side states that the ``when`` allows.
+     - ``report: two groups of one pin and sense that differ only in when each get their own rows`` and ``scripts: check shift`` (``WhenPointTest``, and a ``when`` that no side state meets).
+   * - V11
+     - The grid files' header comments describe the refinement run on commit b8f8af3 with the netlists of that time.
+     - low
+     - Each grid file names the run that made its axes and the run that showed signoff's points between the grid passing on the current netlists, and ``make grid`` writes its commit into the header.
+     - The header lines of ``grids/``.
+   * - V12
+     - The timed path's failure messages called the computed sigma "by hand".
+     - low
+     - They name it the hand calculation.
+     - ``scripts: timed path``.
+   * - V13
+     - ``fsig mc`` with ``--deck-dir`` set to the netlists' folder deleted its own input and exited 0, and with the nominal library as the folder replaced it by decks.
+     - high
+     - The deck folder is refused when it is, holds or lies inside any input or output, or exists without the marker that ``fsig mc`` writes, and a marked folder loses only the files that ``fsig mc`` wrote.
+     - ``scripts: fsig command line`` (fifteen forms, each leaving every file unchanged, and a rerun into its own folder) and ``fsig mc clears only a deck folder it made, and only its own files``.
+   * - V14
+     - ``--moments`` and ``-o`` naming one file ran 100 samples and left a CSV under the library's name.
+     - medium
+     - The outputs of one command must differ, checked before any simulation.
+     - ``two outputs of one command must differ`` and ``test_mc_outputs_differ``.
+   * - V15
+     - ``-o`` in a folder that does not exist failed only after the simulation.
+     - low
+     - Every output is checked writable before any deck runs.
+     - ``an output that cannot be written is refused before any work`` and ``test_outputs_are_writable_before_any_deck_runs``.
+   * - V16
+     - ``make -j 1`` ended with "leaves 0 corners and 0 cells out" while 12 extracted ss and ff corners were neither built nor written.
+     - low
+     - The summary names the corners that the sample does not build, with their pending rows.
+     - ``scripts: makefile`` (``test_the_flow_names_every_pending_row_of_the_sample``).
+   * - V17
+     - A netlist with an unknown model or a short device line gave only "ngspice exited with status 1".
+     - low
+     - The pool prints ngspice's first error line with the lines that explain it and the kept deck, and a dropped instance line fails the run.
+     - ``the first ngspice error is taken with the lines that explain it``, ``a failed run names ngspice's first error and the kept deck`` and ``test_ngspice_error_names_its_line_and_deck``.
+   * - V18
+     - A netlist of random bytes gave "card" followed by raw bytes.
+     - low
+     - The reader names the line, says that it is not text and shows at most 12 bytes escaped.
+     - ``a line that is not text is named and shown escaped`` and ``test_netlist_of_random_bytes_is_not_text``.
+   * - V19
+     - A deleted cell library was not rebuilt, because ``.SECONDARY:`` made every file intermediate.
+     - low
+     - ``.NOTINTERMEDIATE:`` keeps every file and remakes a missing one.
+     - ``scripts: makefile`` (``test_a_deleted_cell_library_is_built_again``).
+   * - V20
+     - A copied tree simulated every deck again, because each deck named the model file by its absolute path.
+     - low
+     - Decks load the models through a ``models`` link in each run folder, and the model fingerprint stays in the deck text.
+     - ``cache: a deck and its key are the same wherever the tree lies`` and ``cache: the model link of a run folder follows the model folder``.
+   * - V21
+     - Merged libraries named no policy, commit, seed or sample count.
+     - low
+     - The merged header comment names the policy, the corner, the commit, the Monte Carlo seed and sample count, and the cells with and without LVF, and the merge refuses mixed or missing stamps.
+     - ``liberty merge: the header comment names the policy, corner, commit and LVF`` and ``liberty merge: a missing or garbled stamp, mixed stamps and a foreign sample plan fail``.
+   * - V22
+     - The README's set-up used ``sudo``, which a root shell without it refuses, did not say how ``-j`` and ``FSIG_WORKERS`` combine, and did not give the bounds.
+     - low
+     - The README gives the command as root, the product of ``-j`` and ``FSIG_WORKERS``, the Monte Carlo progress line and the 25% and 10% bounds.
+     - The README.

@@ -326,9 +326,9 @@ The simulator runs with ``method=gear``, ``reltol=1e-3`` and ``trtol=0.15``, and
 Model subset
 ------------
 
-Loading the kit's whole combined model library takes 7 to 9 s for each ngspice run, and a Monte Carlo run of 100 samples loads it 100 times. ``fsig models`` therefore writes ``build/models/sky130.lib.spice``, a subset of the kit's library that holds the six sections of the corner table (tt, tt_mm, ss, ss_mm, ff and ff_mm). Each section keeps its own ``.param`` lines, the parameter files and ``models_global.spice`` whole, and from ``models_fet.spice`` only the subcircuits that the netlists of the full sample instance (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in every cell built so far) with that file's lines outside any subcircuit. Every other included file is dropped. A device that no kept file defines, or that one section defines twice, stops the command with its name. The subset is written under a temporary name and swapped into place, its first line names the kit file, the sections and the devices, and make writes it before the first deck. Every deck of ``fsig char``, ``fsig grid`` and ``fsig mc``, the direct Monte Carlo check and ``make check-shift-full`` load the subset, while signoff, the timed paths and ``make check-shift`` load the kit's full library, so signoff judges the subset's results independently.
+Loading the kit's whole combined model library takes 7 to 9 s for each ngspice run, and a Monte Carlo run of 100 samples loads it 100 times. ``fsig models`` therefore writes ``build/models/sky130.lib.spice``, a subset of the kit's library that holds the six sections of the corner table (tt, tt_mm, ss, ss_mm, ff and ff_mm). Each section keeps its own ``.param`` lines, the parameter files and ``models_global.spice`` whole, and from ``models_fet.spice`` only the subcircuits that the netlists of the full sample instance (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in every cell built so far) with that file's lines outside any subcircuit. Every other included file is dropped. A device that no kept file defines, or that one section defines twice, stops the command with its name. Before it reads the kit, ``fsig models`` also refuses every card of a netlist that names a model that the subset would not hold (a D, Q, J or M card with a model name, or an R or C card with a model name in place of or after its value) and an X card whose subcircuit no kept section defines, each with its file and line, because such a netlist would otherwise fail later inside ngspice far from its cause. The subset is written under a temporary name and swapped into place, its first line names the kit file, the sections and the devices, and make writes it before the first deck. Every deck of ``fsig char``, ``fsig grid`` and ``fsig mc``, the direct Monte Carlo check and ``make check-shift-full`` load the subset, while signoff, the timed paths and ``make check-shift`` load the kit's full library, so signoff judges the subset's results independently.
 
-``make check-models`` is the subset's identity check (``scripts/check_models.py``). For each corner it runs one deck of the hd xnor2_1 coupled netlist (two transients of one input edge pair each) four times, on the full kit section and on the subset, each nominal and on the mismatch section with the first Monte Carlo seed, and requires the printed measurements of full and subset to be identical strings and the mismatch run to differ from the nominal one. In ``make bench`` on commit 28027d9 every corner was identical, and the subset loaded in 0.14 to 0.26 s against 7.3 to 9.0 s for the full section.
+``make check-models`` is the subset's identity check (``scripts/check_models.py``). For each corner it runs one deck of the hd xnor2_1 coupled netlist (two transients of one input edge pair each) four times, on the full kit section and on the subset, each nominal and on the mismatch section with the first Monte Carlo seed, and requires the printed measurements of full and subset to be identical strings and the mismatch run to differ from the nominal one. In ``make bench`` on commit 28027d9 every corner was identical, and the subset loaded in 0.14 to 0.26 s against 7.3 to 9.0 s for the full section. ``make check-models-full`` runs the same decks on every netlist of the full sample, each in a run folder named after its library, policy and cell, and names each netlist whose lines differ. B of each nand2_1 is held at the supply so that A switches its output. On the code of commit e23a1a9, before it was committed, all 24 netlists were identical at all three corners (288 ngspice runs in 13 min 14 s on two jobs).
 
 Drive and hold times
 --------------------
@@ -340,18 +340,18 @@ The rising output of the pull-up network sets R in every cell measured so far. F
 Job pool and cache
 ------------------
 
-``fsig`` runs ngspice in batch on ``FSIG_WORKERS`` workers (two by default), each in its own run folder under ``build/run/``, with ``set num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment. There is no wall-clock time-out, because every transient is bounded by its stop time. The pool fails a run on a non-zero exit or an ngspice error line, and hands back the ``fsig`` lines of its log, which ``src/char`` parses before the result is cached. A deck that fails is copied with its log to ``build/run/JOB/failed/`` and is never cached. The measurement lines of a deck that passed are cached under ``build/cache/`` by the SHA-256 of the deck text, written to a temporary name and renamed, and an entry without its closing line or of an older format is never read.
+``fsig`` runs ngspice in batch on ``FSIG_WORKERS`` workers (two by default), each in its own run folder under ``build/run/``, with ``set num_threads=1`` in the deck and ``OMP_NUM_THREADS=1`` in the environment. There is no wall-clock time-out, because every transient is bounded by its stop time. The pool fails a run on a non-zero exit, an ngspice error line or an instance line that ngspice drops with a warning, and prints ngspice's first error line with the lines that explain it (for example ``Error: unknown subckt`` and the card) and the path of the kept deck. It hands back the ``fsig`` lines of its log, which ``src/char`` parses before the result is cached. A deck that fails is copied with its log to ``build/run/JOB/failed/`` and is never cached. The measurement lines of a deck that passed are cached under ``build/cache/`` by the SHA-256 of the deck text. A deck loads its models as ``models/sky130.lib.spice``, through a symbolic link named ``models`` that the pool places in each run folder, while the fingerprint of the model files stays in the deck text, so that the key does not depend on where the tree lies and a copied tree or another machine of a batch system reuses the cache. A kept deck in ``failed/`` or ``build/mc/`` needs that link beside it to be rerun. Cache entries are written to a temporary name and renamed, and an entry without its closing line or of an older format is never read.
 
 When ``fsig char`` or ``fsig grid`` receives SIGINT or SIGTERM, it passes the signal on to every running ngspice process, waits for them, starts no further deck, caches nothing from a stopped run and writes no library or grid file. It prints the decks that were stopped and those that were never started, and exits with status 130 (SIGINT) or 143 (SIGTERM). A second signal kills the children that ignored the first. The signals are taken on one thread with ``sigwait``, so no work runs in a signal handler. A test stops a run while a stand-in ngspice blocks, checks that the child is gone and that no output or cache entry was left, and then runs the same command again, which writes the library, and a third time from the cache, which writes the same library.
 
 A pool takes an exclusive lock on its run root for the length of a run, so a second ``fsig`` on the same run folders stops with a message instead of mixing its decks and logs with the first one's.
 
-Each ``fsig char`` call renders one drive deck and one grid deck, so ``FSIG_WORKERS`` matters only for ``fsig grid``, which refines the corners side by side, each on a pool of ``FSIG_WORKERS`` workers and run folders of its own, and runs one deck for each policy in each pass. To characterise cells side by side, you run make with ``-j``.
+Each ``fsig char`` call renders one drive deck and one grid deck and runs them one after the other, so ``FSIG_WORKERS`` matters for ``fsig mc``, which runs its sample decks on that many workers, and for ``fsig grid``, which refines the corners side by side, each on a pool of ``FSIG_WORKERS`` workers and run folders of its own, and runs one deck for each policy in each pass. To characterise cells side by side, you run make with ``-j``, and the ngspice processes that run at once can reach ``-j`` times ``FSIG_WORKERS``.
 
 Monte Carlo and LVF
 -------------------
 
-``fsig mc`` adds early and late sigma to a characterised cell. It draws on the corner's mismatch section (tt_mm at tt), which sets ``MC_MM_SWITCH=1`` and ``MC_PR_SWITCH=0``, so every sample is the corner plus local mismatch and no process variation. In the FET models that the cells use, the only drawn quantity is each instance's threshold shift, which ngspice draws when it parses the netlist. Sample k of n is one deck of its own with ``.option seed=S0+k``, where S0 and n are the ``[montecarlo]`` seed and samples of ``cells.toml`` (1000 and 100). Each sample deck holds every side state of the cell at every point of its sigma grid, so every measurement of one sample shares one parse and one draw, and each sample's text, seed included, is its cache key. The pool runs the samples on its workers like any other decks, and ``fsig mc`` keeps the text of every sample deck as ``build/mc/LIB/POLICY/CELL.CORNER/sample-K.sp`` for the direct check. The drive that sets the hold times is measured on the nominal section, with the same drive deck as ``fsig char``.
+``fsig mc`` adds early and late sigma to a characterised cell. It draws on the corner's mismatch section (tt_mm at tt), which sets ``MC_MM_SWITCH=1`` and ``MC_PR_SWITCH=0``, so every sample is the corner plus local mismatch and no process variation. In the FET models that the cells use, the only drawn quantity is each instance's threshold shift, which ngspice draws when it parses the netlist. Sample k of n is one deck of its own with ``.option seed=S0+k``, where S0 and n are the ``[montecarlo]`` seed and samples of ``cells.toml`` (1000 and 100). Each sample deck holds every side state of the cell at every point of its sigma grid, so every measurement of one sample shares one parse and one draw, and each sample's text, seed included, is its cache key. The pool runs the samples on its workers like any other decks, and ``fsig mc`` keeps the text of every sample deck as ``build/mc/LIB/POLICY/CELL.CORNER/sample-K.sp`` for the direct check, and prints ``mc: N of M samples done`` after every tenth sample. Each deck folder that ``fsig mc`` makes holds a marker file, ``.fsig-mc-decks``. Before anything is simulated, ``fsig mc`` refuses a deck folder that is, holds or lies inside any of its inputs or outputs (the model folder among them), that is a file or a link, or that exists without the marker, and on a rerun it removes only the marker and the sample decks that it wrote, so it never clears a folder that it did not make. The drive that sets the hold times is measured on the nominal section, with the same drive deck as ``fsig char``.
 
 The sigma grid is a 4 by 4 sub-grid of the cell's refined axes that holds both ends of each axis, the points at positions round(k (N - 1) / 3) for k = 0 to 3 (for the hd xnor2_1 at tt, slews 0.01, 0.122, 0.467 and 1.5 ns and loads 0.5, 2.59, 9.66 and 69.6 fF). Every sigma point is a point of the nominal tables, so each entry's nominal value d0 is read from the nominal table that ``fsig char`` wrote, never from the sample mean. In each sample, each timing group takes its slowest side state at each point, as the nominal tables do.
 
@@ -416,7 +416,9 @@ Written Liberty
 
 Every written library carries the hd header of its corner: thresholds, ``slew_derate_from_library``, units, ``nom_*``, operating conditions, ``voltage_map`` and ``normalized_driver_waveform``. ``fsig header-check`` compares every merged library's header with the hd header, and the hd header with the hdll header on thresholds, units, ``nom_*`` and operating conditions, and it fails when it is given no written library. It prints the derate, driver model and ``voltage_map`` differences of the hdll kit as a kit difference. From the kit's Liberty only the interface is read: pins, directions, ``function``, ``area`` and the index axes. No table value comes from the kit. Each output carries ``max_capacitance`` at its last load index and ``max_transition`` at its last slew index, so that OpenSTA's slew and capacitance checks stop where the tables end. The library's ``default_max_transition`` is the smallest output ``max_transition`` of its cells, which keeps every input within the slew range that its cell was characterised over.
 
-No command writes over its input. ``fsig char``, ``fsig grid`` and ``fsig merge`` compare their output with every input by device and inode before they read or simulate anything, so an output that is an input, a symbolic link to one or a hard link of one is refused, and every output is written to a temporary name and renamed.
+No command writes over its input. ``fsig char``, ``fsig grid`` and ``fsig merge`` compare their output with every input by device and inode before they read or simulate anything, so an output that is an input, a symbolic link to one or a hard link of one is refused, and every output is written to a temporary name and renamed. ``fsig char`` and ``fsig mc`` also check, before the first deck, that each output's folder exists and takes a file and that two outputs of one command are not one file.
+
+The merged library's first line names what it was made from, for example "Merged by fsig merge of fringe-sigma on commit b5b2583 from 3 cell files in the coupled policy at tt_025C_1v80, with LVF (early and late ocv_sigma) from 100 Monte Carlo samples from seed 1000 for sky130_fd_sc_hd__xnor2_1 only; sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 carry none". ``fsig merge`` reads the policy, the corner and the Monte Carlo plan from the first comment that ``fsig char`` or ``fsig mc`` wrote in each cell file, takes the commit from make, and refuses a cell file without that comment, cells of mixed policies or corners, sigma tables without the ``fsig mc`` comment, and a seed or sample count that differs from the ``[montecarlo]`` table of ``cells.toml``. The commit is that of the merge, so a merged library that make keeps while HEAD moves names the older commit.
 
 Mapping base and Yosys mapping
 ------------------------------
@@ -432,7 +434,7 @@ Timed paths
 
 ``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns.
 
-``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back and reports both arrivals again. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
+``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back, lists the annotated and unannotated arcs (``report_annotated_delay -report_annotated -report_unannotated``) and reports both arrivals again. An arc that the SDF leaves unannotated keeps its Liberty delay, so the arrivals alone could not show it, and the check therefore fails unless all 11 arcs of the path (five cell arcs and six wires) are annotated, and names each one that is not. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
 In CI on commit 5499f04 (``reports/timed-paths.md``), every written library passes before and after the SDF. The errors lie between -2.91% and +2.16% at tt and ff, and the rising edge at ss is the worst, at +6.57% (hd plain) and +6.99% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 
@@ -441,11 +443,11 @@ Before the xnor2_1 groups carried their side state, OpenSTA wrote its two A to Y
 Path sigma
 ~~~~~~~~~~
 
-On every written library that carries sigma tables, ``scripts/timed_path.py`` runs OpenSTA once more in its POCV mode and prints each path's late sigma beside its nominal arrival (the reports say "no LVF" for a library without sigma). The mode is set with ``sta::set_pocv_mode normal`` before ``read_liberty``, because OpenSTA 3.1.0 crashed with a segmentation fault when the mode was changed after a timing report. The path is reported at quantile 0, which gives the mean arrival, and at the default quantile of 3, and the path sigma is their difference over 3. OpenSTA prints no path sigma of its own. In CI on commit 5499f04, where only the two xnor2_1 stages carry sigma, the hd coupled path at tt has a sigma of 7.37 ps rising and 6.87 ps falling (``reports/timed-paths.md``). With every cell's sigma (``make timed-paths-full``, ``reports/full-sample.md``) it is 11.89 ps and 13.83 ps, against 10.80 ps and 12.47 ps in the plain policy.
+On every written library that carries sigma tables, ``scripts/timed_path.py`` runs OpenSTA once more in its POCV mode. It prints a path's late sigma beside its nominal arrival only where every stage's cell carries a late (or standard deviation) sigma table for the stage's edge, because OpenSTA gives a stage without one a sigma of zero, and a path figure that leaves stages out is too small. Elsewhere the row names the stages without LVF and gives no figure ("partial LVF"), and the reports say "no LVF" for a library without sigma. The mode is set with ``sta::set_pocv_mode normal`` before ``read_liberty``, because OpenSTA 3.1.0 crashed with a segmentation fault when the mode was changed after a timing report. The path is reported at quantile 0, which gives the mean arrival, and at the default quantile of 3, and the path sigma is their difference over 3. OpenSTA prints no path sigma of its own. In CI on commit 5499f04, where only the two xnor2_1 stages carried sigma, the hd coupled path at tt was printed with a sigma of 7.37 ps rising and 6.87 ps falling, while the third review's Monte Carlo of the whole path (300 samples on the tt_mm section, on commit b5b2583) gave 11.22 ps and 13.44 ps. CI's libraries now print no path sigma, and ``reports/full-sample.md`` gives the figures of ``make timed-paths-full``, where every cell carries sigma.
 
-The POCV run uses OpenSTA's lumped-capacitance delay calculator (``set_delay_calculator lumped_cap``). With the default calculator and the path's SPEF wires, OpenSTA 3.1.0 adds a copy of a driver arc's sigma to every wire delay, taken from whichever arc it computed last. On the hd coupled tt library of ``make full`` on commit 28027d9, the path sigma then came out at 16.61 ps rising and 19.29 ps falling, 42% above the stage sigmas summed in quadrature (11.67 ps and 13.58 ps), while with lumped loads OpenSTA printed 11.89 ps and 13.83 ps and the hand calculation agreed to 0.001 ps (a probe through ``timed_path.run_pocv`` on commit f35ded3). A test of ``scripts: timed path`` requires the default calculator to overstate the path sigma by more than 20% on both edges, so that it fails once an OpenSTA release stops doing so. The POCV run's mean arrival therefore differs slightly from the judged arrival, and the judged arrivals still come from the default calculator.
+The POCV run uses OpenSTA's lumped-capacitance delay calculator (``set_delay_calculator lumped_cap``). With the default calculator and the path's SPEF wires, OpenSTA 3.1.0 adds a copy of a driver arc's sigma to every wire delay, taken from whichever arc it computed last. On the hd coupled tt library of ``make full`` on commit 28027d9, the path sigma then came out at 16.61 ps rising and 19.29 ps falling, 42% above the stage sigmas summed in quadrature (11.67 ps and 13.58 ps), while with lumped loads OpenSTA printed 11.89 ps and 13.83 ps and the hand calculation agreed to 0.001 ps (a probe through ``timed_path.run_pocv`` on commit f35ded3). A test of ``scripts: timed path`` requires the default calculator to overstate the path sigma by more than 20% on both edges, so that it fails once an OpenSTA release stops doing so. The POCV run's mean arrival therefore differs slightly from the judged arrival, and the judged arrivals still come from the default calculator. The report gives the difference of the two mean arrivals per library and edge beside the sigma, in ps and percent.
 
-A hand calculation checks the printed figure on every library with sigma. It reads each stage's late sigma from the library's own table of the timing group that the stage's ties select, interpolated bilinearly at the input slew and load that OpenSTA printed for the stage (with straight-line extrapolation beyond the axes, as OpenSTA does), and sums them in quadrature. Every stage and the path must agree within 1% plus 2 fs, so a doubled stage, early taken for late and swapped rise and fall tables each fail. A stage whose cell has no sigma table counts as zero, as OpenSTA prints it. OpenSTA's normal mode does not carry a slew sigma into the next stage, so this check cannot see a wrong transition sigma table; the direct Monte Carlo check judges those. The path sigma itself is not judged against ngspice until a Monte Carlo run of the whole path exists (``project:check:path-sigma`` in ``signoff/pending``).
+A hand calculation checks the printed figure on every library with sigma. It reads each stage's late sigma from the library's own table of the timing group that the stage's ties select, interpolated bilinearly at the input slew and load that OpenSTA printed for the stage (with straight-line extrapolation beyond the axes, as OpenSTA does), and sums them in quadrature. Every stage and the path must agree within 1% plus 2 fs, so a doubled stage, early taken for late and swapped rise and fall tables each fail. On a library with partial LVF each stage is still checked, a stage without a sigma table at zero, as OpenSTA prints it, and no path figure is printed or judged. OpenSTA's normal mode does not carry a slew sigma into the next stage, so this check cannot see a wrong transition sigma table; the direct Monte Carlo check judges those. The path sigma itself is not judged against ngspice until a Monte Carlo run of the whole path exists (``project:check:path-sigma`` in ``signoff/pending``).
 
 Policy-shift report
 -------------------

@@ -56,6 +56,7 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 | `make signoff` | runs `signoff` for each library and policy, planting the four faults in the first run | 6 min 57 s |
 | `make models` | writes the model subset `build/models/sky130.lib.spice` that every characterisation deck loads | part of `make -j 2` |
 | `make check-models` | runs one deck per corner on the full kit section and on the subset, nominal and with one mismatch seed, and requires identical results | 36 s |
+| `make check-models-full` | runs the same decks on every netlist of the full sample | 13 min 14 s with two jobs, on the code of commit e23a1a9 before it was committed, while other work ran |
 | `make direct-mc` | holds every checked sigma entry of the written libraries to the check's own Monte Carlo run within 1 ps | 5 min 10 s |
 | `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 49 s |
 | `make mapping` | maps a small design onto every written library with Yosys, proves it equivalent and times it in OpenSTA | 23 s |
@@ -85,7 +86,7 @@ You can run `fsig` from any folder. It reads its deck templates from `decks/` be
 
 ### Sigma
 
-`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with the quantiles at plus and minus three sigma of a three-parameter lognormal fitted to the sample's mean, deviation and skewness, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma (by 42% on the hd coupled tt library of `make full`), so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints a path's sigma beside its arrival only where every stage's cell carries LVF, and otherwise names the stages that carry none, and it checks each stage's sigma against a hand calculation. The POCV run uses lumped loads while the judged arrival uses the SPEF wires, so the report also gives the difference of the two mean arrivals (`reports/timed-paths.md` gives them with the run that made them). `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
+`make -j 2` runs `fsig mc` after `fsig char` for each cell that the sample's `montecarlo` entry in `cells.toml` names. It draws 100 samples on the corner's mismatch section (tt_mm at tt), each a deck of its own with `.option seed=S0+k` (S0 = 1000 from the `[montecarlo]` table), on a 4 by 4 sub-grid of the cell's axes, and writes the cell with early and late `ocv_sigma_*` tables to `build/lvf/LIB/POLICY/CELL.CORNER.lib`, the moments of every entry to the `.csv` beside it, and every sample deck to `build/mc/LIB/POLICY/CELL.CORNER/`. It prints `mc: N of 100 samples done` after every tenth sample. It writes a marker file `.fsig-mc-decks` into each deck folder that it makes, and it refuses a deck folder that holds, is or lies inside any of its inputs or outputs, or that exists without that marker, so it never clears a folder of yours. The merge takes that file in place of the nominal one. Each sigma is measured from the nominal table value with the quantiles at plus and minus three sigma of a three-parameter lognormal fitted to the sample's mean, deviation and skewness, as the section "Monte Carlo and LVF" of the characterisation method describes. To time with it, you give OpenSTA `sta::set_pocv_mode normal` before `read_liberty`, and `report_checks -fields {variation}` prints each stage's sigma. With SPEF wires, OpenSTA 3.1.0's default delay calculator adds a driver's sigma to every wire delay and overstates the path sigma (by 42% on the hd coupled tt library of `make full`), so the project's own POCV runs use `set_delay_calculator lumped_cap`. `make timed-paths` prints a path's sigma beside its arrival only where every stage's cell carries LVF, and otherwise names the stages that carry none, and it checks each stage's sigma against a hand calculation. The POCV run uses lumped loads while the judged arrival uses the SPEF wires, so the report also gives the difference of the two mean arrivals (`reports/timed-paths.md` gives them with the run that made them). `make direct-mc` checks the written sigma against a Monte Carlo run of its own.
 
 ### Mapping a design of your own
 

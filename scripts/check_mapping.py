@@ -9,6 +9,7 @@ import shlex
 import shutil
 import subprocess
 import sys
+import tempfile
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -406,14 +407,24 @@ def check_library(library, folder, design=DESIGN, top=TOP, environment=None, ref
         if shutil.which(tool, path=environment.get("PATH")) is None:
             raise CheckError(f"{tool} is not on PATH")
 
-    # Start from an empty run folder with its own temporary folder, so no cached SCL of another run is read
+    # Start from an empty run folder with a temporary folder of its own, so no cached SCL of another run is read.
+    # The temporary folder lies directly under /tmp, because yosys-abc hangs when TMPDIR is long and TERM is unset.
     folder = Path(folder).resolve()
     if folder.exists():
         shutil.rmtree(folder)
-    (folder / "tmp").mkdir(parents=True)
+    folder.mkdir(parents=True)
+    temporary = Path(tempfile.mkdtemp(prefix="fsig-map-", dir="/tmp"))
+    try:
+        return map_time_prove(library, cells, reference, label, folder, temporary, design, top, environment)
+    finally:
+        shutil.rmtree(temporary, ignore_errors=True)
+
+
+def map_time_prove(library, cells, reference, label, folder, temporary, design, top, environment):
+    """Map, time and prove one library in its run folder"""
     netlist = folder / "mapped.v"
     environment.update(FSIG_LIBERTY=str(library), FSIG_DESIGN=str(Path(design).resolve()), FSIG_TOP=top,
-                       FSIG_NETLIST=str(netlist), TMPDIR=str(folder / "tmp"))
+                       FSIG_NETLIST=str(netlist), TMPDIR=str(temporary))
 
     # Map and judge the netlist
     lines = run_tool("yosys", ["yosys", "-c", MAP_SCRIPT], folder, environment)

@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import stat
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -589,6 +590,25 @@ class EndToEndTest(unittest.TestCase):
                                         self.folder / "proof", design=CASES / "undriven.v", top="undriven")
         self.assertIn("the mapped netlist is not equivalent to the design: spare is x in the design and 0 in the "
                       "mapped netlist", str(caught.exception))
+
+    def test_a_deep_run_folder_without_term_maps_in_bounded_time(self):
+        # Run the check in a child without TERM and under a run folder far past 45 characters, where yosys-abc
+        # hung with TMPDIR inside the run folder, and fail on a hang instead of waiting for it
+        library = made_up_library(self.folder / "made_up_three.lib")
+        run = self.folder / ("deep-" * 12) / "run"
+        self.assertGreater(len(str(run)), 45)
+        environment = {key: value for key, value in os.environ.items() if key not in ("TERM", "TMPDIR")}
+        code = ("import sys; sys.path.insert(0, sys.argv[1]); import check_mapping; "
+                "result = check_mapping.check_library(sys.argv[2], sys.argv[3], reference=sys.argv[2]); "
+                "print('cells', sorted(result.cells))")
+        try:
+            finished = subprocess.run([sys.executable, "-c", code, str(SOURCE / "scripts"), str(library), str(run)],
+                                      env=environment, capture_output=True, text=True, timeout=300)
+        except subprocess.TimeoutExpired:
+            self.fail("the check did not finish within 300 s without TERM in a deep run folder")
+        self.assertEqual(finished.returncode, 0, finished.stdout + finished.stderr)
+        self.assertIn("made_up_xnor2", finished.stdout)
+        self.assertFalse((run / "tmp").exists())
 
     def test_a_library_of_xnor2_alone_fails(self):
         library = made_up_library(self.folder / "made_up_xnor2.lib", ["made_up_xnor2"])

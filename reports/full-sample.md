@@ -1,33 +1,33 @@
 # Full sample at every corner and policy
 
-The full sample holds the xnor2_1, inv_1 and nand2_1 twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in the coupled, plain, grounded and reduced policies. The runs below were made on 2026-12-21: `make -j 2 full` on commit 9e81609, which characterised the grounded and reduced netlists again because their first line now names their policy (the kit medians below are those of commit 90a52ae to the hundredth), then `make corner-medians-full` and `make mapping-full` on commit ee4ad21, which changes only how the mapping scripts read their environment and a test. The Monte Carlo runs, `make signoff-full` and `make timed-paths-full` were made again with sigma, as the sections below say. With the model subset, every cell library of the CI sample at tt came out byte for byte equal to its committed sample, and the kit medians above were not measured again. CI covers the same cells at tt in every policy and at ss and ff in the plain policy, which is the only policy written there.
+The full sample holds the xnor2_1, inv_1 and nand2_1 twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 in the coupled, plain, grounded and reduced policies. The runs below were made on 2026-12-21 in one build: `make -j 4 full` on commit 9af4920, which extracted every cell again, characterised all 72 cells and drew 100 Monte Carlo samples for every cell at tt in all four policies with the lognormal estimator, then `make signoff-full`, `make direct-mc-full` and `make timed-paths-full` on the same commit, and `make corner-medians-full`, `make mapping-full` and `make check-shift-full` on commit bda25a0, which adds only documents, the LVF samples, a test and the grid header's commit. Every nominal cell library of the CI sample at tt came out byte for byte equal to its committed sample, and the xnor2_1 LVF cells of the coupled policy equal those of a CI run on a clean clone of commit 9af4920. CI covers the same cells at tt in every policy and at ss and ff in the plain policy, which is the only policy written there.
 
 ## Sigma at tt
 
-`make full` on commit 28027d9 drew 100 Monte Carlo samples on the tt_mm section (seeds 1000 to 1099) for every cell of the full sample in all four policies at tt_025C_1v80, and the written tt libraries of the full sample carry early and late `ocv_sigma_*` tables for every delay and transition table. `make signoff-full`, run on commit 5499f04 with the following commit's change to `flow/signoff_corners.py` (which keeps the comparison of committed samples to the CI configurations), read every one of them with the verdicts below, and its arcs check notes that it does not simulate the sigma groups.
+`make full` on commit 9af4920 drew 100 Monte Carlo samples on the tt_mm section (seeds 1000 to 1099) for every cell of the full sample in all four policies at tt_025C_1v80, and the written tt libraries of the full sample carry early and late `ocv_sigma_*` tables for every delay and transition table. Each sigma is measured from the nominal table value at the quantiles of the three-parameter lognormal with the sample's mean, deviation and skewness. Against the Cornish-Fisher figures of commit 28027d9, the sigmas of `reports/sigma-xnor2_1.md` moved by 0.71 ps at most (the hd B to Y arc with A low, early cell_rise at 1.5 ns and 69.6 fF, from 23.44 ps to 24.15 ps). `make signoff-full` read every library with the verdicts below, and its arcs check notes that it does not simulate the sigma groups.
 
-`make direct-mc-full` on commit 28027d9 held all 1,120 entries of `flow/direct_mc_full.toml` (the corners and the centre of every sigma table of the three cells in both libraries and four policies) within 1 ps of its own Monte Carlo run. The worst was 0.67 ps, on the late rise transition sigma of the hdll xnor2_1 grounded B to Y arc with A low at 1.5 ns and 46.0 fF, every delay entry was within 0.19 ps, and the largest direct sigma was 68.0 ps.
+`make direct-mc-full` on commit 9af4920 held all 1,120 entries of `flow/direct_mc_full.toml` (the corners and the centre of every sigma table of the three cells in both libraries and four policies) within 1 ps of its own Monte Carlo run, measured from the written nominal, and held its own nominal within 5% or 2 ps of the written one. The worst sigma error was -0.62 ps, on the rise transition sigma of the hdll xnor2_1 grounded B to Y arc with A low at 1.5 ns and 46.0 fF, and the worst nominal error was +0.61 ps against a bound of 11.1 ps (hdll xnor2_1 coupled, A to Y with B low, rise transition at 1.5 ns and 0.5 fF). The largest direct sigma was 68.1 ps, so a sigma that collapsed or took the other side's value would miss by far more than 1 ps.
 
-`make check-shift-full` on commit 28027d9 compared the sigma of every arc between policies (`make report-full`). The medians of the delay sigma shifts per arc and table were:
+`make check-shift-full` on commit bda25a0 compared the sigma of every arc between policies (`make report-full`, `reports/policy-shifts-full.md`). The medians of the delay sigma shifts per arc and table were:
 
 | Pair | Delay sigma shift, median per table | Largest shift at any point |
 |---|---|---|
 | grounded against coupled | -0.14 ps to +0.02 ps (-1.3% to +0.1%) | 0.27 ps |
 | reduced against coupled | 0.00 ps (within 0.04%) | 0.11 ps |
-| coupled against plain | +0.07 ps to +0.86 ps (+0.3% to +11.7%) | 2.57 ps |
+| coupled against plain | +0.07 ps to +0.87 ps (+0.3% to +11.1%) | 2.60 ps |
 
-Its sigma point, the early cell_rise sigma of the hdll xnor2_1 B to Y arc with A high at 1.5 ns and 46.0 fF, gave +2.57 ps in the report and +2.57 ps in the direct run (52.13 ps against 49.56 ps). `make timed-paths-full` on commit 5499f04 gave a path sigma of 11.89 ps rising and 13.83 ps falling on hd coupled, 10.80 ps and 12.47 ps on hd plain, and 12.36 ps and 14.88 ps on hdll coupled, each checked against the stage sigmas summed in quadrature. The sigma of each arc of the xnor2_1 twins at three points in every policy is in `reports/sigma-xnor2_1.md`, and every shift is in `reports/policy-shifts-full.md`.
+Its sigma point, the early cell_rise sigma of the hdll xnor2_1 B to Y arc with A high at 1.5 ns and 46.0 fF, gave +2.60 ps in the report and +2.60 ps in the direct run (52.30 ps against 49.70 ps), each policy's sigma measured from its written nominal. `make timed-paths-full` on commit 9af4920 gave a path sigma of 11.90 ps rising and 13.87 ps falling on hd coupled, 10.81 ps and 12.50 ps on hd plain, and 12.38 ps and 14.93 ps on hdll coupled, where every stage carries LVF. The third review's Monte Carlo of the whole path (commit b5b2583) gave 11.22 ps and 13.44 ps on hd coupled and 11.61 ps and 14.47 ps on hdll coupled, so OpenSTA's POCV figure lies 3% to 7% above it (`project:check:path-sigma`).
 
 ## Signoff
 
 | Run | Verdict |
 |---|---|
 | hd-coupled-full | SIGNOFF OPEN hd-coupled-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
-| hd-plain-full | SIGNOFF PASS hd-plain-full: 5 passed; not applicable: spec, rebuilt, goals, faults |
+| hd-plain-full: | SIGNOFF PASS hd-plain-full: 5 passed; not applicable: spec, rebuilt, goals, faults |
 | hd-grounded-full | SIGNOFF OPEN hd-grounded-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
 | hd-reduced-full | SIGNOFF OPEN hd-reduced-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
 | hdll-coupled-full | SIGNOFF OPEN hdll-coupled-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
-| hdll-plain-full | SIGNOFF PASS hdll-plain-full: 5 passed; not applicable: spec, rebuilt, goals, faults |
+| hdll-plain-full: | SIGNOFF PASS hdll-plain-full: 5 passed; not applicable: spec, rebuilt, goals, faults |
 | hdll-grounded-full | SIGNOFF OPEN hdll-grounded-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
 | hdll-reduced-full | SIGNOFF OPEN hdll-reduced-full (not signed off): 4 passed; open: liberty; not applicable: spec, rebuilt, goals, faults |
 
@@ -35,7 +35,7 @@ Every extracted run ends open on its liberty check alone: its ss and ff corners 
 
 ## Kit median of every cell and corner
 
-Made by make corner-medians-full on commit ee4ad21 on 2026-12-21 07:29 UTC, with `scripts/corner_medians.py --pending signoff/pending --config-dir build/signoff-config --every-row --markdown build/report/corner-medians-full.md --run 'make corner-medians-full on commit ee4ad21' build/signoff/hd-coupled-full-corners build/signoff/hd-plain-full-corners build/signoff/hd-grounded-full-corners build/signoff/hd-reduced-full-corners build/signoff/hdll-coupled-full-corners build/signoff/hdll-plain-full-corners build/signoff/hdll-grounded-full-corners build/signoff/hdll-reduced-full-corners`.
+Made by make corner-medians-full on commit bda25a0 on 2026-12-21 16:29 UTC, with `scripts/corner_medians.py --pending signoff/pending --config-dir build/signoff-config --every-row --markdown build/report/corner-medians-full.md --run 'make corner-medians-full on commit bda25a0' build/signoff/hd-coupled-full-corners build/signoff/hd-plain-full-corners build/signoff/hd-grounded-full-corners build/signoff/hd-reduced-full-corners build/signoff/hdll-coupled-full-corners build/signoff/hdll-plain-full-corners build/signoff/hdll-grounded-full-corners build/signoff/hdll-reduced-full-corners`.
 
 | Library | Policy | Corner | Cell | Kit median error | Signed median, own against kit | Outcome |
 |---|---|---|---|---|---|---|
@@ -138,26 +138,26 @@ Made by make corner-medians-full on commit ee4ad21 on 2026-12-21 07:29 UTC, with
 
 ## Timed paths
 
-Run: make timed-paths-full on commit 5499f04
+Run: make timed-paths-full on commit 9af4920
 
-Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --run-root build/timed-paths-full --csv build/report/timed-paths-full.csv --markdown build/report/timed-paths-full.md --run 'make timed-paths-full on commit 5499f04' build/full/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
+Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --run-root build/timed-paths-full --csv build/report/timed-paths-full.csv --markdown build/report/timed-paths-full.md --run 'make timed-paths-full on commit 9af4920' build/full/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/full/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/full/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/full/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
 
-Date: 2026-12-21 10:43 UTC
+Date: 2026-12-21 16:28 UTC
 
-Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA minus ngspice in percent of ngspice, and a row passes when all four errors are within 10%.
+Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA minus ngspice in percent of ngspice, and a row passes when all four errors are within 10%. The read-back must also annotate every cell arc and every wire of the path, because an arc that the SDF leaves out keeps its Liberty delay and would pass unseen.
 
-Where the library carries LVF tables, a second OpenSTA run in POCV mode gives the late sigma of each path (the sigma columns), with lumped loads in place of the SPEF wires. The sigma is not judged against ngspice. Each stage's sigma and the path sigma must agree with a hand calculation from the library's own tables within 1%, or the row fails. A library without LVF tables shows no LVF.
+Where the library carries LVF tables, a second OpenSTA run in POCV mode gives the late sigma of each path (the sigma columns). The sigma is not judged against ngspice. Each stage's sigma and the path sigma must agree with a hand calculation from the library's own tables within 1%, or the row fails. OpenSTA counts a stage whose arc has no sigma table (ocv_sigma or ocv_std_dev) for its edge as zero, so a path sigma is given only where every stage has one. Elsewhere the sigma column shows partial LVF, the verdict names the stages without tables, and the sigma of every stage is still checked. A library without LVF tables shows no LVF.
 
 | Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hd | coupled | tt_025C_1v80 | 729.8 | 11.89 | 720.7 | +1.26% | 825.1 | 13.83 | 847.8 | -2.68% | 729.6 | +1.23% | 824.9 | -2.70% | pass |
-| hdll | coupled | tt_025C_1v80 | 799.0 | 12.36 | 787.8 | +1.42% | 908.4 | 14.88 | 931.4 | -2.47% | 798.9 | +1.40% | 908.4 | -2.47% | pass |
-| hd | plain | tt_025C_1v80 | 647.7 | 10.80 | 635.0 | +2.00% | 740.8 | 12.47 | 762.7 | -2.87% | 647.6 | +1.98% | 740.8 | -2.87% | pass |
-| hdll | plain | tt_025C_1v80 | 706.9 | 11.15 | 692.0 | +2.15% | 814.1 | 13.37 | 837.5 | -2.79% | 707.0 | +2.16% | 814.2 | -2.78% | pass |
-| hd | grounded | tt_025C_1v80 | 723.9 | 11.84 | 715.7 | +1.14% | 820.1 | 13.78 | 844.6 | -2.90% | 723.8 | +1.13% | 820.0 | -2.91% | pass |
-| hdll | grounded | tt_025C_1v80 | 792.5 | 12.31 | 782.2 | +1.32% | 902.6 | 14.83 | 927.6 | -2.69% | 792.3 | +1.30% | 902.5 | -2.70% | pass |
-| hd | reduced | tt_025C_1v80 | 729.9 | 11.89 | 720.7 | +1.28% | 825.2 | 13.83 | 847.8 | -2.67% | 729.8 | +1.26% | 825.0 | -2.69% | pass |
-| hdll | reduced | tt_025C_1v80 | 799.1 | 12.36 | 787.8 | +1.43% | 908.5 | 14.88 | 931.4 | -2.46% | 798.9 | +1.40% | 908.3 | -2.48% | pass |
+| hd | coupled | tt_025C_1v80 | 729.8 | 11.90 | 720.7 | +1.26% | 825.1 | 13.87 | 847.8 | -2.68% | 729.6 | +1.23% | 824.9 | -2.70% | pass |
+| hdll | coupled | tt_025C_1v80 | 799.0 | 12.38 | 787.8 | +1.42% | 908.4 | 14.93 | 931.4 | -2.47% | 798.9 | +1.40% | 908.4 | -2.47% | pass |
+| hd | plain | tt_025C_1v80 | 647.7 | 10.81 | 635.0 | +2.00% | 740.8 | 12.50 | 762.7 | -2.87% | 647.6 | +1.98% | 740.8 | -2.87% | pass |
+| hdll | plain | tt_025C_1v80 | 706.9 | 11.16 | 692.0 | +2.15% | 814.1 | 13.42 | 837.5 | -2.79% | 707.0 | +2.16% | 814.2 | -2.78% | pass |
+| hd | grounded | tt_025C_1v80 | 723.9 | 11.86 | 715.7 | +1.14% | 820.1 | 13.82 | 844.6 | -2.90% | 723.8 | +1.13% | 820.0 | -2.91% | pass |
+| hdll | grounded | tt_025C_1v80 | 792.5 | 12.32 | 782.2 | +1.32% | 902.6 | 14.88 | 927.6 | -2.69% | 792.3 | +1.30% | 902.5 | -2.70% | pass |
+| hd | reduced | tt_025C_1v80 | 729.9 | 11.90 | 720.7 | +1.28% | 825.2 | 13.87 | 847.8 | -2.67% | 729.8 | +1.26% | 825.0 | -2.69% | pass |
+| hdll | reduced | tt_025C_1v80 | 799.1 | 12.38 | 787.8 | +1.43% | 908.5 | 14.93 | 931.4 | -2.46% | 798.9 | +1.40% | 908.3 | -2.48% | pass |
 | hd | plain | ss_n40C_1v44 | 1762.4 | no LVF | 1653.7 | +6.57% | 1966.4 | no LVF | 2021.2 | -2.71% | 1762.4 | +6.57% | 1966.4 | -2.71% | pass |
 | hdll | plain | ss_n40C_1v44 | 2015.1 | no LVF | 1883.5 | +6.99% | 2237.9 | no LVF | 2288.8 | -2.22% | 2015.0 | +6.98% | 2237.8 | -2.23% | pass |
 | hd | plain | ff_100C_1v95 | 516.8 | no LVF | 513.6 | +0.61% | 574.4 | no LVF | 586.8 | -2.11% | 516.8 | +0.61% | 574.5 | -2.10% | pass |
@@ -165,9 +165,24 @@ Where the library carries LVF tables, a second OpenSTA run in POCV mode gives th
 
 Worst error: +6.99%
 
+## Loads of the POCV run
+
+The POCV run uses lumped loads (`set_delay_calculator lumped_cap`) in place of the SPEF wires and the default delay calculator of the judged arrivals, so each path sigma above belongs to other stage loads than the arrival beside it. The table gives the POCV mean arrival (at quantile 0) and its difference from the judged OpenSTA arrival, in ps and in percent of the judged arrival.
+
+| Library | Policy | Corner | POCV mean rise, ps | Difference rise, ps | Difference rise | POCV mean fall, ps | Difference fall, ps | Difference fall |
+|---|---|---|---|---|---|---|---|---|
+| hd | coupled | tt_025C_1v80 | 731.8 | +2.0 | +0.28% | 827.7 | +2.6 | +0.32% |
+| hdll | coupled | tt_025C_1v80 | 802.2 | +3.2 | +0.41% | 911.4 | +3.0 | +0.33% |
+| hd | plain | tt_025C_1v80 | 648.9 | +1.2 | +0.18% | 742.5 | +1.7 | +0.23% |
+| hdll | plain | tt_025C_1v80 | 709.0 | +2.1 | +0.30% | 816.0 | +1.9 | +0.23% |
+| hd | grounded | tt_025C_1v80 | 726.0 | +2.1 | +0.29% | 822.7 | +2.6 | +0.32% |
+| hdll | grounded | tt_025C_1v80 | 795.8 | +3.3 | +0.41% | 905.6 | +3.0 | +0.33% |
+| hd | reduced | tt_025C_1v80 | 731.9 | +2.0 | +0.28% | 827.7 | +2.5 | +0.31% |
+| hdll | reduced | tt_025C_1v80 | 802.3 | +3.2 | +0.40% | 911.4 | +2.9 | +0.32% |
+
 ## Yosys mapping
 
-Made by make mapping-full on commit ee4ad21.
+Made by make mapping-full on commit bda25a0.
 
 | Library | Cells used | Proof | Worst arrival (ns) | Endpoint | Result |
 |---|---|---|---|---|---|

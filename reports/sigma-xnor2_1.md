@@ -2,63 +2,63 @@
 
 Early and late sigma in ps (early / late) of every delay table of each arc, at the smallest and largest corners and the centre entry (2, 2) of the 4 by 4 sigma grid, in each policy. Each figure is drawn from 100 Monte Carlo samples on the tt_mm section by `fsig mc`, about the nominal table value.
 
-Run: make full on commit 28027d9. Command: `scripts/sigma_report.py --function xnor2_1 --markdown build/report/sigma-xnor2_1.md --run 'make full on commit 28027d9'`. Date: 2026-12-21.
+Run: make full on commit 9af4920, written by make sigma-report on commit bda25a0. Command: `scripts/sigma_report.py --function xnor2_1 --markdown build/report/sigma-xnor2_1.md --run 'make full on commit 9af4920, written by make sigma-report on commit bda25a0'`. Date: 2026-12-21.
 
 ## sky130_fd_sc_hd__xnor2_1
 
 | Arc | Table | Slew (ns) | Load (fF) | coupled | plain | grounded | reduced |
 |---|---|---|---|---|---|---|---|
 | A negative when !B | cell_fall | 0.01 | 0.5 | 1.24 / 1.56 | 1.06 / 1.33 | 1.23 / 1.54 | 1.24 / 1.56 |
-| A negative when !B | cell_fall | 0.466527 | 9.66 | 12.99 / 16.34 | 12.94 / 16.28 | 12.99 / 16.33 | 12.99 / 16.33 |
-| A negative when !B | cell_fall | 1.5 | 69.6 | 42.68 / 53.81 | 42.46 / 53.60 | 42.66 / 53.80 | 42.68 / 53.81 |
-| A negative when !B | cell_rise | 0.01 | 0.5 | 1.59 / 2.08 | 1.37 / 1.77 | 1.61 / 2.11 | 1.59 / 2.08 |
-| A negative when !B | cell_rise | 0.466527 | 9.66 | 6.95 / 7.41 | 6.91 / 7.21 | 6.95 / 7.44 | 6.95 / 7.41 |
-| A negative when !B | cell_rise | 1.5 | 69.6 | 28.70 / 32.18 | 28.37 / 31.76 | 28.74 / 32.18 | 28.73 / 32.16 |
-| A positive when B | cell_fall | 0.01 | 0.5 | 1.95 / 2.75 | 1.51 / 2.10 | 1.93 / 2.71 | 1.95 / 2.75 |
-| A positive when B | cell_fall | 0.466527 | 9.66 | 6.29 / 7.74 | 6.07 / 7.25 | 6.28 / 7.71 | 6.29 / 7.74 |
-| A positive when B | cell_fall | 1.5 | 69.6 | 22.00 / 25.43 | 22.33 / 24.64 | 21.97 / 25.38 | 22.00 / 25.42 |
+| A negative when !B | cell_fall | 0.466527 | 9.66 | 13.02 / 16.37 | 12.97 / 16.31 | 13.02 / 16.36 | 13.02 / 16.36 |
+| A negative when !B | cell_fall | 1.5 | 69.6 | 42.78 / 53.91 | 42.57 / 53.69 | 42.77 / 53.89 | 42.78 / 53.90 |
+| A negative when !B | cell_rise | 0.01 | 0.5 | 1.61 / 2.10 | 1.39 / 1.78 | 1.63 / 2.13 | 1.61 / 2.09 |
+| A negative when !B | cell_rise | 0.466527 | 9.66 | 6.95 / 7.42 | 6.91 / 7.21 | 6.95 / 7.44 | 6.95 / 7.41 |
+| A negative when !B | cell_rise | 1.5 | 69.6 | 28.74 / 32.22 | 28.41 / 31.79 | 28.78 / 32.21 | 28.76 / 32.19 |
+| A positive when B | cell_fall | 0.01 | 0.5 | 1.97 / 2.77 | 1.52 / 2.11 | 1.95 / 2.73 | 1.97 / 2.77 |
+| A positive when B | cell_fall | 0.466527 | 9.66 | 6.30 / 7.76 | 6.08 / 7.26 | 6.29 / 7.72 | 6.30 / 7.75 |
+| A positive when B | cell_fall | 1.5 | 69.6 | 22.00 / 25.43 | 22.33 / 24.64 | 21.98 / 25.38 | 22.01 / 25.42 |
 | A positive when B | cell_rise | 0.01 | 0.5 | 1.85 / 1.89 | 1.41 / 1.45 | 1.83 / 1.87 | 1.85 / 1.89 |
-| A positive when B | cell_rise | 0.466527 | 9.66 | 15.45 / 16.55 | 15.15 / 16.36 | 15.44 / 16.53 | 15.46 / 16.55 |
-| A positive when B | cell_rise | 1.5 | 69.6 | 47.25 / 49.94 | 45.59 / 48.56 | 47.15 / 49.99 | 47.25 / 49.95 |
+| A positive when B | cell_rise | 0.466527 | 9.66 | 15.45 / 16.56 | 15.15 / 16.37 | 15.44 / 16.53 | 15.46 / 16.55 |
+| A positive when B | cell_rise | 1.5 | 69.6 | 47.26 / 49.94 | 45.59 / 48.57 | 47.16 / 50.00 | 47.26 / 49.95 |
 | B negative when !A | cell_fall | 0.01 | 0.5 | 0.83 / 0.92 | 0.70 / 0.78 | 0.81 / 0.92 | 0.83 / 0.92 |
-| B negative when !A | cell_fall | 0.466527 | 9.66 | 15.16 / 12.56 | 15.11 / 12.53 | 15.15 / 12.55 | 15.16 / 12.56 |
-| B negative when !A | cell_fall | 1.5 | 69.6 | 49.31 / 40.75 | 49.25 / 40.82 | 49.26 / 40.75 | 49.30 / 40.75 |
-| B negative when !A | cell_rise | 0.01 | 0.5 | 1.49 / 2.10 | 1.27 / 1.77 | 1.49 / 2.11 | 1.49 / 2.10 |
-| B negative when !A | cell_rise | 0.466527 | 9.66 | 5.04 / 8.21 | 4.90 / 7.81 | 5.05 / 8.22 | 5.04 / 8.21 |
-| B negative when !A | cell_rise | 1.5 | 69.6 | 23.44 / 36.74 | 23.11 / 36.17 | 23.44 / 36.74 | 23.43 / 36.75 |
-| B positive when A | cell_fall | 0.01 | 0.5 | 2.76 / 2.54 | 1.90 / 1.72 | 2.64 / 2.43 | 2.76 / 2.54 |
-| B positive when A | cell_fall | 0.466527 | 9.66 | 8.27 / 7.06 | 7.64 / 6.65 | 8.19 / 7.03 | 8.27 / 7.06 |
-| B positive when A | cell_fall | 1.5 | 69.6 | 28.24 / 26.16 | 27.25 / 26.08 | 28.14 / 26.17 | 28.24 / 26.16 |
+| B negative when !A | cell_fall | 0.466527 | 9.66 | 15.21 / 12.61 | 15.15 / 12.58 | 15.20 / 12.60 | 15.21 / 12.61 |
+| B negative when !A | cell_fall | 1.5 | 69.6 | 49.47 / 40.93 | 49.41 / 41.00 | 49.42 / 40.93 | 49.46 / 40.93 |
+| B negative when !A | cell_rise | 0.01 | 0.5 | 1.52 / 2.12 | 1.29 / 1.79 | 1.52 / 2.13 | 1.52 / 2.12 |
+| B negative when !A | cell_rise | 0.466527 | 9.66 | 5.23 / 8.34 | 5.07 / 7.93 | 5.24 / 8.35 | 5.23 / 8.34 |
+| B negative when !A | cell_rise | 1.5 | 69.6 | 24.14 / 37.25 | 23.80 / 36.67 | 24.15 / 37.26 | 24.13 / 37.26 |
+| B positive when A | cell_fall | 0.01 | 0.5 | 2.76 / 2.55 | 1.90 / 1.73 | 2.65 / 2.44 | 2.77 / 2.55 |
+| B positive when A | cell_fall | 0.466527 | 9.66 | 8.32 / 7.13 | 7.68 / 6.70 | 8.24 / 7.09 | 8.32 / 7.13 |
+| B positive when A | cell_fall | 1.5 | 69.6 | 28.38 / 26.32 | 27.36 / 26.21 | 28.27 / 26.32 | 28.38 / 26.32 |
 | B positive when A | cell_rise | 0.01 | 0.5 | 1.91 / 1.91 | 1.37 / 1.37 | 1.79 / 1.80 | 1.91 / 1.91 |
-| B positive when A | cell_rise | 0.466527 | 9.66 | 15.53 / 13.36 | 14.97 / 12.99 | 15.42 / 13.26 | 15.53 / 13.36 |
-| B positive when A | cell_rise | 1.5 | 69.6 | 45.27 / 40.92 | 43.05 / 39.49 | 45.35 / 40.71 | 45.27 / 40.95 |
+| B positive when A | cell_rise | 0.466527 | 9.66 | 15.54 / 13.37 | 14.98 / 13.00 | 15.43 / 13.27 | 15.54 / 13.37 |
+| B positive when A | cell_rise | 1.5 | 69.6 | 45.28 / 40.93 | 43.05 / 39.50 | 45.36 / 40.72 | 45.28 / 40.95 |
 
 ## sky130_fd_sc_hdll__xnor2_1
 
 | Arc | Table | Slew (ns) | Load (fF) | coupled | plain | grounded | reduced |
 |---|---|---|---|---|---|---|---|
-| A negative when !B | cell_fall | 0.01 | 0.5 | 1.40 / 1.26 | 1.18 / 1.06 | 1.39 / 1.25 | 1.40 / 1.26 |
-| A negative when !B | cell_fall | 0.466527 | 10.2 | 12.88 / 14.59 | 12.81 / 14.59 | 12.87 / 14.59 | 12.88 / 14.59 |
-| A negative when !B | cell_fall | 1.5 | 46 | 41.11 / 46.64 | 40.95 / 46.65 | 41.10 / 46.63 | 41.11 / 46.64 |
-| A negative when !B | cell_rise | 0.01 | 0.5 | 1.75 / 2.52 | 1.49 / 2.14 | 1.76 / 2.54 | 1.75 / 2.53 |
-| A negative when !B | cell_rise | 0.466527 | 10.2 | 6.99 / 8.28 | 6.75 / 7.92 | 6.98 / 8.32 | 6.99 / 8.28 |
-| A negative when !B | cell_rise | 1.5 | 46 | 23.05 / 27.10 | 22.70 / 26.61 | 23.06 / 27.10 | 23.06 / 27.08 |
-| A positive when B | cell_fall | 0.01 | 0.5 | 2.71 / 2.25 | 2.07 / 1.74 | 2.68 / 2.21 | 2.71 / 2.25 |
-| A positive when B | cell_fall | 0.466527 | 10.2 | 7.16 / 6.16 | 6.64 / 5.93 | 7.12 / 6.13 | 7.16 / 6.16 |
-| A positive when B | cell_fall | 1.5 | 46 | 19.99 / 19.56 | 19.04 / 19.53 | 19.96 / 19.52 | 19.99 / 19.56 |
-| A positive when B | cell_rise | 0.01 | 0.5 | 2.13 / 1.61 | 1.56 / 1.20 | 2.10 / 1.57 | 2.13 / 1.61 |
-| A positive when B | cell_rise | 0.466527 | 10.2 | 12.61 / 13.58 | 12.47 / 13.52 | 12.60 / 13.58 | 12.60 / 13.60 |
-| A positive when B | cell_rise | 1.5 | 46 | 37.72 / 40.79 | 36.83 / 40.18 | 37.70 / 40.81 | 37.70 / 40.80 |
+| A negative when !B | cell_fall | 0.01 | 0.5 | 1.40 / 1.26 | 1.18 / 1.07 | 1.39 / 1.25 | 1.40 / 1.26 |
+| A negative when !B | cell_fall | 0.466527 | 10.2 | 12.90 / 14.61 | 12.83 / 14.61 | 12.89 / 14.61 | 12.90 / 14.61 |
+| A negative when !B | cell_fall | 1.5 | 46 | 41.17 / 46.69 | 41.01 / 46.71 | 41.16 / 46.69 | 41.17 / 46.69 |
+| A negative when !B | cell_rise | 0.01 | 0.5 | 1.78 / 2.55 | 1.51 / 2.16 | 1.79 / 2.56 | 1.78 / 2.55 |
+| A negative when !B | cell_rise | 0.466527 | 10.2 | 7.02 / 8.30 | 6.77 / 7.94 | 7.01 / 8.34 | 7.02 / 8.30 |
+| A negative when !B | cell_rise | 1.5 | 46 | 23.12 / 27.16 | 22.77 / 26.67 | 23.13 / 27.16 | 23.13 / 27.14 |
+| A positive when B | cell_fall | 0.01 | 0.5 | 2.72 / 2.25 | 2.07 / 1.74 | 2.69 / 2.22 | 2.72 / 2.25 |
+| A positive when B | cell_fall | 0.466527 | 10.2 | 7.17 / 6.18 | 6.65 / 5.94 | 7.14 / 6.15 | 7.18 / 6.17 |
+| A positive when B | cell_fall | 1.5 | 46 | 19.99 / 19.57 | 19.04 / 19.53 | 19.96 / 19.53 | 20.00 / 19.56 |
+| A positive when B | cell_rise | 0.01 | 0.5 | 2.14 / 1.62 | 1.57 / 1.21 | 2.11 / 1.59 | 2.14 / 1.62 |
+| A positive when B | cell_rise | 0.466527 | 10.2 | 12.63 / 13.59 | 12.48 / 13.53 | 12.61 / 13.59 | 12.61 / 13.61 |
+| A positive when B | cell_rise | 1.5 | 46 | 37.75 / 40.82 | 36.87 / 40.21 | 37.73 / 40.84 | 37.74 / 40.83 |
 | B negative when !A | cell_fall | 0.01 | 0.5 | 1.07 / 1.21 | 0.92 / 1.01 | 1.08 / 1.18 | 1.07 / 1.21 |
-| B negative when !A | cell_fall | 0.466527 | 10.2 | 14.47 / 18.65 | 14.41 / 18.61 | 14.45 / 18.64 | 14.47 / 18.65 |
-| B negative when !A | cell_fall | 1.5 | 46 | 46.43 / 59.74 | 46.39 / 59.75 | 46.40 / 59.74 | 46.43 / 59.74 |
-| B negative when !A | cell_rise | 0.01 | 0.5 | 1.63 / 2.53 | 1.39 / 2.13 | 1.65 / 2.52 | 1.63 / 2.53 |
-| B negative when !A | cell_rise | 0.466527 | 10.2 | 6.61 / 8.61 | 6.33 / 8.17 | 6.61 / 8.61 | 6.61 / 8.60 |
-| B negative when !A | cell_rise | 1.5 | 46 | 22.65 / 28.56 | 22.23 / 28.00 | 22.65 / 28.56 | 22.66 / 28.56 |
-| B positive when A | cell_fall | 0.01 | 0.5 | 2.43 / 3.00 | 1.62 / 2.04 | 2.30 / 2.83 | 2.43 / 3.00 |
-| B positive when A | cell_fall | 0.466527 | 10.2 | 5.78 / 7.40 | 5.09 / 6.80 | 5.67 / 7.28 | 5.78 / 7.40 |
-| B positive when A | cell_fall | 1.5 | 46 | 16.08 / 21.00 | 15.14 / 20.47 | 15.98 / 20.92 | 16.08 / 21.00 |
-| B positive when A | cell_rise | 0.01 | 0.5 | 2.36 / 1.76 | 1.71 / 1.23 | 2.24 / 1.62 | 2.36 / 1.77 |
-| B positive when A | cell_rise | 0.466527 | 10.2 | 17.24 / 14.00 | 16.48 / 13.72 | 17.09 / 13.88 | 17.24 / 14.00 |
-| B positive when A | cell_rise | 1.5 | 46 | 52.13 / 42.07 | 49.56 / 40.84 | 51.87 / 41.91 | 52.13 / 42.07 |
+| B negative when !A | cell_fall | 0.466527 | 10.2 | 14.51 / 18.69 | 14.45 / 18.65 | 14.50 / 18.67 | 14.51 / 18.69 |
+| B negative when !A | cell_fall | 1.5 | 46 | 46.56 / 59.86 | 46.52 / 59.87 | 46.53 / 59.85 | 46.56 / 59.86 |
+| B negative when !A | cell_rise | 0.01 | 0.5 | 1.67 / 2.56 | 1.42 / 2.15 | 1.68 / 2.55 | 1.67 / 2.56 |
+| B negative when !A | cell_rise | 0.466527 | 10.2 | 6.66 / 8.65 | 6.37 / 8.21 | 6.66 / 8.65 | 6.66 / 8.64 |
+| B negative when !A | cell_rise | 1.5 | 46 | 22.78 / 28.67 | 22.35 / 28.10 | 22.78 / 28.67 | 22.78 / 28.67 |
+| B positive when A | cell_fall | 0.01 | 0.5 | 2.45 / 3.01 | 1.63 / 2.05 | 2.32 / 2.84 | 2.45 / 3.01 |
+| B positive when A | cell_fall | 0.466527 | 10.2 | 5.82 / 7.44 | 5.15 / 6.85 | 5.72 / 7.32 | 5.82 / 7.44 |
+| B positive when A | cell_fall | 1.5 | 46 | 16.20 / 21.10 | 15.27 / 20.58 | 16.10 / 21.02 | 16.20 / 21.10 |
+| B positive when A | cell_rise | 0.01 | 0.5 | 2.37 / 1.78 | 1.72 / 1.25 | 2.25 / 1.65 | 2.37 / 1.78 |
+| B positive when A | cell_rise | 0.466527 | 10.2 | 17.29 / 14.06 | 16.51 / 13.76 | 17.14 / 13.93 | 17.29 / 14.06 |
+| B positive when A | cell_rise | 1.5 | 46 | 52.30 / 42.26 | 49.70 / 40.99 | 52.02 / 42.09 | 52.30 / 42.26 |
 

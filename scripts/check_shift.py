@@ -16,8 +16,8 @@ from pathlib import Path
 
 SOURCE = Path(__file__).resolve().parents[1]
 
-# Hold the report's shift to 5% or 2 ps of the direct shift, the arcs bound of the specification.
-# A factor of 2 then shows only on a shift above 4 ps, and a smaller one is undecided.
+# Hold the report's shift to 5% or 2 ps of the direct shift, the arcs bound of the specification and the bound
+# of every direct run. A factor of 2 then shows only on a shift above 4 ps, and a smaller one is undecided.
 TOLERANCE_PS = 2.0
 TOLERANCE_SHARE = 0.05
 
@@ -27,11 +27,6 @@ SIGMA_TOLERANCE_PS = 1.0
 SIGMA_TOLERANCE_SHARE = 0.05
 SIGMA_QUANTITIES = ("cell_rise", "cell_fall")
 
-# Hold the direct nominal of the sigma point to the written nominal within 5% or 2 ps, the bound of every
-# direct run. The sigmas are measured from the written value, where a reader applies them, so a nominal that
-# disagrees fails on its own and does not move each direct sigma by a third of the disagreement.
-NOMINAL_BOUND_PS = 2.0
-NOMINAL_BOUND_SHARE = 0.05
 SIGMA_TYPES = ("early", "late")
 SIGMA_START = 50e-12
 SEED_OPTION_LINE = re.compile(r"^\s*\.options?\b.*\bseed\b", re.I | re.M)
@@ -1092,10 +1087,6 @@ def run_sigma_deck(deck, folder, name, labels, vdd, positive):
     return delays
 
 
-def nominal_bound(direct):
-    return max(NOMINAL_BOUND_PS, NOMINAL_BOUND_SHARE * abs(direct))
-
-
 def sigma_direct(row, arguments, template):
     """Direct early and late sigma of both delay tables of the row's arc at its point in both policies, measured
     from each policy's written nominal value, which the direct nominal must match within its bound"""
@@ -1154,14 +1145,16 @@ def sigma_direct(row, arguments, template):
         edge = "rise" if (quantity == "cell_rise") == positive else "fall"
         return max(value for (label, input_edge), value in run.items() if input_edge == edge)
 
-    # Hold each direct nominal to the written one, then take the sigmas about the written one
+    # Hold each direct nominal to the written one at the bound of direct runs, then take the sigmas about the
+    # written one, where a reader applies them, so a nominal that disagrees fails on its own and does not move
+    # each direct sigma by a third of the disagreement
     sigma, direct_nominal = {}, {}
     for policy in (row["first"], row["second"]):
         for quantity in SIGMA_QUANTITIES:
             where = f"{row['library']} {policy} {row['cell']} {quantity}"
             nominal = written[(policy, quantity)]
             direct = table_value_of(delays[(policy, None)], quantity)
-            difference, bound = nominal - direct, nominal_bound(direct)
+            difference, bound = nominal - direct, tolerance(direct)
             if not abs(difference) <= bound:
                 raise CheckError(f"{where}: nominal error {difference:+.3f} ps (written {nominal:.3f} ps in "
                                  f"{lib_paths[policy]}, direct {direct:.3f} ps), more than {bound:.3f} ps")

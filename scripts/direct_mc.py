@@ -19,18 +19,17 @@ SOURCE = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(SOURCE / "scripts"))
 from check_shift import (ERROR_MARKERS, CellLiberty, CheckError, header_number, number_list,  # noqa: E402
                          parse_function, parse_liberty, ramp_time, read_toml, spice, subckt_ports,
-                         sample_moments, sigma_about, montecarlo_values, fill_deck)
+                         sample_moments, sigma_about, montecarlo_values, fill_deck,
+                         tolerance, TOLERANCE_PS, TOLERANCE_SHARE)
 
 # Every checked early and late sigma must lie within 1 ps of the direct run. Each library also needs one
 # direct sigma above 3 ps, because a written sigma that collapsed to zero passes wherever the direct one is small.
 BOUND_PS = 1.0
 VISIBLE_PS = 3.0
 
-# Hold the direct nominal run to the written nominal value within 5% or 2 ps, the bound of every direct run.
-# The sigmas are measured from the written value, which is where a reader applies them, so a nominal that
-# disagrees must fail on its own and not shift both sigma errors by a third of the disagreement.
-NOMINAL_BOUND_PS = 2.0
-NOMINAL_BOUND_SHARE = 0.05
+# Hold the direct nominal run to the written nominal value at the bound of every direct run (the shift check's
+# tolerance). The sigmas are measured from the written value, which is where a reader applies them, so a nominal
+# that disagrees must fail on its own and not shift both sigma errors by a third of the disagreement.
 
 SETTLE_SHARE = 0.01
 START = 50e-12
@@ -791,10 +790,6 @@ def slowest(values, entry, derate):
     return max(quantity_value(values, label, entry.sense, entry.quantity, derate) for label in entry.labels)
 
 
-def nominal_bound(direct):
-    return max(NOMINAL_BOUND_PS, NOMINAL_BOUND_SHARE * abs(direct))
-
-
 def judge(entry):
     """Set the sigma error (the larger of early and late by size), the nominal error and their results. A figure
     that is not a number fails."""
@@ -803,7 +798,7 @@ def judge(entry):
     entry.error = early_error if abs(early_error) >= abs(late_error) else late_error
     entry.sigma_result = "pass" if abs(early_error) <= BOUND_PS and abs(late_error) <= BOUND_PS else "FAIL"
     entry.nominal_error = entry.written_nominal - entry.nominal
-    entry.nominal_bound = nominal_bound(entry.nominal)
+    entry.nominal_bound = tolerance(entry.nominal)
     entry.nominal_result = "pass" if abs(entry.nominal_error) <= entry.nominal_bound else "FAIL"
     entry.result = "pass" if entry.sigma_result == entry.nominal_result == "pass" else "FAIL"
     return entry.result == "pass"
@@ -901,7 +896,7 @@ def markdown_text(entries, problems, label, first, count, passed):
              f"Run {label}. Each entry is simulated at seeds {first} to {first + count - 1} ({count} samples, from "
              f"cells.toml) and on the nominal section. Its written early and late sigma must lie within "
              f"{BOUND_PS:g} ps of the direct ones, which are measured from the written nominal value, and the "
-             f"direct nominal run must lie within {NOMINAL_BOUND_SHARE:.0%} or {NOMINAL_BOUND_PS:g} ps of the written "
+             f"direct nominal run must lie within {TOLERANCE_SHARE:.0%} or {TOLERANCE_PS:g} ps of the written "
              f"value, whichever is larger. Every library needs one direct sigma above {VISIBLE_PS:g} ps.", ""]
     judged = [entry for entry in entries if entry.result]
     good = sum(entry.result == "pass" for entry in judged)

@@ -621,6 +621,19 @@ def install_stand_in(test, cell, netlist_text, policies):
     (test.folder / "models.spice").write_text("* made-up models\n")
 
 
+def run_point_check(test, pending, cell_lib=None, jobs=None):
+    """Run the whole check on the test folder's shifts.csv with the stand-in, and return its status and output"""
+    arguments = ["--csv", str(test.folder / "shifts.csv"), "--cells", str(MONTECARLO),
+                 "--cell-lib", cell_lib or str(CASES / "{lib}/{policy}/{cell}.{corner}.lib"),
+                 "--netlist", str(test.folder / "netlists/{lib}/{policy}/{cell}.spice"),
+                 "--models", str(test.folder / "models.spice"), "--run-root", str(test.folder / "run"),
+                 "--pending", str(pending)] + (["--jobs", str(jobs)] if jobs else [])
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+        status = check_shift.main(arguments)
+    return status, output.getvalue()
+
+
 class SigmaPointTest(unittest.TestCase):
     """The whole check on a report with sigma, with ngspice replaced by a stand-in"""
 
@@ -645,15 +658,7 @@ class SigmaPointTest(unittest.TestCase):
         self.pending.write_text("".join(f"{key}  made-up row\n" for key in pending))
         delay = dict(worst_row(0.5), first="sigma_coupled", second="sigma_plain", slew_ns=0.4, load_pf=0.04)
         write_csv(self.folder / "shifts.csv", [delay, sigma_row(reported), sigma_row(0.1, "cell_fall")])
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
-            status = check_shift.main([
-                "--csv", str(self.folder / "shifts.csv"), "--cells", str(MONTECARLO),
-                "--cell-lib", self.cell_lib,
-                "--netlist", str(self.folder / "netlists/{lib}/{policy}/{cell}.spice"),
-                "--models", str(self.folder / "models.spice"), "--run-root", str(self.folder / "run"),
-                "--jobs", "2", "--pending", str(self.pending)])
-        return status, output.getvalue()
+        return run_point_check(self, self.pending, self.cell_lib, jobs=2)
 
     def direct(self):
         return (10.0 - 6.0) * self.late
@@ -823,16 +828,9 @@ class SigmaPointTest(unittest.TestCase):
         self.pending.write_text("project:check:policy-shift/hd/sigma_coupled-sigma_plain  made-up row\n")
         delay = dict(worst_row(0.5), first="sigma_coupled", second="sigma_plain", slew_ns=0.4, load_pf=0.04)
         write_csv(self.folder / "shifts.csv", [delay])
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
-            status = check_shift.main([
-                "--csv", str(self.folder / "shifts.csv"), "--cells", str(MONTECARLO),
-                "--cell-lib", str(CASES / "{lib}/{policy}/{cell}.{corner}.lib"),
-                "--netlist", str(self.folder / "netlists/{lib}/{policy}/{cell}.spice"),
-                "--models", str(self.folder / "models.spice"), "--run-root", str(self.folder / "run"),
-                "--pending", str(self.pending)])
-        self.assertEqual(status, 0, output.getvalue())
-        self.assertIn("no sigma point", output.getvalue())
+        status, output = run_point_check(self, self.pending)
+        self.assertEqual(status, 0, output)
+        self.assertIn("no sigma point", output)
         self.assertFalse((self.folder / "run/sigma").exists())
 
 
@@ -859,15 +857,7 @@ class WhenPointTest(unittest.TestCase):
         pending = self.folder / "pending"
         pending.write_text("project:check:policy-shift/hd/when_coupled-when_plain  made-up row\n")
         write_csv(self.folder / "shifts.csv", rows)
-        output = io.StringIO()
-        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
-            status = check_shift.main([
-                "--csv", str(self.folder / "shifts.csv"), "--cells", str(MONTECARLO),
-                "--cell-lib", str(CASES / "{lib}/{policy}/{cell}.{corner}.lib"),
-                "--netlist", str(self.folder / "netlists/{lib}/{policy}/{cell}.spice"),
-                "--models", str(self.folder / "models.spice"), "--run-root", str(self.folder / "run"),
-                "--jobs", "2", "--pending", str(pending)])
-        return status, output.getvalue()
+        return run_point_check(self, pending, jobs=2)
 
     def test_each_conditioned_group_is_simulated_in_its_own_side_state(self):
         direct = (10.0 - 6.0) * self.late

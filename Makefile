@@ -317,13 +317,15 @@ reports-update:
 	$(foreach name,$(REPORT_COPIES),cp $(BUILD)/report/$(name).md reports/$(name).md.tmp; \
 	  mv reports/$(name).md.tmp reports/$(name).md;)
 
-# Time the path of flow/timed_path.toml in OpenSTA and in ngspice on every written library of a sample
+# Time the paths of flow/timed_path.toml and flow/one_stage_path.toml in OpenSTA and in ngspice on every written
+# library of a sample
+TIMED_PATHS := flow/timed_path.toml flow/one_stage_path.toml
 define path_rule
 $(1): $(2) $(foreach lib,$(LIBS),$(foreach policy,$(3),$(foreach cell,$($(4)_$(lib)),\
-    $(call netlist,$(lib),$(policy),$(cell))))) flow/timed_path.toml flow/timed_path.tcl decks/path.sp cells.toml
+    $(call netlist,$(lib),$(policy),$(cell))))) $(TIMED_PATHS) flow/timed_path.tcl decks/path.sp cells.toml
 	mkdir -p $(BUILD)/report
 	python3 scripts/timed_path.py --jobs 2 --cells cells.toml --netlist '$(BUILD)/netlists/{lib}/{policy}/{cell}.spice' \
-	  --run-root $(BUILD)/$(1) --csv $(BUILD)/report/$(1).csv \
+	  $(foreach path,$(TIMED_PATHS),--path $(path)) --run-root $(BUILD)/$(1) --csv $(BUILD)/report/$(1).csv \
 	  --markdown $(BUILD)/report/$(1).md --run "$$(RUN)" $(2)
 
 # Map a small design onto every written library of a sample with Yosys, and time it in OpenSTA

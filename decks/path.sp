@@ -23,7 +23,7 @@ vin {{INPUT}} 0 pwl({{RAMP}})
 {{WIRES}}
 
 * load
-cload {{OUTPUT}} 0 {{LOAD}}
+{{LOAD}}
 
 .tran {{STEP}} {{STOP}} 0 {{MAX_STEP}}
 .meas tran delay_rise trig v({{INPUT}}) val={{INPUT_MID_RISE}} rise=1 targ v({{OUTPUT}}) val={{OUTPUT_MID_AFTER_RISE}} td={{RISE_START}} {{OUTPUT_EDGE_AFTER_RISE}}=1

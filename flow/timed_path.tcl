@@ -37,7 +37,14 @@ proc read_design {} {
     read_liberty [require_file [require_env TIMED_PATH_LIBERTY]]
     read_verilog [require_file [require_env TIMED_PATH_VERILOG]]
     link_design [require_env TIMED_PATH_TOP]
-    read_spef [require_file [require_env TIMED_PATH_SPEF]]
+
+    # Read the wires, which a path without wires leaves out with an empty TIMED_PATH_SPEF
+    if {![info exists ::env(TIMED_PATH_SPEF)]} {
+        fail "TIMED_PATH_SPEF is not set"
+    }
+    if {$::env(TIMED_PATH_SPEF) ne ""} {
+        read_spef [require_file $::env(TIMED_PATH_SPEF)]
+    }
     set_input_transition [require_env TIMED_PATH_SLEW] [get_ports [require_env TIMED_PATH_INPUT]]
     set_load [require_env TIMED_PATH_LOAD] [get_ports [require_env TIMED_PATH_OUTPUT]]
 }

@@ -29,10 +29,10 @@ HOLD_NS = 4.0
 INPUT_START_NS = 0.2
 
 LIBRARY_NAME = re.compile(r"^sky130_fd_sc_([a-z]+)__([A-Za-z0-9_]+)\.lib$")
-COLUMNS = ["library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "sigma_rise_ns", "sigma_fall_ns",
-           "spice_rise_ns", "spice_fall_ns", "error_rise_percent", "error_fall_percent", "sdf_rise_ns", "sdf_fall_ns",
-           "error_sdf_rise_percent", "error_sdf_fall_percent", "pocv_mean_rise_ns", "pocv_mean_fall_ns",
-           "quantile_rise_ns", "quantile_fall_ns", "hand_sigma_rise_ns", "hand_sigma_fall_ns",
+COLUMNS = ["path", "input_slew_ns", "library", "policy", "corner", "sta_rise_ns", "sta_fall_ns", "sigma_rise_ns",
+           "sigma_fall_ns", "spice_rise_ns", "spice_fall_ns", "error_rise_percent", "error_fall_percent",
+           "sdf_rise_ns", "sdf_fall_ns", "error_sdf_rise_percent", "error_sdf_fall_percent", "pocv_mean_rise_ns",
+           "pocv_mean_fall_ns", "quantile_rise_ns", "quantile_fall_ns", "hand_sigma_rise_ns", "hand_sigma_fall_ns",
            "pocv_minus_sta_rise_ns", "pocv_minus_sta_fall_ns", "pocv_minus_sta_rise_percent",
            "pocv_minus_sta_fall_percent", "verdict", "reason"]
 NO_LVF = "no LVF"
@@ -69,18 +69,37 @@ class PathDefinition:
     design: str
     input_port: str
     output_port: str
-    input_slew_ns: float
+    input_slews_ns: list
     load_ff: float
     segments_ohm: list
     nodes_ff: list
     stages: list
+    branches: list = field(default_factory=list)
 
 
-def positive_number(table, name, where):
-    value = table.get(name)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CheckError(f"{where}: {name} must be a positive number")
-    return float(value)
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def read_stages(entries, where):
+    """Stages of one [[stage]] list, each tie naming a supply"""
+    if not isinstance(entries, list):
+        raise CheckError(f"{where} is not a list of stages")
+    stages = []
+    for number, entry in enumerate(entries, start=1):
+        try:
+            stage = Stage(str(entry["cell"]), str(entry["input"]), str(entry["output"]), dict(entry["ties"]))
+        except (KeyError, TypeError, ValueError):
+            raise CheckError(f"{where}: stage {number} needs cell, input, output and ties") from None
+        for pin, level in stage.ties.items():
+            if level not in ("VPWR", "VGND"):
+                raise CheckError(f"{where}: stage {number} ties {pin} to {level!r}, not to VPWR or VGND")
+        if stage.input in stage.ties or stage.output in stage.ties:
+            raise CheckError(f"{where}: stage {number} ties its own input or output")
+        stages.append(stage)
+    if not stages:
+        raise CheckError(f"{where} holds no stage")
+    return stages
 
 
 def read_path(path):
@@ -92,38 +111,44 @@ def read_path(path):
         if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", value):
             raise CheckError(f"{path}: {name} must be a plain identifier")
         names[name] = value
-    wire = table.get("wire", {})
-    segments = wire.get("segments_ohm")
-    nodes = wire.get("nodes_ff")
-    if not isinstance(segments, list) or not segments or not isinstance(nodes, list):
-        raise CheckError(f"{path}: [wire] needs segments_ohm and nodes_ff lists")
-    if len(nodes) != len(segments) + 1:
-        raise CheckError(f"{path}: [wire] needs one node capacitance more than segments")
-    for value in segments:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0 or not math.isfinite(value):
+    slews = table.get("input_slews_ns")
+    if not isinstance(slews, list) or not slews or not all(is_number(value) and value > 0 for value in slews):
+        raise CheckError(f"{path}: input_slews_ns must be a list of positive numbers")
+    if len(set(slews)) != len(slews):
+        raise CheckError(f"{path}: input_slews_ns names one slew twice")
+    load = table.get("load_ff")
+    if not is_number(load) or load < 0:
+        raise CheckError(f"{path}: load_ff must be zero or a positive number")
+
+    # Read the wire of every stage output, where the path has one
+    segments, nodes = [], []
+    if "wire" in table:
+        wire = table["wire"]
+        segments = wire.get("segments_ohm") if isinstance(wire, dict) else None
+        nodes = wire.get("nodes_ff") if isinstance(wire, dict) else None
+        if not isinstance(segments, list) or not segments or not isinstance(nodes, list):
+            raise CheckError(f"{path}: [wire] needs segments_ohm and nodes_ff lists")
+        if len(nodes) != len(segments) + 1:
+            raise CheckError(f"{path}: [wire] needs one node capacitance more than segments")
+        if not all(is_number(value) and value > 0 for value in segments):
             raise CheckError(f"{path}: every segment resistance must be positive")
-    for value in nodes:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0 or not math.isfinite(value):
+        if not all(is_number(value) and value >= 0 for value in nodes):
             raise CheckError(f"{path}: every node capacitance must be zero or positive")
 
-    # Read the stages, each tie naming a supply
-    stages = []
-    for number, entry in enumerate(table.get("stage", []), start=1):
-        try:
-            stage = Stage(str(entry["cell"]), str(entry["input"]), str(entry["output"]), dict(entry["ties"]))
-        except (KeyError, TypeError, ValueError):
-            raise CheckError(f"{path}: stage {number} needs cell, input, output and ties") from None
-        for pin, level in stage.ties.items():
-            if level not in ("VPWR", "VGND"):
-                raise CheckError(f"{path}: stage {number} ties {pin} to {level!r}, not to VPWR or VGND")
-        if stage.input in stage.ties or stage.output in stage.ties:
-            raise CheckError(f"{path}: stage {number} ties its own input or output")
-        stages.append(stage)
-    if not stages:
+    # Read the stages of the path and of every branch on its output net
+    if not table.get("stage"):
         raise CheckError(f"{path} holds no [[stage]]")
+    stages = read_stages(table["stage"], str(path))
+    branches = []
+    for number, entry in enumerate(table.get("branch", []), start=1):
+        if not isinstance(entry, dict) or "stage" not in entry:
+            raise CheckError(f"{path}: branch {number} needs its [[branch.stage]] list")
+        branches.append(read_stages(entry["stage"], f"{path}, branch {number}"))
+    if branches and segments:
+        raise CheckError(f"{path}: a path with branches on its output net can have no [wire]")
     return PathDefinition(names["design"], names["input_port"], names["output_port"],
-                 positive_number(table, "input_slew_ns", path), positive_number(table, "load_ff", path),
-                 [float(value) for value in segments], [float(value) for value in nodes], stages)
+                          [float(value) for value in slews], float(load), [float(value) for value in segments],
+                          [float(value) for value in nodes], stages, branches)
 
 
 # Library
@@ -251,28 +276,34 @@ def read_timing(pin, timing, where):
                        timing["attributes"].get("when", ""), sigma)
 
 
+def stage_sense(stage, library, label):
+    """Sense of one stage with its ties, True where the output follows the input"""
+    name = library.cell_name(stage.cell)
+    cell = library.cells.get(name)
+    if cell is None:
+        raise CheckError(f"{library.path} has no cell {name}")
+    if stage.input not in cell.inputs or set(stage.ties) - set(cell.inputs):
+        raise CheckError(f"{label}: {name} has no input pin {stage.input} or a tied pin")
+    if set(cell.inputs) != {stage.input, *stage.ties}:
+        raise CheckError(f"{label}: every input of {name} but {stage.input} must be tied")
+    function = cell.outputs.get(stage.output)
+    if not function:
+        raise CheckError(f"{label}: {name} has no output {stage.output} with a function")
+    evaluate = parse_function(function)
+    levels = {pin: level == "VPWR" for pin, level in stage.ties.items()}
+    low, high = evaluate({**levels, stage.input: False}), evaluate({**levels, stage.input: True})
+    if low == high:
+        raise CheckError(f"{label}: the ties hold the output of {name} constant")
+    return high
+
+
 def stage_senses(path_definition, library):
-    """Sense of each stage with its ties, True where the output follows the input"""
-    senses = []
-    for number, stage in enumerate(path_definition.stages, start=1):
-        name = library.cell_name(stage.cell)
-        cell = library.cells.get(name)
-        if cell is None:
-            raise CheckError(f"{library.path} has no cell {name}")
-        if stage.input not in cell.inputs or set(stage.ties) - set(cell.inputs):
-            raise CheckError(f"stage {number}: {name} has no input pin {stage.input} or a tied pin")
-        if set(cell.inputs) != {stage.input, *stage.ties}:
-            raise CheckError(f"stage {number}: every input of {name} but {stage.input} must be tied")
-        function = cell.outputs.get(stage.output)
-        if not function:
-            raise CheckError(f"stage {number}: {name} has no output {stage.output} with a function")
-        evaluate = parse_function(function)
-        levels = {pin: level == "VPWR" for pin, level in stage.ties.items()}
-        low, high = evaluate({**levels, stage.input: False}), evaluate({**levels, stage.input: True})
-        if low == high:
-            raise CheckError(f"stage {number}: the ties hold the output of {name} constant")
-        senses.append(high)
-    return senses
+    """Sense of each stage of the path, after checking the branch stages the same way"""
+    for branch, stages in enumerate(path_definition.branches, start=1):
+        for number, stage in enumerate(stages, start=1):
+            stage_sense(stage, library, f"branch {branch} stage {number}")
+    return [stage_sense(stage, library, f"stage {number}")
+            for number, stage in enumerate(path_definition.stages, start=1)]
 
 
 def expected_edges(senses, rising):
@@ -305,10 +336,13 @@ def stage_nets(path_definition):
 
 
 def wires(path_definition, library):
-    """One RC wire on every stage output, ending at the next stage's input or at the output port"""
+    """One RC wire on every stage output, ending at the next stage's input or at the output port, or none where
+    the path has no [wire]"""
     outputs = stage_nets(path_definition)[1]
     stages = path_definition.stages
     result = []
+    if not path_definition.segments_ohm:
+        return result
     for index, stage in enumerate(stages):
         net = outputs[index]
         instance = f"stage{index + 1}"
@@ -328,19 +362,36 @@ def wires(path_definition, library):
     return result
 
 
+def branch_instances(path_definition):
+    """Instance, stage, input net and output net of every branch stage. Each branch starts on the path's output
+    net, and the last stage of a branch drives nothing."""
+    result = []
+    for branch, stages in enumerate(path_definition.branches, start=1):
+        net = path_definition.output_port
+        for number, stage in enumerate(stages, start=1):
+            output = f"branch{branch}_n{number}"
+            result.append((f"branch{branch}_{number}", stage, net, output))
+            net = output
+    return result
+
+
 # Verilog and SPEF
 
 def verilog_text(path_definition, library):
     inputs, outputs = stage_nets(path_definition)
+    branches = branch_instances(path_definition)
     lines = [f"module {path_definition.design} ({path_definition.input_port}, {path_definition.output_port});",
              f"  input {path_definition.input_port};", f"  output {path_definition.output_port};"]
-    if outputs[:-1]:
-        lines.append(f"  wire {', '.join(outputs[:-1])};")
-    for index, stage in enumerate(path_definition.stages):
-        connections = {stage.input: inputs[index], stage.output: outputs[index]}
+    nets = outputs[:-1] + [output for _, _, _, output in branches]
+    if nets:
+        lines.append(f"  wire {', '.join(nets)};")
+    instances = [(f"stage{index + 1}", stage, inputs[index], outputs[index])
+                 for index, stage in enumerate(path_definition.stages)] + branches
+    for instance, stage, net_in, net_out in instances:
+        connections = {stage.input: net_in, stage.output: net_out}
         connections.update({pin: "1'b1" if level == "VPWR" else "1'b0" for pin, level in stage.ties.items()})
         pins = ", ".join(f".{pin}({net})" for pin, net in sorted(connections.items()))
-        lines.append(f"  {library.cell_name(stage.cell)} stage{index + 1} ({pins});")
+        lines.append(f"  {library.cell_name(stage.cell)} {instance} ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -391,19 +442,22 @@ def read_netlist(path, cell):
     return text.rstrip() + "\n", subckts[0][2:]
 
 
-def render_deck(template, path_definition, library, netlists, corner, senses):
-    """Deck of the whole path with a rising and a falling input edge"""
+def render_deck(template, path_definition, library, netlists, corner, senses, slew):
+    """Deck of the whole path with a rising and a falling input edge of the given slew"""
     vdd = corner["vdd"]
     inputs, outputs = stage_nets(path_definition)
     path_wires = wires(path_definition, library)
 
-    # Connect each stage by port name, ties to the supply nodes
+    # Connect each stage and branch stage by port name, ties to the supply nodes
+    drives = [wire.deck_nodes[0] for wire in path_wires] or outputs
+    instances = [(f"stage{index + 1}", stage, inputs[index], drives[index])
+                 for index, stage in enumerate(path_definition.stages)] + branch_instances(path_definition)
     stages = []
-    for index, stage in enumerate(path_definition.stages):
+    for instance, stage, net_in, net_out in instances:
         name = library.cell_name(stage.cell)
         ports = netlists[name][1]
-        connections = {"VPWR": "VPWR", "VPB": "VPB", "VGND": "VGND", "VNB": "VNB", stage.input: inputs[index],
-                       stage.output: path_wires[index].deck_nodes[0]}
+        connections = {"VPWR": "VPWR", "VPB": "VPB", "VGND": "VGND", "VNB": "VNB", stage.input: net_in,
+                       stage.output: net_out}
         connections.update(stage.ties)
         for port in ports:
             if port not in connections:
@@ -411,7 +465,7 @@ def render_deck(template, path_definition, library, netlists, corner, senses):
         for pin in connections:
             if pin not in ports:
                 raise CheckError(f"the netlist of {name} has no port {pin}")
-        stages.append(f"xstage{index + 1} {' '.join(connections[port] for port in ports)} {name}")
+        stages.append(f"x{instance} {' '.join(connections[port] for port in ports)} {name}")
 
     # Write each wire's segments and node capacitances
     elements = []
@@ -424,7 +478,6 @@ def render_deck(template, path_definition, library, netlists, corner, senses):
                 elements.append(f"c{wire.net}_{index} {wire.deck_nodes[index]} 0 {spice(capacitance * 1e-15)}")
 
     # Ramp up, hold, ramp down and hold
-    slew = path_definition.input_slew_ns
     rise_ramp = ramp_time(library, slew, True, library.path) * 1e-9
     fall_ramp = ramp_time(library, slew, False, library.path) * 1e-9
     rise_start = INPUT_START_NS * 1e-9
@@ -439,11 +492,13 @@ def render_deck(template, path_definition, library, netlists, corner, senses):
         return spice(library.levels[f"{kind}_threshold_pct_{'rise' if rising else 'fall'}"] * vdd)
 
     used = []
-    for stage in path_definition.stages:
+    for _, stage, _, _ in instances:
         if library.cell_name(stage.cell) not in used:
             used.append(library.cell_name(stage.cell))
+    load = path_definition.load_ff
     fields = {
-        "TITLE": f"timed path {path_definition.design}, {library.name} {library.policy} {library.corner}",
+        "TITLE": f"timed path {path_definition.design} at {slew:g} ns, {library.name} {library.policy} "
+                 f"{library.corner}",
         "MODELS": corner["models"],
         "SECTION": corner["section"],
         "TEMP": spice(corner["temp"]),
@@ -452,9 +507,9 @@ def render_deck(template, path_definition, library, netlists, corner, senses):
         "INPUT": path_definition.input_port,
         "RAMP": ramp,
         "STAGES": "\n".join(stages),
-        "WIRES": "\n".join(elements),
+        "WIRES": "\n".join(elements) or "* none",
         "OUTPUT": path_definition.output_port,
-        "LOAD": spice(path_definition.load_ff * 1e-15),
+        "LOAD": f"cload {path_definition.output_port} 0 {spice(load * 1e-15)}" if load > 0 else "* none",
         "STEP": spice(min(rise_ramp, fall_ramp) / 50),
         "STOP": spice(stop),
         "MAX_STEP": spice(min(rise_ramp / 10, fall_ramp / 10, 5e-12)),
@@ -681,15 +736,16 @@ def parse_sta_log(log, path_definition, senses, where):
     return arrivals
 
 
-def run_opensta(folder, library, path_definition, script, mode, log_name):
-    """Log of one OpenSTA run of the script in the given mode"""
+def run_opensta(folder, library, path_definition, slew, script, mode, log_name):
+    """Log of one OpenSTA run of the script in the given mode. A path without wires has no SPEF, which the
+    script reads from an empty TIMED_PATH_SPEF."""
+    spef = str((folder / "path.spef").resolve()) if path_definition.segments_ohm else ""
     environment = dict(os.environ, TIMED_PATH_LIBERTY=str(Path(library.path).resolve()),
-                       TIMED_PATH_VERILOG=str((folder / "path.v").resolve()),
-                       TIMED_PATH_SPEF=str((folder / "path.spef").resolve()),
+                       TIMED_PATH_VERILOG=str((folder / "path.v").resolve()), TIMED_PATH_SPEF=spef,
                        TIMED_PATH_SDF=str((folder / "path.sdf").resolve()),
                        TIMED_PATH_TOP=path_definition.design, TIMED_PATH_INPUT=path_definition.input_port,
                        TIMED_PATH_OUTPUT=path_definition.output_port,
-                       TIMED_PATH_SLEW=repr(path_definition.input_slew_ns),
+                       TIMED_PATH_SLEW=repr(slew),
                        TIMED_PATH_LOAD=repr(path_definition.load_ff * 1e-3), TIMED_PATH_MODE=mode)
     (folder / log_name).unlink(missing_ok=True)
     try:
@@ -704,9 +760,9 @@ def run_opensta(folder, library, path_definition, script, mode, log_name):
     return log
 
 
-def run_sta(folder, library, path_definition, senses, script):
+def run_sta(folder, library, path_definition, senses, script, slew):
     (folder / "path.sdf").unlink(missing_ok=True)
-    log = run_opensta(folder, library, path_definition, script, "nominal", "sta.log")
+    log = run_opensta(folder, library, path_definition, slew, script, "nominal", "sta.log")
     return parse_sta_log(log, path_definition, senses, f"OpenSTA in {folder}")
 
 
@@ -959,9 +1015,9 @@ def check_sigma(library, path_definition, senses, pocv):
     return figures, misses
 
 
-def run_pocv(folder, library, path_definition, senses, script):
+def run_pocv(folder, library, path_definition, senses, script, slew):
     """OpenSTA's POCV run of a library with LVF tables, parsed"""
-    log = run_opensta(folder, library, path_definition, script, "pocv", "pocv.log")
+    log = run_opensta(folder, library, path_definition, slew, script, "pocv", "pocv.log")
     return parse_pocv_log(log, path_definition, senses, f"OpenSTA POCV in {folder}")
 
 
@@ -1003,6 +1059,8 @@ class Result:
     library: str
     policy: str
     corner: str
+    path: str = ""
+    slew: float = None
     sta: dict = None
     sdf: dict = None
     spice: dict = None
@@ -1025,9 +1083,17 @@ class Result:
         return judge(list(self.errors.values()))
 
     @property
+    def misses(self):
+        """Judged arrivals beyond the bound, in words"""
+        names = {"rise": "rise", "fall": "fall", "sdf-rise": "rise after the SDF", "sdf-fall": "fall after the SDF"}
+        missed = [f"{names[edge]} {self.errors[edge]:+.2f}%" for edge in JUDGED
+                  if edge in (self.errors or {}) and not judge([self.errors[edge]])]
+        return f"{words_list(missed)} beyond the {BOUND_PERCENT:g}% bound" if missed else ""
+
+    @property
     def reasons(self):
-        return "; ".join(reason for reason in (self.reason, self.sigma_reason and f"path sigma: {self.sigma_reason}")
-                         if reason)
+        return "; ".join(reason for reason in (self.reason, self.misses,
+                                               self.sigma_reason and f"path sigma: {self.sigma_reason}") if reason)
 
     @property
     def sigma_note(self):
@@ -1039,41 +1105,44 @@ class Result:
                          if uncovered.get(edge))
 
 
-def prepare(library_path, path_definition, arguments, template):
-    """Library, run folder, senses and deck of one library"""
+def prepare(library_path, path_definition, slew, arguments, template):
+    """Library, run folder, senses and deck of one library at one input slew"""
     library = read_library(library_path)
     senses = stage_senses(path_definition, library)
     slews = library.cells[library.cell_name(path_definition.stages[0].cell)].slews
-    if not slews or not min(slews) <= path_definition.input_slew_ns <= max(slews):
-        raise CheckError(f"the input slew {path_definition.input_slew_ns} ns lies outside the slew axis of "
+    if not slews or not min(slews) <= slew <= max(slews):
+        raise CheckError(f"the input slew {slew} ns lies outside the slew axis of "
                          f"{library.cell_name(path_definition.stages[0].cell)}")
     corner = read_corner(arguments.cells, library.corner)
     netlists = {}
-    for stage in path_definition.stages:
+    for stage in path_definition.stages + [stage for _, stage, _, _ in branch_instances(path_definition)]:
         name = library.cell_name(stage.cell)
         if name not in netlists:
             path = Path(arguments.netlist.format(lib=library.name, policy=library.policy, cell=name))
             netlists[name] = read_netlist(path, name)
-    folder = Path(arguments.run_root) / library.name / library.policy / library.corner
+    folder = (Path(arguments.run_root) / path_definition.design / f"{slew:g}ns" / library.name / library.policy
+              / library.corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "path.v").write_text(verilog_text(path_definition, library))
-    (folder / "path.spef").write_text(spef_text(path_definition, library))
-    deck = render_deck(template, path_definition, library, netlists, corner, senses)
+    (folder / "path.spef").unlink(missing_ok=True)
+    if path_definition.segments_ohm:
+        (folder / "path.spef").write_text(spef_text(path_definition, library))
+    deck = render_deck(template, path_definition, library, netlists, corner, senses, slew)
     return library, senses, corner, folder, deck
 
 
-def check_library(library_path, path_definition, arguments, template, pool):
+def check_library(library_path, path_definition, slew, arguments, template, pool):
     try:
         key = library_key(library_path)
     except CheckError as error:
-        return Result("?", "?", "?", reason=str(error))
-    result = Result(*key)
+        return Result("?", "?", "?", path_definition.design, slew, reason=str(error))
+    result = Result(*key, path_definition.design, slew)
     try:
-        library, senses, corner, folder, deck = prepare(library_path, path_definition, arguments, template)
+        library, senses, corner, folder, deck = prepare(library_path, path_definition, slew, arguments, template)
         result.lvf = library.lvf
         follows = expected_edges(senses, True)[-1]
         spice_future = pool.submit(run_spice, folder, deck, corner["vdd"], follows)
-        arrivals = run_sta(folder, library, path_definition, senses, arguments.script)
+        arrivals = run_sta(folder, library, path_definition, senses, arguments.script, slew)
         result.sta = {edge: arrivals[edge] for edge in ("rise", "fall")}
         result.sdf = {edge: arrivals[f"sdf-{edge}"] for edge in ("rise", "fall")}
 
@@ -1084,7 +1153,7 @@ def check_library(library_path, path_definition, arguments, template, pool):
             try:
                 result.uncovered = {edge: uncovered_stages(library, path_definition, senses, edge == "rise")
                                     for edge in ("rise", "fall")}
-                pocv = run_pocv(folder, library, path_definition, senses, arguments.script)
+                pocv = run_pocv(folder, library, path_definition, senses, arguments.script, slew)
                 result.sigma, misses = check_sigma(library, path_definition, senses, pocv)
                 result.sigma_reason = "; ".join(misses)
             except (CheckError, OSError) as error:
@@ -1162,7 +1231,8 @@ def write_csv(path, results):
         sta, spice_delays, errors, sdf = result.sta or {}, result.spice or {}, result.errors or {}, result.sdf or {}
         rise, fall = sigma_figures(result, "rise"), sigma_figures(result, "fall")
         differences = [mean_difference(result, edge) or (None, None) for edge in ("rise", "fall")]
-        writer.writerow([result.library, result.policy, result.corner, figure(sta.get("rise")),
+        writer.writerow([result.path, slew_text(result.slew), result.library, result.policy, result.corner,
+                         figure(sta.get("rise")),
                          figure(sta.get("fall")), rise[0], fall[0], figure(spice_delays.get("rise")),
                          figure(spice_delays.get("fall")), figure(errors.get("rise"), 2),
                          figure(errors.get("fall"), 2), figure(sdf.get("rise")), figure(sdf.get("fall")),
@@ -1181,10 +1251,42 @@ def difference_cells(result, edge):
     return [f"{result.sigma[edge].mean_arrival * 1e3:.1f}", f"{difference[0] * 1e3:+.1f}", f"{difference[1]:+.2f}%"]
 
 
-def write_markdown(path, results, label, command, worst_error):
+def slew_text(slew):
+    return "" if slew is None else f"{slew:g}"
+
+
+def words_list(items):
+    """Items joined with commas and a last and"""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def describe_path(definition):
+    """One sentence on a path's stages, wires, load, branches and input slews"""
+    count = len(definition.stages)
+    stages = ", ".join(f"{stage.cell} {stage.input}" for stage in definition.stages)
+    if definition.segments_ohm:
+        wire = (f"a wire of {sum(definition.segments_ohm):g} ohm and {sum(definition.nodes_ff):g} fF on every stage "
+                "output")
+    else:
+        wire = "no wire"
+    load = f"{definition.load_ff:g} fF" if definition.load_ff > 0 else "no load"
+    text = (f"`{definition.design}`: {count} stage{'s' if count > 1 else ''} ({stages}), {wire}, {load} on the "
+            "output port")
+    if definition.branches:
+        branches = [" into ".join(stage.cell for stage in stages) for stages in definition.branches]
+        text += (f", whose net also drives {len(branches)} branch{'es' if len(branches) > 1 else ''} off the path "
+                 f"({', '.join(branches)})")
+    slews = words_list([f"{slew:g}" for slew in definition.input_slews_ns])
+    return f"{text}, input slew{'s' if len(definition.input_slews_ns) > 1 else ''} {slews} ns."
+
+
+def write_markdown(path, results, label, command, worst_error, definitions=()):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "", f"Date: {stamp}", "",
-             "Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, "
+    lines = ["# Timed paths", "", f"Run: {label}", "", f"Command: `{command}`", "", f"Date: {stamp}", ""]
+    if definitions:
+        lines += ["Paths:", ""] + [f"- {describe_path(definition)}" for definition in definitions] + [""]
+    lines += ["Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, "
              "for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty "
              "and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA "
              f"minus ngspice in percent of ngspice, and a row passes when all four errors are within "
@@ -1198,21 +1300,21 @@ def write_markdown(path, results, label, command, worst_error):
              f"has one. Elsewhere the sigma column shows {PARTIAL_LVF}, the verdict names the stages without "
              f"tables, and the sigma of every stage is still checked. A library without LVF tables shows "
              f"{NO_LVF}.", "",
-             "| Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise "
-             "| OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise "
-             "| SDF fall, ps | SDF error fall | Verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| Path | Input slew, ns | Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps "
+             "| ngspice rise, ps | Error rise | OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall "
+             "| SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
+        key = f"| {result.path} | {slew_text(result.slew)} | {result.library} | {result.policy} | {result.corner} |"
         if result.errors is None:
-            lines.append(f"| {result.library} | {result.policy} | {result.corner} | | | | | | | | | | | | | "
-                         f"fail: {row_text(result).replace('|', '/')} |")
+            lines.append(f"{key} | | | | | | | | | | | | | fail: {row_text(result).replace('|', '/')} |")
             continue
         verdict = "pass" if result.passed else "fail"
         if not result.passed and result.reasons:
             verdict += f": {result.reasons.replace('|', '/')}"
         if result.sigma_note:
             verdict += f"; {result.sigma_note}"
-        lines.append(f"| {result.library} | {result.policy} | {result.corner} | {result.sta['rise'] * 1e3:.1f} | "
+        lines.append(f"{key} {result.sta['rise'] * 1e3:.1f} | "
                      f"{sigma_cell(result, 'rise')} | {result.spice['rise'] * 1e3:.1f} | "
                      f"{result.errors['rise']:+.2f}% | {result.sta['fall'] * 1e3:.1f} | {sigma_cell(result, 'fall')} | "
                      f"{result.spice['fall'] * 1e3:.1f} | {result.errors['fall']:+.2f}% | "
@@ -1228,11 +1330,12 @@ def write_markdown(path, results, label, command, worst_error):
               "loads than the arrival beside it. The table gives the POCV mean arrival (at quantile 0) and its "
               "difference from the judged OpenSTA arrival, in ps and in percent of the judged arrival.", ""]
     if pocv:
-        lines += ["| Library | Policy | Corner | POCV mean rise, ps | Difference rise, ps | Difference rise "
-                  "| POCV mean fall, ps | Difference fall, ps | Difference fall |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| Path | Input slew, ns | Library | Policy | Corner | POCV mean rise, ps | Difference rise, ps "
+                  "| Difference rise | POCV mean fall, ps | Difference fall, ps | Difference fall |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for result in pocv:
-            cells = [result.library, result.policy, result.corner, *difference_cells(result, "rise"),
+            cells = [result.path, slew_text(result.slew), result.library, result.policy, result.corner,
+                     *difference_cells(result, "rise"),
                      *difference_cells(result, "fall")]
             lines.append(f"| {' | '.join(cells)} |")
     else:
@@ -1244,7 +1347,9 @@ def write_markdown(path, results, label, command, worst_error):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("libraries", nargs="+", help="written libraries, build/lib/LIB/POLICY/sky130_fd_sc_LIB__CORNER.lib")
-    parser.add_argument("--path", default=str(SOURCE / "flow/timed_path.toml"), help="the path definition")
+    parser.add_argument("--path", action="append", dest="paths",
+                        help="a path definition, once for each path (default: flow/timed_path.toml and "
+                             "flow/one_stage_path.toml)")
     parser.add_argument("--cells", default="cells.toml", help="the twin table, for the corner and the models")
     parser.add_argument("--netlist", default="build/netlists/{lib}/{policy}/{cell}.spice",
                         help="the netlist of each cell, with {lib}, {policy} and {cell}")
@@ -1261,10 +1366,13 @@ def main():
     if not arguments.run:
         parser.error("--run needs a label")
     command = " ".join(shlex.quote(word) for word in ["scripts/timed_path.py", *sys.argv[1:]])
+    paths = arguments.paths or [str(SOURCE / "flow/timed_path.toml"), str(SOURCE / "flow/one_stage_path.toml")]
 
-    # Read the path and the template once
+    # Read the paths and the template once
     try:
-        path_definition = read_path(arguments.path)
+        definitions = [read_path(path) for path in paths]
+        if len({definition.design for definition in definitions}) != len(definitions):
+            raise CheckError("two path definitions name one design")
         template = Path(arguments.deck).read_text()
         if not Path(arguments.script).is_file():
             raise CheckError(f"{arguments.script} does not exist")
@@ -1272,17 +1380,21 @@ def main():
         print(f"timed-path: FAIL: {error}", file=sys.stderr)
         return 1
 
-    # Time every library and simulate its path, ngspice on the pool
+    # Time every path at each of its input slews on every library, ngspice on the pool
+    runs = [(definition, slew, library) for definition in definitions for slew in definition.input_slews_ns
+            for library in arguments.libraries]
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as checks:
-            futures = [checks.submit(check_library, library, path_definition, arguments, template, pool)
-                       for library in arguments.libraries]
-            for library, future in zip(arguments.libraries, futures):
-                print(f"timed-path: {library}: timing and simulating", flush=True)
+            futures = [checks.submit(check_library, library, definition, slew, arguments, template, pool)
+                       for definition, slew, library in runs]
+            for (definition, slew, library), future in zip(runs, futures):
+                print(f"timed-path: {definition.design} at {slew:g} ns on {library}: timing and simulating",
+                      flush=True)
                 result = future.result()
                 results.append(result)
-                name = f"{result.library} {result.policy} {result.corner}"
+                name = (f"{result.path} at {slew_text(result.slew)} ns, {result.library} {result.policy} "
+                        f"{result.corner}")
                 if result.errors is None:
                     print(f"timed-path: {name}: FAIL: {result.reasons}", flush=True)
                     continue
@@ -1300,7 +1412,7 @@ def main():
     worst_error = worst(judged) if judged else None
     try:
         write_csv(arguments.csv, results)
-        write_markdown(arguments.markdown, results, arguments.run, command, worst_error)
+        write_markdown(arguments.markdown, results, arguments.run, command, worst_error, definitions)
     except OSError as error:
         print(f"timed-path: FAIL: {error}", file=sys.stderr)
         return 1

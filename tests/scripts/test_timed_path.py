@@ -18,6 +18,7 @@ from check_shift import CheckError  # noqa: E402
 
 CASES = SOURCE / "tests/cases/timed-path"
 PATH_FILE = SOURCE / "flow/timed_path.toml"
+ONE_STAGE_FILE = SOURCE / "flow/one_stage_path.toml"
 SIGMA_LIBRARY = CASES / "hd-coupled-tt-sigma.lib"
 LIBRARY_FILE = "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
 FUNCTIONS = {"xnor2_1": ("(!A&!B) | (A&B)", ["A", "B"]), "inv_1": ("(!A)", ["A"]), "nand2_1": ("(!A) | (!B)", ["A", "B"])}
@@ -214,6 +215,15 @@ class JudgeTest(unittest.TestCase):
         self.assertAlmostEqual(timed_path.error_percent(0.8999, 1.0), -10.01)
         self.assertFalse(timed_path.judge([timed_path.error_percent(1.1001, 1.0), 0.0]))
         self.assertTrue(timed_path.judge([timed_path.error_percent(0.9001, 1.0), 0.0]))
+
+    def test_a_miss_names_each_arrival_beyond_the_bound(self):
+        result = timed_path.Result("hdll", "plain", "tt_025C_1v80", errors={"rise": 15.34, "fall": 0.17,
+                                                                             "sdf-rise": 15.34, "sdf-fall": -10.01})
+        self.assertFalse(result.passed)
+        self.assertEqual(result.reasons, "rise +15.34%, rise after the SDF +15.34% and fall after the SDF -10.01% "
+                                         "beyond the 10% bound")
+        result.errors = {"rise": 9.99, "fall": -9.99, "sdf-rise": 9.99, "sdf-fall": -9.99}
+        self.assertEqual((result.passed, result.reasons), (True, ""))
 
     def test_a_result_passes_only_when_every_arrival_does(self):
         inside = {"rise": -9.99, "fall": 9.99, "sdf-rise": 9.99, "sdf-fall": -9.99}
@@ -443,7 +453,8 @@ class SpiceLogTest(unittest.TestCase):
                 timed_path.run_spice(folder, "* empty\n.end\n", 1.8, True)
             self.assertIn("not installed", str(caught.exception))
             with self.assertRaises(CheckError) as caught:
-                timed_path.run_sta(folder, made_up_library(), timed_path.read_path(PATH_FILE), [], folder / "x.tcl")
+                timed_path.run_sta(folder, made_up_library(), timed_path.read_path(PATH_FILE), [], folder / "x.tcl",
+                                   0.1)
             self.assertIn("not installed", str(caught.exception))
         finally:
             os.environ["PATH"] = saved
@@ -499,7 +510,7 @@ class WriterTest(unittest.TestCase):
         corner = {"models": "/made/up/models.lib", "section": "tt", "temp": 25.0, "vdd": 1.8}
         template = (SOURCE / "decks/path.sp").read_text()
         senses = timed_path.stage_senses(self.path, self.library)
-        deck = timed_path.render_deck(template, self.path, self.library, netlists, corner, senses)
+        deck = timed_path.render_deck(template, self.path, self.library, netlists, corner, senses, 0.1)
         ohm = sum(float(words[3]) for words in map(str.split, deck.splitlines()) if words and words[0].startswith("rn"))
         ohm += sum(float(words[3]) for words in map(str.split, deck.splitlines()) if words and words[0].startswith("rout"))
         farad = sum(float(words[3]) for words in map(str.split, deck.splitlines())
@@ -529,7 +540,13 @@ class WriterTest(unittest.TestCase):
             for garbled in (text.replace("nodes_ff = [1.0, 2.0, 2.0, 1.0]", "nodes_ff = [1.0, 2.0]"),
                             text.replace("load_ff = 10.0", "load_ff = -1.0"),
                             text.replace('ties = { B = "VPWR" }', 'ties = { B = "VDD" }', 1),
-                            text.replace("input_slew_ns = 0.1", "input_slew_ns = \"fast\""),
+                            text.replace("input_slews_ns = [0.1]", "input_slews_ns = [\"fast\"]"),
+                            text.replace("input_slews_ns = [0.1]", "input_slews_ns = []"),
+                            text.replace("input_slews_ns = [0.1]", "input_slews_ns = [0.1, 0.1]"),
+                            text.replace("input_slews_ns = [0.1]", "input_slews_ns = 0.1"),
+                            text + "\n[[branch]]\n",
+                            text + '\n[[branch]]\n[[branch.stage]]\ncell = "inv_1"\ninput = "A"\noutput = "Y"\n'
+                                   'ties = {}\n',
                             text + "[[stage\n"):
                 (folder / "path.toml").write_text(garbled)
                 with self.assertRaises(CheckError):
@@ -651,6 +668,104 @@ class WriterTest(unittest.TestCase):
                 timed_path.library_key(wrong)
 
 
+def made_up_netlists(library):
+    """Netlists of the three cells, one resistor each, never simulated"""
+    folder = Path(tempfile.mkdtemp())
+    try:
+        netlists = {}
+        for cell, (_, inputs) in FUNCTIONS.items():
+            name = library.cell_name(cell)
+            ports = " ".join(inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"])
+            (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\nr0 Y VGND 1k\n.ends\n")
+            netlists[name] = timed_path.read_netlist(folder / f"{name}.spice", name)
+    finally:
+        shutil.rmtree(folder)
+    return netlists
+
+
+class OneStageWriterTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.path = timed_path.read_path(ONE_STAGE_FILE)
+        self.library = made_up_library()
+
+    def test_the_path_is_one_inverter_with_two_branches_and_no_wire(self):
+        self.assertEqual([(stage.cell, stage.input) for stage in self.path.stages], [("inv_1", "A")])
+        self.assertEqual([[stage.cell for stage in branch] for branch in self.path.branches],
+                         [["inv_1", "inv_1"], ["nand2_1", "inv_1"]])
+        self.assertEqual(self.path.branches[1][0].ties, {"B": "VPWR"})
+        self.assertEqual((self.path.segments_ohm, self.path.nodes_ff, self.path.load_ff), ([], [], 0.0))
+        self.assertEqual(self.path.input_slews_ns, [0.5, 0.05])
+        self.assertEqual(timed_path.stage_senses(self.path, self.library), [False])
+        self.assertEqual(timed_path.wires(self.path, self.library), [])
+        self.assertEqual(timed_path.describe_path(self.path),
+                         "`one_stage`: 1 stage (inv_1 A), no wire, no load on the output port, whose net also "
+                         "drives 2 branches off the path (inv_1 into inv_1, nand2_1 into inv_1), input slews 0.5 "
+                         "and 0.05 ns.")
+        self.assertEqual(timed_path.describe_path(timed_path.read_path(PATH_FILE)),
+                         "`timed_path`: 5 stages (xnor2_1 A, inv_1 A, nand2_1 A, xnor2_1 A, nand2_1 B), a wire of "
+                         "150 ohm and 6 fF on every stage output, 10 fF on the output port, input slew 0.1 ns.")
+
+    def test_the_verilog_hangs_both_branches_on_the_output_net(self):
+        text = timed_path.verilog_text(self.path, self.library)
+        instances = dict(re.findall(r"^\s*sky130_fd_sc_hd__\w+ (\w+) \((.*)\);$", text, re.M))
+        self.assertEqual(instances, {"stage1": ".A(a), .Y(y)", "branch1_1": ".A(y), .Y(branch1_n1)",
+                                     "branch1_2": ".A(branch1_n1), .Y(branch1_n2)",
+                                     "branch2_1": ".A(y), .B(1'b1), .Y(branch2_n1)",
+                                     "branch2_2": ".A(branch2_n1), .Y(branch2_n2)"})
+        self.assertIn("sky130_fd_sc_hd__nand2_1 branch2_1 ", text)
+
+    def test_the_deck_has_the_branches_and_no_wire_or_load(self):
+        corner = {"models": "/made/up/models.lib", "section": "tt", "temp": 25.0, "vdd": 1.8}
+        template = (SOURCE / "decks/path.sp").read_text()
+        senses = timed_path.stage_senses(self.path, self.library)
+        deck = timed_path.render_deck(template, self.path, self.library, made_up_netlists(self.library), corner,
+                                      senses, 0.5)
+        instances = [line for line in deck.splitlines() if line.startswith("x")]
+        self.assertEqual(instances, ["xstage1 a VGND VNB VPB VPWR y sky130_fd_sc_hd__inv_1",
+                                     "xbranch1_1 y VGND VNB VPB VPWR branch1_n1 sky130_fd_sc_hd__inv_1",
+                                     "xbranch1_2 branch1_n1 VGND VNB VPB VPWR branch1_n2 sky130_fd_sc_hd__inv_1",
+                                     "xbranch2_1 y VPWR VGND VNB VPB VPWR branch2_n1 sky130_fd_sc_hd__nand2_1",
+                                     "xbranch2_2 branch2_n1 VGND VNB VPB VPWR branch2_n2 sky130_fd_sc_hd__inv_1"])
+        body = deck[deck.index("* stages"):deck.index(".tran")]
+        self.assertFalse([line for line in body.splitlines() if re.match(r"^[rc]", line)])
+        self.assertIn("* wires\n* none\n", body)
+        self.assertIn("* load\n* none\n", body)
+        self.assertEqual(deck.count(".subckt sky130_fd_sc_hd__nand2_1"), 1)
+        self.assertEqual(deck.count(".subckt sky130_fd_sc_hd__inv_1"), 1)
+        self.assertNotIn(".subckt sky130_fd_sc_hd__xnor2_1", deck)
+
+        # Ramp the full swing over the slew divided by 0.6, as the driver waveform of a 20% to 80% slew
+        self.assertIn("pwl(0 0 2e-10 0 1.03333333e-09 1.8 ", deck)
+        self.assertIn(".meas tran delay_rise trig v(a) val=0.9 rise=1 targ v(y) val=0.9 td=2e-10 fall=1", deck)
+
+    def test_a_branch_needs_a_path_without_wire_and_a_known_cell(self):
+        folder = Path(tempfile.mkdtemp())
+        try:
+            text = ONE_STAGE_FILE.read_text()
+            for garbled in ("[wire]\nsegments_ohm = [50.0]\nnodes_ff = [1.0, 1.0]\n\n" + text,
+                            text.replace("load_ff = 0.0", "load_ff = -0.001"),
+                            text.replace('ties = { B = "VPWR" }', 'ties = { B = "VDD" }'),
+                            text.replace('[[branch.stage]]\ncell = "nand2_1"', '[[branch.stage]]\nkind = "nand2_1"')):
+                self.assertNotEqual(garbled, text)
+                (folder / "path.toml").write_text(garbled)
+                with self.assertRaises(CheckError):
+                    timed_path.read_path(folder / "path.toml")
+        finally:
+            shutil.rmtree(folder)
+
+        # Refuse a branch cell that the library lacks or an untied branch input
+        self.path.branches[1][0].cell = "nor2_1"
+        with self.assertRaises(CheckError) as caught:
+            timed_path.stage_senses(self.path, self.library)
+        self.assertIn("nor2_1", str(caught.exception))
+        self.path.branches[1][0].cell = "nand2_1"
+        self.path.branches[1][0].ties = {}
+        with self.assertRaises(CheckError) as caught:
+            timed_path.stage_senses(self.path, self.library)
+        self.assertIn("branch 2 stage 1", str(caught.exception))
+
+
 class OpenStaTest(unittest.TestCase):
     def setUp(self):
         print(f"timed-path: {self._testMethodName}", flush=True)
@@ -668,7 +783,8 @@ class OpenStaTest(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def run_sta(self):
-        return timed_path.run_sta(self.folder, self.library, self.path, self.senses, SOURCE / "flow/timed_path.tcl")
+        return timed_path.run_sta(self.folder, self.library, self.path, self.senses, SOURCE / "flow/timed_path.tcl",
+                                  0.1)
 
     def test_opensta_times_the_allowed_senses_through_the_parasitics(self):
         # The cells add 0.59 ns through the allowed senses, and the five wires add a few ps
@@ -705,6 +821,42 @@ class OpenStaTest(unittest.TestCase):
             self.run_sta()
 
 
+class OneStageOpenStaTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.folder = Path(tempfile.mkdtemp())
+        self.path = timed_path.read_path(ONE_STAGE_FILE)
+        liberty = self.folder / "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
+        liberty.parent.mkdir(parents=True)
+        liberty.write_text(tiny_liberty())
+        self.library = timed_path.read_library(liberty)
+        self.senses = timed_path.stage_senses(self.path, self.library)
+        (self.folder / "path.v").write_text(timed_path.verilog_text(self.path, self.library))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_opensta_loads_the_inverter_with_both_receiver_pins_and_no_spef(self):
+        # Each receiver pin of the made-up library is 2 fF and the inverter's flat delay 50 ps
+        arrivals = timed_path.run_sta(self.folder, self.library, self.path, self.senses,
+                                      SOURCE / "flow/timed_path.tcl", 0.5)
+        self.assertEqual(arrivals, {"rise": 0.05, "fall": 0.05, "sdf-rise": 0.05, "sdf-fall": 0.05})
+        log = (self.folder / "sta.log").read_text()
+        self.assertRegex(log, r"(?m)^\s+0\.0040\s+\S+\s+0\.0500\s+0\.0500 v stage1/Y ")
+        self.assertRegex(log, r"(?m)^\s+0\.5000\s+0\.0000\s+0\.0000 \^ stage1/A ")
+        self.assertIn(" internal net       stage1/Y -> branch2_1/A", log)
+        self.assertEqual(len(timed_path.path_arcs(self.path)), 3)
+        self.assertFalse((self.folder / "path.spef").exists())
+
+    def test_a_path_with_wires_and_no_spef_fails(self):
+        wired = timed_path.read_path(PATH_FILE)
+        senses = timed_path.stage_senses(wired, self.library)
+        (self.folder / "path.v").write_text(timed_path.verilog_text(wired, self.library))
+        with self.assertRaises(CheckError) as caught:
+            timed_path.run_sta(self.folder, self.library, wired, senses, SOURCE / "flow/timed_path.tcl", 0.1)
+        self.assertIn("path.spef", str(caught.exception) + (self.folder / "sta.log").read_text())
+
+
 class SdfAnnotationTest(unittest.TestCase):
     def setUp(self):
         print(f"timed-path: {self._testMethodName}", flush=True)
@@ -726,7 +878,7 @@ class SdfAnnotationTest(unittest.TestCase):
             self.assertIn("    read_sdf $sdf\n", text)
             script = self.folder / "given_sdf.tcl"
             script.write_text(text.replace("    read_sdf $sdf\n", f"    read_sdf {{{sdf}}}\n"))
-        return timed_path.run_sta(self.folder, self.library, self.path, self.senses, script)
+        return timed_path.run_sta(self.folder, self.library, self.path, self.senses, script, 0.1)
 
     def test_the_written_sdf_annotates_the_whole_path(self):
         arrivals = self.run_sta()
@@ -1005,6 +1157,7 @@ class OpenStaPocvTest(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp())
         self.text = SIGMA_LIBRARY.read_text()
         self.path = timed_path.read_path(PATH_FILE)
+        self.slew = 0.1
         self.use(self.text)
 
     def tearDown(self):
@@ -1017,7 +1170,7 @@ class OpenStaPocvTest(unittest.TestCase):
         (self.folder / "path.spef").write_text(timed_path.spef_text(self.path, self.library))
 
     def pocv(self, script=SOURCE / "flow/timed_path.tcl"):
-        pocv = timed_path.run_pocv(self.folder, self.library, self.path, self.senses, script)
+        pocv = timed_path.run_pocv(self.folder, self.library, self.path, self.senses, script, self.slew)
         return timed_path.check_sigma(self.library, self.path, self.senses, pocv)
 
     def test_opensta_sums_the_stage_sigmas_that_the_tables_give(self):
@@ -1044,7 +1197,7 @@ class OpenStaPocvTest(unittest.TestCase):
 
     def test_points_outside_the_tables_extrapolate_as_in_opensta(self):
         # A 4 ps input slew lies below every slew axis and a 200 fF load beyond the nand2 load axis
-        self.path.input_slew_ns = 0.004
+        self.slew = 0.004
         self.path.load_ff = 200.0
         self.use(self.text)
         figures, misses = self.pocv()
@@ -1055,10 +1208,11 @@ class OpenStaPocvTest(unittest.TestCase):
 
     def test_a_library_without_lvf_times_the_same_nominal_arrivals(self):
         with_lvf = timed_path.run_sta(self.folder, self.library, self.path, self.senses,
-                                      SOURCE / "flow/timed_path.tcl")
+                                      SOURCE / "flow/timed_path.tcl", self.slew)
         self.use(strip_sigma(self.text))
         self.assertFalse(self.library.lvf)
-        without = timed_path.run_sta(self.folder, self.library, self.path, self.senses, SOURCE / "flow/timed_path.tcl")
+        without = timed_path.run_sta(self.folder, self.library, self.path, self.senses, SOURCE / "flow/timed_path.tcl",
+                                     self.slew)
         self.assertEqual(with_lvf, without)
 
     def test_opensta_takes_a_standard_deviation_ahead_of_the_late_sigma(self):
@@ -1140,10 +1294,10 @@ class CheckLibraryTest(unittest.TestCase):
         path.write_text(text)
         # Near the OpenSTA arrivals of this library, so the judged errors stay inside the bound
         pool = FinishedPool({"rise": 0.73, "fall": 0.83})
-        return timed_path.check_library(path, self.path, self.arguments, self.template, pool)
+        return timed_path.check_library(path, self.path, 0.1, self.arguments, self.template, pool)
 
     def run_folder(self):
-        return self.folder / "run/hd/coupled/tt_025C_1v80"
+        return self.folder / "run/timed_path/0.1ns/hd/coupled/tt_025C_1v80"
 
     def report(self, result):
         """CSV row and Markdown text of one result"""
@@ -1186,6 +1340,30 @@ class CheckLibraryTest(unittest.TestCase):
         self.assertEqual(row["reason"], "")
         self.assertNotIn("| partial LVF |", markdown)
         self.assertTrue((self.run_folder() / "pocv.log").is_file())
+
+    def test_the_one_stage_path_runs_in_its_own_folder_without_spef(self):
+        self.path = timed_path.read_path(ONE_STAGE_FILE)
+        pool = FinishedPool({"rise": 0.04, "fall": 0.08})
+        path = self.folder / "lib" / LIBRARY_FILE
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.text)
+        result = timed_path.check_library(path, self.path, 0.05, self.arguments, self.template, pool)
+        self.assertEqual((result.path, result.slew, result.reasons), ("one_stage", 0.05, ""), result.sta)
+        folder = self.folder / "run/one_stage/0.05ns/hd/coupled/tt_025C_1v80"
+        self.assertEqual(sorted(item.name for item in folder.iterdir()),
+                         ["path.sdf", "path.v", "pocv.log", "sta.log"])
+        self.assertIn("stage1/Y -> branch1_1/A", (folder / "sta.log").read_text())
+
+        # Name the path and the slew in both reports
+        timed_path.write_csv(self.folder / "paths.csv", [result])
+        timed_path.write_markdown(self.folder / "paths.md", [result], "test", "scripts/timed_path.py", 1.0,
+                                  [self.path])
+        with (self.folder / "paths.csv").open() as stream:
+            row = next(csv.DictReader(stream))
+        self.assertEqual((row["path"], row["input_slew_ns"], row["library"]), ("one_stage", "0.05", "hd"))
+        markdown = (self.folder / "paths.md").read_text()
+        self.assertIn("| one_stage | 0.05 | hd | coupled | tt_025C_1v80 |", markdown)
+        self.assertIn(f"- {timed_path.describe_path(self.path)}", markdown)
 
     def test_a_first_or_last_stage_without_lvf_gives_no_path_sigma(self):
         # Stage 4 takes the other A arc of the xnor2 and stage 3 the A arc of the nand2, so each strip hits one stage

@@ -10,6 +10,8 @@ while k < {{COUNT}}
   let hold = ramp + {{SETTLE_BASE}} + {{SETTLE_OHMS}} * (c + {{SETTLE_CAP}})
   let edge2 = {{START}} + ramp + hold
   let settled = edge2 + ramp + hold
+  let charged1 = {{START}} + ramp * {{CHARGE_RISE}}
+  let charged2 = edge2 + ramp * {{CHARGE_FALL}}
   let stop = settled + 10p
   let step = ramp / 20
   let most = ramp / 20 + 5p
@@ -20,8 +22,8 @@ while k < {{COUNT}}
   meas tran slew1 trig v({{OUTPUT}}) val={{OUT1_FROM}} {{EDGE1}}=1 targ v({{OUTPUT}}) val={{OUT1_TO}} {{EDGE1}}=1
   meas tran delay2 trig v({{INPUT}}) val={{IN_FALL}} fall=1 targ v({{OUTPUT}}) val={{OUT2_MID}} {{EDGE2}}=1 td=$&edge2
   meas tran slew2 trig v({{OUTPUT}}) val={{OUT2_FROM}} {{EDGE2}}=1 td=$&edge2 targ v({{OUTPUT}}) val={{OUT2_TO}} {{EDGE2}}=1 td=$&edge2
-  meas tran charge1 integ i(v{{INPUT}}) from={{START}} to=$&edge2
-  meas tran charge2 integ i(v{{INPUT}}) from=$&edge2 to=$&settled
+  meas tran charge1 integ i(v{{INPUT}}) from={{START}} to=$&charged1
+  meas tran charge2 integ i(v{{INPUT}}) from=$&edge2 to=$&charged2
   meas tran level1 find v({{OUTPUT}}) at=$&edge2
   meas tran level2 find v({{OUTPUT}}) at=$&settled
   echo fsig $&p delay1 $&delay1

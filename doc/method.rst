@@ -309,13 +309,15 @@ One deck holds every measurement of one cell, corner and policy. The deck text c
    * - transition
      - the 20% to 80% time of the swing (``slew_*_threshold_pct_*``) divided by ``slew_derate_from_library``, because a reader multiplies the table value by the derate to get the threshold time (at a derate of 0.6, a measured 0.060 ns is written as 0.100 ns)
    * - pin capacitance
-     - charge over swing: the integral of the input source's current over one edge, divided by the supply, at the middle slew (nearest the geometric centre of the slew axis) and the first load, the largest over the pin's side states
+     - the load that the input presents to its driver up to the delay threshold, for each edge apart: the integral of the input source's current from the start of the edge to the input's crossing of ``output_threshold_pct_*`` (the driver's delay threshold), divided by the swing from the rail to that threshold (``rise_capacitance`` from the rising edge, ``fall_capacitance`` from the falling edge), at the middle slew (nearest the geometric centre of the slew axis) and the first load, the largest over the pin's side states; ``capacitance`` is the mean of the two
    * - hold and stop times
      - each edge is held for the ramp plus 100 ps plus 2 ln(100) R (load + 5 fF), where R is the drive resistance measured for the cell, corner and policy (see below)
    * - settling
      - the output must lie within 1% of the swing from its rail just before the next edge and at the end, or the deck fails
 
 Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``time_unit`` is not 1ns or whose ``capacitive_load_unit`` is not (1, pf).
+
+Pin capacitance stops at the delay threshold because a driver's delay ends where its output crosses that threshold, and the charge that the input draws after it does not slow the driver. The two edges differ: the committed sample ``samples/hd/plain/sky130_fd_sc_hd__inv_1.tt_025C_1v80.lib`` gives pin A 1.953 fF rising and 1.630 fF falling. The unit test ``pincap: each edge's capacitance loads a driver as its ideal capacitor does`` drives pin A of hd xnor2_1 (B low) from a step through 23 kohm beside ideal capacitors of the two values that the product's deck measured, and holds each edge's 50% time to that of its capacitor within 5%. A swapped rise and fall misses that bound, because the two values of that pin differ by 14%.
 
 Every measurement is printed as ``fsig POINT QUANTITY VALUE``. A missing, repeated, failed, ``nan`` or garbled line, or any ngspice error line, fails the deck, and no value is ever defaulted.
 

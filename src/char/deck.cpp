@@ -124,6 +124,8 @@ Deck render_any(const DeckSpec& spec, const std::string& deck_template, const st
             {"SETTLE_OHMS", spice_number(spec.drive_ohms * hold_time_constants())},
             {"SETTLE_CAP", spice_number(spec.settle_cap)},
             {"START", "50p"},
+            {"CHARGE_RISE", spice_number(levels.output_rise)},
+            {"CHARGE_FALL", spice_number(1.0 - levels.output_fall)},
             {"VDD", spice_number(vdd)},
             {"IN_RISE", spice_number(levels.input_rise * vdd)},
             {"IN_FALL", spice_number(levels.input_fall * vdd)},
@@ -238,6 +240,12 @@ std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_in
     const DeckState& deck_state = spec.states.at(state_index);
     const bool positive = deck_state.state.sense == "positive_unate";
     const double vdd = spec.vdd;
+    const Thresholds& levels = spec.thresholds;
+    if (!(levels.output_rise > 0.0 && levels.output_rise < 1.0 && levels.output_fall > 0.0 &&
+          levels.output_fall < 1.0))
+        throw std::runtime_error(fmt::format("{}: output thresholds {} and {} do not lie inside the swing, so no pin "
+                                             "capacitance can be taken up to them", spec.title, levels.output_rise,
+                                             levels.output_fall));
     std::vector<PointResult> results;
 
     for (std::size_t k = 0; k < deck_state.points.size(); ++k) {
@@ -257,7 +265,7 @@ std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_in
                 "{} point {} (slew {} ns, load {} pF): output settled at {:.4g} V and {:.4g} V, not at its rails",
                 spec.title, k, deck_state.points[k].slew, deck_state.points[k].load, level1, level2));
 
-        // Convert seconds to ns and charge to pF
+        // Convert seconds to ns, and charge to pF over the swing from the rail to the delay threshold
         const double delay1 = get("delay1") * 1e9, delay2 = get("delay2") * 1e9;
         const double slew1 = get("slew1") * 1e9 / spec.derate;
         const double slew2 = get("slew2") * 1e9 / spec.derate;
@@ -266,8 +274,8 @@ std::vector<PointResult> decode_state(const DeckSpec& spec, std::size_t state_in
         result.cell_fall = positive ? delay2 : delay1;
         result.rise_transition = positive ? slew1 : slew2;
         result.fall_transition = positive ? slew2 : slew1;
-        result.input_rise_capacitance = -get("charge1") / vdd * 1e12;
-        result.input_fall_capacitance = get("charge2") / vdd * 1e12;
+        result.input_rise_capacitance = -get("charge1") / (levels.output_rise * vdd) * 1e12;
+        result.input_fall_capacitance = get("charge2") / ((1.0 - levels.output_fall) * vdd) * 1e12;
         if (!(result.input_rise_capacitance > 0.0) || !(result.input_fall_capacitance > 0.0))
             throw std::runtime_error(fmt::format("{} point {}: input charge has the wrong sign", spec.title, k));
         results.push_back(result);

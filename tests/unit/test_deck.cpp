@@ -46,8 +46,8 @@ TEST_CASE("deck: edges map to rise and fall by sense", "[deck]") {
     CHECK(positive[0].cell_fall == Approx(0.030));
     CHECK(positive[0].rise_transition == Approx(0.020));
     CHECK(positive[0].fall_transition == Approx(0.040));
-    CHECK(positive[0].input_rise_capacitance == Approx(0.002));
-    CHECK(positive[0].input_fall_capacitance == Approx(3.0e-15 / 1.8 * 1e12));
+    CHECK(positive[0].input_rise_capacitance == Approx(0.004));
+    CHECK(positive[0].input_fall_capacitance == Approx(3.0e-15 / 0.9 * 1e12));
 
     // A negative state falls on the input rise
     const auto negative = fsig::decode_state(spec, 1, raw(1, 0.0, 1.8, -3.6e-15, 3.0e-15));
@@ -122,6 +122,41 @@ TEST_CASE("deck: an output that did not settle fails", "[deck]") {
     CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8 - 0.0181, 0.0, -1e-15, 1e-15)), std::runtime_error);
     CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0181, -1e-15, 1e-15)), std::runtime_error);
     CHECK_THROWS_AS(fsig::decode_state(spec, 1, raw(1, 1.8, 0.0, -1e-15, 1e-15)), std::runtime_error);
+}
+
+TEST_CASE("deck: pin capacitance is the charge up to each edge's delay threshold", "[deck]") {
+    std::cout << "deck: pin capacitance thresholds" << std::endl;
+    auto spec = two_state_spec();
+    spec.thresholds.output_rise = 0.4;
+    spec.thresholds.output_fall = 0.7;
+
+    // Divide each charge by the swing from its rail to its own threshold: 0.72 V rising, 0.54 V falling
+    const auto results = fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15));
+    CHECK(results[0].input_rise_capacitance == Approx(0.005));
+    CHECK(results[0].input_fall_capacitance == Approx(3.0e-15 / 0.54 * 1e12));
+
+    // End each charge window at the input's own threshold crossing, 40% into the rise and 30% into the fall
+    spec.states.resize(1);
+    const auto deck = fsig::render_deck(spec, "{{TITLE}}\n{{BODY}}",
+                                        "charge1 to {{START}} + ramp * {{CHARGE_RISE}}\n"
+                                        "charge2 to edge2 + ramp * {{CHARGE_FALL}}\n",
+                                        "thresholds");
+    CHECK(deck.text.find("charge1 to 50p + ramp * 0.4\n") != std::string::npos);
+    CHECK(deck.text.find("charge2 to edge2 + ramp * 0.3\n") != std::string::npos);
+
+    // Refuse a threshold on a rail, and take one just inside it
+    for (double* level : {&spec.thresholds.output_rise, &spec.thresholds.output_fall}) {
+        const double kept = *level;
+        for (double outside : {0.0, 1.0}) {
+            *level = outside;
+            CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15)), std::runtime_error);
+        }
+        for (double inside : {0.001, 0.999}) {
+            *level = inside;
+            CHECK_NOTHROW(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15)));
+        }
+        *level = kept;
+    }
 }
 
 TEST_CASE("deck: input charge of the wrong sign fails", "[deck]") {

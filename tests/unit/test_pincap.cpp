@@ -1,6 +1,7 @@
 // Pin capacitance against a second simulation
 #include <catch2/catch_test_macros.hpp>
 
+#include <cmath>
 #include <filesystem>
 #include <fmt/format.h>
 #include <iostream>
@@ -12,9 +13,11 @@
 
 namespace fs = std::filesystem;
 
-// Charge over swing from the transient deck must match the small-signal capacitance integrated
-// over the swing, at the same side state and load, within 25%, which catches a factor of 2
-TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") {
+// Each written capacitance must load a resistive driver as an ideal capacitor of that value does, to the delay
+// threshold of its own edge. The driver is one step through 23 kohm, which gives this pin a 20% to 80% time near
+// the middle slew at which the capacitance is measured. A bound of 5% catches a factor of 2, and a swapped rise and
+// fall, because the two values of this pin differ by 14%.
+TEST_CASE("pincap: each edge's capacitance loads a driver as its ideal capacitor does", "[pincap][sim]") {
     std::cout << "pincap: hd xnor2_1 pin A with B low" << std::endl;
     const std::string source = FSIG_SOURCE_DIR;
     const std::string pdk = std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk";
@@ -38,7 +41,7 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     // Take the drive that the drive transient measures for this cell at tt, to skip that run here
     setup.drive_ohms = 12.2e3;
 
-    // Measure charge over swing through the product's deck
+    // Measure both capacitances through the product's deck at the middle slew and the first load
     const double load = 0.0005;
     const auto spec = fsig::make_spec(setup, {{0.1224745, load}});
     const fs::path work = fs::path(FSIG_BINARY_DIR) / "test-output" / "pincap";
@@ -49,16 +52,17 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
     REQUIRE(spec.states[0].state.side.at("B") == false);
     const double rise = results[0][0].input_rise_capacitance;
     const double fall = results[0][0].input_fall_capacitance;
-    std::cout << fmt::format("pincap: transient gives {:.4f} fF rising and {:.4f} fF falling", rise * 1e3,
+    std::cout << fmt::format("pincap: the product's deck gives {:.4f} fF rising and {:.4f} fF falling", rise * 1e3,
                              fall * 1e3)
               << std::endl;
 
-    // Sweep the small-signal capacitance across the swing
-    const int steps = 90;
+    // Drive the pin and both ideal capacitors through equal resistors from one step
+    const double vdd = 1.8, start = 50e-12, width = 2e-9, ohms = 23e3;
+    const auto thresholds = setup.header.thresholds();
     std::string ports;
     for (const auto& port : setup.ports) ports += (ports.empty() ? "" : " ") + port;
     const std::string deck = fsig::fill_template(
-        fsig::read_text_file(fs::path(source) / "tests/cases/pincap/ac_sweep.sp"),
+        fsig::read_text_file(fs::path(source) / "tests/cases/pincap/resistor_driver.sp"),
         {{"DUT", setup.netlist_text},
          {"CELL", cell},
          {"PIN", "A"},
@@ -69,23 +73,36 @@ TEST_CASE("pincap: charge over swing agrees with an AC sweep", "[pincap][sim]") 
          {"SUPPLIES", "vvpwr VPWR 0 1.8\nvvpb VPB 0 1.8\nvvgnd VGND 0 0\nvvnb VNB 0 0"},
          {"SIDE", "vb B 0 0"},
          {"LOAD", "0.5f"},
-         {"STEPS", std::to_string(steps)},
-         {"VDD", "1.8"}});
+         {"VDD", fsig::spice_number(vdd)},
+         {"START", fsig::spice_number(start)},
+         {"WIDTH", fsig::spice_number(width)},
+         {"STOP", fsig::spice_number(2 * width + start)},
+         {"OHMS", fsig::spice_number(ohms)},
+         {"RISE_CAP", fsig::spice_number(rise * 1e-12)},
+         {"FALL_CAP", fsig::spice_number(fall * 1e-12)},
+         {"MID_RISE", fsig::spice_number(thresholds.output_rise * vdd)},
+         {"MID_FALL", fsig::spice_number(thresholds.output_fall * vdd)}});
+    const std::set<fsig::MeasureKey> expected{
+        {"0", "pin_rise"}, {"0", "cap_rise"}, {"0", "pin_fall"}, {"0", "cap_fall"}};
+    const auto values =
+        fsig::run_decks(fsig::DeckPool(work / "driver", work / "cache", 1), {{"pincap-driver", deck, expected}}).at(0);
 
-    std::set<fsig::MeasureKey> expected;
-    for (int k = 0; k <= steps; ++k) expected.insert({std::to_string(k), "cap"});
-    const auto values = fsig::run_decks(fsig::DeckPool(work / "ac", work / "cache", 1), {{"pincap-ac", deck, expected}}).at(0);
+    // Take each delay from the step's own 50% crossing, 0.5 ps into its 1 ps edge
+    const double rise_step = start + 0.5e-12, fall_step = start + 1e-12 + width + 0.5e-12;
+    const double pin_rise = values.at({"0", "pin_rise"}) - rise_step;
+    const double cap_rise = values.at({"0", "cap_rise"}) - rise_step;
+    const double pin_fall = values.at({"0", "pin_fall"}) - fall_step;
+    const double cap_fall = values.at({"0", "cap_fall"}) - fall_step;
+    REQUIRE(cap_rise > 0.0);
+    REQUIRE(cap_fall > 0.0);
+    const double effective_rise = rise * pin_rise / cap_rise, effective_fall = fall * pin_fall / cap_fall;
+    std::cout << fmt::format("pincap: the driver sees {:.4f} fF rising and {:.4f} fF falling", effective_rise * 1e3,
+                             effective_fall * 1e3)
+              << std::endl;
 
-    // Integrate by the trapezoid rule and divide by the swing
-    double charge = 0.0;
-    for (int k = 0; k < steps; ++k)
-        charge += 0.5 * (values.at({std::to_string(k), "cap"}) + values.at({std::to_string(k + 1), "cap"})) *
-                  (1.8 / steps);
-    const double swing_average = charge / 1.8 * 1e12;
-    std::cout << fmt::format("pincap: AC sweep gives {:.4f} fF over the swing", swing_average * 1e3) << std::endl;
+    CHECK(std::fabs(effective_rise / rise - 1.0) < 0.05);
+    CHECK(std::fabs(effective_fall / fall - 1.0) < 0.05);
 
-    CHECK(rise > 0.75 * swing_average);
-    CHECK(rise < 1.25 * swing_average);
-    CHECK(fall > 0.75 * swing_average);
-    CHECK(fall < 1.25 * swing_average);
+    // Keep the two edges far enough apart that a swap misses the bound
+    CHECK(std::fabs(rise / fall - 1.0) > 0.1);
 }

@@ -437,3 +437,21 @@ These cases came from a review of the code of the access-resistance repair, the 
      - low
      - The README gives the command as root, the product of ``-j`` and ``FSIG_WORKERS``, the Monte Carlo progress line and the 25% and 10% bounds.
      - The README.
+
+Cases found in use
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A one-stage path into two receiver pins was up to 26% slow on its falling net.
+     - high
+     - Each edge's pin capacitance is its charge up to the delay threshold.
+     - ``one_stage`` in ``make timed-paths`` and the ``pincap`` unit test.

@@ -434,11 +434,11 @@ ABC prints one warning for every written library, "genlib library reader cannot 
 Timed paths
 -----------
 
-``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns.
+``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library, for two paths and each of their input slews. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns. The path of ``flow/one_stage_path.toml`` is one inv_1 from port ``a`` to port ``y``, with no wire and no load on ``y``. The net ``y`` also drives the A pin of an inv_1 and the A pin of a nand2_1 with B tied high, each of which drives one more inv_1 (the ``[[branch]]`` entries), so the stage's whole load is two written input capacitances. It is timed at 0.5 ns and 0.05 ns. Wire capacitance dilutes a pin capacitance error on the five-stage path, and its rising and falling stages partly cancel, while the one-stage path shows the error of each edge's pin capacitance alone.
 
-``scripts/timed_path.py`` writes the path's Verilog, its SPEF and one ngspice deck from ``decks/path.sp`` for each library, corner and policy. The deck holds each stage's netlist of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back, lists the annotated and unannotated arcs (``report_annotated_delay -report_annotated -report_unannotated``) and reports both arrivals again. An arc that the SDF leaves unannotated keeps its Liberty delay, so the arrivals alone could not show it, and the check therefore fails unless all 11 arcs of the path (five cell arcs and six wires) are annotated, and names each one that is not. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
+``scripts/timed_path.py`` writes each path's Verilog, its SPEF where it has wires, and one ngspice deck from ``decks/path.sp`` for each library, corner, policy and input slew. The deck holds the netlist of each stage and branch cell of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back, lists the annotated and unannotated arcs (``report_annotated_delay -report_annotated -report_unannotated``) and reports both arrivals again. An arc that the SDF leaves unannotated keeps its Liberty delay, so the arrivals alone could not show it, and the check therefore fails unless every arc of the path is annotated (11 on the five-stage path, five cell arcs and six wires, and 3 on the one-stage path), and names each one that is not. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
-In CI on commit 1d51150 (``reports/timed-paths.md``), every written library passes before and after the SDF. The errors lie between -2.91% and +2.16% at tt and ff, and the rising edge at ss is the worst, at +6.57% (hd plain) and +6.99% (hdll plain). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
+In CI on commit 6fa5115 (``reports/timed-paths.md``), both paths pass on every written library before and after the SDF. On the five-stage path the errors lie between -4.49% and +1.03% at tt and ff, and the rising edge at ss is the worst, at +4.99% (hd plain) and +5.61% (hdll plain). On the one-stage path they lie between -4.97% (hdll plain ff, 0.5 ns, rising input) and +4.25% (hdll plain ff, 0.05 ns, falling input). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 
 Before the xnor2_1 groups carried their side state, OpenSTA wrote its two A to Y groups as two ``IOPATH A Y`` entries without a condition, and reading them back put the last one's delays on the arc that the tied input leaves enabled, up to +29.6% on hdll plain at ss (CI on commit fc24ca4). With ``when`` and ``sdf_cond`` on each group, each entry carries its ``COND``, and the arrival after the read-back agrees with the one before it within 0.2 ps on every written library (CI on commit 9e81609). A test times a small library with and without the conditions in OpenSTA and requires the read-back to keep the arrival with them and to move it without them.
 
@@ -456,7 +456,7 @@ Policy-shift report
 
 ``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``build/report/policy-shifts.md``, which ``make reports-update`` copies to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
 
-In the run of ``.ci/run`` on a clean clone of commit 1d51150, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.36 ps to +0.78 ps per table and by 7.73 ps at most, and it lowers the pin capacitance by 0.7% to 4.2% (hd xnor2_1 B most). Reduction moves no delay by more than 0.52 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 4.7 ps to 47.9 ps per table and 18% to 33% of pin capacitance.
+In the run of ``.ci/run`` on a clean clone of commit 6fa5115, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.36 ps to +0.78 ps per table and by 7.73 ps at most, and it moves the pin capacitance by -0.05% to +0.71% (hdll xnor2_1 B rising most). Reduction moves no delay by more than 0.52 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 4.7 ps to 47.9 ps per table and 15% to 29% of pin capacitance, more on the falling edge of every pin.
 
 ``make check-shift`` checks the report with a second simulation. ``scripts/check_shift.py`` renders its own deck from ``decks/direct_arc.sp``, which drives one input edge from the DC operating point with a straight ramp and holds the other inputs at their rails, and runs ngspice once per policy, edge and side state, taking the slowest side state as the characteriser does. For each library and pair it takes one worst delay point of the report, choosing the point that best clears the tolerance for telling a factor of 2 and a swapped edge. The direct shift must agree with the report's within 5% or 2 ps, the specification's arcs bound. A point is undecided when its shift is too small for that tolerance to tell a factor of 2 (below 4 ps), or when the other edge moves by nearly the same amount, so that a swapped edge could not be told. An undecided point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND``, a point that misses never may, and a listed point that passes fails the check until its row is removed.
 

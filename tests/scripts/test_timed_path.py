@@ -770,17 +770,23 @@ class OpenStaTest(unittest.TestCase):
     def setUp(self):
         print(f"timed-path: {self._testMethodName}", flush=True)
         self.folder = Path(tempfile.mkdtemp())
-        self.path = timed_path.read_path(PATH_FILE)
         liberty = self.folder / "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
         liberty.parent.mkdir(parents=True)
         liberty.write_text(tiny_liberty())
         self.library = timed_path.read_library(liberty)
-        self.senses = timed_path.stage_senses(self.path, self.library)
-        (self.folder / "path.v").write_text(timed_path.verilog_text(self.path, self.library))
-        (self.folder / "path.spef").write_text(timed_path.spef_text(self.path, self.library))
+        self.use_path(PATH_FILE)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
+
+    def use_path(self, path_file):
+        """Read a path file and write its Verilog, and its SPEF where it has wires"""
+        self.path = timed_path.read_path(path_file)
+        self.senses = timed_path.stage_senses(self.path, self.library)
+        (self.folder / "path.v").write_text(timed_path.verilog_text(self.path, self.library))
+        (self.folder / "path.spef").unlink(missing_ok=True)
+        if self.path.segments_ohm:
+            (self.folder / "path.spef").write_text(timed_path.spef_text(self.path, self.library))
 
     def run_sta(self):
         return timed_path.run_sta(self.folder, self.library, self.path, self.senses, SOURCE / "flow/timed_path.tcl",
@@ -816,28 +822,10 @@ class OpenStaTest(unittest.TestCase):
         spef.write_text(spef.read_text().replace("*I stage2:A I", "*I stage9:A I"))
         with self.assertRaises(CheckError):
             self.run_sta()
-        spef.unlink()
-        with self.assertRaises(CheckError):
-            self.run_sta()
-
-
-class OneStageOpenStaTest(unittest.TestCase):
-    def setUp(self):
-        print(f"timed-path: {self._testMethodName}", flush=True)
-        self.folder = Path(tempfile.mkdtemp())
-        self.path = timed_path.read_path(ONE_STAGE_FILE)
-        liberty = self.folder / "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
-        liberty.parent.mkdir(parents=True)
-        liberty.write_text(tiny_liberty())
-        self.library = timed_path.read_library(liberty)
-        self.senses = timed_path.stage_senses(self.path, self.library)
-        (self.folder / "path.v").write_text(timed_path.verilog_text(self.path, self.library))
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
 
     def test_opensta_loads_the_inverter_with_both_receiver_pins_and_no_spef(self):
         # Each receiver pin of the made-up library is 2 fF and the inverter's flat delay 50 ps
+        self.use_path(ONE_STAGE_FILE)
         arrivals = timed_path.run_sta(self.folder, self.library, self.path, self.senses,
                                       SOURCE / "flow/timed_path.tcl", 0.5)
         self.assertEqual(arrivals, {"rise": 0.05, "fall": 0.05, "sdf-rise": 0.05, "sdf-fall": 0.05})
@@ -849,12 +837,10 @@ class OneStageOpenStaTest(unittest.TestCase):
         self.assertFalse((self.folder / "path.spef").exists())
 
     def test_a_path_with_wires_and_no_spef_fails(self):
-        wired = timed_path.read_path(PATH_FILE)
-        senses = timed_path.stage_senses(wired, self.library)
-        (self.folder / "path.v").write_text(timed_path.verilog_text(wired, self.library))
-        with self.assertRaises(CheckError) as caught:
-            timed_path.run_sta(self.folder, self.library, wired, senses, SOURCE / "flow/timed_path.tcl", 0.1)
-        self.assertIn("path.spef", str(caught.exception) + (self.folder / "sta.log").read_text())
+        (self.folder / "path.spef").unlink()
+        with self.assertRaises(CheckError):
+            self.run_sta()
+        self.assertIn("path.spef cannot be read", (self.folder / "sta.log").read_text())
 
 
 class SdfAnnotationTest(unittest.TestCase):

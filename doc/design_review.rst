@@ -451,7 +451,7 @@ Cases found in use
      - Fix
      - Covered by
    * - P1
-     - A one-stage path into two receiver pins was up to 26% slow on its falling net.
+     - A one-stage path into two receiver pins missed the 10% bound on its falling net.
      - high
      - Each edge's pin capacitance is its charge up to the delay threshold.
      - ``one_stage`` in ``make timed-paths`` and the ``pincap`` unit test.

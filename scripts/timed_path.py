@@ -884,7 +884,7 @@ def stage_list(stages):
     names = [f"{number} ({cell})" for number, cell in stages]
     if len(names) == 1:
         return f"stage {names[0]} carries no LVF"
-    return f"stages {', '.join(names[:-1])} and {names[-1]} carry no LVF"
+    return f"stages {words_list(names)} carry no LVF"
 
 
 def hand_sigmas(library, path_definition, senses, rising, points):

@@ -461,6 +461,21 @@ class SpiceLogTest(unittest.TestCase):
             shutil.rmtree(folder)
 
 
+def made_up_netlists(library):
+    """Netlists of the three cells, one resistor each, never simulated"""
+    folder = Path(tempfile.mkdtemp())
+    try:
+        netlists = {}
+        for cell, (_, inputs) in FUNCTIONS.items():
+            name = library.cell_name(cell)
+            ports = " ".join(inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"])
+            (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\nr0 Y VGND 1k\n.ends\n")
+            netlists[name] = timed_path.read_netlist(folder / f"{name}.spice", name)
+    finally:
+        shutil.rmtree(folder)
+    return netlists
+
+
 class WriterTest(unittest.TestCase):
     def setUp(self):
         print(f"timed-path: {self._testMethodName}", flush=True)
@@ -497,16 +512,7 @@ class WriterTest(unittest.TestCase):
         self.assertIn("sky130_fd_sc_hd__xnor2_1 stage4 ", text)
 
     def test_the_deck_carries_the_rc_and_ties_of_the_spef(self):
-        folder = Path(tempfile.mkdtemp())
-        try:
-            netlists = {}
-            for cell, (_, inputs) in FUNCTIONS.items():
-                name = self.library.cell_name(cell)
-                ports = " ".join(inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"])
-                (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\nr0 Y VGND 1k\n.ends\n")
-                netlists[name] = timed_path.read_netlist(folder / f"{name}.spice", name)
-        finally:
-            shutil.rmtree(folder)
+        netlists = made_up_netlists(self.library)
         corner = {"models": "/made/up/models.lib", "section": "tt", "temp": 25.0, "vdd": 1.8}
         template = (SOURCE / "decks/path.sp").read_text()
         senses = timed_path.stage_senses(self.path, self.library)
@@ -666,21 +672,6 @@ class WriterTest(unittest.TestCase):
                       "lib/sky130_fd_sc_hd__tt_025C_1v80.merged.lib"):
             with self.assertRaises(CheckError):
                 timed_path.library_key(wrong)
-
-
-def made_up_netlists(library):
-    """Netlists of the three cells, one resistor each, never simulated"""
-    folder = Path(tempfile.mkdtemp())
-    try:
-        netlists = {}
-        for cell, (_, inputs) in FUNCTIONS.items():
-            name = library.cell_name(cell)
-            ports = " ".join(inputs + ["VGND", "VNB", "VPB", "VPWR", "Y"])
-            (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\nr0 Y VGND 1k\n.ends\n")
-            netlists[name] = timed_path.read_netlist(folder / f"{name}.spice", name)
-    finally:
-        shutil.rmtree(folder)
-    return netlists
 
 
 class OneStageWriterTest(unittest.TestCase):

@@ -23,6 +23,10 @@ from check_shift import (CheckError, fill_template, header_number, number_list, 
 # Bound on OpenSTA's arrival against ngspice, in percent of ngspice
 BOUND_PERCENT = 10.0
 
+# Time these paths where no --path is given
+DEFAULT_PATHS = ("flow/timed_path.toml", "flow/one_stage_path.toml", "flow/inv_chain_path.toml",
+                 "flow/nand_chain_path.toml")
+
 # Hold each input level for 4 ns. The output level is measured before each edge and at the end, so a path
 # that has not settled fails.
 HOLD_NS = 4.0
@@ -75,6 +79,7 @@ class PathDefinition:
     nodes_ff: list
     stages: list
     branches: list = field(default_factory=list)
+    branch_stages: list = field(default_factory=list)
 
 
 def is_number(value):
@@ -135,20 +140,28 @@ def read_path(path):
         if not all(is_number(value) and value >= 0 for value in nodes):
             raise CheckError(f"{path}: every node capacitance must be zero or positive")
 
-    # Read the stages of the path and of every branch on its output net
+    # Read the stages of the path and of every branch, with the stages whose output nets each branch hangs on
     if not table.get("stage"):
         raise CheckError(f"{path} holds no [[stage]]")
     stages = read_stages(table["stage"], str(path))
-    branches = []
+    branches, branch_stages = [], []
     for number, entry in enumerate(table.get("branch", []), start=1):
         if not isinstance(entry, dict) or "stage" not in entry:
             raise CheckError(f"{path}: branch {number} needs its [[branch.stage]] list")
         branches.append(read_stages(entry["stage"], f"{path}, branch {number}"))
+        on_stages = entry.get("on_stages", [len(stages)])
+        if (not isinstance(on_stages, list) or not on_stages
+                or not all(isinstance(value, int) and not isinstance(value, bool) and 1 <= value <= len(stages)
+                           for value in on_stages)
+                or len(set(on_stages)) != len(on_stages)):
+            raise CheckError(f"{path}: branch {number} needs on_stages to list stage numbers from 1 to "
+                             f"{len(stages)}, each once")
+        branch_stages.append(on_stages)
     if branches and segments:
-        raise CheckError(f"{path}: a path with branches on its output net can have no [wire]")
+        raise CheckError(f"{path}: a path with branches on its stage outputs can have no [wire]")
     return PathDefinition(names["design"], names["input_port"], names["output_port"],
                           [float(value) for value in slews], float(load), [float(value) for value in segments],
-                          [float(value) for value in nodes], stages, branches)
+                          [float(value) for value in nodes], stages, branches, branch_stages)
 
 
 # Library
@@ -363,15 +376,19 @@ def wires(path_definition, library):
 
 
 def branch_instances(path_definition):
-    """Instance, stage, input net and output net of every branch stage. Each branch starts on the path's output
-    net, and the last stage of a branch drives nothing."""
+    """Instance, stage, input net and output net of every branch stage. A copy of each branch starts on the output
+    net of each path stage that it names (the last one where it names none), and the last stage of a branch drives
+    nothing."""
+    outputs = stage_nets(path_definition)[1]
     result = []
-    for branch, stages in enumerate(path_definition.branches, start=1):
-        net = path_definition.output_port
-        for number, stage in enumerate(stages, start=1):
-            output = f"branch{branch}_n{number}"
-            result.append((f"branch{branch}_{number}", stage, net, output))
-            net = output
+    pairs = zip(path_definition.branches, path_definition.branch_stages, strict=True)
+    for branch, (stages, numbers) in enumerate(pairs, start=1):
+        for at in numbers:
+            net = outputs[at - 1]
+            for number, stage in enumerate(stages, start=1):
+                output = f"branch{branch}_s{at}_n{number}"
+                result.append((f"branch{branch}_s{at}_{number}", stage, net, output))
+                net = output
     return result
 
 
@@ -1273,10 +1290,18 @@ def describe_path(definition):
     load = f"{definition.load_ff:g} fF" if definition.load_ff > 0 else "no load"
     text = (f"`{definition.design}`: {count} stage{'s' if count > 1 else ''} ({stages}), {wire}, {load} on the "
             "output port")
+    # Name the stages whose output nets the branches hang on, where that is not the output net alone
     if definition.branches:
+        plural = "es" if len(definition.branches) > 1 else ""
         branches = [" into ".join(stage.cell for stage in stages) for stages in definition.branches]
-        text += (f", whose net also drives {len(branches)} branch{'es' if len(branches) > 1 else ''} off the path "
-                 f"({', '.join(branches)})")
+        if all(numbers == [count] for numbers in definition.branch_stages):
+            text += f", whose net also drives {len(branches)} branch{plural} off the path ({', '.join(branches)})"
+        else:
+            places = ["every stage" if numbers == list(range(1, count + 1)) else
+                      f"stage{'s' if len(numbers) > 1 else ''} {words_list([str(value) for value in numbers])}"
+                      for numbers in definition.branch_stages]
+            text += (f", {len(branches)} branch{plural} off the path on stage outputs ("
+                     f"{', '.join(f'{branch} on {place}' for branch, place in zip(branches, places))})")
     slews = words_list([f"{slew:g}" for slew in definition.input_slews_ns])
     return f"{text}, input slew{'s' if len(definition.input_slews_ns) > 1 else ''} {slews} ns."
 
@@ -1348,8 +1373,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("libraries", nargs="+", help="written libraries, build/lib/LIB/POLICY/sky130_fd_sc_LIB__CORNER.lib")
     parser.add_argument("--path", action="append", dest="paths",
-                        help="a path definition, once for each path (default: flow/timed_path.toml and "
-                             "flow/one_stage_path.toml)")
+                        help="a path definition, once for each path (default: the four of flow/, "
+                             f"{', '.join(DEFAULT_PATHS)})")
     parser.add_argument("--cells", default="cells.toml", help="the twin table, for the corner and the models")
     parser.add_argument("--netlist", default="build/netlists/{lib}/{policy}/{cell}.spice",
                         help="the netlist of each cell, with {lib}, {policy} and {cell}")
@@ -1366,7 +1391,7 @@ def main():
     if not arguments.run:
         parser.error("--run needs a label")
     command = " ".join(shlex.quote(word) for word in ["scripts/timed_path.py", *sys.argv[1:]])
-    paths = arguments.paths or [str(SOURCE / "flow/timed_path.toml"), str(SOURCE / "flow/one_stage_path.toml")]
+    paths = arguments.paths or [str(SOURCE / path) for path in DEFAULT_PATHS]
 
     # Read the paths and the template once
     try:

@@ -19,6 +19,8 @@ from check_shift import CheckError  # noqa: E402
 CASES = SOURCE / "tests/cases/timed-path"
 PATH_FILE = SOURCE / "flow/timed_path.toml"
 ONE_STAGE_FILE = SOURCE / "flow/one_stage_path.toml"
+INV_CHAIN_FILE = SOURCE / "flow/inv_chain_path.toml"
+NAND_CHAIN_FILE = SOURCE / "flow/nand_chain_path.toml"
 SIGMA_LIBRARY = CASES / "hd-coupled-tt-sigma.lib"
 LIBRARY_FILE = "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
 FUNCTIONS = {"xnor2_1": ("(!A&!B) | (A&B)", ["A", "B"]), "inv_1": ("(!A)", ["A"]), "nand2_1": ("(!A) | (!B)", ["A", "B"])}
@@ -700,11 +702,11 @@ class OneStageWriterTest(unittest.TestCase):
     def test_the_verilog_hangs_both_branches_on_the_output_net(self):
         text = timed_path.verilog_text(self.path, self.library)
         instances = dict(re.findall(r"^\s*sky130_fd_sc_hd__\w+ (\w+) \((.*)\);$", text, re.M))
-        self.assertEqual(instances, {"stage1": ".A(a), .Y(y)", "branch1_1": ".A(y), .Y(branch1_n1)",
-                                     "branch1_2": ".A(branch1_n1), .Y(branch1_n2)",
-                                     "branch2_1": ".A(y), .B(1'b1), .Y(branch2_n1)",
-                                     "branch2_2": ".A(branch2_n1), .Y(branch2_n2)"})
-        self.assertIn("sky130_fd_sc_hd__nand2_1 branch2_1 ", text)
+        self.assertEqual(instances, {"stage1": ".A(a), .Y(y)", "branch1_s1_1": ".A(y), .Y(branch1_s1_n1)",
+                                     "branch1_s1_2": ".A(branch1_s1_n1), .Y(branch1_s1_n2)",
+                                     "branch2_s1_1": ".A(y), .B(1'b1), .Y(branch2_s1_n1)",
+                                     "branch2_s1_2": ".A(branch2_s1_n1), .Y(branch2_s1_n2)"})
+        self.assertIn("sky130_fd_sc_hd__nand2_1 branch2_s1_1 ", text)
 
     def test_the_deck_has_the_branches_and_no_wire_or_load(self):
         corner = {"models": "/made/up/models.lib", "section": "tt", "temp": 25.0, "vdd": 1.8}
@@ -714,10 +716,12 @@ class OneStageWriterTest(unittest.TestCase):
                                       senses, 0.5)
         instances = [line for line in deck.splitlines() if line.startswith("x")]
         self.assertEqual(instances, ["xstage1 a VGND VNB VPB VPWR y sky130_fd_sc_hd__inv_1",
-                                     "xbranch1_1 y VGND VNB VPB VPWR branch1_n1 sky130_fd_sc_hd__inv_1",
-                                     "xbranch1_2 branch1_n1 VGND VNB VPB VPWR branch1_n2 sky130_fd_sc_hd__inv_1",
-                                     "xbranch2_1 y VPWR VGND VNB VPB VPWR branch2_n1 sky130_fd_sc_hd__nand2_1",
-                                     "xbranch2_2 branch2_n1 VGND VNB VPB VPWR branch2_n2 sky130_fd_sc_hd__inv_1"])
+                                     "xbranch1_s1_1 y VGND VNB VPB VPWR branch1_s1_n1 sky130_fd_sc_hd__inv_1",
+                                     "xbranch1_s1_2 branch1_s1_n1 VGND VNB VPB VPWR branch1_s1_n2 "
+                                     "sky130_fd_sc_hd__inv_1",
+                                     "xbranch2_s1_1 y VPWR VGND VNB VPB VPWR branch2_s1_n1 sky130_fd_sc_hd__nand2_1",
+                                     "xbranch2_s1_2 branch2_s1_n1 VGND VNB VPB VPWR branch2_s1_n2 "
+                                     "sky130_fd_sc_hd__inv_1"])
         body = deck[deck.index("* stages"):deck.index(".tran")]
         self.assertFalse([line for line in body.splitlines() if re.match(r"^[rc]", line)])
         self.assertIn("* wires\n* none\n", body)
@@ -755,6 +759,82 @@ class OneStageWriterTest(unittest.TestCase):
         with self.assertRaises(CheckError) as caught:
             timed_path.stage_senses(self.path, self.library)
         self.assertIn("branch 2 stage 1", str(caught.exception))
+
+
+class ChainWriterTest(unittest.TestCase):
+    def setUp(self):
+        print(f"timed-path: {self._testMethodName}", flush=True)
+        self.library = made_up_library()
+
+    def test_each_chain_has_eight_stages_with_branches_on_every_stage_output(self):
+        for path_file, cell, copies, ties in ((INV_CHAIN_FILE, "inv_1", 3, {}),
+                                              (NAND_CHAIN_FILE, "nand2_1", 2, {"B": "VPWR"})):
+            path = timed_path.read_path(path_file)
+            self.assertEqual([(stage.cell, stage.input, stage.ties) for stage in path.stages], [(cell, "A", ties)] * 8)
+            self.assertEqual([[stage.cell for stage in branch] for branch in path.branches],
+                             [[cell, "inv_1"]] * copies)
+            self.assertEqual(path.branch_stages, [list(range(1, 9))] * copies)
+            self.assertEqual((path.segments_ohm, path.load_ff, path.input_slews_ns), ([], 0.0, [0.5, 0.05]))
+
+            # Count the input pins on each net: the next stage and the branches, or the branches alone on the port
+            inputs, outputs = timed_path.stage_nets(path)
+            pins = {net: inputs.count(net) for net in outputs}
+            for _, _, net, _ in timed_path.branch_instances(path):
+                pins[net] = pins.get(net, 0) + 1
+            self.assertEqual([pins[net] for net in outputs], [copies + 1] * 7 + [copies])
+        self.assertEqual(timed_path.describe_path(timed_path.read_path(NAND_CHAIN_FILE)),
+                         "`nand_chain`: 8 stages (" + ", ".join(["nand2_1 A"] * 8) + "), no wire, no load on the "
+                         "output port, 2 branches off the path on stage outputs (nand2_1 into inv_1 on every stage, "
+                         "nand2_1 into inv_1 on every stage), input slews 0.5 and 0.05 ns.")
+
+    def test_a_branch_on_one_inner_stage_gets_its_own_names(self):
+        folder = Path(tempfile.mkdtemp())
+        try:
+            text = INV_CHAIN_FILE.read_text()
+            (folder / "path.toml").write_text(text.replace("on_stages = [1, 2, 3, 4, 5, 6, 7, 8]", "on_stages = [3]", 1)
+                                              .replace("on_stages = [1, 2, 3, 4, 5, 6, 7, 8]", "on_stages = [2, 8]"))
+            path = timed_path.read_path(folder / "path.toml")
+        finally:
+            shutil.rmtree(folder)
+        self.assertEqual(path.branch_stages, [[3], [2, 8], [2, 8]])
+        instances = [(instance, net_in, net_out) for instance, _, net_in, net_out in timed_path.branch_instances(path)]
+        self.assertEqual(instances[:4], [("branch1_s3_1", "n3", "branch1_s3_n1"),
+                                         ("branch1_s3_2", "branch1_s3_n1", "branch1_s3_n2"),
+                                         ("branch2_s2_1", "n2", "branch2_s2_n1"),
+                                         ("branch2_s2_2", "branch2_s2_n1", "branch2_s2_n2")])
+        self.assertEqual(instances[4][:2], ("branch2_s8_1", "y"))
+        self.assertIn("(inv_1 into inv_1 on stage 3, inv_1 into inv_1 on stages 2 and 8, inv_1 into inv_1 on stages "
+                      "2 and 8)", timed_path.describe_path(path))
+
+        # Write the branch on the inner net into the Verilog and the deck
+        verilog = timed_path.verilog_text(path, self.library)
+        self.assertIn("sky130_fd_sc_hd__inv_1 branch1_s3_1 (.A(n3), .Y(branch1_s3_n1));", verilog)
+        corner = {"models": "/made/up/models.lib", "section": "tt", "temp": 25.0, "vdd": 1.8}
+        deck = timed_path.render_deck((SOURCE / "decks/path.sp").read_text(), path, self.library,
+                                      made_up_netlists(self.library), corner,
+                                      timed_path.stage_senses(path, self.library), 0.5)
+        self.assertIn("\nxbranch1_s3_1 n3 VGND VNB VPB VPWR branch1_s3_n1 sky130_fd_sc_hd__inv_1\n", deck)
+        self.assertEqual(len([line for line in deck.splitlines() if line.startswith("xbranch")]), 10)
+
+    def test_a_garbled_list_of_branch_stages_fails(self):
+        folder = Path(tempfile.mkdtemp())
+        try:
+            text = INV_CHAIN_FILE.read_text()
+            for wrong in ("[0]", "[9]", "[1, 1]", "[]", '"1"', "[true]", "[1.5]", "8"):
+                garbled = text.replace("on_stages = [1, 2, 3, 4, 5, 6, 7, 8]", f"on_stages = {wrong}", 1)
+                self.assertNotEqual(garbled, text)
+                (folder / "path.toml").write_text(garbled)
+                with self.assertRaises(CheckError, msg=wrong) as caught:
+                    timed_path.read_path(folder / "path.toml")
+                self.assertIn("branch 1 needs on_stages", str(caught.exception))
+
+            # Read the last stage, just inside the list's limit, and the first
+            for right, numbers in (("[8]", [8]), ("[1]", [1])):
+                (folder / "path.toml").write_text(text.replace("on_stages = [1, 2, 3, 4, 5, 6, 7, 8]",
+                                                               f"on_stages = {right}", 1))
+                self.assertEqual(timed_path.read_path(folder / "path.toml").branch_stages[0], numbers)
+        finally:
+            shutil.rmtree(folder)
 
 
 class OpenStaTest(unittest.TestCase):
@@ -823,7 +903,7 @@ class OpenStaTest(unittest.TestCase):
         log = (self.folder / "sta.log").read_text()
         self.assertRegex(log, r"(?m)^\s+0\.0040\s+\S+\s+0\.0500\s+0\.0500 v stage1/Y ")
         self.assertRegex(log, r"(?m)^\s+0\.5000\s+0\.0000\s+0\.0000 \^ stage1/A ")
-        self.assertIn(" internal net       stage1/Y -> branch2_1/A", log)
+        self.assertIn(" internal net       stage1/Y -> branch2_s1_1/A", log)
         self.assertEqual(len(timed_path.path_arcs(self.path)), 3)
         self.assertFalse((self.folder / "path.spef").exists())
 
@@ -1329,7 +1409,7 @@ class CheckLibraryTest(unittest.TestCase):
         folder = self.folder / "run/one_stage/0.05ns/hd/coupled/tt_025C_1v80"
         self.assertEqual(sorted(item.name for item in folder.iterdir()),
                          ["path.sdf", "path.v", "pocv.log", "sta.log"])
-        self.assertIn("stage1/Y -> branch1_1/A", (folder / "sta.log").read_text())
+        self.assertIn("stage1/Y -> branch1_s1_1/A", (folder / "sta.log").read_text())
 
         # Name the path and the slew in both reports
         timed_path.write_csv(self.folder / "paths.csv", [result])

@@ -24,6 +24,8 @@ while k < {{COUNT}}
   meas tran slew2 trig v({{OUTPUT}}) val={{OUT2_FROM}} {{EDGE2}}=1 td=$&edge2 targ v({{OUTPUT}}) val={{OUT2_TO}} {{EDGE2}}=1 td=$&edge2
   meas tran charge1 integ i(v{{INPUT}}) from={{START}} to=$&charged1
   meas tran charge2 integ i(v{{INPUT}}) from=$&edge2 to=$&charged2
+  meas tran whole1 integ i(v{{INPUT}}) from={{START}} to=$&edge2
+  meas tran whole2 integ i(v{{INPUT}}) from=$&edge2 to=$&settled
   meas tran level1 find v({{OUTPUT}}) at=$&edge2
   meas tran level2 find v({{OUTPUT}}) at=$&settled
   echo fsig $&p delay1 $&delay1
@@ -32,6 +34,8 @@ while k < {{COUNT}}
   echo fsig $&p slew2 $&slew2
   echo fsig $&p charge1 $&charge1
   echo fsig $&p charge2 $&charge2
+  echo fsig $&p whole1 $&whole1
+  echo fsig $&p whole2 $&whole2
   echo fsig $&p level1 $&level1
   echo fsig $&p level2 $&level2
   destroy all

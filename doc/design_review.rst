@@ -453,5 +453,10 @@ Cases found in use
    * - P1
      - A one-stage path into two receiver pins missed the 10% bound on its falling net.
      - high
-     - Each edge's pin capacitance is its charge up to the delay threshold.
+     - Each edge's pin capacitance weighs its charge up to the delay threshold by 0.55 (P2).
      - ``one_stage`` in ``make timed-paths`` and the ``pincap`` unit test.
+   * - P2
+     - Eight-stage chains with fanout on every net were timed up to 13.2% fast.
+     - high
+     - Pin capacitance adds 0.45 of the whole edge's load, which transitions carry.
+     - Both chains in ``make timed-paths`` and the ``pincap`` unit test.

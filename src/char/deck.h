@@ -45,14 +45,23 @@ struct DeckSpec {
     std::vector<DeckState> states;
 };
 
+// Input load of one edge in pF: the charge up to the delay threshold over the swing to it, and the whole edge's
+// charge over the whole swing
+struct EdgeLoad {
+    double to_threshold = 0.0;
+    double whole_edge = 0.0;
+};
+
 // Results of one point, by output edge, in ns and pF
 struct PointResult {
     double cell_rise = 0.0;
     double cell_fall = 0.0;
     double rise_transition = 0.0;
     double fall_transition = 0.0;
-    double input_rise_capacitance = 0.0;
+    double input_rise_capacitance = 0.0;  // 0.55 of the load up to the threshold and 0.45 of the whole edge's
     double input_fall_capacitance = 0.0;
+    EdgeLoad input_rise_load;
+    EdgeLoad input_fall_load;
 };
 
 Deck render_deck(const DeckSpec& spec, const std::string& deck_template, const std::string& state_template,

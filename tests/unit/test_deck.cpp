@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <iostream>
+#include <optional>
 #include <stdexcept>
 
 #include "char/cellchar.h"
@@ -27,11 +28,21 @@ fsig::DeckSpec two_state_spec() {
     return spec;
 }
 
-fsig::Measurements raw(std::size_t state, double level1, double level2, double charge1, double charge2) {
+// Measurements of one point. Each whole edge's charge defaults to twice the charge up to its 50% threshold, so that
+// both loads of an edge are equal at the 50% thresholds of two_state_spec.
+fsig::Measurements raw(std::size_t state, double level1, double level2, double charge1, double charge2,
+                       std::optional<double> whole1 = {}, std::optional<double> whole2 = {}) {
     const std::string point = std::to_string(state * 10000);
-    return {{{point, "delay1"}, 10e-12}, {{point, "slew1"}, 20e-12}, {{point, "delay2"}, 30e-12},
-            {{point, "slew2"}, 40e-12},  {{point, "charge1"}, charge1}, {{point, "charge2"}, charge2},
-            {{point, "level1"}, level1}, {{point, "level2"}, level2}};
+    return {{{point, "delay1"}, 10e-12},
+            {{point, "slew1"}, 20e-12},
+            {{point, "delay2"}, 30e-12},
+            {{point, "slew2"}, 40e-12},
+            {{point, "charge1"}, charge1},
+            {{point, "charge2"}, charge2},
+            {{point, "whole1"}, whole1.value_or(2 * charge1)},
+            {{point, "whole2"}, whole2.value_or(2 * charge2)},
+            {{point, "level1"}, level1},
+            {{point, "level2"}, level2}};
 }
 
 }  // namespace
@@ -124,16 +135,27 @@ TEST_CASE("deck: an output that did not settle fails", "[deck]") {
     CHECK_THROWS_AS(fsig::decode_state(spec, 1, raw(1, 1.8, 0.0, -1e-15, 1e-15)), std::runtime_error);
 }
 
-TEST_CASE("deck: pin capacitance is the charge up to each edge's delay threshold", "[deck]") {
+TEST_CASE("deck: pin capacitance weighs the loads up to the delay threshold and over the whole edge", "[deck]") {
     std::cout << "deck: pin capacitance thresholds" << std::endl;
     auto spec = two_state_spec();
     spec.thresholds.output_rise = 0.4;
     spec.thresholds.output_fall = 0.7;
 
-    // Divide each charge by the swing from its rail to its own threshold: 0.72 V rising, 0.54 V falling
-    const auto results = fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15));
-    CHECK(results[0].input_rise_capacitance == Approx(0.005));
-    CHECK(results[0].input_fall_capacitance == Approx(3.0e-15 / 0.54 * 1e12));
+    // Divide each charge up to the threshold by the swing from its rail to its own threshold, 0.72 V rising and
+    // 0.54 V falling, and each whole edge's charge by 1.8 V
+    const auto results = fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15, -10.8e-15, 7.2e-15));
+    CHECK(results[0].input_rise_load.to_threshold == Approx(0.005));
+    CHECK(results[0].input_fall_load.to_threshold == Approx(3.0e-15 / 0.54 * 1e12));
+    CHECK(results[0].input_rise_load.whole_edge == Approx(0.006));
+    CHECK(results[0].input_fall_load.whole_edge == Approx(0.004));
+    // Write 0.55 of the load up to the threshold and 0.45 of the whole edge's
+    CHECK(results[0].input_rise_capacitance == Approx(0.00545));
+    CHECK(results[0].input_fall_capacitance == Approx(0.55 * 3.0e-15 / 0.54 * 1e12 + 0.45 * 0.004));
+
+    // Take each edge's whole charge from its own edge, in both orders of the two
+    const auto swapped = fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15, -7.2e-15, 10.8e-15));
+    CHECK(swapped[0].input_rise_capacitance == Approx(0.00455));
+    CHECK(swapped[0].input_fall_capacitance == Approx(0.55 * 3.0e-15 / 0.54 * 1e12 + 0.45 * 0.006));
 
     // End each charge window at the input's own threshold crossing, 40% into the rise and 30% into the fall
     spec.states.resize(1);
@@ -164,14 +186,22 @@ TEST_CASE("deck: input charge of the wrong sign fails", "[deck]") {
     const auto spec = two_state_spec();
     CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, 3.6e-15, 3.0e-15)), std::runtime_error);
     CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, -3.0e-15)), std::runtime_error);
+
+    // Fail on a whole edge's charge of the wrong sign, though the charge up to the threshold is right
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15, 7.2e-15, 6.0e-15)),
+                    std::runtime_error);
+    CHECK_THROWS_AS(fsig::decode_state(spec, 0, raw(0, 1.8, 0.0, -3.6e-15, 3.0e-15, -7.2e-15, -6.0e-15)),
+                    std::runtime_error);
 }
 
 TEST_CASE("deck: a missing measurement fails decoding", "[deck]") {
     std::cout << "deck: missing measurement" << std::endl;
     const auto spec = two_state_spec();
-    auto values = raw(0, 1.8, 0.0, -1e-15, 1e-15);
-    values.erase({"0", "slew2"});
-    CHECK_THROWS_AS(fsig::decode_state(spec, 0, values), std::runtime_error);
+    for (const char* quantity : {"slew2", "whole1", "whole2"}) {
+        auto values = raw(0, 1.8, 0.0, -1e-15, 1e-15);
+        values.erase({"0", quantity});
+        CHECK_THROWS_AS(fsig::decode_state(spec, 0, values), std::runtime_error);
+    }
 }
 
 TEST_CASE("deck: templates render fully or fail", "[deck]") {
@@ -184,7 +214,7 @@ TEST_CASE("deck: templates render fully or fail", "[deck]") {
     const auto job = fsig::render_deck(spec, deck, "{{STATE}} {{EDGE1}} {{OUT1_MID}}\n", "t");
     CHECK(job.text.find("0 rise 0.9") != std::string::npos);
     CHECK(job.text.find("1 fall 0.9") != std::string::npos);
-    CHECK(job.expected.size() == 16);
+    CHECK(job.expected.size() == 20);
     CHECK_THROWS_AS(fsig::render_deck(spec, deck + "{{UNKNOWN}}", "{{STATE}}\n", "t"), std::runtime_error);
 
     // Load the models through the run folder's link, and refuse a deck without a model file or fingerprint
@@ -298,7 +328,7 @@ TEST_CASE("deck: a state of more points than compose takes is rendered in blocks
     CHECK(longest == 998);
 
     // Every point keeps one expected key of its own
-    CHECK(job.expected.size() == 2000 * 8);
+    CHECK(job.expected.size() == 2000 * 10);
     CHECK(job.expected.count({"0", "delay1"}) == 1);
     CHECK(job.expected.count({"997", "delay1"}) == 1);
     CHECK(job.expected.count({"1999", "level2"}) == 1);

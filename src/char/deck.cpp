@@ -24,9 +24,7 @@ const char* const drive_quantities[] = {"settle1", "settle2"};
 constexpr double settle_tolerance = 0.01;
 
 // Weight of the whole edge's load in a written pin capacitance, the rest going to the load up to the delay
-// threshold. The eight-stage chains of the timed-path gate at ss need at least 0.30, the one-stage path at hdll ff
-// at most 0.48 and the pincap test's falling transition at least 0.42, taken linearly between the two loads; this
-// is the middle of that range.
+// threshold: a fitted value, whose range the section "Decks" of the characterisation method gives
 constexpr double whole_edge_weight = 0.45;
 
 std::string replace_all(std::string text, const std::string& from, const std::string& to) {

@@ -1,15 +1,17 @@
 # Timed paths
 
-Run: CI on commit 6fa5115
+Run: CI on commit 7cd770d
 
-Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --path flow/timed_path.toml --path flow/one_stage_path.toml --run-root build/timed-paths --csv build/report/timed-paths.csv --markdown build/report/timed-paths.md --run 'CI on commit 6fa5115' build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
+Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --path flow/timed_path.toml --path flow/one_stage_path.toml --path flow/inv_chain_path.toml --path flow/nand_chain_path.toml --run-root build/timed-paths --csv build/report/timed-paths.csv --markdown build/report/timed-paths.md --run 'CI on commit 7cd770d' build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
 
-Date: 2026-12-22 01:13 UTC
+Date: 2026-12-22 04:20 UTC
 
 Paths:
 
 - `timed_path`: 5 stages (xnor2_1 A, inv_1 A, nand2_1 A, xnor2_1 A, nand2_1 B), a wire of 150 ohm and 6 fF on every stage output, 10 fF on the output port, input slew 0.1 ns.
 - `one_stage`: 1 stage (inv_1 A), no wire, no load on the output port, whose net also drives 2 branches off the path (inv_1 into inv_1, nand2_1 into inv_1), input slews 0.5 and 0.05 ns.
+- `inv_chain`: 8 stages (inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A), no wire, no load on the output port, 3 branches off the path on stage outputs (inv_1 into inv_1 on every stage, inv_1 into inv_1 on every stage, inv_1 into inv_1 on every stage), input slews 0.5 and 0.05 ns.
+- `nand_chain`: 8 stages (nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A), no wire, no load on the output port, 2 branches off the path on stage outputs (nand2_1 into inv_1 on every stage, nand2_1 into inv_1 on every stage), input slews 0.5 and 0.05 ns.
 
 Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA minus ngspice in percent of ngspice, and a row passes when all four errors are within 10%. The read-back must also annotate every cell arc and every wire of the path, because an arc that the SDF leaves out keeps its Liberty delay and would pass unseen.
 
@@ -17,44 +19,92 @@ Where the library carries LVF tables, a second OpenSTA run in POCV mode gives th
 
 | Path | Input slew, ns | Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 718.5 | partial LVF | 720.7 | -0.31% | 809.9 | partial LVF | 847.8 | -4.47% | 718.5 | -0.31% | 809.8 | -4.49% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
-| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 787.7 | partial LVF | 787.8 | -0.02% | 891.8 | partial LVF | 931.4 | -4.25% | 787.7 | -0.02% | 891.8 | -4.25% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
-| timed_path | 0.1 | hd | plain | tt_025C_1v80 | 639.9 | no LVF | 635.0 | +0.77% | 729.4 | no LVF | 762.7 | -4.36% | 639.9 | +0.77% | 729.3 | -4.38% | pass |
-| timed_path | 0.1 | hdll | plain | tt_025C_1v80 | 699.1 | no LVF | 692.0 | +1.02% | 801.9 | no LVF | 837.5 | -4.25% | 699.2 | +1.03% | 801.9 | -4.25% | pass |
-| timed_path | 0.1 | hd | grounded | tt_025C_1v80 | 714.9 | no LVF | 715.7 | -0.12% | 807.8 | no LVF | 844.6 | -4.35% | 714.8 | -0.13% | 807.7 | -4.36% | pass |
-| timed_path | 0.1 | hdll | grounded | tt_025C_1v80 | 783.5 | no LVF | 782.2 | +0.17% | 889.3 | no LVF | 927.6 | -4.13% | 783.5 | +0.17% | 889.4 | -4.11% | pass |
-| timed_path | 0.1 | hd | reduced | tt_025C_1v80 | 718.6 | no LVF | 720.7 | -0.29% | 809.9 | no LVF | 847.8 | -4.47% | 718.6 | -0.29% | 809.8 | -4.49% | pass |
-| timed_path | 0.1 | hdll | reduced | tt_025C_1v80 | 787.7 | no LVF | 787.8 | -0.02% | 891.9 | no LVF | 931.4 | -4.24% | 787.7 | -0.02% | 891.8 | -4.25% | pass |
-| timed_path | 0.1 | hd | plain | ss_n40C_1v44 | 1736.3 | no LVF | 1653.7 | +4.99% | 1933.0 | no LVF | 2021.2 | -4.37% | 1736.3 | +4.99% | 1933.1 | -4.36% | pass |
-| timed_path | 0.1 | hdll | plain | ss_n40C_1v44 | 1989.1 | no LVF | 1883.5 | +5.61% | 2203.2 | no LVF | 2288.8 | -3.74% | 1989.0 | +5.60% | 2203.1 | -3.74% | pass |
-| timed_path | 0.1 | hd | plain | ff_100C_1v95 | 512.5 | no LVF | 513.6 | -0.22% | 567.7 | no LVF | 586.8 | -3.26% | 512.4 | -0.24% | 567.8 | -3.24% | pass |
-| timed_path | 0.1 | hdll | plain | ff_100C_1v95 | 522.5 | no LVF | 524.4 | -0.36% | 612.9 | no LVF | 636.7 | -3.74% | 522.3 | -0.39% | 612.8 | -3.76% | pass |
-| one_stage | 0.5 | hd | coupled | tt_025C_1v80 | 89.4 | partial LVF | 90.5 | -1.23% | 232.2 | partial LVF | 234.7 | -1.08% | 89.4 | -1.23% | 232.2 | -1.08% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
-| one_stage | 0.5 | hdll | coupled | tt_025C_1v80 | 92.5 | partial LVF | 94.1 | -1.73% | 271.8 | partial LVF | 274.2 | -0.87% | 92.5 | -1.73% | 271.8 | -0.87% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
-| one_stage | 0.5 | hd | plain | tt_025C_1v80 | 73.8 | no LVF | 74.7 | -1.20% | 214.9 | no LVF | 216.4 | -0.70% | 73.8 | -1.20% | 214.9 | -0.70% | pass |
-| one_stage | 0.5 | hdll | plain | tt_025C_1v80 | 76.2 | no LVF | 77.3 | -1.47% | 252.1 | no LVF | 254.6 | -0.97% | 76.2 | -1.47% | 252.1 | -0.97% | pass |
-| one_stage | 0.5 | hd | grounded | tt_025C_1v80 | 89.2 | no LVF | 90.3 | -1.26% | 232.0 | no LVF | 234.4 | -1.02% | 89.2 | -1.26% | 232.0 | -1.02% | pass |
-| one_stage | 0.5 | hdll | grounded | tt_025C_1v80 | 92.4 | no LVF | 94.0 | -1.68% | 271.7 | no LVF | 273.9 | -0.80% | 92.4 | -1.68% | 271.7 | -0.80% | pass |
-| one_stage | 0.5 | hd | reduced | tt_025C_1v80 | 89.4 | no LVF | 90.5 | -1.23% | 232.2 | no LVF | 234.7 | -1.08% | 89.4 | -1.23% | 232.2 | -1.08% | pass |
-| one_stage | 0.5 | hdll | reduced | tt_025C_1v80 | 92.5 | no LVF | 94.1 | -1.73% | 271.8 | no LVF | 274.2 | -0.87% | 92.5 | -1.73% | 271.8 | -0.87% | pass |
-| one_stage | 0.5 | hd | plain | ss_n40C_1v44 | 208.3 | no LVF | 209.5 | -0.58% | 432.0 | no LVF | 433.0 | -0.24% | 208.3 | -0.58% | 432.0 | -0.24% | pass |
-| one_stage | 0.5 | hdll | plain | ss_n40C_1v44 | 211.6 | no LVF | 212.8 | -0.58% | 462.2 | no LVF | 463.3 | -0.25% | 211.6 | -0.58% | 462.2 | -0.25% | pass |
-| one_stage | 0.5 | hd | plain | ff_100C_1v95 | 38.1 | no LVF | 39.7 | -4.05% | 139.9 | no LVF | 141.5 | -1.12% | 38.1 | -4.05% | 139.9 | -1.12% | pass |
-| one_stage | 0.5 | hdll | plain | ff_100C_1v95 | 31.4 | no LVF | 33.0 | -4.97% | 181.9 | no LVF | 183.6 | -0.94% | 31.4 | -4.97% | 181.9 | -0.94% | pass |
-| one_stage | 0.05 | hd | coupled | tt_025C_1v80 | 40.4 | partial LVF | 40.0 | +0.97% | 73.5 | partial LVF | 72.2 | +1.86% | 40.4 | +0.97% | 73.5 | +1.86% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
-| one_stage | 0.05 | hdll | coupled | tt_025C_1v80 | 41.7 | partial LVF | 41.4 | +0.79% | 84.4 | partial LVF | 83.0 | +1.69% | 41.7 | +0.79% | 84.4 | +1.69% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
-| one_stage | 0.05 | hd | plain | tt_025C_1v80 | 35.4 | no LVF | 35.2 | +0.54% | 64.9 | no LVF | 63.4 | +2.37% | 35.4 | +0.54% | 64.9 | +2.37% | pass |
-| one_stage | 0.05 | hdll | plain | tt_025C_1v80 | 36.5 | no LVF | 36.4 | +0.38% | 74.3 | no LVF | 72.6 | +2.33% | 36.5 | +0.38% | 74.3 | +2.33% | pass |
-| one_stage | 0.05 | hd | grounded | tt_025C_1v80 | 40.2 | no LVF | 39.8 | +0.92% | 73.2 | no LVF | 71.9 | +1.74% | 40.2 | +0.92% | 73.2 | +1.74% | pass |
-| one_stage | 0.05 | hdll | grounded | tt_025C_1v80 | 41.5 | no LVF | 41.2 | +0.67% | 84.2 | no LVF | 82.8 | +1.66% | 41.5 | +0.67% | 84.2 | +1.66% | pass |
-| one_stage | 0.05 | hd | reduced | tt_025C_1v80 | 40.4 | no LVF | 40.0 | +0.97% | 73.5 | no LVF | 72.2 | +1.86% | 40.4 | +0.97% | 73.5 | +1.86% | pass |
-| one_stage | 0.05 | hdll | reduced | tt_025C_1v80 | 41.7 | no LVF | 41.4 | +0.79% | 84.5 | no LVF | 83.0 | +1.81% | 41.7 | +0.79% | 84.5 | +1.81% | pass |
-| one_stage | 0.05 | hd | plain | ss_n40C_1v44 | 50.2 | no LVF | 49.7 | +0.96% | 141.5 | no LVF | 141.2 | +0.18% | 50.2 | +0.96% | 141.5 | +0.18% | pass |
-| one_stage | 0.05 | hdll | plain | ss_n40C_1v44 | 51.4 | no LVF | 50.9 | +1.01% | 169.6 | no LVF | 169.8 | -0.15% | 51.4 | +1.01% | 169.6 | -0.15% | pass |
-| one_stage | 0.05 | hd | plain | ff_100C_1v95 | 30.1 | no LVF | 29.7 | +1.25% | 55.3 | no LVF | 53.3 | +3.73% | 30.1 | +1.25% | 55.3 | +3.73% | pass |
-| one_stage | 0.05 | hdll | plain | ff_100C_1v95 | 30.7 | no LVF | 30.7 | +0.16% | 60.2 | no LVF | 57.7 | +4.25% | 30.7 | +0.16% | 60.2 | +4.25% | pass |
+| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 723.6 | partial LVF | 720.7 | +0.40% | 816.7 | partial LVF | 847.8 | -3.67% | 723.5 | +0.39% | 816.7 | -3.67% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
+| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 792.7 | partial LVF | 787.8 | +0.62% | 899.3 | partial LVF | 931.4 | -3.45% | 792.6 | +0.60% | 899.2 | -3.46% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
+| timed_path | 0.1 | hd | plain | tt_025C_1v80 | 643.4 | no LVF | 635.0 | +1.32% | 734.5 | no LVF | 762.7 | -3.70% | 643.3 | +1.31% | 734.4 | -3.71% | pass |
+| timed_path | 0.1 | hdll | plain | tt_025C_1v80 | 702.7 | no LVF | 692.0 | +1.54% | 807.4 | no LVF | 837.5 | -3.59% | 702.5 | +1.51% | 807.4 | -3.59% | pass |
+| timed_path | 0.1 | hd | grounded | tt_025C_1v80 | 718.9 | no LVF | 715.7 | +0.44% | 813.3 | no LVF | 844.6 | -3.70% | 718.9 | +0.44% | 813.2 | -3.71% | pass |
+| timed_path | 0.1 | hdll | grounded | tt_025C_1v80 | 787.6 | no LVF | 782.2 | +0.70% | 895.3 | no LVF | 927.6 | -3.48% | 787.5 | +0.68% | 895.1 | -3.50% | pass |
+| timed_path | 0.1 | hd | reduced | tt_025C_1v80 | 723.7 | no LVF | 720.7 | +0.42% | 816.8 | no LVF | 847.8 | -3.66% | 723.7 | +0.42% | 816.7 | -3.67% | pass |
+| timed_path | 0.1 | hdll | reduced | tt_025C_1v80 | 792.8 | no LVF | 787.8 | +0.63% | 899.3 | no LVF | 931.4 | -3.45% | 792.7 | +0.62% | 899.2 | -3.46% | pass |
+| timed_path | 0.1 | hd | plain | ss_n40C_1v44 | 1747.7 | no LVF | 1653.7 | +5.68% | 1948.2 | no LVF | 2021.2 | -3.61% | 1747.6 | +5.68% | 1948.1 | -3.62% | pass |
+| timed_path | 0.1 | hdll | plain | ss_n40C_1v44 | 2000.1 | no LVF | 1883.5 | +6.19% | 2218.8 | no LVF | 2288.8 | -3.06% | 2000.1 | +6.19% | 2218.9 | -3.05% | pass |
+| timed_path | 0.1 | hd | plain | ff_100C_1v95 | 514.4 | no LVF | 513.6 | +0.15% | 570.7 | no LVF | 586.8 | -2.75% | 514.4 | +0.15% | 570.7 | -2.75% | pass |
+| timed_path | 0.1 | hdll | plain | ff_100C_1v95 | 525.1 | no LVF | 524.4 | +0.14% | 616.4 | no LVF | 636.7 | -3.19% | 525.0 | +0.12% | 616.4 | -3.19% | pass |
+| one_stage | 0.5 | hd | coupled | tt_025C_1v80 | 94.7 | partial LVF | 90.5 | +4.63% | 235.1 | partial LVF | 234.7 | +0.16% | 94.7 | +4.63% | 235.1 | +0.16% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| one_stage | 0.5 | hdll | coupled | tt_025C_1v80 | 99.0 | partial LVF | 94.1 | +5.18% | 274.5 | partial LVF | 274.2 | +0.11% | 99.0 | +5.18% | 274.5 | +0.11% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| one_stage | 0.5 | hd | plain | tt_025C_1v80 | 79.3 | no LVF | 74.7 | +6.16% | 216.6 | no LVF | 216.4 | +0.09% | 79.3 | +6.16% | 216.6 | +0.09% | pass |
+| one_stage | 0.5 | hdll | plain | tt_025C_1v80 | 82.0 | no LVF | 77.3 | +6.03% | 253.4 | no LVF | 254.6 | -0.46% | 82.0 | +6.03% | 253.4 | -0.46% | pass |
+| one_stage | 0.5 | hd | grounded | tt_025C_1v80 | 93.8 | no LVF | 90.3 | +3.83% | 234.0 | no LVF | 234.4 | -0.16% | 93.8 | +3.83% | 234.0 | -0.16% | pass |
+| one_stage | 0.5 | hdll | grounded | tt_025C_1v80 | 98.2 | no LVF | 94.0 | +4.49% | 273.3 | no LVF | 273.9 | -0.22% | 98.2 | +4.49% | 273.3 | -0.22% | pass |
+| one_stage | 0.5 | hd | reduced | tt_025C_1v80 | 94.7 | no LVF | 90.5 | +4.63% | 235.1 | no LVF | 234.7 | +0.16% | 94.7 | +4.63% | 235.1 | +0.16% | pass |
+| one_stage | 0.5 | hdll | reduced | tt_025C_1v80 | 99.0 | no LVF | 94.1 | +5.18% | 274.5 | no LVF | 274.2 | +0.11% | 99.0 | +5.18% | 274.5 | +0.11% | pass |
+| one_stage | 0.5 | hd | plain | ss_n40C_1v44 | 212.7 | no LVF | 209.5 | +1.52% | 437.2 | no LVF | 433.0 | +0.96% | 212.7 | +1.52% | 437.2 | +0.96% | pass |
+| one_stage | 0.5 | hdll | plain | ss_n40C_1v44 | 216.6 | no LVF | 212.8 | +1.77% | 467.5 | no LVF | 463.3 | +0.90% | 216.6 | +1.77% | 467.5 | +0.90% | pass |
+| one_stage | 0.5 | hd | plain | ff_100C_1v95 | 41.5 | no LVF | 39.7 | +4.51% | 140.7 | no LVF | 141.5 | -0.56% | 41.5 | +4.51% | 140.7 | -0.56% | pass |
+| one_stage | 0.5 | hdll | plain | ff_100C_1v95 | 36.0 | no LVF | 33.0 | +8.95% | 182.1 | no LVF | 183.6 | -0.83% | 36.0 | +8.95% | 182.1 | -0.83% | pass |
+| one_stage | 0.05 | hd | coupled | tt_025C_1v80 | 42.0 | partial LVF | 40.0 | +4.97% | 75.0 | partial LVF | 72.2 | +3.94% | 42.0 | +4.97% | 75.0 | +3.94% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| one_stage | 0.05 | hdll | coupled | tt_025C_1v80 | 43.6 | partial LVF | 41.4 | +5.39% | 85.8 | partial LVF | 83.0 | +3.38% | 43.6 | +5.39% | 85.8 | +3.38% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| one_stage | 0.05 | hd | plain | tt_025C_1v80 | 37.0 | no LVF | 35.2 | +5.08% | 65.8 | no LVF | 63.4 | +3.79% | 37.0 | +5.08% | 65.8 | +3.79% | pass |
+| one_stage | 0.05 | hdll | plain | tt_025C_1v80 | 38.2 | no LVF | 36.4 | +5.05% | 75.0 | no LVF | 72.6 | +3.29% | 38.2 | +5.05% | 75.0 | +3.29% | pass |
+| one_stage | 0.05 | hd | grounded | tt_025C_1v80 | 41.6 | no LVF | 39.8 | +4.43% | 74.1 | no LVF | 71.9 | +2.99% | 41.6 | +4.43% | 74.1 | +2.99% | pass |
+| one_stage | 0.05 | hdll | grounded | tt_025C_1v80 | 43.1 | no LVF | 41.2 | +4.55% | 84.9 | no LVF | 82.8 | +2.50% | 43.1 | +4.55% | 84.9 | +2.50% | pass |
+| one_stage | 0.05 | hd | reduced | tt_025C_1v80 | 42.0 | no LVF | 40.0 | +4.97% | 74.9 | no LVF | 72.2 | +3.80% | 42.0 | +4.97% | 74.9 | +3.80% | pass |
+| one_stage | 0.05 | hdll | reduced | tt_025C_1v80 | 43.6 | no LVF | 41.4 | +5.39% | 85.8 | no LVF | 83.0 | +3.38% | 43.6 | +5.39% | 85.8 | +3.38% | pass |
+| one_stage | 0.05 | hd | plain | ss_n40C_1v44 | 51.7 | no LVF | 49.7 | +3.98% | 146.7 | no LVF | 141.2 | +3.87% | 51.7 | +3.98% | 146.7 | +3.87% | pass |
+| one_stage | 0.05 | hdll | plain | ss_n40C_1v44 | 53.0 | no LVF | 50.9 | +4.16% | 175.0 | no LVF | 169.8 | +3.03% | 53.0 | +4.16% | 175.0 | +3.03% | pass |
+| one_stage | 0.05 | hd | plain | ff_100C_1v95 | 31.3 | no LVF | 29.7 | +5.29% | 55.7 | no LVF | 53.3 | +4.48% | 31.3 | +5.29% | 55.7 | +4.48% | pass |
+| one_stage | 0.05 | hdll | plain | ff_100C_1v95 | 32.3 | no LVF | 30.7 | +5.38% | 60.3 | no LVF | 57.7 | +4.43% | 32.3 | +5.38% | 60.3 | +4.43% | pass |
+| inv_chain | 0.5 | hd | coupled | tt_025C_1v80 | 841.7 | partial LVF | 877.6 | -4.09% | 964.4 | partial LVF | 995.8 | -3.15% | 841.8 | -4.08% | 964.5 | -3.14% | pass; no path sigma: stages 1 (inv_1), 2 (inv_1), 3 (inv_1), 4 (inv_1), 5 (inv_1), 6 (inv_1), 7 (inv_1) and 8 (inv_1) carry no LVF |
+| inv_chain | 0.5 | hdll | coupled | tt_025C_1v80 | 949.6 | partial LVF | 995.2 | -4.58% | 1092.4 | partial LVF | 1131.6 | -3.46% | 949.6 | -4.58% | 1092.6 | -3.44% | pass; no path sigma: stages 1 (inv_1), 2 (inv_1), 3 (inv_1), 4 (inv_1), 5 (inv_1), 6 (inv_1), 7 (inv_1) and 8 (inv_1) carry no LVF |
+| inv_chain | 0.5 | hd | plain | tt_025C_1v80 | 711.0 | no LVF | 737.9 | -3.65% | 833.9 | no LVF | 858.7 | -2.89% | 711.0 | -3.65% | 833.9 | -2.89% | pass |
+| inv_chain | 0.5 | hdll | plain | tt_025C_1v80 | 803.6 | no LVF | 836.1 | -3.89% | 949.2 | no LVF | 977.3 | -2.88% | 803.5 | -3.90% | 949.1 | -2.89% | pass |
+| inv_chain | 0.5 | hd | grounded | tt_025C_1v80 | 833.6 | no LVF | 866.8 | -3.84% | 956.2 | no LVF | 984.3 | -2.85% | 833.6 | -3.84% | 956.4 | -2.83% | pass |
+| inv_chain | 0.5 | hdll | grounded | tt_025C_1v80 | 942.2 | no LVF | 985.0 | -4.34% | 1085.2 | no LVF | 1120.9 | -3.19% | 942.1 | -4.35% | 1085.1 | -3.19% | pass |
+| inv_chain | 0.5 | hd | reduced | tt_025C_1v80 | 841.9 | no LVF | 877.6 | -4.07% | 964.7 | no LVF | 995.8 | -3.12% | 841.8 | -4.08% | 964.6 | -3.13% | pass |
+| inv_chain | 0.5 | hdll | reduced | tt_025C_1v80 | 949.8 | no LVF | 995.2 | -4.56% | 1092.5 | no LVF | 1131.6 | -3.45% | 949.8 | -4.56% | 1092.6 | -3.44% | pass |
+| inv_chain | 0.5 | hd | plain | ss_n40C_1v44 | 1655.0 | no LVF | 1752.0 | -5.54% | 1832.3 | no LVF | 1940.2 | -5.56% | 1654.9 | -5.54% | 1832.2 | -5.57% | pass |
+| inv_chain | 0.5 | hdll | plain | ss_n40C_1v44 | 1934.9 | no LVF | 2039.3 | -5.12% | 2138.7 | no LVF | 2252.7 | -5.06% | 1934.9 | -5.12% | 2138.5 | -5.07% | pass |
+| inv_chain | 0.5 | hd | plain | ff_100C_1v95 | 585.8 | no LVF | 591.2 | -0.91% | 666.4 | no LVF | 676.1 | -1.44% | 585.8 | -0.91% | 666.6 | -1.41% | pass |
+| inv_chain | 0.5 | hdll | plain | ff_100C_1v95 | 619.5 | no LVF | 635.8 | -2.57% | 742.5 | no LVF | 758.4 | -2.10% | 619.6 | -2.56% | 742.5 | -2.10% | pass |
+| inv_chain | 0.05 | hd | coupled | tt_025C_1v80 | 718.7 | partial LVF | 763.9 | -5.92% | 751.5 | partial LVF | 793.9 | -5.34% | 718.9 | -5.89% | 751.7 | -5.31% | pass; no path sigma: stages 1 (inv_1), 2 (inv_1), 3 (inv_1), 4 (inv_1), 5 (inv_1), 6 (inv_1), 7 (inv_1) and 8 (inv_1) carry no LVF |
+| inv_chain | 0.05 | hdll | coupled | tt_025C_1v80 | 821.4 | partial LVF | 876.2 | -6.25% | 861.0 | partial LVF | 910.2 | -5.40% | 821.6 | -6.23% | 861.3 | -5.37% | pass; no path sigma: stages 1 (inv_1), 2 (inv_1), 3 (inv_1), 4 (inv_1), 5 (inv_1), 6 (inv_1), 7 (inv_1) and 8 (inv_1) carry no LVF |
+| inv_chain | 0.05 | hd | plain | tt_025C_1v80 | 601.1 | no LVF | 635.5 | -5.41% | 629.2 | no LVF | 661.9 | -4.95% | 601.1 | -5.41% | 629.2 | -4.95% | pass |
+| inv_chain | 0.05 | hdll | plain | tt_025C_1v80 | 687.5 | no LVF | 728.6 | -5.65% | 722.1 | no LVF | 758.8 | -4.84% | 687.4 | -5.66% | 722.0 | -4.85% | pass |
+| inv_chain | 0.05 | hd | grounded | tt_025C_1v80 | 711.1 | no LVF | 753.5 | -5.63% | 743.6 | no LVF | 782.7 | -5.00% | 711.1 | -5.63% | 743.8 | -4.97% | pass |
+| inv_chain | 0.05 | hdll | grounded | tt_025C_1v80 | 814.3 | no LVF | 866.2 | -5.99% | 853.7 | no LVF | 899.5 | -5.10% | 814.2 | -6.01% | 853.6 | -5.11% | pass |
+| inv_chain | 0.05 | hd | reduced | tt_025C_1v80 | 718.9 | no LVF | 763.9 | -5.89% | 751.8 | no LVF | 793.9 | -5.30% | 718.9 | -5.89% | 751.7 | -5.31% | pass |
+| inv_chain | 0.05 | hdll | reduced | tt_025C_1v80 | 821.7 | no LVF | 876.2 | -6.22% | 861.3 | no LVF | 910.2 | -5.37% | 821.7 | -6.22% | 861.3 | -5.37% | pass |
+| inv_chain | 0.05 | hd | plain | ss_n40C_1v44 | 1426.9 | no LVF | 1538.5 | -7.26% | 1540.9 | no LVF | 1650.0 | -6.61% | 1426.8 | -7.26% | 1540.8 | -6.62% | pass |
+| inv_chain | 0.05 | hdll | plain | ss_n40C_1v44 | 1704.4 | no LVF | 1824.2 | -6.57% | 1846.6 | no LVF | 1960.8 | -5.82% | 1704.3 | -6.57% | 1846.4 | -5.83% | pass |
+| inv_chain | 0.05 | hd | plain | ff_100C_1v95 | 522.4 | no LVF | 533.4 | -2.07% | 542.0 | no LVF | 552.5 | -1.90% | 522.6 | -2.03% | 542.2 | -1.86% | pass |
+| inv_chain | 0.05 | hdll | plain | ff_100C_1v95 | 553.7 | no LVF | 576.5 | -3.95% | 575.4 | no LVF | 595.2 | -3.32% | 553.9 | -3.91% | 575.6 | -3.29% | pass |
+| nand_chain | 0.5 | hd | coupled | tt_025C_1v80 | 831.5 | partial LVF | 871.6 | -4.60% | 928.1 | partial LVF | 961.8 | -3.50% | 831.4 | -4.61% | 928.0 | -3.51% | pass; no path sigma: stages 1 (nand2_1), 2 (nand2_1), 3 (nand2_1), 4 (nand2_1), 5 (nand2_1), 6 (nand2_1), 7 (nand2_1) and 8 (nand2_1) carry no LVF |
+| nand_chain | 0.5 | hdll | coupled | tt_025C_1v80 | 929.4 | partial LVF | 980.6 | -5.22% | 1048.8 | partial LVF | 1089.7 | -3.75% | 929.5 | -5.21% | 1048.9 | -3.74% | pass; no path sigma: stages 1 (nand2_1), 2 (nand2_1), 3 (nand2_1), 4 (nand2_1), 5 (nand2_1), 6 (nand2_1), 7 (nand2_1) and 8 (nand2_1) carry no LVF |
+| nand_chain | 0.5 | hd | plain | tt_025C_1v80 | 678.1 | no LVF | 706.6 | -4.04% | 778.9 | no LVF | 801.6 | -2.84% | 678.1 | -4.04% | 778.8 | -2.85% | pass |
+| nand_chain | 0.5 | hdll | plain | tt_025C_1v80 | 761.8 | no LVF | 799.2 | -4.68% | 885.6 | no LVF | 915.4 | -3.25% | 761.6 | -4.70% | 885.6 | -3.25% | pass |
+| nand_chain | 0.5 | hd | grounded | tt_025C_1v80 | 817.7 | no LVF | 855.4 | -4.41% | 914.3 | no LVF | 945.1 | -3.26% | 817.8 | -4.39% | 914.2 | -3.27% | pass |
+| nand_chain | 0.5 | hdll | grounded | tt_025C_1v80 | 913.9 | no LVF | 961.8 | -4.98% | 1033.4 | no LVF | 1070.7 | -3.48% | 913.9 | -4.98% | 1033.3 | -3.49% | pass |
+| nand_chain | 0.5 | hd | reduced | tt_025C_1v80 | 831.5 | no LVF | 871.6 | -4.60% | 928.1 | no LVF | 961.8 | -3.50% | 831.5 | -4.60% | 928.1 | -3.50% | pass |
+| nand_chain | 0.5 | hdll | reduced | tt_025C_1v80 | 929.5 | no LVF | 980.6 | -5.21% | 1048.7 | no LVF | 1089.7 | -3.76% | 929.6 | -5.20% | 1048.8 | -3.75% | pass |
+| nand_chain | 0.5 | hd | plain | ss_n40C_1v44 | 1545.9 | no LVF | 1651.3 | -6.38% | 1693.3 | no LVF | 1790.9 | -5.45% | 1545.9 | -6.38% | 1693.4 | -5.44% | pass |
+| nand_chain | 0.5 | hdll | plain | ss_n40C_1v44 | 1795.6 | no LVF | 1903.5 | -5.67% | 1964.9 | no LVF | 2062.9 | -4.75% | 1795.6 | -5.67% | 1964.9 | -4.75% | pass |
+| nand_chain | 0.5 | hd | plain | ff_100C_1v95 | 558.8 | no LVF | 563.4 | -0.82% | 612.8 | no LVF | 619.2 | -1.03% | 558.5 | -0.87% | 612.9 | -1.02% | pass |
+| nand_chain | 0.5 | hdll | plain | ff_100C_1v95 | 593.4 | no LVF | 611.6 | -2.97% | 690.1 | no LVF | 707.1 | -2.40% | 593.3 | -2.99% | 690.0 | -2.41% | pass |
+| nand_chain | 0.05 | hd | coupled | tt_025C_1v80 | 705.7 | partial LVF | 760.1 | -7.16% | 721.8 | partial LVF | 768.5 | -6.07% | 705.7 | -7.16% | 721.8 | -6.07% | pass; no path sigma: stages 1 (nand2_1), 2 (nand2_1), 3 (nand2_1), 4 (nand2_1), 5 (nand2_1), 6 (nand2_1), 7 (nand2_1) and 8 (nand2_1) carry no LVF |
+| nand_chain | 0.05 | hdll | coupled | tt_025C_1v80 | 799.2 | partial LVF | 864.9 | -7.59% | 819.9 | partial LVF | 874.5 | -6.24% | 799.4 | -7.57% | 820.1 | -6.22% | pass; no path sigma: stages 1 (nand2_1), 2 (nand2_1), 3 (nand2_1), 4 (nand2_1), 5 (nand2_1), 6 (nand2_1), 7 (nand2_1) and 8 (nand2_1) carry no LVF |
+| nand_chain | 0.05 | hd | plain | tt_025C_1v80 | 568.4 | no LVF | 608.1 | -6.53% | 583.1 | no LVF | 616.4 | -5.41% | 568.4 | -6.53% | 583.2 | -5.39% | pass |
+| nand_chain | 0.05 | hdll | plain | tt_025C_1v80 | 646.0 | no LVF | 696.2 | -7.21% | 664.6 | no LVF | 706.1 | -5.88% | 645.9 | -7.23% | 664.5 | -5.89% | pass |
+| nand_chain | 0.05 | hd | grounded | tt_025C_1v80 | 692.3 | no LVF | 744.3 | -6.98% | 708.2 | no LVF | 752.4 | -5.87% | 692.4 | -6.97% | 708.2 | -5.87% | pass |
+| nand_chain | 0.05 | hdll | grounded | tt_025C_1v80 | 784.1 | no LVF | 846.3 | -7.35% | 804.5 | no LVF | 855.6 | -5.98% | 784.0 | -7.36% | 804.4 | -5.99% | pass |
+| nand_chain | 0.05 | hd | reduced | tt_025C_1v80 | 705.7 | no LVF | 760.1 | -7.16% | 721.8 | no LVF | 768.5 | -6.07% | 705.8 | -7.15% | 721.8 | -6.07% | pass |
+| nand_chain | 0.05 | hdll | reduced | tt_025C_1v80 | 799.3 | no LVF | 864.9 | -7.58% | 820.0 | no LVF | 874.5 | -6.23% | 799.4 | -7.57% | 820.2 | -6.21% | pass |
+| nand_chain | 0.05 | hd | plain | ss_n40C_1v44 | 1323.9 | no LVF | 1445.3 | -8.40% | 1401.3 | no LVF | 1502.3 | -6.72% | 1324.1 | -8.39% | 1401.4 | -6.72% | pass |
+| nand_chain | 0.05 | hdll | plain | ss_n40C_1v44 | 1570.9 | no LVF | 1696.5 | -7.40% | 1673.9 | no LVF | 1772.8 | -5.58% | 1570.9 | -7.40% | 1674.0 | -5.57% | pass |
+| nand_chain | 0.05 | hd | plain | ff_100C_1v95 | 488.7 | no LVF | 502.0 | -2.66% | 499.1 | no LVF | 509.8 | -2.11% | 488.6 | -2.68% | 499.0 | -2.13% | pass |
+| nand_chain | 0.05 | hdll | plain | ff_100C_1v95 | 522.1 | no LVF | 551.8 | -5.38% | 531.9 | no LVF | 557.7 | -4.63% | 521.9 | -5.42% | 531.7 | -4.66% | pass |
 
-Worst error: +5.61%
+Worst error: +8.95%
 
 ## Loads of the POCV run
 
@@ -62,9 +112,17 @@ The POCV run uses lumped loads (`set_delay_calculator lumped_cap`) in place of t
 
 | Path | Input slew, ns | Library | Policy | Corner | POCV mean rise, ps | Difference rise, ps | Difference rise | POCV mean fall, ps | Difference fall, ps | Difference fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 720.7 | +2.2 | +0.31% | 812.5 | +2.6 | +0.33% |
-| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 790.9 | +3.2 | +0.41% | 894.8 | +3.0 | +0.34% |
-| one_stage | 0.5 | hd | coupled | tt_025C_1v80 | 89.4 | -0.0 | -0.04% | 232.2 | -0.0 | -0.01% |
-| one_stage | 0.5 | hdll | coupled | tt_025C_1v80 | 92.5 | +0.0 | +0.03% | 271.8 | -0.0 | -0.00% |
-| one_stage | 0.05 | hd | coupled | tt_025C_1v80 | 40.4 | +0.0 | +0.10% | 73.5 | +0.0 | +0.02% |
-| one_stage | 0.05 | hdll | coupled | tt_025C_1v80 | 41.7 | +0.0 | +0.01% | 84.4 | +0.0 | +0.05% |
+| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 725.7 | +2.1 | +0.29% | 819.4 | +2.7 | +0.33% |
+| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 796.0 | +3.3 | +0.41% | 902.3 | +3.0 | +0.33% |
+| one_stage | 0.5 | hd | coupled | tt_025C_1v80 | 94.7 | -0.0 | -0.02% | 235.1 | +0.0 | +0.02% |
+| one_stage | 0.5 | hdll | coupled | tt_025C_1v80 | 99.0 | +0.0 | +0.04% | 274.5 | -0.0 | -0.01% |
+| one_stage | 0.05 | hd | coupled | tt_025C_1v80 | 42.0 | +0.0 | +0.03% | 75.0 | -0.0 | -0.04% |
+| one_stage | 0.05 | hdll | coupled | tt_025C_1v80 | 43.6 | -0.0 | -0.09% | 85.8 | -0.0 | -0.03% |
+| inv_chain | 0.5 | hd | coupled | tt_025C_1v80 | 841.7 | -0.0 | -0.00% | 964.4 | -0.0 | -0.00% |
+| inv_chain | 0.5 | hdll | coupled | tt_025C_1v80 | 949.6 | -0.0 | -0.01% | 1092.4 | -0.0 | -0.00% |
+| inv_chain | 0.05 | hd | coupled | tt_025C_1v80 | 718.7 | -0.0 | -0.01% | 751.5 | -0.0 | -0.00% |
+| inv_chain | 0.05 | hdll | coupled | tt_025C_1v80 | 821.4 | +0.0 | +0.01% | 861.0 | +0.0 | +0.00% |
+| nand_chain | 0.5 | hd | coupled | tt_025C_1v80 | 831.5 | -0.0 | -0.00% | 928.1 | -0.0 | -0.00% |
+| nand_chain | 0.5 | hdll | coupled | tt_025C_1v80 | 929.4 | -0.0 | -0.00% | 1048.8 | -0.0 | -0.00% |
+| nand_chain | 0.05 | hd | coupled | tt_025C_1v80 | 705.7 | +0.0 | +0.00% | 721.8 | -0.0 | -0.00% |
+| nand_chain | 0.05 | hdll | coupled | tt_025C_1v80 | 799.2 | -0.0 | -0.00% | 819.9 | -0.0 | -0.00% |

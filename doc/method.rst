@@ -317,7 +317,7 @@ One deck holds every measurement of one cell, corner and policy. The deck text c
 
 Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``time_unit`` is not 1ns or whose ``capacitive_load_unit`` is not (1, pf).
 
-One capacitance per edge has to serve both the driver's delay and its transition. The delay ends where the driver's output crosses the delay threshold, so it depends only on the charge that the input draws up to that point. The driver's 20% to 80% transition also carries the charge that the input draws after it, most of it the Miller charge while the receiver's own output switches. The load up to the threshold alone makes every net's transition too fast in OpenSTA, so a chain times each later stage from too fast an input slew: on the CI libraries of ``make all`` on commit a8908cf, timed with the chain files of commit d301183, the eight-stage chains of the timed-path gate came out up to 13.2% fast (hd plain ss). The whole edge's load alone makes the delay into a falling net too slow: on the CI libraries of commit 99b8bcc, the one-stage path came out 25.6% slow (hdll plain ff). The weight of 0.45 on the whole edge's load is fitted, not derived. Taken linearly between the timed-path rows of commit a8908cf (the load up to the threshold) and of the mean below, the chains at ss need at least 0.30, the one-stage path at hdll plain ff at most 0.48, and the falling transition of the unit test below (+8.49% at 0.5 and +9.19% at 0.45) at least 0.39. 0.45 lies inside that range, and the timed-path rows and that test are not independent of it. The mean of the two loads, from ``make all`` on the tree of commit 7cd770d with 0.5 in place of 0.45, left the one-stage path 10.46% slow at hdll plain ff.
+One capacitance per edge has to serve both the driver's delay and its transition. The delay ends where the driver's output crosses the delay threshold, so it depends only on the charge that the input draws up to that point. The driver's 20% to 80% transition also carries the charge that the input draws after it, most of it the Miller charge while the receiver's own output switches. The load up to the threshold alone makes every net's transition too fast in OpenSTA, so a chain times each later stage from too fast an input slew: on the CI libraries of ``make all`` on commit a8908cf, timed with the chain files of commit d301183, the eight-stage chains of the timed-path gate came out up to 13.2% fast (hd plain ss). The whole edge's load alone makes the delay into a falling net too slow: on the CI libraries of commit 99b8bcc, the one-stage path came out 25.6% slow (hdll plain ff). The weight of 0.45 on the whole edge's load is fitted, not derived. Taken linearly between the timed-path rows of commit a8908cf (the load up to the threshold) and of the mean below, the chains at ss need at least 0.30, the one-stage path at hdll plain ff at most 0.48, and the falling transition of the unit test below at least 0.39 (run on the tree of commit 7cd770d, that test gave +9.19%, and +8.49% with 0.5 in place of 0.45). 0.45 lies inside that range, and the timed-path rows and that test are not independent of it. The mean of the two loads, from ``make all`` on the tree of commit 7cd770d with 0.5 in place of 0.45, left the one-stage path 10.46% slow at hdll plain ff.
 
 The committed sample ``samples/hd/plain/sky130_fd_sc_hd__inv_1.tt_025C_1v80.lib`` gives pin A 1.999 fF rising and 1.821 fF falling. The unit test ``pincap: each edge's capacitance loads a driver as its ideal capacitor does, to the delay and over the transition`` drives pin A of hd xnor2_1 (B low) from a step through 23 kohm beside ideal capacitors of the two written values. It holds each edge's 50% time and 20% to 80% time to those of its capacitor within the 10% bound on whole timed paths. It also holds the load up to the threshold alone to the load that gives the pin's own 50% time within 5%. A swapped rise and fall misses that last bound, because the two edges' loads up to the threshold differ by 14% on that pin.
 
@@ -471,7 +471,7 @@ Samples and budget
 
 ``cells.toml`` fixes two samples. The full sample holds every built cell (the xnor2_1, inv_1 and nand2_1 twins) at the three corners in the four policies, and ``make full``, ``make signoff-full``, ``make corner-medians-full``, ``make mapping-full`` and ``make timed-paths-full`` build and judge it under ``build/full/``. The CI sample holds the same cells in the four policies at tt, and at ss and ff only the plain policy, whose libraries are written there. The coupled, grounded and reduced corners at ss and ff are left out of the written libraries, so CI would characterise them only for the reports, and the full sample carries them.
 
-``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores. On commit 5499f04, with Monte Carlo of the xnor2_1 twins and the direct check, it took 42 min 25 s (22 min 8 s on commit 5db0ff3 before Monte Carlo). ``make bench`` was not run on the two eight-stage chains. ``.ci/run`` on a clean clone of commit 7cd770d, held to two cores with ``taskset -c 0,1`` and without installing packages while ``make full`` and its checks ran on the other six, took 26 min 21 s, of which the timed paths took 231 s. Its flow stage took 612 s where that of ``make bench`` on commit 5499f04 took 20 min 17 s, so the two totals cannot be compared.
+``make bench`` clones the committed head into a temporary folder, so that no deck is cached, and runs ``.ci/run`` there on two cores (``taskset -c 0,1``) without installing packages, and ``.ci/run`` prints the time of each stage. The CI sample was chosen so that the whole run fits 45 minutes on two cores. On commit 5499f04, with Monte Carlo of the xnor2_1 twins and the direct check, it took 42 min 25 s (22 min 8 s on commit 5db0ff3 before Monte Carlo). With the two eight-stage chains, ``make bench`` on commit 548e1f5 took 26 min 44 s, of which the timed paths took 258 s (68 s for the two paths before them, alone on two cores). Its flow stage took 608 s where that of commit 5499f04 took 20 min 17 s, so that machine ran faster and the two totals cannot be compared.
 
 The 200 sample decks of the two xnor2_1 cells, 12,800 transients, took 1,615 s of one core, about 13.5 minutes on two cores, at 0.126 s per transient rather than the 0.077 s that the plan took from one point. The sigma grid holds the largest load at the smallest slew, where the hold runs for nanoseconds at a largest step of 5.8 ps. Without the sample decks, the flow stage came to about 400 s, against 633 s on commit 5db0ff3 when every deck loaded the kit's full library. The direct check's 202 decks of 20 transients took 5 min 10 s on two jobs. The faults check builds the LVF tests three times (its clean run and the two Monte Carlo faults) and the policy tests three times, and the first signoff run took 5 min 56 s with them. An earlier form of the seed fault, which built the whole of ``fsig`` in a fresh folder, made the first signoff run take 11 min 33 s and the bench 47 min 21 s (commit 28027d9). The flow stage holds six corner and policy sets of each kit, so, by proportion, the other three policies at ss and ff would add about 8 minutes of nominal decks; they stay in ``make full``, and CI prints for each of their rows the ``make corner-medians-full`` run that last measured it.
 

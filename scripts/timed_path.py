@@ -1373,8 +1373,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("libraries", nargs="+", help="written libraries, build/lib/LIB/POLICY/sky130_fd_sc_LIB__CORNER.lib")
     parser.add_argument("--path", action="append", dest="paths",
-                        help="a path definition, once for each path (default: the four of flow/, "
-                             f"{', '.join(DEFAULT_PATHS)})")
+                        help=f"a path definition, once for each path (default: {', '.join(DEFAULT_PATHS)})")
     parser.add_argument("--cells", default="cells.toml", help="the twin table, for the corner and the models")
     parser.add_argument("--netlist", default="build/netlists/{lib}/{policy}/{cell}.spice",
                         help="the netlist of each cell, with {lib}, {policy} and {cell}")

@@ -58,7 +58,7 @@ struct PointResult {
     double cell_fall = 0.0;
     double rise_transition = 0.0;
     double fall_transition = 0.0;
-    double input_rise_capacitance = 0.0;  // 0.55 of the load up to the threshold and 0.45 of the whole edge's
+    double input_rise_capacitance = 0.0;  // weighted from the two loads below by whole_edge_weight in deck.cpp
     double input_fall_capacitance = 0.0;
     EdgeLoad input_rise_load;
     EdgeLoad input_fall_load;

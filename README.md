@@ -72,7 +72,7 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 | `make sigma-report` | writes the sigma of the xnor2_1 twins in every policy at tt to `build/report/sigma-xnor2_1.md`, drawing any Monte Carlo that is missing | not timed in this release |
 | `make reports-update` | copies the policy shifts, the timed paths, the sigma of the xnor2_1 twins and the sign-off summary from `build/report/` into `reports/` | not timed in this release |
 
-The times given from `make build` to `make bench` are stage times of `make bench` on commit 5499f04 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores. `make bench` was not rerun since the two eight-stage chains joined `make timed-paths`; `.ci/run` on a clean clone of commit 7cd770d, held to two cores and run without installing packages while `make full` used the other six, took 26 min 21 s, with a flow stage of 612 s against 20 min 17 s in the bench above, so the two totals cannot be compared.
+The times given from `make build` to `make bench` are stage times of `make bench` on commit 5499f04 on 2026-12-21 (the signoff time is the sum of its eight runs), on two cores (`taskset -c 0,1`) with `FSIG_WORKERS` at two, while other work ran on the machine's other cores, and `make -j 2` started with no cached deck and included the extraction. `make -j 8 grid` is the wall time of the grid run on commit b8f8af3, which ran the six cells side by side on eight cores. `make bench` on commit 548e1f5, with the two eight-stage chains in `make timed-paths`, took 26 min 44 s on 2026-12-22, of which the timed paths took 258 s and the flow stage 608 s against 20 min 17 s in the bench above, so that machine ran faster and the two totals cannot be compared.
 
 `make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md`, `build/report/sigma-xnor2_1.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` and `make lvf-tests` build and run the unit tests of the netlist policies, or of the sigma estimator, the LVF writer and the seeds of the sample decks, alone in a fresh folder, which is how signoff's faults check plants its four faults.
 

@@ -317,9 +317,10 @@ reports-update:
 	$(foreach name,$(REPORT_COPIES),cp $(BUILD)/report/$(name).md reports/$(name).md.tmp; \
 	  mv reports/$(name).md.tmp reports/$(name).md;)
 
-# Time the paths of flow/timed_path.toml, flow/one_stage_path.toml and the two eight-stage chains in OpenSTA and in
-# ngspice on every written library of a sample
-TIMED_PATHS := flow/timed_path.toml flow/one_stage_path.toml flow/inv_chain_path.toml flow/nand_chain_path.toml
+# Time the paths of flow/timed_path.toml, flow/one_stage_path.toml, the two eight-stage chains and the two paths
+# into xnor2_1 B in OpenSTA and in ngspice on every written library of a sample
+TIMED_PATHS := flow/timed_path.toml flow/one_stage_path.toml flow/inv_chain_path.toml flow/nand_chain_path.toml \
+  flow/xnor_b_high_path.toml flow/xnor_b_low_path.toml
 define path_rule
 $(1): $(2) $(foreach lib,$(LIBS),$(foreach policy,$(3),$(foreach cell,$($(4)_$(lib)),\
     $(call netlist,$(lib),$(policy),$(cell))))) $(TIMED_PATHS) flow/timed_path.tcl decks/path.sp cells.toml

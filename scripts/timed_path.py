@@ -25,7 +25,7 @@ BOUND_PERCENT = 10.0
 
 # Time these paths where no --path is given
 DEFAULT_PATHS = ("flow/timed_path.toml", "flow/one_stage_path.toml", "flow/inv_chain_path.toml",
-                 "flow/nand_chain_path.toml")
+                 "flow/nand_chain_path.toml", "flow/xnor_b_high_path.toml", "flow/xnor_b_low_path.toml")
 
 # Hold each input level for 4 ns. The output level is measured before each edge and at the end, so a path
 # that has not settled fails.

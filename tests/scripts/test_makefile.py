@@ -268,7 +268,8 @@ class MakefileTest(unittest.TestCase):
         self.assertIn('--run "CI on commit 0000000"', command)
         self.assertIn("--csv build/report/timed-paths.csv", command)
         self.assertIn("--path flow/timed_path.toml --path flow/one_stage_path.toml --path flow/inv_chain_path.toml "
-                      "--path flow/nand_chain_path.toml", command)
+                      "--path flow/nand_chain_path.toml --path flow/xnor_b_high_path.toml "
+                      "--path flow/xnor_b_low_path.toml", command)
         # Judge the written libraries, and none that pending leaves out
         skipped = left_out(self.folder)
         for library in libraries:

@@ -21,6 +21,7 @@ PATH_FILE = SOURCE / "flow/timed_path.toml"
 ONE_STAGE_FILE = SOURCE / "flow/one_stage_path.toml"
 INV_CHAIN_FILE = SOURCE / "flow/inv_chain_path.toml"
 NAND_CHAIN_FILE = SOURCE / "flow/nand_chain_path.toml"
+XNOR_B_FILES = {"VPWR": SOURCE / "flow/xnor_b_high_path.toml", "VGND": SOURCE / "flow/xnor_b_low_path.toml"}
 SIGMA_LIBRARY = CASES / "hd-coupled-tt-sigma.lib"
 LIBRARY_FILE = "hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib"
 FUNCTIONS = {"xnor2_1": ("(!A&!B) | (A&B)", ["A", "B"]), "inv_1": ("(!A)", ["A"]), "nand2_1": ("(!A) | (!B)", ["A", "B"])}
@@ -733,6 +734,22 @@ class OneStageWriterTest(unittest.TestCase):
         # Ramp the full swing over the slew divided by 0.6, as the driver waveform of a 20% to 80% slew
         self.assertIn("pwl(0 0 2e-10 0 1.03333333e-09 1.8 ", deck)
         self.assertIn(".meas tran delay_rise trig v(a) val=0.9 rise=1 targ v(y) val=0.9 td=2e-10 fall=1", deck)
+
+    def test_the_xnor_paths_load_two_b_pins_with_a_at_each_rail(self):
+        for rail, path_file in XNOR_B_FILES.items():
+            path = timed_path.read_path(path_file)
+            self.assertEqual([(stage.cell, stage.input) for stage in path.stages], [("inv_1", "A")])
+            self.assertEqual([[(stage.cell, stage.input, stage.ties) for stage in branch] for branch in path.branches],
+                             [[("xnor2_1", "B", {"A": rail}), ("inv_1", "A", {})]] * 2)
+            self.assertEqual((path.segments_ohm, path.load_ff, path.input_slews_ns), ([], 0.0, [0.5, 0.05]))
+            self.assertEqual(timed_path.stage_senses(path, self.library), [False])
+
+            # Tie A to the rail's constant in the Verilog and hang both B pins on the output net
+            text = timed_path.verilog_text(path, self.library)
+            constant = "1'b1" if rail == "VPWR" else "1'b0"
+            for branch in (1, 2):
+                self.assertIn(f"sky130_fd_sc_hd__xnor2_1 branch{branch}_s1_1 (.A({constant}), .B(y), "
+                              f".Y(branch{branch}_s1_n1));", text)
 
     def test_a_branch_needs_a_path_without_wire_and_a_known_cell(self):
         folder = Path(tempfile.mkdtemp())

@@ -460,3 +460,8 @@ Cases found in use
      - high
      - Pin capacitance adds 0.45 of the whole edge's load, which transitions carry.
      - Both chains in ``make timed-paths`` and the ``pincap`` unit test.
+   * - P3
+     - A net into two xnor2_1 B pins with A high was timed up to 12.9% slow.
+     - high
+     - A pin's capacitance lies midway between its side states' loads.
+     - ``xnor_b_high`` and ``xnor_b_low`` in ``make timed-paths`` and a ``cellchar`` unit test.

@@ -309,7 +309,7 @@ One deck holds every measurement of one cell, corner and policy. The deck text c
    * - transition
      - the 20% to 80% time of the swing (``slew_*_threshold_pct_*``) divided by ``slew_derate_from_library``, because a reader multiplies the table value by the derate to get the threshold time (at a derate of 0.6, a measured 0.060 ns is written as 0.100 ns)
    * - pin capacitance
-     - for each edge apart, 0.55 of the load that the input presents to its driver up to the delay threshold plus 0.45 of its load over the whole edge. The first is the integral of the input source's current from the start of the edge to the input's crossing of ``output_threshold_pct_*`` (the driver's delay threshold), divided by the swing from the rail to that threshold, and the second the integral over the whole edge and its hold, divided by the whole swing (``rise_capacitance`` from the rising edge, ``fall_capacitance`` from the falling edge). Both are taken at the middle slew (nearest the geometric centre of the slew axis) and the first load, the largest over the pin's side states; ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``
+     - for each edge apart, 0.55 of the load that the input presents to its driver up to the delay threshold plus 0.45 of its load over the whole edge. The first is the integral of the input source's current from the start of the edge to the input's crossing of ``output_threshold_pct_*`` (the driver's delay threshold), divided by the swing from the rail to that threshold, and the second the integral over the whole edge and its hold, divided by the whole swing (``rise_capacitance`` from the rising edge, ``fall_capacitance`` from the falling edge). Both are taken at the middle slew (nearest the geometric centre of the slew axis) and the first load, and the value written lies midway between the least and the largest over the pin's side states; ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``
    * - hold and stop times
      - each edge is held for the ramp plus 100 ps plus 2 ln(100) R (load + 5 fF), where R is the drive resistance measured for the cell, corner and policy (see below)
    * - settling
@@ -318,6 +318,8 @@ One deck holds every measurement of one cell, corner and policy. The deck text c
 Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``time_unit`` is not 1ns or whose ``capacitive_load_unit`` is not (1, pf).
 
 One capacitance per edge has to serve both the driver's delay and its transition. The delay ends where the driver's output crosses the delay threshold, so it depends only on the charge that the input draws up to that point. The driver's 20% to 80% transition also carries the charge that the input draws after it, most of it the Miller charge while the receiver's own output switches. The load up to the threshold alone makes every net's transition too fast in OpenSTA, so a chain times each later stage from too fast an input slew: on the CI libraries of ``make all`` on commit a8908cf, timed with the chain files of commit d301183, the eight-stage chains of the timed-path gate came out up to 13.2% fast (hd plain ss). The whole edge's load alone makes the delay into a falling net too slow: on the CI libraries of commit 99b8bcc, the one-stage path came out 25.6% slow (hdll plain ff). The weight of 0.45 on the whole edge's load is fitted, not derived. Taken linearly between the timed-path rows of commit a8908cf (the load up to the threshold) and of the mean below, the chains at ss need at least 0.30, the one-stage path at hdll plain ff at most 0.48, and the falling transition of the unit test below at least 0.39 (run on the tree of commit 7cd770d, that test gave +9.19%, and +8.49% with 0.5 in place of 0.45). 0.45 lies inside that range, and the timed-path rows and that test are not independent of it. The mean of the two loads, from ``make all`` on the tree of commit 7cd770d with 0.5 in place of 0.45, left the one-stage path 10.46% slow at hdll plain ff.
+
+Where a pin's load depends on its side state, one written value has to serve every state. The load of xnor2_1 B depends on A: a rising B draws more with A low and a falling B more with A high (hd plain at tt, 3.572 fF with A low and 3.128 fF with A high rising, 3.084 fF and 3.266 fF falling, from ``make all`` on the tree of commit 3e3cae6 and on the repair). The largest over the states loaded the lighter state too heavily, and on the CI libraries of ``make all`` on the tree of commit 3e3cae6 the paths into xnor2_1 B (see "Timed paths") came out up to 12.85% slow (``xnor_b_high``, hd plain ff, 0.05 ns, falling input). The value midway between the least and the largest misses each state by the same charge.
 
 The committed sample ``samples/hd/plain/sky130_fd_sc_hd__inv_1.tt_025C_1v80.lib`` gives pin A 1.999 fF rising and 1.821 fF falling. The unit test ``pincap: each edge's capacitance loads a driver as its ideal capacitor does, to the delay and over the transition`` drives pin A of hd xnor2_1 (B low) from a step through 23 kohm beside ideal capacitors of the two written values. It holds each edge's 50% time and 20% to 80% time to those of its capacitor within the 10% bound on whole timed paths. It also holds the load up to the threshold alone to the load that gives the pin's own 50% time within 5%. A swapped rise and fall misses that last bound, because the two edges' loads up to the threshold differ by 14% on that pin.
 
@@ -436,9 +438,9 @@ ABC prints one warning for every written library, "genlib library reader cannot 
 Timed paths
 -----------
 
-``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library, for four paths and each of their input slews. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns. The path of ``flow/one_stage_path.toml`` is one inv_1 from port ``a`` to port ``y``, with no wire and no load on ``y``. The net ``y`` also drives the A pin of an inv_1 and the A pin of a nand2_1 with B tied high, each of which drives one more inv_1 (the ``[[branch]]`` entries), so the stage's whole load is two written input capacitances. It is timed at 0.5 ns and 0.05 ns. The paths of ``flow/inv_chain_path.toml`` and ``flow/nand_chain_path.toml`` are chains of eight stages from ``a`` to ``y``, with no wire and no load on ``y``, timed at 0.5 ns and 0.05 ns. In the first, each inv_1 drives the next inv_1 and three more inv_1 A pins; in the second, each nand2_1 is driven on A with B tied high and drives the next nand2_1 and two more nand2_1 A pins with B high. Each of those extra pins belongs to a ``[[branch]]`` that ``on_stages`` hangs on every stage output, and its cell drives one more inv_1. Wire capacitance dilutes a pin capacitance error on the five-stage path, and its rising and falling stages partly cancel. The one-stage path shows the error of each edge's pin capacitance in the driver's delay alone, and the chains carry each net's transition into the next stage, so they show its error in the transition as well.
+``make timed-paths`` holds OpenSTA's arrival over a whole path to one ngspice run of the same path, within 10% for both input edges, on every written library, for six paths and each of their input slews. The path of ``flow/timed_path.toml`` has five stages: xnor2_1 with B tied to VPWR (A to Y positive), inv_1, nand2_1 with B tied high, xnor2_1 with B tied to VGND (A to Y negative) and nand2_1 driven on B. Each stage output drives a wire of three 50 ohm segments with 1, 2, 2 and 1 fF at its nodes, and the path ends in 10 fF. The input slew is 0.1 ns. The path of ``flow/one_stage_path.toml`` is one inv_1 from port ``a`` to port ``y``, with no wire and no load on ``y``. The net ``y`` also drives the A pin of an inv_1 and the A pin of a nand2_1 with B tied high, each of which drives one more inv_1 (the ``[[branch]]`` entries), so the stage's whole load is two written input capacitances. It is timed at 0.5 ns and 0.05 ns. The paths of ``flow/inv_chain_path.toml`` and ``flow/nand_chain_path.toml`` are chains of eight stages from ``a`` to ``y``, with no wire and no load on ``y``, timed at 0.5 ns and 0.05 ns. In the first, each inv_1 drives the next inv_1 and three more inv_1 A pins; in the second, each nand2_1 is driven on A with B tied high and drives the next nand2_1 and two more nand2_1 A pins with B high. Each of those extra pins belongs to a ``[[branch]]`` that ``on_stages`` hangs on every stage output, and its cell drives one more inv_1. The paths of ``flow/xnor_b_high_path.toml`` and ``flow/xnor_b_low_path.toml`` are the one-stage path with both receivers replaced by xnor2_1 driven on B, with A tied to VPWR in the first and to VGND in the second, each driving one more inv_1, timed at 0.5 ns and 0.05 ns. The load of an xnor2_1 B pin depends on A, so these two paths hold one written capacitance to both of its side states. Wire capacitance dilutes a pin capacitance error on the five-stage path, and its rising and falling stages partly cancel. The one-stage path shows the error of each edge's pin capacitance in the driver's delay alone, and the chains carry each net's transition into the next stage, so they show its error in the transition as well.
 
-``scripts/timed_path.py`` writes each path's Verilog, its SPEF where it has wires, and one ngspice deck from ``decks/path.sp`` for each library, corner, policy and input slew. The deck holds the netlist of each stage and branch cell of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back, lists the annotated and unannotated arcs (``report_annotated_delay -report_annotated -report_unannotated``) and reports both arrivals again. An arc that the SDF leaves unannotated keeps its Liberty delay, so the arrivals alone could not show it, and the check therefore fails unless every arc of the path is annotated (11 on the five-stage path, five cell arcs and six wires, and 3 on the one-stage path), and names each one that is not. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
+``scripts/timed_path.py`` writes each path's Verilog, its SPEF where it has wires, and one ngspice deck from ``decks/path.sp`` for each library, corner, policy and input slew. The deck holds the netlist of each stage and branch cell of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back, lists the annotated and unannotated arcs (``report_annotated_delay -report_annotated -report_unannotated``) and reports both arrivals again. An arc that the SDF leaves unannotated keeps its Liberty delay, so the arrivals alone could not show it, and the check therefore fails unless every arc of the path is annotated (11 on the five-stage path, five cell arcs and six wires, and 3 on the one-stage path and on each xnor2_1 B path), and names each one that is not. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
 In CI on commit 7cd770d (``reports/timed-paths.md``), all four paths pass on every written library before and after the SDF. On the five-stage path the errors lie between -3.71% and +1.54% at tt and ff, and the rising edge at ss is the worst, at +5.68% (hd plain) and +6.19% (hdll plain). On the one-stage path they lie between -0.83% and +8.95% (hdll plain ff, 0.5 ns, rising input, after the SDF), and on the chains between -8.40% (nand_chain, hd plain ss, 0.05 ns, rising input) and -0.82%. A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 

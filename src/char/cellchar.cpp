@@ -7,6 +7,7 @@
 #include <cctype>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -292,17 +293,29 @@ PinCapacitance pin_capacitance(const DeckSpec& spec, const Axes& axes,
         if (std::fabs(std::log(axes.slew[i] / centre)) < std::fabs(std::log(axes.slew[middle] / centre))) middle = i;
     const std::size_t point = middle * axes.load.size();
 
-    // Keep the largest over the pin's side states
+    // Find the least and the largest over the pin's side states
+    PinCapacitance least{std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
     PinCapacitance largest;
+    std::size_t states = 0;
     for (std::size_t index = 0; index < spec.states.size(); ++index)
         if (spec.states[index].state.input == pin) {
             const PointResult& measured = results.at(index).at(point);
+            // Refuse a value that is not finite and positive
+            for (const double value : {measured.input_rise_capacitance, measured.input_fall_capacitance})
+                if (!(value > 0.0) || !std::isfinite(value))
+                    throw std::runtime_error(spec.cell + ": input " + pin +
+                                             " has a capacitance that is not finite and positive");
+            least.rise = std::min(least.rise, measured.input_rise_capacitance);
+            least.fall = std::min(least.fall, measured.input_fall_capacitance);
             largest.rise = std::max(largest.rise, measured.input_rise_capacitance);
             largest.fall = std::max(largest.fall, measured.input_fall_capacitance);
+            ++states;
         }
-    if (!(largest.rise > 0.0) || !(largest.fall > 0.0))
+    if (states == 0)
         throw std::runtime_error(spec.cell + ": input " + pin + " controls no arc, so its capacitance is unmeasured");
-    return largest;
+
+    // Write the value midway between them, which misses each side state by the same charge
+    return {0.5 * (least.rise + largest.rise), 0.5 * (least.fall + largest.fall)};
 }
 
 Cell characterise(const CharSetup& setup, const Axes& axes, const DeckPool& pool) {

@@ -65,8 +65,8 @@ std::vector<std::vector<std::vector<PointResult>>> simulate_all(const std::vecto
                                                                 const std::vector<const CharSetup*>& setups,
                                                                 const DeckPool& pool);
 
-// Rise and fall capacitance of one input: the largest over its side states at the point of the
-// middle slew (nearest the geometric centre of the slew axis) and the first load
+// Rise and fall capacitance of one input: midway between the least and the largest over its side states at the
+// point of the middle slew (nearest the geometric centre of the slew axis) and the first load
 struct PinCapacitance {
     double rise = 0.0;
     double fall = 0.0;

@@ -2,8 +2,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <limits>
 #include <stdexcept>
 
 #include "char/cellchar.h"
@@ -127,7 +129,8 @@ TEST_CASE("cellchar: a side state that selects the sense gets its own group and 
     CHECK(groups[3].sdf_cond.empty());
 }
 
-TEST_CASE("cellchar: pin capacitance is the largest state at the middle slew and first load", "[cellchar]") {
+TEST_CASE("cellchar: pin capacitance lies midway between the least and largest state at the middle slew and first "
+          "load", "[cellchar]") {
     std::cout << "cellchar: pin capacitance pick" << std::endl;
 
     // The slew nearest the geometric centre is 0.1 (row 1); the arithmetic centre would pick 1.0
@@ -139,22 +142,34 @@ TEST_CASE("cellchar: pin capacitance is the largest state at the middle slew and
         return points;
     };
     const auto first = state_values(0.0042, 0.0040);
-    const auto second = state_values(0.0039, 0.0044);
+    const auto second = state_values(0.0030, 0.0044);
+    const auto third = state_values(0.0034, 0.0037);
+    const auto other = state_values(0.0030, 0.0031);
 
-    // Two states of A in both orders give the same largest rise and fall
-    auto spec = three_states();
-    for (const auto& order : {std::vector<std::vector<fsig::PointResult>>{first, second, state_values(0.0030, 0.0031)},
-                              std::vector<std::vector<fsig::PointResult>>{second, first, state_values(0.0030, 0.0031)}}) {
+    // Three states of A in several orders give the value midway between the least and the largest, not their mean
+    fsig::DeckSpec spec = three_states();
+    spec.states.insert(spec.states.begin() + 2,
+                       fsig::DeckState{{"A", "Y", "positive_unate", {{"B", true}, {"C", true}}}, {}});
+    using Results = std::vector<std::vector<fsig::PointResult>>;
+    for (const auto& order : {Results{first, second, third, other}, Results{second, first, third, other},
+                              Results{third, second, first, other}}) {
         const auto pin_a = fsig::pin_capacitance(spec, grid, order, "A");
-        CHECK(pin_a.rise == 0.0042);
-        CHECK(pin_a.fall == 0.0044);
+        CHECK(std::fabs(pin_a.rise - 0.0036) < 1e-12);
+        CHECK(std::fabs(pin_a.fall - 0.00405) < 1e-12);
         const auto pin_b = fsig::pin_capacitance(spec, grid, order, "B");
         CHECK(pin_b.rise == 0.0030);
         CHECK(pin_b.fall == 0.0031);
     }
 
     // A pin that controls no arc has no measured capacitance
-    CHECK_THROWS_AS(fsig::pin_capacitance(spec, grid, {first, second, first}, "C"), std::runtime_error);
+    CHECK_THROWS_AS(fsig::pin_capacitance(three_states(), grid, {first, second, first}, "C"), std::runtime_error);
+
+    // Refuse a state whose capacitance is zero, negative or not a finite number, first or last in the order
+    for (const double wrong : {0.0, -0.0010, std::numeric_limits<double>::infinity(),
+                               std::numeric_limits<double>::quiet_NaN()})
+        for (const auto& order : {Results{state_values(wrong, 0.0040), second, third, other},
+                                  Results{first, second, state_values(0.0034, wrong), other}})
+            CHECK_THROWS_AS(fsig::pin_capacitance(spec, grid, order, "A"), std::runtime_error);
 }
 
 TEST_CASE("cellchar: kit axes must agree and be two-axis delay tables", "[cellchar]") {

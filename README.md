@@ -60,7 +60,7 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 | `make direct-mc` | holds every checked sigma entry of the written libraries to the check's own Monte Carlo run within 1 ps | 5 min 10 s |
 | `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 49 s |
 | `make mapping` | maps a small design onto every written library with Yosys, proves it equivalent and times it in OpenSTA | 23 s |
-| `make timed-paths` | times the five-stage path, the one-stage path and the two eight-stage chains in OpenSTA against one ngspice run each, on every written library, with the path sigma where the library carries LVF | 258 s (on two cores, the tree of commit 7cd770d, while `make full` ran on the other six) |
+| `make timed-paths` | times the five-stage path, the one-stage path, the two eight-stage chains and the two paths into xnor2_1 B in OpenSTA against one ngspice run each, on every written library, with the path sigma where the library carries LVF | 258 s (on two cores, the tree of commit 7cd770d, while `make full` ran on the other six) |
 | `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 44 s |
 | `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 42 min 25 s |
 | `make -j 8 grid` | refines the axes of every cell of the full sample at each corner and writes `grids/LIB/CELL.toml` | about 35 min on eight cores |
@@ -76,7 +76,7 @@ The times given from `make build` to `make bench` are stage times of `make bench
 
 `make report` writes the shift of every arc between policies at tt to `build/report/policy-shifts.md` and `build/report/policy-shifts.csv`, and `make check-shift` runs it and then checks one point of each library and pair of that report against direct ngspice runs. No target but `make reports-update` writes under `reports/`. It copies `build/report/policy-shifts.md`, `build/report/timed-paths.md`, `build/report/sigma-xnor2_1.md` and the sign-off summary `build/report/signoff.md`, which `.ci/run` writes in its signoff figures stage, into `reports/`, and it copies none of them while one is missing. `make policy-tests` and `make lvf-tests` build and run the unit tests of the netlist policies, or of the sigma estimator, the LVF writer and the seeds of the sample decks, alone in a fresh folder, which is how signoff's faults check plants its four faults.
 
-`make timed-paths` times four paths in OpenSTA and simulates each in one ngspice run, for every written library: one of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output and its SPEF) at 0.1 ns, one inv_1 whose output net drives only two receiver pins, with no wire and no load (defined in `flow/one_stage_path.toml`), and two chains of eight inv_1 or nand2_1 stages whose every net also drives further pins of the same cell (`flow/inv_chain_path.toml` and `flow/nand_chain_path.toml`), each at 0.5 ns and 0.05 ns. OpenSTA then writes SDF and reads it back, every cell and wire arc of the path must be annotated by it (`report_annotated_delay`), and both input edges must agree within 10% of ngspice before and after the SDF. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper, times the mapped netlist in OpenSTA, proves in Yosys that each cell used has the kit's function and that the mapped netlist is equivalent to the design, and fails on a counterexample, an undecided proof and any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
+`make timed-paths` times six paths in OpenSTA and simulates each in one ngspice run, for every written library: one of five stages (defined in `flow/timed_path.toml`, with an RC wire on every stage output and its SPEF) at 0.1 ns, one inv_1 whose output net drives only two receiver pins, with no wire and no load (defined in `flow/one_stage_path.toml`), and two chains of eight inv_1 or nand2_1 stages whose every net also drives further pins of the same cell (`flow/inv_chain_path.toml` and `flow/nand_chain_path.toml`), and two of one inv_1 whose net drives the B pins of two xnor2_1 with A tied high or low (`flow/xnor_b_high_path.toml` and `flow/xnor_b_low_path.toml`), each at 0.5 ns and 0.05 ns. OpenSTA then writes SDF and reads it back, every cell and wire arc of the path must be annotated by it (`report_annotated_delay`), and both input edges must agree within 10% of ngspice before and after the SDF. The table goes to `build/report/timed-paths.md` and the figures to `build/report/timed-paths.csv`, and you can label the run with `RUN="..."` as for `make report`. `make mapping` maps `tests/cases/mapping/compare_vote.v` onto every written library with ABC's classic mapper, times the mapped netlist in OpenSTA, proves in Yosys that each cell used has the kit's function and that the mapped netlist is equivalent to the design, and fails on a counterexample, an undecided proof and any warning but the one that ABC prints for a library without a buffer (see `signoff/pending`).
 
 A corner is written to `build/lib/` only when `signoff/pending` holds no `present` row for it, and a cell is left out of one corner's library when its own `LIB-POLICY:liberty:CELL/CORNER/present` row stands there. The mapping base and the cells of the timed paths are each library's core and can only leave their corner out whole. `make corner-medians` runs signoff's reference check on every characterised corner, takes each cell's kit median from its reference table, and fails when the pending list and the measured medians disagree, so that you remove a `present` row when its cell or corner meets its bound. For each row that CI does not measure (the extracted policies at ss and ff), it prints the `make corner-medians-full` run that last did, and `make corner-medians-full` fails on any row that it does not measure.
 

@@ -319,7 +319,7 @@ Every value is written in ns and pF, so ``fsig char`` refuses a header whose ``t
 
 One capacitance per edge has to serve both the driver's delay and its transition. The delay ends where the driver's output crosses the delay threshold, so it depends only on the charge that the input draws up to that point. The driver's 20% to 80% transition also carries the charge that the input draws after it, most of it the Miller charge while the receiver's own output switches. The load up to the threshold alone makes every net's transition too fast in OpenSTA, so a chain times each later stage from too fast an input slew: on the CI libraries of ``make all`` on commit a8908cf, timed with the chain files of commit d301183, the eight-stage chains of the timed-path gate came out up to 13.2% fast (hd plain ss). The whole edge's load alone makes the delay into a falling net too slow: on the CI libraries of commit 99b8bcc, the one-stage path came out 25.6% slow (hdll plain ff). The weight of 0.45 on the whole edge's load is fitted, not derived. Taken linearly between the timed-path rows of commit a8908cf (the load up to the threshold) and of the mean below, the chains at ss need at least 0.30, the one-stage path at hdll plain ff at most 0.48, and the falling transition of the unit test below at least 0.39 (run on the tree of commit 7cd770d, that test gave +9.19%, and +8.49% with 0.5 in place of 0.45). 0.45 lies inside that range, and the timed-path rows and that test are not independent of it. The mean of the two loads, from ``make all`` on the tree of commit 7cd770d with 0.5 in place of 0.45, left the one-stage path 10.46% slow at hdll plain ff.
 
-Where a pin's load depends on its side state, one written value has to serve every state. The load of xnor2_1 B depends on A: a rising B draws more with A low and a falling B more with A high (hd plain at tt, 3.572 fF with A low and 3.128 fF with A high rising, 3.084 fF and 3.266 fF falling, from ``make all`` on the tree of commit 3e3cae6 and on the repair). The largest over the states loaded the lighter state too heavily, and on the CI libraries of ``make all`` on the tree of commit 3e3cae6 the paths into xnor2_1 B (see "Timed paths") came out up to 12.85% slow (``xnor_b_high``, hd plain ff, 0.05 ns, falling input). The value midway between the least and the largest misses each state by the same charge.
+Where a pin's load depends on its side state, one written value has to serve every state. The load of xnor2_1 B depends on A: a rising B draws more with A low and a falling B more with A high (hd plain at tt, 3.572 fF with A low and 3.128 fF with A high rising, 3.084 fF and 3.266 fF falling, the written values of ``make all`` on the trees of commit 3e3cae6, the largest, and of commit 3e02a98, the midway). The largest over the states loaded the lighter state too heavily, and on the CI libraries of ``make all`` on the tree of commit 3e3cae6 the paths into xnor2_1 B (see "Timed paths") came out up to 12.85% slow (``xnor_b_high``, hd plain ff, 0.05 ns, falling input). The value midway between the least and the largest misses those two states by the same charge and any other state by less.
 
 The committed sample ``samples/hd/plain/sky130_fd_sc_hd__inv_1.tt_025C_1v80.lib`` gives pin A 1.999 fF rising and 1.821 fF falling. The unit test ``pincap: each edge's capacitance loads a driver as its ideal capacitor does, to the delay and over the transition`` drives pin A of hd xnor2_1 (B low) from a step through 23 kohm beside ideal capacitors of the two written values. It holds each edge's 50% time and 20% to 80% time to those of its capacitor within the 10% bound on whole timed paths. It also holds the load up to the threshold alone to the load that gives the pin's own 50% time within 5%. A swapped rise and fall misses that last bound, because the two edges' loads up to the threshold differ by 14% on that pin.
 
@@ -442,7 +442,7 @@ Timed paths
 
 ``scripts/timed_path.py`` writes each path's Verilog, its SPEF where it has wires, and one ngspice deck from ``decks/path.sp`` for each library, corner, policy and input slew. The deck holds the netlist of each stage and branch cell of that policy in full, the same wire RC and a straight input ramp of the library's driver waveform, and it measures the input's 50% crossing to the output's 50% crossing for a rising and a falling input. OpenSTA (``flow/timed_path.tcl``) reads the library, the Verilog and the SPEF, sets the input transition and the load, reports the arrival for both input edges, writes SDF, reads it back, lists the annotated and unannotated arcs (``report_annotated_delay -report_annotated -report_unannotated``) and reports both arrivals again. An arc that the SDF leaves unannotated keeps its Liberty delay, so the arrivals alone could not show it, and the check therefore fails unless every arc of the path is annotated (11 on the five-stage path, five cell arcs and six wires, and 3 on the one-stage path and on each xnor2_1 B path), and names each one that is not. The gate holds all four arrivals to the same 10% and fails on an error above it on either edge before or after the SDF, on any warning or error line of OpenSTA, on a path through an arc that a tied input forbids, on a missing, repeated or failed ngspice measurement, and on a missing or garbled report.
 
-In CI on commit 7cd770d (``reports/timed-paths.md``), all four paths pass on every written library before and after the SDF. On the five-stage path the errors lie between -3.71% and +1.54% at tt and ff, and the rising edge at ss is the worst, at +5.68% (hd plain) and +6.19% (hdll plain). On the one-stage path they lie between -0.83% and +8.95% (hdll plain ff, 0.5 ns, rising input, after the SDF), and on the chains between -8.40% (nand_chain, hd plain ss, 0.05 ns, rising input) and -0.82%. A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
+In CI on commit 3e02a98 (``reports/timed-paths.md``), all six paths pass on every written library before and after the SDF. On the five-stage path the errors lie between -3.72% and +1.54% at tt and ff, and the rising edge at ss is the worst, at +5.68% (hd plain) and +6.18% (hdll plain). On the one-stage path they lie between -0.83% and +8.95% (hdll plain ff, 0.5 ns, rising input, after the SDF), on the chains between -8.40% (nand_chain, hd plain ss, 0.05 ns, rising input) and -0.82%, and on the paths into xnor2_1 B between -7.15% (``xnor_b_high``, hd plain ff, 0.5 ns, rising input) and +8.71% (``xnor_b_low``, hdll coupled tt, 0.05 ns, rising input, after the SDF). A bilinear lookup of the first stage's table in the hd coupled tt library at 0.1 ns and 10 fF, computed apart from OpenSTA, gave 0.197843 ns rising and 0.196187 ns falling where OpenSTA reported 0.19784 ns and 0.19619 ns, on a library of the first probe with the kit's axes for inv_1 and nand2_1.
 
 Before the xnor2_1 groups carried their side state, OpenSTA wrote its two A to Y groups as two ``IOPATH A Y`` entries without a condition, and reading them back put the last one's delays on the arc that the tied input leaves enabled, up to +29.6% on hdll plain at ss (CI on commit fc24ca4). With ``when`` and ``sdf_cond`` on each group, each entry carries its ``COND``, and the arrival after the read-back agrees with the one before it within 0.2 ps on every written library (CI on commit 9e81609). A test times a small library with and without the conditions in OpenSTA and requires the read-back to keep the arrival with them and to move it without them.
 
@@ -460,11 +460,11 @@ Policy-shift report
 
 ``make report`` runs ``fsig report shifts`` on the cell libraries of the CI sample at tt_025C_1v80 and writes every figure to ``build/report/policy-shifts.csv`` and a short table to ``build/report/policy-shifts.md``, which ``make reports-update`` copies to ``reports/policy-shifts.md``. It compares grounded against coupled, reduced against coupled and coupled against plain. A shift is the first policy's value minus the second's at the same input slew and external load, in ps (or fF for pin capacitance) and in percent of the second value. For each arc (related pin, sense and table) the report gives the median over every point of the table and the worst point, which is the largest shift by magnitude with its sign and its slew and load. The tables of all policies share the cell's grid, so points are compared one to one, and a table on other axes would be interpolated at the first table's points. A three-state output is refused, because its tables are indexed by total load and need the netlist's own Z capacitance. The report names its run, command and date, and it lists shifts without a pass or fail, because the grounded and coupled netlists are not equivalent.
 
-In the run of ``.ci/run`` on a clean clone of commit 7cd770d, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.36 ps to +0.78 ps per table and by 7.73 ps at most, and it moves the pin capacitance by -3.28% (hd xnor2_1 B falling) to -0.07%, because a coupling capacitance from an input to its own cell's output, which swings the other way, draws twice its charge over the whole edge when coupled and once when grounded. Reduction moves no delay by more than 0.52 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 4.7 ps to 47.9 ps per table and 16% to 34% of pin capacitance, more on the falling edge of every pin.
+In the run of ``.ci/run`` on a clean clone of commit 3e02a98, whose table is ``reports/policy-shifts.md``, grounding moves the delays of the xnor2_1, inv_1 and nand2_1 twins by medians of -6.36 ps to +0.78 ps per table and by 7.73 ps at most, and it moves the pin capacitance by -1.78% (hd xnor2_1 B falling) to -0.23%, because a coupling capacitance from an input to its own cell's output, which swings the other way, draws twice its charge over the whole edge when coupled and once when grounded. Reduction moves no delay by more than 0.52 ps, and every one of its medians is 0.00 ps. The wiring itself (coupled against plain) adds delay medians of 4.7 ps to 47.9 ps per table and 16% to 32% of pin capacitance, more on the falling edge of every pin.
 
 ``make check-shift`` checks the report with a second simulation. ``scripts/check_shift.py`` renders its own deck from ``decks/direct_arc.sp``, which drives one input edge from the DC operating point with a straight ramp and holds the other inputs at their rails, and runs ngspice once per policy, edge and side state, taking the slowest side state as the characteriser does. For each library and pair it takes one worst delay point of the report, choosing the point that best clears the tolerance for telling a factor of 2 and a swapped edge. The direct shift must agree with the report's within 5% or 2 ps, the specification's arcs bound. A point is undecided when its shift is too small for that tolerance to tell a factor of 2 (below 4 ps), or when the other edge moves by nearly the same amount, so that a swapped edge could not be told. An undecided point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND``, a point that misses never may, and a listed point that passes fails the check until its row is removed.
 
-In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.48 ps (hd) and 0.61 ps (hdll) at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.71 ps and -5.14 ps in the direct runs, too close together for a swapped edge to show.
+In that run the direct check passes coupled against plain in both libraries and grounded against coupled in hdll. The other three points are undecided and listed in ``signoff/pending``. Reduced against coupled moves by 0.52 ps (hd) and 0.44 ps (hdll) at its worst point in the report and by 0.00 ps in the direct runs, which is below what a 2 ps tolerance can resolve. For grounded against coupled in hd, the two edges move by -6.46 ps and -4.92 ps in the direct runs, too close together for a swapped edge to show.
 
 Where both policies of a pair carry sigma, the report also gives the shift of every early and late sigma table, by its median and its worst point, in ps and in percent of the second policy's sigma, and a group whose sigma is in one policy only stops the report. CI draws sigma in the coupled policy alone, so the CI report says that the compared libraries carry no LVF, and ``make report-full`` reports the full sample from ``build/lvf/`` with the sigma shifts of every pair. ``make check-shift-full`` then also takes one sigma point for the whole report, the worst delay sigma point that best tells a factor of 2, the other edge and early taken for late. At that point it simulates both policies on the corner's mismatch section at every seed of ``[montecarlo]`` and once on the nominal section, computes early and late about its own nominal as the direct Monte Carlo check does, and holds the reported sigma shift to the direct one within 5% or 1 ps, the bound of a sigma entry. An undecided sigma point may stand in ``signoff/pending`` under ``project:check:policy-shift/LIB/FIRST-SECOND/sigma``.
 

@@ -314,7 +314,7 @@ PinCapacitance pin_capacitance(const DeckSpec& spec, const Axes& axes,
     if (states == 0)
         throw std::runtime_error(spec.cell + ": input " + pin + " controls no arc, so its capacitance is unmeasured");
 
-    // Write the value midway between them, which misses each side state by the same charge
+    // Write the value midway between them, which misses the two outer states by the same charge and any other by less
     return {0.5 * (least.rise + largest.rise), 0.5 * (least.fall + largest.fall)};
 }
 

@@ -60,7 +60,7 @@ The result is `build/cells/LIB/POLICY/CELL.CORNER.lib`. The cell must be in the 
 | `make direct-mc` | holds every checked sigma entry of the written libraries to the check's own Monte Carlo run within 1 ps | 5 min 10 s |
 | `make corner-medians` | measures the kit median of every characterised cell and corner and holds `signoff/pending` to it | 49 s |
 | `make mapping` | maps a small design onto every written library with Yosys, proves it equivalent and times it in OpenSTA | 23 s |
-| `make timed-paths` | times the five-stage path, the one-stage path, the two eight-stage chains and the two paths into xnor2_1 B in OpenSTA against one ngspice run each, on every written library, with the path sigma where the library carries LVF | 258 s (on two cores, the tree of commit 7cd770d, while `make full` ran on the other six) |
+| `make timed-paths` | times the five-stage path, the one-stage path, the two eight-stage chains and the two paths into xnor2_1 B in OpenSTA against one ngspice run each, on every written library, with the path sigma where the library carries LVF | 329 s (on two cores, the tree of commit 3e02a98, while `make direct-mc-full` ran on two others) |
 | `make check-shift` | writes the policy-shift report and checks one point of each library and pair by direct runs | 1 min 44 s |
 | `make bench` | runs the whole of `.ci/run` on two cores in a fresh clone and prints each stage's time | 42 min 25 s |
 | `make -j 8 grid` | refines the axes of every cell of the full sample at each corner and writes `grids/LIB/CELL.toml` | about 35 min on eight cores |

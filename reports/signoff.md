@@ -13,4 +13,4 @@ Each row gives one signoff run's verdict, the kit median error of each written c
 | hdll-grounded | OPEN | tt_025C_1v80_extracted_pct 4.68% | 56 | -2.26% (-3.43 ps) at sky130_fd_sc_hdll__xnor2_1/tt_025C_1v80/delay/B-Y@A/fall | n/a |
 | hdll-reduced | OPEN | tt_025C_1v80_extracted_pct 5.02% | 56 | -2.08% (-3.31 ps) at sky130_fd_sc_hdll__xnor2_1/tt_025C_1v80/delay/B-Y@A/fall | n/a |
 
-Made by CI on commit 7cd770d.
+Made by CI on commit 3e02a98.

@@ -1,10 +1,10 @@
 # Timed paths
 
-Run: CI on commit 7cd770d
+Run: CI on commit 3e02a98
 
-Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --path flow/timed_path.toml --path flow/one_stage_path.toml --path flow/inv_chain_path.toml --path flow/nand_chain_path.toml --run-root build/timed-paths --csv build/report/timed-paths.csv --markdown build/report/timed-paths.md --run 'CI on commit 7cd770d' build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
+Command: `scripts/timed_path.py --jobs 2 --cells cells.toml --netlist 'build/netlists/{lib}/{policy}/{cell}.spice' --path flow/timed_path.toml --path flow/one_stage_path.toml --path flow/inv_chain_path.toml --path flow/nand_chain_path.toml --path flow/xnor_b_high_path.toml --path flow/xnor_b_low_path.toml --run-root build/timed-paths --csv build/report/timed-paths.csv --markdown build/report/timed-paths.md --run 'CI on commit 3e02a98' build/lib/hd/coupled/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/coupled/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/plain/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/grounded/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/grounded/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/reduced/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/hdll/reduced/sky130_fd_sc_hdll__tt_025C_1v80.lib build/lib/hd/plain/sky130_fd_sc_hd__ss_n40C_1v44.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ss_n40C_1v44.lib build/lib/hd/plain/sky130_fd_sc_hd__ff_100C_1v95.lib build/lib/hdll/plain/sky130_fd_sc_hdll__ff_100C_1v95.lib`
 
-Date: 2026-12-22 04:20 UTC
+Date: 2026-12-22 06:38 UTC
 
 Paths:
 
@@ -12,6 +12,8 @@ Paths:
 - `one_stage`: 1 stage (inv_1 A), no wire, no load on the output port, whose net also drives 2 branches off the path (inv_1 into inv_1, nand2_1 into inv_1), input slews 0.5 and 0.05 ns.
 - `inv_chain`: 8 stages (inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A, inv_1 A), no wire, no load on the output port, 3 branches off the path on stage outputs (inv_1 into inv_1 on every stage, inv_1 into inv_1 on every stage, inv_1 into inv_1 on every stage), input slews 0.5 and 0.05 ns.
 - `nand_chain`: 8 stages (nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A, nand2_1 A), no wire, no load on the output port, 2 branches off the path on stage outputs (nand2_1 into inv_1 on every stage, nand2_1 into inv_1 on every stage), input slews 0.5 and 0.05 ns.
+- `xnor_b_high`: 1 stage (inv_1 A), no wire, no load on the output port, whose net also drives 2 branches off the path (xnor2_1 into inv_1, xnor2_1 into inv_1), input slews 0.5 and 0.05 ns.
+- `xnor_b_low`: 1 stage (inv_1 A), no wire, no load on the output port, whose net also drives 2 branches off the path (xnor2_1 into inv_1, xnor2_1 into inv_1), input slews 0.5 and 0.05 ns.
 
 Each row compares OpenSTA's arrival at the path's output with one ngspice run of the whole path, for a rising and a falling input edge, first with the delays that OpenSTA computes from the Liberty and again after OpenSTA reads back the SDF that it wrote (the SDF columns). An error is OpenSTA minus ngspice in percent of ngspice, and a row passes when all four errors are within 10%. The read-back must also annotate every cell arc and every wire of the path, because an arc that the SDF leaves out keeps its Liberty delay and would pass unseen.
 
@@ -19,18 +21,18 @@ Where the library carries LVF tables, a second OpenSTA run in POCV mode gives th
 
 | Path | Input slew, ns | Library | Policy | Corner | OpenSTA rise, ps | Sigma rise, ps | ngspice rise, ps | Error rise | OpenSTA fall, ps | Sigma fall, ps | ngspice fall, ps | Error fall | SDF rise, ps | SDF error rise | SDF fall, ps | SDF error fall | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 723.6 | partial LVF | 720.7 | +0.40% | 816.7 | partial LVF | 847.8 | -3.67% | 723.5 | +0.39% | 816.7 | -3.67% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
-| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 792.7 | partial LVF | 787.8 | +0.62% | 899.3 | partial LVF | 931.4 | -3.45% | 792.6 | +0.60% | 899.2 | -3.46% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
-| timed_path | 0.1 | hd | plain | tt_025C_1v80 | 643.4 | no LVF | 635.0 | +1.32% | 734.5 | no LVF | 762.7 | -3.70% | 643.3 | +1.31% | 734.4 | -3.71% | pass |
-| timed_path | 0.1 | hdll | plain | tt_025C_1v80 | 702.7 | no LVF | 692.0 | +1.54% | 807.4 | no LVF | 837.5 | -3.59% | 702.5 | +1.51% | 807.4 | -3.59% | pass |
-| timed_path | 0.1 | hd | grounded | tt_025C_1v80 | 718.9 | no LVF | 715.7 | +0.44% | 813.3 | no LVF | 844.6 | -3.70% | 718.9 | +0.44% | 813.2 | -3.71% | pass |
-| timed_path | 0.1 | hdll | grounded | tt_025C_1v80 | 787.6 | no LVF | 782.2 | +0.70% | 895.3 | no LVF | 927.6 | -3.48% | 787.5 | +0.68% | 895.1 | -3.50% | pass |
-| timed_path | 0.1 | hd | reduced | tt_025C_1v80 | 723.7 | no LVF | 720.7 | +0.42% | 816.8 | no LVF | 847.8 | -3.66% | 723.7 | +0.42% | 816.7 | -3.67% | pass |
-| timed_path | 0.1 | hdll | reduced | tt_025C_1v80 | 792.8 | no LVF | 787.8 | +0.63% | 899.3 | no LVF | 931.4 | -3.45% | 792.7 | +0.62% | 899.2 | -3.46% | pass |
-| timed_path | 0.1 | hd | plain | ss_n40C_1v44 | 1747.7 | no LVF | 1653.7 | +5.68% | 1948.2 | no LVF | 2021.2 | -3.61% | 1747.6 | +5.68% | 1948.1 | -3.62% | pass |
-| timed_path | 0.1 | hdll | plain | ss_n40C_1v44 | 2000.1 | no LVF | 1883.5 | +6.19% | 2218.8 | no LVF | 2288.8 | -3.06% | 2000.1 | +6.19% | 2218.9 | -3.05% | pass |
+| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 723.5 | partial LVF | 720.7 | +0.39% | 816.6 | partial LVF | 847.8 | -3.68% | 723.4 | +0.37% | 816.6 | -3.68% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
+| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 792.7 | partial LVF | 787.8 | +0.62% | 899.1 | partial LVF | 931.4 | -3.47% | 792.6 | +0.60% | 899.1 | -3.47% | pass; no path sigma: stages 2 (inv_1), 3 (nand2_1) and 5 (nand2_1) carry no LVF |
+| timed_path | 0.1 | hd | plain | tt_025C_1v80 | 643.4 | no LVF | 635.0 | +1.32% | 734.4 | no LVF | 762.7 | -3.71% | 643.2 | +1.29% | 734.3 | -3.72% | pass |
+| timed_path | 0.1 | hdll | plain | tt_025C_1v80 | 702.7 | no LVF | 692.0 | +1.54% | 807.3 | no LVF | 837.5 | -3.60% | 702.5 | +1.51% | 807.2 | -3.61% | pass |
+| timed_path | 0.1 | hd | grounded | tt_025C_1v80 | 718.8 | no LVF | 715.7 | +0.43% | 813.2 | no LVF | 844.6 | -3.71% | 718.8 | +0.43% | 813.2 | -3.71% | pass |
+| timed_path | 0.1 | hdll | grounded | tt_025C_1v80 | 787.5 | no LVF | 782.2 | +0.68% | 895.1 | no LVF | 927.6 | -3.50% | 787.5 | +0.68% | 895.0 | -3.51% | pass |
+| timed_path | 0.1 | hd | reduced | tt_025C_1v80 | 723.6 | no LVF | 720.7 | +0.40% | 816.6 | no LVF | 847.8 | -3.68% | 723.5 | +0.39% | 816.6 | -3.68% | pass |
+| timed_path | 0.1 | hdll | reduced | tt_025C_1v80 | 792.7 | no LVF | 787.8 | +0.62% | 899.2 | no LVF | 931.4 | -3.46% | 792.7 | +0.62% | 899.1 | -3.47% | pass |
+| timed_path | 0.1 | hd | plain | ss_n40C_1v44 | 1747.7 | no LVF | 1653.7 | +5.68% | 1947.8 | no LVF | 2021.2 | -3.63% | 1747.6 | +5.68% | 1947.8 | -3.63% | pass |
+| timed_path | 0.1 | hdll | plain | ss_n40C_1v44 | 1999.9 | no LVF | 1883.5 | +6.18% | 2218.3 | no LVF | 2288.8 | -3.08% | 1999.8 | +6.17% | 2218.2 | -3.08% | pass |
 | timed_path | 0.1 | hd | plain | ff_100C_1v95 | 514.4 | no LVF | 513.6 | +0.15% | 570.7 | no LVF | 586.8 | -2.75% | 514.4 | +0.15% | 570.7 | -2.75% | pass |
-| timed_path | 0.1 | hdll | plain | ff_100C_1v95 | 525.1 | no LVF | 524.4 | +0.14% | 616.4 | no LVF | 636.7 | -3.19% | 525.0 | +0.12% | 616.4 | -3.19% | pass |
+| timed_path | 0.1 | hdll | plain | ff_100C_1v95 | 525.1 | no LVF | 524.4 | +0.14% | 616.4 | no LVF | 636.7 | -3.19% | 525.0 | +0.12% | 616.3 | -3.21% | pass |
 | one_stage | 0.5 | hd | coupled | tt_025C_1v80 | 94.7 | partial LVF | 90.5 | +4.63% | 235.1 | partial LVF | 234.7 | +0.16% | 94.7 | +4.63% | 235.1 | +0.16% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
 | one_stage | 0.5 | hdll | coupled | tt_025C_1v80 | 99.0 | partial LVF | 94.1 | +5.18% | 274.5 | partial LVF | 274.2 | +0.11% | 99.0 | +5.18% | 274.5 | +0.11% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
 | one_stage | 0.5 | hd | plain | tt_025C_1v80 | 79.3 | no LVF | 74.7 | +6.16% | 216.6 | no LVF | 216.4 | +0.09% | 79.3 | +6.16% | 216.6 | +0.09% | pass |
@@ -103,6 +105,54 @@ Where the library carries LVF tables, a second OpenSTA run in POCV mode gives th
 | nand_chain | 0.05 | hdll | plain | ss_n40C_1v44 | 1570.9 | no LVF | 1696.5 | -7.40% | 1673.9 | no LVF | 1772.8 | -5.58% | 1570.9 | -7.40% | 1674.0 | -5.57% | pass |
 | nand_chain | 0.05 | hd | plain | ff_100C_1v95 | 488.7 | no LVF | 502.0 | -2.66% | 499.1 | no LVF | 509.8 | -2.11% | 488.6 | -2.68% | 499.0 | -2.13% | pass |
 | nand_chain | 0.05 | hdll | plain | ff_100C_1v95 | 522.1 | no LVF | 551.8 | -5.38% | 531.9 | no LVF | 557.7 | -4.63% | 521.9 | -5.42% | 531.7 | -4.66% | pass |
+| xnor_b_high | 0.5 | hd | coupled | tt_025C_1v80 | 137.6 | partial LVF | 138.2 | -0.43% | 291.0 | partial LVF | 283.3 | +2.73% | 137.6 | -0.43% | 291.0 | +2.73% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_high | 0.5 | hdll | coupled | tt_025C_1v80 | 143.3 | partial LVF | 143.5 | -0.14% | 331.4 | partial LVF | 324.7 | +2.08% | 143.3 | -0.14% | 331.4 | +2.08% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_high | 0.5 | hd | plain | tt_025C_1v80 | 111.7 | no LVF | 114.2 | -2.21% | 259.5 | no LVF | 252.3 | +2.85% | 111.7 | -2.21% | 259.5 | +2.85% | pass |
+| xnor_b_high | 0.5 | hdll | plain | tt_025C_1v80 | 116.8 | no LVF | 118.5 | -1.46% | 299.5 | no LVF | 292.4 | +2.42% | 116.8 | -1.46% | 299.5 | +2.42% | pass |
+| xnor_b_high | 0.5 | hd | grounded | tt_025C_1v80 | 135.9 | no LVF | 138.4 | -1.80% | 288.9 | no LVF | 283.2 | +2.02% | 135.9 | -1.80% | 288.9 | +2.02% | pass |
+| xnor_b_high | 0.5 | hdll | grounded | tt_025C_1v80 | 141.7 | no LVF | 143.8 | -1.44% | 329.7 | no LVF | 324.8 | +1.50% | 141.7 | -1.44% | 329.7 | +1.50% | pass |
+| xnor_b_high | 0.5 | hd | reduced | tt_025C_1v80 | 137.6 | no LVF | 138.2 | -0.43% | 291.0 | no LVF | 283.3 | +2.73% | 137.6 | -0.43% | 291.0 | +2.73% | pass |
+| xnor_b_high | 0.5 | hdll | reduced | tt_025C_1v80 | 143.3 | no LVF | 143.5 | -0.14% | 331.4 | no LVF | 324.7 | +2.08% | 143.3 | -0.14% | 331.4 | +2.08% | pass |
+| xnor_b_high | 0.5 | hd | plain | ss_n40C_1v44 | 244.7 | no LVF | 249.7 | -1.99% | 494.4 | no LVF | 481.2 | +2.74% | 244.7 | -1.99% | 494.4 | +2.74% | pass |
+| xnor_b_high | 0.5 | hdll | plain | ss_n40C_1v44 | 251.2 | no LVF | 253.9 | -1.07% | 539.8 | no LVF | 523.3 | +3.16% | 251.2 | -1.07% | 539.8 | +3.16% | pass |
+| xnor_b_high | 0.5 | hd | plain | ff_100C_1v95 | 68.5 | no LVF | 73.8 | -7.15% | 174.6 | no LVF | 169.7 | +2.91% | 68.5 | -7.15% | 174.6 | +2.91% | pass |
+| xnor_b_high | 0.5 | hdll | plain | ff_100C_1v95 | 66.9 | no LVF | 69.9 | -4.22% | 220.8 | no LVF | 215.6 | +2.42% | 66.9 | -4.22% | 220.8 | +2.42% | pass |
+| xnor_b_high | 0.05 | hd | coupled | tt_025C_1v80 | 55.7 | partial LVF | 54.4 | +2.33% | 105.5 | partial LVF | 98.1 | +7.56% | 55.7 | +2.33% | 105.5 | +7.56% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_high | 0.05 | hdll | coupled | tt_025C_1v80 | 58.2 | partial LVF | 56.6 | +2.79% | 121.9 | partial LVF | 113.4 | +7.48% | 58.2 | +2.79% | 121.9 | +7.48% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_high | 0.05 | hd | plain | tt_025C_1v80 | 46.4 | no LVF | 46.4 | +0.02% | 86.3 | no LVF | 80.6 | +7.05% | 46.4 | +0.02% | 86.3 | +7.05% | pass |
+| xnor_b_high | 0.05 | hdll | plain | tt_025C_1v80 | 48.4 | no LVF | 48.0 | +0.77% | 99.5 | no LVF | 92.9 | +7.06% | 48.4 | +0.77% | 99.5 | +7.06% | pass |
+| xnor_b_high | 0.05 | hd | grounded | tt_025C_1v80 | 55.0 | no LVF | 54.6 | +0.70% | 104.0 | no LVF | 98.5 | +5.55% | 55.0 | +0.70% | 104.0 | +5.55% | pass |
+| xnor_b_high | 0.05 | hdll | grounded | tt_025C_1v80 | 57.5 | no LVF | 56.9 | +1.14% | 120.4 | no LVF | 114.0 | +5.57% | 57.5 | +1.14% | 120.4 | +5.57% | pass |
+| xnor_b_high | 0.05 | hd | reduced | tt_025C_1v80 | 55.7 | no LVF | 54.4 | +2.33% | 105.6 | no LVF | 98.1 | +7.66% | 55.7 | +2.33% | 105.6 | +7.66% | pass |
+| xnor_b_high | 0.05 | hdll | reduced | tt_025C_1v80 | 58.2 | no LVF | 56.6 | +2.79% | 121.9 | no LVF | 113.4 | +7.48% | 58.2 | +2.79% | 121.9 | +7.48% | pass |
+| xnor_b_high | 0.05 | hd | plain | ss_n40C_1v44 | 64.1 | no LVF | 64.6 | -0.71% | 204.3 | no LVF | 190.4 | +7.29% | 64.1 | -0.71% | 204.3 | +7.29% | pass |
+| xnor_b_high | 0.05 | hdll | plain | ss_n40C_1v44 | 66.3 | no LVF | 66.5 | -0.29% | 248.1 | no LVF | 230.8 | +7.49% | 66.3 | -0.29% | 248.1 | +7.49% | pass |
+| xnor_b_high | 0.05 | hd | plain | ff_100C_1v95 | 40.8 | no LVF | 41.3 | -1.15% | 74.0 | no LVF | 68.6 | +7.89% | 40.8 | -1.15% | 74.0 | +7.89% | pass |
+| xnor_b_high | 0.05 | hdll | plain | ff_100C_1v95 | 42.6 | no LVF | 42.6 | +0.07% | 79.1 | no LVF | 73.5 | +7.59% | 42.6 | +0.07% | 79.1 | +7.59% | pass |
+| xnor_b_low | 0.5 | hd | coupled | tt_025C_1v80 | 137.6 | partial LVF | 129.2 | +6.50% | 291.0 | partial LVF | 298.2 | -2.42% | 137.6 | +6.50% | 291.0 | -2.42% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_low | 0.5 | hdll | coupled | tt_025C_1v80 | 143.3 | partial LVF | 134.9 | +6.20% | 331.4 | partial LVF | 342.0 | -3.10% | 143.3 | +6.20% | 331.4 | -3.10% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_low | 0.5 | hd | plain | tt_025C_1v80 | 111.7 | no LVF | 103.7 | +7.69% | 259.5 | no LVF | 269.3 | -3.63% | 111.7 | +7.69% | 259.5 | -3.63% | pass |
+| xnor_b_low | 0.5 | hdll | plain | tt_025C_1v80 | 116.8 | no LVF | 108.5 | +7.66% | 299.5 | no LVF | 312.1 | -4.02% | 116.8 | +7.66% | 299.5 | -4.02% | pass |
+| xnor_b_low | 0.5 | hd | grounded | tt_025C_1v80 | 135.9 | no LVF | 129.4 | +5.01% | 288.9 | no LVF | 298.0 | -3.07% | 135.9 | +5.01% | 288.9 | -3.07% | pass |
+| xnor_b_low | 0.5 | hdll | grounded | tt_025C_1v80 | 141.7 | no LVF | 135.2 | +4.78% | 329.7 | no LVF | 341.9 | -3.58% | 141.7 | +4.78% | 329.7 | -3.58% | pass |
+| xnor_b_low | 0.5 | hd | reduced | tt_025C_1v80 | 137.6 | no LVF | 129.2 | +6.50% | 291.0 | no LVF | 298.2 | -2.42% | 137.6 | +6.50% | 291.0 | -2.42% | pass |
+| xnor_b_low | 0.5 | hdll | reduced | tt_025C_1v80 | 143.3 | no LVF | 134.9 | +6.20% | 331.4 | no LVF | 342.0 | -3.10% | 143.3 | +6.20% | 331.4 | -3.10% | pass |
+| xnor_b_low | 0.5 | hd | plain | ss_n40C_1v44 | 244.7 | no LVF | 238.8 | +2.45% | 494.4 | no LVF | 502.3 | -1.58% | 244.7 | +2.45% | 494.4 | -1.58% | pass |
+| xnor_b_low | 0.5 | hdll | plain | ss_n40C_1v44 | 251.2 | no LVF | 243.4 | +3.20% | 539.8 | no LVF | 553.3 | -2.44% | 251.2 | +3.20% | 539.8 | -2.44% | pass |
+| xnor_b_low | 0.5 | hd | plain | ff_100C_1v95 | 68.5 | no LVF | 64.6 | +5.97% | 174.6 | no LVF | 184.7 | -5.46% | 68.5 | +5.97% | 174.6 | -5.46% | pass |
+| xnor_b_low | 0.5 | hdll | plain | ff_100C_1v95 | 66.9 | no LVF | 61.9 | +8.05% | 220.8 | no LVF | 232.4 | -4.97% | 66.9 | +8.05% | 220.8 | -4.97% | pass |
+| xnor_b_low | 0.05 | hd | coupled | tt_025C_1v80 | 55.7 | partial LVF | 51.4 | +8.44% | 105.5 | partial LVF | 107.9 | -2.20% | 55.7 | +8.44% | 105.5 | -2.20% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_low | 0.05 | hdll | coupled | tt_025C_1v80 | 58.2 | partial LVF | 53.5 | +8.71% | 121.9 | partial LVF | 126.2 | -3.39% | 58.2 | +8.71% | 121.9 | -3.39% | pass; no path sigma: stage 1 (inv_1) carries no LVF |
+| xnor_b_low | 0.05 | hd | plain | tt_025C_1v80 | 46.4 | no LVF | 43.3 | +7.18% | 86.3 | no LVF | 89.9 | -4.00% | 46.4 | +7.18% | 86.3 | -4.00% | pass |
+| xnor_b_low | 0.05 | hdll | plain | tt_025C_1v80 | 48.4 | no LVF | 45.0 | +7.67% | 99.5 | no LVF | 105.0 | -5.22% | 48.4 | +7.67% | 99.5 | -5.22% | pass |
+| xnor_b_low | 0.05 | hd | grounded | tt_025C_1v80 | 55.0 | no LVF | 51.5 | +6.77% | 104.0 | no LVF | 107.9 | -3.61% | 55.0 | +6.77% | 104.0 | -3.61% | pass |
+| xnor_b_low | 0.05 | hdll | grounded | tt_025C_1v80 | 57.5 | no LVF | 53.7 | +6.99% | 120.4 | no LVF | 126.2 | -4.61% | 57.5 | +6.99% | 120.4 | -4.61% | pass |
+| xnor_b_low | 0.05 | hd | reduced | tt_025C_1v80 | 55.7 | no LVF | 51.4 | +8.44% | 105.6 | no LVF | 107.9 | -2.11% | 55.7 | +8.44% | 105.6 | -2.11% | pass |
+| xnor_b_low | 0.05 | hdll | reduced | tt_025C_1v80 | 58.2 | no LVF | 53.5 | +8.70% | 121.9 | no LVF | 126.2 | -3.39% | 58.2 | +8.70% | 121.9 | -3.39% | pass |
+| xnor_b_low | 0.05 | hd | plain | ss_n40C_1v44 | 64.1 | no LVF | 60.2 | +6.55% | 204.3 | no LVF | 211.8 | -3.56% | 64.1 | +6.55% | 204.3 | -3.56% | pass |
+| xnor_b_low | 0.05 | hdll | plain | ss_n40C_1v44 | 66.3 | no LVF | 62.1 | +6.78% | 248.1 | no LVF | 261.1 | -4.99% | 66.3 | +6.78% | 248.1 | -4.99% | pass |
+| xnor_b_low | 0.05 | hd | plain | ff_100C_1v95 | 40.8 | no LVF | 38.3 | +6.43% | 74.0 | no LVF | 77.0 | -3.86% | 40.8 | +6.43% | 74.0 | -3.86% | pass |
+| xnor_b_low | 0.05 | hdll | plain | ff_100C_1v95 | 42.6 | no LVF | 40.0 | +6.59% | 79.1 | no LVF | 82.2 | -3.83% | 42.6 | +6.59% | 79.1 | -3.83% | pass |
 
 Worst error: +8.95%
 
@@ -112,8 +162,8 @@ The POCV run uses lumped loads (`set_delay_calculator lumped_cap`) in place of t
 
 | Path | Input slew, ns | Library | Policy | Corner | POCV mean rise, ps | Difference rise, ps | Difference rise | POCV mean fall, ps | Difference fall, ps | Difference fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 725.7 | +2.1 | +0.29% | 819.4 | +2.7 | +0.33% |
-| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 796.0 | +3.3 | +0.41% | 902.3 | +3.0 | +0.33% |
+| timed_path | 0.1 | hd | coupled | tt_025C_1v80 | 725.6 | +2.1 | +0.30% | 819.2 | +2.6 | +0.32% |
+| timed_path | 0.1 | hdll | coupled | tt_025C_1v80 | 795.9 | +3.2 | +0.41% | 902.1 | +3.0 | +0.34% |
 | one_stage | 0.5 | hd | coupled | tt_025C_1v80 | 94.7 | -0.0 | -0.02% | 235.1 | +0.0 | +0.02% |
 | one_stage | 0.5 | hdll | coupled | tt_025C_1v80 | 99.0 | +0.0 | +0.04% | 274.5 | -0.0 | -0.01% |
 | one_stage | 0.05 | hd | coupled | tt_025C_1v80 | 42.0 | +0.0 | +0.03% | 75.0 | -0.0 | -0.04% |
@@ -126,3 +176,11 @@ The POCV run uses lumped loads (`set_delay_calculator lumped_cap`) in place of t
 | nand_chain | 0.5 | hdll | coupled | tt_025C_1v80 | 929.4 | -0.0 | -0.00% | 1048.8 | -0.0 | -0.00% |
 | nand_chain | 0.05 | hd | coupled | tt_025C_1v80 | 705.7 | +0.0 | +0.00% | 721.8 | -0.0 | -0.00% |
 | nand_chain | 0.05 | hdll | coupled | tt_025C_1v80 | 799.2 | -0.0 | -0.00% | 819.9 | -0.0 | -0.00% |
+| xnor_b_high | 0.5 | hd | coupled | tt_025C_1v80 | 137.6 | +0.0 | +0.03% | 291.0 | -0.0 | -0.00% |
+| xnor_b_high | 0.5 | hdll | coupled | tt_025C_1v80 | 143.3 | -0.0 | -0.03% | 331.4 | -0.0 | -0.01% |
+| xnor_b_high | 0.05 | hd | coupled | tt_025C_1v80 | 55.7 | +0.0 | +0.06% | 105.5 | +0.0 | +0.04% |
+| xnor_b_high | 0.05 | hdll | coupled | tt_025C_1v80 | 58.2 | +0.0 | +0.05% | 121.9 | +0.0 | +0.02% |
+| xnor_b_low | 0.5 | hd | coupled | tt_025C_1v80 | 137.6 | +0.0 | +0.03% | 291.0 | -0.0 | -0.00% |
+| xnor_b_low | 0.5 | hdll | coupled | tt_025C_1v80 | 143.3 | -0.0 | -0.03% | 331.4 | -0.0 | -0.01% |
+| xnor_b_low | 0.05 | hd | coupled | tt_025C_1v80 | 55.7 | +0.0 | +0.06% | 105.5 | +0.0 | +0.04% |
+| xnor_b_low | 0.05 | hdll | coupled | tt_025C_1v80 | 58.2 | +0.0 | +0.05% | 121.9 | +0.0 | +0.02% |

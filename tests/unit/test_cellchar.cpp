@@ -170,6 +170,10 @@ TEST_CASE("cellchar: pin capacitance lies midway between the least and largest s
         for (const auto& order : {Results{state_values(wrong, 0.0040), second, third, other},
                                   Results{first, second, state_values(0.0034, wrong), other}})
             CHECK_THROWS_AS(fsig::pin_capacitance(spec, grid, order, "A"), std::runtime_error);
+
+    // Accept a value just above zero, inside the limit, as the least state
+    const auto tiny = fsig::pin_capacitance(spec, grid, {state_values(1e-9, 0.0040), second, third, other}, "A");
+    CHECK(std::fabs(tiny.rise - 0.5 * (1e-9 + 0.0034)) < 1e-12);
 }
 
 TEST_CASE("cellchar: kit axes must agree and be two-axis delay tables", "[cellchar]") {
